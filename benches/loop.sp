@@ -1,0 +1,179 @@
+Dewtap whole loop on transistors from a preset band and vctrl
+.include ../spice/line.spice
+.include ../spice/dewtap.spice
+
+.param fref_mhz=600
+.param tref={1u/fref_mhz}
+.param tedge=60p
+* PRESET BAND
+* One band below the slowest that is still short of T at vpre, so the start is early at
+* every corner (at ss_hot band 2 is already late at 600 MHz, and band 7 at 300 MHz).
+.param band={fref_mhz > 450 ? 1 : 5}
+.param bit0={band - 2*floor(band/2)}
+.param bit1={floor(band/2) - 2*floor(band/4)}
+.param bit2={floor(band/4)}
+.param trel=20n
+.csparam tref={tref}
+.csparam trel={trel}
+
+* SUPPLIES
+* The IP's supply is measured alone, so the bench's own drivers sit on vdrv.
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+
+* INPUT CLOCK: 150 mV peak to peak a side about 0.6 V, 50 ohm sources, 60 ps edges
+Vckp ckp_s 0 pulse({0.6-0.075} {0.6+0.075} 2n {tedge} {tedge} {tref/2-tedge} {tref})
+Vckn ckn_s 0 pulse({0.6+0.075} {0.6-0.075} 2n {tedge} {tedge} {tref/2-tedge} {tref})
+Rckp ckp_s ckp 50
+Rckn ckn_s ckn 50
+XWckp ckp 0 cparasitic c=50f
+XWckn ckn 0 cparasitic c=50f
+
+* CONTROLS FROM THE LOGIC, through standard-cell drivers
+Ven en_s 0 {vdd}
+Vgate gate_s 0 {vdd}
+Vmode mode_s 0 {vdd}
+Vpreset preset_s 0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
+Vpump pump_s 0 pwl(0 0 {trel+tref} 0 {trel+tref+tedge} {vdd})
+Vb0 b0_s 0 {bit0*vdd}
+Vb1 b1_s 0 {bit1*vdd}
+Vb2 b2_s 0 {bit2*vdd}
+Xden en en_s vdrv 0 sg13g2_buf_2
+Xdgate gate gate_s vdrv 0 sg13g2_buf_2
+Xdmode mode mode_s vdrv 0 sg13g2_buf_2
+Xdpreset preset preset_s vdrv 0 sg13g2_buf_2
+Xdpump pump_en pump_s vdrv 0 sg13g2_buf_2
+Xdb0 b0 b0_s vdrv 0 sg13g2_buf_2
+Xdb1 b1 b1_s vdrv 0 sg13g2_buf_2
+Xdb2 b2 b2_s vdrv 0 sg13g2_buf_2
+
+* DEVICE UNDER TEST
+Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late avgp avgn
++ vdd 0 dewtap
+
+* LOADS: the spine, and the logic's inputs on the monitor outputs
+XCspine spine 0 cparasitic c=300f
+Xlclk lclk clk_ctl vdrv 0 sg13g2_inv_1
+Xllost llost clk_lost vdrv 0 sg13g2_inv_1
+Xlearly learly early vdrv 0 sg13g2_inv_1
+Xllate llate late vdrv 0 sg13g2_inv_1
+XCavgp avgp 0 cparasitic c=5f
+XCavgn avgn 0 cparasitic c=5f
+
+.control
+set num_threads=1
+
+* RUN IN CHUNKS
+* The transient stops every 10 cycles after the first 50 to test for lock, and ends once the
+* loop holds lock or after nmax cycles, so a fast corner does not pay for the slow one.
+let nmax = 400
+let tstop = trel + nmax*tref
+let tstep = tref/50
+let tcheck = trel + 50*tref
+stop when time > $&tcheck
+tran $&tstep $&tstop 0 $&tstep
+
+let err = vector(nmax)*0
+let n = 0
+let locked = 0
+let lock_cycles = 0
+let tail = 40
+let vh = 0.5*v(vdd)[0]
+let checks = 0
+while checks < 80
+  let tnow = time[length(time)-1]
+
+  * PHASE ERROR: each fb rise against the nearest ref rise
+  while trel + (n + 2)*tref < tnow
+    let t0 = trel + (n + 0.5)*tref
+    let tf = -1
+    let tr = -1
+    meas tran tf when v(xdut.fb)=$&vh rise=1 from=$&t0
+    let t1 = tf - tref/2
+    meas tran tr when v(xdut.ref)=$&vh rise=1 from=$&t1
+    if tf < t0
+      let err[n] = 1e4
+    else
+      let err[n] = (tf - tr)*1e12
+    end
+    let n = n + 1
+  end
+
+  * LOCK: the last 40 cycles inside the narrowest window, the mean of the last 20 within
+  * 3 ps of the 20 before, and vctrl inside its window, so a loop pinned at a rail never
+  * counts as locked. The error wanders a few ps from cycle to cycle, so its mean is judged.
+  let worst = 0
+  let lo = 1e6
+  let hi = -1e6
+  let mean_new = 0
+  let mean_old = 0
+  let k = n - tail
+  while k < n
+    if abs(err[k]) > worst
+      let worst = abs(err[k])
+    end
+    if err[k] < lo
+      let lo = err[k]
+    end
+    if err[k] > hi
+      let hi = err[k]
+    end
+    if k < n - 20
+      let mean_old = mean_old + err[k]/20
+    else
+      let mean_new = mean_new + err[k]/20
+    end
+    let k = k + 1
+  end
+  let vnow = v(xdut.vctrl)[length(time)-1]
+  let inside = 0
+  if vnow > 0.35
+    if vnow < 0.80
+      let inside = 1
+    end
+  end
+  if worst < 100
+    if abs(mean_new - mean_old) < 3
+      if inside > 0
+        let locked = 1
+        let lock_cycles = n
+        break
+      end
+    end
+  end
+  if tnow > tstop - tref
+    break
+  end
+
+  let tcheck = tnow + 10*tref
+  delete all
+  stop when time > $&tcheck
+  resume
+  let checks = checks + 1
+end
+
+* FIGURES at the end of the run
+let tnow = time[length(time)-1]
+let spe_ps = abs(mean_new)
+let err_start_ps = err[0]
+let worst_tail_ps = worst
+let wander_tail_ps = hi - lo
+let run_cycles = n
+let vctrl_end = v(xdut.vctrl)[length(time)-1]
+
+* POWER over the last 20 cycles, IP supply only
+let tp0 = tnow - 20*tref
+let tp1 = tnow - tref/100
+meas tran idd avg i(Vdd) from=$&tp0 to=$&tp1
+let power_mw = -idd*v(vdd)[0]*1e3
+
+print locked spe_ps power_mw lock_cycles run_cycles err_start_ps worst_tail_ps wander_tail_ps vctrl_end
+
+* TRAJECTORY for the lock plot
+wrdata loop_vctrl.txt v(xdut.vctrl)
+let cycle = vector(n)
+let error_ps = err[0,n-1]
+setscale cycle
+wrdata loop_error.txt error_ps
+.endc
+.end

@@ -1,0 +1,25 @@
+# Datasheet plots, regenerated from schematic runs at tt. Run from the project root with
+# make plots (gnuplot comes from scripts/setup.sh --plots).
+
+ROOT  := ../..
+OUT   := $(ROOT)/build/plots
+LOOP  := $(OUT)/loop/spec/loop/tt_fref_mhz_600.0
+
+.PHONY: all
+all: tuning.png lock.png
+
+$(OUT)/tuning.dat: tuning.sp plots.toml $(wildcard $(ROOT)/spice/*.spice)
+	mkdir -p $(OUT)
+	cd $(ROOT) && signoff sim doc/plots/plots.toml tuning --corner tt --out build/plots/tuning
+	grep '^tuning ' $(OUT)/tuning/spec/tuning/tt/run.log | awk '{print $$2, $$3, $$4}' > $@
+
+$(OUT)/lock.stamp: $(ROOT)/benches/loop.sp $(wildcard $(ROOT)/spice/*.spice)
+	mkdir -p $(OUT)
+	cd $(ROOT) && signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out build/plots/loop
+	touch $@
+
+tuning.png: tuning.gp $(OUT)/tuning.dat
+	gnuplot -e "data='$(OUT)/tuning.dat'" tuning.gp > $@
+
+lock.png: lock.gp $(OUT)/lock.stamp
+	gnuplot -e "errors='$(LOOP)/loop_error.txt'; vctrl='$(LOOP)/loop_vctrl.txt'" lock.gp > $@

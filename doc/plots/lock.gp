@@ -1,0 +1,10 @@
+set terminal pngcairo size 720,520 font "DejaVu Sans,10"
+set multiplot layout 2,1 title "Lock from preset band 1 and vpre, 600 MHz (schematic, tt, benches/loop.sp)"
+set grid
+set ylabel "phase error fb - ref (ps)"
+set xlabel "reference cycle after preset release"
+plot errors using 1:2 with lines linewidth 2 notitle
+set ylabel "vctrl (V)"
+set xlabel "time (ns)"
+plot vctrl using ($1*1e9):2 with lines linewidth 2 notitle
+unset multiplot

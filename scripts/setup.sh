@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# Installs what the project uses on a fresh machine. --plots adds gnuplot for the datasheet plots.
+set -euo pipefail
+
+export DEBIAN_FRONTEND=noninteractive
+packages=(make g++ patch rsync diffutils)
+[ "${1:-}" = "--plots" ] && packages+=(gnuplot-nox)
+
+missing=()
+for pkg in "${packages[@]}"; do
+  dpkg -s "$pkg" >/dev/null 2>&1 || missing+=("$pkg")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  apt-get update -qq
+  apt-get install -y -qq "${missing[@]}"
+fi
+
+# TOOLS THAT COME WITH THE MACHINE
+# ngspice, signoff and the IHP SG13G2 kit are part of the machine image and have no package.
+for tool in ngspice signoff; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not installed on this machine" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT" >&2; exit 1; }

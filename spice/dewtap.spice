@@ -1,0 +1,37 @@
+.subckt dewtap ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late
++ avgp avgn vdd vss
+
+* RECEIVER AND CLOCK PATH
+Xrx ckp ckn rxo vdd vss rx
+Xsync rxo gate en sgate vdd vss gatesync
+Xicg lin rxo sgate vdd vss sg13g2_lgcp_1
+Xdiv rxo clk_ctl vdd vss div8
+Xmon rxo clk_lost vdd vss clkmon
+
+* LINE
+Xline lin ref tap fb vctrl ifloor vcn vcp ipn ipp b0 b1 b2 vdd vss line
+Xtap tap spine vdd vss tapbuf
+
+* LOOP
+* clk_lost stops the pump at once, ahead of the logic's own reaction.
+Xlostb lostb clk_lost vdd vss sg13g2_inv_1
+Xpen pen pump_en lostb vdd vss sg13g2_and2_1
+Xpfd ref fb pen up upb dn dnb vdd vss pfd
+Xcp up upb dn dnb pen vctrl preset vpre ipn ipp vdd vss cp
+XCctrl vctrl vss cap_cmim w=25.8u l=25.8u   ; 1.0 pF, sets KT with the pump ratio
+Xbias en ifloor vpre vdd vss bias
+
+* MONITORS
+Xph ref fb sgate mode early late vdd vss phsamp
+Xhd ref tap avgp avgn vdd vss harmdet
+
+* WIRE LOADS
+XW1 rxo vss cparasitic c=8f
+XW2 lin vss cparasitic c=2f
+XW3 vctrl vss cparasitic c=5f
+XW4 sgate vss cparasitic c=2f
+XW5 pen vss cparasitic c=3f
+XW6 lostb vss cparasitic c=0.5f
+XW7 ifloor vss cparasitic c=3f
+XW8 vpre vss cparasitic c=3f
+.ends

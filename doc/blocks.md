@@ -1,0 +1,40 @@
+# Block interfaces
+
+The architecture's port table gives each cell's ports in order, supplies last. This note fixes
+the electrical contract between the cells, so that each can be designed and benched on its own.
+
+## Levels
+
+- vdd is 1.2 V (1.14 to 1.26 V), vss is 0 V, -40 to 105 C. Every digital signal swings rail to rail.
+- vctrl stays inside 0.35 to 0.80 V at every corner. vpre is 0.75 V, with a source impedance of
+  30 kohm or less, so that a preset settles 1 pF to within 20 mV in 64 reference cycles.
+
+## Tap inputs
+
+Every block input that hangs on a stage output (pfd ref and fb, phsamp ref and fb, harmdet ref
+and tap, tapbuf in) presents exactly one standard input inverter as its first gate: sg13_lv_nmos
+w=0.5u l=0.13u and sg13_lv_pmos w=1u l=0.13u. `line` places the same inverter as a dummy where
+no block hangs, so every stage output carries the same load: the next stage (a dummy stage after
+stage 4), one tapbuf input, one pfd input, one phsamp input and one harmdet input.
+
+## Currents
+
+- `vcbias` makes the reference current Iref = ifloor/2 + (vctrl - V0)/R, with R of rppd (about
+  16 kohm at tt). Only half of ifloor enters Iref, because the floor rises with temperature
+  while V0 falls, and the whole floor narrowed the bands at ff and 105 C.
+- ipn is the gate of an NMOS diode in `vcbias` (sg13_lv_nmos w=2u l=1u) that carries Iref, and
+  ipp the gate of a PMOS diode (sg13_lv_pmos w=4u l=1u) that carries Iref within 2 to 9 %. `cp`
+  takes both of its currents from ipn through its own low-overdrive reference units, so its
+  current is a fixed ratio alpha (about 0.66) of Iref. ipp only biases the pump's replica
+  amplifier.
+- `bias` sources ifloor from vdd into `vcbias` through a PMOS mirror output, 15 uA nominal at tt.
+  `vcbias` sinks it into a node that stays below 0.8 V.
+
+## Pump and detector
+
+- up raises vctrl, and a higher vctrl shortens the line. `pfd` asserts up while ref leads fb and
+  dn while fb leads ref. upb and dnb are the complements.
+- `pfd` en and `cp` en are pump_en from the logic. `pfd` retimes en by the ref edge, so the first
+  comparison pairs the fb edge of one reference edge with the next reference edge.
+- preset high connects vctrl to vpre inside `cp`. The control capacitor Cctrl (cap_cmim, about
+  1 pF) is placed in the analog top `dewtap`, not in `cp`.
