@@ -96,3 +96,7 @@ Each entry is a design that did not work when it was simulated, with its cause a
 - **Lock was never declared at ff_cold or at 300 MHz.** The error wanders by up to 10 ps from
   cycle to cycle, so a 5 ps peak-to-peak test over 40 cycles never passed. Fix: the mean of
   the last 20 cycles against the 20 before, within 3 ps.
+- **Two of five mismatch samples at ss_hot had no operating point.** Gmin and source stepping
+  failed and the transient's own operating point ran out of time step, because the dynamic
+  nodes of the pfd and div8 are undefined at DC. Fix: the loop deck sets a 1 Tohm shunt on
+  every node (about 1 pA a node), and all five samples converge.
