@@ -30,14 +30,36 @@ drawn pump and detector are not built yet. signoff/pending lists them with every
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads and
-junction areas, no extraction) and was made by `signoff sim signoff/dewtap.toml BENCH` at the
-corner named. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold
-is ff, 1.26 V, -40 C with bcs passives.
+junction areas, no extraction). tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs
+passives, and ff_cold is ff, 1.26 V, -40 C with bcs passives.
 
-RESULTS_TABLE
+The figures are from the CI run of `signoff run signoff/dewtap.toml` on a clean clone of the
+commit "Loop deck: node shunt so the operating point converges in mismatch samples".
 
-Figures from the model (KT rows, lock time, random jitter, agreement), the corrector (duty rows),
-the quadrature bench and the logic are not measured yet.
+| row | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|
+| line_delay_min (ns) | at most 1.58 | 0.941 | 1.19 | 0.766 | met |
+| line_delay_max (ns) | at least 3.50 | 6.56 | 7.13 | 5.92 | met |
+| band_overlap (%) | at least 10 | 73.3 | 62.0 | 79.0 | met |
+| lock_typical, 600 MHz | locked | 1 | | | met |
+| lock_corners, 600 MHz | locked | 1 | 1 | 1 | met |
+| lock_corners_300, 300 MHz | locked | 1 | 1 | 1 | met |
+| static_phase_error, 600 MHz (ps) | at most 60 | 12.4 | 20.2 | 7.6 | met |
+| static_phase_error_mismatch (ps) | at most 60 | | 11.6 to 58.2, 5 samples | | met |
+| static_phase_error_stretch (ps) | at most 25 | 12.4 | 20.2 | 7.6 | met (stretch) |
+| power, 600 MHz (mW) | at most 2.5 | 2.18 | | | met |
+| quad_error, duty rows, kt rows, lock_time, random_jitter, model_agreement, logic and flow rows | | | | | not built, in signoff/pending |
+
+The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
+with a phase error of -70 to -1,400 ps, and is released by preset and pump_en. It counts as
+locked when the last 40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the
+20 before, and vctrl is inside 0.35 to 0.80 V. At tt and 600 MHz that takes 129 reference
+cycles (doc/plots/lock.png). The static phase error is the mean of the last 20 cycles.
+
+Each block's own bench and rows are in doc/datasheet.md. Figures from the model (KT rows, lock
+time, random jitter, agreement), the corrector (duty rows), the quadrature bench and the logic
+are not measured yet. The loop locks only from a near-50 % input clock for now, because a
+40 % clock dies in the line near lock (signoff/pending, line_short_pulse).
 
 ## Set-up and use
 
