@@ -5,6 +5,8 @@ The plan was reviewed before design work by readers who had no part in it, each 
 kind of failure, and fixed. A second reading of the plan and the specification added cases S1
 and S2. The table keeps each finding, with the test or run that covers it now. "Not built yet"
 means the part that the test needs does not exist, and the case stands in signoff/pending.
+Figures in the last column are from the CI run of `signoff run` on the schematic, except KT
+and the whole phsamp sweep, which are design runs outside CI on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -92,13 +94,15 @@ means the part that the test needs does not exist, and the case stands in signof
      - A slow band swallows the clock, so a probe gives no verdict and a dead line can count as
        locked.
      - high
-     - Holds for the transistor line, and is worse than the case: at tt on band 2 a 50 % clock
-       dies below 0.42 V, and a 40 % clock dies at 0.575 V, next to the lock point. The band
+     - Holds for the transistor line, and is worse than the case: at the lock point on band 1
+       a 40 % clock leaves 0.3 to 6.5 % duty at fb over the three corners, and a 60 % clock
+       74 to 94 %. The band
        search will take anything but early after a fixed wait as late, lock will need ref and
        fb activity, and the model will drop pulses that a stage cannot pass. A stage with
        restored edges was tried and not adopted (design failures).
-     - Continuous-clock runs of the line at tt, outside CI. Logic and model cases: not built
-       yet (signoff/pending: band_search_no_verdict, model_drops_pulses, line_short_pulse).
+     - Bench linecont, rows line_short_pulse_40 and line_short_pulse_60, unmet at every
+       corner. Logic and model cases: not built yet (signoff/pending:
+       band_search_no_verdict, model_drops_pulses).
    * - S2
      - gate reaches the clock-gating cell at an uncontrolled phase, so the first pulse after a
        flush can be cut short.

@@ -1,0 +1,125 @@
+Dewtap line under a continuous 600 MHz clock: duty at fb for 40 and 60 % input at the lock point
+.include ../spice/line.spice
+
+.param vc=0.35
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vline vddl 0 {vdd}
+Ven en_src 0 {vdd}
+XRen en_src en 0 rppd w=0.5u l=4u
+Xbias en ifloor vpre vdd 0 bias
+
+* CONTROL VOLTAGE
+Vc vc_src 0 {vc}
+XRc vc_src vctrl 0 rppd w=0.5u l=4u
+
+* BAND BITS
+Vb0 b0_src 0 {vdd}
+Vb1 b1_src 0 0
+Vb2 b2_src 0 0
+XRb0 b0_src b0 0 rppd w=0.5u l=4u
+XRb1 b1_src b1 0 rppd w=0.5u l=4u
+XRb2 b2_src b2 0 rppd w=0.5u l=4u
+
+* CLOCK THROUGH THE LINE GATE
+* The first edge enters an empty line, so it gives the line's delay at this vctrl.
+.param tref=1.6667n
+Vclk clk_src 0 pulse(0 {vdd} 1n 60p 60p {0.5*tref-60p} {tref})
+Xbuf ck clk_src vdd 0 sg13g2_buf_2
+Xicg gclk ck vdd vdd 0 sg13g2_lgcp_1
+XWck ck 0 cparasitic c=2f
+XWg gclk 0 cparasitic c=3f
+
+* LINE
+Xline gclk ref tap fb vctrl ifloor vcn vcp ipn ipp b0 b1 b2 vddl 0 line
+
+* TAP LOADS
+* Standard input inverters for the analog top's blocks: pfd, phsamp and harmdet on ref,
+* tapbuf and harmdet on tap, pfd and phsamp on fb.
+XNr1 yr1 ref 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPr1 yr1 ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNr2 yr2 ref 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPr2 yr2 ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNr3 yr3 ref 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPr3 yr3 ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNt1 yt1 tap 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPt1 yt1 tap vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNt2 yt2 tap 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPt2 yt2 tap vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNf1 yf1 fb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPf1 yf1 fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNf2 yf2 fb 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPf2 yf2 fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWyr1 yr1 0 cparasitic c=0.3f
+XWyr2 yr2 0 cparasitic c=0.3f
+XWyr3 yr3 0 cparasitic c=0.3f
+XWyt1 yt1 0 cparasitic c=0.3f
+XWyt2 yt2 0 cparasitic c=0.3f
+XWyf1 yf1 0 cparasitic c=0.3f
+XWyf2 yf2 0 cparasitic c=0.3f
+
+.control
+set num_threads=1
+option method=trap
+
+* DELAY AGAINST VCTRL on band 1, the loop's band at 600 MHz
+let tref = 1.6667e-9
+let volts = vector(10)
+let delay = vector(10)
+let k = 0
+while k < 10
+  let volts[k] = 0.80 - 0.05*k
+  let v = volts[k]
+  alter vc dc=$&v
+  tran 20p 8n 0 20p
+  let vh = 0.5*v(vdd)[0]
+  meas tran dref trig v(ref) val=$&vh rise=1 targ v(fb) val=$&vh rise=1
+  let delay[k] = dref
+  let k = k + 1
+end
+
+* LOCK POINT: vctrl where the delay equals T, by interpolation
+let vlock = 0
+let k = 0
+while k < 9
+  if delay[k] <= tref
+    if delay[k+1] > tref
+      let vlock = volts[k] + (volts[k+1] - volts[k])*(tref - delay[k])/(delay[k+1] - delay[k])
+    end
+  end
+  let k = k + 1
+end
+alter vc dc=$&vlock
+
+* DUTY AT FB for 40 and 60 % input, over cycles 20 to 28
+* Each tran makes a new plot, so the values carried across runs are kept as strings.
+let vsup = v(vdd)[0]
+let pw40 = 0.4*tref - 60e-12
+let pw60 = 0.6*tref - 60e-12
+set vsup = "$&vsup"
+set pw40 = "$&pw40"
+set pw60 = "$&pw60"
+set vlock = "$&vlock"
+alter @vclk[pulse] = [ 0 $vsup 1n 60p 60p $pw40 1.6667n ]
+tran 20p 50n 0 20p
+meas tran a40 avg v(fb) from=35n to=48.33n
+meas tran lo40 min v(fb) from=35n to=48.33n
+meas tran hi40 max v(fb) from=35n to=48.33n
+let d40 = 100*a40/v(vdd)[0]
+let s40 = 100*(hi40 - lo40)/v(vdd)[0]
+set d40 = "$&d40"
+set s40 = "$&s40"
+alter @vclk[pulse] = [ 0 $vsup 1n 60p 60p $pw60 1.6667n ]
+tran 20p 50n 0 20p
+meas tran a60 avg v(fb) from=35n to=48.33n
+meas tran lo60 min v(fb) from=35n to=48.33n
+meas tran hi60 max v(fb) from=35n to=48.33n
+let duty60_fb_pct = 100*a60/v(vdd)[0]
+let swing60_pct = 100*(hi60 - lo60)/v(vdd)[0]
+let vlock_v = $vlock
+let duty40_fb_pct = $d40
+let swing40_pct = $s40
+print vlock_v duty40_fb_pct swing40_pct duty60_fb_pct swing60_pct
+.endc
+.end

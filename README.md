@@ -59,7 +59,8 @@ cycles (doc/plots/lock.png). The static phase error is the mean of the last 20 c
 Each block's own bench and rows are in doc/datasheet.md. Figures from the model (KT rows, lock
 time, random jitter, agreement), the corrector (duty rows), the quadrature bench and the logic
 are not measured yet. The loop locks only from a near-50 % input clock for now, because a
-40 % clock dies in the line near lock (signoff/pending, line_short_pulse).
+40 % clock dies in the line at the lock point (bench linecont, rows line_short_pulse_40 and
+line_short_pulse_60, unmet and listed in signoff/pending).
 
 ## Set-up and use
 

@@ -2,6 +2,7 @@
 
 The architecture's port table gives each cell's ports in order, supplies last. This note fixes
 the electrical contract between the cells, so that each can be designed and benched on its own.
+Its figures are from the vcbias and cp benches on the schematic (CI run, tt unless named).
 
 ## Levels
 

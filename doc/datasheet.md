@@ -149,9 +149,11 @@ device count (about 1,100 transistors, 450 of them in phsamp and harmdet) sets i
 
 ## Known limits of this cut
 
-- A continuous 600 MHz clock of 40 % (or 60 %) duty dies in the line near lock, so the loop
-  locks only with a near-50 % input until the duty corrector is built and trimmed first, or
-  the stage is revised. A 50 % input passes down to about 0.42 V on band 2 at tt.
+- A continuous 600 MHz clock of 40 % (or 60 %) duty dies in the line at the lock point, so
+  the loop locks only with a near-50 % input until the duty corrector is built and trimmed
+  first, or the stage is revised. Bench linecont (band 1, vctrl where the line delays one
+  period, schematic, CI run): 40 % in gives 6.5, 0.3 and 1.4 % at fb (tt, ss_hot, ff_cold),
+  60 % in gives 87.7, 74.3 and 93.8 %. Rows line_short_pulse_40 and _60 stand unmet.
 - In lock the phase error wanders from cycle to cycle in a noiseless run, by 8 to 11 ps peak
   to peak over the last 40 cycles at 600 MHz and up to 43 ps at 300 MHz at ff_cold (CI run). Its source has not been found.
   This is deterministic and is not random jitter.

@@ -1,6 +1,8 @@
 # Design failures
 
 Each entry is a design that did not work when it was simulated, with its cause and the fix.
+Figures are from design runs of the bench named (or of the block's own bench), on the
+schematic, at tt unless a corner is named; none comes from an extracted layout or the model.
 
 ## Receiver
 
@@ -34,9 +36,10 @@ Each entry is a design that did not work when it was simulated, with its cause a
   Fix: half of ifloor enters Iref, and the band capacitors were retuned.
 - **Continuous clocks lose short pulses.** The line bench measures isolated edges. Under a
   600 MHz clock the line widens the longer phase and narrows the shorter one at every stage:
-  at tt on band 2 a 40 % input leaves fb at 30 % at vctrl 0.70 V and at 14 % at 0.60 V, where
-  the delay is about T, and fb stops switching at 0.575 V. A 50 % input survives to about
-  0.42 V. The cause is the slow tail of each starved node's swing, which a short pulse never
+  bench linecont holds band 1 at the vctrl where the line delays one period (0.49 V at tt,
+  0.62 V at ss_hot, 0.43 V at ff_cold, close to where the loop settles) and a 40 % input leaves
+  fb at 6.5, 0.3 and 1.4 % duty, a 60 % input at 87.7, 74.3 and 93.8 % (CI run, schematic).
+  Design runs with a 50 % input on band 2 at tt kept fb switching down to about 0.42 V. The cause is the slow tail of each starved node's swing, which a short pulse never
   completes. Not fixed yet: the loop locks with a 50 % input, and the case stands in
   signoff/pending.
 - **A stage with restored edges was not good enough.** Each half-stage became a starved
