@@ -33,8 +33,8 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 junction areas, no extraction). tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs
 passives, and ff_cold is ff, 1.26 V, -40 C with bcs passives.
 
-The figures are from the CI run of `signoff run signoff/dewtap.toml` on a clean clone of the
-commit "Loop deck: node shunt so the operating point converges in mismatch samples".
+The figures are from the CI run of `signoff run signoff/dewtap.toml` on a clean clone of
+the commit "Continuous-clock line bench with the short-pulse rows, unmet and listed; provenance of figures in the docs".
 
 | row | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|

@@ -53,21 +53,11 @@ All figures here are from the schematic (no extraction) and name the run that ma
 
 ## Specification rows
 
-The locked rows that are built, from the CI run on a clean clone of the commit "Loop deck:
-node shunt so the operating point converges in mismatch samples". Every one is met.
+The locked rows that are built, with their figures at each corner, are in the README's results
+table (CI run on a clean clone, schematic). Every one is met. The same runs gave these further
+figures.
 
-| row | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| line_delay_min (ns) | at most 1.58 | 0.941 | 1.19 | 0.766 |
-| line_delay_max (ns) | at least 3.50 | 6.56 | 7.13 | 5.92 |
-| band_overlap (%) | at least 10 | 73.3 | 62.0 | 79.0 |
-| loop.locked, 600 MHz | 1 | 1 | 1 | 1 |
-| loop.locked, 300 MHz | 1 | 1 | 1 | 1 |
-| static_phase_error, 600 MHz (ps) | at most 60 | 12.4 | 20.2 | 7.6 |
-| static_phase_error_mismatch, 5 samples (ps) | at most 60 | | 11.6, 12.0, 24.6, 39.3, 58.2 | |
-| power at 600 MHz (mW) | at most 2.5 | 2.18 | 1.97 | 2.51 |
-
-Power is a row at tt only; the other corners are printed for information. In the same runs the
+Loop power at 600 MHz was 1.97 mW at ss_hot and 2.51 mW at ff_cold; the row holds at tt only. In the same runs the
 loop took 129, 149 and 99 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and 79,
 109 and 109 at 300 MHz, and vctrl settled at 0.51, 0.64 and 0.45 V at 600 MHz.
 
@@ -78,7 +68,8 @@ rows themselves wait for the model.
 
 ## Block benches
 
-Own rows of the project, from the same CI run. Every one is met at the three corners.
+Own rows of the project, from the CI run of the commit "Continuous-clock line bench with the short-pulse rows, unmet and listed; provenance of figures in the docs". Every one is met at the three corners except the two linecont rows, which stand unmet in
+signoff/pending.
 
 | row | figure | limit | tt; ss_hot; ff_cold |
 |---|---|---|---|
@@ -119,16 +110,20 @@ Own rows of the project, from the same CI run. Every one is met at the three cor
 | clkmon_recovery | clkmon.recovery_ns | <= 2 ns | tt 0.521; ss_hot 0.784; ff_cold 0.355 |
 | clkmon_quiet_300 | clkmon.lost_peak_300_pct | <= 10 % of vdd | tt 0.00202; ss_hot 0.00137; ff_cold 0.00284 |
 | clkmon_quiet_600 | clkmon.lost_peak_600_pct | <= 10 % of vdd | tt 0.00165; ss_hot 0.00136; ff_cold 0.002 |
+| line_short_pulse_40 | linecont.duty40_fb_pct | >= 30 % | tt 6.5; ss_hot 0.307; ff_cold 1.38 (unmet) |
+| line_short_pulse_60 | linecont.duty60_fb_pct | <= 70 % | tt 87.7; ss_hot 74.3; ff_cold 93.8 (unmet) |
 | tapbuf_edge | tapbuf.edge_max_ps | <= 100 ps | tt 55.5; ss_hot 83.5; ff_cold 36.1 |
 
 ## Run time
 
-Seconds a run in the CI run above, from each run's deck and log times. The runs shared 8 cores
+Seconds a run in the CI run named above (the linecont row from the later run; the other runs
+were the same deck and cells), from each run's deck and log times. The runs shared 8 cores
 eight at a time, so each had about one core, and the seconds are close to CPU seconds.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | line | 109 | 132 | 97 |
+| linecont | 105 | 110 | 124 |
 | vcbias | 6 | 6 | 6 |
 | cp | 50 | 48 | 53 |
 | bias | 4 | 3 | 4 |
@@ -143,7 +138,7 @@ eight at a time, so each had about one core, and the seconds are close to CPU se
 | loop, 300 MHz | 539 | 575 | 722 |
 | loop, ss_hot mismatch samples | | 467 to 597 | |
 
-The whole CI run took 20 minutes on 8 cores (137 CPU minutes), the planted fault included.
+The whole CI run took 18 minutes on 8 cores (127 CPU minutes), the planted fault included.
 The loop deck takes 8 to 12 CPU minutes a run, over the 6 minutes it was meant to fit; the
 device count (about 1,100 transistors, 450 of them in phsamp and harmdet) sets it.
 
