@@ -116,8 +116,8 @@ signoff/pending.
 
 ## Run time
 
-Seconds a run in the CI run named above (the linecont row from the later run; the other runs
-were the same deck and cells), from each run's deck and log times. The runs shared 8 cores
+Seconds a run, from each run's deck and log times: linecont from the CI run named above, the
+other benches from the CI run before it, on the same decks and cells. The runs shared 8 cores
 eight at a time, so each had about one core, and the seconds are close to CPU seconds.
 
 | bench | tt | ss_hot | ff_cold |
