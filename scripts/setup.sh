@@ -15,6 +15,17 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get install -y -qq "${missing[@]}"
 fi
 
+# LOGIC SIMULATORS
+# The machine image carries newer Verilator and Icarus builds on PATH; Debian's packages
+# serve where they are missing.
+logic=()
+command -v verilator >/dev/null || logic+=(verilator)
+command -v iverilog >/dev/null || logic+=(iverilog)
+if [ ${#logic[@]} -gt 0 ]; then
+  apt-get update -qq
+  apt-get install -y -qq "${logic[@]}"
+fi
+
 # TOOLS THAT COME WITH THE MACHINE
 # ngspice, signoff and the IHP SG13G2 kit are part of the machine image and have no package.
 for tool in ngspice signoff; do

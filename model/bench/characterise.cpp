@@ -1,0 +1,581 @@
+#include "characterise.h"
+
+#include "meas.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <numeric>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace bench {
+
+namespace {
+
+const std::vector<double> line_levels = {0.35, 0.44, 0.53, 0.62, 0.71, 0.80};
+constexpr int pulse_steps = 5;
+constexpr int kicks = 8;
+constexpr double kick_amp = 20e-6;      // 0.5 fC in 25 ps, about 1 % of a switching node's charge
+constexpr double f_lock = 600e6;
+constexpr double f_slow = 300e6;
+constexpr double pi = 3.14159265358979;
+
+[[noreturn]] void fail(const std::string& what)
+{
+    throw std::runtime_error(what);
+}
+
+std::vector<meas::Plot> plots(const std::string& path, size_t count)
+{
+    std::vector<meas::Plot> all = meas::read_raw(path);
+    if (all.size() != count)
+        fail(path + ": " + std::to_string(all.size()) + " plots where " + std::to_string(count) + " were written");
+    return all;
+}
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at)
+{
+    if (x.size() < 2 || at < std::min(x.front(), x.back()) || at > std::max(x.front(), x.back()))
+        fail("interpolation at " + format(at) + " outside the table");
+    bool rising = x.back() > x.front();
+    for (size_t i = 1; i < x.size(); ++i) {
+        double a = x[i - 1], b = x[i];
+        if ((rising && at >= a && at <= b) || (!rising && at <= a && at >= b))
+            return b == a ? y[i] : y[i - 1] + (at - a) / (b - a) * (y[i] - y[i - 1]);
+    }
+    fail("interpolation at " + format(at) + " found no segment");
+}
+
+double first(const std::vector<double>& times, const std::string& what)
+{
+    if (times.empty())
+        fail(what);
+    return times.front();
+}
+
+double mean(const std::vector<double>& x)
+{
+    if (x.empty())
+        fail("mean of an empty list");
+    return std::accumulate(x.begin(), x.end(), 0.0) / x.size();
+}
+
+// Least squares of S = W + K/f, weighted by 1/S^2 so every point counts alike, over 10 kHz to
+// 300 MHz. A term that comes out negative is dropped and the other refitted.
+NoiseFit fit(const std::vector<double>& f, const std::vector<double>& s, const std::string& what)
+{
+    double a11 = 0, a12 = 0, a22 = 0, b1 = 0, b2 = 0;
+    int used = 0;
+    for (size_t i = 0; i < f.size(); ++i) {
+        if (f[i] < 9.9e3 || f[i] > 3.01e8)
+            continue;
+        if (!std::isfinite(s[i]) || s[i] < 0)
+            fail(what + ": density " + format(s[i]) + " at " + format(f[i]) + " Hz");
+        if (s[i] == 0)
+            continue;
+        double w = 1 / (s[i] * s[i]), x = 1 / f[i];
+        a11 += w;
+        a12 += w * x;
+        a22 += w * x * x;
+        b1 += w * s[i];
+        b2 += w * x * s[i];
+        ++used;
+    }
+    if (used < 5)
+        fail(what + ": fewer than 5 points between 10 kHz and 300 MHz");
+    NoiseFit result;
+    double det = a11 * a22 - a12 * a12;
+    result.white = (b1 * a22 - b2 * a12) / det;
+    result.flicker = (a11 * b2 - a12 * b1) / det;
+    if (result.white < 0) {
+        result.white = 0;
+        result.flicker = b2 / a22;
+    } else if (result.flicker < 0) {
+        result.flicker = 0;
+        result.white = b1 / a11;
+    }
+    return result;
+}
+
+// Density in A^2/Hz or V^2/Hz from an onoise_spectrum plot (V/sqrt(Hz)).
+std::vector<double> density(const meas::Plot& plot)
+{
+    const std::vector<double>& v = plot["onoise_spectrum"];
+    std::vector<double> s(v.size());
+    for (size_t i = 0; i < v.size(); ++i)
+        s[i] = v[i] * v[i];
+    return s;
+}
+
+std::string bits(int band, double vdd, int bit)
+{
+    return format(((band >> bit) & 1) * vdd);
+}
+
+// Integral of y over x by trapezoids, x sorted.
+double trapezoid(const std::vector<double>& x, const std::vector<double>& y)
+{
+    double sum = 0;
+    for (size_t i = 1; i < x.size(); ++i)
+        sum += 0.5 * (y[i] + y[i - 1]) * (x[i] - x[i - 1]);
+    return sum;
+}
+
+// CONTROL CAPACITOR SIZE
+void read_cctrl(const std::string& root, Characterisation& c)
+{
+    std::ifstream in(root + "/spice/dewtap.spice");
+    if (!in)
+        fail("cannot read spice/dewtap.spice");
+    std::string line;
+    static const std::regex instance(R"(^XCctrl\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+))", std::regex::icase);
+    while (std::getline(in, line)) {
+        std::smatch found;
+        if (std::regex_search(line, found, instance)) {
+            c.cctrl_w = found[1];
+            c.cctrl_l = found[2];
+            return;
+        }
+    }
+    fail("spice/dewtap.spice has no XCctrl cap_cmim instance with w= and l=");
+}
+
+// LINE TABLE
+void read_line(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 8 * line_levels.size());
+    double half = 0.5 * c.vdd;
+    c.levels = line_levels;
+    for (int b = 0; b < 8; ++b) {
+        c.band_delay[b].clear();
+        for (size_t k = 0; k < line_levels.size(); ++k) {
+            const meas::Plot& p = all[b * line_levels.size() + k];
+            std::string where = "band " + std::to_string(b) + " at " + format(line_levels[k]) + " V";
+            double tr = first(meas::crossings(p.scale(), p["v(ref)"], half, meas::Edge::rise), "ref never rose, " + where);
+            double tf = first(meas::crossings(p.scale(), p["v(fb)"], half, meas::Edge::rise), "fb never rose, " + where);
+            c.band_delay[b].push_back(tf - tr);
+        }
+        for (size_t k = 1; k < line_levels.size(); ++k)
+            if (!(c.band_delay[b][k] < c.band_delay[b][k - 1]))
+                fail("band " + std::to_string(b) + " does not speed up with vctrl between " + format(line_levels[k - 1]) +
+                     " and " + format(line_levels[k]) + " V");
+    }
+}
+
+// The slowest band still short of the period at vpre, as the band search keeps it.
+int kept_band(const Characterisation& c, double period)
+{
+    int kept = -1;
+    for (int b = 0; b < 8; ++b)
+        if (band_delay_at(c, b, c.vpre) < period)
+            kept = b;
+    if (kept < 0)
+        fail("no band is short of " + format(period * 1e9) + " ns at vpre " + format(c.vpre) + " V");
+    return kept;
+}
+
+double lock_level(const Characterisation& c, int band, double period)
+{
+    const std::vector<double>& d = c.band_delay[band];
+    if (period > d.front() || period < d.back())
+        fail("band " + std::to_string(band) + " cannot delay " + format(period * 1e9) + " ns inside the window");
+    return interpolate(d, c.levels, period);
+}
+
+// PUMP, BIAS AND DETECTOR
+void read_blocks(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 5);
+    double half = 0.5 * c.vdd;
+
+    const meas::Plot& ac = all[0];
+    if (!ac.complex || ac.imag.size() < 2 || ac.imag[1].empty())
+        fail(raw + ": the control capacitor's plot is not complex");
+    c.cctrl = std::fabs(ac.imag[1][0]) / (2 * pi * ac.scale()[0]);
+    if (!(c.cctrl > 0.1e-12 && c.cctrl < 10e-12))
+        fail("control capacitance " + format(c.cctrl) + " F is not believable");
+
+    const meas::Plot& up = all[1];
+    const meas::Plot& down = all[2];
+    c.vpre = up["v(vpre)"][0];
+    std::vector<double> iu = up["i(vam)"], id = down["i(vam)"], ru = up["i(vn)"], rd = down["i(vn)"];
+    const std::vector<double>& vu = up["v(vpump)"];
+    const std::vector<double>& vd = down["v(vpump)"];
+    std::vector<double> alpha_up(vu.size()), alpha_down(vd.size());
+    for (size_t k = 0; k < vu.size(); ++k) {
+        id[k] = -id[k];
+        if (!(-ru[k] > 0 && -rd[k] > 0))
+            fail("the line's reference current is not positive in the pump sweep");
+        alpha_up[k] = iu[k] / -ru[k];
+        alpha_down[k] = id[k] / -rd[k];
+    }
+    c.pump_levels.clear();
+    c.pump_up.clear();
+    c.pump_down.clear();
+    for (int k = 0; k < 10; ++k) {
+        double v = 0.35 + 0.05 * k;
+        c.pump_levels.push_back(v);
+        c.pump_up.push_back(interpolate(vu, iu, v));
+        c.pump_down.push_back(interpolate(vd, id, v));
+    }
+    double up_mid = interpolate(vu, iu, 0.575), down_mid = interpolate(vd, id, 0.575);
+    if (!(up_mid > 1e-6 && down_mid > 1e-6))
+        fail("pump currents at 0.575 V are " + format(up_mid) + " and " + format(down_mid) + " A");
+    c.pump_mismatch = (down_mid - up_mid) / up_mid;
+    c.alpha = interpolate(vu, alpha_up, 0.575);
+    for (double i : c.pump_up)
+        if (!(i > 0))
+            fail("pump up current is not positive inside the window");
+
+    // The pump saturates where its current over the reference has fallen to 90 % of the
+    // mid-window ratio, up at the top and down at the bottom.
+    double up_ratio = c.alpha, down_ratio = interpolate(vd, alpha_down, 0.575);
+    c.vctrl_max = vu.back();
+    for (size_t k = 1; k < vu.size(); ++k)
+        if (vu[k] > 0.575 && alpha_up[k] < 0.9 * up_ratio) {
+            c.vctrl_max = interpolate({alpha_up[k - 1], alpha_up[k]}, {vu[k - 1], vu[k]}, 0.9 * up_ratio);
+            break;
+        }
+    c.vctrl_min = vd.front();
+    for (size_t k = vd.size() - 1; k-- > 0;)
+        if (vd[k] < 0.575 && alpha_down[k] < 0.9 * down_ratio) {
+            c.vctrl_min = interpolate({alpha_down[k + 1], alpha_down[k]}, {vd[k + 1], vd[k]}, 0.9 * down_ratio);
+            break;
+        }
+
+    // vcbias pole, from the starving current's 10 to 90 % time after the step at 3 ns
+    const meas::Plot& step = all[3];
+    const std::vector<double>& t = step.scale();
+    const std::vector<double>& is = step["i(vfb)"];
+    std::vector<double> before, after;
+    for (size_t k = 0; k < t.size(); ++k) {
+        if (t[k] > 2e-9 && t[k] < 3e-9)
+            before.push_back(is[k]);
+        if (t[k] > 15e-9)
+            after.push_back(is[k]);
+    }
+    double i0 = mean(before), i1 = mean(after);
+    if (!(std::fabs(i1 - i0) > 1e-3 * std::fabs(i0)))
+        fail("the starving current did not move after the vctrl step");
+    std::vector<double> norm(t.size());
+    for (size_t k = 0; k < t.size(); ++k)
+        norm[k] = (is[k] - i0) / (i1 - i0);
+    double t10 = first(meas::crossings(t, norm, 0.1, meas::Edge::rise, 3e-9), "starving current never reached 10 %");
+    double t90 = first(meas::crossings(t, norm, 0.9, meas::Edge::rise, 3e-9), "starving current never reached 90 %");
+    c.vcbias_t10_90 = t90 - t10;
+    c.vcbias_tau = c.vcbias_t10_90 / std::log(9.0);
+
+    // detector overlap, the last four cycles of each output
+    std::vector<double> widths[2];
+    const char* names[2] = {"v(pup)", "v(pdn)"};
+    for (int n = 0; n < 2; ++n) {
+        std::vector<double> rises = meas::crossings(t, step[names[n]], half, meas::Edge::rise, 4e-9);
+        std::vector<double> falls = meas::crossings(t, step[names[n]], half, meas::Edge::fall, 4e-9);
+        for (double r : rises) {
+            auto f = std::upper_bound(falls.begin(), falls.end(), r);
+            if (f != falls.end())
+                widths[n].push_back(*f - r);
+        }
+        if (widths[n].size() < 4)
+            fail(std::string("fewer than four ") + names[n] + " pulses in the overlap run");
+        widths[n].erase(widths[n].begin(), widths[n].end() - 4);
+    }
+    c.pfd_overlap = std::min(mean(widths[0]), mean(widths[1]));
+
+    // preset, the time to 63 % of the way from 0.35 V to vpre
+    const meas::Plot& preset = all[4];
+    double target = preset["v(vpre)"].back();
+    double level = 0.35 + (1 - std::exp(-1.0)) * (target - 0.35);
+    c.preset_tau = first(meas::crossings(preset.scale(), preset["v(vpr)"], level, meas::Edge::rise),
+                         "vctrl never rose towards vpre under preset");
+}
+
+// SHORT PULSES
+void read_pulses(const std::string& raw, Characterisation& c, const std::array<double, 2>& stage)
+{
+    std::vector<meas::Plot> all = plots(raw, 4 * pulse_steps);
+    double half = 0.5 * c.vdd;
+    for (int series = 0; series < 4; ++series) {
+        bool high = series % 2 == 0;
+        double shortest = 1e300;
+        for (int n = 0; n < pulse_steps; ++n) {
+            const meas::Plot& p = all[series * pulse_steps + n];
+            std::vector<double> lead = meas::crossings(p.scale(), p["v(ref)"], half, high ? meas::Edge::rise : meas::Edge::fall);
+            std::vector<double> trail = meas::crossings(p.scale(), p["v(ref)"], half, high ? meas::Edge::fall : meas::Edge::rise);
+            std::vector<double> out = meas::crossings(p.scale(), p["v(fb)"], half, meas::Edge::either);
+            if (lead.empty() || trail.empty() || out.size() < 2)
+                continue;
+            shortest = std::min(shortest, trail.front() - lead.front());
+        }
+        if (shortest == 1e300)
+            fail(std::string("no ") + (high ? "high" : "low") + " pulse up to 4 stage delays passed the line at the " +
+                 (series < 2 ? "lock point" : "vpre point"));
+        c.pulse_ratio[series] = shortest / stage[series / 2];
+    }
+    c.min_pulse_ratio = *std::max_element(c.pulse_ratio.begin(), c.pulse_ratio.end());
+}
+
+// IMPULSE SENSITIVITY
+void read_kicks(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 1 + 2 * kicks);
+    double half = 0.5 * c.vdd;
+    auto delay = [&](const meas::Plot& p) {
+        double tr = first(meas::crossings(p.scale(), p["v(ref)"], half, meas::Edge::rise), "ref never rose in the kick run");
+        double tf = first(meas::crossings(p.scale(), p["v(fb)"], half, meas::Edge::rise), "fb never rose in the kick run");
+        return tf - tr;
+    };
+    double base = delay(all[0]);
+    const char* nodes[2] = {"v(xline.xstage2.mid)", "v(xline.n2)"};
+    const char* currents[2] = {"i(vkm)", "i(vko)"};
+    for (int node = 0; node < 2; ++node) {
+        double crossing = first(meas::crossings(all[0].scale(), all[0][nodes[node]], half, meas::Edge::either),
+                                std::string(nodes[node]) + " never switched");
+        std::vector<double> tau, gamma;
+        for (int j = 0; j < kicks; ++j) {
+            const meas::Plot& p = all[1 + node * kicks + j];
+            const std::vector<double>& t = p.scale();
+            const std::vector<double>& i = p[currents[node]];
+            std::vector<double> it(t.size());
+            for (size_t k = 0; k < t.size(); ++k)
+                it[k] = i[k] * t[k];
+            double q = trapezoid(t, i);
+            if (!(q > 0.1e-15))
+                fail("kick " + std::to_string(j) + " on " + nodes[node] + " carried " + format(q) + " C");
+            tau.push_back(trapezoid(t, it) / q - crossing);
+            gamma.push_back((delay(p) - base) / q);
+        }
+        std::vector<double> square(gamma.size());
+        for (size_t k = 0; k < gamma.size(); ++k)
+            square[k] = gamma[k] * gamma[k];
+        (node == 0 ? c.gamma_mid_int : c.gamma_out_int) = trapezoid(tau, gamma);
+        (node == 0 ? c.gamma_mid_sq : c.gamma_out_sq) = trapezoid(tau, square);
+    }
+}
+
+// NOISE SOURCES
+void read_noise(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 7);
+    const meas::Plot& op = all[0];
+    auto slope = [](const std::vector<double>& y, const std::vector<double>& x) { return (y[2] - y[0]) / (x[2] - x[0]); };
+    double in = std::fabs(op["i(vsn)"][1]), ip = std::fabs(op["i(vsp)"][1]);
+    double gn = std::fabs(slope(op["i(vsn)"], op["v(vcn)"])), gp = std::fabs(slope(op["i(vsp)"], op["v(vcp)"]));
+    if (!(in > 1e-7 && ip > 1e-7))
+        fail("the held stages carry " + format(in) + " and " + format(ip) + " A");
+
+    const std::vector<double>& f = all[1].scale();
+    for (int k = 2; k < 7; ++k)
+        if (all[k].scale().size() != f.size())
+            fail(raw + ": the noise plots differ in frequency points");
+    std::vector<double> sn = density(all[1]), sp = density(all[2]), svn = density(all[3]), svp = density(all[4]);
+    std::vector<double> idle = density(all[5]), on = density(all[6]);
+
+    // The held stage's current noise less what vcn or vcp brings, which is the bias's.
+    std::vector<double> own_n(f.size()), own_p(f.size()), bias(f.size());
+    for (size_t k = 0; k < f.size(); ++k) {
+        own_n[k] = std::max(sn[k] - gn * gn * svn[k], 0.0);
+        own_p[k] = std::max(sp[k] - gp * gp * svp[k], 0.0);
+        double frac = 0.5 * (gn / in * std::sqrt(svn[k]) + gp / ip * std::sqrt(svp[k]));
+        bias[k] = frac * frac;
+    }
+    c.stage_n = fit(f, own_n, "stage nmos current noise");
+    c.stage_p = fit(f, own_p, "stage pmos current noise");
+    c.vcn = fit(f, svn, "vcn noise");
+    c.vcp = fit(f, svp, "vcp noise");
+    c.pump_idle = fit(f, idle, "idle pump noise");
+    c.pump_on = fit(f, on, "pump noise with both halves on");
+    c.noise_bias = fit(f, bias, "fractional bias noise");
+}
+
+// Stage and control-node noise as sequences sampled once a reference cycle at 600 MHz.
+void combine_noise(Characterisation& c)
+{
+    // The mid node is pulled down by a half-width copy of the output's nmos starving device,
+    // at the same current density, so it carries half its noise.
+    double white = 0.5 * (0.5 * c.stage_n.white) * c.gamma_mid_sq + 0.5 * c.stage_p.white * c.gamma_out_sq;
+    c.noise_stage.white = 2 * white / f_lock;
+    c.noise_stage.flicker = 0.5 * c.stage_n.flicker * c.gamma_mid_int * c.gamma_mid_int +
+                            c.stage_p.flicker * c.gamma_out_int * c.gamma_out_int;
+
+    double period = 1 / f_lock, on = std::min(c.pfd_overlap, period), off = period - on;
+    double charge = 0.5 * c.pump_on.white * on + 0.5 * c.pump_idle.white * off;
+    c.noise_vctrl.white = 2 * charge / (c.cctrl * c.cctrl * f_lock);
+    c.noise_vctrl.flicker = (c.pump_on.flicker * on * on + c.pump_idle.flicker * off * off) / (c.cctrl * c.cctrl);
+}
+
+} // namespace
+
+double band_delay_at(const Characterisation& c, int band, double v)
+{
+    return interpolate(c.levels, c.band_delay[band], v);
+}
+
+double level_for_delay(const Characterisation& c, int band, double delay)
+{
+    const std::vector<double>& d = c.band_delay[band];
+    if (delay >= d.front())
+        return c.levels.front();
+    if (delay <= d.back())
+        return c.levels.back();
+    return interpolate(d, c.levels, delay);
+}
+
+Characterisation characterise(const Setup& setup)
+{
+    Characterisation c;
+    c.corner = setup.corner;
+    c.vdd = setup.vdd;
+    read_cctrl(setup.root, c);
+    prepare_folder(setup);
+    double cpu0 = child_cpu_seconds();
+
+    // LEVELS
+    std::ostringstream levels;
+    for (size_t k = 0; k < line_levels.size(); ++k)
+        levels << "let volts[" << k << "] = " << format(line_levels[k]) << "\n";
+    std::vector<Job> opening = {
+        {"line", {{"NLEVELS", std::to_string(line_levels.size())}, {"LEVELS", levels.str()}}},
+        {"blocks", {{"CW", c.cctrl_w}, {"CL", c.cctrl_l}, {"VSWEEP", format(setup.vdd - 0.05)}}},
+    };
+    std::vector<std::string> raws = run_decks(setup, opening);
+    read_line(raws[0], c);
+    read_blocks(raws[1], c);
+
+    // POINTS
+    c.band_600 = kept_band(c, 1 / f_lock);
+    c.band_300 = kept_band(c, 1 / f_slow);
+    c.vctrl_600 = lock_level(c, c.band_600, 1 / f_lock);
+    double band1_level = level_for_delay(c, 1, 1 / f_lock);
+    std::array<double, 2> stage = {band_delay_at(c, 1, band1_level) / 4, band_delay_at(c, c.band_300, c.vpre) / 4};
+
+    std::vector<Job> closing = {
+        {"pulse", {{"BAND1", "1"}, {"VCTRL1", format(band1_level)}, {"STAGE1", format(stage[0])},
+                   {"BAND2", std::to_string(c.band_300)}, {"VCTRL2", format(c.vpre)}, {"STAGE2", format(stage[1])},
+                   {"STEPS", std::to_string(pulse_steps)}}},
+        {"kick", {{"VCTRL1", format(c.vctrl_600)}, {"CW", c.cctrl_w}, {"CL", c.cctrl_l},
+                  {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
+                  {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"KICKS", std::to_string(kicks)}, {"AMP", format(kick_amp)}}},
+        {"noise", {{"VCTRL1", format(c.vctrl_600)}, {"VLOW", format(c.vctrl_600 - 0.005)},
+                   {"VHIGH", format(c.vctrl_600 + 0.0051)}, {"CW", c.cctrl_w}, {"CL", c.cctrl_l},
+                   {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
+                   {"BIT2", bits(c.band_600, setup.vdd, 2)}}},
+    };
+    raws = run_decks(setup, closing);
+    read_pulses(raws[0], c, stage);
+    read_kicks(raws[1], c);
+    read_noise(raws[2], c);
+    combine_noise(c);
+
+    c.cpu_s = child_cpu_seconds() - cpu0;
+    return c;
+}
+
+std::string parameter_file(const Characterisation& c, const std::string& run)
+{
+    std::ostringstream out;
+    out << "# generated by build/model/dewtap_bench model: " << run << "\n";
+    out << "corner " << c.corner << "\n";
+    out << "vdd " << format(c.vdd) << "\n\n";
+
+    out << "# line bench of the model, ref to fb, isolated rising edges\n";
+    for (int b = 0; b < 8; ++b) {
+        out << "band_delay " << b;
+        for (size_t k = 0; k < c.levels.size(); ++k)
+            out << " " << format(c.levels[k]) << " " << format(c.band_delay[b][k]);
+        out << "\n";
+    }
+    out << "\n# pump on the line's bias, DC, output at the line's vctrl\n";
+    out << "pump_current";
+    for (size_t k = 0; k < c.pump_levels.size(); ++k)
+        out << " " << format(c.pump_levels[k]) << " " << format(c.pump_up[k]);
+    out << "\n";
+    out << "pump_mismatch " << format(c.pump_mismatch) << "\n";
+    out << "vctrl_min " << format(c.vctrl_min) << "   # down current over the reference at 90 % of its mid-window ratio\n";
+    out << "vctrl_max " << format(c.vctrl_max) << "   # up current over the reference at 90 % of its mid-window ratio\n";
+    out << "pfd_overlap " << format(c.pfd_overlap) << "   # pfd at zero phase error, 600 MHz\n";
+    out << "cctrl " << format(c.cctrl) << "   # XCctrl cap_cmim w=" << c.cctrl_w << " l=" << c.cctrl_l << ", AC at 100 MHz\n";
+    out << "vcbias_tau " << format(c.vcbias_tau) << "   # 10 to 90 % time of the starving current over ln 9\n";
+    out << "min_pulse_ratio " << format(c.min_pulse_ratio) << "   # shortest pulse at ref that reaches fb, over D/4\n";
+    out << "vpre " << format(c.vpre) << "\n";
+    out << "preset_tau " << format(c.preset_tau) << "   # 63 % of the way from 0.35 V to vpre\n";
+
+    out << "\n# not simulated by the model bench\n";
+    static const std::map<std::string, double> window = {{"tt", 135e-12}, {"ss_hot", 145e-12}, {"ff_cold", 125e-12}};
+    static const std::map<std::string, double> timeout = {{"tt", 10.1e-9}, {"ss_hot", 12.5e-9}, {"ff_cold", 8.1e-9}};
+    auto corner_value = [&](const std::map<std::string, double>& table, const std::string& what) {
+        auto it = table.find(c.corner);
+        if (it == table.end())
+            fail("no " + what + " figure for corner " + c.corner);
+        return it->second;
+    };
+    out << "window_half " << format(corner_value(window, "phsamp window")) << "   # CI phsamp bench, smaller of window_early_ps and window_late_ps\n";
+    out << "vmon_low 0.35   # the plan's value, vmon is not built\n";
+    out << "vmon_high 0.80   # the plan's value, vmon is not built\n";
+    out << "vmon_hyst 0.01   # the plan's value, vmon is not built\n";
+    out << "harm_threshold 0.375   # the plan's value, 3/8 vdd\n";
+    out << "harm_tau 19e-9   # spice/harmdet.spice, 50 kohm against 380 fF\n";
+    out << "clkmon_timeout " << format(corner_value(timeout, "clkmon timeout")) << "   # CI clkmon bench, timeout_min_ns\n";
+    out << "dca_step 0.004   # the plan's value, dca is not built\n";
+    out << "duty_tau1 15e-9   # the plan's value, dutydet is not built\n";
+    out << "duty_tau2 15e-9   # the plan's value, dutydet is not built\n";
+    out << "duty_offset 0.005   # the plan's value, dutydet and sacmp are not built\n";
+    out << "input_jitter 1.5e-12   # the plan's receiver budget, rx noise is not simulated\n";
+
+    out << "\n# noise estimate at the 600 MHz lock point, band " << c.band_600 << " at " << format(c.vctrl_600) << " V\n";
+    out << "noise_stage " << format(c.noise_stage.white) << " " << format(c.noise_stage.flicker) << "\n";
+    out << "noise_bias " << format(c.noise_bias.white) << " " << format(c.noise_bias.flicker) << "\n";
+    out << "noise_vctrl " << format(c.noise_vctrl.white) << " " << format(c.noise_vctrl.flicker) << "\n";
+    return out.str();
+}
+
+std::vector<std::pair<std::string, double>> measured_figures(const Characterisation& c)
+{
+    std::vector<std::pair<std::string, double>> out;
+    for (int b = 0; b < 8; ++b) {
+        out.push_back({"d" + std::to_string(b) + "_035_ns", c.band_delay[b].front() * 1e9});
+        out.push_back({"d" + std::to_string(b) + "_080_ns", c.band_delay[b].back() * 1e9});
+    }
+    out.push_back({"band_600", double(c.band_600)});
+    out.push_back({"band_300", double(c.band_300)});
+    out.push_back({"vctrl_600_v", c.vctrl_600});
+    out.push_back({"pump_up_035_ua", c.pump_up.front() * 1e6});
+    out.push_back({"pump_up_080_ua", c.pump_up.back() * 1e6});
+    out.push_back({"pump_mismatch_pct", c.pump_mismatch * 100});
+    out.push_back({"pump_alpha", c.alpha});
+    out.push_back({"vctrl_min_v", c.vctrl_min});
+    out.push_back({"vctrl_max_v", c.vctrl_max});
+    out.push_back({"cctrl_pf", c.cctrl * 1e12});
+    out.push_back({"vpre_v", c.vpre});
+    out.push_back({"preset_tau_ns", c.preset_tau * 1e9});
+    out.push_back({"vcbias_t10_90_ns", c.vcbias_t10_90 * 1e9});
+    out.push_back({"pfd_overlap_ps", c.pfd_overlap * 1e12});
+    out.push_back({"pulse_ratio_lock_high", c.pulse_ratio[0]});
+    out.push_back({"pulse_ratio_lock_low", c.pulse_ratio[1]});
+    out.push_back({"pulse_ratio_vpre_high", c.pulse_ratio[2]});
+    out.push_back({"pulse_ratio_vpre_low", c.pulse_ratio[3]});
+    out.push_back({"min_pulse_ratio", c.min_pulse_ratio});
+    out.push_back({"stage_in2_white", c.stage_n.white});
+    out.push_back({"stage_in2_flicker", c.stage_n.flicker});
+    out.push_back({"stage_ip2_white", c.stage_p.white});
+    out.push_back({"stage_ip2_flicker", c.stage_p.flicker});
+    out.push_back({"pump_idle_in2_white", c.pump_idle.white});
+    out.push_back({"pump_idle_in2_flicker", c.pump_idle.flicker});
+    out.push_back({"pump_on_in2_white", c.pump_on.white});
+    out.push_back({"pump_on_in2_flicker", c.pump_on.flicker});
+    out.push_back({"gamma_mid_area_ps_per_ua", c.gamma_mid_int * 1e12 * 1e-6});
+    out.push_back({"gamma_out_area_ps_per_ua", c.gamma_out_int * 1e12 * 1e-6});
+    out.push_back({"noise_stage_white", c.noise_stage.white});
+    out.push_back({"noise_stage_flicker", c.noise_stage.flicker});
+    out.push_back({"noise_bias_white", c.noise_bias.white});
+    out.push_back({"noise_bias_flicker", c.noise_bias.flicker});
+    out.push_back({"noise_vctrl_white", c.noise_vctrl.white});
+    out.push_back({"noise_vctrl_flicker", c.noise_vctrl.flicker});
+    out.push_back({"charac_cpu_s", c.cpu_s});
+    return out;
+}
+
+}

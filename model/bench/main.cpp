@@ -1,0 +1,120 @@
+#include "agree.h"
+#include "characterise.h"
+#include "spice_run.h"
+
+#include "model.h"
+#include "params.h"
+
+#include <cmath>
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace {
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+constexpr double f_lock = 600e6;
+constexpr int agree_cycles = 100;
+
+std::string run_line(const bench::Setup& setup, const std::string& mode)
+{
+    std::time_t now = std::time(nullptr);
+    char date[32];
+    std::strftime(date, sizeof date, "%Y-%m-%d %H:%M UTC", std::gmtime(&now));
+    return "signoff bench " + mode + ", corner " + setup.corner + ", run " + date;
+}
+
+Figures model_figures(const model::Params& p)
+{
+    model::KtRange kt = model::kt_range(p);
+    model::LockResult lock = model::lock_cycles(p);
+    model::JitterResult jitter = model::jitter(p, f_lock);
+
+    Figures out = {
+        {"kt_min", kt.min},
+        {"kt_max", kt.max},
+        {"kt_min_band", double(kt.band_min)},
+        {"kt_min_fref_mhz", kt.fref_min * 1e-6},
+        {"kt_max_band", double(kt.band_max)},
+        {"kt_max_fref_mhz", kt.fref_max * 1e-6},
+        {"lock_cycles", double(lock.cycles)},
+        {"lock_all_locked", lock.all_locked ? 1.0 : 0.0},
+        {"jitter_rms_ps", jitter.rms_ps},
+        {"jitter_stage_ps", jitter.stage_ps},
+        {"jitter_bias_ps", jitter.bias_ps},
+        {"jitter_vctrl_ps", jitter.vctrl_ps},
+        {"jitter_input_ps", jitter.input_ps},
+    };
+    std::cout << "worst lock case: " << lock.worst_case << (lock.all_locked ? "" : " (did not lock)") << "\n";
+    return out;
+}
+
+Figures agree_figures(const bench::Setup& setup, const bench::Characterisation& c, const model::Params& p)
+{
+    // Start with the line a fifth of a period too fast, on the band that the search keeps.
+    double period = 1 / f_lock;
+    int band = c.band_600;
+    double start = bench::level_for_delay(c, band, 0.8 * period);
+
+    bench::LoopRun loop = bench::transistor_step(setup.root, setup.dir, setup.header, setup.netlist, f_lock, band, start,
+                                                 agree_cycles);
+    std::vector<double> response = model::step_response(p, f_lock, band, start, agree_cycles);
+    if (loop.error_s.empty() || response.empty())
+        throw std::runtime_error("the transistor loop or the model gave no cycles");
+    double agreement = model::agreement_pct(response, loop.error_s);
+
+    return {
+        {"step_error_pct", agreement},
+        {"start_error_model_ps", response.front() * 1e12},
+        {"start_error_transistors_ps", loop.error_s.front() * 1e12},
+        {"start_error_transistors_pct", 100 * loop.error_s.front() / period},
+        {"cycles", double(std::min(response.size(), loop.error_s.size()))},
+        {"band", double(band)},
+        {"vctrl_start_v", start},
+        {"vctrl_end_v", loop.vctrl_end},
+        {"loop_cpu_s", loop.cpu_s},
+    };
+}
+
+} // namespace
+
+int main(int argc, char** argv)
+{
+    std::string mode = argc == 2 ? argv[1] : "";
+    if (mode != "model" && mode != "agree") {
+        std::cerr << "usage: dewtap_bench model|agree (as a signoff command bench)\n";
+        return 2;
+    }
+    try {
+        bench::Setup setup = bench::setup_from_environment();
+        bench::Characterisation c = bench::characterise(setup);
+        std::string path = setup.dir + "/params.txt";
+        {
+            std::ofstream out(path);
+            out << bench::parameter_file(c, run_line(setup, mode));
+            if (!out)
+                throw std::runtime_error("cannot write " + path);
+        }
+        model::Params p = model::load_params(path);
+
+        Figures figures = mode == "model" ? model_figures(p) : agree_figures(setup, c, p);
+        for (const auto& [name, value] : bench::measured_figures(c))
+            figures.push_back({name, value});
+        for (const auto& [name, value] : figures) {
+            if (!std::isfinite(value))
+                throw std::runtime_error(name + " is not a number");
+        }
+        for (const auto& [name, value] : figures)
+            std::cout << name << " = " << bench::format(value) << "\n";
+    } catch (const std::exception& error) {
+        std::cerr << "dewtap_bench " << mode << ": " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

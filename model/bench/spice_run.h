@@ -1,0 +1,39 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace bench {
+
+struct Setup {
+    std::string root;     // project root, where the decks' templates live
+    std::string dir;      // $SIGNOFF_DIR
+    std::string header;   // $SIGNOFF_HEADER
+    std::string netlist;  // $SIGNOFF_NETLIST
+    std::string corner;   // $SIGNOFF_CORNER
+    double vdd = 0;       // $SIGNOFF_VDD
+};
+
+// From the environment that signoff gives a command; throws on a missing or malformed entry.
+Setup setup_from_environment();
+
+// The kit's .spiceinit beside the decks, and kit.spice with the standard cells that the
+// decks use and the netlist does not define.
+void prepare_folder(const Setup& setup);
+
+struct Job {
+    std::string name;                              // benches/model/NAME.sp, NAME.raw
+    std::map<std::string, std::string> values;     // @KEY@ replacements beyond the common ones
+};
+
+// Fills each template, runs ngspice on it in the work folder, two at a time, and returns the
+// raw file's path for each. Throws when a run exits non-zero, prints an error or leaves no raw.
+std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs);
+
+// CPU seconds that the finished ngspice runs of this process used.
+double child_cpu_seconds();
+
+std::string format(double value);
+
+}

@@ -1,0 +1,51 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace model {
+
+struct Curve {
+    std::vector<double> x, y;
+
+    double at(double v) const;     // linear, clamped at the ends
+    double slope(double v) const;  // of the segment that holds v
+};
+
+struct Noise {
+    double white = 0, flicker = 0; // S(f) = white + flicker / f
+};
+
+struct Params {
+    std::string corner;
+    double vdd = 0;
+    std::array<Curve, 8> band_delay;
+    Curve pump_current;
+    double pump_mismatch = 0;
+    double pfd_overlap = 0;
+    double cctrl = 0;
+    double vcbias_tau = 0;
+    double min_pulse_ratio = 0;
+    double vpre = 0, preset_tau = 0;
+    double vctrl_min = 0, vctrl_max = 0;
+    double window_half = 0;
+    double vmon_low = 0, vmon_high = 0, vmon_hyst = 0;
+    double harm_threshold = 0, harm_tau = 0;
+    double clkmon_timeout = 0;
+    double dca_step = 0;
+    double duty_tau1 = 0, duty_tau2 = 0, duty_offset = 0;
+    double input_jitter = 0;
+    Noise noise_stage, noise_bias, noise_vctrl;
+
+    // VARIANTS (not in the file format)
+    std::array<double, 8> pulse_ratio_band{}; // per band, all set from min_pulse_ratio on load
+    bool stage0_tracks = true;                // false holds stage 0 at its delay at vpre
+
+    double delay(int band, double v) const { return band_delay[band].at(v); }
+};
+
+Params load_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& origin);
+
+} // namespace model

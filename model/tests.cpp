@@ -1,0 +1,416 @@
+#include "model.h"
+#include "pump.h"
+#include "sim.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(const std::string& name, const std::function<std::string()>& body)
+{
+    std::string why;
+    try {
+        why = body();
+    } catch (const std::exception& error) {
+        why = std::string("exception: ") + error.what();
+    }
+    if (why.empty()) {
+        ++passed;
+        std::printf("test %s: pass\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("test %s: FAIL: %s\n", name.c_str(), why.c_str());
+    }
+}
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+// IDEAL LOOP
+// Every band has D = T - kvcdl (v - 0.6 V), the pump current is flat, and nothing else moves,
+// so KT = kvcdl Icp / Cctrl exactly.
+constexpr double fref = 500e6, period = 1 / fref, kvcdl = 2e-9, v_lock = 0.6;
+
+std::string ideal_text(double kt)
+{
+    double current = kt * 1e-12 / kvcdl;
+    std::ostringstream text;
+    text << "# ideal loop for the model tests\ncorner ideal\nvdd 1.2\n";
+    for (int b = 0; b < 8; ++b) {
+        text << "band_delay " << b;
+        for (double v = 0.30; v < 0.91; v += 0.1)
+            text << " " << v << " " << period - kvcdl * (v - v_lock);
+        text << "\n";
+    }
+    text << "pump_current";
+    for (double v = 0.30; v < 0.91; v += 0.1)
+        text << " " << v << " " << current;
+    text << "\npump_mismatch 0\npfd_overlap 0\ncctrl 1e-12\nvcbias_tau 0\nmin_pulse_ratio 0.2\n"
+            "vpre 0.6\npreset_tau 20e-9\nvctrl_min 0.1\nvctrl_max 1.1\nwindow_half 140e-12\n"
+            "vmon_low 0.35\nvmon_high 0.8\nvmon_hyst 0.01\nharm_threshold 0.375\nharm_tau 30e-9\n"
+            "clkmon_timeout 10e-9\ndca_step 0.004\nduty_tau1 15e-9\nduty_tau2 15e-9\nduty_offset 0\n"
+            "input_jitter 0\nnoise_stage 0 0\nnoise_bias 0 0\nnoise_vctrl 0 0\n";
+    return text.str();
+}
+
+Params ideal(double kt, bool stage0_tracks = false)
+{
+    Params p = parse_params(ideal_text(kt), "ideal");
+    p.stage0_tracks = stage0_tracks;
+    return p;
+}
+
+Params plan()
+{
+    return load_params("tests/cases/params/plan.txt");
+}
+
+// Locked run with noise, open loop controls, rms of the phase error after the settling
+double locked_rms(const Params& p, double mhz, int band, double vctrl, long cycles, uint64_t seed)
+{
+    Scenario s;
+    s.clock = {{0, mhz * 1e6, 0.5}};
+    s.use_logic = false;
+    s.noise = true;
+    s.band = band;
+    s.vctrl_start = vctrl;
+    s.max_cycles = cycles;
+    s.seed = seed;
+    Trace trace = simulate(p, s);
+
+    const size_t skip = 3000;
+    if (trace.phase_error.size() < skip + 1000)
+        throw std::runtime_error("too few comparisons");
+    double sum = 0, squares = 0;
+    size_t n = 0;
+    for (size_t i = skip; i < trace.phase_error.size(); ++i, ++n) {
+        sum += trace.phase_error[i];
+        squares += trace.phase_error[i] * trace.phase_error[i];
+    }
+    double mean = sum / n;
+    return std::sqrt(squares / n - mean * mean);
+}
+
+std::vector<double> step(const Params& p, double error, int cycles)
+{
+    return step_response(p, fref, 0, v_lock - error / kvcdl, cycles);
+}
+
+std::string replace_line(const std::string& text, const std::string& start, const std::string& with)
+{
+    std::istringstream input(text);
+    std::ostringstream output;
+    bool found = false;
+    for (std::string line; std::getline(input, line);) {
+        if (!found && line.rfind(start, 0) == 0) {
+            found = true;
+            if (!with.empty())
+                output << with << "\n";
+            continue;
+        }
+        output << line << "\n";
+    }
+    if (!found)
+        throw std::runtime_error("no line starts with " + start);
+    return output.str();
+}
+
+std::string expect_error(const std::string& text, const std::string& key)
+{
+    try {
+        parse_params(text, "case");
+    } catch (const std::runtime_error& error) {
+        std::string message = error.what();
+        if (message.find(key) == std::string::npos)
+            return "message does not name " + key + ": " + message;
+        return "";
+    }
+    return "accepted";
+}
+
+} // namespace
+
+int main()
+{
+    // CLOSED-FORM JITTER
+    // e[n+1] = (1 - KT) e[n] + KVCDL v[n] gives sigma_e^2 = (KVCDL sigma_v)^2 / (KT (2 - KT)).
+    for (double kt : {0.05, 0.5}) {
+        check(format("vctrl_noise_closed_form_kt_%.2f", kt), [kt] {
+            Params p = ideal(kt);
+            const double sigma_v = 1e-3;
+            p.noise_vctrl.white = sigma_v * sigma_v / (fref / 2);
+            double expected = kvcdl * sigma_v / std::sqrt(kt * (2 - kt));
+            double measured = locked_rms(p, fref / 1e6, 0, v_lock, 200000, 3);
+            double error = measured / expected - 1;
+            if (std::fabs(error) > 0.03)
+                return format("rms %.3f ps against %.3f ps closed form (%.1f %%)", measured * 1e12, expected * 1e12, error * 100);
+            return std::string();
+        });
+    }
+
+    // With white stage noise s (every stage, every edge), e = (z-1)/(z-1+KT) (s1+..+s4) - (z-1)^2/(z-1+KT) s0,
+    // so sigma_e^2 = sigma_s^2 (8/(2-KT) + 1 + (1+KT)^2 + KT^3/(2-KT)).
+    for (double kt : {0.05, 0.5}) {
+        check(format("stage_noise_closed_form_kt_%.2f", kt), [kt] {
+            Params p = ideal(kt);
+            const double sigma_s = 1e-12;
+            p.noise_stage.white = sigma_s * sigma_s / (fref / 2);
+            double gain = 8 / (2 - kt) + 1 + (1 + kt) * (1 + kt) + kt * kt * kt / (2 - kt);
+            double expected = sigma_s * std::sqrt(gain);
+            double measured = locked_rms(p, fref / 1e6, 0, v_lock, 200000, 5);
+            double error = measured / expected - 1;
+            if (std::fabs(error) > 0.03)
+                return format("rms %.3f ps against %.3f ps closed form (%.1f %%)", measured * 1e12, expected * 1e12, error * 100);
+            return std::string();
+        });
+    }
+
+    // LINEAR IN CONTROL-NODE NOISE
+    for (double factor : {2.0, 0.5}) {
+        check(format("vctrl_noise_linear_x%.1f", factor), [factor] {
+            Params p = plan();
+            p.noise_stage = p.noise_bias = Noise{};
+            p.input_jitter = 0;
+            double vctrl;
+            int band = kept_band(p, 600e6);
+            if (!lock_point(p, band, 600e6, vctrl))
+                return std::string("no lock point");
+            Params scaled = p;
+            scaled.noise_vctrl.white *= factor * factor;
+            scaled.noise_vctrl.flicker *= factor * factor;
+            double base = locked_rms(p, 600, band, vctrl, 120000, 7);
+            double moved = locked_rms(scaled, 600, band, vctrl, 120000, 8);
+            double ratio = moved / base;
+            if (std::fabs(ratio / factor - 1) > 0.05)
+                return format("rms ratio %.3f for a noise ratio of %.1f", ratio, factor);
+            return std::string();
+        });
+    }
+
+    // JITTER ESTIMATE AGAINST A NOISY RUN
+    // White sources only, so the band below 10 kHz that the estimate leaves out holds nothing.
+    check("jitter_estimate_against_noisy_run_600_mhz", [] {
+        Params p = plan();
+        p.noise_stage.flicker = p.noise_bias.flicker = p.noise_vctrl.flicker = 0;
+        p.input_jitter = 0;
+        JitterResult estimate = jitter(p, 600e6);
+        double vctrl;
+        int band = kept_band(p, 600e6);
+        if (!lock_point(p, band, 600e6, vctrl))
+            return std::string("no lock point");
+        Scenario s;
+        s.clock = {{0, 600e6, 0.5}};
+        s.use_logic = false;
+        s.band = band;
+        s.vctrl_start = vctrl;
+        s.max_cycles = 150000;
+        s.seed = 9;
+        Trace trace = simulate(p, s);
+        const size_t skip = 5000;
+        if (trace.tap_delay.size() < skip + 10000)
+            return std::string("too few tap edges");
+        double sum = 0, squares = 0;
+        size_t n = 0;
+        for (size_t i = skip; i < trace.tap_delay.size(); ++i, ++n) {
+            sum += trace.tap_delay[i];
+            squares += trace.tap_delay[i] * trace.tap_delay[i];
+        }
+        double mean = sum / n;
+        double measured = std::sqrt(squares / n - mean * mean) * 1e12;
+        if (std::fabs(measured / estimate.rms_ps - 1) > 0.05)
+            return format("noisy run %.3f ps rms, estimate %.3f ps", measured, estimate.rms_ps);
+        return std::string();
+    });
+
+    // RINGING AND DIVERGENCE
+    check("no_ringing_kt_0.5", [] {
+        auto e = step(ideal(0.5), 50e-12, 12);
+        for (size_t i = 1; i < e.size(); ++i)
+            if (e[i] * e[0] < 0 || std::fabs(e[i]) >= std::fabs(e[i - 1]))
+                return format("cycle %.0f: %.2f ps after %.2f ps", double(i), e[i] * 1e12, e[i - 1] * 1e12);
+        if (std::fabs(e[1] / e[0] - 0.5) > 0.02)
+            return format("decay %.3f a cycle, 0.5 expected", e[1] / e[0]);
+        return std::string();
+    });
+    // A small start keeps the error far below D, so the part of an update that misses an edge
+    // already inside stage 1 (error / D of it) stays under 0.2 %.
+    check("ringing_kt_1.5", [] {
+        auto e = step(ideal(1.5), 2e-12, 12);
+        for (size_t i = 1; i < e.size(); ++i)
+            if (e[i] * e[i - 1] >= 0 || std::fabs(e[i]) >= std::fabs(e[i - 1]))
+                return format("cycle %.0f: %.4f ps after %.4f ps", double(i), e[i] * 1e12, e[i - 1] * 1e12);
+        if (std::fabs(e[1] / e[0] + 0.5) > 0.01)
+            return format("ratio %.3f a cycle, -0.5 expected", e[1] / e[0]);
+        return std::string();
+    });
+    check("no_decay_kt_2.0", [] {
+        auto e = step(ideal(2.0), 0.5e-12, 12);
+        for (size_t i = 1; i < e.size(); ++i)
+            if (e[i] * e[i - 1] >= 0 || std::fabs(e[i]) < 0.99 * std::fabs(e[0]))
+                return format("cycle %.0f: %.4f ps after %.4f ps", double(i), e[i] * 1e12, e[i - 1] * 1e12);
+        return std::string();
+    });
+    for (double kt : {2.2, 2.5}) {
+        check(format("divergence_kt_%.1f", kt), [kt] {
+            auto e = step(ideal(kt), 2e-12, 10);
+            for (size_t i = 1; i < e.size(); ++i)
+                if (e[i] * e[i - 1] >= 0 || std::fabs(e[i]) < std::fabs(e[i - 1]) * (1 + (kt - 2) / 2))
+                    return format("cycle %.0f: %.4f ps after %.4f ps", double(i), e[i] * 1e12, e[i - 1] * 1e12);
+            return std::string();
+        });
+    }
+
+    // Stage 0 on the bias moves ref as well: e[n+1] = e[n] - 3/4 KT e[n] - 1/4 KT e[n-1]
+    check("stage0_on_bias_recursion", [] {
+        const double kt = 0.5;
+        auto e = step(ideal(kt, true), 50e-12, 12);
+        double previous = e[0], present = e[1];
+        if (std::fabs(e[1] / e[0] - (1 - 0.75 * kt)) > 0.02)
+            return format("first ratio %.3f, %.3f expected", e[1] / e[0], 1 - 0.75 * kt);
+        for (size_t i = 2; i < e.size(); ++i) {
+            double next = present - 0.75 * kt * present - 0.25 * kt * previous;
+            if (std::fabs(e[i] - next) > 0.02 * std::fabs(e[0]))
+                return format("cycle %.0f: %.3f ps, recursion %.3f ps", double(i), e[i] * 1e12, next * 1e12);
+            previous = present;
+            present = e[i];
+        }
+        return std::string();
+    });
+
+    // R11: THREE TIMES KT MUST SHOW
+    check("agreement_kt_against_3kt", [] {
+        double pct = agreement_pct(step(ideal(0.06, true), 60e-12, 60), step(ideal(0.18, true), 60e-12, 60));
+        return pct > 20 ? std::string() : format("%.1f %%, over 20 %% expected", pct);
+    });
+    check("agreement_kt_against_kt_over_3", [] {
+        double pct = agreement_pct(step(ideal(0.06, true), 60e-12, 60), step(ideal(0.02, true), 60e-12, 60));
+        return pct > 20 ? std::string() : format("%.1f %%, over 20 %% expected", pct);
+    });
+    check("agreement_plan_cctrl_over_3", [] {
+        Params p = plan();
+        double vctrl;
+        int band = kept_band(p, 600e6);
+        if (!lock_point(p, band, 600e6, vctrl))
+            return std::string("no lock point");
+        Params fast = p;
+        fast.cctrl /= 3;
+        double start = vctrl - 0.03;
+        double pct = agreement_pct(step_response(p, 600e6, band, start, 60), step_response(fast, 600e6, band, start, 60));
+        return pct > 20 ? std::string() : format("%.1f %%, over 20 %% expected", pct);
+    });
+    check("agreement_same_response", [] {
+        auto e = step(ideal(0.06, true), 60e-12, 40);
+        double pct = agreement_pct(e, e);
+        return pct == 0 ? std::string() : format("%.3f %% against itself", pct);
+    });
+    check("agreement_rejects_bad_input", [] {
+        int thrown = 0;
+        try { agreement_pct({}, {1.0}); } catch (const std::runtime_error&) { ++thrown; }
+        try { agreement_pct({0.0, 1.0}, {1.0, 1.0}); } catch (const std::runtime_error&) { ++thrown; }
+        return thrown == 2 ? std::string() : std::string("an empty list or a zero start was accepted");
+    });
+
+    // KT FROM THE TABLES
+    check("kt_range_ideal", [] {
+        KtRange range = kt_range(ideal(0.07));
+        if (std::fabs(range.min / 0.07 - 1) > 1e-6 || std::fabs(range.max / 0.07 - 1) > 1e-6)
+            return format("KT %.5f to %.5f, 0.07 set", range.min, range.max);
+        return std::string();
+    });
+
+    // SIGN
+    check("fb_lagging_raises_vctrl", [] {
+        Params p = ideal(0.05);
+        Scenario s;
+        s.clock = {{0, fref, 0.5}};
+        s.use_logic = false;
+        s.noise = false;
+        s.vctrl_start = v_lock - 0.05; // slower line, fb lags
+        s.max_cycles = 6;
+        Trace trace = simulate(p, s);
+        if (trace.phase_error.empty() || trace.phase_error[0] <= 0)
+            return std::string("fb does not lag at the start");
+        if (!(trace.vctrl.back() > s.vctrl_start + 1e-4))
+            return format("vctrl %.4f V from %.4f V", trace.vctrl.back(), s.vctrl_start);
+        return std::string();
+    });
+    check("pump_up_dominates", [] {
+        Params p = plan();
+        ControlNode node(p, 0.5);
+        PumpDetector pump(p, node);
+        pump.set_enable(true, false);
+        pump.on_ref(0);          // retimes the enable
+        pump.on_ref(1e-9);       // ref first
+        pump.on_fb(1.1e-9);      // fb 100 ps late
+        if (!(pump.last_charge() > 0 && node.vctrl() > 0.5))
+            return format("charge %.3g C, vctrl %.5f V", pump.last_charge(), node.vctrl());
+        return std::string();
+    });
+
+    // PULSES THAT A STAGE CANNOT PASS
+    check("short_pulse_dropped", [] {
+        Params p = ideal(0.05);
+        p.pulse_ratio_band.fill(2.5); // half a period is shorter than 2.5 D/4
+        Scenario s;
+        s.clock = {{0, fref, 0.5}};
+        s.use_logic = false;
+        s.noise = false;
+        s.pump_en = false;
+        s.vctrl_start = v_lock;
+        s.max_cycles = 40;
+        Trace trace = simulate(p, s);
+        if (trace.pulses_dropped == 0 || !trace.phase_error.empty())
+            return format("%.0f dropped, %.0f comparisons", double(trace.pulses_dropped), double(trace.phase_error.size()));
+        return std::string();
+    });
+    check("long_pulse_passes", [] {
+        Params p = ideal(0.05);
+        p.pulse_ratio_band.fill(1.9);
+        Scenario s;
+        s.clock = {{0, fref, 0.5}};
+        s.use_logic = false;
+        s.noise = false;
+        s.vctrl_start = v_lock;
+        s.max_cycles = 40;
+        Trace trace = simulate(p, s);
+        if (trace.pulses_dropped != 0 || trace.phase_error.size() < 30)
+            return format("%.0f dropped, %.0f comparisons", double(trace.pulses_dropped), double(trace.phase_error.size()));
+        return std::string();
+    });
+
+    // PARAMETER FILE
+    std::ifstream file("tests/cases/params/plan.txt");
+    std::stringstream buffer;
+    buffer << file.rdbuf();
+    const std::string text = buffer.str();
+    check("params_plan_loads", [&] {
+        parse_params(text, "plan");
+        return std::string();
+    });
+    check("params_missing_key", [&] { return expect_error(replace_line(text, "cctrl ", ""), "cctrl"); });
+    check("params_unknown_key", [&] { return expect_error(text + "pump_gain 3\n", "pump_gain"); });
+    check("params_malformed_number", [&] { return expect_error(replace_line(text, "vpre ", "vpre 0.7.5"), "vpre"); });
+    check("params_decreasing_table", [&] {
+        return expect_error(replace_line(text, "band_delay 2 ", "band_delay 2 0.35 3e-9 0.30 3.5e-9 0.5 2e-9 0.6 1.8e-9 0.8 1.5e-9"),
+                            "band_delay 2");
+    });
+    check("params_missing_band", [&] { return expect_error(replace_line(text, "band_delay 5 ", ""), "band_delay"); });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
