@@ -157,17 +157,18 @@ double analysis_seconds(const std::string& log_path)
     return seconds;
 }
 
-// ngspice can report a failed analysis and still exit 0, so its log is read as well.
-void check_log(const std::string& log_path)
+// First line of the log that tells of a failure, or an empty string.
+std::string failure_line(const std::string& log_path)
 {
-    std::istringstream lines(read_text(log_path));
+    std::ifstream in(log_path);
     std::string line;
-    while (std::getline(lines, line)) {
+    while (std::getline(in, line)) {
         std::string text = lower(line);
         if (text.rfind("error", 0) == 0 || text.find("aborted") != std::string::npos ||
             text.find("timestep too small") != std::string::npos)
-            fail("ngspice reported '" + line + "' (log " + log_path + ")");
+            return line;
     }
+    return "";
 }
 
 }
@@ -235,9 +236,13 @@ LoopRun transistor_step(const std::string& root_path, const std::string& workdir
     int code = std::system(command.c_str());
     if (code == -1 || !WIFEXITED(code))
         fail("ngspice did not run to its end (log " + log_path + ")");
+    // ngspice can report a failed analysis and still exit 0, so its log is read as well.
+    const std::string failure = failure_line(log_path);
     if (WEXITSTATUS(code) != 0)
-        fail("ngspice exited with " + std::to_string(WEXITSTATUS(code)) + " (log " + log_path + ")");
-    check_log(log_path);
+        fail("ngspice exited with " + std::to_string(WEXITSTATUS(code)) +
+             (failure.empty() ? "" : ", '" + failure + "'") + " (log " + log_path + ")");
+    if (!failure.empty())
+        fail("ngspice reported '" + failure + "' (log " + log_path + ")");
     if (!fs::exists(raw_path))
         fail("ngspice wrote no " + raw_path);
 
