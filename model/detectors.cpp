@@ -82,16 +82,18 @@ void HarmonicDetector::advance(double t)
 
 // VMON
 
+// Keep the hysteresis outside the control window. A flag that could only fall inside it would
+// stay up on a loop that locks within vmon_hyst of a threshold.
 void VoltageMonitor::update(double vctrl)
 {
-    if (vctrl > p_.vmon_high)
+    if (vctrl > p_.vmon_high + p_.vmon_hyst)
         high_ = true;
-    else if (vctrl < p_.vmon_high - p_.vmon_hyst)
+    else if (vctrl < p_.vmon_high)
         high_ = false;
 
-    if (vctrl < p_.vmon_low)
+    if (vctrl < p_.vmon_low - p_.vmon_hyst)
         low_ = true;
-    else if (vctrl > p_.vmon_low + p_.vmon_hyst)
+    else if (vctrl > p_.vmon_low)
         low_ = false;
 }
 

@@ -228,6 +228,7 @@ void Simulator::Impl::on_clk(bool rising)
     LogicInputs in = inputs();
     if (rising) {
         ++clk_cycle;
+        note(trace.flags, cycle, now, in.vhigh | in.vlow << 1 | in.early << 2 | in.late << 3 | in.harm_high << 4 | in.duty_high << 5);
         for (const auto& write : s.writes)
             if (write.clk_cycle == clk_cycle) {
                 in.reg_addr = uint8_t(write.addr);

@@ -62,6 +62,7 @@ struct Change {
 
 struct Trace {
     std::vector<Change> locked, cal_fail, band, trim, gate, lost, clk_lost, pump_en, preset;
+    std::vector<Change> flags;             // logic inputs at each rising clk, vhigh in bit 0 to duty_high in bit 5
     std::vector<double> phase_error;       // fb minus nearest ref, one a comparison
     std::vector<long> phase_cycle;
     std::vector<double> vctrl, delay_ratio, tap_duty; // one a reference cycle: vctrl, D/T, last tap duty

@@ -278,10 +278,15 @@ void frequency_steps(const Corner& corner)
     double locked_at;
     Trace first = locked_run(corner.params, 600, name, locked_at);
     int band = first.last(first.band);
+    // The pump mismatch makes fb lag by about pump_mismatch * pfd_overlap in lock, so the loop only
+    // pins where the top of the window is slower than T by more than that lag. The pinned error must
+    // also stay inside the phase window, or the window flags would catch it without vmon.
+    const Params& q = corner.params;
+    double lag = std::fabs(q.pump_mismatch) * q.pfd_overlap;
     double pinning = 0;
     for (double mhz = 610; mhz <= 900; mhz += 10) {
-        double vctrl;
-        if (!lock_point(corner.params, band, mhz * 1e6, vctrl) && corner.params.delay(band, 0.80) > 1 / (mhz * 1e6)) {
+        double excess = q.delay(band, q.vmon_high) - 1 / (mhz * 1e6);
+        if (excess > lag && excess < q.window_half) {
             pinning = mhz;
             break;
         }
@@ -300,6 +305,12 @@ void frequency_steps(const Corner& corner)
         why = format("locked stays high after the step to %.0f MHz", pinning);
     else if ((fall - step) * pinning * 1e6 / 8 > 40)
         why = format("locked drops %.1f clk cycles after the step", (fall - step) * pinning * 1e6 / 8);
+    bool vhigh = false;
+    for (const auto& change : trace.flags)
+        if (change.time > step && (fall < 0 || change.time <= fall) && (change.value & 1))
+            vhigh = true;
+    if (!vhigh)
+        why = join(why, "vhigh never rose, so the loop did not pin");
     report(name + format("_%.0f_mhz", pinning), why);
 }
 

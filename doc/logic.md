@@ -126,6 +126,13 @@ in S_SETTLE for vctrl to return to vpre and then searches the band again, becaus
 anywhere in the window at that point. With bit4 clear it stays in S_LOST with the loop running
 until it is restarted.
 
+Only harm_high can drop locked within 8 cycles of a disturbance. A window or vmon flag passes
+its synchroniser and must then be seen for 8 cycles in a row, and locked falls at the edge after
+the eighth, so this path takes 9 to 10 cycles from the moment the flag rises. A frequency step
+that leaves the line between T and 1.5 T is caught by this path alone. The logic bench shows it
+at ff_cold, where a step from 300 MHz to 600 or 520 MHz on band 7 drops locked after 10.5
+cycles.
+
 ## Calibration failure
 
 While the pump runs on band 0, on band 7 or on a band set by the override, two counters track

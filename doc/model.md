@@ -49,7 +49,10 @@ use this equation. It is built from the edges, and its tests check that the edge
   no edge clocks neither flag.
 - harmdet is an SR latch set by ref and reset by the tap, averaged with harm_tau and compared
   with harm_threshold on the falling clk.
-- vmon compares vctrl with vmon_low and vmon_high, with vmon_hyst of hysteresis.
+- vmon compares vctrl with vmon_low and vmon_high. Its hysteresis of vmon_hyst is placed outside
+  the control window, so vhigh rises above vmon_high + vmon_hyst and falls below vmon_high, and
+  vlow rises below vmon_low - vmon_hyst and falls above vmon_low. A flag that could only fall
+  inside the window would stay up on a loop that locks within vmon_hyst of a threshold.
 - The duty detector is two poles on the tap (duty_tau1, duty_tau2), compared with
   0.5 + duty_offset on the falling clk.
 
@@ -206,15 +209,50 @@ reads plan.txt and says so. Every case has its own fixed seed and a limit in ref
 A cold start passes when locked rises within 4,000 reference cycles of reset release, the line
 delays T within 10 %, the mean tap duty after the final trim is within 50 +- 2.5 % and cal_fail
 stays low. The cases at 200 and 700 MHz must end in cal_fail without locking. They fail
-because the line reaches both frequencies on band 7 and band 2, and the logic has no frequency
-reference. 100 and 1,500 MHz lie beyond the line's reach at every corner.
+because the line reaches both frequencies (on band 7 and on one of bands 0 to 3), and the logic
+has no frequency reference. 100 and 1,500 MHz lie beyond the line's reach at every corner.
+
+A step from 300 MHz to 600 or 520 MHz must drop locked within 8 clk cycles and relock at D = T.
+The pinning case (M2) steps a 600 MHz lock to the first frequency, in 10 MHz steps, at which
+the kept band's delay at vmon_high exceeds T by more than the static lag of the pump
+(pump_mismatch * pfd_overlap) and by less than window_half. The loop then sits at the rail
+inside the phase window, and the case passes when vhigh reaches the logic and locked drops
+within 40 clk cycles. A band whose delay at vmon_high exceeds T by less than the lag locks
+inside the window instead (band 1 at ss_hot and 700 MHz settles at 0.797 V and D = 1.005 T).
 
 ## Results
 
-Every figure here is from the model with tests/cases/params/plan.txt, which is hand-written and
-not measured, so none of them stands for the transistors yet. `make -C model test` gave 29
-passed and 0 failed. `build/model/logic_bench` read plan.txt at all three corners and gave
-15 failures in 114 cases. `build/model/model_figures tests/cases/params/plan.txt` gave:
+`make -C model test` gave 29 passed and 0 failed. `build/model/logic_bench` read
+tests/cases/params/tt.txt, ss_hot.txt and ff_cold.txt, which the model bench generated from the
+schematic block benches, and gave 8 failures in 114 cases:
+
+- `*_out_of_range_200_mhz` and `*_out_of_range_700_mhz` lock at every corner (band 7 at 200 MHz,
+  and band 1, 0 and 3 at 700 MHz at tt, ss_hot and ff_cold).
+- `ff_cold_step_300_to_600_mhz` and `ff_cold_step_300_to_520_mhz` drop locked 10.5 and 10.6 clk
+  cycles after the step.
+
+At ff_cold the search keeps band 7 at 300 MHz, and its delay at the top of the window (2.29 ns)
+is 1.37 T at 600 MHz and 1.19 T at 520 MHz. The step leaves the line at 2 T (1.73 T at
+520 MHz), where its pulses die before fb, so the pump holds up and vctrl runs from 0.547 V to
+the pump's rail (1.04 V) within 12 reference cycles. D falls below 1.5 T 7 reference cycles
+(11.7 ns) after the step. harmdet's average starts at 0.245 and would need 13.6 ns at a latch
+duty of 0.5 to pass 3/8, and it peaks at 0.344, the stage-1 delay over T at the rail.
+harm_high therefore never rises, and only vhigh (with late at 520 MHz) is left. vhigh is first
+sampled 1.5 clk cycles after the step and passes the two-flop synchroniser, and the loss needs
+8 flagged cycles, so locked falls after 10.5 cycles. The window and vmon path cannot meet 8 clk
+cycles, and the two cases stay listed misses.
+
+At tt and ss_hot the kept band (band 7 and band 5) stays above 1.5 T at the rail, at 1.75 T and
+1.79 T for 600 MHz and at 1.51 T and 1.55 T for 520 MHz, so harm_high rises and both steps
+pass. Note that tt at 520 MHz clears the harmdet threshold by less than 1 %. The model holds D
+at its 0.80 V value above the window, so the transistor line at the rail is faster still and
+can only sit further below 1.5 T.
+
+With tests/cases/params/plan.txt alone (a scratch folder whose tests/cases/params/ holds only
+that file) the logic bench gave 12 failures in 114 cases. They are the 6 out-of-range cases
+(band 7 and band 2) and the two steps at every corner, for the reason above, because plan.txt
+gives band 7 a delay of 2.19 ns at 0.80 V. plan.txt is hand-written and not measured, and
+`build/model/model_figures tests/cases/params/plan.txt` gave:
 
 | figure | value |
 |---|---|
@@ -224,24 +262,9 @@ passed and 0 failed. `build/model/logic_bench` read plan.txt at all three corner
 | added jitter, 450 MHz | 2.25 ps rms (stages 1.98, bias 0.77, vctrl 0.74), input 1.02 ps left out |
 | added jitter, 600 MHz | 2.43 ps rms (stages 2.25, bias 0.66, vctrl 0.65), input 1.01 ps left out |
 
-The failing logic-bench cases are the same at each corner, because all three read plan.txt:
-
-- `*_out_of_range_200_mhz` and `*_out_of_range_700_mhz` lock (band 7 and band 2).
-- `*_step_300_to_600_mhz` and `*_step_300_to_520_mhz` keep locked high. Band 7 at the old lock
-  point drops every pulse of the new clock at stage 0, so the line is dead.
-- `*_line_dies_while_locked` keeps locked high on a line that drops every pulse.
-
-Two further points showed up when we reran the logic bench on a copy of plan.txt with
-min_pulse_ratio set to 0.9, so that only the cases that set their own ratio drop pulses
-(12 failures in 114 cases):
-
-- `*_step_300_to_520_mhz` then fails because locked drops 9.5 clk cycles after the step. At
-  1.73 T the window flags need 8 clk cycles in a row, and the synchroniser and the output flop
-  add three more, so the window path cannot meet 8 clk cycles. Only harm_high can, and with
-  harm_tau at 30 ns it does not at 520 MHz.
-- An override to a band that is slower than T at vpre sends the loop to D = 2T. The pump is
-  enabled a clk cycle after the gate opens, so the first fb edge that the detector sees belongs
-  to the reference edge before the enabling one, and it reads as early. harm_high keeps locked
-  low, and cal_fail comes only from the logic's lock time-out after its restarts, about
-  12,000 reference cycles after the override, because no window or vmon flag stays on one side.
-
+An earlier cut of the model was run on a copy of plan.txt with min_pulse_ratio set to 0.9. An
+override to a band that is slower than T at vpre then sent the loop to D = 2T. The pump is
+enabled a clk cycle after the gate opens, so the first fb edge that the detector sees belongs
+to the reference edge before the enabling one, and it reads as early. harm_high kept locked
+low, and cal_fail came only from the logic's lock time-out after its restarts, about 12,000
+reference cycles after the override, because no window or vmon flag stayed on one side.
