@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <functional>
 #include <string>
 #include <vector>
@@ -19,6 +18,7 @@ struct Corner {
 };
 
 int failures = 0;
+int cold_start_failures = 0; // the cold starts alone, a row of their own
 
 void report(const std::string& name, const std::string& why)
 {
@@ -172,7 +172,10 @@ void cold_starts(const Corner& corner)
             Scenario s = base(mhz, duty, name);
             s.cycles_after_lock = 300;
             Trace trace = simulate(corner.params, s);
-            report(name, lock_checks(trace, trace.release_cycle, 4000));
+            std::string why = lock_checks(trace, trace.release_cycle, 4000);
+            if (!why.empty())
+                ++cold_start_failures;
+            report(name, why);
         }
 }
 
@@ -572,12 +575,7 @@ int main()
     for (const char* name : {"tt", "ss_hot", "ff_cold"}) {
         std::string path = std::string("tests/cases/params/") + name + ".txt";
         try {
-            if (std::ifstream(path).good()) {
-                corners.push_back({name, load_params(path)});
-            } else {
-                std::printf("params %s: %s not found, tests/cases/params/plan.txt read in its place\n", name, path.c_str());
-                corners.push_back({name, load_params("tests/cases/params/plan.txt")});
-            }
+            corners.push_back({name, load_params(path)});
         } catch (const std::exception& error) {
             std::printf("params %s: cannot run: %s\n", name, error.what());
             return 2;
@@ -601,6 +599,7 @@ int main()
         return 2;
     }
 
+    std::printf("cold_start_failures = %d\n", cold_start_failures);
     std::printf("failures = %d\n", failures);
     return 0;
 }
