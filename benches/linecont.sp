@@ -1,4 +1,4 @@
-Dewtap line under a continuous 600 MHz clock: duty at fb for 40 and 60 % input at the lock point
+Dewtap line under a continuous clock: duty at fb at the lock point, and tap and fb at the pre-trim point
 .include ../spice/line.spice
 
 .param vc=0.35
@@ -74,18 +74,25 @@ while k < 10
   alter vc dc=$&v
   tran 20p 8n 0 20p
   let vh = 0.5*v(vdd)[0]
+  * At the bottom of the window band 1 can swallow the clock. fb then never rises, and the
+  * 1 s left in dref reads as late.
+  let dref = 1
   meas tran dref trig v(ref) val=$&vh rise=1 targ v(fb) val=$&vh rise=1
   let delay[k] = dref
   let k = k + 1
 end
 
 * LOCK POINT: vctrl where the delay equals T, by interpolation
+* A swallowed edge next to T gives no lock point. vlock then stays at 0, and the duty at fb
+* is not printed, so its rows fail.
 let vlock = 0
 let k = 0
 while k < 9
   if delay[k] <= tref
     if delay[k+1] > tref
-      let vlock = volts[k] + (volts[k+1] - volts[k])*(tref - delay[k])/(delay[k+1] - delay[k])
+      if delay[k+1] < 1e-6
+        let vlock = volts[k] + (volts[k+1] - volts[k])*(tref - delay[k])/(delay[k+1] - delay[k])
+      end
     end
   end
   let k = k + 1
@@ -120,6 +127,95 @@ let swing60_pct = 100*(hi60 - lo60)/v(vdd)[0]
 let vlock_v = $vlock
 let duty40_fb_pct = $d40
 let swing40_pct = $s40
-print vlock_v duty40_fb_pct swing40_pct duty60_fb_pct swing60_pct
+if vlock_v > 0
+  print vlock_v duty40_fb_pct swing40_pct duty60_fb_pct swing60_pct
+else
+  echo "linecont: band 1 has no lock point, so the duty at fb is not measured"
+end
+
+* PRE-TRIM POINT
+* vctrl sits at the bias cell's vpre, on the loop's preset band: band 1 at 600 MHz and band 5
+* at 300 MHz. Each case runs 20 cycles, and cycles 12 to 19 are measured. The swing figure is
+* the least peak-to-peak of tap or fb within any one of those cycles, so a swallowed pulse, a
+* dead line or a half swing all pull it down.
+op
+let vp = v(vpre)
+set vpreset = "$&vp"
+alter vc dc=$vpreset
+setplot const
+let swing = vector(4)
+let dtap = vector(4)
+let dfb = vector(4)
+let c = 0
+while c < 4
+  if c = 2
+    alter vb2 dc=$vsup
+  end
+  let period = 1.6667e-9
+  if c > 1
+    let period = 3.3333e-9
+  end
+  let width = 0.4*period - 60e-12
+  if c = 1
+    let width = 0.6*period - 60e-12
+  end
+  if c = 3
+    let width = 0.6*period - 60e-12
+  end
+  let tstep = period/50
+  let tstop = 1e-9 + 20*period
+  let tfrom = 1e-9 + 12*period
+  let tto = 1e-9 + 20*period
+  set period = "$&period"
+  set width = "$&width"
+  alter @vclk[pulse] = [ 0 $vsup 1n 60p 60p $width $period ]
+  tran $&tstep $&tstop 0 $&tstep
+  meas tran atap avg v(tap) from=$&tfrom to=$&tto
+  meas tran afb avg v(fb) from=$&tfrom to=$&tto
+  let least = 1e3
+  let k = 0
+  while k < 8
+    let ta = tfrom + k*$period
+    let tb = ta + $period
+    meas tran tmax max v(tap) from=$&ta to=$&tb
+    meas tran tmin min v(tap) from=$&ta to=$&tb
+    meas tran fmax max v(fb) from=$&ta to=$&tb
+    meas tran fmin min v(fb) from=$&ta to=$&tb
+    if tmax - tmin < least
+      let least = tmax - tmin
+    end
+    if fmax - fmin < least
+      let least = fmax - fmin
+    end
+    let k = k + 1
+  end
+  let least = 100*least/$vsup
+  let pt = 100*atap/$vsup
+  let pf = 100*afb/$vsup
+  set least = "$&least"
+  set pt = "$&pt"
+  set pf = "$&pf"
+  setplot const
+  let swing[c] = $least
+  let dtap[c] = $pt
+  let dfb[c] = $pf
+  let c = c + 1
+end
+alter vb2 dc=0
+
+let vpre_v = $vpreset
+let pre600_40_tap_pct = dtap[0]
+let pre600_40_fb_pct = dfb[0]
+let pre600_60_tap_pct = dtap[1]
+let pre600_60_fb_pct = dfb[1]
+let pre300_40_tap_pct = dtap[2]
+let pre300_40_fb_pct = dfb[2]
+let pre300_60_tap_pct = dtap[3]
+let pre300_60_fb_pct = dfb[3]
+let pre600_swing_min_pct = min(swing[0], swing[1])
+let pre300_swing_min_pct = min(swing[2], swing[3])
+print vpre_v pre600_40_tap_pct pre600_40_fb_pct pre600_60_tap_pct pre600_60_fb_pct
+print pre300_40_tap_pct pre300_40_fb_pct pre300_60_tap_pct pre300_60_fb_pct
+print pre600_swing_min_pct pre300_swing_min_pct
 .endc
 .end

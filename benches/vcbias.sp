@@ -1,4 +1,4 @@
-Dewtap vcbias bench: reference current against control voltage, with the line and the floor bias
+Dewtap vcbias bench: reference current against control voltage and its step response, with the line and the floor bias
 .include ../spice/line.spice
 
 .param vc=0.55 vin=0 vout=0.6
@@ -10,8 +10,13 @@ XRen en_src en 0 rppd w=0.5u l=4u
 Xbias en ifloor vpre vdd 0 bias
 
 * CONTROL VOLTAGE AND BAND
+* vctrl carries the loop's 1 pF cap. The step source sits behind a quarter square of rppd
+* (an RC of about 0.1 ns with the cap), so the step response is the cell's own.
 Vc vc_src 0 {vc}
-XRc vc_src vctrl 0 rppd w=0.5u l=4u
+Vstep vc_step vc_src dc 0 pulse(0 0.02 2n 60p 60p 60n 200n)
+XRc vc_step vctrl 0 rppd w=4u l=1u
+XCctrl vctrl 0 cap_cmim w=25.8u l=25.8u
+XWc vctrl 0 cparasitic c=5f
 Vb b_src 0 0
 XRb b_src b 0 rppd w=0.5u l=4u
 
@@ -42,7 +47,7 @@ let istn = 0
 let istp = 0
 
 * FLOOR
-* Below V0 the follower pmos is cut off, so Iref is its floor part alone (half of ifloor).
+* Well below V0 the resistor carries next to nothing, so Iref is its floor part alone.
 alter vc dc=0.1
 op
 let floorua = -i(vn)*1e6
@@ -140,5 +145,94 @@ echo "istarve_n_ua = $&istn"
 echo "istarve_p_ua = $&istp"
 echo "istarve_n_per_iref = $&gainn"
 echo "istarve_p_per_iref = $&gainp"
+
+* STEP RESPONSE
+* vctrl steps up by 20 mV at 2 ns and back at 62 ns, at three points of the window, with stage 4
+* pulling down (vin low) and pulling up (vin high). The settling time is the last moment the
+* fb source current lies more than 10 % of the change away from its final value.
+let vhigh = v(vdd)
+set vhigh = "$&vhigh"
+setplot const
+let starts = vector(3)
+let starts[0] = 0.35
+let starts[1] = 0.55
+let starts[2] = 0.78
+let settle = vector(12)
+let vsettle = vector(12)
+let side = 0
+while side < 2
+  let vi = side*$vhigh
+  set vi = "$&vi"
+  let k = 0
+  while k < 3
+    let v1 = starts[k]
+    let v2 = v1 + 0.02
+    set v1 = "$&v1"
+    set v2 = "$&v2"
+    alter vin dc=$vi
+    alter vc dc=$v2
+    op
+    let ihi = i(vfb)
+    set ihi = "$&ihi"
+    alter vc dc=$v1
+    op
+    let ilo = i(vfb)
+    set ilo = "$&ilo"
+    tran 50p 122n 0 50p
+    let di = abs($ihi - $ilo)
+    let vx = v(vctrl)
+    let up = abs(i(vfb) - $ihi) gt 0.1*di
+    let dn = abs(i(vfb) - $ilo) gt 0.1*di
+    let vup = abs(vx - $v2) gt 0.002
+    let vdn = abs(vx - $v1) gt 0.002
+    let win1 = (time gt 2e-9) * (time lt 62e-9)
+    let win2 = time gt 62e-9
+    let tup = vecmax(up*win1*time) - 2e-9
+    let tdn = vecmax(dn*win2*time) - 62e-9
+    let tvup = vecmax(vup*win1*time) - 2e-9
+    let tvdn = vecmax(vdn*win2*time) - 62e-9
+    set tup = "$&tup"
+    set tdn = "$&tdn"
+    set tvup = "$&tvup"
+    set tvdn = "$&tvdn"
+    setplot const
+    let j = 6*side + 2*k
+    let settle[j] = $tup*1e9
+    let settle[j+1] = $tdn*1e9
+    let vsettle[j] = $tvup*1e9
+    let vsettle[j+1] = $tvdn*1e9
+    let k = k + 1
+  end
+  let side = side + 1
+end
+alter vin dc=0
+
+let worst = 0
+let vworst = 0
+let k = 0
+while k < 3
+  let mv = 1000*starts[k]
+  set ms = "$&mv"
+  let wk = 0
+  let j = 0
+  while j < 12
+    if floor(j/2) - 3*floor(j/6) = k
+      if settle[j] > wk
+        let wk = settle[j]
+      end
+      if vsettle[j] > vworst
+        let vworst = vsettle[j]
+      end
+    end
+    let j = j + 1
+  end
+  if wk > worst
+    let worst = wk
+  end
+  echo "step_settle_{$ms}mv_ns = $&wk"
+  let k = k + 1
+end
+echo "step_vctrl_settle_ns = $&vworst"
+echo "step_settle_ns = $&worst"
 .endc
 .end
