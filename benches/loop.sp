@@ -73,6 +73,14 @@ option rshunt=1e12
 let nmax = 400
 let tstop = trel + nmax*tref
 let tstep = tref/50
+
+* A T/50 step at 300 MHz (67 ps) left about 20 ps of integration noise on the locked phase
+* error at ff_cold, and the step is capped at 20 ps there. At 600 MHz a 20 ps step moved no
+* tail figure by more than 1.3 ps, and T/50 is kept.
+if tstep > 35p
+  let tstep = 20p
+end
+
 let tcheck = trel + 50*tref
 stop when time > $&tcheck
 tran $&tstep $&tstop 0 $&tstep
@@ -165,13 +173,27 @@ let wander_tail_ps = hi - lo
 let run_cycles = n
 let vctrl_end = v(xdut.vctrl)[length(time)-1]
 
+* EVEN-ODD DIFFERENCE over the same tail
+let sum_even = 0
+let sum_odd = 0
+let k = n - tail
+while k < n
+  if k - 2*floor(k/2) < 0.5
+    let sum_even = sum_even + err[k]
+  else
+    let sum_odd = sum_odd + err[k]
+  end
+  let k = k + 1
+end
+let even_odd_ps = (sum_even - sum_odd)/(tail/2)
+
 * POWER over the last 20 cycles, IP supply only
 let tp0 = tnow - 20*tref
 let tp1 = tnow - tref/100
 meas tran idd avg i(Vdd) from=$&tp0 to=$&tp1
 let power_mw = -idd*v(vdd)[0]*1e3
 
-print locked spe_ps power_mw lock_cycles run_cycles err_start_ps worst_tail_ps wander_tail_ps vctrl_end
+print locked spe_ps power_mw lock_cycles run_cycles err_start_ps worst_tail_ps wander_tail_ps even_odd_ps vctrl_end
 
 * TRAJECTORY for the lock plot
 wrdata loop_vctrl.txt v(xdut.vctrl)

@@ -11,7 +11,8 @@ XM2E pg ng rs vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM2F pg ng rs vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM2G pg ng rs vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM2H pg ng rs vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRS rs vss vss rppd w=1u l=114u
+XRS rr vss vss rppd w=1u l=114u
+XMRS rs en rr vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u   ; opens the core with en low, which cuts the M2 leakage at ff 105 C fivefold
 XM3 pg pg vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM4 ng pg vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
@@ -57,6 +58,7 @@ XRD8 d7 vss vss rppd w=1u l=41u
 XW1 ng vss cparasitic c=3f
 XW2 pg vss cparasitic c=5f
 XW3 rs vss cparasitic c=2f
+XW15 rr vss cparasitic c=1f
 XW4 kick vss cparasitic c=1f
 XW13 run vss cparasitic c=1f
 XW14 kp vss cparasitic c=0.5f

@@ -1,0 +1,263 @@
+# Crossings
+
+The three sign-off corners pair slow silicon with heat and fast silicon with cold, and each
+pairs the passives with the transistors so that their drifts cancel. The specification's
+ranges also allow the crossings below, where they add up. We ran each block's shortest bench
+once at each of them, outside CI, on the schematic.
+
+| crossing | process | vdd (V) | temp (C) | rppd, cap_cmim, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 | -40 | typical |
+| ff_hot_low | ff | 1.14 | 105 | typical |
+| ss_bcs | ss | 1.14 | 105 | bcs |
+| ff_wcs | ff | 1.26 | -40 | wcs |
+
+benches/crossings.toml includes signoff/dewtap.toml and adds these four corners. signoff
+accepts a corner without res, cap or hbt keys and then loads the kit's typical sections
+(res_typ, cap_typ, hbt_typ). The file stays out of signoff/, because CI runs every
+configuration there and would hold every row at these corners. A bench runs at a crossing as
+
+    signoff sim benches/crossings.toml BENCH --corner ss_cold --out build/cross/NAME
+
+## Blocks without the line
+
+    signoff sim benches/crossings.toml rx div8 clkmon tapbuf bias cp pfd harmdet \
+        --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 3 --out build/cross/blocks
+
+This ran on 22 December 2026 on the cells of commit 81a0aff (vcbias as committed there, bias
+before the mend below). It took 19 CPU minutes.
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| rx_duty_min | >= 47 % | 49.7 | 50.2 | 50.2 | 50.2 |
+| rx_duty_max | <= 53 % | 51.8 | 50.5 | 50.8 | 50.3 |
+| rx_power | <= 0.45 mW | 0.194 | 0.319 | 0.207 | 0.410 |
+| div8_ratio_300 | 7.99 to 8.01 | 8 | 8 | 8 | 8 |
+| div8_ratio_600 | 7.99 to 8.01 | 8 | 8 | 8 | 8 |
+| div8_pass | >= 4 | 4 | 4 | 4 | 4 |
+| clkmon_timeout_min | >= 6.7 ns | 10.7 | 10.3 | 8.79 | 11.7 |
+| clkmon_timeout_max | <= 15 ns | 10.7 | 10.3 | 8.87 | 11.7 |
+| clkmon_recovery | <= 2 ns | 0.759 | 0.472 | 0.733 | 0.381 |
+| clkmon_quiet_300 | <= 10 % of vdd | 0.0019 | 0.0039 | 0.0025 | 0.0015 |
+| clkmon_quiet_600 | <= 10 % of vdd | 0.0013 | 0.0039 | 0.0018 | 0.0015 |
+| tapbuf_edge | <= 100 ps | 69.4 | 50.8 | 71.1 | 42.1 |
+| harmdet_lock_margin | >= 60 mV | 151 | 147 | 152 | 161 |
+| harmdet_harmonic_margin | >= 60 mV | 128 | 135 | 128 | 151 |
+| pfd_dead_zone | <= 0 ps | no operating point | 0 | 0 | 0 |
+| pfd_asymmetry | -20 to 20 ps | no operating point | 1.41 | 1.72 | 1.23 |
+| pfd_gain | 95 to 105 % | no operating point | 100 | 99.9 | 101 |
+| pfd_drive_skew | <= 15 ps | no operating point | 4.16 | 9.38 | 3.07 |
+| pfd_wake_order | >= 1 | no operating point | 1 | 1 | 1 |
+| cp_mismatch | <= 5 % | 2.86 | 3.15 | 1.40 | 1.75 |
+| cp_alpha | 0.55 to 0.80 | 0.605 | 0.690 | 0.634 | 0.706 |
+| cp_charge_per_cycle | -1 to 1 fC | -0.380 | **-1.10** | -0.793 | -0.329 |
+| cp_leak_off | <= 5 nA | **14.3** | 0.327 | 0.226 | 0.072 |
+| cp_preset_settle | <= 107 ns | 76.3 | 62.0 | 57.2 | 73.0 |
+| bias_starts | >= 1 | 1 | 1 | 1 | 1 |
+| bias_settle | <= 107 ns | 40.3 | 34.5 | 41.4 | 50.5 |
+| bias_ifloor | 12 to 19 uA | **11.0** | **19.7** | **20.7** | **11.4** |
+| bias_ifloor_headroom | <= 5 % | 4.48 | 3.06 | 3.05 | 3.61 |
+| bias_vpre | 0.70 to 0.80 V | 0.710 | 0.711 | 0.709 | 0.786 |
+| bias_power | <= 50 uW | 33.9 | 47.1 | **50.3** | 38.7 |
+| bias_off_current | <= 200 nA | 0.52 | **614** | 89.0 | 12.5 |
+
+Figures in bold miss their row. Every other figure meets it.
+
+After vcbias was final, cp, pfd and bias ran again at the crossings on the same cells as the
+line benches below, with the mended bias (`signoff sim benches/crossings.toml cp pfd bias
+--corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 1 --out build/cross/pumpbenches`, 12 CPU
+minutes). pfd now finds its operating point at ss_cold and meets every row there (dead zone
+0 ps, balance 1.39 ps, gain 99.9 %, drive skew 12.8 ps, wake order 1). The rows whose figures
+moved by more than 2 % at any crossing are these.
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| cp_mismatch | <= 5 % | 2.74 | 3.25 | 1.46 | 1.77 |
+| cp_charge_per_cycle | -1 to 1 fC | -0.381 | **-1.14** | -0.791 | -0.330 |
+| cp_leak_off | <= 5 nA | **45.9** | 0.327 | 0.226 | 0.072 |
+| bias_settle | <= 107 ns | 30.0 | 31.1 | 47.6 | 48.9 |
+| bias_off_current | <= 200 nA | 0.48 | 104 | 5.32 | 11.0 |
+
+## Benches with the line
+
+    signoff sim benches/crossings.toml line vcbias linecont phsamp \
+        --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 1 --out build/cross/linebenches
+
+This ran on 22 December 2026 on vcbias as reworked for its step response (the version of
+commit 2edbaf1), with the bias mend below and the committed stage. It took 34 CPU minutes.
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| line_delay_min | <= 1.58 ns | 1.17 | 0.799 | 1.06 | 0.827 |
+| line_delay_max | >= 3.50 ns | 13.9 | 4.33 | 5.54 | 7.93 |
+| band_overlap | >= 10 % | 90.2 | 53.1 | 64.1 | 79.2 |
+| vcbias_v0 | <= 0.33 V | 0.319 | 0.109 | 0.204 | 0.228 |
+| vcbias_linearity | <= 2 % of span | 0.45 | 0.47 | 1.03 | 0.53 |
+| vcbias_step_settle | <= 7 ns | **8.53** | 4.53 | 5.48 | 4.83 |
+| line_short_pulse_40 | >= 30 % | **24.7** | **0.004** | **13.1** | **0.0007** |
+| line_short_pulse_60 | <= 70 % | **77.7** | **100** | 68.5 | 64.4 |
+| line_pretrim_switching_600 | >= 90 % of vdd | 98.6 | 102 | 101 | 103 |
+| line_pretrim_switching_300 | >= 90 % of vdd | 97.0 | 101 | 99.5 | 101 |
+
+The two short-pulse rows are unmet at the sign-off corners too and stand in signoff/pending.
+The line is slowest at ss_cold, as expected, and still spans 1.17 to 13.9 ns there. vcbias V0
+is 0.319 V at ss_cold, so the miss of 0.339 V recorded for the earlier vcbias is gone. Its step
+settling misses at ss_cold only.
+
+### phsamp
+
+The phsamp bench picks its band and vctrl for 0.9 T and 1.1 T by temperature, so at the
+crossings it runs with the presets of ss_hot or ff_cold. As it stands it cannot run there:
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| phsamp_line_short | 85 to 95 % | no operating point | **59.6** | **79.4** | **0 (no fb edge)** |
+| phsamp_line_long | 105 to 115 % | no operating point | **74.8** | **95.7** | **136** |
+| phsamp_race | <= 0 | no operating point | **1** | **1** | **1** |
+| phsamp_window_early | 100 to 160 ps | no operating point | 145 | **95** | **0 (never flagged)** |
+| phsamp_window_late | 100 to 160 ps | no operating point | 145 | **95** | **0 (never flagged)** |
+
+We therefore made presets for each crossing from the line bench above. Within a band the line
+bench's delay fits d = B + A/(vctrl - V0) through its values at 0.35 and 0.75 V and its slope at
+0.35 V to within 1 % at 0.80 V, and we solved it for 0.9 T and 1.1 T at 600 MHz, taking the band
+that puts vctrl nearest 0.55 V. A copy of the bench that takes the presets as parameters
+(build/cross/decks/phsamp_preset.sp) then ran at each crossing, for example
+
+    signoff sim build/cross/extra.toml phsampp --corner ss_bcs --at preset_b09=1 --at preset_v09=0.587 \
+        --at preset_b11=2 --at preset_v11=0.581 --out build/cross/phsampp_ss_bcs
+
+build/cross/extra.toml includes benches/crossings.toml and adds that copy as bench phsampp.
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| presets (band, vctrl) at 0.9 T / 1.1 T | | 0, 0.603 / 0, 0.509 | 2, 0.551 / 3, 0.548 | 1, 0.587 / 2, 0.581 | 1, 0.569 / 2, 0.585 |
+| phsamp_line_short | 85 to 95 % | no operating point | 88.5 | 89.1 | 87.4 |
+| phsamp_line_long | 105 to 115 % | 108.6 (second run only) | 108.0 | 108.8 | 106.4 |
+| phsamp_race | <= 0 | no operating point | 0 | 0 | 0 |
+| phsamp_window_early | 100 to 160 ps | no operating point | 145 | **95** | **0 (never flagged)** |
+| phsamp_window_late | 100 to 160 ps | no operating point | 145 | **95** | **0 (never flagged)** |
+
+With its own presets the race reads right at three crossings. Two faults remain:
+
+- **The lock window follows the passives.** Its half-width is the delay of phsamp_delay, an RC
+  of rppd and cap_cmim, less the extra gate delay of the nine-gate clock paths. The two track at
+  the sign-off corners, where slow gates come with slow passives. At ss_bcs (slow gates, fast
+  passives) early and late are flagged already at 100 ps, the smallest offset that the bench
+  applies (printed as 95). At ff_wcs (fast gates, slow passives) neither is flagged up to
+  160 ps, the largest it applies. A window that
+  holds 100 to 160 ps at these crossings needs a delay that does not mix the two, which is a
+  redesign of the window detector, not a mend.
+- **No operating point at ss_cold.** The first transient (the 0.9 T setting) finds no DC
+  solution at ss_cold, with the old presets and with the new. The second transient, started
+  after a reset, converges and reads 108.6 % for 1.1 T. A copy with a 1 Tohm
+  shunt on every node (build/cross/decks/phsamp_shunt.sp) failed the same way. The cause has not
+  been found, and the bench cannot run at ss_cold until it is.
+
+### Loop
+
+    signoff sim benches/crossings.toml loop --corner ss_cold --samples 0 --at fref_mhz=600 --out build/cross/loop600_ss_cold
+
+and likewise for the other crossings and for 300 MHz, on the same cells as the line benches,
+with the loop deck as it now stands (20 ps step at 300 MHz). The lock rows, the static phase
+error rows and the power row read as follows. The power row applies at tt only, and is given
+here for reference.
+
+| figure | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| locked, 600 MHz | 1 | 1 | **0** | 1 | 1 |
+| locked, 300 MHz | 1 | 1 | 1 | 1 | 1 |
+| spe_ps, 600 MHz | <= 60 ps (stretch 25) | 24.7 | 9.1 (not locked) | 22.3 | 4.6 |
+| power_mw, 600 MHz | <= 2.5 mW at tt | 1.92 | 2.24 | 1.96 | 2.70 |
+| lock cycles, 600 / 300 MHz | | 119 / 99 | none in 399 / 89 | 149 / 99 | 139 / 89 |
+| vctrl at the end (V), 600 / 300 MHz | 0.35 to 0.80 | 0.670 / 0.660 | **0.333** / 0.357 | 0.490 / 0.476 | 0.517 / 0.553 |
+| wander_tail_ps, 600 / 300 MHz | | 5.6 / 6.6 | 2.0 / 8.4 | 10.0 / 10.1 | 7.5 / 6.0 |
+| even_odd_ps, 600 / 300 MHz | | 2.5 / -3.7 | -1.8 / 2.5 | -4.2 / 4.1 | -1.7 / 1.8 |
+| CPU s, 600 / 300 MHz | | 452 / 845 | 1528 / 787 | 643 / 931 | 739 / 909 |
+
+The loop locks at ss_cold, where the line is slowest, with vctrl at 0.67 V and 24.7 ps of
+static phase error, the largest of all runs. At ff_hot_low and 600 MHz the phase settles at 9 ps
+from cycle 160 on, but vctrl goes to 0.333 V, below the window, so the deck never counts it as
+locked. The preset band is the cause. Band 1 is shorter than one period even at vctrl = 0.35 V
+there (1.62 ns in the line bench), so it cannot lock inside the window, and band 2 (2.02 to
+1.23 ns) can. The band search of the logic would leave band 1 for band 2, but the deck starts
+on a fixed band. The same deck started on band 2 (`--at band=2`,
+build/cross/loop600_ff_hot_low_band2, 694 CPU s) locked in 139 cycles with 0.18 ps of static
+phase error, vctrl at 0.455 V and 2.40 mW.
+
+At 300 MHz band 5 holds ff_hot_low with vctrl at 0.357 V, just inside the window. In that run
+the tail shows a clean alternation of 2.4 ps and no step at the stops, so the jumps of +5 to
++8 ps at every tenth cycle that the design review reported for this case do not appear with
+the capped step. The even-odd part of the error is 1.7 to 4.2 ps at every crossing, as at the
+sign-off corners (doc/runs.md).
+
+## Mends and causes
+
+- **bias_off_current at ff_hot_low (614 nA).** With en low, XMOP holds pg at vdd and ng is
+  grounded, so the eight M2 devices (32 um of NMOS) see the whole supply at Vgs = 0 and leak into
+  rppd. A probe run with the floor mirrors, the core mirrors and the preset switch on supplies of
+  their own put 559 of 614 nA on the remaining supply, which feeds the core and the start-up
+  logic. An NMOS switch (XMRS, 8u/0.13u, gate en) now sits between the M2 sources and rppd, so
+  the idle M2 array leaks as a stack. The off current at ff_hot_low fell to 104 nA, and the floor
+  current moved by -0.4 %. The bias bench with the mend and vcbias as committed in 81a0aff gave these
+  figures (`signoff sim benches/crossings.toml bias --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 1`
+  from a copy of the tree in build/cross/fix). Every bias row stays met at tt, ss_hot and
+  ff_cold.
+
+| corner | ifloor_ua | start_en_ns | vpre_v | power_uw | idd_off_na | ifloor_droop_pct |
+|---|---|---|---|---|---|---|
+| tt | 15.17 | 40.3 | 0.748 | 43.3 | 4.83 | 3.15 |
+| ss_hot | 16.42 | 35.4 | 0.710 | 40.4 | 5.32 | 3.14 |
+| ff_cold | 14.17 | 42.9 | 0.786 | 47.4 | 11.0 | 3.36 |
+| ss_cold | 10.98 | 35.5 | 0.710 | 33.8 | 0.48 | 4.46 |
+| ff_hot_low | 19.58 | 31.0 | 0.711 | 47.0 | 103.6 | 3.05 |
+| ss_bcs | 20.60 | 47.6 | 0.709 | 50.1 | 5.32 | 3.04 |
+| ff_wcs | 11.33 | 49.0 | 0.786 | 38.7 | 11.0 | 3.59 |
+
+- **bias_ifloor at every crossing, bias_power at ss_bcs.** The beta multiplier runs in weak
+  inversion, so its current is n ln(8) kT/q over the rppd resistor. It rises with temperature
+  and falls with the resistor. At the sign-off corners the two drifts cancel (wcs rppd with
+  105 C, bcs with -40 C). At typical rppd the floor spans 11.0 uA (ss_cold) to 19.6 uA
+  (ff_hot_low), a ratio of 1.79 against the 1.58 that 12 to 19 uA allows, so no centring meets it. The bias
+  power at ss_bcs follows the floor current. A fix needs a floor with a smaller temperature
+  coefficient, which is not a small mend.
+- **pfd at ss_cold, no operating point.** The first run (bias before the mend) found no DC
+  solution. The same bench with the mended bias and the vcbias of 81a0aff converged, with and
+  without a 1 Tohm node shunt, and met every pfd row (dead zone 0 ps, balance 1.40 ps, gain
+  99.9 %, drive skew 12.8 ps, wake order 1), as did the rerun on the final vcbias. We did not
+  find why the bias changed the outcome. Finding L6 (storage nodes of the detector and divider
+  without a DC state) covers this case.
+- **cp_leak_off at ss_cold (14.3 nA, then 45.9 nA).** The miss sits at the first point of the
+  sweep (vctrl = 0.35 V) only. A copy of the cp bench that prints the sweeps (mended bias,
+  vcbias of 81a0aff) shows that the idle sweep with en high, which the bench subtracts, carries
+  21 nA into vctrl at 0.35 V and below 12 pA from 0.40 to 0.80 V, and gives 43 nA for the row.
+  So the bias mend moved this point from 14.3 to 43 nA, although it moved the floor current by
+  only -0.4 %. vctrl = 0.35 V is close to the V0 of vcbias at ss_cold (0.319 V with the final
+  vcbias), so the pump runs on a few uA at that
+  point. With the mend the row still reads 0.018, 0.226 and 0.072 nA at tt, ss_hot and ff_cold.
+  The cause has not been isolated further.
+- **cp_charge_per_cycle at ff_hot_low (-1.10 fC).** The worst level is vctrl = 0.80 V, where
+  the down current exceeds the up current by 1.03 uA (3.1 %) at 1.14 V. Over the 150 ps pulses
+  that static mismatch gives about 0.15 fC, and the rest has not been broken down. This was not
+  mended.
+
+## Open points
+
+- bias_ifloor misses at every crossing (11.0 to 20.6 uA) and bias_power at ss_bcs (50.1 uW),
+  because the floor current is proportional to absolute temperature over rppd.
+- cp_charge_per_cycle misses at ff_hot_low (-1.14 fC, at vctrl = 0.80 V).
+- cp_leak_off misses at ss_cold (45.9 nA, at vctrl = 0.35 V only).
+- vcbias_step_settle misses at ss_cold (8.53 ns).
+- The phsamp window is narrower than 100 ps at ss_bcs and wider than 160 ps at ff_wcs.
+- The phsamp bench finds no operating point at ss_cold, and needs presets of its own at the
+  crossings.
+- The loop deck's fixed preset band cannot lock at ff_hot_low and 600 MHz. It locks from the
+  next band, which the band search would pick.
+
+## Not run
+
+- The kt bench, which no row uses.
+- Mismatch samples, which no crossing row asks for.
+- Blocks and benches that signoff/dewtap.toml does not hold yet (dca, dutydet, sacmp, the
+  quad and dcc benches).
+- The line and loop with the earlier vcbias. Every bench that contains the line ran once, on
+  the final vcbias.

@@ -1,0 +1,165 @@
+# Runs outside CI
+
+These runs are not part of `signoff run`. Each one was made with `signoff sim` on the
+schematic (transistor netlists with estimated wire loads and junction areas, no extraction).
+CPU time is the user and system time of the whole `signoff sim` call.
+Run folders are under build/cross/, which git ignores, so each deck variant is described
+here well enough to be remade from benches/loop.sp.
+
+## Tail of the locked loop
+
+In a noiseless locked run the phase error moved by 8 to 11 ps peak to peak over the last
+40 cycles at 600 MHz and by 43 ps at 300 MHz at ff_cold. We reran the tail with a finer time
+step and without the stops of the lock test, to tell the simulator's share from the circuit's.
+
+The deck was benches/loop.sp as it stood before the step cap below, with even_odd_ps added.
+Two copies of it served as variants:
+
+- **step 20 ps**: the same deck with the transient's step and maximum step set to 20 ps for
+  the whole run, stops included.
+- **no stops**: one transient over a fixed count of cycles (the deck's own lock count at that
+  corner), then the same phase-error and lock tests once at the end. This copy also prints the
+  even-odd difference of the ref, fb and rxo periods over the tail.
+
+Every run used the cells of commit 81a0aff with vcbias as committed there (the version
+before its step-response rework). All runs were made on 22 December 2026.
+
+| variant | command | corner | lock cycles | spe_ps | wander_tail_ps | even_odd_ps | CPU s |
+|---|---|---|---|---|---|---|---|
+| deck | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 --out build/cross/l4_deck_tt600` | tt, 600 MHz | 129 | 12.37 | 8.8 | -2.49 | 526 |
+| no stops | `signoff sim build/cross/l4.toml loopnostop --corner tt --samples 0 --at fref_mhz=600 --at ncycles=129 --out build/cross/l4_nostop_tt600` | tt, 600 MHz | (129 run) | 12.08 | 7.4 | -2.18 | 516 |
+| step 20 ps | `signoff sim build/cross/l4.toml loopstep --corner tt --samples 0 --at fref_mhz=600 --out build/cross/l4_step_tt600` | tt, 600 MHz | 139 | 10.49 | 6.5 | -2.73 | 749 |
+| deck | `signoff sim signoff/dewtap.toml loop --corner ff_cold --samples 0 --at fref_mhz=300 --out build/cross/l4_deck_ffcold300` | ff_cold, 300 MHz | 109 | 5.03 | 42.6 | 4.52 | 706 |
+| no stops | `signoff sim build/cross/l4.toml loopnostop --corner ff_cold --samples 0 --at fref_mhz=300 --at ncycles=109 --out build/cross/l4_nostop_ffcold300` | ff_cold, 300 MHz | not locked at 109 | 6.85 | 44.3 | 6.11 | 676 |
+| step 20 ps | `signoff sim build/cross/l4.toml loopstep --corner ff_cold --samples 0 --at fref_mhz=300 --out build/cross/l4_step_ffcold300` | ff_cold, 300 MHz | 69 | 1.42 | 23.0 | 1.99 | 652 |
+
+build/cross/l4.toml includes signoff/dewtap.toml and adds the two variants as benches
+loopstep and loopnostop, with the same may_fail as the loop bench.
+
+### What the reruns show
+
+At tt and 600 MHz the step of T/50 (33 ps) is fine. Read over the same cycles 89 to 128 from
+each run's loop_error.txt, the 20 ps step gives 11.1 ps of static phase error, 9.0 ps of
+wander and -2.6 ps even-odd, against 12.37, 8.8 and -2.49 ps from the deck. The stops add a
+step of about +1 ps at each resume (cycles 81, 91, 101 and so on) and shift the other cycles
+by less than 0.7 ps.
+
+At ff_cold and 300 MHz the step of T/50 (67 ps) is too coarse. The error scatters by about
++-20 ps from cycle to cycle in both the deck and the no-stop copy, and the two differ from the
+first stop on, which marks numerical noise rather than a circuit effect. With a 20 ps step the
+same loop settles smoothly, locks 40 cycles earlier and ends in a clean alternation of 0.1 and
+2.7 ps. Its wander of 23 ps comes from the settling that is still inside the tail, because the
+lock test passed at its first check. The jumps at every tenth cycle that were seen at ff,
+105 C, 1.14 V and 300 MHz did not appear in the crossing run at ff_hot_low with the capped step
+(doc/crossings.md).
+
+The step moves the 300 MHz figures by more than 2 ps (static phase error by 3.6 ps, wander by
+20 ps), and the stops move no figure by more than 1.8 ps. The deck therefore caps the step at
+20 ps where T/50 exceeds 35 ps, which is the 300 MHz case. A cap on the measured tail alone
+cannot be set in ngspice, because a resumed transient keeps the maximum step that it started
+with. The cap over the whole 300 MHz run cost 1.46 times the CPU a cycle at ff_cold, but the run
+locked in 69 cycles instead of 109 and took less CPU in all.
+
+What remains in a clean run is circuit behaviour:
+
+- At tt and 600 MHz the tail still settles by about 2.6 ps between its two halves, because the
+  lock test accepts a drift of up to 3 ps. Most of the 8.8 ps of wander is this settling.
+- The error alternates by 2.5 ps from cycle to cycle at both corners (even_odd_ps -2.5 at tt
+  600 MHz, 2.0 at ff_cold 300 MHz with the 20 ps step). This is finding L7 of the design review.
+
+A second no-stop run at tt and 600 MHz on the same cells also printed the even-odd difference
+of the periods of rxo, ref and fb over the tail:
+
+    signoff sim build/cross/l4.toml loopnostop --corner tt --samples 0 --at fref_mhz=600 --at ncycles=129 --out build/cross/l7_nostop_tt600
+
+| signal | even-odd period difference (ps) |
+|---|---|
+| rxo | -1.46 |
+| ref | -2.84 |
+| fb | +1.83 |
+
+Its other figures equal the first no-stop run (580 CPU s). The input source is ideal in
+period, so the alternation is already present at the receiver output, where the first stage of
+div8 toggles at half the clock rate. It roughly doubles by ref. fb carries it with the opposite
+sign one period later, and the error, whose cycle-to-cycle change is the fb period less the ref
+period, alternates by the sum. This agrees with L7.
+
+To test the fix that L7 names, we repeated that run on a copy of dewtap.spice in which div8 and
+clkmon hang on their own sg13g2_buf_1 (with 3 fF of wire) instead of on rxo. The command was
+the same, run from a copy of the tree (build/cross/snap2) with --out build/cross/l7_buffer_tt600.
+
+| figure | rxo shared | div8 and clkmon buffered |
+|---|---|---|
+| rxo period even-odd (ps) | -1.46 | -0.002 |
+| ref period even-odd (ps) | -2.84 | 0.021 |
+| fb period even-odd (ps) | +1.83 | -0.119 |
+| even_odd_ps | -2.18 | 0.25 |
+| spe_ps | 12.08 | 13.05 |
+| wander_tail_ps | 7.4 | 6.9 |
+
+The buffer removes the alternation (540 CPU s). dewtap.spice is not changed by this work.
+
+## The capped step at 300 MHz
+
+benches/loop.sp now steps at 20 ps at 300 MHz and at T/50 at 600 MHz. We ran the capped deck
+at 300 MHz at the other two sign-off corners from a copy of the tree that holds the cells of
+commit 81a0aff and the new deck (build/cross/snap). The ff_cold run is the step 20 ps run above,
+which is the same deck at 300 MHz.
+
+    cd build/cross/snap && signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=300 --out ../l4_cap_tt300
+
+| corner | locked | lock cycles (before) | spe_ps | wander_tail_ps | even_odd_ps | CPU s (before) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 89 (79) | 11.74 | 4.9 | 3.12 | 875 (539) |
+| ss_hot | 1 | 79 (109) | 13.03 | 9.8 | 4.14 | 679 (575) |
+| ff_cold | 1 | 69 (109) | 1.42 | 23.0 | 1.99 | 652 (722) |
+
+The lock rows at 300 MHz stay met. The figures in brackets are from the CI run named in the
+datasheet, whose times are wall seconds on a shared machine.
+
+## Crossings
+
+The figures of these runs are in doc/crossings.md. All ran on 22 December 2026 with
+benches/crossings.toml, on the schematic.
+
+| run | benches and corners | cells | CPU min |
+|---|---|---|---|
+| build/cross/blocks | rx, div8, clkmon, tapbuf, bias, cp, pfd, harmdet at the four crossings | commit 81a0aff | 19 |
+| build/cross/linebenches | line, vcbias, linecont, phsamp at the four crossings | final vcbias, mended bias | 34 |
+| build/cross/pumpbenches | cp, pfd, bias at the four crossings | final vcbias, mended bias | 12 |
+| build/cross/loop600_* and loop300_* | loop at 600 and 300 MHz at the four crossings | final vcbias, mended bias | 114 |
+| build/cross/phsampp_* | phsamp with presets of its own at each crossing | final vcbias, mended bias | 10 |
+
+"Final vcbias" is spice/vcbias.spice as reworked for its step response, which was then
+committed unchanged in 2edbaf1. The mended bias is spice/bias.spice with the en switch XMRS (MD5
+44e18cf2).
+
+Design probes were made from a copy of the tree in build/cross/fix (cells of commit 81a0aff,
+with the bias mend where named):
+
+- bias with its branches on separate supplies, en low, ff_hot_low (probe_biasleak);
+- bias with the en switch at all seven corners (probe_bias_sw_all), and with a longer preset
+  switch at ff_hot_low (probe_bias_l1, rejected, because the off current only fell to 571 nA
+  and vpre fell to 0.695 V);
+- pfd at ss_cold with the mended bias, with and without a 1 Tohm node shunt;
+- cp at ss_cold with its sweeps printed (probe_cpleak_sscold).
+
+The mend was checked at the sign-off corners on the final vcbias with
+`signoff sim signoff/dewtap.toml cp --corner tt --out build/cross/mend_cp_tt`, and likewise for
+cp and pfd at tt, ss_hot and ff_cold (6 CPU minutes in all). Every row holds.
+
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cp_mismatch (%) | 1.72 | 1.28 | 1.92 |
+| cp_alpha | 0.663 | 0.640 | 0.696 |
+| cp_charge_per_cycle (fC) | -0.460 | -0.706 | -0.342 |
+| cp_leak_off (nA) | 0.018 | 0.226 | 0.072 |
+| cp_preset_settle (ns) | 64.9 | 74.7 | 54.3 |
+| pfd_dead_zone (ps) | 0 | 0 | 0 |
+| pfd_asymmetry (ps) | 1.47 | 1.65 | 1.26 |
+| pfd_gain (%) | 100.1 | 100.7 | 100.5 |
+| pfd_drive_skew (ps) | 3.72 | 9.72 | 3.38 |
+| pfd_wake_order | 1 | 1 | 1 |
+
+The bias rows at these corners are in doc/crossings.md. The line, linecont, phsamp and loop
+benches also contain bias and were not rerun at the sign-off corners with the mend.
