@@ -15,9 +15,11 @@ namespace bench {
 
 namespace {
 
-const std::vector<double> line_levels = {0.35, 0.44, 0.53, 0.62, 0.71, 0.80};
-constexpr int pulse_steps = 5;
-constexpr int kicks = 8;
+// Spaced evenly in log(vctrl - 0.2 V), because the starved delay goes nearly as 1 / (vctrl - V0)
+// and the model takes KVCDL from the slope of a table segment.
+const std::vector<double> line_levels = {0.35, 0.375, 0.405, 0.438, 0.476, 0.52, 0.571, 0.63, 0.70, 0.80};
+constexpr int pulse_steps = 4;
+constexpr int kicks = 5;
 constexpr double kick_amp = 20e-6;      // 0.5 fC in 25 ps, about 1 % of a switching node's charge
 constexpr double f_lock = 600e6;
 constexpr double f_slow = 300e6;
@@ -246,34 +248,37 @@ void read_blocks(const std::string& raw, Characterisation& c)
             break;
         }
 
-    // vcbias pole, from the starving current's 10 to 90 % time after the step at 3 ns
-    const meas::Plot& step = all[3];
-    const std::vector<double>& t = step.scale();
-    const std::vector<double>& is = step["i(vfb)"];
+    // vcbias pole, from the starving current's 10 to 90 % time after the step at 120 ns
+    const meas::Plot& slow = all[4];
+    const std::vector<double>& ts = slow.scale();
+    const std::vector<double>& is = slow["i(vfb)"];
     std::vector<double> before, after;
-    for (size_t k = 0; k < t.size(); ++k) {
-        if (t[k] > 2e-9 && t[k] < 3e-9)
+    for (size_t k = 0; k < ts.size(); ++k) {
+        if (ts[k] > 110e-9 && ts[k] < 120e-9)
             before.push_back(is[k]);
-        if (t[k] > 15e-9)
+        if (ts[k] > 190e-9)
             after.push_back(is[k]);
     }
     double i0 = mean(before), i1 = mean(after);
     if (!(std::fabs(i1 - i0) > 1e-3 * std::fabs(i0)))
         fail("the starving current did not move after the vctrl step");
-    std::vector<double> norm(t.size());
-    for (size_t k = 0; k < t.size(); ++k)
+    std::vector<double> norm(ts.size());
+    for (size_t k = 0; k < ts.size(); ++k)
         norm[k] = (is[k] - i0) / (i1 - i0);
-    double t10 = first(meas::crossings(t, norm, 0.1, meas::Edge::rise, 3e-9), "starving current never reached 10 %");
-    double t90 = first(meas::crossings(t, norm, 0.9, meas::Edge::rise, 3e-9), "starving current never reached 90 %");
+    double t10 = first(meas::crossings(ts, norm, 0.1, meas::Edge::rise, 120e-9), "starving current never reached 10 %");
+    double t90 = first(meas::crossings(ts, norm, 0.9, meas::Edge::rise, 120e-9), "starving current never reached 90 %");
     c.vcbias_t10_90 = t90 - t10;
+    c.vcbias_t90 = t90 - 120e-9;
     c.vcbias_tau = c.vcbias_t10_90 / std::log(9.0);
 
     // detector overlap, the last four cycles of each output
+    const meas::Plot& fast = all[3];
+    const std::vector<double>& t = fast.scale();
     std::vector<double> widths[2];
     const char* names[2] = {"v(pup)", "v(pdn)"};
     for (int n = 0; n < 2; ++n) {
-        std::vector<double> rises = meas::crossings(t, step[names[n]], half, meas::Edge::rise, 4e-9);
-        std::vector<double> falls = meas::crossings(t, step[names[n]], half, meas::Edge::fall, 4e-9);
+        std::vector<double> rises = meas::crossings(t, fast[names[n]], half, meas::Edge::rise, 4e-9);
+        std::vector<double> falls = meas::crossings(t, fast[names[n]], half, meas::Edge::fall, 4e-9);
         for (double r : rises) {
             auto f = std::upper_bound(falls.begin(), falls.end(), r);
             if (f != falls.end())
@@ -286,11 +291,10 @@ void read_blocks(const std::string& raw, Characterisation& c)
     c.pfd_overlap = std::min(mean(widths[0]), mean(widths[1]));
 
     // preset, the time to 63 % of the way from 0.35 V to vpre
-    const meas::Plot& preset = all[4];
-    double target = preset["v(vpre)"].back();
+    double target = interpolate(ts, slow["v(vpre)"], 110e-9);
     double level = 0.35 + (1 - std::exp(-1.0)) * (target - 0.35);
-    c.preset_tau = first(meas::crossings(preset.scale(), preset["v(vpr)"], level, meas::Edge::rise),
-                         "vctrl never rose towards vpre under preset");
+    c.preset_tau = first(meas::crossings(ts, slow["v(vpr)"], level, meas::Edge::rise, 0, 110e-9),
+                         "vctrl never rose 63 % of the way to vpre under preset within 110 ns");
 }
 
 // SHORT PULSES
@@ -311,7 +315,7 @@ void read_pulses(const std::string& raw, Characterisation& c, const std::array<d
             shortest = std::min(shortest, trail.front() - lead.front());
         }
         if (shortest == 1e300)
-            fail(std::string("no ") + (high ? "high" : "low") + " pulse up to 4 stage delays passed the line at the " +
+            fail(std::string("no ") + (high ? "high" : "low") + " pulse up to 3 stage delays passed the line at the " +
                  (series < 2 ? "lock point" : "vpre point"));
         c.pulse_ratio[series] = shortest / stage[series / 2];
     }
@@ -552,6 +556,7 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
     out.push_back({"vpre_v", c.vpre});
     out.push_back({"preset_tau_ns", c.preset_tau * 1e9});
     out.push_back({"vcbias_t10_90_ns", c.vcbias_t10_90 * 1e9});
+    out.push_back({"vcbias_t90_ns", c.vcbias_t90 * 1e9});
     out.push_back({"pfd_overlap_ps", c.pfd_overlap * 1e12});
     out.push_back({"pulse_ratio_lock_high", c.pulse_ratio[0]});
     out.push_back({"pulse_ratio_lock_low", c.pulse_ratio[1]});

@@ -31,7 +31,7 @@ struct Characterisation {
     std::string cctrl_w, cctrl_l;                    // XCctrl's size as written in the netlist
     double cctrl = 0;
     double vpre = 0, preset_tau = 0;
-    double vcbias_t10_90 = 0, vcbias_tau = 0;
+    double vcbias_t10_90 = 0, vcbias_t90 = 0, vcbias_tau = 0;
     double pfd_overlap = 0;
 
     // SHORT PULSES
