@@ -70,9 +70,9 @@ XCavgn avgn 0 cparasitic c=5f
 * operating point and is released at time zero, so nothing but the pump drives vctrl in the run.
 .ic v(xdut.vctrl)={vctrl_start}
 
-* A 1 Tohm shunt on every node lets the operating point converge where the dynamic nodes of
-* the pfd and div8 have no DC state. It leaks about 1 pA a node.
-.options method=trap rshunt=1e12
+* A 1 Gohm shunt on every node lets the operating point converge where the dynamic nodes of
+* the pfd and div8 have no DC state, as in the loop deck. It leaks about 1 nA a node.
+.options method=trap rshunt=1e9
 
 * ONE TRANSIENT
 * No stops, because a stop and resume leaves a blip in the error.

@@ -63,9 +63,10 @@ XCavgn avgn 0 cparasitic c=5f
 .control
 set num_threads=1
 
-* A 1 Tohm shunt on every node lets the operating point converge in mismatch samples, where
-* the dynamic nodes of the pfd and div8 are undefined at DC. It leaks about 1 pA a node.
-option rshunt=1e12
+* A 1 Gohm shunt on every node lets the operating point converge in mismatch samples, where
+* the dynamic nodes of the pfd and div8 are undefined at DC. 1 Tohm left one ss_hot sample with
+* no operating point. The shunt leaks about 1 nA a node, under 1 aC a cycle on the control node.
+option rshunt=1e9
 
 * RUN IN CHUNKS
 * The transient stops every 10 cycles after the first 50 to test for lock, and ends once the

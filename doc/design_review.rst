@@ -111,3 +111,133 @@ and the whole phsamp sweep, which are design runs outside CI on the schematic.
        ahead of the clock-gating cell, and phsamp uses the retimed gate.
      - Bench phsamp with gatesync in its gate path (two gate-open cases in CI, the whole
        sweep at tt outside CI). The failing version without gatesync was not simulated.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read again as netlists, benches and waveforms, and the plan
+was changed (findings L1 to L9, M1 to M3). Working through the logic bench and the model then
+added N1 to N4, which no reviewer outside the work has read yet. Figures are from the schematic
+or from the model, as named. Model figures come from the measured parameter files in
+tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At the lock point the line widens the longer phase of a continuous clock, so a 40 or
+       60 % input dies at fb.
+     - high
+     - Duty pre-trim on the kept band at vpre, before the loop runs. Four attempts at the stage
+       (restored edges, pull-down starving only, the same balanced, a lighter second inverter)
+       were not adopted.
+     - Bench linecont, rows line_pretrim_switching_600 (met at the three corners) and
+       line_pretrim_switching_300 (87.3 % of vdd at ss_hot against 90, unmet, listed). Rows
+       line_short_pulse_40 and line_short_pulse_60 at the lock point stay, unmet and listed.
+       Logic-bench cold starts from 40 and 60 % input lock at every corner (model).
+   * - L2
+     - A slow band swallows the first pulse, so a probe has no verdict, and a dead line raises
+       no window flag.
+     - high
+     - A probe with no verdict reads late in dewtap_ctrl. Lock counts only with no window,
+       vmon or harm flag. The model drops a pulse that the line cannot pass (N1).
+     - Logic-bench cases swallowing_band_600_mhz and line_dies_while_locked at every corner
+       (model). The phsamp bench case with fb held still is not built, because the window
+       detector as built raises no flag without fb edges (signoff/pending).
+   * - L3
+     - vcbias settled over tens of ns after a vctrl step.
+     - medium
+     - The starving diodes run at 2 Iref and Iref from their own legs, and M2 carries the whole
+       resistor current. The model carries the measured pole.
+     - Bench vcbias, row vcbias_step_settle: 5.23, 5.98 and 4.48 ns at tt, ss_hot and ff_cold
+       (design runs). Bench agree.
+   * - L4
+     - The loop deck's stops every 10 cycles left blips in the error at the T/50 step.
+     - medium
+     - Rerun of the tail at a 20 ps step and without stops, recorded in doc/runs.md.
+     - The loop bench prints wander_tail_ps and even_odd_ps. The agree bench runs one
+       transient with no stops.
+   * - L5
+     - Static phase error under mismatch at ss_hot reached 58.2 ps.
+     - high
+     - Shorter shortest pulse and matched pump currents, before drawing.
+     - Not built yet (comes with the drawn pump and detector).
+   * - L6
+     - One mismatch sample at ss_hot found no operating point.
+     - high
+     - A defined DC state on every storage node.
+     - Not built yet in the cells (comes with the drawn pump and detector). The case came back
+       here: the new devices of vcbias and bias shifted every later mismatch draw, and sample 1
+       at ss_hot found no operating point with the deck's 1 Tohm node shunt. The loop and agree
+       decks now shunt every node with 1 Gohm, about 1 nA a node, and that sample converges
+       (design run of the loop bench at ss_hot, 5 samples).
+   * - L7
+     - The locked error alternates by 2.5 to 6 ps from cycle to cycle.
+     - low
+     - div8 and clkmon on their own buffer.
+     - The loop bench prints even_odd_ps. The buffer is not built yet.
+   * - L8
+     - The receiver is rail-biased.
+     - medium
+     - Common mode vdd/2 +- 0.1 V and a third self-biased attempt.
+     - Not built yet (signoff/pending rx_self_biased).
+   * - L9
+     - Power before the corrector is close to the limit.
+     - medium
+     - Power by block in the loop bench, blocks over budget trimmed first.
+     - Not built yet. The faster vcbias (L3) added about 0.07 mW, loop power at tt 2.25 mW.
+   * - M1
+     - A pre-trim on band 0 gave a code worth far less than 0.4 % of T.
+     - high
+     - Pre-trim on the kept band at vpre, final trim over +-16 codes in 5 steps.
+     - Logic-bench cold starts at 300, 450 and 600 MHz with 40, 50 and 60 % input end within
+       50 +- 2.5 % at every corner (model, with the plan's dca step, because the dca is not
+       built yet). The dcc bench is not built yet.
+   * - M2
+     - A loop pinned at the top of the window can sit inside the phase window.
+     - high
+     - vmon's flags stop the lock count and count towards loss of lock.
+     - Logic-bench case step_onto_pinning_band at every corner: vhigh reaches the logic and
+       locked drops (model). The vmon cell is not built yet.
+   * - M3
+     - A band override skipped the pre-trim, and cal_fail was judged on bands 0 and 7 only.
+     - medium
+     - An override restarts from the pre-trim on the set band, and cal_fail is judged there.
+     - Logic-bench cases override_early_40_pct, override_band_0 to 7 and
+       override_unreachable at every corner (model).
+   * - N1
+     - The first model dropped a short pulse where it entered the line, so ref died with the
+       tap and fb, and no detector could flag a line that lost the clock after a step to
+       600 MHz.
+     - high
+     - The measured shortest pulse is taken at ref, so ref keeps the pulse and it dies further
+       down the line. fb then stays dead while ref runs, the pump holds up and vmon or
+       harmdet flags it.
+     - Logic-bench cases step_300_to_600_mhz, step_300_to_520_mhz and
+       line_dies_while_locked (model).
+   * - N2
+     - The transistor line reaches about 0.74 to 7.0 ns over the corners, so 200 and 700 MHz
+       inputs lie inside band 7 and band 0, and the logic has no frequency reference to refuse
+       them.
+     - medium
+     - None in this cut. cal_fail comes only where the line cannot reach T.
+     - Logic-bench cases out_of_range_200_mhz and out_of_range_700_mhz lock at every corner,
+       listed misses. out_of_range_100_mhz and out_of_range_1500_mhz end in cal_fail.
+   * - N3
+     - At ff_cold a step from 300 to 600 or 520 MHz leaves band 7 between T and 1.5 T at the
+       top of the window, so harm_high cannot fire and the vmon path drops locked after
+       10.5 clk_ctl cycles against 8.
+     - low
+     - None in this cut. The loss count of 8 stays.
+     - Logic-bench cases ff_cold_step_300_to_600_mhz and _520_mhz, listed misses.
+   * - N4
+     - vmon's hysteresis inside the window held vhigh on a loop locked at 0.798 V.
+     - medium
+     - The hysteresis lies outside 0.35 to 0.80 V. The vmon cell must keep it there.
+     - Logic-bench case override_band_3_600_mhz at tt (model).

@@ -20,9 +20,11 @@ stage 4), one tapbuf input, one pfd input, one phsamp input and one harmdet inpu
 
 ## Currents
 
-- `vcbias` makes the reference current Iref = ifloor/2 + (vctrl - V0)/R, with R of rppd (about
-  16 kohm at tt). Only half of ifloor enters Iref, because the floor rises with temperature
-  while V0 falls, and the whole floor narrowed the bands at ff and 105 C.
+- `vcbias` makes the reference current Iref = 0.3 ifloor + (vctrl - V0)/R, with R of rppd (about
+  16 kohm at tt). Only part of ifloor enters Iref, because the floor rises with temperature
+  while V0 falls, and the whole floor narrowed the bands at ff and 105 C. The starving
+  references vcp and vcn run at 2 Iref and Iref from their own legs, so the starving current
+  follows a 20 mV vctrl step within 7 ns.
 - ipn is the gate of an NMOS diode in `vcbias` (sg13_lv_nmos w=2u l=1u) that carries Iref, and
   ipp the gate of a PMOS diode (sg13_lv_pmos w=4u l=1u) that carries Iref within 2 to 9 %. `cp`
   takes both of its currents from ipn through its own low-overdrive reference units, so its

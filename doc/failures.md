@@ -2,7 +2,8 @@
 
 Each entry is a design that did not work when it was simulated, with its cause and the fix.
 Figures are from design runs of the bench named (or of the block's own bench), on the
-schematic, at tt unless a corner is named; none comes from an extracted layout or the model.
+schematic, at tt unless a corner is named, except those under Logic and model, which come from
+the model. None comes from an extracted layout.
 
 ## Receiver
 
@@ -50,6 +51,30 @@ schematic, at tt unless a corner is named; none comes from an extracted layout o
   capacitors behind their transmission gates lag the node (50 to 90 ps) and carry memory
   across short pulses. The stage was not adopted.
 
+- **vcbias settled a vctrl step in 15 to 22 ns.** Its Iref/2 diodes drove the starving gates of
+  six stages (about 260 fF), vcn was mirrored behind vcp, and M2 ran at about 5 uA at the
+  bottom of the window (scratch runs at tt). Fix: the vcp diode runs at 2 Iref and the vcn
+  diode at Iref, each fed from d through its own leg, and the follower's bias current is sunk
+  again at s, so M2 carries the whole resistor current. The step settles in 4.5 to 6.0 ns at
+  the three corners (vcbias bench, design runs), at about 0.09 mW more.
+- **The line drifted after the gate opened.** With the old vcbias, at a fixed vctrl of 0.66 V at
+  tt, the delay grew by 49 ps over about 10 edges as the starving bias settled. The faster
+  vcbias leaves 18 ps within 4 edges, and the agree deck runs the line for 16 periods before
+  the pump starts (agree runs at tt).
+- **Pull-down starving only (stage attempt 2).** The starving PMOS devices were removed, with
+  N1s at 1.6u and N2s at 3.2u. Rising edges came out about 100 ps a stage slower than falling
+  ones, and at tt a 50 % clock was swallowed below 0.75 V. At 0.75 V a 40 % input left 0.0 %
+  at fb and a 60 % input 37.1 % (linecont at the lock point, tt). Not adopted.
+- **Pull-down starving, balanced (stage attempt 3).** The same with N2s at 2.55u, so isolated
+  rise and fall agree within 3 ps. At tt a 40 % input left 0.0 % and a 60 % input 59.8 %; at
+  ss_hot a 50 % clock was swallowed at 0.70 V. A starved node reaches only about 0.44 V within
+  the short phase, so the next edge peaks below the rail and the pulse shrinks from stage to
+  stage. Not adopted.
+- **A lighter second inverter (stage attempt 4).** P2 at 3u and N2 at 1.5u, band units of 3 fF on
+  the first node and 14 fF on the second. At tt a 40 % input left 0.0 % and a 60 % input
+  56.6 %. Not adopted. The best figures stay those of the present stage (7.5 % at tt from a
+  40 % input).
+
 ## Charge pump and bias
 
 - **Copies of the vcbias diodes ran out of headroom.** The ipp diode needs 1.05 V at 60 uA at
@@ -71,6 +96,9 @@ schematic, at tt unless a corner is named; none comes from an extracted layout o
   mirror leg senses the running core and turns the kick off through a NOR.
 - **The en edge coupled into a long pull-down gate and blocked start-up.** Fix: a narrow
   pull-down with its gate on vdd.
+- **The bias drew 614 nA with en low at ff, 105 C, 1.14 V**, because the M2 array leaked with
+  the whole supply across it (crossing run). Fix: an NMOS switch on en between the M2 sources
+  and rppd, 104 nA at that crossing, the floor current moved by 0.4 %.
 
 ## Detectors
 
@@ -103,3 +131,45 @@ schematic, at tt unless a corner is named; none comes from an extracted layout o
   failed and the transient's own operating point ran out of time step, because the dynamic
   nodes of the pfd and div8 are undefined at DC. Fix: the loop deck sets a 1 Tohm shunt on
   every node (about 1 pA a node), and all five samples converge.
+- **Sample 1 at ss_hot lost its operating point again.** The new devices in vcbias and bias shift
+  every later mismatch draw, so the samples are new draws, and sample 1 failed gmin stepping,
+  source stepping and the transient op with the 1 Tohm shunt. The transient op of a tran runs
+  with the clock sources pulsing, so it does not help there. Fix: a 1 Gohm shunt, with which
+  gmin stepping converges (about 1 nA a node, under 1 aC a cycle on the control node). The
+  cells' storage nodes still have no DC state of their own (design review L6).
+
+## Logic and model
+
+- **A clock loss in the first cycle of lock was not counted.** The lost bit and the loss count
+  took a copy of the locked output, one cycle late (scratch smoke bench of the logic). Fix: the
+  copy is taken from the next-state value that loads locked.
+- **The model killed ref with a short pulse.** It dropped a pulse where it entered the line,
+  although the measured shortest pulse is taken at ref. ref then died with the tap and fb,
+  nothing flagged the dead line, and locked stayed high after a step from 300 to 600 MHz (logic
+  bench, measured parameters at tt). Fix: ref keeps the pulse, and the pulse dies where its
+  opening edge has got to, so fb is dead while ref runs.
+- **vmon latched on a lock near the top of the window.** Its flag cleared only 10 mV inside the
+  window, and the pump's lag put band 3 at 0.798 V (tt, 600 MHz). A noise peak held vhigh, and
+  the run went lock, loss, relock, loss and cal_fail. Fix: the hysteresis lies outside the
+  window.
+- **The pinning case did not pin.** The logic bench picked 700 MHz at ss_hot from the band's
+  delay at 0.80 V alone, but the pump's static lag let band 1 lock inside the window there, at
+  0.797 V. Fix: the case takes the first frequency at which the band's delay at the window top
+  exceeds T by more than the lag, and it must see vhigh reach the logic.
+- **A phase-error record lost a comparison when fb went from lagging to early.** A second fb
+  overwrote the one still waiting for its ref, and the vctrl-noise rms came out 3.2 % high at
+  KT 0.5 (model tests). Fix: a lagging fb is paired with the ref edge before it at once.
+- **Ringing and divergence tests from a 50 ps start were off by about 8 %.** A lagging update
+  misses the share e/D of the edge already inside stage 1. Fix: the tests start at 0.5 to 2 ps.
+- **A coarse line table overstated KT.** Six even points in vctrl read kt_max 0.2025 at ff_cold,
+  because the model takes the slope from straight segments of a curve that goes nearly as
+  1/(vctrl - V0). Fix: 10 levels spaced evenly in log(vctrl - 0.2 V), 0.179.
+- **A vcbias step taken during the preset read 7.5 ns.** The model bench stepped vctrl while the
+  preset was still charging 1 pF through the shared bias. Fix: the step comes at 120 ns.
+
+## Benches
+
+- **The loop tail scattered by about 20 ps at 300 MHz.** The T/50 step (67 ps) made the tail's
+  wander 43 ps at ff_cold and the error jump at each resume of the deck (runs outside CI,
+  doc/runs.md). Fix: the deck steps at 20 ps at 300 MHz. The stops every 10 cycles moved no
+  figure by more than 1.8 ps, so they stay.
