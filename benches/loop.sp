@@ -63,9 +63,9 @@ XCavgn avgn 0 cparasitic c=5f
 .control
 set num_threads=1
 
-* A 1 Gohm shunt on every node lets the operating point converge in mismatch samples, where
-* the dynamic nodes of the pfd and div8 are undefined at DC. 1 Tohm left one ss_hot sample with
-* no operating point. The shunt leaks about 1 nA a node, under 1 aC a cycle on the control node.
+* A 1 Gohm shunt on every node helps the operating point converge in mismatch samples, where
+* the dynamic nodes of the pfd and div8 are undefined at DC. It leaks about 1 nA a node, under
+* 1 aC a cycle on the control node. No shunt tried serves every ss_hot sample yet.
 option rshunt=1e9
 
 * RUN IN CHUNKS

@@ -173,10 +173,10 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - high
      - A defined DC state on every storage node.
      - Not built yet in the cells (comes with the drawn pump and detector). The case came back
-       here: the new devices of vcbias and bias shifted every later mismatch draw, and sample 1
-       at ss_hot found no operating point with the deck's 1 Tohm node shunt. The loop and agree
-       decks now shunt every node with 1 Gohm, about 1 nA a node, and that sample converges
-       (design run of the loop bench at ss_hot, 5 samples).
+       here: the new devices of vcbias and bias redrew every later mismatch sample, and one of
+       the five samples at ss_hot finds no operating point whatever node shunt the loop deck
+       uses (1 Tohm: sample 1, 1 Gohm: sample 2, 0.5 and 4 Gohm: sample 3). The row
+       static_phase_error_mismatch stands in signoff/pending until the nodes have a DC state.
    * - L7
      - The locked error alternates by 2.5 to 6 ps from cycle to cycle.
      - low

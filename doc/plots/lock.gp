@@ -1,9 +1,10 @@
 set terminal pngcairo size 720,520 font "DejaVu Sans,10"
-set multiplot layout 2,1 title "Lock from preset band 1 and vpre, 600 MHz (schematic, tt, CI run of benches/loop.sp)"
+set multiplot layout 2,1 title "Lock from preset band 1 and vpre, 600 MHz (schematic, tt, make plots run of benches/loop.sp)"
 set grid
 set ylabel "phase error fb - ref (ps)"
 set xlabel "reference cycle after preset release"
-plot errors using 1:2 with lines linewidth 2 notitle
+# cycles where the deck found no fb crossing carry 1e4 ps, and are left out here
+plot errors using 1:($2 < 5000 ? $2 : 1/0) with lines linewidth 2 notitle
 set ylabel "vctrl (V)"
 set xlabel "time (ns)"
 plot vctrl using ($1*1e9):2 with lines linewidth 2 notitle

@@ -24,8 +24,15 @@ the lock point or the transistors' corner.
  bias (beta multiplier on rppd) ─> ifloor, vpre;  vcbias: vctrl ─> vcn, vcp (stages), ipn, ipp (cp)
 ```
 
-The duty-cycle corrector (`dca`, `dutydet`, `sacmp`), the control logic, the loop model and the
-drawn pump and detector are not built yet. signoff/pending lists them with every other open item.
+The logic `dewtap_ctrl` (rtl/, clocked by clk_ctl) starts and calibrates the loop: bias settle,
+a binary band search with the race detector, a duty pre-trim on the kept band at vpre, lock, a
+final duty trim, and loss-of-lock supervision with restart (doc/logic.md). An event-driven C++
+model of the loop runs around the Verilated logic, with every parameter measured from the
+transistor blocks at the corner (doc/model.md, doc/characterisation.md). It gives the KT, lock
+time and random-jitter rows, and its self-checking bench closes the logic's loops.
+
+The duty-cycle corrector (`dca`, `dutydet`, `sacmp`), vmon, the drawn pump and detector and the
+logic's flow are not built yet. signoff/pending lists them with every other open item.
 
 ## Results
 
@@ -65,14 +72,17 @@ line_short_pulse_60, unmet and listed in signoff/pending).
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
-transistor loop locking at tt and 600 MHz; the second runs the tests, which are the whole
-sign-off run followed by the list of open items.
+transistor loop locking at tt and 600 MHz. The second runs the tests: it builds the C++
+measurements, the model and the Verilated logic from source, runs their unit tests, then the
+whole sign-off run, followed by the list of open items.
 
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-`make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, and
-`bash scripts/setup.sh --plots && make plots` remakes the plots in doc/plots.
+`make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
+runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in
+doc/plots. Runs outside CI (the crossings, the loop's tail) are recorded in doc/runs.md and
+doc/crossings.md with their commands.
 
 The project needs `signoff`, the sign-off command installed on these machines with ngspice and
 the kit. Only its last line, SIGNOFF PASS, is a sign-off. Until every row is met it ends in
@@ -83,8 +93,12 @@ SIGNOFF OPEN, which means that everything that failed stands in signoff/pending.
 | folder | contents |
 |---|---|
 | spice/ | one cell a file; line.spice and dewtap.spice are the levels above, included by the decks |
-| benches/ | ngspice decks, one a bench, and loop_behavioural.sp, the loop with ideal stand-ins |
+| benches/ | ngspice decks, one a bench; benches/model/ holds the model bench's deck templates; crossings.toml adds the crossing corners for runs outside CI; loop_behavioural.sp is the loop with ideal stand-ins |
+| rtl/ | dewtap_ctrl, the control logic |
+| tb/ | the logic's self-checking bench (around the model) and its Icarus reset test |
+| meas/ | C++ ngspice raw reader and edge, duty and phase measurements, with their tests |
+| model/ | the event-driven loop model around the Verilated logic, its tests, and in model/bench/ the model and agree command bench |
 | signoff/ | dewtap.toml, the locked limits, one part a block group, and pending |
-| tests/faults/ | planted faults as patches |
-| doc/ | datasheet, block interfaces, design review, design failures, plots |
+| tests/ | cases/ (the model's measured parameter files, meas inputs), faults/ (planted faults as patches) |
+| doc/ | datasheet, block interfaces, logic, model, characterisation, design review, design failures, crossings, runs outside CI, plots |
 | scripts/ | set-up |

@@ -39,17 +39,18 @@ All figures here are from the schematic (no extraction) and name the run that ma
 | rx | complementary receiver pair with cross-coupled squaring | first cut; rail-biased, not self-biased |
 | gatesync | two falling-edge flops from gate to the clock-gating cell | first cut, kit cells |
 | stage | two starved inverters, 3-bit transmission-gate cap_cmim band on each output | first cut |
-| vcbias | linear V-to-I on rppd, starving and pump references | first cut |
+| vcbias | linear V-to-I on rppd, starving references at 2 Iref and Iref from their own legs, pump references | second cut, settles a 20 mV step within 7 ns |
 | line | stages 0 to 4, a dummy stage, vcbias and dummy tap loads (level) | first cut |
 | pfd | tri-state detector, own single-phase flops, NAND reset with delay, en retimed by ref | first cut |
 | cp | cascoded current-steering pump, replica amplifier, preset gate | first cut |
-| bias | beta multiplier on rppd with start-up, ifloor and vpre | first cut |
+| bias | beta multiplier on rppd with start-up, ifloor and vpre, core opened with en low | first cut |
 | phsamp | race detector and window detector | first cut |
 | harmdet | ref-to-tap SR latch, RC average against 3/8 vdd | first cut |
 | clkmon | retriggerable missing-clock detector | first cut |
 | div8 | TSPC divide-by-8 | first cut |
 | tapbuf | tapered inverter chain onto 300 fF | first cut |
-| dca, dutydet, sacmp | duty-cycle corrector, detector, comparator | not built |
+| dca, dutydet, sacmp, vmon | duty-cycle corrector, detector, comparator, control-window monitor | not built |
+| dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | first cut, 846 cells and 123 flops in a Yosys generic synthesis, not taken through the kit's flow |
 
 ## Specification rows
 

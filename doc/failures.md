@@ -131,13 +131,13 @@ the model. None comes from an extracted layout.
   failed and the transient's own operating point ran out of time step, because the dynamic
   nodes of the pfd and div8 are undefined at DC. Fix: the loop deck sets a 1 Tohm shunt on
   every node (about 1 pA a node), and all five samples converge.
-- **Sample 1 at ss_hot lost its operating point again.** The new devices in vcbias and bias shift
-  every later mismatch draw, so the samples are new draws, and sample 1 failed gmin stepping,
-  source stepping and the transient op with the 1 Tohm shunt. The transient op of a tran runs
-  with the clock sources pulsing, so it does not help there. Fix: a 1 Gohm shunt, with which
-  gmin stepping converges (about 1 nA a node, under 1 aC a cycle on the control node). The
-  cells' storage nodes still have no DC state of their own (design review L6).
-
+- **One mismatch sample at ss_hot lost its operating point again.** The new devices in vcbias and
+  bias shift every later mismatch draw, so the samples are new draws. With the 1 Tohm shunt
+  sample 1 failed gmin stepping, source stepping and the transient op, which in a tran runs
+  with the clock sources pulsing and so does not help. A 1 Gohm shunt brought sample 1 back and
+  lost sample 2, and 0.5 and 4 Gohm lost sample 3 (short design runs of each sample's operating
+  point). Not fixed: the shunt only moves the failure. The loop and agree decks keep 1 Gohm, as
+  the CI run used, and the cells' storage nodes need a DC state of their own (design review L6).
 ## Logic and model
 
 - **A clock loss in the first cycle of lock was not counted.** The lost bit and the loss count

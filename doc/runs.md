@@ -163,3 +163,31 @@ cp and pfd at tt, ss_hot and ff_cold (6 CPU minutes in all). Every row holds.
 
 The bias rows at these corners are in doc/crossings.md. The line, linecont, phsamp and loop
 benches also contain bias and were not rerun at the sign-off corners with the mend.
+
+## Operating points of the ss_hot mismatch samples
+
+After vcbias and bias changed, the loop bench's samples at ss_hot were redrawn, and one of
+them found no operating point. These runs were made outside CI on 22 December 2026 (schematic).
+
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 -j 7 --out build/lead/ssmm
+
+On the 1 Tohm shunt (commit 9f61413 with the bias and vcbias of that commit): sample 1 found no
+operating point; samples 2 to 5 locked with spe_ps 37.3, 23.5, 13.7 and 15.3, and the nominal
+ss_hot run gave 24.4 ps.
+
+Each sample's generated deck (run.sp and cells.spice from the run folder) was then cut down to
+its operating point and 2 ns of transient, with the node shunt changed, and run by hand with
+`ngspice -b run.sp` in build/lead/:
+
+| shunt | sample 1 | sample 2 | sample 3 | samples 4, 5 and nominal tt, ss_hot, ff_cold |
+|---|---|---|---|---|
+| 1 Tohm | no operating point | converges | converges (CI run) | converge |
+| 10 Gohm | no operating point | not run | not run | not run |
+| 4 Gohm | converges | converges | no operating point | converge |
+| 1 Gohm | converges | no operating point (CI run) | converges (CI run) | converge (CI run) |
+| 0.5 Gohm | converges | converges | no operating point | converge |
+
+The same cut-down deck of sample 1 with the older vcbias, or with the older bias, also failed,
+and so did a .nodeset on div8's dynamic nodes and an explicit optran of 10 us. A deck that
+retries a failed start on another shunt does converge, but signoff voids any run whose log
+holds an ngspice error, so it was not adopted.
