@@ -36,38 +36,59 @@ logic's flow are not built yet. signoff/pending lists them with every other open
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads and
-junction areas, no extraction). tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs
-passives, and ff_cold is ff, 1.26 V, -40 C with bcs passives.
+Figures marked schematic come from transistor netlists with estimated wire loads and junction
+areas, no extraction. Figures marked model come from the event-driven loop model, whose
+parameters the model bench measured from the transistor blocks at the same corner in the same
+run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
+1.26 V, -40 C with bcs passives.
 
-The figures are from the CI run of `signoff run signoff/dewtap.toml` on a clean clone of
-the commit "Continuous-clock line bench with the short-pulse rows, unmet and listed; provenance of figures in the docs".
+All figures are from the CI run of `signoff run signoff/dewtap.toml` (`.ci/run`, empty HOME)
+on a clean clone of the commit "Loop and agree decks shunt every node with 1 Gohm, so every
+mismatch sample finds its operating point; design review of the first loop, failure notes and
+the open list brought up to date". The commits after it change only the open list, comments
+and documents.
 
-| row | limit | tt | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|
-| line_delay_min (ns) | at most 1.58 | 0.941 | 1.19 | 0.766 | met |
-| line_delay_max (ns) | at least 3.50 | 6.56 | 7.13 | 5.92 | met |
-| band_overlap (%) | at least 10 | 73.3 | 62.0 | 79.0 | met |
-| lock_typical, 600 MHz | locked | 1 | | | met |
-| lock_corners, 600 MHz | locked | 1 | 1 | 1 | met |
-| lock_corners_300, 300 MHz | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | at most 60 | 12.4 | 20.2 | 7.6 | met |
-| static_phase_error_mismatch (ps) | at most 60 | | 11.6 to 58.2, 5 samples | | met |
-| static_phase_error_stretch (ps) | at most 25 | 12.4 | 20.2 | 7.6 | met (stretch) |
-| power, 600 MHz (mW) | at most 2.5 | 2.18 | | | met |
-| quad_error, duty rows, kt rows, lock_time, random_jitter, model_agreement, logic and flow rows | | | | | not built, in signoff/pending |
+| row | source | limit | tt | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| line_delay_min (ns) | schematic | at most 1.58 | 0.902 | 1.14 | 0.736 | met |
+| line_delay_max (ns) | schematic | at least 3.50 | 6.51 | 6.96 | 6.04 | met |
+| band_overlap (%) | schematic | at least 10 | 75.1 | 63.5 | 81.1 | met |
+| quad_error (% of T) | schematic | at most 4 | 0.264 | 0.164 | 0.362 | met |
+| quad_error_mismatch (% of T) | schematic | at most 4 | 0.033 to 0.826, 20 samples | | | met |
+| lock_typical, 600 MHz | schematic | locked | 1 | | | met |
+| lock_corners, 600 MHz | schematic | locked | 1 | 1 | 1 | met |
+| lock_corners_300, 300 MHz | schematic | locked | 1 | 1 | 1 | met |
+| static_phase_error, 600 MHz (ps) | schematic | at most 60 | 12.4 | 24.5 | 8.0 | met |
+| static_phase_error_mismatch (ps) | schematic | at most 60 | | 0.8 to 23.5 in 4 samples, 1 sample with no operating point | | open, in signoff/pending |
+| static_phase_error_stretch (ps) | schematic | at most 25 | 12.4 | 24.5 | 8.0 | met (stretch) |
+| power, 600 MHz (mW) | schematic | at most 2.5 | 2.25 | | | met |
+| kt_min | model | at least 0.02 | 0.0363 | 0.0224 | 0.0586 | met |
+| kt_max | model | at most 0.2 | 0.119 | 0.0734 | 0.179 | met |
+| lock_time (reference cycles) | model | at most 4000 | 2175 | 2179 | 2176 | met |
+| random_jitter (ps rms) | model, estimate | at most 5 | 1.48 | 1.41 | 1.33 | met |
+| model_agreement (%) | model and schematic | at most 20 | 7.7 | 12.9 | 16.3 | met |
+| logic_bench (failed cases) | model and RTL | 0 | 8 of 114 | | | open, in signoff/pending |
+| logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | | | met |
+| duty rows, flow rows | | | | | | not built, in signoff/pending |
 
 The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
-with a phase error of -70 to -1,400 ps, and is released by preset and pump_en. It counts as
-locked when the last 40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the
-20 before, and vctrl is inside 0.35 to 0.80 V. At tt and 600 MHz that takes 129 reference
-cycles (doc/plots/lock.png). The static phase error is the mean of the last 20 cycles.
+with a phase error, and is released by preset and pump_en. It counts as locked when the last
+40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl
+is inside 0.35 to 0.80 V. At tt and 600 MHz that took 139 reference cycles (doc/plots/lock.png,
+from a `make plots` run of the same deck). The static phase error is the mean of the last 20
+cycles.
 
-Each block's own bench and rows are in doc/datasheet.md. Figures from the model (KT rows, lock
-time, random jitter, agreement), the corrector (duty rows), the quadrature bench and the logic
-are not measured yet. The loop locks only from a near-50 % input clock for now, because a
-40 % clock dies in the line at the lock point (bench linecont, rows line_short_pulse_40 and
-line_short_pulse_60, unmet and listed in signoff/pending).
+The model's lock time covers the whole start-up from reset release (bias, band search, duty
+pre-trim, lock and final trim) through the Verilated logic, worst over 300, 450 and 600 MHz and
+40, 50 and 60 % input. Its random jitter is an estimate from .noise and impulse sensitivities
+of the blocks, carried through the loop's transfers (doc/characterisation.md), not from a noisy
+transient. The dca, the duty detector and vmon are not built, so the model carries the plan's
+values for them, and no transistor duty figure exists yet.
+
+The logic bench's 8 misses are listed, not hidden: 200 and 700 MHz inputs lock at every corner,
+because the line reaches them and the logic has no frequency reference, and at ff_cold a step
+from 300 to 600 or 520 MHz drops locked after 10.5 clk_ctl cycles against 8. Each block's own
+rows are in doc/datasheet.md, and the crossings in doc/crossings.md.
 
 ## Set-up and use
 

@@ -54,50 +54,62 @@ All figures here are from the schematic (no extraction) and name the run that ma
 
 ## Specification rows
 
-The locked rows that are built, with their figures at each corner, are in the README's results
-table (CI run on a clean clone, schematic). Every one is met. The same runs gave these further
-figures.
+The locked rows, with their figures at each corner, are in the README's results table. They
+come from the CI run of `signoff run` on a clean clone of the commit "Loop and agree decks shunt
+every node with 1 Gohm, so every mismatch sample finds its operating point; design review of
+the first loop, failure notes and the open list brought up to date" (schematic and model, as
+marked there). The same run gave these further figures.
 
-Loop power at 600 MHz was 1.97 mW at ss_hot and 2.51 mW at ff_cold; the row holds at tt only. In the same runs the
-loop took 129, 149 and 99 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and 79,
-109 and 109 at 300 MHz, and vctrl settled at 0.51, 0.64 and 0.45 V at 600 MHz.
-
-KT from the kt bench at the five lock points (300, 351, 450, 560 and 600 MHz) lay between
-0.027 (ss_hot, 600 MHz) and 0.149 (ff_cold, 300 MHz) when it was run at the three corners
-during design. CI does not run it, because no row uses it; `make bench BENCH=kt` does. The kt
-rows themselves wait for the model.
+- Loop power at 600 MHz was 2.04 mW at ss_hot and 2.60 mW at ff_cold; the row holds at tt
+  only, where it was 2.25 mW. The loop took 139, 169 and 99 reference cycles to lock at 600 MHz
+  (tt, ss_hot, ff_cold) and 89, 119 and 79 at 300 MHz, and vctrl settled at 0.48, 0.59 and
+  0.45 V at 600 MHz.
+- The loop bench's tail (last 40 cycles, noiseless) wandered 8.2, 9.2 and 6.8 ps peak to peak at
+  600 MHz and 9.7, 7.6 and 7.8 ps at 300 MHz. Its even-odd difference was 2.3, 4.2 and 3.8 ps at
+  600 MHz, which is the receiver-node alternation of design review L7. This is deterministic
+  and is not random jitter.
+- KT from the model lies between 0.0224 (ss_hot, band 2, 540 MHz) and 0.179 (ff_cold, band 4,
+  300 MHz) over every band and lock point from 300 to 600 MHz.
+- The model's added random jitter at the tap at 600 MHz is 1.48 ps rms at tt. Input jitter is
+  left out, because the tap follows it, and the receiver's share is the plan's 1.5 ps budget
+  rather than a simulation.
 
 ## Block benches
 
-Own rows of the project, from the CI run of the commit "Continuous-clock line bench with the short-pulse rows, unmet and listed; provenance of figures in the docs". Every one is met at the three corners except the two linecont rows, which stand unmet in
-signoff/pending.
+Own rows of the project, from the same CI run. Every one is met at the three corners except
+the three linecont rows marked unmet, which stand in signoff/pending.
 
 | row | figure | limit | tt; ss_hot; ff_cold |
 |---|---|---|---|
-| vcbias_v0 | vcbias.v0_v | <= 0.33 V | tt 0.262; ss_hot 0.246; ff_cold 0.268 |
-| vcbias_linearity | vcbias.linearity_pct | <= 2 % of span | tt 0.0618; ss_hot 0.322; ff_cold 0.18 |
-| cp_mismatch | cp.mismatch_pct | <= 5 % | tt 1.69; ss_hot 1.24; ff_cold 1.9 |
+| vcbias_v0 | vcbias.v0_v | <= 0.33 V | tt 0.221; ss_hot 0.196; ff_cold 0.233 |
+| vcbias_linearity | vcbias.linearity_pct | <= 2 % of span | tt 0.297; ss_hot 0.537; ff_cold 0.46 |
+| vcbias_step_settle | vcbias.step_settle_ns | <= 7 ns | tt 5.23; ss_hot 5.98; ff_cold 4.48 |
+| line_short_pulse_40 | linecont.duty40_fb_pct | >= 30 % | tt 7.49; ss_hot 4.59; ff_cold 0.016 (unmet) |
+| line_short_pulse_60 | linecont.duty60_fb_pct | <= 70 % | tt 69.2; ss_hot 73.1; ff_cold 63 (unmet) |
+| line_pretrim_switching_600 | linecont.pre600_swing_min_pct | >= 90 % of vdd | tt 102; ss_hot 95.7; ff_cold 103 |
+| line_pretrim_switching_300 | linecont.pre300_swing_min_pct | >= 90 % of vdd | tt 101; ss_hot 87.3; ff_cold 102 (unmet) |
+| cp_mismatch | cp.mismatch_pct | <= 5 % | tt 1.72; ss_hot 1.28; ff_cold 1.92 |
 | cp_alpha | cp.alpha | >= 0.55 and <= 0.8 Icp/Iref | tt 0.663; ss_hot 0.64; ff_cold 0.696 |
-| cp_charge_per_cycle | cp.qnet_fc | >= -1 and <= 1 fC | tt -0.459; ss_hot -0.705; ff_cold -0.341 |
+| cp_charge_per_cycle | cp.qnet_fc | >= -1 and <= 1 fC | tt -0.46; ss_hot -0.706; ff_cold -0.342 |
 | cp_leak_off | cp.leak_off_na | <= 5 nA | tt 0.0181; ss_hot 0.226; ff_cold 0.0718 |
 | cp_preset_settle | cp.preset_ns | <= 107 ns | tt 64.9; ss_hot 74.7; ff_cold 54.3 |
 | bias_starts | bias.started | >= 1  | tt 1; ss_hot 1; ff_cold 1 |
-| bias_settle | bias.start_en_ns | <= 107 ns | tt 41.7; ss_hot 16.2; ff_cold 44.3 |
-| bias_ifloor | bias.ifloor_ua | >= 12 and <= 19 uA | tt 15.2; ss_hot 16.5; ff_cold 14.2 |
-| bias_ifloor_headroom | bias.ifloor_droop_pct | <= 5 % | tt 3.17; ss_hot 3.15; ff_cold 3.37 |
+| bias_settle | bias.start_en_ns | <= 107 ns | tt 40; ss_hot 35.4; ff_cold 42.8 |
+| bias_ifloor | bias.ifloor_ua | >= 12 and <= 19 uA | tt 15.2; ss_hot 16.4; ff_cold 14.2 |
+| bias_ifloor_headroom | bias.ifloor_droop_pct | <= 5 % | tt 3.15; ss_hot 3.14; ff_cold 3.36 |
 | bias_vpre | bias.vpre_v | >= 0.7 and <= 0.8 V | tt 0.748; ss_hot 0.71; ff_cold 0.786 |
-| bias_power | bias.power_uw | <= 50 uW | tt 43.4; ss_hot 40.5; ff_cold 47.5 |
-| bias_off_current | bias.idd_off_na | <= 200 nA | tt 18.2; ss_hot 87.9; ff_cold 12.5 |
+| bias_power | bias.power_uw | <= 50 uW | tt 43.3; ss_hot 40.4; ff_cold 47.4 |
+| bias_off_current | bias.idd_off_na | <= 200 nA | tt 4.83; ss_hot 5.32; ff_cold 11 |
 | pfd_dead_zone | pfd.dead_zone_ps | <= 0 ps | tt 0; ss_hot 0; ff_cold 0 |
 | pfd_asymmetry | pfd.balance_ps | >= -20 and <= 20 ps | tt 1.47; ss_hot 1.65; ff_cold 1.26 |
 | pfd_gain | pfd.gain_pct | >= 95 and <= 105 % | tt 100; ss_hot 101; ff_cold 100 |
 | pfd_drive_skew | pfd.drive_skew_ps | <= 15 ps | tt 3.72; ss_hot 9.72; ff_cold 3.38 |
 | pfd_wake_order | pfd.wake_dn_first | >= 1  | tt 1; ss_hot 1; ff_cold 1 |
-| phsamp_line_short | phsamp.d09_pct | >= 85 and <= 95 % of period | tt 90.0; ss_hot 90.5; ff_cold 90.4 |
-| phsamp_line_long | phsamp.d11_pct | >= 105 and <= 115 % of period | tt 110; ss_hot 112; ff_cold 110 |
+| phsamp_line_short | phsamp.d09_pct | >= 85 and <= 95 % of period | tt 87.5; ss_hot 87.5; ff_cold 89.3 |
+| phsamp_line_long | phsamp.d11_pct | >= 105 and <= 115 % of period | tt 107; ss_hot 108; ff_cold 111 |
 | phsamp_race | phsamp.race_wrong | <= 0  | tt 0; ss_hot 0; ff_cold 0 |
 | phsamp_window_early | phsamp.window_early_ps | >= 100 and <= 160 ps | tt 135; ss_hot 145; ff_cold 145 |
-| phsamp_window_late | phsamp.window_late_ps | >= 100 and <= 160 ps | tt 145; ss_hot 145; ff_cold 125 |
+| phsamp_window_late | phsamp.window_late_ps | >= 100 and <= 160 ps | tt 145; ss_hot 145; ff_cold 135 |
 | harmdet_lock_margin | harmdet.lock_margin_mv | >= 60 mV | tt 157; ss_hot 150; ff_cold 162 |
 | harmdet_harmonic_margin | harmdet.harm_margin_mv | >= 60 mV | tt 138; ss_hot 130; ff_cold 149 |
 | rx_duty_min | rx.duty_min_pct | >= 47 % | tt 50.3; ss_hot 50.2; ff_cold 50.2 |
@@ -111,48 +123,67 @@ signoff/pending.
 | clkmon_recovery | clkmon.recovery_ns | <= 2 ns | tt 0.521; ss_hot 0.784; ff_cold 0.355 |
 | clkmon_quiet_300 | clkmon.lost_peak_300_pct | <= 10 % of vdd | tt 0.00202; ss_hot 0.00137; ff_cold 0.00284 |
 | clkmon_quiet_600 | clkmon.lost_peak_600_pct | <= 10 % of vdd | tt 0.00165; ss_hot 0.00136; ff_cold 0.002 |
-| line_short_pulse_40 | linecont.duty40_fb_pct | >= 30 % | tt 6.5; ss_hot 0.307; ff_cold 1.38 (unmet) |
-| line_short_pulse_60 | linecont.duty60_fb_pct | <= 70 % | tt 87.7; ss_hot 74.3; ff_cold 93.8 (unmet) |
 | tapbuf_edge | tapbuf.edge_max_ps | <= 100 ps | tt 55.5; ss_hot 83.5; ff_cold 36.1 |
+| logic_cold_start | logic.cold_start_failures | <= 0  | tt 0 |
+
+## Loop model and logic
+
+| figure | value | source |
+|---|---|---|
+| model unit tests | 29 passed, 0 failed | `make unit`, CI run |
+| meas unit tests | 30 passed, 0 failed | `make unit`, CI run |
+| logic bench | 8 of 114 cases fail (listed), cold starts 0 of 27 fail | model and RTL, CI run |
+| logic reset test | 0 unknown outputs | RTL in Icarus, CI run |
+| dewtap_ctrl size | 846 cells, 123 flops | Yosys generic synthesis, design run |
+| planted faults | band bits reversed, pump ratio slip, early and late swapped: each caught | CI run |
 
 ## Run time
 
-Seconds a run, from each run's deck and log times: linecont from the CI run named above, the
-other benches from the CI run before it, on the same decks and cells. The runs shared 8 cores
-eight at a time, so each had about one core, and the seconds are close to CPU seconds.
+Seconds a run, from each run's start and end in the CI run named above. The runs shared 8
+cores, so each had about one core, and the seconds are close to CPU seconds.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line | 109 | 132 | 97 |
-| linecont | 105 | 110 | 124 |
-| vcbias | 6 | 6 | 6 |
-| cp | 50 | 48 | 53 |
-| bias | 4 | 3 | 4 |
-| pfd | 86 | 77 | 81 |
-| phsamp | 140 | 128 | 121 |
-| harmdet | 107 | 89 | 104 |
-| rx | 23 | 20 | 17 |
-| div8 | 74 | 72 | 70 |
-| clkmon | 12 | 15 | 13 |
+| line | 110 | 121 | 121 |
+| linecont | 242 | 203 | 225 |
+| vcbias | 152 | 155 | 155 |
+| quad | 116 (samples 106 to 145) | 101 | 131 |
+| cp | 53 | 54 | 58 |
+| bias | 5 | 4 | 6 |
+| pfd | 97 | 99 | 93 |
+| phsamp | 137 | 141 | 128 |
+| harmdet | 113 | 91 | 124 |
+| rx | 27 | 29 | 30 |
+| div8 | 105 | 110 | 105 |
+| clkmon | 17 | 18 | 18 |
 | tapbuf | 1 | 1 | 1 |
-| loop, 600 MHz | 606 | 639 | 533 |
-| loop, 300 MHz | 539 | 575 | 722 |
-| loop, ss_hot mismatch samples | | 467 to 597 | |
+| loop, 600 MHz | 652 | 720 | 535 |
+| loop, 300 MHz | 1002 | 1253 | 827 |
+| loop, ss_hot mismatch samples | | 816 to 911 | |
+| model | 376 | 438 | 393 |
+| agree | 965 | 930 | 958 |
+| logic, reset | 26, 1 | | |
 
-The whole CI run took 18 minutes on 8 cores (127 CPU minutes), the planted fault included.
-The loop deck takes 8 to 12 CPU minutes a run, over the 6 minutes it was meant to fit; the
-device count (about 1,100 transistors, 450 of them in phsamp and harmdet) sets it.
+The whole CI run took 50 minutes on 8 cores (about 330 CPU minutes): 1.5 minutes of build and
+unit tests, 40 minutes of rows and 8.5 minutes of planted faults. That is over the 30 minutes
+aimed at and under the 60 allowed. The loop at 300 MHz now steps at 20 ps and takes up to
+21 minutes, and the agree bench's transistor loop takes about 9 minutes a corner.
 
 ## Known limits of this cut
 
-- A continuous 600 MHz clock of 40 % (or 60 %) duty dies in the line at the lock point, so
-  the loop locks only with a near-50 % input until the duty corrector is built and trimmed
-  first, or the stage is revised. Bench linecont (band 1, vctrl where the line delays one
-  period, schematic, CI run): 40 % in gives 6.5, 0.3 and 1.4 % at fb (tt, ss_hot, ff_cold),
-  60 % in gives 87.7, 74.3 and 93.8 %. Rows line_short_pulse_40 and _60 stand unmet.
-- In lock the phase error wanders from cycle to cycle in a noiseless run, by 8 to 11 ps peak
-  to peak over the last 40 cycles at 600 MHz and up to 43 ps at 300 MHz at ff_cold (CI run). Its source has not been found.
-  This is deterministic and is not random jitter.
-- vcbias draws about 0.17 mW and cp 0.07 mW at tt, over their shared 0.15 mW budget. The power
-  row is still met.
+- A continuous 600 MHz clock of 40 % (or 60 %) duty dies in the line at the lock point, so the
+  plan trims the duty on the kept band at vpre before the loop runs, where the line keeps
+  switching (rows line_pretrim_switching_600 and _300; the 300 MHz row misses at ss_hot with
+  87.3 % of vdd). The corrector that does the trim is not built yet.
+- One of the five mismatch samples at ss_hot finds no operating point, so the row
+  static_phase_error_mismatch has no figure. The dynamic nodes of the pfd and div8 have no DC
+  state (design review L6).
+- 200 and 700 MHz inputs lock, because the line reaches them and the logic has no frequency
+  reference (design review N2).
+- The noiseless locked error alternates by 2 to 4 ps from cycle to cycle, because div8 loads the
+  receiver's output (design review L7).
+- vcbias now draws about 0.26 mW, and cp 0.07 mW, over their shared 0.15 mW budget. The power
+  row is still met at tt (2.25 mW).
 - The receiver is not self-biased.
+- At the crossings, bias_ifloor, cp_charge_per_cycle, cp_leak_off, vcbias_step_settle and the
+  phsamp window miss their rows (doc/crossings.md), and stand in signoff/pending.
