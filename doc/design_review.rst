@@ -160,9 +160,12 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
    * - L4
      - The loop deck's stops every 10 cycles left blips in the error at the T/50 step.
      - medium
-     - Rerun of the tail at a 20 ps step and without stops, recorded in doc/runs.md.
-     - The loop bench prints wander_tail_ps and even_odd_ps. The agree bench runs one
-       transient with no stops.
+     - The tail was rerun at a 20 ps step and without stops (doc/runs.md). The stops moved no
+       figure by more than 1.8 ps, and the step moved them by up to 20 ps at ff_cold 300 MHz, so
+       the deck steps at 20 ps at 300 MHz and keeps T/50 at 600 MHz.
+     - The loop bench prints wander_tail_ps and even_odd_ps: 6.8 to 9.7 ps of wander over the
+       three corners at 600 and 300 MHz in the CI run. The agree bench runs one transient with
+       no stops.
    * - L5
      - Static phase error under mismatch at ss_hot reached 58.2 ps.
      - high
@@ -181,7 +184,9 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - The locked error alternates by 2.5 to 6 ps from cycle to cycle.
      - low
      - div8 and clkmon on their own buffer.
-     - The loop bench prints even_odd_ps. The buffer is not built yet.
+     - The loop bench prints even_odd_ps: 2.3, 4.2 and 3.8 ps at 600 MHz in the CI run. A copy
+       of the analog top with the buffer took it from 2.2 to 0.25 ps at tt (doc/runs.md); the
+       buffer is not built into dewtap.spice yet.
    * - L8
      - The receiver is rail-biased.
      - medium
