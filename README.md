@@ -27,8 +27,9 @@ the lock point or the transistors' corner.
 The logic `dewtap_ctrl` (rtl/, clocked by clk_ctl) starts and calibrates the loop: bias settle,
 a binary band search with the race detector, a duty pre-trim on the kept band at vpre, lock, a
 final duty trim, and loss-of-lock supervision with restart (doc/logic.md). An event-driven C++
-model of the loop runs around the Verilated logic, with every parameter measured from the
-transistor blocks at the corner (doc/model.md, doc/characterisation.md). It gives the KT, lock
+model of the loop runs around the Verilated logic. Its line, pump, bias and noise parameters
+are measured from the transistor blocks at the corner, and those of the corrector and vmon are
+the plan's until the cells exist (doc/model.md, doc/characterisation.md). It gives the KT, lock
 time and random-jitter rows, and its self-checking bench closes the logic's loops.
 
 The duty-cycle corrector (`dca`, `dutydet`, `sacmp`), vmon, the drawn pump and detector and the
