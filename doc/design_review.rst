@@ -5,8 +5,9 @@ The plan was reviewed before design work by readers who had no part in it, each 
 kind of failure, and fixed. A second reading of the plan and the specification added cases S1
 and S2. The table keeps each finding, with the test or run that covers it now. "Not built yet"
 means the part that the test needs does not exist, and the case stands in signoff/pending.
-Figures in the last column are from the CI run of `signoff run` on the schematic, except KT
-and the whole phsamp sweep, which are design runs outside CI on the schematic.
+Figures in the last column are from the CI run of `signoff run` named in the README, on the
+schematic or the model as marked, except the kt bench and the whole phsamp sweep, which are
+design runs of the first loop outside CI on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,21 +26,26 @@ and the whole phsamp sweep, which are design runs outside CI on the schematic.
        the falling clock edge ahead of it (S2).
      - Bench phsamp: two gate-open cases a corner in CI. The whole sweep (34 offsets, 40 and
        60 % duty, 0.9 T and 1.1 T) ran at tt outside CI with no wrong read where fb switched;
-       at 1.1 T and 40 % duty fb never switched (S1). Model cold start: not built yet.
+       at 1.1 T and 40 % duty fb never switched (S1). This sweep ran on the cells before the
+       vcbias change and was not repeated. Logic-bench cold starts at 300, 450 and 600 MHz
+       with 40, 50 and 60 % input lock at every corner (model, CI run, row logic_cold_start).
    * - R2
      - cal_fail judged at mid window fired on valid inputs at ss_hot 600 MHz and ff_cold 300 MHz.
      - high
      - vpre at the fast end (0.75 V), search keeps the slowest band still early at vpre,
        cal_fail only on band 0 or 7 after 128 clk_ctl cycles on one side.
-     - Model cold start and logic-bench cases: not built yet.
+     - Logic-bench cold starts at ss_hot 600 MHz and ff_cold 300 MHz lock; band7_early_300_mhz
+       locks on band 7; out_of_range_100_mhz and _1500_mhz and override_unreachable end in
+       cal_fail (model, CI run). 200 and 700 MHz lock instead, a listed miss (N2).
    * - R3
      - KT left 0.02 to 0.2 because the line's gain varied across the window and the pump
        followed the band.
      - high
      - Self-biased pump on a linearised line: KT = alpha (T - Df) / (R Cctrl).
      - Benches vcbias (linearity within 0.32 % over the window) and kt (KT at 300, 351, 450,
-       560 and 600 MHz, 0.027 to 0.149 over the three corners). Model kt_min and kt_max rows:
-       not built yet.
+       560 and 600 MHz, 0.027 to 0.149 over the three corners, first loop, outside CI).
+       Model rows kt_min and kt_max over every band and lock point from 300 to 600 MHz:
+       0.0224 to 0.179 over the three corners (CI run). Not run at the crossings.
    * - R4
      - The band plan assumed milder corner ratios than the kit's, so band 0 missed
        line_delay_min at ss_hot.
@@ -57,7 +63,9 @@ and the whole phsamp sweep, which are design runs outside CI on the schematic.
      - The one-pole duty detector settled too slowly for the trim's step time.
      - medium
      - Two-pole detector, trim from mid code, the detector's poles in the model.
-     - Not built yet.
+     - The model carries the plan's two poles and offset, and the logic waits 16 clk_ctl
+       cycles a step; logic-bench cold starts end within 50 +- 2.5 % (model). The detector
+       cell and the dcc bench are not built yet.
    * - R7
      - The comparator was read on the edge that fired it.
      - medium
@@ -74,7 +82,9 @@ and the whole phsamp sweep, which are design runs outside CI on the schematic.
      - harmdet (ref-to-tap duty against 3/8 vdd) and clkmon on the receiver output, which
        stops the pump at once.
      - Benches harmdet (margins of 130 mV or more) and clkmon (timeout 8.1 to 12.6 ns) at
-       every corner. Model and logic cases: not built yet.
+       every corner. Logic-bench cases (model, CI run): the clock stops of 200 ns drop locked
+       and relock at D = T at every corner. The steps from 300 to 600 and 520 MHz do so at tt
+       and ss_hot; at ff_cold they drop locked after 10.5 clk_ctl cycles against 8 (N3).
    * - R10
      - A dcc deck running the whole trim through the RC would take about 1,200 CPU minutes.
      - high
@@ -84,7 +94,8 @@ and the whole phsamp sweep, which are design runs outside CI on the schematic.
      - A comparison on an input phase step cannot fail the 20 % agreement row.
      - medium
      - Start from a preset phase error and normalise the error cycle by cycle.
-     - Not built yet.
+     - Bench agree, row model_agreement: 7.7, 12.9 and 16.3 % at tt, ss_hot and ff_cold (CI
+       run). Model tests: KT against 3 KT and against KT/3 differ by over 20 %.
    * - R12
      - A trim code changed while the clock is high cuts a pulse at the line input.
      - medium
@@ -101,8 +112,8 @@ and the whole phsamp sweep, which are design runs outside CI on the schematic.
        fb activity, and the model will drop pulses that a stage cannot pass. A stage with
        restored edges was tried and not adopted (design failures).
      - Bench linecont, rows line_short_pulse_40 and line_short_pulse_60, unmet at every
-       corner. Logic and model cases: not built yet (signoff/pending:
-       band_search_no_verdict, model_drops_pulses).
+       corner, listed. Logic-bench cases swallowing_band_600_mhz and
+       line_dies_while_locked pass at every corner (model, CI run); see L2 and N1.
    * - S2
      - gate reaches the clock-gating cell at an uncontrolled phase, so the first pulse after a
        flush can be cut short.
@@ -156,7 +167,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - The starving diodes run at 2 Iref and Iref from their own legs, and M2 carries the whole
        resistor current. The model carries the measured pole.
      - Bench vcbias, row vcbias_step_settle: 5.23, 5.98 and 4.48 ns at tt, ss_hot and ff_cold
-       (design runs). Bench agree.
+       (CI run); 8.53 ns at ss -40 C 1.14 V, unmet and listed (doc/crossings.md). Bench agree.
    * - L4
      - The loop deck's stops every 10 cycles left blips in the error at the T/50 step.
      - medium

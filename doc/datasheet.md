@@ -182,8 +182,9 @@ aimed at and under the 60 allowed. The loop at 300 MHz now steps at 20 ps and ta
   reference (design review N2).
 - The noiseless locked error alternates by 2 to 4 ps from cycle to cycle, because div8 loads the
   receiver's output (design review L7).
-- vcbias now draws about 0.26 mW, and cp 0.07 mW, over their shared 0.15 mW budget. The power
-  row is still met at tt (2.25 mW).
+- vcbias now draws about 0.26 mW at tt (cp bench's vcbias_uw, a design run after the vcbias
+  change), and cp about 0.07 mW, over their shared 0.15 mW budget. The power row is still met
+  at tt (2.25 mW, CI run).
 - The receiver is not self-biased.
 - At the crossings, bias_ifloor, cp_charge_per_cycle, cp_leak_off, vcbias_step_settle and the
   phsamp window miss their rows (doc/crossings.md), and stand in signoff/pending.

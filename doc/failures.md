@@ -61,6 +61,10 @@ the model. None comes from an extracted layout.
   tt, the delay grew by 49 ps over about 10 edges as the starving bias settled. The faster
   vcbias leaves 18 ps within 4 edges, and the agree deck runs the line for 16 periods before
   the pump starts (agree runs at tt).
+- **The line's delay lagged vctrl by about 7 ns.** With the old vcbias, the first 3 to 4 cycles
+  of a released loop hardly decayed although vctrl already moved a full step each cycle (lag
+  fitted in agree runs at tt and ss_hot, 600 MHz, band 1). Fix: the faster vcbias above, with
+  which the fitted lag is 2 ns at tt.
 - **Pull-down starving only (stage attempt 2).** The starving PMOS devices were removed, with
   N1s at 1.6u and N2s at 3.2u. Rising edges came out about 100 ps a stage slower than falling
   ones, and at tt a 50 % clock was swallowed below 0.75 V. At 0.75 V a 40 % input left 0.0 %

@@ -191,3 +191,34 @@ The same cut-down deck of sample 1 with the older vcbias, or with the older bias
 and so did a .nodeset on div8's dynamic nodes and an explicit optran of 10 us. A deck that
 retries a failed start on another shunt does converge, but signoff voids any run whose log
 holds an ngspice error, so it was not adopted.
+
+## Design runs of the new benches
+
+These were made outside CI on 22 December 2026 while the benches were built. All are on the
+schematic unless marked model. The CI run named in the README repeated every bench below
+except where said.
+
+- Agree bench, transistor half alone: a scratch driver of bench::transistor_step, with the
+  header and netlist that `signoff sim` gives a command bench at the corner, 600 MHz, band 1,
+  100 cycles, on the vcbias before its change. At tt from 0.66 V the error fell from -317 ps to
+  -14 ps, a fitted KT of 0.033 over the first 30 cycles (0.045 near lock). At ss_hot from
+  0.80 V it fell from -183 ps to -36 ps, and from 0.50 V from +215 ps to +2 ps. Each run took
+  400 to 480 CPU seconds. The fitted lag of the delay behind vctrl was 7 ns, and 2 ns with the
+  new vcbias at tt. Not repeated by CI, which runs the whole agree bench instead.
+- Model bench on a copy of the tree with tests/faults/pump_ratio_slip.patch applied, at
+  ff_cold (`signoff sim` with a configuration that includes signoff/dewtap.toml and
+  signoff/parts/model.toml): kt_max 0.360 (doc/characterisation.md). CI repeats it as the
+  planted fault.
+- Quad bench, 20 samples at tt (`signoff sim signoff/dewtap.toml quad --corner tt --samples 20`):
+  worst 0.826 % of T, the same as the CI run.
+- vcbias, line, cp and loop at tt 600 MHz after the vcbias change, each with
+  `signoff sim signoff/dewtap.toml BENCH --corner C`: every row met, loop locked with
+  spe_ps 12.41 and power_mw 2.251.
+- Three attempts at the stage, each in a scratch copy with linecont and line at tt (and ss_hot
+  for the second): figures in doc/failures.md.
+- Logic bench (model, `./build/model/logic_bench` and scratch builds in build/): on plan.txt
+  alone it gave 12 failures in 114 cases; with the measured parameter files 10, then 8 after
+  the vmon and pinning-case fixes. Scratch runs of the override case at tt 600 MHz on 12 other
+  seeds all relocked with no cal_fail (vctrl at most 0.803 V), and of the pinning case at
+  ss_hot 710 MHz on 8 other seeds all dropped locked after 29 to 31 clk_ctl cycles through
+  vhigh alone. The early/late patch on a copy raised the failures to 78 (24 cold starts).
