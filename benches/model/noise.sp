@@ -17,9 +17,12 @@ Xbias en ifloor vpre vdd 0 bias
 Vc vc_src 0 dc @VCTRL1@ ac 1
 XRc vc_src vctrl 0 rppd w=0.5u l=4u
 XCc vctrl 0 cap_cmim w=@CW@ l=@CL@
-Vb0 b0 0 @BIT0@
-Vb1 b1 0 @BIT1@
-Vb2 b2 0 @BIT2@
+Vb0 b0_src 0 @BIT0@
+Vb1 b1_src 0 @BIT1@
+Vb2 b2_src 0 @BIT2@
+XRb0 b0_src b0 0 rppd w=0.5u l=4u
+XRb1 b1_src b1 0 rppd w=0.5u l=4u
+XRb2 b2_src b2 0 rppd w=0.5u l=4u
 
 * LINE
 Vin in_src 0 0
