@@ -222,3 +222,14 @@ except where said.
   seeds all relocked with no cal_fail (vctrl at most 0.803 V), and of the pinning case at
   ss_hot 710 MHz on 8 other seeds all dropped locked after 29 to 31 clk_ctl cycles through
   vhigh alone. The early/late patch on a copy raised the failures to 78 (24 cold starts).
+
+## Logic flow, first run
+
+The stock flow to detailed routing and the timing script at each corner, by hand, outside the
+sign-off configuration:
+
+    cd build/flow && FLOW_SRC=/work/main make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/work/main/flow/config.mk WORK_HOME=/work/main/build/flow NUM_CORES=4 route
+    ROUTED_ODB=build/flow/results/ihp-sg13g2/dewtap_ctrl/base/5_route.odb CORNER_LIB=sg13g2_stdcell_slow_1p08V_125C.lib openroad -exit flow/timing.tcl
+
+Setup slack 1.41 ns (slow) and 2.12 ns (fast), hold slack 0.317 and 0.078 ns, 0 violations after
+detailed routing, about 9 minutes on 4 cores. `flow/run.sh` itself was not run yet.
