@@ -228,8 +228,11 @@ except where said.
 The stock flow to detailed routing and the timing script at each corner, by hand, outside the
 sign-off configuration:
 
-    cd build/flow && FLOW_SRC=/work/main make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/work/main/flow/config.mk WORK_HOME=/work/main/build/flow NUM_CORES=4 route
+    cd build/flow && FLOW_SRC=/work/main TMPDIR=/tmp make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/work/main/flow/config.mk WORK_HOME=/work/main/build/flow NUM_CORES=4 route
     ROUTED_ODB=build/flow/results/ihp-sg13g2/dewtap_ctrl/base/5_route.odb CORNER_LIB=sg13g2_stdcell_slow_1p08V_125C.lib openroad -exit flow/timing.tcl
+    ROUTED_ODB=build/flow/results/ihp-sg13g2/dewtap_ctrl/base/5_route.odb CORNER_LIB=sg13g2_stdcell_fast_1p32V_m40C.lib openroad -exit flow/timing.tcl
 
 Setup slack 1.41 ns (slow) and 2.12 ns (fast), hold slack 0.317 and 0.078 ns, 0 violations after
-detailed routing, about 9 minutes on 4 cores. `flow/run.sh` itself was not run yet.
+detailed routing, about 9 minutes on 4 cores. OpenROAD reports a design area of 14,662 um2 at
+46 % utilisation and 5,918 instances with tap and fill cells. These are figures of the routed
+logic, not of a transistor simulation. `flow/run.sh` itself was not run yet.

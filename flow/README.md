@@ -19,13 +19,6 @@ The flow's `make lvs` fails as installed and no row needs it, so the script stop
 
 ## Results
 
-One run of the flow's route target and of `timing.tcl` at each corner, by hand at the commit that
-added this folder (not yet through `run.sh` or the sign-off configuration):
-
-| figure | slow | fast |
-|---|---|---|
-| worst setup slack (ns) | 1.41 | 2.12 |
-| worst hold slack (ns) | 0.317 | 0.078 |
-
-Detailed routing ended with 0 violations. OpenROAD reports a design area of 14,662 um2 at 46 % utilisation and
-5,918 instances with tap and fill cells.
+The first run, by hand through the flow's route target and `timing.tcl` outside the sign-off
+configuration, is recorded with its commands and figures in doc/runs.md (Logic flow, first run).
+`run.sh` itself has not been run yet.
