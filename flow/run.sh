@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Takes dewtap_ctrl through the kit's stock OpenROAD flow to detailed routing, then times the
-# routed database at the kit's slow and fast corners. The flow's LVS step fails as installed
-# and no row needs it, so the flow stops after routing.
+# The flow's LVS step fails as installed and no row needs it, so the flow stops after routing.
 set -euo pipefail
 root=$(pwd)
 work="${SIGNOFF_DIR:-$root/build/flow}/flow"
