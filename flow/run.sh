@@ -5,7 +5,7 @@ root=$(pwd)
 work="${SIGNOFF_DIR:-$root/build/flow}/flow"
 rm -rf "$work"
 mkdir -p "$work"
-export FLOW_SRC="$root" TMPDIR=/tmp
+export FLOW_SRC="$root" TMPDIR=/tmp FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 
 # FLOW TO ROUTE
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
@@ -28,7 +28,7 @@ done
 violations=$(grep -o 'Number of violations = [0-9]*' "$work"/logs/ihp-sg13g2/dewtap_ctrl/base/5_2_route.log | tail -1 | awk '{print $NF}')
 [[ -n "$violations" ]] || { echo "no violation count in the route log"; exit 1; }
 echo "route_violations = $violations"
-area=$(sed -n 's/^Design area \([0-9.]*\) u^2.*/\1/p' "$work/timing_slow.log")
+area=$(sed -n 's/^Design area \([0-9.]*\) um^2.*/\1/p' "$work/timing_slow.log")
 cells=$(sed -n 's/^cell_count = \([0-9]*\)$/\1/p' "$work/timing_slow.log")
 [[ -n "$area" && -n "$cells" ]] || { echo "no area or cell count"; exit 1; }
 echo "area_um2 = $area"

@@ -27,8 +27,10 @@ if [ ${#logic[@]} -gt 0 ]; then
 fi
 
 # TOOLS THAT COME WITH THE MACHINE
-# ngspice, signoff and the IHP SG13G2 kit are part of the machine image and have no package.
-for tool in ngspice signoff; do
+# ngspice, signoff, KLayout, OpenROAD, Yosys and the IHP SG13G2 kit are part of the machine
+# image and have no package; the flow also needs FLOW_HOME.
+for tool in ngspice signoff klayout openroad yosys; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed on this machine" >&2; exit 1; }
 done
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || { echo "setup: the OpenROAD flow is not under FLOW_HOME" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 kit is not under PDK_ROOT" >&2; exit 1; }

@@ -50,7 +50,7 @@ All figures here are from the schematic (no extraction) and name the run that ma
 | div8 | TSPC divide-by-8 | first cut |
 | tapbuf | tapered inverter chain onto 300 fF | first cut |
 | dca, dutydet, sacmp, vmon | duty-cycle corrector, detector, comparator, control-window monitor | not built |
-| dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | first cut, 846 cells and 123 flops in a Yosys generic synthesis, not taken through the kit's flow |
+| dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,662 um2 at 46 % utilisation, 5,918 instances with tap and fill cells; setup slack 1.41 ns slow and 2.12 ns fast, hold slack 0.317 and 0.078 ns at 75 MHz with a 5 % derate (bench flow, run recorded in doc/runs.md, Logic flow, bench run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
 
 ## Specification rows
 

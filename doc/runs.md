@@ -235,4 +235,16 @@ sign-off configuration:
 Setup slack 1.41 ns (slow) and 2.12 ns (fast), hold slack 0.317 and 0.078 ns, 0 violations after
 detailed routing, about 9 minutes on 4 cores. OpenROAD reports a design area of 14,662 um2 at
 46 % utilisation and 5,918 instances with tap and fill cells. These are figures of the routed
-logic, not of a transistor simulation. `flow/run.sh` itself was not run yet.
+logic, not of a transistor simulation.
+
+## Logic flow, bench run
+
+`flow/run.sh` as the sign-off bench, on one core, outside CI:
+
+    FLOW_CORES=1 signoff sim -j 1 signoff/dewtap.toml flow --out build/lead/flow
+
+The first try of the bench routed and timed the block, then stopped on the area, because the
+script looked for `u^2` where OpenROAD prints `um^2`. After that fix the bench gave setup slack
+1.4126 ns (slow) and 2.1243 ns (fast), hold slack 0.3168 and 0.0775 ns, 0 routing violations,
+14,662 um2 and 5,918 instances, in 536 s. These are the figures of the hand run, as expected
+from the same flow and constraints.

@@ -19,6 +19,7 @@ The flow's `make lvs` fails as installed and no row needs it, so the script stop
 
 ## Results
 
-The first run, by hand through the flow's route target and `timing.tcl` outside the sign-off
-configuration, is recorded with its commands and figures in doc/runs.md (Logic flow, first run).
-`run.sh` itself has not been run yet.
+The flow is the bench `flow` of signoff/dewtap.toml (rows flow_setup_slow, flow_hold_slow,
+flow_setup_fast, flow_hold_fast and flow_route). Its first run through the bench, outside CI, is
+recorded with its command and figures in doc/runs.md (Logic flow, bench run); it took 9 minutes
+on one core.
