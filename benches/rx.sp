@@ -1,6 +1,6 @@
-rx bench: 600 MHz differential clock at both common-mode ends, icg, div8 and clkmon as load
+rx bench: 600 MHz differential clock over vdd/2 +- 0.1 V common mode, loaded as in dewtap
 
-.param cm=0.45 swing=0.075 per=1.6667n edge=70p
+.param offset=0 cm={vdd/2+offset} swing=0.075 per=1.6667n edge=70p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -12,22 +12,28 @@ Vn sn 0 pulse({cm+swing} {cm-swing} 0 {edge} {edge} {per/2-edge} {per})
 Xrp sp inp 0 rppd w=5u l=0.96u
 Xrn sn inn 0 rppd w=5u l=0.96u
 
-* RECEIVER AND ITS LOADS
+* RECEIVER AND ITS LOADS, AS IN DEWTAP
 Xdut inp inn out vddrx 0 rx
-Xicg gclk out vdd vdd 0 sg13g2_lgcp_1
-Xdiv out clkctl vdd 0 div8
-Xmon out lost vdd 0 clkmon
-Xwire out 0 cparasitic c=10f
+Xsync out vdd vdd sgate vdd 0 gatesync
+Xicg gclk out sgate vdd 0 sg13g2_lgcp_1
+Xmonbuf mon out vdd 0 sg13g2_buf_1
+Xdiv mon clkctl vdd 0 div8
+Xmon mon lost vdd 0 clkmon
+Xwire out 0 cparasitic c=8f
+Xwm mon 0 cparasitic c=3f
 Xwg gclk 0 cparasitic c=5f
 
 .control
 set num_threads=1
-let duty_pct = vector(2)
-let delay = vector(2)
-let power = vector(2)
+let duty_pct = vector(5)
+let delay = vector(5)
+let power = vector(5)
+let common = vector(5)
 let k = 0
-foreach level 0.45 0.75
-  alterparam cm=$level
+
+* common mode from vdd/2 - 0.1 V to vdd/2 + 0.1 V
+foreach level -0.1 -0.05 0 0.05 0.1
+  alterparam offset=$level
   reset
   tran 10p 30n 0 10p
   let vh = 0.5*v(vdd)[0]
@@ -55,17 +61,25 @@ foreach level 0.45 0.75
   * receiver supply over four cycles
   meas tran irx avg i(vrx) from=$&tr1 to=$&tr5
   let const.power[const.k] = -irx*v(vdd)[0]*1e3
+
+  * common mode as applied
+  meas tran cmp avg v(inp) from=$&tr1 to=$&tr5
+  meas tran cmn avg v(inn) from=$&tr1 to=$&tr5
+  let const.common[const.k] = 0.5*(cmp+cmn)
   let const.k = const.k + 1
 end
 
-let duty_cm045_pct = const.duty_pct[0]
-let duty_cm075_pct = const.duty_pct[1]
+let cm_low_v = const.common[0]
+let cm_high_v = const.common[4]
+let duty_cm_low_pct = const.duty_pct[0]
+let duty_cm_mid_pct = const.duty_pct[2]
+let duty_cm_high_pct = const.duty_pct[4]
 let duty_min_pct = vecmin(const.duty_pct)
 let duty_max_pct = vecmax(const.duty_pct)
 let delay_ps = vecmax(const.delay)
 let power_mw = vecmax(const.power)
 let current_ua = 1e3*power_mw/v(vdd)[0]
-print duty_cm045_pct duty_cm075_pct duty_min_pct duty_max_pct delay_ps power_mw current_ua
+print cm_low_v cm_high_v duty_cm_low_pct duty_cm_mid_pct duty_cm_high_pct duty_min_pct duty_max_pct delay_ps power_mw current_ua
 .endc
 
 .end

@@ -202,7 +202,10 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - The receiver is rail-biased.
      - medium
      - Common mode vdd/2 +- 0.1 V and a third self-biased attempt.
-     - Not built yet (signoff/pending rx_self_biased).
+     - The rx bench sweeps the common mode over vdd/2 +- 0.1 V of the corner's supply. The third
+       self-biased receiver, with each tail gate set by its own pair's current, holds 49.7 to
+       51.8 % at every corner and at ss, -40 C, 1.14 V (schematic, doc/runs.md, Receiver, third
+       self-biased attempt) and is now the receiver. Bench rx at every corner in CI.
    * - L9
      - Power before the corrector is close to the limit.
      - medium

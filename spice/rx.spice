@@ -21,10 +21,26 @@ Xnbb bb bb vss vss sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=
 Xnob ob bb vss vss sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
 
 * SHARED TAILS
-* Gates sit on the rails rather than on a self-biased node, because at ss and -40 C the two
-* thresholds add up to more than 1.14 V and a self-biased tail starves.
-Xn3 tn vdd vss vss sg13_lv_nmos w=2u l=0.39u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ limits the current at the upper common mode
-Xp3 tp vss vdd vdd sg13_lv_pmos w=4u l=0.39u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ limits the current at the lower common mode
+* Each tail gate is set by its own pair's current through rppd, not by a diode voltage. A pair
+* that starves at its end of the common mode lets its tail gate run to the rail, so the tail and
+* the input device never stack two thresholds under 1.14 V.
+Xn3 tn cn vss vss sg13_lv_nmos w=3u l=0.26u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ small drop with cn at the rail
+Xp3 tp cp vdd vdd sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ small drop with cp at the rail
+
+* NMOS TAIL BIAS
+* a and ab carry opposite halves of the clock, so their sum, and cn, stay steady over a cycle.
+Xpc1 m a vdd vdd sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u $ half the mirror diode, a quarter of tn in all
+Xpc2 m ab vdd vdd sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u
+Xnm m m vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ unity mirror into the sense resistor
+Xnk cn m vss vss sg13_lv_nmos w=0.5u l=0.26u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xrn vdd cn vss rppd w=0.5u l=100u $ about 52 kohm, sets the tail current
+
+* PMOS TAIL BIAS
+Xnc1 q b vss vss sg13_lv_nmos w=0.375u l=0.13u ad=0.1275p as=0.1275p pd=1.43u ps=1.43u $ half the mirror diode, a quarter of tp in all
+Xnc2 q bb vss vss sg13_lv_nmos w=0.375u l=0.13u ad=0.1275p as=0.1275p pd=1.43u ps=1.43u
+Xpq q q vdd vdd sg13_lv_pmos w=1u l=0.26u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ unity mirror into the sense resistor
+Xpk cp q vdd vdd sg13_lv_pmos w=1u l=0.26u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xrp cp vss vss rppd w=0.5u l=100u $ about 52 kohm, sets the tail current
 
 * SQUARING WITH CROSS-COUPLED OUTPUTS
 * The cross-coupled pair makes ia and ib switch together, so the offset between each
@@ -56,5 +72,9 @@ Xw8 ob vss cparasitic c=2f
 Xw9 ia vss cparasitic c=1f
 Xw10 ib vss cparasitic c=1f
 Xw11 outb vss cparasitic c=4f
+Xw12 cn vss cparasitic c=2f
+Xw13 cp vss cparasitic c=2f
+Xw14 m vss cparasitic c=1f
+Xw15 q vss cparasitic c=1f
 
 .ends rx

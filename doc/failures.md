@@ -14,7 +14,17 @@ the model. None comes from an extracted layout.
 - **Self-biased tails starved at ss, -40 C, 1.14 V.** With the tail gates on the pair's own
   mirror diode, the two thresholds (about 0.6 V each) added up to more than the supply. Duty
   was 31 % at 0.45 V common mode and there was no output at 0.6 or 0.75 V. Fix: tail gates on
-  the rails. The receiver is therefore not self-biased, which stands open in signoff/pending.
+  the rails, which left the receiver rail-biased.
+- **Why the two self-biased receivers starved.** Both took the tail gate from a node that
+  carries a threshold, so it sat near vdd/2. At ss, -40 C, where both thresholds are about
+  0.55 V, the tail then dropped 0.1 V or more, and an input device already in weak inversion at
+  0.47 V common mode lost about a decade of current per 65 mV. Fix (third attempt, adopted):
+  the two pairs in parallel, each tail gate set by its own pair's current, a quarter of it
+  copied from the mirror diodes into about 52 kohm of rppd. A starved pair has no current to
+  sense, so its tail gate runs to the rail. Duty 49.7 to 51.8 % at ss, -40 C, 1.14 V.
+- **The self-biased receiver is 40 to 150 ps slower than the rail-biased one** (511 against
+  385 ps at tt), because a regulated tail carries less current. No row limits it, and ref and fb
+  both follow rxo, so the loop does not see it. Not changed.
 - **A single rail-biased receiver drifted from 47 to 57 % duty with common mode**, because the
   squaring inverter's trip point sat off the output's mid-level. Fix: a second receiver with
   swapped inputs and a cross-coupled pair between the two squaring inverters.
@@ -172,6 +182,10 @@ the model. None comes from an extracted layout.
   preset was still charging 1 pF through the shared bias. Fix: the step comes at 120 ns.
 
 ## Benches
+
+- **A missing threshold crossing would have read as the previous one.** The vmon deck measured
+  every crossing under one name in a loop, and a failed measure inside an ngspice loop keeps
+  the last value. Fix: each crossing has its own name, so a missing one voids the run.
 
 - **The loop tail scattered by about 20 ps at 300 MHz.** The T/50 step (67 ps) made the tail's
   wander 43 ps at ff_cold and the error jump at each resume of the deck (runs outside CI,

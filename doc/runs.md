@@ -248,3 +248,57 @@ script looked for `u^2` where OpenROAD prints `um^2`. After that fix the bench g
 1.4126 ns (slow) and 2.1243 ns (fast), hold slack 0.3168 and 0.0775 ns, 0 routing violations,
 14,662 um2 and 5,918 instances, in 536 s. These are the figures of the hand run, as expected
 from the same flow and constraints.
+
+## vmon at the corners
+
+Schematic, seed 1, one thread, with a copy of signoff/dewtap.toml that already included the vmon
+part (now the configuration itself):
+
+    signoff sim signoff/dewtap.toml vmon --corner C -j 1 --out build/h_vmon/C
+    signoff sim signoff/dewtap.toml vmon --corner ss_hot --at temp=-40 -j 1 --out build/h_vmon/ss_cold
+    signoff sim signoff/dewtap.toml vmon --corner ff_cold --at temp=105 --at vdd=1.14 -j 1 --out build/h_vmon/ff_hot_low
+    signoff sim signoff/dewtap.toml vmon --corner tt --at vdd=1.14,1.26 -j 1 --out build/h_vmon/tt_vdd
+
+| where | high set / clear (V) | low set / clear (V) | power (uW) | leak (pA) | extra edges |
+|---|---|---|---|---|---|
+| tt | 0.834 / 0.819 | 0.319 / 0.334 | 11.2 | 0.45 | 0 |
+| ss_hot | 0.828 / 0.813 | 0.317 / 0.332 | 9.4 | 0.24 | 0 |
+| ff_cold | 0.838 / 0.823 | 0.321 / 0.335 | 13.5 | 0.81 | 0 |
+| ss, -40 C, 1.14 V, wcs | 0.833 / 0.818 | 0.319 / 0.334 | 9.7 | 0.07 | 0 |
+| ff, 105 C, 1.14 V, bcs | 0.836 / 0.822 | 0.321 / 0.335 | 11.9 | 3.7 | 0 |
+| tt, 1.14 V | 0.833 / 0.818 | 0.319 / 0.333 | 10.7 | 0.51 | 0 |
+| tt, 1.26 V | 0.835 / 0.819 | 0.320 / 0.334 | 11.8 | 0.37 | 0 |
+
+The flags stay below 0.001 % of vdd with vctrl at 0.6 V. The thresholds move by under 2 mV from
+1.14 to 1.26 V, because the ladder hangs on a pnp reference and is not divided from vdd. The
+worst margins are 12 mV on vmon_high_set (ff_cold) and 13 mV on vmon_high_clear (ss_hot). No
+mismatch or extracted run was made.
+
+The model's vmon keys (tests/cases/params, written by model/bench/characterise.cpp) now carry
+the clear levels of this run and 15 mV of hysteresis. The logic bench, built outside the tree
+and run on the old and the new files, failed 8 and 9 of 114 cases. The new miss is
+tt_step_onto_pinning_band_730_mhz: locked drops 50.0 clk_ctl cycles after the step against the
+bench's 40 (32.0 on the plan's 0.80 V), because vctrl must climb to 0.834 V before vhigh sets.
+
+## Receiver, third self-biased attempt
+
+Schematic, seed 1, one thread. The rx bench drives 600 MHz, 50 % duty, 150 mV a side through
+50 ohm of rppd at five common modes from vdd/2 - 0.1 V to vdd/2 + 0.1 V of the corner's supply,
+and loads rxo as the analog top does (gatesync, icg, and the buffer to div8 and clkmon).
+
+    signoff sim signoff/dewtap.toml rx --corner C -j 1 --out build/h_rx/final/C
+    signoff sim signoff/dewtap.toml rx --corner ss_hot --at temp=-40 -j 1 --out build/h_rx/final/ss_cold
+    signoff sim signoff/dewtap.toml rx --corner ff_cold --at temp=105 -j 1 --out build/h_rx/final/ff_hot
+
+| where | rail-biased rx: duty, power | self-biased rx: duty, delay, power |
+|---|---|---|
+| tt | 50.32 to 50.53 %, 0.265 mW | 50.23 to 50.74 %, 511 ps, 0.257 mW |
+| ss_hot | 50.33 to 50.85 %, 0.186 mW | 50.60 to 50.83 %, 658 ps, 0.200 mW |
+| ff_cold | 50.26 to 50.31 %, 0.392 mW | 50.05 to 50.52 %, 416 ps, 0.325 mW |
+| ss, -40 C, 1.14 V, wcs | 49.61 to 51.78 %, 0.157 mW | 49.70 to 51.84 %, 742 ps, 0.165 mW |
+| ff, 105 C, 1.26 V, bcs | not run | 49.94 to 50.58 %, 423 ps, 0.355 mW |
+
+The self-biased receiver holds 47 to 53 % everywhere, so it replaced the rail-biased one in
+spice/rx.spice. With the input stopped after 12 cycles (direct ngspice at tt and at ff, -40 C,
+1.26 V) its output and bias stayed within 1 uV over 15 ns, so the bias loop does not oscillate
+when the clock is lost. No mismatch samples were run.
