@@ -510,6 +510,8 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
     out << "\n# not simulated by the model bench\n";
     static const std::map<std::string, double> window = {{"tt", 135e-12}, {"ss_hot", 145e-12}, {"ff_cold", 125e-12}};
     static const std::map<std::string, double> timeout = {{"tt", 10.1e-9}, {"ss_hot", 12.5e-9}, {"ff_cold", 8.1e-9}};
+    static const std::map<std::string, double> vmon_low = {{"tt", 0.334}, {"ss_hot", 0.332}, {"ff_cold", 0.335}};
+    static const std::map<std::string, double> vmon_high = {{"tt", 0.819}, {"ss_hot", 0.813}, {"ff_cold", 0.823}};
     auto corner_value = [&](const std::map<std::string, double>& table, const std::string& what) {
         auto it = table.find(c.corner);
         if (it == table.end())
@@ -517,9 +519,9 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
         return it->second;
     };
     out << "window_half " << format(corner_value(window, "phsamp window")) << "   # CI phsamp bench, smaller of window_early_ps and window_late_ps\n";
-    out << "vmon_low 0.35   # the plan's value, vmon is not built\n";
-    out << "vmon_high 0.80   # the plan's value, vmon is not built\n";
-    out << "vmon_hyst 0.01   # the plan's value, vmon is not built\n";
+    out << "vmon_low " << format(corner_value(vmon_low, "vmon low_clear_v")) << "   # vmon bench, schematic, low_clear_v\n";
+    out << "vmon_high " << format(corner_value(vmon_high, "vmon high_clear_v")) << "   # vmon bench, schematic, high_clear_v\n";
+    out << "vmon_hyst 0.015   # vmon bench, schematic, set to clear of either flag, 14 to 16 mV at every corner\n";
     out << "harm_threshold 0.375   # the plan's value, 3/8 vdd\n";
     out << "harm_tau 19e-9   # spice/harmdet.spice, 50 kohm against 380 fF\n";
     out << "clkmon_timeout " << format(corner_value(timeout, "clkmon timeout")) << "   # CI clkmon bench, timeout_min_ns\n";
