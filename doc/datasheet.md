@@ -49,7 +49,8 @@ All figures here are from the schematic (no extraction) and name the run that ma
 | clkmon | retriggerable missing-clock detector | first cut |
 | div8 | TSPC divide-by-8 | first cut |
 | tapbuf | tapered inverter chain onto 300 fF | first cut |
-| dca, dutydet, sacmp, vmon | duty-cycle corrector, detector, comparator, control-window monitor | not built |
+| vmon | window monitor on vctrl: two comparators against a pnp-referenced rppd ladder, hysteresis outside the window | first cut; sets at 0.828 to 0.838 V and 0.317 to 0.321 V, clears at 0.813 to 0.823 V and 0.332 to 0.335 V, 9.4 to 13.5 uW over the three corners (schematic, doc/runs.md, vmon at the corners) |
+| dca, dutydet, sacmp | duty-cycle corrector, detector, comparator | not built |
 | dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,662 um2 at 46 % utilisation, 5,918 instances with tap and fill cells; setup slack 1.41 ns slow and 2.12 ns fast, hold slack 0.317 and 0.078 ns at 75 MHz with a 5 % derate (bench flow, run recorded in doc/runs.md, Logic flow, bench run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
 
 ## Specification rows
