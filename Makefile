@@ -3,7 +3,7 @@
 CONFIG   := signoff/dewtap.toml
 CORNER   ?= tt
 
-.PHONY: all loop bench test unit signoff behavioural plots crossings clean
+.PHONY: all loop bench test unit signoff behavioural plots crossings layout clean
 
 # C++ measurements, the loop model around the Verilated logic, and the model bench
 all:
@@ -24,9 +24,18 @@ unit: all
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
 
-# tests: the unit tests, the whole sign-off run, then the list of what is still open
-test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# drawn blocks, GDS into build/layout
+layout:
+	$(MAKE) -C layout
+
+# tests: the unit tests, sign-off on every configuration in signoff/, then the list of what is still open
+test: unit layout
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== $$config"; start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
 	echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 # loop with behavioural stand-ins, plain ngspice, no kit

@@ -186,6 +186,7 @@ let iup_080 = iup[3]
 let idn_080 = idn[3]
 let iref_035 = iref[0]
 let iref_055 = iref[1]
+let iref_075 = iref[2]
 let iref_080 = iref[3]
 let mismatch_pct = worst
 let alpha = 0.5*(iup[1] + idn[1])/iref[1]
@@ -197,7 +198,7 @@ let vcbias_uw = res[4]
 let vpre_v = res[5]
 let preset_ns = res[6]
 print iup_035 idn_035 iup_055 idn_055 iup_075 idn_075 iup_080 idn_080
-print iref_035 iref_055 iref_080 mismatch_pct alpha qnet_fc qnet_055_fc leak_off_na
+print iref_035 iref_055 iref_075 iref_080 mismatch_pct alpha qnet_fc qnet_055_fc leak_off_na
 print cp_uw vcbias_uw vpre_v preset_ns
 .endc
 .end

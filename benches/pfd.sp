@@ -89,6 +89,14 @@ let balance_ps = bal*1e12
 * RESET PULSE AT BALANCE
 let reset_pulse_ps = 0.5*(wup[kb] + wdn[kb])*1e12
 
+* PEAKS AT BALANCE
+* Both pulses must reach the rail, or the pump switches only partly turn on.
+let ta = 2e-9 + (kb + 6)*T - 0.45*T
+let tb = 2e-9 + (kb + 6)*T + 0.55*T
+meas tran pup max v(up) from=$&ta to=$&tb
+meas tran pdn max v(dn) from=$&ta to=$&tb
+let peak_pct = 100*min(pup, pdn)/vtop
+
 * DEAD ZONE AND LINEARITY
 * A step counts as dead when the net width moves by less than half the offset step.
 let dead = 0
@@ -113,10 +121,10 @@ end
 let gain_pct = gain*100
 let linearity_ps = lin*1e12
 
-* RESET DELAY
-meas tran tra when v(xdut.rsta)=$&vh fall=10
-meas tran trd when v(xdut.rsd2)=$&vh fall=10
-let reset_delay_ps = (trd - tra)*1e12
+* RESET WIDTH
+meas tran trr when v(xdut.rst)=$&vh rise=10
+meas tran trf when v(xdut.rst)=$&vh fall=11
+let reset_width_ps = (trf - trr)*1e12
 
 * DRIVE SKEW
 * upb must cross with up (and dnb with dn), because they steer one pump branch each way.
@@ -144,6 +152,6 @@ if tdn1 < tup1
   let wake_dn_first = 1
 end
 
-print balance_ps reset_pulse_ps dead_zone_ps gain_pct linearity_ps reset_delay_ps drive_skew_ps wake_dn_first
+print balance_ps reset_pulse_ps peak_pct dead_zone_ps gain_pct linearity_ps reset_width_ps drive_skew_ps wake_dn_first
 .endc
 .end

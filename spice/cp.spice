@@ -12,14 +12,28 @@ XMPD2 gp gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMPD3 gp gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * NMOS REFERENCE
+* The reference branch copies the pump sources unit for unit, four PMOS and four NMOS units
+* interleaved with them, so up and down differ only by random mismatch of equal areas.
 * The NMOS output conductance moves a plain sink by 6 % over the window, so the sink is
 * cascoded and the reference copies the cascode, which keeps both bottom drains equal.
 * XMPQ drops the drain of XMPN to where the pump sources sit in mid-window, so the
 * reference current carries the same PMOS output-conductance error as the up current.
-XMPN pq gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMPQ gn gn pq vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMND xr gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNC gn vcas xr vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPN1 pq gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPN2 pq gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPN3 pq gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPN4 pq gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPQ1 gn gn pq vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPQ2 gn gn pq vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPQ3 gn gn pq vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPQ4 gn gn pq vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMND1 xr gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMND2 xr gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMND3 xr gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMND4 xr gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNC1 gn vcas xr vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNC2 gn vcas xr vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNC3 gn vcas xr vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNC4 gn vcas xr vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * CASCODE BIAS
 XMPB vcas gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -27,14 +41,15 @@ XMNB vcas vcas vss vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.
 
 * PUMP SOURCES
 * Four units each against three in the PMOS reference, so alpha is about 4/3 of Iref/2.
+* The NMOS units are 8u by 4u where 4u by 2u would do, which halves their mismatch.
 XMPS1 sp gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMPS2 sp gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMPS3 sp gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMPS4 sp gp vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMNS1 xs gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNS2 xs gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNS3 xs gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNS4 xs gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNS1 xs gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNS2 xs gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNS3 xs gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNS4 xs gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMNK1 sn vcas xs vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMNK2 sn vcas xs vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMNK3 sn vcas xs vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -63,8 +78,8 @@ XMDND c1 dnb c1 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.
 * Two 5-transistor followers in parallel, an NMOS pair for the top of the window and a
 * PMOS pair for the bottom, because neither pair alone covers 0.35 to 0.80 V at 1.14 V.
 * The tails (Iref/3 and Iref/2) let it carry most of a one-sided pump current.
-XMTN tn gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMTN2 tn gn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMTN tn gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMTN2 tn gn vss vss sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMA1 la vctrl tn vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMA2 vrep vrep tn vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMA3 la la vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -86,24 +101,4 @@ XMIP1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XMIN2 presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMIP2 presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* WIRE LOADS
-XW1 gn vss cparasitic c=5f
-XW17 xs vss cparasitic c=2f
-XW19 xr vss cparasitic c=1f
-XW20 pq vss cparasitic c=1f
-XW18 vcas vss cparasitic c=2f
-XW2 gp vss cparasitic c=5f
-XW3 sp vss cparasitic c=3f
-XW4 sn vss cparasitic c=3f
-XW5 a1 vss cparasitic c=1f
-XW6 b1 vss cparasitic c=1f
-XW7 c1 vss cparasitic c=1f
-XW8 d1 vss cparasitic c=1f
-XW9 vrep vss cparasitic c=5f
-XW10 tn vss cparasitic c=1f
-XW11 tp vss cparasitic c=1f
-XW12 la vss cparasitic c=1f
-XW13 lb vss cparasitic c=1f
-XW14 enb vss cparasitic c=2f
-XW15 presetb vss cparasitic c=1f
 .ends

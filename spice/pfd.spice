@@ -7,35 +7,26 @@ Xfin_n fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 Xfin_p fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xrck refclk refb vdd vss sg13g2_inv_2
 Xfck fbclk fbb vdd vss sg13g2_inv_2
-Xw_refb refb vss cparasitic c=1f
-Xw_fbb fbb vss cparasitic c=1f
-Xw_refclk refclk vss cparasitic c=2f
-Xw_fbclk fbclk vss cparasitic c=2f
 
 * ENABLE RETIMED BY REF
 * en low clears at once, so the pump stops without waiting for a ref edge.
 Xret enr enrb refclk en en vdd vss sg13g2_dfrbp_1
 Xdum dumq dumqb fbclk vss vss vdd vss sg13g2_dfrbp_1   ; matches the retimer's clock load on fb
-Xw_enr enr vss cparasitic c=1f
-Xw_enrb enrb vss cparasitic c=0.5f
-Xw_dumq dumq vss cparasitic c=0.5f
-Xw_dumqb dumqb vss cparasitic c=0.5f
 
 * STATE FLOPS
 Xsup refclk rst qup qupb vdd vss pfd_half
 Xsdn fbclk rst qdn qdnb vdd vss pfd_half
 
 * RESET WITH DELAY
-* Two loaded inverters hold the reset back about 120 ps at tt, so both pump halves turn fully on
-* for every comparison and the detector has no dead zone.
-Xrnand rsta qup qdn vdd vss sg13g2_nand2_1
+* The reset reaches the halves four gates after both flops are set, which holds it back long
+* enough that the leading flop's output settles first. Without that delay the gain near balance
+* rises to 106 %. The last gate is an inv_4, because rst carries about 20 fF of wiring once drawn
+* and a slow fall of rst cuts into the precharge of the next cycle.
+* en low holds rst high, so every node of both halves is driven at DC.
+Xrnand rsta qup qdn vdd vss sg13g2_nand2_2
 Xrd1 rsd1 rsta vdd vss sg13g2_inv_1
-Xrd2 rsd2 rsd1 vdd vss sg13g2_inv_1
-Xrgate rst rsd2 enr vdd vss sg13g2_nand2_2
-Xw_rsta rsta vss cparasitic c=1f
-Xw_rsd1 rsd1 vss cparasitic c=6f
-Xw_rsd2 rsd2 vss cparasitic c=6f
-Xw_rst rst vss cparasitic c=3f
+Xrnor rstb rsd1 enrb vdd vss sg13g2_nor2_2
+Xrdrv rst rstb vdd vss sg13g2_inv_4
 
 * OUTPUT DRIVERS
 Xoup qupb upb up vdd vss pfd_drive
@@ -54,25 +45,25 @@ Xtgn pass vdd in vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=
 Xtgp pass vss in vdd sg13_lv_pmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
 Xi3n outb pass vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xi3p outb pass vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xw_mid mid vss cparasitic c=1f
-Xw_pass pass vss cparasitic c=1f
 .ends
 
 * Rising-edge flop with its data tied high and a reset, in true single-phase clocking. pre is
 * charged while clk is low and holds while clk is high, so the rising edge pulls qb down in one
-* gate, and a reset clears q in three.
+* gate, and a reset clears q in three. Weak keepers hold qb (from q) and pre (from nb) while the
+* clock is stopped, so both have a DC state.
 .subckt pfd_half clk rst q qb vdd vss
-Xpr1 pa rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no fight with the reset
-Xpc1 pre clk pa vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xnr1 pre rst vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpa2 qb pre vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; reset edge
+Xpr1 pa rst vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; precharges pre and its wiring within the low phase
+Xpc1 pre clk pa vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnr1 pre rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; clears pre and its wiring quickly
+Xnpa pa rst pre vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; holds pa with clk high in reset
+Xpa2 qb pre vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; reset edge, against the qb wiring
 Xnc2 qb clk nb vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; clock edge
 Xna2 nb pre vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xiqn q qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xiqp q qb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xw_pa pa vss cparasitic c=0.5f
-Xw_pre pre vss cparasitic c=1f
-Xw_nb nb vss cparasitic c=0.5f
-Xw_qb qb vss cparasitic c=1.5f
-Xw_q q vss cparasitic c=1.5f
+Xpnb nb pre vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; holds nb with clk low in reset
+Xiqn q qb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; ends the pulse, drives the reset gate and one driver
+Xiqp q qb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xkqp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; qb keeper, weak against the clock and reset edges
+Xkqn qb q vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+Xkpp pre nb vdd vdd sg13_lv_pmos w=0.15u l=0.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; pre keeper, nb is pre inverted
+Xkpn pre nb vss vss sg13_lv_nmos w=0.15u l=0.4u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends

@@ -1,4 +1,4 @@
-# Datasheet plots, regenerated from schematic runs at tt. Run from the project root with
+# Datasheet plots, regenerated from schematic runs at tt and from the drawn blocks. Run from the project root with
 # make plots (gnuplot comes from scripts/setup.sh --plots).
 
 ROOT  := ../..
@@ -6,7 +6,7 @@ OUT   := $(ROOT)/build/plots
 LOOP  := $(OUT)/loop/spec/loop/tt_fref_mhz_600.0
 
 .PHONY: all
-all: tuning.png lock.png
+all: tuning.png lock.png pfd_layout.png cp_layout.png
 
 $(OUT)/tuning.dat: tuning.sp plots.toml $(wildcard $(ROOT)/spice/*.spice)
 	mkdir -p $(OUT)
@@ -23,3 +23,8 @@ tuning.png: tuning.gp $(OUT)/tuning.dat
 
 lock.png: lock.gp $(OUT)/lock.stamp
 	gnuplot -e "errors='$(LOOP)/loop_error.txt'; vctrl='$(LOOP)/loop_vctrl.txt'" lock.gp > $@
+
+# layouts, from the GDS that make layout writes
+%_layout.png: $(ROOT)/layout/%.py $(ROOT)/layout/png.py
+	$(MAKE) -C $(ROOT)/layout $*
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r $(ROOT)/layout/png.py -rd gds=$(abspath $(ROOT))/build/layout/$*.gds -rd png=$(abspath .)/$@

@@ -1,0 +1,19 @@
+# Drawn blocks: one KLayout script a block, GDS into build/layout
+ROOT    := $(abspath ..)
+OUT     := $(ROOT)/build/layout
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+PDK_ROOT ?= /opt/pdk
+BLOCKS  := pfd cp
+
+.PHONY: all $(BLOCKS) clean
+
+all: $(BLOCKS)
+
+$(BLOCKS): %: $(OUT)/%.gds
+
+$(OUT)/%.gds: %.py
+	mkdir -p $(OUT)
+	cd $(ROOT) && $(KLAYOUT) -r layout/$< -rd out=$@
+
+clean:
+	rm -rf $(OUT)
