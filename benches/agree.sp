@@ -1,6 +1,7 @@
 Dewtap whole loop released from a preset phase error
 .include ../spice/line.spice
 .include ../spice/dewtap.spice
+.include ../spice/vmon.spice
 
 .param fref_hz=600e6
 .param band=1
@@ -52,8 +53,8 @@ Xdb1 b1 b1_s vdrv 0 sg13g2_buf_2
 Xdb2 b2 b2_s vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late avgp avgn
-+ vdd 0 dewtap
+Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late vhigh vlow
++ avgp avgn vdd 0 dewtap
 
 * LOADS
 XCspine spine 0 cparasitic c=300f
@@ -61,6 +62,8 @@ Xlclk lclk clk_ctl vdrv 0 sg13g2_inv_1
 Xllost llost clk_lost vdrv 0 sg13g2_inv_1
 Xlearly learly early vdrv 0 sg13g2_inv_1
 Xllate llate late vdrv 0 sg13g2_inv_1
+Xlhigh lhigh vhigh vdrv 0 sg13g2_inv_1
+Xllow llow vlow vdrv 0 sg13g2_inv_1
 XCavgp avgp 0 cparasitic c=5f
 XCavgn avgn 0 cparasitic c=5f
 
@@ -70,9 +73,7 @@ XCavgn avgn 0 cparasitic c=5f
 * operating point and is released at time zero, so nothing but the pump drives vctrl in the run.
 .ic v(xdut.vctrl)={vctrl_start}
 
-* A 1 Gohm shunt on every node lets the operating point converge where the dynamic nodes of
-* the pfd and div8 have no DC state, as in the loop deck. It leaks about 1 nA a node.
-.options method=trap rshunt=1e9
+.options method=trap
 
 * ONE TRANSIENT
 * No stops, because a stop and resume leaves a blip in the error.

@@ -1,6 +1,7 @@
 Dewtap whole loop on transistors from a preset band and vctrl
 .include ../spice/line.spice
 .include ../spice/dewtap.spice
+.include ../spice/vmon.spice
 
 .param fref_mhz=600
 .param tref={1u/fref_mhz}
@@ -48,8 +49,8 @@ Xdb1 b1 b1_s vdrv 0 sg13g2_buf_2
 Xdb2 b2 b2_s vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late avgp avgn
-+ vdd 0 dewtap
+Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late vhigh vlow
++ avgp avgn vdd 0 dewtap
 
 * LOADS: the spine, and the logic's inputs on the monitor outputs
 XCspine spine 0 cparasitic c=300f
@@ -57,16 +58,13 @@ Xlclk lclk clk_ctl vdrv 0 sg13g2_inv_1
 Xllost llost clk_lost vdrv 0 sg13g2_inv_1
 Xlearly learly early vdrv 0 sg13g2_inv_1
 Xllate llate late vdrv 0 sg13g2_inv_1
+Xlhigh lhigh vhigh vdrv 0 sg13g2_inv_1
+Xllow llow vlow vdrv 0 sg13g2_inv_1
 XCavgp avgp 0 cparasitic c=5f
 XCavgn avgn 0 cparasitic c=5f
 
 .control
 set num_threads=1
-
-* A 1 Gohm shunt on every node helps the operating point converge in mismatch samples, where
-* the dynamic nodes of the pfd and div8 are undefined at DC. It leaks about 1 nA a node, under
-* 1 aC a cycle on the control node. No shunt tried serves every ss_hot sample yet.
-option rshunt=1e9
 
 * RUN IN CHUNKS
 * The transient stops every 10 cycles after the first 50 to test for lock, and ends once the

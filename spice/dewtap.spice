@@ -1,12 +1,17 @@
 .subckt dewtap ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late
-+ avgp avgn vdd vss
++ vhigh vlow avgp avgn vdd vss
 
 * RECEIVER AND CLOCK PATH
 Xrx ckp ckn rxo vdd vss rx
 Xsync rxo gate en sgate vdd vss gatesync
 Xicg lin rxo sgate vdd vss sg13g2_lgcp_1
-Xdiv rxo clk_ctl vdd vss div8
-Xmon rxo clk_lost vdd vss clkmon
+
+* MONITOR CLOCK
+* div8 and clkmon hang on their own buffer, because their load on rxo changes from one cycle
+* to the next and made the line's edges alternate.
+Xmonbuf rxmon rxo vdd vss sg13g2_buf_1
+Xdiv rxmon clk_ctl vdd vss div8
+Xmon rxmon clk_lost vdd vss clkmon
 
 * LINE
 Xline lin ref tap fb vctrl ifloor vcn vcp ipn ipp b0 b1 b2 vdd vss line
@@ -24,6 +29,7 @@ Xbias en ifloor vpre vdd vss bias
 * MONITORS
 Xph ref fb sgate mode early late vdd vss phsamp
 Xhd ref tap avgp avgn vdd vss harmdet
+Xvmon vctrl vhigh vlow vdd vss vmon
 
 * WIRE LOADS
 XW1 rxo vss cparasitic c=8f
@@ -34,4 +40,5 @@ XW5 pen vss cparasitic c=3f
 XW6 lostb vss cparasitic c=0.5f
 XW7 ifloor vss cparasitic c=3f
 XW8 vpre vss cparasitic c=3f
+XW9 rxmon vss cparasitic c=3f
 .ends
