@@ -186,18 +186,18 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - One mismatch sample at ss_hot found no operating point.
      - high
      - A defined DC state on every storage node.
-     - Not built yet in the cells (comes with the drawn pump and detector). The case came back
-       here: the new devices of vcbias and bias redrew every later mismatch sample, and one of
-       the five samples at ss_hot finds no operating point whatever node shunt the loop deck
-       uses (1 Tohm: sample 1, 1 Gohm: sample 2, 0.5 and 4 Gohm: sample 3). The row
-       static_phase_error_mismatch stands in signoff/pending until the nodes have a DC state.
+     - Keepers on the pfd's and div8's storage nodes, and en low drives every node of the pfd.
+       The pfd (8 input states) and div8 (input high and low) reach an operating point with
+       every node at a rail (schematic, doc/runs.md, Drawn detector and Clock path). The loop
+       and agree decks run with no node shunt; the loop bench's ss_hot samples in CI (seed 1)
+       and a run of seed 2 outside it (doc/runs.md, Loop under mismatch at ss_hot) cover it.
    * - L7
      - The locked error alternates by 2.5 to 6 ps from cycle to cycle.
      - low
      - div8 and clkmon on their own buffer.
-     - The loop bench prints even_odd_ps: 2.3, 4.2 and 3.8 ps at 600 MHz in the CI run. A copy
-       of the analog top with the buffer took it from 2.2 to 0.25 ps at tt (doc/runs.md); the
-       buffer is not built into dewtap.spice yet.
+     - dewtap.spice hangs div8 and clkmon on an sg13g2_buf_1 from rxo. The loop bench's
+       even_odd_ps read -0.035 ps at tt 600 MHz in a design run (doc/runs.md, Clock path and
+       loop deck) and is printed at every corner in CI.
    * - L8
      - The receiver is rail-biased.
      - medium
@@ -223,7 +223,10 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - high
      - vmon's flags stop the lock count and count towards loss of lock.
      - Logic-bench case step_onto_pinning_band at every corner: vhigh reaches the logic and
-       locked drops (model). The vmon cell is not built yet.
+       locked drops (model). vmon is built and in the analog top, and its bench holds its
+       set and clear levels at every corner (schematic, doc/runs.md, vmon at the corners); the
+       model carries its measured thresholds, with which the tt case drops locked after 50
+       clk_ctl cycles against the bench's 40 (listed in signoff/pending under logic_bench).
    * - M3
      - A band override skipped the pre-trim, and cal_fail was judged on bands 0 and 7 only.
      - medium

@@ -32,8 +32,11 @@ are measured from the transistor blocks at the corner, and those of the correcto
 the plan's until the cells exist (doc/model.md, doc/characterisation.md). It gives the KT, lock
 time and random-jitter rows, and its self-checking bench closes the logic's loops.
 
-The duty-cycle corrector (`dca`, `dutydet`, `sacmp`), vmon, the drawn pump and detector and the
-logic's flow are not built yet. signoff/pending lists them with every other open item.
+The pump and the detector are drawn (layout/, one KLayout script a block from the kit's PCells
+and cells), each signed off in its own analog configuration (signoff/cp.toml, signoff/pfd.toml),
+and every bench of the analog top simulates their extracted netlists. The logic goes through
+the kit's stock OpenROAD flow to routing (flow/). The duty-cycle corrector (`dca`, `dutydet`,
+`sacmp`) is not built yet; signoff/pending lists it with every other open item.
 
 ## Results
 
@@ -95,8 +98,9 @@ rows are in doc/datasheet.md, and the crossings in doc/crossings.md.
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
 transistor loop locking at tt and 600 MHz. The second runs the tests: it builds the C++
-measurements, the model and the Verilated logic from source, runs their unit tests, then the
-whole sign-off run, followed by the list of open items.
+measurements, the model and the Verilated logic from source, runs their unit tests, draws the
+pump and the detector, then runs `signoff run` on every configuration in signoff/ (the analog
+top, cp and pfd), followed by the list of open items.
 
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test

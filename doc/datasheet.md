@@ -12,13 +12,13 @@ voltage trims within a band. The starving current is linear in vctrl through rpp
 current is a fixed share (alpha, about 0.66) of the same current, so the loop gain per
 reference cycle is KT = alpha (T - Df) / (R Cctrl), set by the period and the passives.
 
-All figures here are from the schematic (no extraction) and name the run that made them.
+Figures name the run that made them and say whether they come from the schematic or from the extracted layout. The pump and the detector are drawn, and every bench of the analog top simulates their extracted netlists; the other blocks are schematics with estimated wire loads.
 
 ## Ports of the analog top
 
 | port | dir | meaning |
 |---|---|---|
-| ckp, ckn | in | differential clock, 0.45 to 0.75 V common mode, 150 mV peak to peak a side or more |
+| ckp, ckn | in | differential clock, vdd/2 +- 0.1 V common mode, 150 mV peak to peak a side or more |
 | en | in | IP enable; low turns the bias off |
 | gate | in | line gate from the logic, retimed inside on the falling clock edge |
 | mode | in | phsamp mode: 0 race (band search), 1 window (lock) |
@@ -29,6 +29,7 @@ All figures here are from the schematic (no extraction) and name the run that ma
 | clk_ctl | out | input clock divided by 8, for the logic |
 | clk_lost | out | high when the input clock has stopped; also stops the pump at once |
 | early, late | out | phsamp flags, held for the logic's synchronisers |
+| vhigh, vlow | out | vmon's flags: vctrl above or below the control window |
 | avgp, avgn | out | harmdet average and its 3/8 vdd reference, for a comparator not built yet |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
@@ -41,8 +42,8 @@ All figures here are from the schematic (no extraction) and name the run that ma
 | stage | two starved inverters, 3-bit transmission-gate cap_cmim band on each output | first cut |
 | vcbias | linear V-to-I on rppd, starving references at 2 Iref and Iref from their own legs, pump references | second cut, settles a 20 mV step within 7 ns |
 | line | stages 0 to 4, a dummy stage, vcbias and dummy tap loads (level) | first cut |
-| pfd | tri-state detector, own single-phase flops, NAND reset with delay, en retimed by ref | first cut |
-| cp | cascoded current-steering pump, replica amplifier, preset gate | first cut |
+| pfd | tri-state detector, own single-phase flops with keepers, four-gate reset, en retimed by ref | drawn (layout/pfd.py): 1,676 um2, 198 fF of wiring; DRC and LVS clean (`signoff run signoff/pfd.toml`, doc/runs.md, Drawn detector) |
+| cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring; DRC and LVS clean (`signoff run signoff/cp.toml`, doc/runs.md, Drawn pump) |
 | bias | beta multiplier on rppd with start-up, ifloor and vpre, core opened with en low | first cut |
 | phsamp | race detector and window detector | first cut |
 | harmdet | ref-to-tap SR latch, RC average against 3/8 vdd | first cut |

@@ -181,6 +181,34 @@ the model. None comes from an extracted layout.
 - **A vcbias step taken during the preset read 7.5 ns.** The model bench stepped vctrl while the
   preset was still charging 1 pF through the shared bias. Fix: the step comes at 120 ns.
 
+## Drawn pump and detector
+
+- **A detector with no reset delay over-reported small offsets.** Gain read 107.5 % at tt and
+  109.6 % at ss_hot, because the leading flop was reset before its output settled. Fix: a
+  reset of four gates (nand2, inv_1, nor2, inv_4), the shortest that holds the gain.
+- **The first drawn detector failed outright.** One device row with 32 fixed tracks gave
+  304 fF of wiring, and the gain read -724 % at tt. Fix: tracks shared by nets that do not
+  overlap, the reset gates between the halves, the flops at the ends.
+- **rst fell too slowly at ss_hot once drawn.** pre could not precharge in the low phase
+  (gain -40 %). Fix: inv_4 drives rst, and 2 um precharge devices.
+- **Balance moved to 22 ps at ss_hot extracted.** The down side was not drawn as a mirror of
+  the up side. Fix: mirrored device order and a centred reset nand.
+- **Drive skew 17.6 ps at ss_hot extracted, against 15.** Open (signoff/pending).
+- **The drawn pump left +1.9 fC a cycle at tt.** With the switches at the far end of the rows,
+  up, upb, dn and dnb carried 16 to 29 fF each, unequally. Fix: switches and control inverters
+  at the port end of both rows (2.4 to 6.6 fF), -0.64 fC.
+- **vctrl beside vpre picked up 21 fF.** The bench's second pump slews vpre at preset, which
+  pushed about 0.2 uA into vctrl. Fix: vctrl runs between vdd and gp, 2.1 fF.
+- **Larger pump NMOS units alone took the mismatch sigma to 0.57 of before, not half.** Larger
+  PMOS units would nearly treble the gate load on gp and slow the pump's response to vctrl;
+  not tried.
+
+## Clock path
+
+- **The loop netlist's bare operating point fails at vmon's pnp core at tt** without a node
+  shunt, and at ss_hot nominal it ends with vhigh high inside the window. The loop deck's
+  transient converges. Not fixed (signoff/pending vmon_startup).
+
 ## Benches
 
 - **A missing threshold crossing would have read as the previous one.** The vmon deck measured

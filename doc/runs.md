@@ -302,3 +302,107 @@ The self-biased receiver holds 47 to 53 % everywhere, so it replaced the rail-bi
 spice/rx.spice. With the input stopped after 12 cycles (direct ngspice at tt and at ff, -40 C,
 1.26 V) its output and bias stayed within 1 uV over 15 ns, so the bias loop does not oscillate
 when the clock is lost. No mismatch samples were run.
+
+## Drawn detector
+
+Seed 1, no mismatch, one thread. Schematic runs use signoff/dewtap.toml with spice/pfd.spice
+before it lost its wire loads to the layout; extracted runs use the Magic netlist of
+build/layout/pfd.gds.
+
+    signoff sim signoff/dewtap.toml pfd --corner C -j 1 --out build/h_pfd/C
+    signoff run signoff/pfd.toml
+
+The reset lost its two loaded inverters. With no delay at all the gain read 107.5 % at tt and
+109.6 % at ss_hot, so the reset now runs through nand2, inv_1, nor2 and inv_4, the shortest
+path found that holds the gain.
+
+| reset_pulse_ps (shortest pulse at balance) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| before, schematic with estimated wire loads | 360.0 | 513.3 | 251.8 |
+| after, schematic, no wire loads | 258.9 | 355.0 | 188.3 |
+| after, extracted | 412.8 | 590.4 | 291.7 |
+
+The earlier detector was never extracted, so the extracted pulse has no like-for-like
+comparison; its drawn wiring (rst, refclk, enr and qupb carry 15 to 20 fF each) makes it about
+60 % longer than the schematic's.
+
+| figure | limit | tt sch | ss_hot sch | ff_cold sch | tt ext | ss_hot ext | ff_cold ext |
+|---|---|---|---|---|---|---|---|
+| dead_zone_ps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| balance_ps | +-20 | 1.45 | 1.67 | 1.25 | -13.89 | -2.86 | -11.89 |
+| gain_pct | 95 to 105 | 100.50 | 100.71 | 100.84 | 99.52 | 96.29 | 100.60 |
+| peak_pct | | 102.2 | 102.2 | 102.1 | 101.3 | 101.2 | 101.3 |
+| drive_skew_ps | 15 | 3.20 | 8.79 | 3.10 | 11.43 | 17.61 | 8.99 |
+
+The extracted drive skew at ss_hot misses (signoff/pending). In its own configuration, on the
+extracted pump with its bias gates from copies of the vcbias diodes (bench pfd_alone), the
+detector passes drc, lvs (132 devices, 9 ports) and pex, and pfd_gain_extracted reads 99.53,
+95.92 and 100.61 % at tt, ss_hot and ff_cold; pfd.area_um2 is 1,676 and its wiring 198 fF.
+
+Storage nodes: for en, ref and fb each held low or high (8 cases) an operating point and a
+5 ns transient from every storage node of both halves at 0.6 V ended with every node within
+10 uV of a rail (schematic, tt only, deck build/h_pfd/l6/pfd_dc.sp).
+
+## Drawn pump
+
+Seed 1, two threads. The pump's reference now copies the sources unit for unit, interleaved
+with them, and the NMOS units are 8/4 um.
+
+    signoff sim signoff/dewtap.toml cp --corner C -j 2 --out build/h_cp/C
+    signoff sim signoff/cp.toml cp --corner tt,ss_hot,ff_cold -j 2 --out build/h_cp/ext
+    signoff sim signoff/dewtap.toml cp --corner ss_hot --samples 20 --seed 1 -j 2 --out build/h_cp/mc20_after
+
+| corner | mismatch | alpha | qnet (fC) | leak (nA) | preset (ns) | qnet extracted (fC) |
+|---|---|---|---|---|---|---|
+| tt | 1.40 % | 0.664 | -0.44 | 0.018 | 64.9 | -0.64 |
+| ss_hot | 1.25 % | 0.642 | -0.72 | 0.23 | 74.7 | -0.63 |
+| ff_cold | 1.65 % | 0.696 | -0.32 | 0.07 | 54.3 | -0.54 |
+
+Under mismatch at ss_hot (20 samples, seed 1, schematic), the sigma of the up/down mismatch
+fell from 1.53, 1.29, 1.14 and 1.11 % to 0.87, 0.72, 0.64 and 0.63 % at vctrl 0.35, 0.55, 0.75
+and 0.80 V, 0.56 to 0.57 of before; the worst sample went from 3.60 to 2.18 %. The earlier
+pump ran through a copy of the configuration with the committed netlist.
+
+The reference currents that vcbias gives at the four levels (iref_035 to iref_080, uA) were
+read from the schematic pump bench, one thread each:
+
+    signoff sim signoff/dewtap.toml cp --corner C -j 1 --out build/lead/cp_C
+
+| corner | 0.35 V | 0.55 V | 0.75 V | 0.80 V |
+|---|---|---|---|---|
+| tt | 13.35 | 26.20 | 39.39 | 42.75 |
+| ss_hot | 13.56 | 24.74 | 36.00 | 38.67 |
+| ff_cold | 13.88 | 28.66 | 44.01 | 47.94 |
+
+They are typed into signoff/cp.toml and signoff/pfd.toml, whose benches (cp_alone, pfd_alone)
+bias the drawn pump from copies of the vcbias diodes, because bias and vcbias are not drawn.
+`signoff run signoff/cp.toml` passes drc, lvs (64 devices, 12 ports), pex and the fault
+cp_missing_contact, which lvs catches as a missing gate on ipn; cp_mismatch_extracted reads
+1.03, 2.27 and 0.94 % at tt, ss_hot and ff_cold; cp.area_um2 is 4,402 and its wiring 351 fF.
+The patch pump_ratio_slip was applied to a scratch copy, and the rebuilt GDS matched the
+patched schematic; the model bench was not run on it outside CI.
+
+## Clock path and loop deck
+
+Schematic, seed 1, one thread.
+
+    signoff sim signoff/dewtap.toml div8 --corner C -j 1 --out build/h_clk/div8b_C
+    signoff sim signoff/dewtap.toml loop --corner tt --samples 0 -j 1 --out build/h_clk/loop_tt
+
+div8 with keepers divides by exactly 8 at 250, 300, 600 and 700 MHz at every corner, through
+the monitor buffer as in the analog top (slowest edge at its input 110, 145 and 127 ps). Alone,
+with its input held high or low and no initial condition, it reaches an operating point at
+every corner with every node at a rail.
+
+The loop deck without its node shunt, with vmon in the analog top and div8 and clkmon on
+their own buffer (pfd of 20:02, before its last layout change, and the schematic pump):
+
+| fref | locked | spe_ps | even_odd_ps | power_mw | lock_cycles |
+|---|---|---|---|---|---|
+| 600 MHz | 1 | 6.995 | -0.035 | 2.346 | 139 |
+| 300 MHz | 1 | 7.455 | 0.14 | 1.667 | 89 |
+
+CPU time 868 s for both. A bare operating point of the loop netlist with no shunt did not
+converge at tt (vmon's pnp core), converged at ss_hot for mismatch seeds 1 to 5, and at ss_hot
+nominal and at tt from vctrl 0.6 V it ended with vhigh high inside the window (decks in
+build/h_clk/opl). Inside the loop deck's transient it converges.
