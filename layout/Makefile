@@ -1,8 +1,8 @@
 # Drawn blocks: one KLayout script a block, GDS into build/layout
 ROOT    := $(abspath ..)
 OUT     := $(ROOT)/build/layout
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BLOCKS  := pfd cp
 
 .PHONY: all $(BLOCKS) clean
