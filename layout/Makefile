@@ -2,6 +2,7 @@
 ROOT    := $(abspath ..)
 OUT     := $(ROOT)/build/layout
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BLOCKS  := pfd cp
 
