@@ -181,7 +181,13 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - Static phase error under mismatch at ss_hot reached 58.2 ps.
      - high
      - Shorter shortest pulse and matched pump currents, before drawing.
-     - Not built yet (comes with the drawn pump and detector).
+     - The detector's reset lost its loaded inverters (259 against 360 ps at tt on the
+       schematic) and the pump's reference copies its sources unit for unit (mismatch sigma
+       0.57 of before). After extraction the mismatch part of the error at ss_hot fell from
+       33.7 to 22.7 ps at most over seeds 1 and 2, not to half, and the nominal error rose to
+       74.1 ps against 60 (doc/runs.md, Loop under mismatch at ss_hot). Open in
+       signoff/pending: static_phase_error, its mismatch row and l5_pump_mismatch. Bench loop
+       with its ss_hot samples in CI.
    * - L6
      - One mismatch sample at ss_hot found no operating point.
      - high

@@ -406,3 +406,25 @@ CPU time 868 s for both. A bare operating point of the loop netlist with no shun
 converge at tt (vmon's pnp core), converged at ss_hot for mismatch seeds 1 to 5, and at ss_hot
 nominal and at tt from vctrl 0.6 V it ended with vhigh high inside the window (decks in
 build/h_clk/opl). Inside the loop deck's transient it converges.
+
+## Loop under mismatch at ss_hot
+
+The loop bench at ss_hot and 600 MHz on the extracted pump and detector, with no node shunt,
+five mismatch samples a seed, outside CI:
+
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --seed 1 --at fref_mhz=600 -j 3 --out build/lead/loop_ss_seed1
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --seed 2 --at fref_mhz=600 -j 6 --out build/lead/loop_ss_seed2
+
+| run | locked | spe_ps | even_odd_ps | lock_cycles |
+|---|---|---|---|---|
+| nominal | 1 | 74.06 | 0.16 | 159 |
+| seed 1, samples 1 to 5 | all 1 | 86.44, 53.01, 55.45, 86.22, 67.94 | -0.32 to 0.20 | 119 to 189 |
+| seed 2, samples 1 to 5 | all 1 | 62.87, 57.32, 85.81, 91.47, 96.74 | 0.05 to 0.31 | |
+
+Every sample found its operating point with no node shunt, where the first loop lost one
+sample in five whatever shunt it used. The mismatch part, a sample's error less the nominal
+74.06 ps, reaches 21.1 ps (seed 1) and 22.7 ps (seed 2), against 33.7 ps in the first loop
+(58.2 less 24.5 ps), so it fell to 0.67 of before, not to half. The nominal error itself rose
+from 24.5 ps on the schematic with estimated wire loads to 74.06 ps after extraction, over the
+60 ps of static_phase_error; its cause is not isolated yet (signoff/pending). Power at ss_hot
+was 2.33 mW.
