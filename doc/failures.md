@@ -193,7 +193,13 @@ the model. None comes from an extracted layout.
   (gain -40 %). Fix: inv_4 drives rst, and 2 um precharge devices.
 - **Balance moved to 22 ps at ss_hot extracted.** The down side was not drawn as a mirror of
   the up side. Fix: mirrored device order and a centred reset nand.
-- **Drive skew 17.6 ps at ss_hot extracted, against 15.** Open (signoff/pending).
+- **Drive skew 17.6 ps at ss_hot extracted, against 15,** with the schematic pump as load. On
+  the extracted pump with the real bias, as the detector bench runs in CI, the row is met.
+- **The drawn detector adds about 50 ps of static phase error.** Its balance follows fb's duty
+  (20 ps for 50 to 60 % at ss_hot), where the schematic's does not, and the line's fb is not a
+  50 % clock at the lock point. Open (signoff/pending static_phase_error).
+- **The drawn detector's wiring costs about 0.17 mW** at 600 MHz, which takes the loop's power
+  at tt to 2.564 mW against 2.5. Open (signoff/pending power).
 - **The drawn pump left +1.9 fC a cycle at tt.** With the switches at the far end of the rows,
   up, upb, dn and dnb carried 16 to 29 fF each, unequally. Fix: switches and control inverters
   at the port end of both rows (2.4 to 6.6 fF), -0.64 fC.

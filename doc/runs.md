@@ -428,3 +428,30 @@ sample in five whatever shunt it used. The mismatch part, a sample's error less 
 from 24.5 ps on the schematic with estimated wire loads to 74.06 ps after extraction, over the
 60 ps of static_phase_error; its cause is not isolated yet (signoff/pending). Power at ss_hot
 was 2.33 mW.
+
+## Static phase error of the drawn detector
+
+The first CI run on the drawn blocks put the static phase error at 70.7, 74.1 and 62.0 ps at tt,
+ss_hot and ff_cold (600 MHz), against 12.4, 24.5 and 8.0 ps on the schematics with estimated
+wire loads. Design runs at ss_hot, 600 MHz, one thread each, with copies of the configuration
+that take one block back to its schematic (no wire loads):
+
+    signoff sim build/lead/diag/no_pfd.toml loop --corner ss_hot --samples 0 --at fref_mhz=600 -j 1 --out build/lead/diag/run_no_pfd
+    signoff sim build/lead/diag/no_cp.toml loop --corner ss_hot --samples 0 --at fref_mhz=600 -j 1 --out build/lead/diag/run_no_cp
+
+| detector | pump | spe_ps |
+|---|---|---|
+| extracted | extracted | 74.06 |
+| schematic | extracted | 21.76 |
+| extracted | schematic | 64.97 |
+
+So the drawn detector adds about 45 to 50 ps. In the detector's own bench at ss_hot (bench
+pfd_alone, copies in build/lead/diag) its balance stays put with 250 ps edges (-1.4 ps against
+-1.6 ps with 60 ps edges), but moves to -21.6 ps when fb runs at 60 % duty; the schematic
+detector moves by 0.5 ps for the same change (1.19 against 1.67 ps). The line's fb is not a
+50 % clock at the lock point (line_short_pulse rows), so the drawn detector's sensitivity to
+fb's duty is the first suspect. Its cause inside the layout is not isolated yet.
+
+    signoff sim build/lead/diag/pfd_diag.toml pfd_duty60 --corner ss_hot -j 1 --out build/lead/diag/pfd_duty60
+    signoff sim build/lead/diag/pfd_diag.toml pfd_duty60 --corner ss_hot --schematic -j 1 --out build/lead/diag/pfd_duty60_sch
+    signoff sim build/lead/diag/pfd_diag.toml pfd_slow --corner ss_hot -j 1 --out build/lead/diag/pfd_slow
