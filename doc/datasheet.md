@@ -57,19 +57,19 @@ Figures name the run that made them and say whether they come from the schematic
 ## Specification rows
 
 The locked rows, with their figures at each corner, are in the README's results table. They
-come from the CI run of `signoff run` on a clean clone of the commit "Loop and agree decks shunt
-every node with 1 Gohm, so every mismatch sample finds its operating point; design review of
-the first loop, failure notes and the open list brought up to date" (schematic and model, as
-marked there). The same run gave these further figures.
+come from the CI run of `signoff run` on a clean clone of the commit "Open list after the first
+CI run on the drawn blocks: static phase error, power and model agreement listed with their
+figures and the runs that isolate the drawn detector as the cause" (extracted pump and
+detector, schematic elsewhere, and model, as marked there). The same run gave these further
+figures.
 
-- Loop power at 600 MHz was 2.04 mW at ss_hot and 2.60 mW at ff_cold; the row holds at tt
-  only, where it was 2.25 mW. The loop took 139, 169 and 99 reference cycles to lock at 600 MHz
-  (tt, ss_hot, ff_cold) and 89, 119 and 79 at 300 MHz, and vctrl settled at 0.48, 0.59 and
-  0.45 V at 600 MHz.
-- The loop bench's tail (last 40 cycles, noiseless) wandered 8.2, 9.2 and 6.8 ps peak to peak at
-  600 MHz and 9.7, 7.6 and 7.8 ps at 300 MHz. Its even-odd difference was 2.3, 4.2 and 3.8 ps at
-  600 MHz, which is the receiver-node alternation of design review L7. This is deterministic
-  and is not random jitter.
+- Loop power at 600 MHz was 2.33 mW at ss_hot and 2.90 mW at ff_cold; the row holds at tt
+  only, where it was 2.564 mW, over the 2.5 mW limit (signoff/pending). The loop took 149, 159
+  and 109 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and 99, 109 and 69 at
+  300 MHz, and vctrl settled at 0.51, 0.63 and 0.46 V at 600 MHz.
+- The loop bench's tail (last 40 cycles, noiseless) wandered 4.7, 5.6 and 5.0 ps peak to peak
+  at 600 MHz and 2.5, 4.9 and 11.6 ps at 300 MHz. Its even-odd difference was 0.09, 0.16 and
+  0.08 ps at 600 MHz, with div8 and clkmon on their own buffer (design review L7).
 - KT from the model lies between 0.0224 (ss_hot, band 2, 540 MHz) and 0.179 (ff_cold, band 4,
   300 MHz) over every band and lock point from 300 to 600 MHz.
 - The model's added random jitter at the tap at 600 MHz is 1.48 ps rms at tt. Input jitter is
@@ -79,7 +79,8 @@ marked there). The same run gave these further figures.
 ## Block benches
 
 Own rows of the project, from the same CI run. Every one is met at the three corners except
-the three linecont rows marked unmet, which stand in signoff/pending.
+the three linecont rows marked unmet, which stand in signoff/pending. The pfd and cp rows are
+on their extracted netlists; the others on schematics.
 
 | row | figure | limit | tt; ss_hot; ff_cold |
 |---|---|---|---|
@@ -90,22 +91,23 @@ the three linecont rows marked unmet, which stand in signoff/pending.
 | line_short_pulse_60 | linecont.duty60_fb_pct | <= 70 % | tt 69.2; ss_hot 73.1; ff_cold 63 (unmet) |
 | line_pretrim_switching_600 | linecont.pre600_swing_min_pct | >= 90 % of vdd | tt 102; ss_hot 95.7; ff_cold 103 |
 | line_pretrim_switching_300 | linecont.pre300_swing_min_pct | >= 90 % of vdd | tt 101; ss_hot 87.3; ff_cold 102 (unmet) |
-| cp_mismatch | cp.mismatch_pct | <= 5 % | tt 1.72; ss_hot 1.28; ff_cold 1.92 |
-| cp_alpha | cp.alpha | >= 0.55 and <= 0.8 Icp/Iref | tt 0.663; ss_hot 0.64; ff_cold 0.696 |
-| cp_charge_per_cycle | cp.qnet_fc | >= -1 and <= 1 fC | tt -0.46; ss_hot -0.706; ff_cold -0.342 |
-| cp_leak_off | cp.leak_off_na | <= 5 nA | tt 0.0181; ss_hot 0.226; ff_cold 0.0718 |
-| cp_preset_settle | cp.preset_ns | <= 107 ns | tt 64.9; ss_hot 74.7; ff_cold 54.3 |
+| cp_mismatch | cp.mismatch_pct | <= 5 % | tt 1.4; ss_hot 1.25; ff_cold 1.65 |
+| cp_alpha | cp.alpha | >= 0.55 and <= 0.8 Icp/Iref | tt 0.664; ss_hot 0.642; ff_cold 0.696 |
+| cp_charge_per_cycle | cp.qnet_fc | >= -1 and <= 1 fC | tt -0.685; ss_hot -0.716; ff_cold -0.547 |
+| cp_leak_off | cp.leak_off_na | <= 5 nA | tt 0.0168; ss_hot 0.226; ff_cold 0.0706 |
+| cp_preset_settle | cp.preset_ns | <= 107 ns | tt 66.6; ss_hot 76.1; ff_cold 56.1 |
 | bias_starts | bias.started | >= 1  | tt 1; ss_hot 1; ff_cold 1 |
-| bias_settle | bias.start_en_ns | <= 107 ns | tt 40; ss_hot 35.4; ff_cold 42.8 |
+| bias_settle | bias.start_en_ns | <= 107 ns | tt 39.9; ss_hot 35.4; ff_cold 43.1 |
 | bias_ifloor | bias.ifloor_ua | >= 12 and <= 19 uA | tt 15.2; ss_hot 16.4; ff_cold 14.2 |
 | bias_ifloor_headroom | bias.ifloor_droop_pct | <= 5 % | tt 3.15; ss_hot 3.14; ff_cold 3.36 |
 | bias_vpre | bias.vpre_v | >= 0.7 and <= 0.8 V | tt 0.748; ss_hot 0.71; ff_cold 0.786 |
 | bias_power | bias.power_uw | <= 50 uW | tt 43.3; ss_hot 40.4; ff_cold 47.4 |
 | bias_off_current | bias.idd_off_na | <= 200 nA | tt 4.83; ss_hot 5.32; ff_cold 11 |
 | pfd_dead_zone | pfd.dead_zone_ps | <= 0 ps | tt 0; ss_hot 0; ff_cold 0 |
-| pfd_asymmetry | pfd.balance_ps | >= -20 and <= 20 ps | tt 1.47; ss_hot 1.65; ff_cold 1.26 |
-| pfd_gain | pfd.gain_pct | >= 95 and <= 105 % | tt 100; ss_hot 101; ff_cold 100 |
-| pfd_drive_skew | pfd.drive_skew_ps | <= 15 ps | tt 3.72; ss_hot 9.72; ff_cold 3.38 |
+| pfd_asymmetry | pfd.balance_ps | >= -20 and <= 20 ps | tt -13.3; ss_hot -1.58; ff_cold -11.7 |
+| pfd_gain | pfd.gain_pct | >= 95 and <= 105 % | tt 99.5; ss_hot 95.9; ff_cold 101 |
+| pfd_peak | pfd.peak_pct | >= 95 % of vdd | tt 101; ss_hot 101; ff_cold 101 |
+| pfd_drive_skew | pfd.drive_skew_ps | <= 15 ps | tt 9.84; ss_hot 11.5; ff_cold 8.01 |
 | pfd_wake_order | pfd.wake_dn_first | >= 1  | tt 1; ss_hot 1; ff_cold 1 |
 | phsamp_line_short | phsamp.d09_pct | >= 85 and <= 95 % of period | tt 87.5; ss_hot 87.5; ff_cold 89.3 |
 | phsamp_line_long | phsamp.d11_pct | >= 105 and <= 115 % of period | tt 107; ss_hot 108; ff_cold 111 |
@@ -114,9 +116,9 @@ the three linecont rows marked unmet, which stand in signoff/pending.
 | phsamp_window_late | phsamp.window_late_ps | >= 100 and <= 160 ps | tt 145; ss_hot 145; ff_cold 135 |
 | harmdet_lock_margin | harmdet.lock_margin_mv | >= 60 mV | tt 157; ss_hot 150; ff_cold 162 |
 | harmdet_harmonic_margin | harmdet.harm_margin_mv | >= 60 mV | tt 138; ss_hot 130; ff_cold 149 |
-| rx_duty_min | rx.duty_min_pct | >= 47 % | tt 50.3; ss_hot 50.2; ff_cold 50.2 |
-| rx_duty_max | rx.duty_max_pct | <= 53 % | tt 50.5; ss_hot 50.9; ff_cold 50.3 |
-| rx_power | rx.power_mw | <= 0.45 mW | tt 0.289; ss_hot 0.211; ff_cold 0.406 |
+| rx_duty_min | rx.duty_min_pct | >= 47 % | tt 50.2; ss_hot 50.6; ff_cold 50.1 |
+| rx_duty_max | rx.duty_max_pct | <= 53 % | tt 50.7; ss_hot 50.8; ff_cold 50.5 |
+| rx_power | rx.power_mw | <= 0.45 mW | tt 0.257; ss_hot 0.2; ff_cold 0.325 |
 | div8_ratio_300 | div8.ratio_300 | >= 7.99 and <= 8.01 input periods | tt 8; ss_hot 8; ff_cold 8 |
 | div8_ratio_600 | div8.ratio_600 | >= 7.99 and <= 8.01 input periods | tt 8; ss_hot 8; ff_cold 8 |
 | div8_pass | div8.pass_count | >= 4 frequencies | tt 4; ss_hot 4; ff_cold 4 |
@@ -126,6 +128,14 @@ the three linecont rows marked unmet, which stand in signoff/pending.
 | clkmon_quiet_300 | clkmon.lost_peak_300_pct | <= 10 % of vdd | tt 0.00202; ss_hot 0.00137; ff_cold 0.00284 |
 | clkmon_quiet_600 | clkmon.lost_peak_600_pct | <= 10 % of vdd | tt 0.00165; ss_hot 0.00136; ff_cold 0.002 |
 | tapbuf_edge | tapbuf.edge_max_ps | <= 100 ps | tt 55.5; ss_hot 83.5; ff_cold 36.1 |
+| vmon_high_set | vmon.high_set_v | >= 0.8 and <= 0.85 V | tt 0.834; ss_hot 0.828; ff_cold 0.838 |
+| vmon_high_clear | vmon.high_clear_v | >= 0.8 V | tt 0.819; ss_hot 0.813; ff_cold 0.823 |
+| vmon_low_set | vmon.low_set_v | >= 0.3 and <= 0.35 V | tt 0.319; ss_hot 0.317; ff_cold 0.321 |
+| vmon_low_clear | vmon.low_clear_v | <= 0.35 V | tt 0.334; ss_hot 0.332; ff_cold 0.335 |
+| vmon_power | vmon.power_uw | <= 20 uW | tt 11.2; ss_hot 9.4; ff_cold 13.5 |
+| vmon_input_leak | vmon.input_leak_pa | <= 100 pA | tt 0.45; ss_hot 0.241; ff_cold 0.815 |
+| vmon_quiet | vmon.flag_mid_pct | <= 10 % of vdd | tt 1.08e-05; ss_hot 3.06e-05; ff_cold 1.21e-05 |
+| vmon_clean_edges | vmon.extra_edges | 0 edges | tt 0; ss_hot 0; ff_cold 0 |
 | logic_cold_start | logic.cold_start_failures | <= 0  | tt 0 |
 
 ## Loop model and logic
@@ -134,10 +144,10 @@ the three linecont rows marked unmet, which stand in signoff/pending.
 |---|---|---|
 | model unit tests | 29 passed, 0 failed | `make unit`, CI run |
 | meas unit tests | 30 passed, 0 failed | `make unit`, CI run |
-| logic bench | 8 of 114 cases fail (listed), cold starts 0 of 27 fail | model and RTL, CI run |
+| logic bench | 9 of 114 cases fail (listed), cold starts 0 of 27 fail | model and RTL, CI run |
 | logic reset test | 0 unknown outputs | RTL in Icarus, CI run |
 | dewtap_ctrl size | 846 cells, 123 flops | Yosys generic synthesis, design run |
-| planted faults | band bits reversed, pump ratio slip, early and late swapped: each caught | CI run |
+| planted faults | band bits reversed, pump ratio slip, early and late swapped, and in signoff/cp.toml the missing contact in the drawn pump: each caught | CI run |
 
 ## Run time
 
@@ -146,30 +156,33 @@ cores, so each had about one core, and the seconds are close to CPU seconds.
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line | 110 | 121 | 121 |
-| linecont | 242 | 203 | 225 |
-| vcbias | 152 | 155 | 155 |
-| quad | 116 (samples 106 to 145) | 101 | 131 |
-| cp | 53 | 54 | 58 |
-| bias | 5 | 4 | 6 |
-| pfd | 97 | 99 | 93 |
-| phsamp | 137 | 141 | 128 |
-| harmdet | 113 | 91 | 124 |
-| rx | 27 | 29 | 30 |
-| div8 | 105 | 110 | 105 |
-| clkmon | 17 | 18 | 18 |
-| tapbuf | 1 | 1 | 1 |
-| loop, 600 MHz | 652 | 720 | 535 |
-| loop, 300 MHz | 1002 | 1253 | 827 |
-| loop, ss_hot mismatch samples | | 816 to 911 | |
-| model | 376 | 438 | 393 |
-| agree | 965 | 930 | 958 |
-| logic, reset | 26, 1 | | |
+| line | 58 | 64 | 54 |
+| linecont | 115 | 107 | 112 |
+| vcbias | 64 | 57 | 60 |
+| quad | 69 (samples 62 to 83) | 54 | 76 |
+| cp | 33 | 36 | 38 |
+| bias | 3 | 2 | 3 |
+| pfd (extracted) | 53 | 56 | 56 |
+| phsamp | 79 | 65 | 65 |
+| harmdet | 46 | 39 | 44 |
+| rx | 50 | 46 | 49 |
+| div8 | 44 | 42 | 48 |
+| clkmon | 7 | 8 | 6 |
+| tapbuf | 1 | 0 | 1 |
+| vmon | 5 | 6 | 5 |
+| loop, 600 MHz (extracted) | 428 | 471 | 406 |
+| loop, 300 MHz (extracted) | 612 | 694 | 470 |
+| loop, ss_hot mismatch samples | | 325 to 1004 | |
+| model | 136 | 145 | 142 |
+| agree | 468 | 465 | 484 |
+| logic, reset | 11, 1 | | |
+| flow (one run, two cores) | 361 | | |
 
-The whole CI run took 50 minutes on 8 cores (about 330 CPU minutes): 1.5 minutes of build and
-unit tests, 40 minutes of rows and 8.5 minutes of planted faults. That is over the 30 minutes
-aimed at and under the 60 allowed. The loop at 300 MHz now steps at 20 ps and takes up to
-21 minutes, and the agree bench's transistor loop takes about 9 minutes a corner.
+The whole CI run took 33 minutes on 8 cores: about a minute of build, unit tests and the two
+layouts, 10 s for signoff/cp.toml, 31 minutes for signoff/dewtap.toml (of which 4 minutes of
+planted faults) and 38 s for signoff/pfd.toml. The first CI run on the drawn blocks took the
+same. That is over the 30 minutes aimed at and under the 60 allowed; the slowest run is the
+ss_hot mismatch sample that does not lock and runs to its cycle limit.
 
 ## Known limits of this cut
 
@@ -177,15 +190,14 @@ aimed at and under the 60 allowed. The loop at 300 MHz now steps at 20 ps and ta
   plan trims the duty on the kept band at vpre before the loop runs, where the line keeps
   switching (rows line_pretrim_switching_600 and _300; the 300 MHz row misses at ss_hot with
   87.3 % of vdd). The corrector that does the trim is not built yet.
-- One of the five mismatch samples at ss_hot finds no operating point, so the row
-  static_phase_error_mismatch has no figure. The dynamic nodes of the pfd and div8 have no DC
-  state (design review L6).
+- The drawn detector adds about 50 ps of static phase error, which takes static_phase_error
+  over its 60 ps at every corner (62 to 74 ps) and its mismatch row to 61.5 to 124.8 ps, with
+  one ss_hot sample not locked by the end of its run. Its balance follows fb's duty, which the
+  schematic's does not (doc/runs.md, Static phase error of the drawn detector).
 - 200 and 700 MHz inputs lock, because the line reaches them and the logic has no frequency
   reference (design review N2).
-- The noiseless locked error alternates by 2 to 4 ps from cycle to cycle, because div8 loads the
-  receiver's output (design review L7).
 - vcbias now draws about 0.26 mW at tt (cp bench's vcbias_uw, a design run after the vcbias
-  change), and cp about 0.07 mW, over their shared 0.15 mW budget. The power row is still met
-  at tt (2.25 mW, CI run).
+  change), and cp about 0.07 mW, over their shared 0.15 mW budget. With the drawn detector's
+  wiring the loop's power at tt is 2.564 mW against 2.5 (CI run).
 - At the crossings, bias_ifloor, cp_charge_per_cycle, cp_leak_off, vcbias_step_settle and the
   phsamp window miss their rows (doc/crossings.md), and stand in signoff/pending.
