@@ -216,7 +216,9 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - Power before the corrector is close to the limit.
      - medium
      - Power by block in the loop bench, blocks over budget trimmed first.
-     - Not built yet. The faster vcbias (L3) added about 0.07 mW, loop power at tt 2.25 mW.
+     - Not built yet. The faster vcbias (L3) added about 0.07 mW, loop power at tt 2.25 mW. With
+       the drawn pump and detector and vmon in, it is 2.564 mW, over the limit (CI run, listed
+       in signoff/pending).
    * - M1
      - A pre-trim on band 0 gave a code worth far less than 0.4 % of T.
      - high
