@@ -91,8 +91,10 @@ detector). Its wiring also takes the loop's power at tt 0.064 mW over the limit,
 model, whose detector has no offset, no longer agrees with the transistor loop. These rows are
 open in signoff/pending with their figures.
 
-The CI run took 33 minutes on 8 cores: about 1 minute of build and unit tests and layout, 10 s
-for cp, 31 minutes for the analog top (of which 4 minutes of planted faults), and 38 s for pfd.
+The CI run took 38 minutes on 8 cores, with two design runs sharing the cores: about a minute
+of build, unit tests and layout, 10 s for cp, 36 minutes for the analog top (of which about
+4 minutes of planted faults) and 40 s for pfd. The run before it, of the same design with the
+machine to itself, took 33 minutes (31 for the analog top).
 
 The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
 with a phase error, and is released by preset and pump_en. It counts as locked when the last

@@ -178,10 +178,11 @@ cores, so each had about one core, and the seconds are close to CPU seconds.
 | logic, reset | 11, 1 | | |
 | flow (one run, two cores) | 361 | | |
 
-The whole CI run took 33 minutes on 8 cores: about a minute of build, unit tests and the two
-layouts, 10 s for signoff/cp.toml, 31 minutes for signoff/dewtap.toml (of which 4 minutes of
-planted faults) and 38 s for signoff/pfd.toml. The first CI run on the drawn blocks took the
-same. That is over the 30 minutes aimed at and under the 60 allowed; the slowest run is the
+The first CI run on the drawn blocks, with the machine to itself, took 33 minutes on 8 cores:
+about a minute of build, unit tests and the two layouts, 10 s for signoff/cp.toml, 31 minutes
+for signoff/dewtap.toml (of which 4 minutes of planted faults) and 38 s for signoff/pfd.toml.
+The run named above gave the same figures in 38 minutes, with two design runs sharing the
+cores; the seconds in the table are those of the first run. That is over the 30 minutes aimed at and under the 60 allowed; the slowest run is the
 ss_hot mismatch sample that does not lock and runs to its cycle limit.
 
 ## Known limits of this cut
