@@ -197,7 +197,12 @@ the model. None comes from an extracted layout.
   the extracted pump with the real bias, as the detector bench runs in CI, the row is met.
 - **The drawn detector adds about 50 ps of static phase error.** Its balance follows fb's duty
   (20 ps for 50 to 60 % at ss_hot), where the schematic's does not, and the line's fb is not a
-  50 % clock at the lock point. Open (signoff/pending static_phase_error).
+  50 % clock at the lock point. Cause: qdnb, which rests on its keeper while fb is low, runs
+  beside fbclk for 25 um (5.07 fF), and at 50 % that coupling hid a heavier ref clock path.
+  A layout with the clocks on their own track and twin nets sharing tracks took the loop's
+  error at ss_hot to 31.2 ps, but the driver's skew rose to 30.9 ps, because its inverting
+  branch follows qb's edge rate and its transmission-gate branch does not; not kept. The fix
+  needs the driver and the layout changed together. Open (signoff/pending).
 - **The drawn detector's wiring costs about 0.17 mW** at 600 MHz, which takes the loop's power
   at tt to 2.564 mW against 2.5. Open (signoff/pending power).
 - **The drawn pump left +1.9 fC a cycle at tt.** With the switches at the far end of the rows,

@@ -455,3 +455,33 @@ fb's duty is the first suspect. Its cause inside the layout is not isolated yet.
     signoff sim build/lead/diag/pfd_diag.toml pfd_duty60 --corner ss_hot -j 1 --out build/lead/diag/pfd_duty60
     signoff sim build/lead/diag/pfd_diag.toml pfd_duty60 --corner ss_hot --schematic -j 1 --out build/lead/diag/pfd_duty60_sch
     signoff sim build/lead/diag/pfd_diag.toml pfd_slow --corner ss_hot -j 1 --out build/lead/diag/pfd_slow
+
+## Drawn detector, second pass on its duty sensitivity
+
+Design runs at ss_hot, seed 1, on copies of the detector's duty benches with fb at 40, 50 and
+60 % duty and a configuration that reads its layout from its own folder (build/h_pfd2/diag.toml):
+
+    signoff sim build/h_pfd2/diag.toml pfd_duty40 pfd_duty50 pfd_duty60 --corner ss_hot -j 2 --out build/h_pfd2/NAME
+
+Cause, by moving extracted capacitors of the committed netlist to ground one at a time (ngspice
+on the signoff deck, build/h_pfd2/x): qdnb, the down flop's qb, runs on the Metal3 track beside
+fbclk for 25 um (5.07 fF), where qupb sees 0.45 fF of refclk. qdnb rests on its keeper while fb
+is low, so every fbclk edge kicks it. Grounding that one capacitor moves the 60 % balance from
+-21.6 to +9.1 ps. At 50 % the same coupling had cancelled a second asymmetry, the heavier ref
+clock path (7.4 fF from refclk to enrb). At ss_hot each side's wiring is worth 70 to 90 ps of
+detector delay, so a few fF of difference move the balance by 3 to 5 ps each.
+
+A candidate layout (clocks on their own track under vdd with an empty track below, each up-side
+net on the same track as its down-side twin, drivers beside their flop, enrb on the track above
+vss, supply tracks over the whole width) gave:
+
+| | balance 40 % | balance 50 % | balance 60 % | drive skew tt / ss_hot | loop spe_ps at ss_hot |
+|---|---|---|---|---|---|
+| committed layout | -23.58 | -1.56 | -21.63 | 11.4 / 17.6 | 74.06 |
+| candidate | -3.24 | 13.38 | 8.43 | 16.8 / 30.9 | 31.16 (samples 1 and 2: 27.8, 38.5) |
+
+The candidate passed drc, lvs and pfd_gain_extracted (96.7 to 100.2 %), 1,834 um2 with 198.7 fF
+of wiring, so no power was saved. It was not kept: its drive skew misses the 15 ps row at tt and
+ss_hot, because a faster qb edge speeds the inverting branch of the driver and not the
+transmission-gate branch, and the 40 % case still moves 16.6 ps. The loop ran at ss_hot only,
+and was stopped during its third sample.
