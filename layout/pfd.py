@@ -78,9 +78,8 @@ DUMMY = [("dum", "sg13g2_dfrbp_1", {"CLK": "fbclk", "D": "vss", "RESET_B": "vss"
 
 PORTS = ["ref", "fb", "en", "up", "upb", "dn", "dnb", "vdd", "vss"]
 
-out = "build/layout/pfd.gds"
-if "out" in globals():
-    out = globals()["out"]
+if "out" not in globals():
+    out = "build/layout/pfd.gds"
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
