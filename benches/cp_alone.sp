@@ -42,6 +42,7 @@ Xbpr pr prsrc vdd vss sg13g2_buf_1
 * PUMP UNDER TEST
 Vhold hold 0 {vc}
 XRh hold vctrl vss rppd w=2u l=1u
+XCc vctrl vss cap_cmim w=25.8u l=25.8u   ; the loop's control capacitor, as in the loop
 Xcp up upb dn dnb pen vctrl pr vpre ipn ipp vddcp vss cp
 
 .control

@@ -82,7 +82,7 @@ commits after it change only documents.
 The drawn blocks pass their own configurations: `signoff run signoff/pfd.toml` (drc, lvs,
 pex, pfd_gain_extracted 99.5, 95.9 and 100.6 %) and `signoff run signoff/cp.toml` (drc, lvs,
 pex, cp_mismatch_extracted 1.03, 2.27 and 0.94 %, and the planted missing contact caught by
-lvs). The pfd is 1,676 um2 and the cp 4,402 um2 as drawn.
+lvs). The pfd is 1,676 um2 and the cp 4,402 um2 as drawn (layout areas from the same CI run).
 
 Drawing the detector cost the loop its static phase error. With both blocks as schematics the
 error was 12.4, 24.5 and 8.0 ps; the drawn detector adds about 50 ps, because its balance

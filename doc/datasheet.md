@@ -37,13 +37,13 @@ Figures name the run that made them and say whether they come from the schematic
 
 | cell | function | status |
 |---|---|---|
-| rx | self-biased complementary pairs with cross-coupled squaring | third design, self-biased; 49.7 to 51.8 % duty over vdd/2 +- 0.1 V common mode at every corner and at ss, -40 C, 1.14 V |
+| rx | self-biased complementary pairs with cross-coupled squaring | third design, self-biased; 49.7 to 51.8 % duty over vdd/2 +- 0.1 V common mode at every corner and at ss, -40 C, 1.14 V (schematic, doc/runs.md, Receiver, third self-biased attempt) |
 | gatesync | two falling-edge flops from gate to the clock-gating cell | first cut, kit cells |
 | stage | two starved inverters, 3-bit transmission-gate cap_cmim band on each output | first cut |
 | vcbias | linear V-to-I on rppd, starving references at 2 Iref and Iref from their own legs, pump references | second cut, settles a 20 mV step within 7 ns |
 | line | stages 0 to 4, a dummy stage, vcbias and dummy tap loads (level) | first cut |
-| pfd | tri-state detector, own single-phase flops with keepers, four-gate reset, en retimed by ref | drawn (layout/pfd.py): 1,676 um2, 198 fF of wiring; DRC and LVS clean (`signoff run signoff/pfd.toml`, doc/runs.md, Drawn detector) |
-| cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring; DRC and LVS clean (`signoff run signoff/cp.toml`, doc/runs.md, Drawn pump) |
+| pfd | tri-state detector, own single-phase flops with keepers, four-gate reset, en retimed by ref | drawn (layout/pfd.py): 1,676 um2 and 198 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/pfd.toml` in the CI run named below, doc/runs.md, Drawn detector) |
+| cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/cp.toml` in the CI run named below, doc/runs.md, Drawn pump) |
 | bias | beta multiplier on rppd with start-up, ifloor and vpre, core opened with en low | first cut |
 | phsamp | race detector and window detector | first cut |
 | harmdet | ref-to-tap SR latch, RC average against 3/8 vdd | first cut |
@@ -178,12 +178,8 @@ cores, so each had about one core, and the seconds are close to CPU seconds.
 | logic, reset | 11, 1 | | |
 | flow (one run, two cores) | 361 | | |
 
-The first CI run on the drawn blocks, with the machine to itself, took 33 minutes on 8 cores:
-about a minute of build, unit tests and the two layouts, 10 s for signoff/cp.toml, 31 minutes
-for signoff/dewtap.toml (of which 4 minutes of planted faults) and 38 s for signoff/pfd.toml.
-The run named above gave the same figures in 38 minutes, with two design runs sharing the
-cores; the seconds in the table are those of the first run. That is over the 30 minutes aimed at and under the 60 allowed; the slowest run is the
-ss_hot mismatch sample that does not lock and runs to its cycle limit.
+The seconds are those of the first CI run on the drawn blocks, which had the machine to itself;
+the README gives the time of each configuration.
 
 ## Known limits of this cut
 

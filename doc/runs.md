@@ -485,3 +485,18 @@ of wiring, so no power was saved. It was not kept: its drive skew misses the 15 
 ss_hot, because a faster qb edge speeds the inverting branch of the driver and not the
 transmission-gate branch, and the 40 % case still moves 16.6 ps. The loop ran at ss_hot only,
 and was stopped during its third sample.
+
+## Reruns after the last CI run
+
+The last CI run (`.ci/run` on a clean clone with an empty HOME, exit 0) was of the commit
+"layout/pfd.py: take the output path that make passes". After it, the pump's own bench gained
+the loop's control capacitor on vctrl, as its next stage, and a comment of spice/rx.spice was
+reworded. These were rerun, not the whole CI:
+
+    signoff run signoff/cp.toml
+    signoff sim signoff/dewtap.toml rx --corner tt -j 1 --out build/lead/rx_tt
+
+signoff/cp.toml passed (drc, lvs, pex, faults), with cp_mismatch_extracted 1.0276, 2.2665 and
+0.9450 % as before, because the bench takes only operating points. The receiver at tt gave duty
+50.23 to 50.74 % and 0.257 mW, as in CI. Before that CI run, `signoff run signoff/pfd.toml`
+passed after layout/pfd.py took its output path from make, with the same area.
