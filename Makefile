@@ -15,7 +15,6 @@ all:
 # The drawn pump and detector are simulated from their GDS, so the layout is built first.
 loop: all layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0 --at fref_mhz=600 -j 1 --out build/loop/$(CORNER)
-	@grep -h -E '^(locked|spe_ps|power_mw|lock_cycles) *=' build/loop/$(CORNER)/*/*.log 2>/dev/null || true
 
 # one bench at one corner while designing, e.g. make bench BENCH=line CORNER=ss_hot
 bench: all layout
