@@ -192,7 +192,48 @@ let tp1 = tnow - tref/100
 meas tran idd avg i(Vdd) from=$&tp0 to=$&tp1
 let power_mw = -idd*v(vdd)[0]*1e3
 
+* POWER BY BLOCK over the same cycles, from the 0 V source in each block's supply branch
+meas tran i_rx avg i(v.xdut.vrx) from=$&tp0 to=$&tp1
+meas tran i_gatesync avg i(v.xdut.vgatesync) from=$&tp0 to=$&tp1
+meas tran i_icg avg i(v.xdut.vicg) from=$&tp0 to=$&tp1
+meas tran i_monbuf avg i(v.xdut.vmonbuf) from=$&tp0 to=$&tp1
+meas tran i_div8 avg i(v.xdut.vdiv8) from=$&tp0 to=$&tp1
+meas tran i_clkmon avg i(v.xdut.vclkmon) from=$&tp0 to=$&tp1
+meas tran i_vcbias avg i(v.xdut.xline.vvcbias) from=$&tp0 to=$&tp1
+meas tran i_stages avg i(v.xdut.xline.vstages) from=$&tp0 to=$&tp1
+meas tran i_dummies avg i(v.xdut.xline.vdummies) from=$&tp0 to=$&tp1
+meas tran i_tapbuf avg i(v.xdut.vtapbuf) from=$&tp0 to=$&tp1
+meas tran i_pen avg i(v.xdut.vpen) from=$&tp0 to=$&tp1
+meas tran i_pfd avg i(v.xdut.vpfd) from=$&tp0 to=$&tp1
+meas tran i_cp avg i(v.xdut.vcp) from=$&tp0 to=$&tp1
+meas tran i_bias avg i(v.xdut.vbias) from=$&tp0 to=$&tp1
+meas tran i_phsamp avg i(v.xdut.vphsamp) from=$&tp0 to=$&tp1
+meas tran i_harmdet avg i(v.xdut.vharmdet) from=$&tp0 to=$&tp1
+meas tran i_vmon avg i(v.xdut.vvmon) from=$&tp0 to=$&tp1
+let power_rx_mw = i_rx*v(vdd)[0]*1e3
+let power_gatesync_mw = i_gatesync*v(vdd)[0]*1e3
+let power_icg_mw = i_icg*v(vdd)[0]*1e3
+let power_monbuf_mw = i_monbuf*v(vdd)[0]*1e3
+let power_div8_mw = i_div8*v(vdd)[0]*1e3
+let power_clkmon_mw = i_clkmon*v(vdd)[0]*1e3
+let power_vcbias_mw = i_vcbias*v(vdd)[0]*1e3
+let power_stages_mw = i_stages*v(vdd)[0]*1e3
+let power_dummies_mw = i_dummies*v(vdd)[0]*1e3
+let power_tapbuf_mw = i_tapbuf*v(vdd)[0]*1e3
+let power_pen_mw = i_pen*v(vdd)[0]*1e3
+let power_pfd_mw = i_pfd*v(vdd)[0]*1e3
+let power_cp_mw = i_cp*v(vdd)[0]*1e3
+let power_bias_mw = i_bias*v(vdd)[0]*1e3
+let power_phsamp_mw = i_phsamp*v(vdd)[0]*1e3
+let power_harmdet_mw = i_harmdet*v(vdd)[0]*1e3
+let power_vmon_mw = i_vmon*v(vdd)[0]*1e3
+let power_blocks_mw = power_rx_mw + power_gatesync_mw + power_icg_mw + power_monbuf_mw + power_div8_mw + power_clkmon_mw + power_vcbias_mw + power_stages_mw + power_dummies_mw
+let power_blocks_mw = power_blocks_mw + power_tapbuf_mw + power_pen_mw + power_pfd_mw + power_cp_mw + power_bias_mw + power_phsamp_mw + power_harmdet_mw + power_vmon_mw
+let power_sum_diff_pct = 100*(power_blocks_mw - power_mw)/power_mw
+
 print locked spe_ps power_mw lock_cycles run_cycles err_start_ps worst_tail_ps wander_tail_ps even_odd_ps vctrl_end
+print power_rx_mw power_gatesync_mw power_icg_mw power_monbuf_mw power_div8_mw power_clkmon_mw power_vcbias_mw power_stages_mw power_dummies_mw
+print power_tapbuf_mw power_pen_mw power_pfd_mw power_cp_mw power_bias_mw power_phsamp_mw power_harmdet_mw power_vmon_mw power_blocks_mw power_sum_diff_pct
 
 * TRAJECTORY for the lock plot
 wrdata loop_vctrl.txt v(xdut.vctrl)
