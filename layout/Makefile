@@ -12,7 +12,7 @@ all: $(BLOCKS)
 
 $(BLOCKS): %: $(OUT)/%.gds
 
-$(OUT)/%.gds: %.py
+$(OUT)/%.gds: %.py geometry.py
 	mkdir -p $(OUT)
 	cd $(ROOT) && $(KLAYOUT) -r layout/$< -rd out=$@
 

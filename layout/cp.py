@@ -1,4 +1,10 @@
+import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from geometry import Drawing  # noqa: E402
 
 # DEVICES
 # name, kind, w, l, drain, gate, source, in row order. Mirror units of one net are
@@ -90,105 +96,16 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("cp")
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
-    "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-    "m4": (50, 0), "nwell": (31, 0), "m5": (67, 0), "topm1": (126, 0),
-    "m3pin": (30, 2), "m3text": (30, 25),
-}
-index = {key: layout.layer(*value) for key, value in LAYERS.items()}
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)),
-                                            um(max(x1, x2)), um(max(y1, y2))))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def via_stack(x, y, upper, reach=0.0):
-    # Via1 and the pads above it, up to Metal2 or Metal4. The lone Metal2 and Metal3 pads of a
-    # stack to Metal4 need 0.144 um2, so they run along the strip by reach, or else are square.
-    rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    square("via1", x, y, 0.095)
-    rect("m2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-    if upper == "m4":
-        for layer in ("m2", "m3"):
-            if reach:
-                rect(layer, x - 0.1, y + 0.145, x + 0.1, y + 0.145 + reach)
-            else:
-                square(layer, x, y, 0.195)
-        square("via2", x, y, 0.095)
-        square("via3", x, y, 0.095)
-        rect("m4", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-
-def boxes(cell, layer):
-    found = set()
-    for shape in cell.each_shape(layout.layer(*LAYERS[layer])):
-        box = shape.box
-        found.add((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
-    return sorted(found)
-
-
-# ROWS
-# PMOS sit above the channel and reach it on Metal2, NMOS sit below it, mirrored, and reach
-# it on Metal4, so that lines of the two rows never meet where they cross the channel.
-def place_row(devices, x0, base, flip):
-    sign = -1 if flip else 1
-    upper = "m4" if flip else "m2"
-    taps = []
-    height = 0
-    x = x0
-    for name, kind, w, l, drain, gate, source in devices:
-        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": "1"})
-        activ = max(boxes(cell, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-        width, finger = activ[2], activ[3]
-        strips = sorted({(b[0] + b[2]) / 2 for b in boxes(cell, "m1")})
-        gates = [b for b in boxes(cell, "poly") if b[3] - b[1] > finger]
-        trans = pya.Trans(pya.Trans.M0 if flip else pya.Trans.R0, um(x), um(base))
-        top.insert(pya.CellInstArray(cell.cell_index(), trans))
-
-        for number, strip in enumerate(strips):
-            net = source if number % 2 == 0 else drain
-            via_stack(x + strip, base + sign * 0.145, upper, -0.74)
-            taps.append((x + strip, base + sign * 0.29, net))
-
-        # gate contact on a poly bar above the finger, beside the device for short gates
-        if strips[1] - strips[0] >= 0.8:
-            head = (gates[0][0] + gates[0][2]) / 2
-            right = width
-        else:
-            head = width + 0.45
-            right = head + 0.45
-        centre = finger + 0.25
-        left_edge = min(gates[0][0], head - 0.15)
-        right_edge = max(gates[-1][2], head + 0.15)
-        rect("poly", x + left_edge, base + sign * (finger + 0.1), x + right_edge, base + sign * (finger + 0.4))
-        square("cont", x + head, base + sign * centre, 0.08)
-        via_stack(x + head, base + sign * centre, upper)
-        rect("m1", x + head - 0.16, base + sign * centre - 0.15, x + head + 0.16, base + sign * centre + 0.15)
-        taps.append((x + head, base + sign * (centre + 0.145), gate))
-
-        height = max(height, finger + 0.4)
-        x += right + 0.7
-    return taps, x - 0.7, height
-
+draw = Drawing(layout, top)
+rect, square, via_stack = draw.rect, draw.square, draw.via_stack
 
 x_start = 3.0
 pitch = 0.45
 channel_top = len(TRACKS) * pitch + 0.6
 track_y = {net: channel_top - 0.6 - number * pitch for number, net in enumerate(TRACKS)}
 
-p_taps, p_end, p_height = place_row(PMOS, x_start, channel_top, False)
-n_taps, n_end, n_height = place_row(NMOS, x_start, 0.0, True)
+p_taps, p_end, p_height = draw.place_row(PMOS, x_start, channel_top, False)
+n_taps, n_end, n_height = draw.place_row(NMOS, x_start, 0.0, True)
 x_end = max(p_end, n_end)
 
 # WELLS AND TAPS
@@ -197,8 +114,8 @@ ntap_y = channel_top + p_height + 1.0
 ptap_y = -n_height - 2.0
 ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{round(x_end - x_start + 1.0, 2)}u", "l": "1u"})
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{round(x_end - x_start + 1.0, 2)}u", "l": "1u"})
-top.insert(pya.CellInstArray(ntap.cell_index(), pya.Trans(um(x_start - 1.5), um(ntap_y))))
-top.insert(pya.CellInstArray(ptap.cell_index(), pya.Trans(um(x_start - 1.5), um(ptap_y))))
+draw.insert(ntap, x_start - 1.5, ntap_y)
+draw.insert(ptap, x_start - 1.5, ptap_y)
 rect("nwell", x_start - 1.8, channel_top - 0.4, x_end + 0.6, ntap_y + 1.3)
 rect("psd", x_start - 0.3, channel_top - 0.3, x_end + 0.3, channel_top + p_height + 0.3)
 
@@ -224,17 +141,17 @@ for taps, line, via in ((p_taps, "m2", "via2"), (n_taps, "m4", "via3")):
 cap_x = x_end + 4.0
 cap_y = track_y["vss"] + 2.0
 cap = layout.create_cell("cmim", "SG13_dev", {"w": "11.5u", "l": "11.5u"})
-top.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(um(cap_x), um(cap_y))))
+draw.insert(cap, cap_x, cap_y)
 stack_top = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal3", "t_layer": "TopMetal1",
                                                          "vn_columns": 1, "vn_rows": 1,
                                                          "vt1_columns": 1, "vt1_rows": 1})
 stack_m5 = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal3", "t_layer": "Metal5",
                                                         "vn_columns": 1, "vn_rows": 1})
 vrep_x = cap_x - 3.0
-top.insert(pya.CellInstArray(stack_top.cell_index(), pya.Trans(um(vrep_x), um(track_y["vrep"]))))
+draw.insert(stack_top, vrep_x, track_y["vrep"])
 rect("topm1", vrep_x - 1.0, track_y["vrep"] - 1.0, cap_x + 1.0, track_y["vrep"] + 1.0)
 vss_x = cap_x + 3.0
-top.insert(pya.CellInstArray(stack_m5.cell_index(), pya.Trans(um(vss_x), um(track_y["vss"]))))
+draw.insert(stack_m5, vss_x, track_y["vss"])
 square("m4", vrep_x, track_y["vrep"], 0.2)
 square("m4", vss_x, track_y["vss"], 0.2)
 rect("m5", vss_x - 0.5, track_y["vss"] - 0.5, vss_x + 0.5, cap_y)
@@ -248,8 +165,8 @@ for net, (low, high) in reach.items():
     rect("m3", low - 0.15, track_y[net] - 0.1, high + 0.15, track_y[net] + 0.1)
 for net in PORTS:
     rect("m3pin", 0.0, track_y[net] - 0.1, 0.4, track_y[net] + 0.1)
-    top.shapes(index["m3pin"]).insert(pya.Text(net, um(0.2), um(track_y[net])))
-    top.shapes(index["m3text"]).insert(pya.Text(net, um(0.2), um(track_y[net])))
+    draw.label("m3pin", net, 0.2, track_y[net])
+    draw.label("m3text", net, 0.2, track_y[net])
 
 top.flatten(True)
 layout.write(out)

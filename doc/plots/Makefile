@@ -25,6 +25,6 @@ lock.png: lock.gp $(OUT)/lock.stamp
 	gnuplot -e "errors='$(LOOP)/loop_error.txt'; vctrl='$(LOOP)/loop_vctrl.txt'" lock.gp > $@
 
 # layouts, from the GDS that make layout writes
-%_layout.png: $(ROOT)/layout/%.py $(ROOT)/layout/png.py
+%_layout.png: $(ROOT)/layout/%.py $(ROOT)/layout/geometry.py $(ROOT)/layout/png.py
 	$(MAKE) -C $(ROOT)/layout $*
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r $(ROOT)/layout/png.py -rd gds=$(abspath $(ROOT))/build/layout/$*.gds -rd png=$(abspath .)/$@
