@@ -1,7 +1,6 @@
 Dewtap whole loop released from a preset phase error
 .include ../spice/line.spice
 .include ../spice/dewtap.spice
-.include ../spice/vmon.spice
 
 .param fref_hz=600e6
 .param band=1

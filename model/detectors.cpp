@@ -39,7 +39,7 @@ void PhaseSampler::on_ref(double t, bool rising)
     ref_rise_ = t;
 
     if (window_) {
-        early_ = fb_high_ && fb_rise_ >= 0 && t - fb_rise_ > p_.window_half;
+        early_ = fb_high_ && fb_rise_ >= 0 && t - fb_rise_ > p_.window_early;
         return;
     }
 
@@ -61,7 +61,7 @@ void PhaseSampler::on_fb(double t, bool rising)
     fb_rise_ = t;
 
     if (window_) {
-        late_ = ref_high_ && ref_rise_ >= 0 && t - ref_rise_ > p_.window_half;
+        late_ = ref_high_ && ref_rise_ >= 0 && t - ref_rise_ > p_.window_late;
         return;
     }
     if (ref_count_ == 1 && verdict_ == 0)
@@ -82,18 +82,16 @@ void HarmonicDetector::advance(double t)
 
 // VMON
 
-// Keep the hysteresis outside the control window. A flag that could only fall inside it would
-// stay up on a loop that locks within vmon_hyst of a threshold.
 void VoltageMonitor::update(double vctrl)
 {
-    if (vctrl > p_.vmon_high + p_.vmon_hyst)
+    if (vctrl > p_.vmon_high_set)
         high_ = true;
-    else if (vctrl < p_.vmon_high)
+    else if (vctrl < p_.vmon_high_clear)
         high_ = false;
 
-    if (vctrl < p_.vmon_low - p_.vmon_hyst)
+    if (vctrl < p_.vmon_low_set)
         low_ = true;
-    else if (vctrl > p_.vmon_low)
+    else if (vctrl > p_.vmon_low_clear)
         low_ = false;
 }
 

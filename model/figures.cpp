@@ -111,10 +111,15 @@ LockResult lock_cycles(const Params& p)
 // JITTER
 // Sampled-time transfers to the tap, one sample a reference edge. Edge n sees the control
 // state delta[n] (line delay minus T) in stages 1 to 4 and delta[n-1] in stage 0, because the
-// update of comparison n lands after edge n+1 has left stage 0:
-//   e[n]     = (j + s0)[n] - (j + s0)[n+1] + s1..s4[n] + 3/4 delta[n] + 1/4 delta[n-1] + T (5/4 b[n] - 1/4 b[n+1])
-//   delta[n+1] = delta[n] - KT e[n] + KVCDL v[n]
-//   tap[n]   = j[n] + s0[n] + s1[n] + (delta[n] + delta[n-1]) / 4 + T b[n] / 2
+// update of comparison n lands after edge n+1 has left stage 0. The pump's current noise q
+// steps the node and is integrated there. Voltage noise u on the control after the node moves
+// every stage's delay at once and is not integrated, the flat transfer KVCDL of the sampled-time
+// model (Aguiar and Santos, Simulation and Modelling of Digital Delay Locked Loops, section II,
+// equation (6)):
+//   e[n]     = (j + s0)[n] - (j + s0)[n+1] + s1..s4[n] + 3/4 delta[n] + 1/4 delta[n-1]
+//              + KVCDL (5/4 u[n] - 1/4 u[n+1])
+//   delta[n+1] = delta[n] - KT e[n] + KVCDL q[n]
+//   tap[n]   = j[n] + s0[n] + s1[n] + (delta[n] + delta[n-1]) / 4 + KVCDL u[n] / 2
 
 JitterResult jitter(const Params& p, double fref_hz)
 {
@@ -122,7 +127,6 @@ JitterResult jitter(const Params& p, double fref_hz)
     double vctrl;
     if (!lock_point(p, band, fref_hz, vctrl))
         throw std::runtime_error("jitter: the kept band " + std::to_string(band) + " has no lock point at this frequency");
-    const double period = 1 / fref_hz;
     const double kvcdl = std::fabs(p.band_delay[band].slope(vctrl));
     const double kt = kvcdl * p.pump_current.at(vctrl) / p.cctrl;
 
@@ -130,7 +134,7 @@ JitterResult jitter(const Params& p, double fref_hz)
     auto density = [](const Noise& n, double f) { return n.white + n.flicker / f; };
     const double input_density = p.input_jitter * p.input_jitter / (fref_hz / 2);
 
-    double stage = 0, bias = 0, control = 0, input = 0;
+    double stage = 0, pump = 0, vcbias = 0, reference = 0, input = 0;
     const double f_low = 1e4, f_high = fref_hz / 2;
     const int points = 20000;
     const double ratio = std::log(f_high / f_low) / points;
@@ -146,23 +150,25 @@ JitterResult jitter(const Params& p, double fref_hz)
         complex h_s0 = 1.0 + tap_of_delta * loop * (1.0 - z);
         complex h_s1 = 1.0 + tap_of_delta * loop;
         complex h_s234 = tap_of_delta * loop;
-        complex h_bias = period / 2 + tap_of_delta * loop * period * (1.25 - 0.25 * z);
-        complex h_vctrl = tap_of_delta * kvcdl / den;
+        complex h_pump = tap_of_delta * kvcdl / den;
+        complex h_control = kvcdl * (0.5 + tap_of_delta * loop * (1.25 - 0.25 * z));
         complex h_input = 1.0 + tap_of_delta * loop * (1.0 - z);
 
         double s = density(p.noise_stage, f);
         stage += (std::norm(h_s0) + std::norm(h_s1) + 3 * std::norm(h_s234)) * s * df;
-        bias += std::norm(h_bias) * density(p.noise_bias, f) * df;
-        control += std::norm(h_vctrl) * density(p.noise_vctrl, f) * df;
+        pump += std::norm(h_pump) * density(p.noise_pump, f) * df;
+        vcbias += std::norm(h_control) * density(p.noise_vcbias, f) * df;
+        reference += std::norm(h_control) * density(p.noise_reference, f) * df;
         input += std::norm(h_input) * input_density * df;
     }
 
     JitterResult result;
     result.stage_ps = std::sqrt(stage) * 1e12;
-    result.bias_ps = std::sqrt(bias) * 1e12;
-    result.vctrl_ps = std::sqrt(control) * 1e12;
+    result.pump_ps = std::sqrt(pump) * 1e12;
+    result.vcbias_ps = std::sqrt(vcbias) * 1e12;
+    result.reference_ps = std::sqrt(reference) * 1e12;
     result.input_ps = std::sqrt(input) * 1e12;
-    result.rms_ps = std::sqrt(stage + bias + control) * 1e12;
+    result.rms_ps = std::sqrt(stage + pump + vcbias + reference) * 1e12;
     return result;
 }
 

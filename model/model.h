@@ -22,8 +22,11 @@ struct LockResult {
 LockResult lock_cycles(const Params& p);
 
 struct JitterResult {
-    double rms_ps;      // stages, bias and vctrl, without the input
-    double stage_ps, bias_ps, vctrl_ps, input_ps;
+    double rms_ps;      // every source but the input
+    double stage_ps;    // the stages' own noise
+    double pump_ps;     // pump current integrated on Cctrl
+    double vcbias_ps, reference_ps; // voltage on the line's control after the node
+    double input_ps;
 };
 JitterResult jitter(const Params& p, double fref_hz);
 

@@ -77,11 +77,11 @@ Curve curve(const std::vector<double>& values, const std::string& origin, int li
 Params parse_params(const std::string& text, const std::string& origin)
 {
     const std::set<std::string> scalars = {
-        "vdd", "pump_mismatch", "pfd_overlap", "cctrl", "vcbias_tau", "min_pulse_ratio", "vpre",
-        "preset_tau", "vctrl_min", "vctrl_max", "window_half", "vmon_low", "vmon_high", "vmon_hyst",
-        "harm_threshold", "harm_tau", "clkmon_timeout", "dca_step", "duty_tau1", "duty_tau2",
-        "duty_offset", "input_jitter"};
-    const std::set<std::string> pairs = {"noise_stage", "noise_bias", "noise_vctrl"};
+        "vdd", "pump_mismatch", "pfd_overlap", "pfd_offset", "cctrl", "vcbias_tau", "min_pulse_ratio",
+        "vpre", "preset_tau", "vctrl_min", "vctrl_max", "window_early", "window_late", "vmon_high_set",
+        "vmon_high_clear", "vmon_low_set", "vmon_low_clear", "harm_threshold", "harm_tau", "clkmon_timeout",
+        "dca_step", "duty_tau1", "duty_tau2", "duty_offset", "input_jitter"};
+    const std::set<std::string> pairs = {"noise_stage", "noise_pump", "noise_vcbias", "noise_reference"};
 
     Params p;
     std::map<std::string, double> scalar;
@@ -171,6 +171,7 @@ Params parse_params(const std::string& text, const std::string& origin)
     p.vdd = scalar["vdd"];
     p.pump_mismatch = scalar["pump_mismatch"];
     p.pfd_overlap = scalar["pfd_overlap"];
+    p.pfd_offset = scalar["pfd_offset"];
     p.cctrl = scalar["cctrl"];
     p.vcbias_tau = scalar["vcbias_tau"];
     p.min_pulse_ratio = scalar["min_pulse_ratio"];
@@ -178,10 +179,12 @@ Params parse_params(const std::string& text, const std::string& origin)
     p.preset_tau = scalar["preset_tau"];
     p.vctrl_min = scalar["vctrl_min"];
     p.vctrl_max = scalar["vctrl_max"];
-    p.window_half = scalar["window_half"];
-    p.vmon_low = scalar["vmon_low"];
-    p.vmon_high = scalar["vmon_high"];
-    p.vmon_hyst = scalar["vmon_hyst"];
+    p.window_early = scalar["window_early"];
+    p.window_late = scalar["window_late"];
+    p.vmon_high_set = scalar["vmon_high_set"];
+    p.vmon_high_clear = scalar["vmon_high_clear"];
+    p.vmon_low_set = scalar["vmon_low_set"];
+    p.vmon_low_clear = scalar["vmon_low_clear"];
     p.harm_threshold = scalar["harm_threshold"];
     p.harm_tau = scalar["harm_tau"];
     p.clkmon_timeout = scalar["clkmon_timeout"];
@@ -191,8 +194,9 @@ Params parse_params(const std::string& text, const std::string& origin)
     p.duty_offset = scalar["duty_offset"];
     p.input_jitter = scalar["input_jitter"];
     p.noise_stage = noise["noise_stage"];
-    p.noise_bias = noise["noise_bias"];
-    p.noise_vctrl = noise["noise_vctrl"];
+    p.noise_pump = noise["noise_pump"];
+    p.noise_vcbias = noise["noise_vcbias"];
+    p.noise_reference = noise["noise_reference"];
 
     // RANGES
     auto positive = [&](const char* key, double value) {
@@ -207,20 +211,26 @@ Params parse_params(const std::string& text, const std::string& origin)
     positive("cctrl", p.cctrl);
     positive("preset_tau", p.preset_tau);
     positive("min_pulse_ratio", p.min_pulse_ratio);
-    positive("window_half", p.window_half);
+    positive("window_early", p.window_early);
+    positive("window_late", p.window_late);
     positive("harm_tau", p.harm_tau);
     positive("clkmon_timeout", p.clkmon_timeout);
     positive("duty_tau1", p.duty_tau1);
     positive("duty_tau2", p.duty_tau2);
     not_negative("pfd_overlap", p.pfd_overlap);
     not_negative("vcbias_tau", p.vcbias_tau);
-    not_negative("vmon_hyst", p.vmon_hyst);
     not_negative("dca_step", p.dca_step);
     not_negative("input_jitter", p.input_jitter);
     if (!(p.vctrl_max > p.vctrl_min))
         fail(origin, line, "vctrl_max", "must be above vctrl_min");
-    if (!(p.vmon_high > p.vmon_low))
-        fail(origin, line, "vmon_high", "must be above vmon_low");
+    if (!(p.vmon_high_set >= p.vmon_high_clear))
+        fail(origin, line, "vmon_high_set", "must not be below vmon_high_clear");
+    if (!(p.vmon_low_set <= p.vmon_low_clear))
+        fail(origin, line, "vmon_low_set", "must not be above vmon_low_clear");
+    if (!(p.vmon_high_clear > p.vmon_low_clear))
+        fail(origin, line, "vmon_high_clear", "must be above vmon_low_clear");
+    if (!(std::fabs(p.pfd_offset) < 1e-9))
+        fail(origin, line, "pfd_offset", "must lie within +-1 ns");
     if (!(p.harm_threshold > 0 && p.harm_threshold < 1))
         fail(origin, line, "harm_threshold", "must lie between 0 and 1");
 

@@ -24,19 +24,22 @@ struct Params {
     Curve pump_current;
     double pump_mismatch = 0;
     double pfd_overlap = 0;
+    double pfd_offset = 0;         // fb lag at which up and dn are equally wide
     double cctrl = 0;
     double vcbias_tau = 0;
     double min_pulse_ratio = 0;
     double vpre = 0, preset_tau = 0;
     double vctrl_min = 0, vctrl_max = 0;
-    double window_half = 0;
-    double vmon_low = 0, vmon_high = 0, vmon_hyst = 0;
+    double window_early = 0, window_late = 0;
+    double vmon_high_set = 0, vmon_high_clear = 0, vmon_low_set = 0, vmon_low_clear = 0;
     double harm_threshold = 0, harm_tau = 0;
     double clkmon_timeout = 0;
     double dca_step = 0;
     double duty_tau1 = 0, duty_tau2 = 0, duty_offset = 0;
     double input_jitter = 0;
-    Noise noise_stage, noise_bias, noise_vctrl;
+    Noise noise_stage;             // each stage's delay, s^2/Hz
+    Noise noise_pump;              // vctrl steps from the pump's current on Cctrl, V^2/Hz
+    Noise noise_vcbias, noise_reference; // voltage on the line's control after the node, V^2/Hz
 
     // VARIANTS (not in the file format)
     std::array<double, 8> pulse_ratio_band{}; // per band, all set from min_pulse_ratio on load

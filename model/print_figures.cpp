@@ -24,9 +24,10 @@ int main(int argc, char** argv)
 
         for (double mhz : {300.0, 450.0, 600.0}) {
             JitterResult j = jitter(p, mhz * 1e6);
-            std::printf("jitter_%.0f_rms_ps = %.3f\njitter_%.0f_stage_ps = %.3f\njitter_%.0f_bias_ps = %.3f\n", mhz, j.rms_ps, mhz,
-                        j.stage_ps, mhz, j.bias_ps);
-            std::printf("jitter_%.0f_vctrl_ps = %.3f\njitter_%.0f_input_ps = %.3f\n", mhz, j.vctrl_ps, mhz, j.input_ps);
+            std::printf("jitter_%.0f_rms_ps = %.3f\njitter_%.0f_stage_ps = %.3f\njitter_%.0f_pump_ps = %.3f\n", mhz, j.rms_ps, mhz,
+                        j.stage_ps, mhz, j.pump_ps);
+            std::printf("jitter_%.0f_vcbias_ps = %.3f\njitter_%.0f_reference_ps = %.3f\njitter_%.0f_input_ps = %.3f\n", mhz,
+                        j.vcbias_ps, mhz, j.reference_ps, mhz, j.input_ps);
         }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "model_figures: %s\n", error.what());

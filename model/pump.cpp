@@ -77,6 +77,18 @@ void PumpDetector::deposit(double up_time, double down_time)
     node_.kick(last_charge_ / p_.cctrl);
 }
 
+// The detector balances with fb pfd_offset late, so a completed comparison holds the pulse of
+// the side that the offset favours on for that much longer.
+void PumpDetector::compare(double up_time, double down_time)
+{
+    if (p_.pfd_offset > 0)
+        down_time += p_.pfd_offset;
+    else
+        up_time -= p_.pfd_offset;
+    deposit(up_time, down_time);
+    ++comparisons_;
+}
+
 void PumpDetector::on_ref(double t)
 {
     // the enable is retimed by this edge, so the first comparison starts at the next one
@@ -95,8 +107,7 @@ void PumpDetector::on_ref(double t)
         extended_ = false;
         break;
     case State::down:
-        deposit(p_.pfd_overlap, t - mark_ + (extended_ ? 0 : p_.pfd_overlap));
-        ++comparisons_;
+        compare(p_.pfd_overlap, t - mark_ + (extended_ ? 0 : p_.pfd_overlap));
         state_ = State::idle;
         break;
     case State::up:
@@ -120,8 +131,7 @@ void PumpDetector::on_fb(double t)
         extended_ = false;
         break;
     case State::up:
-        deposit(t - mark_ + (extended_ ? 0 : p_.pfd_overlap), p_.pfd_overlap);
-        ++comparisons_;
+        compare(t - mark_ + (extended_ ? 0 : p_.pfd_overlap), p_.pfd_overlap);
         state_ = State::idle;
         break;
     case State::down:

@@ -47,6 +47,7 @@ public:
 private:
     enum class State { idle, up, down };
     void deposit(double up_time, double down_time);
+    void compare(double up_time, double down_time); // a pair of edges, with the detector's offset
 
     const Params& p_;
     ControlNode& node_;

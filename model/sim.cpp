@@ -45,7 +45,7 @@ struct Simulator::Impl {
     // HELPERS
     void advance(double t);
     void update_delays();
-    double line_delay() const { return p.delay(band, node.veff()); }
+    double line_delay() const { return p.delay(band, node.veff() + control_noise); }
     double next_action() const;
     void apply_outputs(const LogicOutputs& out);
     LogicInputs inputs() const;
@@ -69,8 +69,8 @@ struct Simulator::Impl {
     DutyAdjust dca;
     std::unique_ptr<Logic> logic;
 
-    NoiseSource stage_sources[Line::stages][2], bias_source, vctrl_source;
-    double bias_factor = 1;
+    NoiseSource stage_sources[Line::stages][2], pump_source, vcbias_source, reference_source;
+    double control_noise = 0; // V on the line's control after the node, one sample a reference cycle
 
     // STATE
     double now = 0;
@@ -104,8 +104,9 @@ Simulator::Impl::Impl(Params& params, const Scenario& scenario)
         for (int j = 0; j < Line::stages; ++j)
             for (int edge = 0; edge < 2; ++edge)
                 stage_sources[j][edge] = NoiseSource(p.noise_stage, rate, ++seed);
-        bias_source = NoiseSource(p.noise_bias, rate, ++seed);
-        vctrl_source = NoiseSource(p.noise_vctrl, rate, ++seed);
+        pump_source = NoiseSource(p.noise_pump, rate, ++seed);
+        vcbias_source = NoiseSource(p.noise_vcbias, rate, ++seed);
+        reference_source = NoiseSource(p.noise_reference, rate, ++seed);
     }
 
     if (s.use_logic) {
@@ -136,7 +137,7 @@ double Simulator::Impl::stage_noise(int stage, bool rising)
 
 void Simulator::Impl::update_delays()
 {
-    double stage = line_delay() / 4 * bias_factor;
+    double stage = line_delay() / 4;
     double stage0 = p.stage0_tracks ? stage : p.delay(band, p.vpre) / 4;
     line.set_delays(stage0, stage);
     line.set_min_pulse(p.pulse_ratio_band[band] * stage);
@@ -303,8 +304,9 @@ void Simulator::Impl::on_rx(const Edge& edge)
     // REFERENCE CYCLE
     ++cycle;
     trace.cycles = cycle;
-    if (bias_source.active()) {
-        bias_factor = 1 + bias_source.next();
+    if (vcbias_source.active() || reference_source.active()) {
+        control_noise = (vcbias_source.active() ? vcbias_source.next() : 0.0) +
+                        (reference_source.active() ? reference_source.next() : 0.0);
         update_delays();
     }
     trace.vctrl.push_back(node.vctrl());
@@ -350,8 +352,8 @@ void Simulator::Impl::on_exit(const Line::Exit& exit)
             last_ref = exit.time;
             long before = pump.comparisons();
             pump.on_ref(exit.time);
-            if (pump.comparisons() != before && vctrl_source.active())
-                node.kick(vctrl_source.next());
+            if (pump.comparisons() != before && pump_source.active())
+                node.kick(pump_source.next());
         }
         break;
     case 1: // tap
@@ -380,8 +382,8 @@ void Simulator::Impl::on_exit(const Line::Exit& exit)
             }
             long before = pump.comparisons();
             pump.on_fb(exit.time);
-            if (pump.comparisons() != before && vctrl_source.active())
-                node.kick(vctrl_source.next());
+            if (pump.comparisons() != before && pump_source.active())
+                node.kick(pump_source.next());
         }
         break;
     default:

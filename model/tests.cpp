@@ -61,10 +61,11 @@ std::string ideal_text(double kt)
     for (double v = 0.30; v < 0.91; v += 0.1)
         text << " " << v << " " << current;
     text << "\npump_mismatch 0\npfd_overlap 0\ncctrl 1e-12\nvcbias_tau 0\nmin_pulse_ratio 0.2\n"
-            "vpre 0.6\npreset_tau 20e-9\nvctrl_min 0.1\nvctrl_max 1.1\nwindow_half 140e-12\n"
-            "vmon_low 0.35\nvmon_high 0.8\nvmon_hyst 0.01\nharm_threshold 0.375\nharm_tau 30e-9\n"
+            "vpre 0.6\npreset_tau 20e-9\nvctrl_min 0.1\nvctrl_max 1.1\nwindow_early 140e-12\nwindow_late 140e-12\n"
+            "vmon_high_set 0.81\nvmon_high_clear 0.8\nvmon_low_set 0.34\nvmon_low_clear 0.35\n"
+            "harm_threshold 0.375\nharm_tau 30e-9\npfd_offset 0\n"
             "clkmon_timeout 10e-9\ndca_step 0.004\nduty_tau1 15e-9\nduty_tau2 15e-9\nduty_offset 0\n"
-            "input_jitter 0\nnoise_stage 0 0\nnoise_bias 0 0\nnoise_vctrl 0 0\n";
+            "input_jitter 0\nnoise_stage 0 0\nnoise_pump 0 0\nnoise_vcbias 0 0\nnoise_reference 0 0\n";
     return text.str();
 }
 
@@ -104,6 +105,49 @@ double locked_rms(const Params& p, double mhz, int band, double vctrl, long cycl
     }
     double mean = sum / n;
     return std::sqrt(squares / n - mean * mean);
+}
+
+// rms of e over u at unit KVCDL, from the impulse response of KVCDL (3/4 + 1/4 z) (z - 1) / (z - 1 + KT)
+double control_gain(double kt)
+{
+    std::vector<double> g(4000);
+    g[0] = 1;
+    for (size_t k = 1; k < g.size(); ++k)
+        g[k] = -kt * std::pow(1 - kt, double(k - 1));
+    double sum = 0.25 * 0.25;
+    for (size_t j = 1; j < g.size(); ++j) {
+        double h = 0.75 * g[j - 1] + 0.25 * g[j];
+        sum += h * h;
+    }
+    return std::sqrt(sum);
+}
+
+// rms of the tap delay in a locked noisy run at the kept band's lock point, ps
+double noisy_tap_rms(const Params& p, double fref_hz, uint64_t seed)
+{
+    double vctrl;
+    int band = kept_band(p, fref_hz);
+    if (!lock_point(p, band, fref_hz, vctrl))
+        throw std::runtime_error("no lock point");
+    Scenario s;
+    s.clock = {{0, fref_hz, 0.5}};
+    s.use_logic = false;
+    s.band = band;
+    s.vctrl_start = vctrl;
+    s.max_cycles = 150000;
+    s.seed = seed;
+    Trace trace = simulate(p, s);
+    const size_t skip = 5000;
+    if (trace.tap_delay.size() < skip + 10000)
+        throw std::runtime_error("too few tap edges");
+    double sum = 0, squares = 0;
+    size_t n = 0;
+    for (size_t i = skip; i < trace.tap_delay.size(); ++i, ++n) {
+        sum += trace.tap_delay[i];
+        squares += trace.tap_delay[i] * trace.tap_delay[i];
+    }
+    double mean = sum / n;
+    return std::sqrt(squares / n - mean * mean) * 1e12;
 }
 
 std::vector<double> step(const Params& p, double error, int cycles)
@@ -148,12 +192,13 @@ std::string expect_error(const std::string& text, const std::string& key)
 int main()
 {
     // CLOSED-FORM JITTER
-    // e[n+1] = (1 - KT) e[n] + KVCDL v[n] gives sigma_e^2 = (KVCDL sigma_v)^2 / (KT (2 - KT)).
+    // Pump current noise steps the node: e[n+1] = (1 - KT) e[n] + KVCDL v[n] gives
+    // sigma_e^2 = (KVCDL sigma_v)^2 / (KT (2 - KT)).
     for (double kt : {0.05, 0.5}) {
-        check(format("vctrl_noise_closed_form_kt_%.2f", kt), [kt] {
+        check(format("pump_noise_closed_form_kt_%.2f", kt), [kt] {
             Params p = ideal(kt);
             const double sigma_v = 1e-3;
-            p.noise_vctrl.white = sigma_v * sigma_v / (fref / 2);
+            p.noise_pump.white = sigma_v * sigma_v / (fref / 2);
             double expected = kvcdl * sigma_v / std::sqrt(kt * (2 - kt));
             double measured = locked_rms(p, fref / 1e6, 0, v_lock, 200000, 3);
             double error = measured / expected - 1;
@@ -180,19 +225,81 @@ int main()
         });
     }
 
+    // FLAT TRANSFER OF CONTROL VOLTAGE NOISE (P14)
+    // Voltage noise u on the control after the node is not integrated. An fb edge spends 3/4 of
+    // its flight through stages 1 to 4 in the cycle that it entered and 1/4 in the next, so
+    // w[n] = KVCDL (3/4 u[n] + 1/4 u[n+1]) and e = w (z - 1) / (z - 1 + KT). For a small KT this is
+    // flat, KVCDL sqrt(10) / 4 sigma_u, as in the sampled-time model's J_VC = KVCDL.
+    for (double kt : {0.05, 0.5}) {
+        check(format("control_noise_closed_form_kt_%.2f", kt), [kt] {
+            Params p = ideal(kt);
+            const double sigma_u = 1e-3;
+            p.noise_vcbias.white = sigma_u * sigma_u / (fref / 2);
+            double expected = kvcdl * sigma_u * control_gain(kt);
+            double measured = locked_rms(p, fref / 1e6, 0, v_lock, 200000, 13);
+            double error = measured / expected - 1;
+            if (std::fabs(error) > 0.03)
+                return format("rms %.3f ps against %.3f ps closed form (%.1f %%)", measured * 1e12, expected * 1e12, error * 100);
+            return std::string();
+        });
+    }
+    check("control_noise_flat_kt_0.05_against_0.50", [] {
+        const double sigma = 1e-3;
+        double control[2], pump[2];
+        const double kts[2] = {0.05, 0.5};
+        for (int k = 0; k < 2; ++k) {
+            Params p = ideal(kts[k]);
+            p.noise_reference.white = sigma * sigma / (fref / 2);
+            control[k] = locked_rms(p, fref / 1e6, 0, v_lock, 200000, 17 + k);
+            Params q = ideal(kts[k]);
+            q.noise_pump.white = sigma * sigma / (fref / 2);
+            pump[k] = locked_rms(q, fref / 1e6, 0, v_lock, 200000, 19 + k);
+        }
+        double flat = control[0] / control[1], integrated = pump[0] / pump[1];
+        if (std::fabs(flat - 1) > 0.15 || integrated < 2.5)
+            return format("rms ratio KT 0.05 over 0.5: %.3f for control voltage noise, %.3f for pump noise", flat, integrated);
+        return std::string();
+    });
+    check("control_noise_estimate_against_noisy_run_600_mhz", [] {
+        Params p = plan();
+        p.noise_stage = p.noise_pump = Noise{};
+        p.noise_vcbias.flicker = p.noise_reference.flicker = 0;
+        p.input_jitter = 0;
+        JitterResult estimate = jitter(p, 600e6);
+        double measured = noisy_tap_rms(p, 600e6, 23);
+        double expected = std::hypot(estimate.vcbias_ps, estimate.reference_ps);
+        if (std::fabs(measured / expected - 1) > 0.05)
+            return format("noisy run %.3f ps rms, estimate %.3f ps", measured, expected);
+        return std::string();
+    });
+
+    // DETECTOR OFFSET
+    // The loop settles where the detector balances, fb pfd_offset late.
+    for (double offset : {40e-12, -60e-12}) {
+        check(format("pfd_offset_sets_lock_error_%.0f_ps", offset * 1e12), [offset] {
+            Params p = ideal(0.2, true);
+            p.pfd_offset = offset;
+            auto e = step(p, 20e-12, 120);
+            double end = e.back();
+            if (std::fabs(end - offset) > 0.5e-12)
+                return format("error %.2f ps after 120 cycles, offset %.2f ps", end * 1e12, offset * 1e12);
+            return std::string();
+        });
+    }
+
     // LINEAR IN CONTROL-NODE NOISE
     for (double factor : {2.0, 0.5}) {
-        check(format("vctrl_noise_linear_x%.1f", factor), [factor] {
+        check(format("pump_noise_linear_x%.1f", factor), [factor] {
             Params p = plan();
-            p.noise_stage = p.noise_bias = Noise{};
+            p.noise_stage = p.noise_vcbias = p.noise_reference = Noise{};
             p.input_jitter = 0;
             double vctrl;
             int band = kept_band(p, 600e6);
             if (!lock_point(p, band, 600e6, vctrl))
                 return std::string("no lock point");
             Params scaled = p;
-            scaled.noise_vctrl.white *= factor * factor;
-            scaled.noise_vctrl.flicker *= factor * factor;
+            scaled.noise_pump.white *= factor * factor;
+            scaled.noise_pump.flicker *= factor * factor;
             double base = locked_rms(p, 600, band, vctrl, 120000, 7);
             double moved = locked_rms(scaled, 600, band, vctrl, 120000, 8);
             double ratio = moved / base;
@@ -206,32 +313,10 @@ int main()
     // White sources only, so the band below 10 kHz that the estimate leaves out holds nothing.
     check("jitter_estimate_against_noisy_run_600_mhz", [] {
         Params p = plan();
-        p.noise_stage.flicker = p.noise_bias.flicker = p.noise_vctrl.flicker = 0;
+        p.noise_stage.flicker = p.noise_pump.flicker = p.noise_vcbias.flicker = p.noise_reference.flicker = 0;
         p.input_jitter = 0;
         JitterResult estimate = jitter(p, 600e6);
-        double vctrl;
-        int band = kept_band(p, 600e6);
-        if (!lock_point(p, band, 600e6, vctrl))
-            return std::string("no lock point");
-        Scenario s;
-        s.clock = {{0, 600e6, 0.5}};
-        s.use_logic = false;
-        s.band = band;
-        s.vctrl_start = vctrl;
-        s.max_cycles = 150000;
-        s.seed = 9;
-        Trace trace = simulate(p, s);
-        const size_t skip = 5000;
-        if (trace.tap_delay.size() < skip + 10000)
-            return std::string("too few tap edges");
-        double sum = 0, squares = 0;
-        size_t n = 0;
-        for (size_t i = skip; i < trace.tap_delay.size(); ++i, ++n) {
-            sum += trace.tap_delay[i];
-            squares += trace.tap_delay[i] * trace.tap_delay[i];
-        }
-        double mean = sum / n;
-        double measured = std::sqrt(squares / n - mean * mean) * 1e12;
+        double measured = noisy_tap_rms(p, 600e6, 9);
         if (std::fabs(measured / estimate.rms_ps - 1) > 0.05)
             return format("noisy run %.3f ps rms, estimate %.3f ps", measured, estimate.rms_ps);
         return std::string();

@@ -281,15 +281,16 @@ void frequency_steps(const Corner& corner)
     double locked_at;
     Trace first = locked_run(corner.params, 600, name, locked_at);
     int band = first.last(first.band);
-    // The pump mismatch makes fb lag by about pump_mismatch * pfd_overlap in lock, so the loop only
-    // pins where the top of the window is slower than T by more than that lag. The pinned error must
-    // also stay inside the phase window, or the window flags would catch it without vmon.
+    // The detector's offset and the pump mismatch make fb lag by about pfd_offset +
+    // pump_mismatch * pfd_overlap in lock, so the loop only pins where the top of the window is
+    // slower than T by more than that lag. The pinned error must also stay inside the phase
+    // window, or the window flags would catch it without vmon.
     const Params& q = corner.params;
-    double lag = std::fabs(q.pump_mismatch) * q.pfd_overlap;
+    double lag = q.pfd_offset + q.pump_mismatch * q.pfd_overlap;
     double pinning = 0;
     for (double mhz = 610; mhz <= 900; mhz += 10) {
-        double excess = q.delay(band, q.vmon_high) - 1 / (mhz * 1e6);
-        if (excess > lag && excess < q.window_half) {
+        double excess = q.delay(band, q.vmon_high_set) - 1 / (mhz * 1e6);
+        if (excess > lag && excess < q.window_late) {
             pinning = mhz;
             break;
         }

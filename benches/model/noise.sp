@@ -12,8 +12,8 @@ XRen en_src en 0 rppd w=0.5u l=4u
 Xbias en ifloor vpre vdd 0 bias
 
 * CONTROL VOLTAGE AND BAND
-* vctrl sits on its own cap_cmim, as in the analog top, so the source resistor's noise is
-* filtered as the pump's would be.
+* vctrl sits on its own cap_cmim, as in the analog top. Its source resistor belongs to the bench,
+* so its share of the control voltage's noise is left out by name.
 Vc vc_src 0 dc @VCTRL1@ ac 1
 XRc vc_src vctrl 0 rppd w=0.5u l=4u
 XCc vctrl 0 cap_cmim w=@CW@ l=@CL@
@@ -74,12 +74,14 @@ write noise.raw onoise_spectrum
 noise v(nsp) vc dec 10 1k 1g
 setplot previous
 write noise.raw onoise_spectrum
-noise v(vcn) vc dec 10 1k 1g
+* vcn and vcp with every device's share and the input-referred spectrum, so each source of the
+* control voltage's noise can be referred to vctrl on its own.
+noise v(vcn) vc dec 10 1k 1g 1
 setplot previous
-write noise.raw onoise_spectrum
-noise v(vcp) vc dec 10 1k 1g
+write noise.raw
+noise v(vcp) vc dec 10 1k 1g 1
 setplot previous
-write noise.raw onoise_spectrum
+write noise.raw
 noise v(ncp) vc dec 10 1k 1g
 setplot previous
 write noise.raw onoise_spectrum

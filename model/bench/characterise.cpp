@@ -7,6 +7,7 @@
 #include <fstream>
 #include <map>
 #include <numeric>
+#include <set>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -28,6 +29,13 @@ constexpr double pi = 3.14159265358979;
 [[noreturn]] void fail(const std::string& what)
 {
     throw std::runtime_error(what);
+}
+
+std::string lower(std::string text)
+{
+    for (char& ch : text)
+        ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    return text;
 }
 
 std::vector<meas::Plot> plots(const std::string& path, size_t count)
@@ -297,6 +305,194 @@ void read_blocks(const std::string& raw, Characterisation& c)
                          "vctrl never rose 63 % of the way to vpre under preset within 110 ns");
 }
 
+// VMON
+// Held at 0.6 V to 5 us, then down to 0.2 V, up to 1.0 V and down to 0.6 V at 20 mV/us. Each
+// threshold is the first crossing of its flag in the ramp that meets it.
+void read_vmon(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 1);
+    const meas::Plot& p = all[0];
+    const std::vector<double>& t = p.scale();
+    const std::vector<double>& v = p["v(vctrl)"];
+    double half = 0.5 * c.vdd;
+    auto level = [&](double at) { return interpolate(t, v, at); };
+    for (const char* flag : {"v(vhigh)", "v(vlow)"}) {
+        const std::vector<double>& y = p[flag];
+        for (size_t k = 0; k < t.size() && t[k] < 5e-6; ++k)
+            if (t[k] > 2e-6 && y[k] > half)
+                fail(std::string(flag) + " is high with vctrl held at 0.6 V after start-up");
+    }
+    std::vector<double> low_up = meas::crossings(t, p["v(vlow)"], half, meas::Edge::rise, 5e-6);
+    std::vector<double> low_down = meas::crossings(t, p["v(vlow)"], half, meas::Edge::fall, 5e-6);
+    std::vector<double> high_up = meas::crossings(t, p["v(vhigh)"], half, meas::Edge::rise, 5e-6);
+    std::vector<double> high_down = meas::crossings(t, p["v(vhigh)"], half, meas::Edge::fall, 5e-6);
+    c.vmon_low_set = level(first(low_up, "vlow never rose on the ramp down to 0.2 V"));
+    c.vmon_low_clear = level(first(low_down, "vlow never fell on the ramp up"));
+    c.vmon_high_set = level(first(high_up, "vhigh never rose on the ramp up to 1.0 V"));
+    c.vmon_high_clear = level(first(high_down, "vhigh never fell on the ramp down"));
+    c.vmon_edges = int(low_up.size() + low_down.size() + high_up.size() + high_down.size());
+}
+
+// LOCK WINDOW
+// fbe leads ref and fbl lags it by 4 ps more each period. A flag is read 0.8 T after each ref
+// edge, and its edge lies halfway between the error of the last period that left it low and the
+// first that raised it.
+void read_window(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 1);
+    const meas::Plot& p = all[0];
+    const std::vector<double>& t = p.scale();
+    double half = 0.5 * c.vdd;
+    std::vector<double> ref = meas::crossings(t, p["v(ref)"], half, meas::Edge::rise);
+    if (ref.size() < 10)
+        fail("window run: fewer than 10 ref edges");
+    double period = (ref.back() - ref.front()) / (ref.size() - 1);
+    const char* fbs[2] = {"v(fbe)", "v(fbl)"};
+    const char* flags[2] = {"v(early)", "v(late)"};
+    for (int side = 0; side < 2; ++side) {
+        std::vector<double> fb = meas::crossings(t, p[fbs[side]], half, meas::Edge::rise);
+        const std::vector<double>& flag = p[flags[side]];
+        double previous = -1, edge = -1;
+        for (double r : ref) {
+            if (r + 0.8 * period > t.back())
+                break;
+            auto nearest = std::min_element(fb.begin(), fb.end(), [r](double a, double b) { return std::fabs(a - r) < std::fabs(b - r); });
+            if (nearest == fb.end())
+                break;
+            double error = std::fabs(*nearest - r);
+            bool high = interpolate(t, flag, r + 0.8 * period) > half;
+            if (high && previous < 0)
+                fail(std::string(flags[side]) + " is already high at the first error of " + format(error * 1e12) + " ps");
+            if (high) {
+                edge = 0.5 * (previous + error);
+                break;
+            }
+            previous = error;
+        }
+        if (edge < 0)
+            fail(std::string(flags[side]) + " never rose up to an error of " + format(previous * 1e12) + " ps");
+        (side == 0 ? c.window_early : c.window_late) = edge;
+    }
+}
+
+// CLKMON
+// The clock stops high after its rising edge near 10.5 ns and low after its falling edge near
+// 48.3 ns. Each timeout runs from the last edge to lost rising.
+void read_clkmon(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 1);
+    const meas::Plot& p = all[0];
+    const std::vector<double>& t = p.scale();
+    double half = 0.5 * c.vdd;
+    std::vector<double> rises = meas::crossings(t, p["v(ck)"], half, meas::Edge::rise, 0, 20e-9);
+    std::vector<double> falls = meas::crossings(t, p["v(ck)"], half, meas::Edge::fall, 40e-9, 60e-9);
+    if (rises.empty() || falls.empty())
+        fail("clkmon run: the clock has no edge before a stop");
+    double last_high = rises.back(), last_low = falls.back();
+    double lost_high = first(meas::crossings(t, p["v(lost)"], half, meas::Edge::rise, last_high, 35e-9),
+                             "lost never rose with the clock stopped high");
+    double lost_low = first(meas::crossings(t, p["v(lost)"], half, meas::Edge::rise, last_low, 70e-9),
+                            "lost never rose with the clock stopped low");
+    first(meas::crossings(t, p["v(lost)"], half, meas::Edge::fall, 70e-9), "lost never fell after the clock restarted");
+    c.clkmon_timeout_high = lost_high - last_high;
+    c.clkmon_timeout_low = lost_low - last_low;
+}
+
+// DETECTOR AND PUMP BALANCE
+// For each ref edge in the ramps, the error is fb minus ref at mid-rail. Each pulse's width is
+// its integral over vdd from 0.45 T before ref to 0.55 T after, as the pfd bench takes it, and
+// the pump's charge into vctrl is the integral of its output current over the same span. The net
+// width is fitted as gain (error - balance). The charge is fitted as gain (error - balance) plus
+// a term in vctrl's change over the span, which is the pump's output capacitance being charged
+// by the ramp and vanishes in lock. Least squares in both.
+struct Fit {
+    double gain, balance, slope;
+};
+
+Fit fit_balance(const std::vector<double>& error, const std::vector<double>& y, const std::vector<double>& moved)
+{
+    // normal equations of y = a error + b + c moved
+    double m[3][4] = {};
+    for (size_t k = 0; k < error.size(); ++k) {
+        double row[3] = {error[k], 1.0, moved.empty() ? 0.0 : moved[k]};
+        for (int i = 0; i < 3; ++i) {
+            for (int j = 0; j < 3; ++j)
+                m[i][j] += row[i] * row[j];
+            m[i][3] += row[i] * y[k];
+        }
+    }
+    int n = moved.empty() ? 2 : 3;
+    for (int i = 0; i < n; ++i) {
+        if (std::fabs(m[i][i]) < 1e-300)
+            fail("balance run: the fit is singular");
+        for (int r = 0; r < n; ++r) {
+            if (r == i)
+                continue;
+            double f = m[r][i] / m[i][i];
+            for (int j = i; j < 4; ++j)
+                if (j < n || j == 3)
+                    m[r][j] -= f * m[i][j];
+        }
+    }
+    double a = m[0][3] / m[0][0], b = m[1][3] / m[1][1], c = n == 3 ? m[2][3] / m[2][2] : 0.0;
+    return {a, -b / a, c};
+}
+
+void read_balance(const std::string& raw, Characterisation& c, double period, double from, double to)
+{
+    std::vector<meas::Plot> all = plots(raw, 1);
+    const meas::Plot& p = all[0];
+    const std::vector<double>& t = p.scale();
+    double half = 0.5 * c.vdd;
+    std::vector<double> ref = meas::crossings(t, p["v(ref)"], half, meas::Edge::rise, from, to);
+    std::vector<double> fb = meas::crossings(t, p["v(fb)"], half, meas::Edge::rise, from - 0.5 * period, to + 0.5 * period);
+    const std::vector<double>& up = p["v(up)"];
+    const std::vector<double>& dn = p["v(dn)"];
+    const std::vector<double>& pumped = p["i(vam)"];
+    const std::vector<double>& vctrl = p["v(vctrl)"];
+    std::vector<double> errors, nets, charges, moved;
+    for (double r : ref) {
+        if (r - 0.45 * period < from || r + 0.55 * period > t.back())
+            continue;
+        auto nearest = std::min_element(fb.begin(), fb.end(), [r](double a, double b) { return std::fabs(a - r) < std::fabs(b - r); });
+        if (nearest == fb.end() || std::fabs(*nearest - r) > 0.25 * period)
+            fail("balance run: the ref edge at " + format(r) + " s has no fb edge within a quarter period");
+        std::vector<double> ts, us, ds, is;
+        for (size_t k = 0; k < t.size(); ++k)
+            if (t[k] >= r - 0.45 * period && t[k] <= r + 0.55 * period) {
+                ts.push_back(t[k]);
+                us.push_back(up[k]);
+                ds.push_back(dn[k]);
+                is.push_back(pumped[k]);
+            }
+        errors.push_back(*nearest - r);
+        nets.push_back((trapezoid(ts, us) - trapezoid(ts, ds)) / c.vdd);
+        charges.push_back(trapezoid(ts, is));
+        moved.push_back(interpolate(t, vctrl, ts.back()) - interpolate(t, vctrl, ts.front()));
+    }
+    if (errors.size() < 10)
+        fail("balance run: fewer than 10 comparisons in the ramp");
+    Fit width = fit_balance(errors, nets, {}), charge = fit_balance(errors, charges, moved);
+    if (!(width.gain > 0.5 && width.gain < 1.5))
+        fail("balance run: net width against error has a gain of " + format(width.gain));
+    if (!(charge.gain > 1e-6 && charge.gain < 1e-4))
+        fail("balance run: pumped charge against error has a gain of " + format(charge.gain) + " A");
+    c.pfd_gain = width.gain;
+    c.pfd_width_balance = width.balance;
+    c.charge_gain = charge.gain;
+    c.charge_balance = charge.balance;
+    c.pump_output_cap = -charge.slope;
+    c.balance_error_min = *std::min_element(errors.begin(), errors.end());
+    c.balance_error_max = *std::max_element(errors.begin(), errors.end());
+    c.balance_cycles = int(errors.size());
+    for (double balance : {width.balance, charge.balance})
+        if (balance < c.balance_error_min - 10e-12 || balance > c.balance_error_max + 10e-12)
+            fail("balance run: a balance at " + format(balance * 1e12) + " ps lies outside the swept " +
+                 format(c.balance_error_min * 1e12) + " to " + format(c.balance_error_max * 1e12) + " ps");
+    c.fb_duty = meas::duty(t, p["v(fb)"], half, from, to);
+    c.ref_duty = meas::duty(t, p["v(ref)"], half, from, to);
+}
+
 // SHORT PULSES
 void read_pulses(const std::string& raw, Characterisation& c, const std::array<double, 2>& stage)
 {
@@ -360,6 +556,109 @@ void read_kicks(const std::string& raw, Characterisation& c)
     }
 }
 
+// CONTROL VOLTAGE NOISE
+// Each device's share of the noise at vcn and at vcp, referred to vctrl by the gain that the
+// noise run's own input source sees. A stage's edge passes one inverter starved from vcn and
+// one from vcp, so a device moves the delay by KVCDL times the mean of its two referred shares,
+// which one source drives alike. Devices are independent. The bias block is the reference that
+// vcbias follows; the bench's vctrl and enable resistors stand in for the loop and are left out.
+std::map<std::string, const std::vector<double>*> device_totals(const meas::Plot& plot)
+{
+    std::set<std::string> names;
+    for (const std::string& name : plot.variables)
+        names.insert(lower(name));
+    std::map<std::string, const std::vector<double>*> totals;
+    const std::string prefix = "onoise_";
+    for (size_t i = 1; i < plot.variables.size(); ++i) {
+        std::string name = lower(plot.variables[i]);
+        if (name.rfind(prefix, 0) != 0 || name == "onoise_spectrum")
+            continue;
+        bool share = false;
+        for (size_t at = name.find('_', prefix.size()); at != std::string::npos && !share; at = name.find('_', at + 1))
+            share = names.count(name.substr(0, at)) > 0;
+        if (!share)
+            totals[name.substr(prefix.size())] = &plot.real[i];
+    }
+    return totals;
+}
+
+enum class Group { vcbias, reference, bench };
+
+Group group_of(const std::string& device)
+{
+    std::string path = device.substr(device.find('.') + 1);
+    if (path.rfind("xrc.", 0) == 0 || path.rfind("xren.", 0) == 0)
+        return Group::bench;
+    if (path.rfind("xbias.", 0) == 0)
+        return Group::reference;
+    return Group::vcbias;
+}
+
+void control_noise(const meas::Plot& vcn, const meas::Plot& vcp, Characterisation& c)
+{
+    const std::vector<double>& f = vcn.scale();
+    const meas::Plot* plots[2] = {&vcn, &vcp};
+    std::map<std::string, const std::vector<double>*> totals[2];
+    std::vector<double> gain[2];
+    for (int n = 0; n < 2; ++n) {
+        const meas::Plot& plot = *plots[n];
+        totals[n] = device_totals(plot);
+        if (totals[n].size() < 10)
+            fail(plot.path + ": the control voltage's noise run has no device shares");
+        const std::vector<double>& out = plot["onoise_spectrum"];
+        const std::vector<double>& in = plot["inoise_spectrum"];
+        gain[n].resize(f.size());
+        for (size_t k = 0; k < f.size(); ++k) {
+            double sum = 0;
+            for (const auto& [name, values] : totals[n])
+                sum += (*values)[k] * (*values)[k];
+            if (!(std::fabs(sum / (out[k] * out[k]) - 1) < 0.02))
+                fail(plot.path + ": device shares add up to " + format(sum / (out[k] * out[k])) +
+                     " of the output noise at " + format(f[k]) + " Hz");
+            if (!(in[k] > 0))
+                fail(plot.path + ": no input-referred noise at " + format(f[k]) + " Hz");
+            gain[n][k] = out[k] / in[k];
+        }
+    }
+
+    std::set<std::string> devices;
+    for (int n = 0; n < 2; ++n)
+        for (const auto& [name, values] : totals[n])
+            devices.insert(name);
+    std::vector<double> vcbias(f.size()), reference(f.size());
+    double bench_share = 0, whole = 0, f_share = -1;
+    for (size_t k = 0; k < f.size(); ++k) {
+        bool share_point = f_share < 0 && f[k] >= 1e6;
+        for (const std::string& device : devices) {
+            double referred[2] = {0, 0};
+            for (int n = 0; n < 2; ++n) {
+                auto it = totals[n].find(device);
+                if (it != totals[n].end())
+                    referred[n] = (*it->second)[k] / gain[n][k];
+            }
+            double mean = 0.5 * (referred[0] + referred[1]);
+            Group group = group_of(device);
+            if (group == Group::vcbias)
+                vcbias[k] += mean * mean;
+            else if (group == Group::reference)
+                reference[k] += mean * mean;
+            if (share_point) {
+                double at_vcn = referred[0] * referred[0];
+                whole += at_vcn;
+                if (group == Group::bench)
+                    bench_share += at_vcn;
+            }
+        }
+        if (share_point)
+            f_share = f[k];
+    }
+    if (f_share < 0 || !(whole > 0))
+        fail(vcn.path + ": no point at or above 1 MHz in the control voltage's noise");
+    c.control_bench_share = bench_share / whole;
+    c.noise_vcbias = fit(f, vcbias, "vcbias noise referred to vctrl");
+    c.noise_reference = fit(f, reference, "bias reference noise referred to vctrl");
+}
+
 // NOISE SOURCES
 void read_noise(const std::string& raw, Characterisation& c)
 {
@@ -378,13 +677,11 @@ void read_noise(const std::string& raw, Characterisation& c)
     std::vector<double> sn = density(all[1]), sp = density(all[2]), svn = density(all[3]), svp = density(all[4]);
     std::vector<double> idle = density(all[5]), on = density(all[6]);
 
-    // The held stage's current noise less what vcn or vcp brings, which is the bias's.
-    std::vector<double> own_n(f.size()), own_p(f.size()), bias(f.size());
+    // The held stage's current noise less what vcn or vcp brings, which the control path carries.
+    std::vector<double> own_n(f.size()), own_p(f.size());
     for (size_t k = 0; k < f.size(); ++k) {
         own_n[k] = std::max(sn[k] - gn * gn * svn[k], 0.0);
         own_p[k] = std::max(sp[k] - gp * gp * svp[k], 0.0);
-        double frac = 0.5 * (gn / in * std::sqrt(svn[k]) + gp / ip * std::sqrt(svp[k]));
-        bias[k] = frac * frac;
     }
     c.stage_n = fit(f, own_n, "stage nmos current noise");
     c.stage_p = fit(f, own_p, "stage pmos current noise");
@@ -392,7 +689,7 @@ void read_noise(const std::string& raw, Characterisation& c)
     c.vcp = fit(f, svp, "vcp noise");
     c.pump_idle = fit(f, idle, "idle pump noise");
     c.pump_on = fit(f, on, "pump noise with both halves on");
-    c.noise_bias = fit(f, bias, "fractional bias noise");
+    control_noise(all[3], all[4], c);
 }
 
 // Stage and control-node noise as sequences sampled once a reference cycle at 600 MHz.
@@ -407,8 +704,8 @@ void combine_noise(Characterisation& c)
 
     double period = 1 / f_lock, on = std::min(c.pfd_overlap, period), off = period - on;
     double charge = 0.5 * c.pump_on.white * on + 0.5 * c.pump_idle.white * off;
-    c.noise_vctrl.white = 2 * charge / (c.cctrl * c.cctrl * f_lock);
-    c.noise_vctrl.flicker = (c.pump_on.flicker * on * on + c.pump_idle.flicker * off * off) / (c.cctrl * c.cctrl);
+    c.noise_pump.white = 2 * charge / (c.cctrl * c.cctrl * f_lock);
+    c.noise_pump.flicker = (c.pump_on.flicker * on * on + c.pump_idle.flicker * off * off) / (c.cctrl * c.cctrl);
 }
 
 } // namespace
@@ -416,6 +713,19 @@ void combine_noise(Characterisation& c)
 double band_delay_at(const Characterisation& c, int band, double v)
 {
     return interpolate(c.levels, c.band_delay[band], v);
+}
+
+// As level_for_delay, but carried past the table's ends on its end segments, to 0.30 and 0.90 V.
+double level_beyond(const Characterisation& c, int band, double delay)
+{
+    const std::vector<double>& d = c.band_delay[band];
+    const std::vector<double>& v = c.levels;
+    size_t last = d.size() - 1;
+    if (delay > d.front())
+        return std::max(0.30, v[0] + (delay - d[0]) * (v[1] - v[0]) / (d[1] - d[0]));
+    if (delay < d.back())
+        return std::min(0.90, v[last] + (delay - d[last]) * (v[last] - v[last - 1]) / (d[last] - d[last - 1]));
+    return interpolate(d, v, delay);
 }
 
 double level_for_delay(const Characterisation& c, int band, double delay)
@@ -444,10 +754,16 @@ Characterisation characterise(const Setup& setup)
     std::vector<Job> opening = {
         {"line", {{"NLEVELS", std::to_string(line_levels.size())}, {"LEVELS", levels.str()}}},
         {"blocks", {{"CW", c.cctrl_w}, {"CL", c.cctrl_l}, {"VSWEEP", format(setup.vdd - 0.05)}}},
+        {"vmon", {}},
+        {"window", {}},
+        {"clkmon", {}},
     };
     std::vector<std::string> raws = run_decks(setup, opening);
     read_line(raws[0], c);
     read_blocks(raws[1], c);
+    read_vmon(raws[2], c);
+    read_window(raws[3], c);
+    read_clkmon(raws[4], c);
 
     // POINTS
     c.band_600 = kept_band(c, 1 / f_lock);
@@ -455,6 +771,20 @@ Characterisation characterise(const Setup& setup)
     c.vctrl_600 = lock_level(c, c.band_600, 1 / f_lock);
     double band1_level = level_for_delay(c, 1, 1 / f_lock);
     std::array<double, 2> stage = {band_delay_at(c, 1, band1_level) / 4, band_delay_at(c, c.band_300, c.vpre) / 4};
+
+    // The balance run starts the line 120 ps slow of T, ramps it to 120 ps fast over 26 periods and
+    // back over 26, after 16 periods in which the line's delay under a running clock settles.
+    const double t_lock = 1 / f_lock, start = 1e-9;
+    const double ramp_from = start + 16 * t_lock, ramp_to = start + 42 * t_lock, ramp_back = start + 68 * t_lock;
+    const double stop = start + 69 * t_lock;
+    std::map<std::string, std::string> balance = {
+        {"PERIOD", format(t_lock)}, {"CW", c.cctrl_w}, {"CL", c.cctrl_l},
+        {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
+        {"BIT2", bits(c.band_600, setup.vdd, 2)},
+        {"VSTART", format(level_beyond(c, c.band_600, t_lock + 120e-12))},
+        {"VEND", format(level_beyond(c, c.band_600, t_lock - 120e-12))},
+        {"TRAMP0", format(ramp_from)}, {"TRAMP1", format(ramp_to)}, {"TRAMP2", format(ramp_back)}, {"TSTOP", format(stop)},
+        {"TPUMP", format(start + 10.8 * t_lock)}, {"TSTEP", format(t_lock / 100)}};
 
     std::vector<Job> closing = {
         {"pulse", {{"BAND1", "1"}, {"VCTRL1", format(band1_level)}, {"STAGE1", format(stage[0])},
@@ -467,11 +797,17 @@ Characterisation characterise(const Setup& setup)
                    {"VHIGH", format(c.vctrl_600 + 0.0051)}, {"CW", c.cctrl_w}, {"CL", c.cctrl_l},
                    {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
                    {"BIT2", bits(c.band_600, setup.vdd, 2)}}},
+        {"balance", balance},
     };
     raws = run_decks(setup, closing);
     read_pulses(raws[0], c, stage);
     read_kicks(raws[1], c);
     read_noise(raws[2], c);
+    read_balance(raws[3], c, t_lock, ramp_from + t_lock, stop - 0.6 * t_lock);
+
+    // The model charges pump_mismatch * pfd_overlap of lag by itself, so its detector carries the
+    // rest of the loop's charge balance.
+    c.pfd_offset = c.charge_balance - c.pump_mismatch * c.pfd_overlap;
     combine_noise(c);
 
     c.cpu_s = child_cpu_seconds() - cpu0;
@@ -507,24 +843,20 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
     out << "vpre " << format(c.vpre) << "\n";
     out << "preset_tau " << format(c.preset_tau) << "   # 63 % of the way from 0.35 V to vpre\n";
 
+    out << "pfd_offset " << format(c.pfd_offset) << "   # pfd and pump on the line's edges at the 600 MHz lock point (fb duty "
+        << format(100 * c.fb_duty) << " %): no charge at " << format(c.charge_balance * 1e12)
+        << " ps, less pump_mismatch * pfd_overlap; equal widths at " << format(c.pfd_width_balance * 1e12) << " ps\n";
+    out << "window_early " << format(c.window_early) << "   # phsamp in mode 1, fb leading 4 ps more each period\n";
+    out << "window_late " << format(c.window_late) << "   # phsamp in mode 1, fb lagging 4 ps more each period\n";
+    out << "vmon_high_set " << format(c.vmon_high_set) << "   # vmon, vctrl ramped at 20 mV/us\n";
+    out << "vmon_high_clear " << format(c.vmon_high_clear) << "\n";
+    out << "vmon_low_set " << format(c.vmon_low_set) << "\n";
+    out << "vmon_low_clear " << format(c.vmon_low_clear) << "\n";
+    out << "clkmon_timeout " << format(c.clkmon_timeout_low) << "   # clkmon, clock stopped low, last edge to lost\n";
+
     out << "\n# not simulated by the model bench\n";
-    static const std::map<std::string, double> window = {{"tt", 135e-12}, {"ss_hot", 145e-12}, {"ff_cold", 125e-12}};
-    static const std::map<std::string, double> timeout = {{"tt", 10.1e-9}, {"ss_hot", 12.5e-9}, {"ff_cold", 8.1e-9}};
-    static const std::map<std::string, double> vmon_low = {{"tt", 0.334}, {"ss_hot", 0.332}, {"ff_cold", 0.335}};
-    static const std::map<std::string, double> vmon_high = {{"tt", 0.819}, {"ss_hot", 0.813}, {"ff_cold", 0.823}};
-    auto corner_value = [&](const std::map<std::string, double>& table, const std::string& what) {
-        auto it = table.find(c.corner);
-        if (it == table.end())
-            fail("no " + what + " figure for corner " + c.corner);
-        return it->second;
-    };
-    out << "window_half " << format(corner_value(window, "phsamp window")) << "   # CI phsamp bench, smaller of window_early_ps and window_late_ps\n";
-    out << "vmon_low " << format(corner_value(vmon_low, "vmon low_clear_v")) << "   # vmon bench, schematic, low_clear_v\n";
-    out << "vmon_high " << format(corner_value(vmon_high, "vmon high_clear_v")) << "   # vmon bench, schematic, high_clear_v\n";
-    out << "vmon_hyst 0.015   # vmon bench, schematic, set to clear of either flag, 14 to 16 mV at every corner\n";
     out << "harm_threshold 0.375   # the plan's value, 3/8 vdd\n";
     out << "harm_tau 19e-9   # spice/harmdet.spice, 50 kohm against 380 fF\n";
-    out << "clkmon_timeout " << format(corner_value(timeout, "clkmon timeout")) << "   # CI clkmon bench, timeout_min_ns\n";
     out << "dca_step 0.004   # the plan's value, dca is not built\n";
     out << "duty_tau1 15e-9   # the plan's value, dutydet is not built\n";
     out << "duty_tau2 15e-9   # the plan's value, dutydet is not built\n";
@@ -533,8 +865,11 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
 
     out << "\n# noise estimate at the 600 MHz lock point, band " << c.band_600 << " at " << format(c.vctrl_600) << " V\n";
     out << "noise_stage " << format(c.noise_stage.white) << " " << format(c.noise_stage.flicker) << "\n";
-    out << "noise_bias " << format(c.noise_bias.white) << " " << format(c.noise_bias.flicker) << "\n";
-    out << "noise_vctrl " << format(c.noise_vctrl.white) << " " << format(c.noise_vctrl.flicker) << "\n";
+    out << "noise_pump " << format(c.noise_pump.white) << " " << format(c.noise_pump.flicker) << "   # pump current on Cctrl\n";
+    out << "noise_vcbias " << format(c.noise_vcbias.white) << " " << format(c.noise_vcbias.flicker)
+        << "   # vcbias, referred to vctrl\n";
+    out << "noise_reference " << format(c.noise_reference.white) << " " << format(c.noise_reference.flicker)
+        << "   # bias block, referred to vctrl\n";
     return out.str();
 }
 
@@ -560,6 +895,26 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
     out.push_back({"vcbias_t10_90_ns", c.vcbias_t10_90 * 1e9});
     out.push_back({"vcbias_t90_ns", c.vcbias_t90 * 1e9});
     out.push_back({"pfd_overlap_ps", c.pfd_overlap * 1e12});
+    out.push_back({"pfd_offset_ps", c.pfd_offset * 1e12});
+    out.push_back({"pfd_width_balance_ps", c.pfd_width_balance * 1e12});
+    out.push_back({"pfd_gain_pct", c.pfd_gain * 100});
+    out.push_back({"charge_balance_ps", c.charge_balance * 1e12});
+    out.push_back({"charge_gain_ua", c.charge_gain * 1e6});
+    out.push_back({"pump_output_cap_ff", c.pump_output_cap * 1e15});
+    out.push_back({"balance_error_min_ps", c.balance_error_min * 1e12});
+    out.push_back({"balance_error_max_ps", c.balance_error_max * 1e12});
+    out.push_back({"balance_cycles", double(c.balance_cycles)});
+    out.push_back({"fb_duty_pct", c.fb_duty * 100});
+    out.push_back({"ref_duty_pct", c.ref_duty * 100});
+    out.push_back({"vmon_high_set_v", c.vmon_high_set});
+    out.push_back({"vmon_high_clear_v", c.vmon_high_clear});
+    out.push_back({"vmon_low_set_v", c.vmon_low_set});
+    out.push_back({"vmon_low_clear_v", c.vmon_low_clear});
+    out.push_back({"vmon_edges", double(c.vmon_edges)});
+    out.push_back({"window_early_ps", c.window_early * 1e12});
+    out.push_back({"window_late_ps", c.window_late * 1e12});
+    out.push_back({"clkmon_timeout_high_ns", c.clkmon_timeout_high * 1e9});
+    out.push_back({"clkmon_timeout_low_ns", c.clkmon_timeout_low * 1e9});
     out.push_back({"pulse_ratio_lock_high", c.pulse_ratio[0]});
     out.push_back({"pulse_ratio_lock_low", c.pulse_ratio[1]});
     out.push_back({"pulse_ratio_vpre_high", c.pulse_ratio[2]});
@@ -577,10 +932,13 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
     out.push_back({"gamma_out_area_ps_per_ua", c.gamma_out_int * 1e12 * 1e-6});
     out.push_back({"noise_stage_white", c.noise_stage.white});
     out.push_back({"noise_stage_flicker", c.noise_stage.flicker});
-    out.push_back({"noise_bias_white", c.noise_bias.white});
-    out.push_back({"noise_bias_flicker", c.noise_bias.flicker});
-    out.push_back({"noise_vctrl_white", c.noise_vctrl.white});
-    out.push_back({"noise_vctrl_flicker", c.noise_vctrl.flicker});
+    out.push_back({"noise_pump_white", c.noise_pump.white});
+    out.push_back({"noise_pump_flicker", c.noise_pump.flicker});
+    out.push_back({"noise_vcbias_white", c.noise_vcbias.white});
+    out.push_back({"noise_vcbias_flicker", c.noise_vcbias.flicker});
+    out.push_back({"noise_reference_white", c.noise_reference.white});
+    out.push_back({"noise_reference_flicker", c.noise_reference.flicker});
+    out.push_back({"control_noise_bench_share", c.control_bench_share});
     out.push_back({"charac_cpu_s", c.cpu_s});
     return out;
 }

@@ -34,6 +34,21 @@ struct Characterisation {
     double vcbias_t10_90 = 0, vcbias_t90 = 0, vcbias_tau = 0;
     double pfd_overlap = 0;
 
+    // DETECTOR ON THE LINE'S OWN EDGES AT THE LOCK POINT
+    double pfd_width_balance = 0, pfd_gain = 0;      // net width = gain (error - balance)
+    double charge_balance = 0, charge_gain = 0;      // charge into vctrl = gain (error - balance), A
+    double pump_output_cap = 0;                      // charge drawn by vctrl's change, F
+    double pfd_offset = 0;                           // charge balance less the model's own pump lag
+    double balance_error_min = 0, balance_error_max = 0; // the swept error, s
+    double fb_duty = 0, ref_duty = 0;                // high share of the period
+    int balance_cycles = 0;
+
+    // MONITORS
+    double vmon_high_set = 0, vmon_high_clear = 0, vmon_low_set = 0, vmon_low_clear = 0;
+    int vmon_edges = 0;                              // flag edges over the three ramps
+    double window_early = 0, window_late = 0;
+    double clkmon_timeout_high = 0, clkmon_timeout_low = 0;
+
     // SHORT PULSES
     std::array<double, 4> pulse_ratio{};             // lock point high, low; vpre high, low
     double min_pulse_ratio = 0;
@@ -42,7 +57,8 @@ struct Characterisation {
     double gamma_mid_int = 0, gamma_mid_sq = 0;      // s/C and s^2/C^2 s, stage 2's mid node
     double gamma_out_int = 0, gamma_out_sq = 0;      // the same for its output
     NoiseFit stage_n, stage_p, vcn, vcp, pump_idle, pump_on;
-    NoiseFit noise_stage, noise_bias, noise_vctrl;
+    NoiseFit noise_stage, noise_pump, noise_vcbias, noise_reference; // as the model takes them
+    double control_bench_share = 0;                  // of vcn's noise at 1 MHz, the bench's own resistors
 
     double cpu_s = 0;                                // ngspice, all decks
 };

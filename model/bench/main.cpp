@@ -47,8 +47,9 @@ Figures model_figures(const model::Params& p)
         {"lock_all_locked", lock.all_locked ? 1.0 : 0.0},
         {"jitter_rms_ps", jitter.rms_ps},
         {"jitter_stage_ps", jitter.stage_ps},
-        {"jitter_bias_ps", jitter.bias_ps},
-        {"jitter_vctrl_ps", jitter.vctrl_ps},
+        {"jitter_pump_ps", jitter.pump_ps},
+        {"jitter_vcbias_ps", jitter.vcbias_ps},
+        {"jitter_reference_ps", jitter.reference_ps},
         {"jitter_input_ps", jitter.input_ps},
     };
     std::cout << "worst lock case: " << lock.worst_case << (lock.all_locked ? "" : " (did not lock)") << "\n";

@@ -4,6 +4,7 @@
 #include <sys/wait.h>
 
 #include <algorithm>
+#include <atomic>
 #include <cctype>
 #include <cstdio>
 #include <cstdlib>
@@ -153,7 +154,7 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
         raws.push_back(raw);
     }
 
-    // Two ngspice processes at once, each on one thread.
+    // Two ngspice processes at once, each on one thread, each taking the next deck when it ends.
     auto run = [&](size_t index) {
         const std::string& name = jobs[index].name;
         std::string command = "cd '" + setup.dir + "' && PDK=ihp-sg13g2 ngspice -b -r " + name + "_batch.raw " + name +
@@ -168,14 +169,14 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
         else if (!fs::exists(raws[index]))
             errors[index] = name + ".sp wrote no " + name + ".raw";
     };
-    for (size_t first = 0; first < jobs.size(); first += 2) {
-        std::thread second;
-        if (first + 1 < jobs.size())
-            second = std::thread(run, first + 1);
-        run(first);
-        if (second.joinable())
-            second.join();
-    }
+    std::atomic<size_t> next{0};
+    auto worker = [&] {
+        for (size_t index = next++; index < jobs.size(); index = next++)
+            run(index);
+    };
+    std::thread second(worker);
+    worker();
+    second.join();
     for (size_t index = 0; index < jobs.size(); ++index)
         if (!errors[index].empty())
             throw std::runtime_error(errors[index] + " (see " + setup.dir + "/" + jobs[index].name + ".log)");

@@ -9,7 +9,7 @@ loop from a vctrl offset and compares the model's response with it (step_error_p
 
 The decks are templates in benches/model/. The program fills in the header, the netlist, the
 project root and the operating points, copies the kit's .spiceinit beside them and runs them two
-at a time, one thread each. Every waveform is written to a raw file and measured in C++ with
+at a time, one thread each, each process taking the next deck as it ends. Every waveform is written to a raw file and measured in C++ with
 meas/. A failed run, a missing plot or a measurement that cannot be made stops the bench with a
 non-zero exit, and no figure is printed.
 
@@ -23,9 +23,13 @@ non-zero exit, and no figure is printed.
 | | pfd and pump at 600 MHz with ref and fb from one source through equal buffers | pfd_overlap |
 | | a pump with preset high, its own Cctrl started at 0.35 V | vpre, preset_tau |
 | | a 20 mV vctrl step at 120 ns, after the preset run has settled, stage 4's starving current read through its forced output | vcbias_tau |
+| vmon.sp | vmon on vctrl ramped at 20 mV/us through 10 kohm, from 0.6 V down to 0.2 V, up to 1.0 V and down to 0.6 V | vmon_high_set, vmon_high_clear, vmon_low_set, vmon_low_clear |
+| window.sp | two phsamp in mode 1 on one ref, fb leading in one and lagging in the other by 80 ps and 4 ps more each period | window_early, window_late |
+| clkmon.sp | clkmon on a 300 MHz clock that stops high for 24 ns and low for 22 ns | clkmon_timeout |
 | pulse.sp | single high or low pulses into the line, at two operating points | min_pulse_ratio |
-| noise.sp | .noise of two held stages, of vcn and vcp, and of the pump idle and with both halves on | noise keys |
+| noise.sp | .noise of two held stages, of vcn and vcp with every device's share, and of the pump idle and with both halves on | noise keys |
 | kick.sp | charge kicks on stage 2's switching nodes at the lock point | noise_stage |
+| balance.sp | receiver, line gate and line on the band kept at 600 MHz, with the detector and the pump on Cctrl as in the loop, vctrl ramped through the lock point | pfd_offset |
 
 Operating points come from the line table of the same run:
 
@@ -35,6 +39,9 @@ Operating points come from the line table of the same run:
   there.
 - pulse.sp runs band 1 at the vctrl where it delays one period at 600 MHz (held to the window
   where it cannot), and the band kept at 300 MHz at vpre.
+- balance.sp runs the band kept at 600 MHz, from the vctrl where its table delays T + 120 ps to
+  where it delays T - 120 ps (carried past the table on its end segments, within 0.30 to
+  0.90 V).
 
 ## Definitions
 
@@ -54,6 +61,28 @@ Operating points come from the line table of the same run:
 - **preset_tau** is the time that vctrl takes to cover 63 % of the way from 0.35 V to vpre.
 - **vcbias_tau** is the starving current's 10 to 90 % time divided by ln 9, as for one pole.
   The time from the step to 90 % is printed as vcbias_t90_ns.
+- **pfd_offset** comes from balance.sp, which drives the receiver with the agree deck's clock,
+  so the detector sees the loop's own ref and fb (their duty and edges) at the lock point. The
+  line runs 16 periods at the start level, and vctrl then ramps over 26 periods so the error
+  sweeps about 240 ps through zero. For each ref edge the error e is fb minus ref at mid-rail,
+  the net width is the integral of up less that of dn over vdd (0.45 T before ref to 0.55 T
+  after, as the pfd bench takes it), and the charge is the integral of the pump's output
+  current through a 0 V ammeter. Each is fitted as gain (e - balance) by least squares. The
+  widths balance where the detector alone balances (printed as pfd_width_balance_ps). The
+  charge balances where the loop settles, because it also holds the pump's switching charge
+  and mismatch. The model carries the pump's mismatch lag (pump_mismatch * pfd_overlap) itself,
+  so pfd_offset is the charge balance less that lag, and the model settles at the charge
+  balance. fb's and ref's duty in the ramp are printed as fb_duty_pct and ref_duty_pct. A
+  balance outside the swept errors by more than 10 ps stops the bench.
+- **vmon thresholds** are vctrl at the first crossing of vdd/2 by each flag in the ramp that
+  meets it, as the vmon bench's rows take them. A flag high at 0.6 V after start-up stops the
+  bench. The flags' edges over the ramps are printed as vmon_edges (4 when neither chatters).
+- **window_early and window_late** lie halfway between the error of the last period that left
+  the flag low and the first that raised it, each flag read 0.8 T after its ref edge, so they
+  are resolved to +-2 ps.
+- **clkmon_timeout** runs from the last falling edge to lost rising with the clock stopped low,
+  as the model stops its input. The timeout with the clock stopped high is printed as
+  clkmon_timeout_high_ns.
 - **min_pulse_ratio** is the shortest pulse at ref that still takes fb across mid-rail, divided
   by D/4 at that point. A four-step bisection on a log scale between 0.7 and 3 D/4 searches
   each of high and low pulses at both points (resolution about 9 %), and the largest of the
@@ -79,7 +108,7 @@ held at vdd/2 by a source. The stage with its input low pulls down through its N
 device, the other pulls up through its PMOS one. A CCVS turns the current in each holding
 source into a voltage for .noise, so S_n(f) and S_p(f) are current densities in A^2/Hz. The bias
 part (g_n^2 S_vcn for the NMOS stage, g_p^2 S_vcp for the PMOS one, with the slopes g from a
-5 mV DC step of vctrl) is subtracted, since noise_bias carries it.
+5 mV DC step of vctrl) is subtracted, since the control voltage's keys carry it.
 
 In kick.sp one rising edge a run passes the line at the lock point. Five runs put a charge q of
 0.5 fC (20 uA for 25 ps) on stage 2's mid node, and five on its output, evenly over the
@@ -99,18 +128,27 @@ The assumptions are:
 - White noise is uncorrelated over the swing, and flicker noise is constant over one edge.
 - The two nodes are independent, and stage 2 stands for every stage.
 
-### Bias and vcbias
+### Control voltage: vcbias and its reference
 
-The fractional change of the starving current, taken as the fractional change of the delay,
-comes from the noise of vcn and vcp, fully correlated:
+vcbias turns vctrl into vcn and vcp, and follows the bias block's floor current. Their noise is
+voltage noise on the line's control after the node, which the model adds to v_eff once a
+reference cycle and does not integrate. noise.sp runs .noise at vcn and at vcp with one point a
+summary, so ngspice writes every device's share. The shares of each run must add up to its
+output noise within 2 % at every frequency, or the bench stops. Each share is referred to vctrl
+by that run's gain from its input source (onoise over inoise). A stage's edge passes one
+inverter starved from vcn and one from vcp, so a device moves the delay by KVCDL times the mean
+of its two referred shares, which one source drives alike:
 
-    noise_bias S(f) = 1/4 (g_n / I_n sqrt(S_vcn) + g_p / I_p sqrt(S_vcp))^2
+    S_u(f) = sum over devices of (1/2 (a_vcn + a_vcp))^2
 
-This overstates the delay noise a little, because the unstarved part of the delay does not
-move. In the deck vctrl is set by a source through an rppd, filtered by a cap_cmim of Cctrl's
-size, and that resistor's noise is counted too.
+with a the referred amplitude. The devices of the bias block (xbias) make noise_reference,
+every other device noise_vcbias. The vctrl source resistor and the enable resistor belong to
+the bench, not the loop, and are left out. Their share of vcn's noise at 1 MHz is printed as
+control_noise_bench_share. The referred density averaged over one flight of an edge through a
+line that delays T is the density of the sequence the model draws at fref, so S_u is fitted
+as W + K/f directly.
 
-### Control node
+### Pump current on the control node
 
 The pump is held at the lock point's vctrl through a sense source, with en high and preset low,
 so the off preset switch is included. S_on(f) is its output current noise with up and dn both
@@ -119,8 +157,8 @@ both off. The charge per reference cycle becomes a step of vctrl on Cctrl, which
 once a comparison:
 
     sigma_q^2 = 1/2 W_on t_ov + 1/2 W_idle (T - t_ov)
-    noise_vctrl W = 2 sigma_q^2 / (Cctrl^2 f_ref)
-    noise_vctrl K = (K_on t_ov^2 + K_idle (T - t_ov)^2) / Cctrl^2
+    noise_pump W = 2 sigma_q^2 / (Cctrl^2 f_ref)
+    noise_pump K = (K_on t_ov^2 + K_idle (T - t_ov)^2) / Cctrl^2
 
 ### Not included
 
@@ -132,84 +170,99 @@ once a comparison:
 
 ## Keys that are not simulated
 
-These keys come from the plan or from a CI bench figure, and the parameter file says so on
-each line.
+These keys come from the plan or from a cell's netlist, and the parameter file says so on each
+line. They belong to blocks that are not built yet or that the model bench does not simulate.
 
 | key | value | source |
 |---|---|---|
-| window_half | tt 135 ps, ss_hot 145 ps, ff_cold 125 ps | phsamp bench in CI, smaller of window_early_ps and window_late_ps |
-| clkmon_timeout | tt 10.1 ns, ss_hot 12.5 ns, ff_cold 8.1 ns | clkmon bench in CI, timeout_min_ns |
 | harm_tau | 19 ns | spice/harmdet.spice, 50 kohm against 380 fF |
 | harm_threshold | 0.375 | the plan, 3/8 vdd |
-| vmon_low, vmon_high, vmon_hyst | 0.35, 0.80, 0.01 V | the plan, vmon is not built |
 | dca_step | 0.004 | the plan, dca is not built |
 | duty_tau1, duty_tau2 | 15 ns | the plan, dutydet is not built |
 | duty_offset | 0.005 | the plan, dutydet and sacmp are not built |
 | input_jitter | 1.5 ps | the plan's receiver budget |
 
-The CI figures are those of the block benches table in doc/datasheet.md (schematic). They must
-be updated by hand when those benches change.
-
 ## Results
 
-The figures below come from one run of the bench `model` at each corner (`signoff sim` on a
-configuration that includes signoff/dewtap.toml and signoff/parts/model.toml, `--corner tt`,
-`ss_hot` and `ff_cold`). The block figures are from the schematic, and the loop figures are the
-model's on those parameters. The parameter files of these runs are kept as
+The figures below come from one run of the bench `model` at each corner, on the blocks as they
+stood at 03:56 to 04:10 UTC on 2026-12-23 (schematic, with the drawn detector and pump
+extracted):
+
+    signoff sim signoff/dewtap.toml model --corner C -j 1 --out build/model/model_C_4
+
+The block figures are from the schematic and the extracted drawn blocks, and the loop figures
+are the model's on those parameters. The parameter files of these runs are kept as
 tests/cases/params/tt.txt, ss_hot.txt and ff_cold.txt.
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | kt_min | at least 0.02 | 0.0363 (band 3, 550 MHz) | 0.0224 (band 2, 540 MHz) | 0.0586 (band 4, 580 MHz) |
 | kt_max | at most 0.2 | 0.119 (band 4, 300 MHz) | 0.0734 (band 2, 340 MHz) | 0.179 (band 4, 300 MHz) |
-| lock_cycles | at most 4000 | 2175 (600 MHz, 40 %) | 2179 (450 MHz, 40 %) | 2176 (300 MHz, 40 %) |
-| jitter_rms_ps | at most 5 | 1.48 | 1.41 | 1.33 |
+| lock_cycles | at most 4000 | 2175 | 2195 | 2176 |
+| jitter_rms_ps | at most 5 | 1.78 | 1.58 | 1.32 |
 | jitter_stage_ps | | 0.76 | 0.92 | 0.57 |
-| jitter_bias_ps | | 1.25 | 1.04 | 1.19 |
-| jitter_vctrl_ps | | 0.21 | 0.21 | 0.16 |
+| jitter_pump_ps | | 0.15 | 0.15 | 0.11 |
+| jitter_vcbias_ps | | 1.60 | 1.28 | 1.18 |
+| jitter_reference_ps | | 0.05 | 0.04 | 0.04 |
 | jitter_input_ps (not in jitter_rms_ps) | | 1.52 | 1.51 | 1.52 |
 
-Every row is met at the three corners. kt_min at ss_hot has the least margin (12 %).
+Every row is met at the three corners. kt_min at ss_hot has the least margin (12 %). vcbias's
+own noise, now on its flat path after the node, is the largest part of the jitter at every
+corner, and most of it is flicker (W 4.6e-15 to 8.0e-15 V^2/Hz, K 1.5e-8 to 1.8e-8 V^2 referred
+to vctrl). The pump's current noise integrated on Cctrl gives 0.11 to 0.15 ps.
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band kept at 600 MHz, lock vctrl | 2, 0.615 V | 1, 0.593 V | 4, 0.743 V |
 | band kept at 300 MHz | 7 | 5 | 7 |
-| pump current at 0.35 and 0.80 V | 9.2, 27.1 uA | 8.9, 23.6 uA | 10.2, 31.6 uA |
-| pump current over Iref at 0.575 V | 0.652 | 0.640 | 0.670 |
-| pump_mismatch | 1.23 % | 1.39 % | 1.42 % |
-| vctrl_min, vctrl_max | 0.084, 0.98 V | 0.105, 0.91 V | 0.067, 1.04 V |
-| cctrl | 1.003 pF | 1.103 pF | 0.903 pF |
-| vpre | 0.748 V | 0.710 V | 0.786 V |
-| preset_tau | 22.6 ns | 28.2 ns | 17.9 ns |
-| starving current 10 to 90 %, step to 90 % | 2.33, 2.96 ns | 2.81, 3.56 ns | 1.94, 2.48 ns |
-| pfd_overlap | 361 ps | 515 ps | 254 ps |
-| min_pulse_ratio | 1.52 | 1.61 | 1.65 |
-| noise_stage W, K | 8.5e-34, 2.8e-27 | 1.3e-33, 2.9e-27 | 4.6e-34, 2.0e-27 |
-| noise_bias W, K | 6.0e-15, 8.5e-8 | 3.9e-15, 7.3e-8 | 5.5e-15, 6.4e-8 |
-| noise_vctrl W, K | 8.8e-18, 8.3e-13 | 9.4e-18, 1.1e-12 | 1.0e-17, 8.2e-13 |
+| pump_mismatch | 1.48 % | 1.98 % | 1.57 % |
+| pfd_overlap | 256 ps | 357 ps | 183 ps |
+| equal widths at (pfd_width_balance_ps) | +1.3 ps | +2.3 ps | +1.2 ps |
+| no charge at (charge_balance_ps) | -35.1 ps | -51.6 ps | -18.9 ps |
+| pfd_offset | -38.9 ps | -58.6 ps | -21.8 ps |
+| pumped charge gain, pump output capacitance | 18.0 uA, 94 fF | 15.4 uA, 92 fF | 29.9 uA, 96 fF |
+| fb and ref duty at the lock point | 45.4, 49.8 % | 45.6, 49.9 % | 44.8, 49.5 % |
+| vmon high set, high clear | 0.834, 0.819 V | 0.828, 0.813 V | 0.838, 0.823 V |
+| vmon low set, low clear | 0.319, 0.334 V | 0.317, 0.332 V | 0.321, 0.335 V |
+| window early, late | 133.8, 138.5 ps | 126.5, 133.8 ps | 129.5, 127.0 ps |
+| clkmon timeout, stopped low (high) | 10.14 (10.08) ns | 12.58 (12.49) ns | 8.14 (8.10) ns |
+| noise_pump W, K | 5.3e-18, 8.7e-14 | 5.8e-18, 1.1e-13 | 5.7e-18, 8.7e-14 |
+| noise_vcbias W, K | 5.8e-15, 1.5e-8 | 8.0e-15, 1.8e-8 | 4.6e-15, 1.6e-8 |
+| noise_reference W, K | 4.1e-18, 1.5e-10 | 7.4e-18, 1.7e-10 | 4.9e-18, 1.4e-10 |
+| bench resistors' share of vcn's noise at 1 MHz | 0.14 % | 0.16 % | 0.10 % |
 
-These runs used spice/vcbias.spice and spice/bias.spice as they stood at 03:51 UTC on
-2026-12-22, with the follower bias return in vcbias. An earlier run at tt, on the vcbias before
-that change and with the vctrl step made while the preset run was still charging its capacitor
-from vpre, read the starving current's 10 to 90 % time as 7.5 ns. The two causes were not
-separated, and the figure is not kept.
+The detector alone balances within 2.3 ps of zero error on the loop's own edges. The pump moves
+the balance by 20 to 54 ps, because it delivers net charge at zero error, so the loop settles
+fb early by the charge balance. The line table, pump current, cctrl, vpre, preset_tau, the vcbias
+step and min_pulse_ratio are printed by every run and kept in its parameter file.
 
 ### Agreement with the transistor loop
 
 The bench `agree` starts the whole transistor loop (benches/agree.sp) and the model at 600 MHz
 on the band kept there, from the vctrl where that band delays 0.8 T, held to 0.80 V where it
-cannot, and compares their phase errors over 100 reference cycles.
+cannot, and compares their phase errors over 100 reference cycles, each normalised to its own
+starting error. The runs below used the drawn detector and pump as extracted at the time of each
+run (the detector was being redrawn, so each corner met a slightly different layout):
 
-| corner | band, start vctrl | starting error, transistors and model | step_error_pct (at most 20) |
-|---|---|---|---|
-| tt | 2, 0.80 V | -292 ps (-17.5 % of T), -287 ps | 7.9 |
-| ss_hot | 1, 0.80 V | -246 ps (-14.7 % of T), -235 ps | 13.1 |
-| ff_cold | 4, 0.80 V | -114 ps (-6.8 % of T), -110 ps | 16.7 |
+    signoff sim signoff/dewtap.toml agree --corner C -j 1 --out build/model/agree_C_4
 
-The row is met at the three corners. Note that the kept band locks close to the top of the
-window at ff_cold (0.743 V), so the start held to 0.80 V gives only -6.8 % of T, and the figure
-is normalised to that small error.
+| corner | band, start vctrl | starting error, transistors and model | detector and pump balance | pfd_offset | step_error_pct (at most 20) |
+|---|---|---|---|---|---|
+| tt | 2, 0.80 V | -274 ps (-16.4 % of T), -287 ps | -35.1 ps | -38.9 ps | 3.7 |
+| ss_hot | 1, 0.80 V | -172 ps (-10.3 % of T), -235 ps | -51.6 ps | -58.6 ps | 3.8 |
+| ff_cold | 4, 0.80 V | -101 ps (-6.0 % of T), -110 ps | -19.4 ps | -22.3 ps | 5.7 |
+
+The row is met at the three corners. Before the model's detector carried the offset the same
+comparison gave 24.7, 35.6 and 42.0 % in CI and 24.1 % at tt on the first redrawn detector,
+because the model settled at zero error and the transistors 20 to 60 ps early.
+
+Two differences remain. The starting errors differ by 13, 63 and 9 ps, because the line under a
+running clock at 0.80 V is not as fast as its isolated edge in the table. And at tt the
+transistor loop crosses the measured balance: at cycle 99 it reads -32.5 ps against the model's
+-40.0 ps, and an exponential fitted to its cycles 50 to 100 ends near -22 ps, against -35 ps
+for the model. The balance deck's own fit holds -35.6 ps whether it takes every comparison or
+only those within 30 ps of the balance, so the 13 ps lies between the two decks. It was not
+traced.
 
 ## Planted fault
 
@@ -221,9 +274,11 @@ jitter_rms_ps 1.34).
 
 ## Run time
 
-The bench reports the CPU time of its own ngspice runs as charac_cpu_s: 361 s at tt, 371 s at
-ss_hot and 346 s at ff_cold, about 6 CPU minutes a corner. The bench `agree` adds the loop run,
-which took 508, 480 and 632 CPU seconds at tt, ss_hot and ff_cold (loop_cpu_s), so it needs
-15 to 17 CPU minutes a corner and about 13 minutes of wall time. The line deck takes about 45 % of
-it, the pulse deck 20 %. Two decks run at a time, so a corner takes about 4 minutes of wall
-time. The model's own figures take well under a second.
+The bench reports the CPU time of its own ngspice runs as charac_cpu_s: 405, 449 and 408 s at
+tt, ss_hot and ff_cold in the model runs above (320, 358 and 372 s in the agree runs), 5.3 to
+7.5 CPU minutes a corner. At ss_hot the
+balance deck took 124 s, the line deck 85 s, the pulse deck 43 s, the blocks deck 38 s, the
+window deck 34 s, the kick deck 23 s, the noise deck 6 s, and the vmon and clkmon decks 2.5
+and 2.0 s. Two decks run at a time, so a corner takes about 3.5 minutes of wall time. The bench
+`agree` adds the loop run, 278, 325 and 387 CPU seconds (loop_cpu_s), so it needs 10 to 13 CPU
+minutes a corner, against the 8 of the plan. The model's own figures take well under a second.

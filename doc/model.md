@@ -29,30 +29,33 @@ use this equation. It is built from the edges, and its tests check that the edge
   low.
 - gatesync retimes gate by two flops on the falling input edge, and the gating latch is open
   while the clock is low, so a pulse enters the line whole or not at all.
-- Each stage delays an edge by D(band, v_eff) / 4 * (1 + b) plus its own noise, where D is
-  interpolated linearly in the band's table and held at the table's ends, and b is the common
-  bias noise. An edge advances through a stage at the rate 1 / d(t), so a vctrl step also moves
-  the edges that are already inside the line.
+- Each stage delays an edge by D(band, v_eff + u) / 4 plus its own noise, where D is
+  interpolated linearly in the band's table and held at the table's ends, and u is the voltage
+  noise on the line's control after the node (vcbias and the bias reference it follows), drawn
+  once a reference cycle. An edge advances through a stage at the rate 1 / d(t), so a vctrl
+  step also moves the edges that are already inside the line.
 - vcbias is one pole: v_eff follows vctrl with vcbias_tau.
 - The detector is tri-state on ref and fb rising edges. pump_en is retimed by the next ref edge,
   and pump_en low or clk_lost disables it at once. Each comparison moves vctrl by
   (I_up * t_up - I_down * t_down) / Cctrl, with the shorter pulse lasting pfd_overlap, the
   longer one |e| + pfd_overlap, I_up = pump_current(vctrl) and I_down = I_up * (1 + pump_mismatch).
+  The detector's offset then widens one side of every completed comparison by |pfd_offset|
+  (down for a positive offset, up for a negative one), so the net width is e - pfd_offset and
+  the loop settles with fb pfd_offset + pump_mismatch * pfd_overlap late.
   A pulse that has no partner by its own next edge stays on, and the charge that it has moved
-  is applied at that edge. The control-node noise is added once a comparison. preset pulls
-  vctrl to vpre with preset_tau, and vctrl is clamped to vctrl_min and vctrl_max.
+  is applied at that edge, with no offset. The pump's current noise is added to vctrl once a
+  comparison. preset pulls vctrl to vpre with preset_tau, and vctrl is clamped to vctrl_min and
+  vctrl_max.
 - phsamp takes the gate after gatesync, as the line does. In mode 0, after the gate opens, it
   arms on the first ref edge and races the first fb edge against the second ref edge. The
   verdict shows at the third ref edge and holds until the gate falls. No fb edge reads as late.
-- In mode 1, early is set at a ref edge when fb has been high for more than window_half.
-  late is set at an fb edge when ref has been high for more than window_half. A line that passes
+- In mode 1, early is set at a ref edge when fb has been high for more than window_early.
+  late is set at an fb edge when ref has been high for more than window_late. A line that passes
   no edge clocks neither flag.
 - harmdet is an SR latch set by ref and reset by the tap, averaged with harm_tau and compared
   with harm_threshold on the falling clk.
-- vmon compares vctrl with vmon_low and vmon_high. Its hysteresis of vmon_hyst is placed outside
-  the control window, so vhigh rises above vmon_high + vmon_hyst and falls below vmon_high, and
-  vlow rises below vmon_low - vmon_hyst and falls above vmon_low. A flag that could only fall
-  inside the window would stay up on a loop that locks within vmon_hyst of a threshold.
+- vmon compares vctrl with its four measured thresholds: vhigh rises above vmon_high_set and
+  falls below vmon_high_clear, and vlow rises below vmon_low_set and falls above vmon_low_clear.
 - The duty detector is two poles on the tap (duty_tau1, duty_tau2), compared with
   0.5 + duty_offset on the falling clk.
 
@@ -103,21 +106,23 @@ vctrl is an error that names the key.
 | pump_current v i ... | pump up current against vctrl | cp on the line's bias, DC |
 | pump_mismatch | (I_down - I_up) / I_up at mid window | cp on the line's bias, DC |
 | pfd_overlap | shortest up and dn pulse | pfd at zero phase error |
+| pfd_offset | fb lag at which a comparison nets no width in the model, so that with the pump's mismatch lag it moves no charge where the transistors move none | pfd and cp on the line's own edges at the 600 MHz lock point |
 | cctrl | control capacitance | the netlist's Cctrl |
 | vcbias_tau | pole of the starving current after a small vctrl step | vcbias step response |
 | min_pulse_ratio | shortest pulse a stage passes, over D / 4 | shortest pulse at ref that reaches fb |
 | vpre, preset_tau | preset level and time constant | bias and cp benches |
 | vctrl_min, vctrl_max | levels where the pump saturates | cp on the line's bias, DC |
-| window_half | phsamp window half-width | phsamp bench (CI run) |
-| vmon_low, vmon_high, vmon_hyst | vmon thresholds | plan (vmon not built) |
+| window_early, window_late | fb lead and lag at which phsamp's window flags rise | phsamp in mode 1 |
+| vmon_high_set, vmon_high_clear, vmon_low_set, vmon_low_clear | vctrl at which each flag rises and falls | vmon on a 20 mV/us ramp |
 | harm_threshold, harm_tau | harmdet threshold (share of T) and average | plan, harmdet's RC |
-| clkmon_timeout | clkmon timeout | clkmon bench (CI run) |
+| clkmon_timeout | last edge to clk_lost with the clock stopped low | clkmon |
 | dca_step | duty change per code, share of D | plan (dca not built) |
 | duty_tau1, duty_tau2, duty_offset | duty detector poles and offset | plan (dutydet and sacmp not built) |
 | input_jitter | rms jitter of each input edge | plan's receiver budget |
 | noise_stage W K | each stage's delay noise, s^2/Hz | .noise and impulse sensitivity of a stage |
-| noise_bias W K | common fractional delay noise, 1/Hz | .noise of bias and vcbias |
-| noise_vctrl W K | noise injected at vctrl each comparison, V^2/Hz | .noise of cp, Cctrl and the preset switch |
+| noise_pump W K | step of vctrl from the pump's current noise each comparison, V^2/Hz | .noise of cp with the preset switch, over Cctrl |
+| noise_vcbias W K | voltage noise on the line's control after the node, referred to vctrl, V^2/Hz | .noise of vcbias's devices at vcn and vcp |
+| noise_reference W K | the same for the bias reference that vcbias follows | .noise of the bias block's devices at vcn and vcp |
 
 Each density is one-sided, S(f) = W + K/f, and describes a sequence with one sample a
 reference edge. In a noisy run a sample has the variance W * fref / 2 from the white part, and
@@ -151,30 +156,42 @@ before it, and an early fb with the ref edge that follows.
 ### Jitter transfers
 
 jitter() is an estimate from the benches' .noise and impulse sensitivities carried through the
-sampled-time transfers. It is not taken from a noisy transient. With z the advance by one
-reference cycle and delta the deviation of D from T, edge n sees delta[n] in stages 1 to 4 and
+sampled-time transfers. It is not taken from a noisy transient. Each .noise source takes its
+own path, as in section II of the sampled-time paper: the stages' own noise enters the edges,
+the pump's current noise q steps the control node and is integrated there, and the voltage
+noise u of vcbias and of the reference it follows is added on the line's control after the
+node. The last is not integrated, so it reaches the output with the flat transfer KVCDL of
+the paper's equation (6), less the loop's slow correction. With z the advance by one reference
+cycle and delta the deviation of D from T, edge n sees delta[n] in stages 1 to 4 and
 delta[n-1] in stage 0:
 
     e[n]       = (j + s0)[n] - (j + s0)[n+1] + (s1 + s2 + s3 + s4)[n]
-                 + 3/4 delta[n] + 1/4 delta[n-1] + T (5/4 b[n] - 1/4 b[n+1])
-    delta[n+1] = delta[n] - KT e[n] + KVCDL v[n]
-    tap[n]     = j[n] + s0[n] + s1[n] + (delta[n] + delta[n-1]) / 4 + T b[n] / 2
+                 + 3/4 delta[n] + 1/4 delta[n-1] + KVCDL (5/4 u[n] - 1/4 u[n+1])
+    delta[n+1] = delta[n] - KT e[n] + KVCDL q[n]
+    tap[n]     = j[n] + s0[n] + s1[n] + (delta[n] + delta[n-1]) / 4 + KVCDL u[n] / 2
 
-Here j is the input jitter, s0 to s4 the stages' own noise, b the common bias noise and v the
-control-node noise. Solving for delta gives each source's transfer to the tap:
+Here j is the input jitter and s0 to s4 the stages' own noise. Solving for delta gives each
+source's transfer to the tap:
 
 | source | transfer to the tap, with L = -KT / (z - 1 + KT (3/4 + 1/4 z^-1)) and P = (1 + z^-1) / 4 |
 |---|---|
 | stage 0 | 1 + P L (1 - z) |
 | stage 1 | 1 + P L |
 | stages 2 to 4, each | P L |
-| bias | T / 2 + P L T (5/4 - z/4) |
-| vctrl | P KVCDL / (z - 1 + KT (3/4 + 1/4 z^-1)) |
+| vcbias, bias reference (u) | KVCDL (1/2 + P L (5/4 - z/4)) |
+| pump (q) | P KVCDL / (z - 1 + KT (3/4 + 1/4 z^-1)) |
 | input | 1 + P L (1 - z) |
 
-The rms is the square root of the integral of |H|^2 S(f) over 10 kHz to fref / 2 for stages,
-bias and vctrl. The tap follows the input jitter within a cycle, so that part is not added
-jitter. It is reported as input_ps and left out of rms_ps.
+The rms is the square root of the integral of |H|^2 S(f) over 10 kHz to fref / 2 for the
+stages, the pump, vcbias and the reference, and each is also reported alone. The tap follows
+the input jitter within a cycle, so that part is not added jitter. It is reported as input_ps
+and left out of rms_ps.
+
+For white noise and a small KT the two control paths differ as the sampled-time model says.
+Current noise on Cctrl gives KVCDL sigma_q / sqrt(KT (2 - KT)) at fb, 3.2 KVCDL sigma_q at KT =
+0.05, and grows as the loop slows. Voltage noise after the node gives KVCDL sigma_u sqrt(5/8)
+at fb for KT near zero (the edge spends 3/4 of its flight in one sample and 1/4 in the next),
+and the loop's correction adds only a factor near sqrt(2 / (2 - KT)).
 
 ## Tests
 
@@ -184,10 +201,14 @@ no pole, no overlap, no mismatch) whose KT is set exactly, at 500 MHz.
 
 | test | check |
 |---|---|
-| vctrl_noise_closed_form_kt_0.05, _0.50 | rms e within 3 % of KVCDL sigma_v / sqrt(KT (2 - KT)), 200,000 cycles |
+| pump_noise_closed_form_kt_0.05, _0.50 | rms e within 3 % of KVCDL sigma_q / sqrt(KT (2 - KT)), 200,000 cycles |
 | stage_noise_closed_form_kt_0.05, _0.50 | rms e within 3 % of sigma_s sqrt(8/(2 - KT) + 1 + (1 + KT)^2 + KT^3/(2 - KT)) |
-| vctrl_noise_linear_x2.0, _x0.5 | rms e scales with the noise within 5 %, plan parameters at 600 MHz |
+| control_noise_closed_form_kt_0.05, _0.50 | rms e within 3 % of KVCDL sigma_u times the rms of the impulse response of (3/4 + z/4) (z - 1) / (z - 1 + KT) |
+| control_noise_flat_kt_0.05_against_0.50 | with control voltage noise the rms e at KT 0.05 is within 15 % of that at KT 0.5 (flat), while with pump current noise of the same size it is over 2.5 times larger (P14) |
+| control_noise_estimate_against_noisy_run_600_mhz | jitter()'s vcbias and reference parts within 5 % of the tap's rms in a noisy run, plan parameters, white sources only |
+| pump_noise_linear_x2.0, _x0.5 | rms e scales with the noise within 5 %, plan parameters at 600 MHz |
 | jitter_estimate_against_noisy_run_600_mhz | jitter() within 5 % of the tap's rms in a noisy run, white sources only |
+| pfd_offset_sets_lock_error_40_ps, _-60_ps | an ideal loop at KT 0.2 with the offset ends within 0.5 ps of it |
 | no_ringing_kt_0.5, ringing_kt_1.5, no_decay_kt_2.0, divergence_kt_2.2, _2.5 | sign and size of e from cycle to cycle |
 | stage0_on_bias_recursion | the two-term recursion above, KT = 0.5 |
 | agreement_kt_against_3kt, _kt_over_3, _plan_cctrl_over_3 | agreement_pct over 20 % (R11) |
@@ -214,22 +235,28 @@ has no frequency reference. 100 and 1,500 MHz lie beyond the line's reach at eve
 
 A step from 300 MHz to 600 or 520 MHz must drop locked within 8 clk cycles and relock at D = T.
 The pinning case (M2) steps a 600 MHz lock to the first frequency, in 10 MHz steps, at which
-the kept band's delay at vmon_high exceeds T by more than the static lag of the pump
-(pump_mismatch * pfd_overlap) and by less than window_half. The loop then sits at the rail
-inside the phase window, and the case passes when vhigh reaches the logic and locked drops
-within 40 clk cycles. A band whose delay at vmon_high exceeds T by less than the lag locks
+the kept band's delay at vmon_high_set exceeds T by more than the static lag of the detector
+and pump (pfd_offset + pump_mismatch * pfd_overlap) and by less than window_late. The loop then
+sits at the rail inside the phase window, and the case passes when vhigh reaches the logic and
+locked drops within 40 clk cycles. A band whose delay at vmon_high_set exceeds T by less than the lag locks
 inside the window instead (band 1 at ss_hot and 700 MHz settles at 0.797 V and D = 1.005 T).
 
 ## Results
 
-`make -C model test` gave 29 passed and 0 failed. `build/model/logic_bench` read
-tests/cases/params/tt.txt, ss_hot.txt and ff_cold.txt, which the model bench generated from the
-schematic block benches, and gave 8 failures in 114 cases:
+`make -C model test` gave 35 passed and 0 failed. `build/model/logic_bench` read
+tests/cases/params/tt.txt, ss_hot.txt and ff_cold.txt, which the model bench generated at
+04:00 to 04:10 UTC on 2026-12-23 (schematic blocks, drawn detector and pump extracted, the
+detector's offset and the measured monitors in), and gave 10 failures in 114 cases:
 
 - `*_out_of_range_200_mhz` and `*_out_of_range_700_mhz` lock at every corner (band 7 at 200 MHz,
   and band 1, 0 and 3 at 700 MHz at tt, ss_hot and ff_cold).
 - `ff_cold_step_300_to_600_mhz` and `ff_cold_step_300_to_520_mhz` drop locked 10.5 and 10.6 clk
   cycles after the step.
+- `tt_step_onto_pinning_band_710_mhz` and `ss_hot_step_onto_pinning_band_680_mhz` drop locked
+  49.0 and 41.0 clk cycles after the step, against 40. The loop's static lag now holds the
+  detector's offset (fb 35 and 52 ps early), so the pinning frequency is lower than before
+  (730 MHz at tt), and vctrl must climb to the measured vmon_high_set (0.834 and 0.828 V)
+  before vhigh rises.
 
 At ff_cold the search keeps band 7 at 300 MHz, and its delay at the top of the window (2.29 ns)
 is 1.37 T at 600 MHz and 1.19 T at 520 MHz. The step leaves the line at 2 T (1.73 T at
@@ -258,9 +285,9 @@ gives band 7 a delay of 2.19 ns at 0.80 V. plan.txt is hand-written and not meas
 |---|---|
 | KT | 0.050 (band 0, 550 MHz) to 0.141 (band 4, 300 MHz) |
 | lock time, worst of 9 cases | 2176 reference cycles (300 MHz), every case locked |
-| added jitter, 300 MHz | 2.14 ps rms (stages 1.67, bias 0.96, vctrl 0.94), input 1.03 ps left out |
-| added jitter, 450 MHz | 2.25 ps rms (stages 1.98, bias 0.77, vctrl 0.74), input 1.02 ps left out |
-| added jitter, 600 MHz | 2.43 ps rms (stages 2.25, bias 0.66, vctrl 0.65), input 1.01 ps left out |
+| added jitter, 300 MHz | 2.05 ps rms (stages 1.67, pump 0.94, vcbias 0.50, reference 0.50), input 1.03 ps left out |
+| added jitter, 450 MHz | 2.16 ps rms (stages 1.98, pump 0.74, vcbias 0.32, reference 0.32), input 1.02 ps left out |
+| added jitter, 600 MHz | 2.36 ps rms (stages 2.25, pump 0.65, vcbias 0.23, reference 0.23), input 1.01 ps left out |
 
 An earlier cut of the model was run on a copy of plan.txt with min_pulse_ratio set to 0.9. An
 override to a band that is slower than T at vpre then sent the loop to D = 2T. The pump is
