@@ -216,9 +216,9 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - Power before the corrector is close to the limit.
      - medium
      - Power by block in the loop bench, blocks over budget trimmed first.
-     - Not built yet. The faster vcbias (L3) added about 0.07 mW, loop power at tt 2.25 mW. With
-       the drawn pump and detector and vmon in, it is 2.564 mW, over the limit (CI run, listed
-       in signoff/pending).
+     - The loop bench prints power by block (P5). With the drawn pump and detector and vmon
+       in, loop power at tt went from 2.564 mW to 2.226 mW after the cuts of P5 (design run,
+       doc/runs.md), under the limit; the corrector is not in yet.
    * - M1
      - A pre-trim on band 0 gave a code worth far less than 0.4 % of T.
      - high
@@ -271,3 +271,115 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - medium
      - The hysteresis lies outside 0.35 to 0.80 V. The vmon cell must keep it there.
      - Logic-bench case override_band_3_600_mhz at tt (model).
+   * - P1
+     - After extraction the drawn detector's balance followed fb's duty (-1.6 ps at 50 %,
+       -21.6 ps at 60 % at ss_hot), because first-fit tracks put fbclk beside the stored qdnb,
+       held only by a weak keeper, for 25 um. The loop's error was 62 to 74 ps.
+     - high
+     - A clocked keeper holds each stored qb through the low phase, so every node that a
+       rising edge meets is driven. Tracks named by hand, clocks between a vdd and a vss
+       track, the down half the exact mirror image of the up half, reset as a NAND chain
+       between the halves.
+     - Row pfd_duty_balance (fb duty 30 and 70 %, 250 ps edges), extracted at every corner:
+       5.13, 0.33 and 0.19 ps at ss_hot, tt and ff_cold against 10 (design run,
+       doc/runs.md, Detector redrawn with rising-edge storage). Loop rows static_phase_error
+       and its mismatch row after extraction.
+   * - P2
+     - One mismatch sample at ss_hot never locks: its receiver hands the line a 56.5 % clock
+       and the line widens the high phase to fb 65 to 82 %.
+     - high
+     - The receiver holds 50 +- 3.5 % in every sample, and the line keeps fb within 35 to
+       65 % and the rising edge's delay within 10 ps for input duty 44 to 56 %.
+     - Not built yet (signoff/pending). The loop's mismatch row at ss_hot shows the sample.
+   * - P3
+     - The README's main job failed on a fresh clone, because nothing built the drawn
+       blocks' GDS, and it would have run the 300 MHz case and five mismatch samples.
+     - high
+     - make loop and make bench build the C++ and the GDS first, and the main job runs one
+       nominal loop at tt and 600 MHz.
+     - The two README commands on a fresh clone with an empty HOME (doc/runs.md, Main job on
+       a fresh clone, 7 minutes).
+   * - P4
+     - vmon's pnp core has no reliable operating point.
+     - high
+     - vmon's reference starts itself and has one DC state.
+     - Not built yet (signoff/pending vmon_startup). vmon's power moved from 2.1 to 11.2 uW
+       between loop runs of one netlist, which fits a reference that does not always start.
+   * - P5
+     - Power was 2.564 mW at tt before the corrector. The detector and the two monitors drew
+       0.97 mW against 0.2 planned.
+     - high
+     - Power by block in the loop bench. Cuts at tt in the loop: phsamp 0.345 to 0.108 mW
+       (minimum-inverter clock paths gated by mode, the input inverter driving the window
+       RC), harmdet 0.175 to 0.082 mW (minimum-inverter pulses, small gates, 400 kohm
+       divider), tapbuf with the spine 0.423 to 0.401 mW (lighter taper).
+     - Loop bench power_BLOCK_mw and power_sum_diff_pct (the parts sum to the total within
+       0.0001 %). Row power at tt (CI run). Block rows of phsamp, harmdet and tapbuf at every
+       corner.
+   * - P6
+     - The model agreed with the transistor loop within 24.7 to 42 % only, because its
+       detector had no offset; vmon's thresholds, the window and clkmon's timeout were typed
+       in.
+     - medium
+     - The model bench measures at the corner the charge balance of detector and pump on the
+       line's own edges at the lock point (a vctrl ramp through it and back), vmon's four
+       thresholds, the window's early and late edges and clkmon's timeout; the model
+       settles at the measured balance. vmon is among the cells of both benches.
+     - Row model_agreement at every corner; model tests pfd_offset_sets_lock_error_40_ps
+       and _-60_ps.
+   * - P7
+     - An input gap shorter than clkmon's timeout leaves dn on for the whole gap.
+     - medium
+     - The detector cuts a partnerless pulse (P11), after the specification stands.
+     - Not built yet.
+   * - P8
+     - The lock window failed at the crossings and phsamp had no operating point at ss,
+       -40 C.
+     - medium
+     - The window holds 100 to 160 ps at every corner and crossing.
+     - Not built yet (signoff/pending crossing_phsamp, crossings_not_rerun). The cut phsamp's
+       window alone, in a design deck, gave 144/144 ps at ss -40 C, 140/134 ps at ff 105 C
+       1.14 V, 74/72 ps with ss and bcs passives, and no early flag up to 178 ps with ff and
+       wcs passives.
+   * - P9
+     - A detector of kit flip-flops has a shortest pulse near 0.75 to 0.9 ns at ss_hot, and
+       the drawn one had 590 ps.
+     - high
+     - No kit flip-flop in the state path. The reset acts three gates after the lagging qb,
+       sized against the drawn wire; the retimer stays a kit flip-flop outside the pulse
+       loop.
+     - Row pfd_reset_pulse at ss_hot: 356.2 ps extracted against 400 (254.8 at tt, 180.8 at
+       ff_cold, design run).
+   * - P10
+     - Power with the corrector would be 2.76 mW, and the plan named no cut that reaches its
+       budget.
+     - high
+     - Budget 2.30 mW with the corrector, 2.10 before it; the cuts of P5.
+     - Loop bench power by block. 2.226 mW at tt before the corrector in the design run
+       (doc/runs.md), met against 2.30 but over the 2.10 aimed at. The detector still draws
+       0.47 mW at tt (216 fF of wire), against about 0.2 planned (signoff/pending pfd_power).
+   * - P11
+     - A loss of lock needs 64 comparisons, so a short input gap never drops locked.
+     - high
+     - The detector cuts a partnerless pulse after about a quarter period.
+     - Not built yet.
+   * - P12
+     - Six trim bits shrink to about 9.2 % at vpre on a band that delays 0.74 T.
+     - medium
+     - Seven bits at 0.4 %, one more pre-trim step.
+     - Not built yet (dca).
+   * - P13
+     - Nothing held the loop's fb within the detector's balanced duty range.
+     - medium
+     - A line row: fb within 35 to 65 % for input duty 44 to 56 % at the lock point.
+     - Not built yet. The detector's balance row now covers fb duty 30 to 70 %.
+   * - P14
+     - The model's control-node noise entered only as a random walk on Cctrl, right for the
+       pump's current noise but not for voltage noise on the control path.
+     - low
+     - Each .noise source has its own path: the pump's current noise on Cctrl, the voltage
+       noise of vcbias and of the bias reference on the line's control after the node, with
+       the flat transfer of equation (6) of the sampled-time paper (Aguiar and Santos,
+       Simulation and Modelling of Digital Delay Locked Loops, section II).
+     - Model tests control_noise_flat_kt_0.05_against_0.50 and the closed forms at both KT;
+       the model bench prints jitter by source at every corner.

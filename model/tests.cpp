@@ -81,6 +81,19 @@ Params plan()
     return load_params("tests/cases/params/plan.txt");
 }
 
+// standard deviation of values after the first skip
+double spread(const std::vector<double>& values, size_t skip)
+{
+    double sum = 0, squares = 0;
+    size_t n = 0;
+    for (size_t i = skip; i < values.size(); ++i, ++n) {
+        sum += values[i];
+        squares += values[i] * values[i];
+    }
+    double mean = sum / n;
+    return std::sqrt(squares / n - mean * mean);
+}
+
 // Locked run with noise, open loop controls, rms of the phase error after the settling
 double locked_rms(const Params& p, double mhz, int band, double vctrl, long cycles, uint64_t seed)
 {
@@ -94,17 +107,9 @@ double locked_rms(const Params& p, double mhz, int band, double vctrl, long cycl
     s.seed = seed;
     Trace trace = simulate(p, s);
 
-    const size_t skip = 3000;
-    if (trace.phase_error.size() < skip + 1000)
+    if (trace.phase_error.size() < 4000)
         throw std::runtime_error("too few comparisons");
-    double sum = 0, squares = 0;
-    size_t n = 0;
-    for (size_t i = skip; i < trace.phase_error.size(); ++i, ++n) {
-        sum += trace.phase_error[i];
-        squares += trace.phase_error[i] * trace.phase_error[i];
-    }
-    double mean = sum / n;
-    return std::sqrt(squares / n - mean * mean);
+    return spread(trace.phase_error, 3000);
 }
 
 // rms of e over u at unit KVCDL, from the impulse response of KVCDL (3/4 + 1/4 z) (z - 1) / (z - 1 + KT)
@@ -137,17 +142,9 @@ double noisy_tap_rms(const Params& p, double fref_hz, uint64_t seed)
     s.max_cycles = 150000;
     s.seed = seed;
     Trace trace = simulate(p, s);
-    const size_t skip = 5000;
-    if (trace.tap_delay.size() < skip + 10000)
+    if (trace.tap_delay.size() < 15000)
         throw std::runtime_error("too few tap edges");
-    double sum = 0, squares = 0;
-    size_t n = 0;
-    for (size_t i = skip; i < trace.tap_delay.size(); ++i, ++n) {
-        sum += trace.tap_delay[i];
-        squares += trace.tap_delay[i] * trace.tap_delay[i];
-    }
-    double mean = sum / n;
-    return std::sqrt(squares / n - mean * mean) * 1e12;
+    return spread(trace.tap_delay, 5000) * 1e12;
 }
 
 std::vector<double> step(const Params& p, double error, int cycles)

@@ -3,7 +3,8 @@
 Each entry is a design that did not work when it was simulated, with its cause and the fix.
 Figures are from design runs of the bench named (or of the block's own bench), on the
 schematic, at tt unless a corner is named, except those under Logic and model, which come from
-the model. None comes from an extracted layout.
+the model, and those under Drawn pump and detector, which come from the extracted layout where
+they say so.
 
 ## Receiver
 
@@ -117,7 +118,12 @@ the model. None comes from an extracted layout.
 ## Detectors
 
 - **The harmdet latch stuck high.** Set and reset pulses of three inverters were too short to
-  flip the loaded NAND latch. Fix: five-inverter pulses (about 150 ps).
+  flip the loaded NAND latch. Fix: five-inverter pulses (about 150 ps). The same happened again
+  when the pulse chains were cut to three minimum inverters for power (harmonic margin
+  -450 mV); five minimum inverters hold both margins at every corner.
+- **A smaller phsamp delay never flagged up to 160 ps.** With half the capacitor and twice the
+  rppd length, the resistor's own capacitance grew with its length and lengthened the RC. Fix:
+  the length set from path-delay runs at the three corners (50 um with 5 fF).
 - **The pfd's shortest up and dn pulses were 550 ps**, because the kit flop's reset-to-Q is
   275 ps. Fix: own single-phase state flops, 360 ps at tt.
 - **up and upb were 16 to 26 ps apart**, because the transmission gate matched the inverter in
@@ -195,16 +201,32 @@ the model. None comes from an extracted layout.
   the up side. Fix: mirrored device order and a centred reset nand.
 - **Drive skew 17.6 ps at ss_hot extracted, against 15,** with the schematic pump as load. On
   the extracted pump with the real bias, as the detector bench runs in CI, the row is met.
-- **The drawn detector adds about 50 ps of static phase error.** Its balance follows fb's duty
-  (20 ps for 50 to 60 % at ss_hot), where the schematic's does not, and the line's fb is not a
-  50 % clock at the lock point. Cause: qdnb, which rests on its keeper while fb is low, runs
-  beside fbclk for 25 um (5.07 fF), and at 50 % that coupling hid a heavier ref clock path.
-  A layout with the clocks on their own track and twin nets sharing tracks took the loop's
-  error at ss_hot to 31.2 ps, but the driver's skew rose to 30.9 ps, because its inverting
-  branch follows qb's edge rate and its transmission-gate branch does not; not kept. The fix
-  needs the driver and the layout changed together. Open (signoff/pending).
-- **The drawn detector's wiring costs about 0.17 mW** at 600 MHz, which takes the loop's power
-  at tt to 2.564 mW against 2.5. Open (signoff/pending power).
+- **The first drawn detector followed fb's duty and added about 50 ps of static phase error.**
+  Its balance moved from -1.6 to -21.6 ps when fb went from 50 to 60 % duty at ss_hot, and the
+  line's fb is not a 50 % clock at the lock point. Cause: the layout script assigned tracks
+  first fit and put fbclk beside qdnb, the down half's stored qb, for 25 um (5.07 fF). qb rested
+  on a 0.15/0.4 um keeper through the whole low phase of its clock, so every falling fb edge
+  kicked it, and how far it had recovered by the next rising edge depended on how long fb
+  stayed low. Fix: a clocked keeper holds qb through the low phase and lets go at the rising
+  edge, and every track is named by hand with the clocks between a vdd and a vss track. The
+  balance now moves by 5.1 ps at most over fb duty 30 to 70 % and 250 ps edges (extracted,
+  ss_hot), and the loop's error is 36.7 to 48.7 ps at the corners (doc/runs.md, Detector
+  redrawn with rising-edge storage).
+- **A mirror drawn device by device left 28.5 ps of balance at ss_hot.** The down half's rows
+  started where the up half's did, so refb and fbb ran 6.7 and 5.2 fF, and the tap-load
+  inverter that drives them moves the balance about 20 ps a fF at ss_hot. Fix: the down half
+  is the exact mirror image of the up half, rows ending together, so every twin track has the
+  same span (1.0 to 1.8 ps).
+- **A latch as the detector's retimer let the loop run away at ff_cold.** The latch, open while
+  ref is high, passed an en that arrived 30 ps before the end of a ref high phase, and the
+  detector woke 40 ps after an fb edge that followed the ref fall. It saw ref first, pumped up
+  and took vctrl to 1.156 V with 797 ps of error. Fix: the kit flip-flop stays as the retimer,
+  outside the pulse loop, and the pfd bench has a wake case with en at the end of a ref high
+  phase.
+- **The redrawn detector still draws 0.47 mW at tt in the loop,** against about 0.2 planned,
+  with 216 fF of wiring. The hand-named channel costs about 0.19 fF a micron over 1,080 um of
+  track and drop. A denser drawing (abutted diffusion, local Metal1 in the rows) is the next
+  step. Loop power is met without it (2.23 mW at tt).
 - **The drawn pump left +1.9 fC a cycle at tt.** With the switches at the far end of the rows,
   up, upb, dn and dnb carried 16 to 29 fF each, unequally. Fix: switches and control inverters
   at the port end of both rows (2.4 to 6.6 fF), -0.64 fC.
@@ -230,3 +252,15 @@ the model. None comes from an extracted layout.
   wander 43 ps at ff_cold and the error jump at each resume of the deck (runs outside CI,
   doc/runs.md). Fix: the deck steps at 20 ps at 300 MHz. The stops every 10 cycles moved no
   figure by more than 1.8 ps, so they stay.
+
+## Model
+
+- **The model disagreed with the transistor loop by 24.7 to 42 %,** because its detector had no
+  offset, so it settled at zero error while the transistor loop settled 20 to 60 ps early.
+  Fix: the charge balance of the detector and pump, measured on the line's own edges at the
+  lock point, enters the model as pfd_offset (3.75 to 5.66 %, doc/runs.md, Model bench on the
+  redrawn detector).
+- **A one-way vctrl ramp misread the charge balance by 30 ps.** The pump's output capacitance
+  draws charge as vctrl moves, 15 ps of error's worth at 4 mV a period, with opposite signs
+  for the two directions. Fix: the ramp runs through the lock point and back, and the fit
+  carries a term in vctrl's change.

@@ -500,3 +500,203 @@ signoff/cp.toml passed (drc, lvs, pex, faults), with cp_mismatch_extracted 1.027
 0.9450 % as before, because the bench takes only operating points. The receiver at tt gave duty
 50.23 to 50.74 % and 0.257 mW, as in CI. Before that CI run, `signoff run signoff/pfd.toml`
 passed after layout/pfd.py took its output path from make, with the same area.
+
+## Main job on a fresh clone
+
+The README's main job ran on a clone of main (commit "Main job and make bench build the C++ and
+the drawn blocks' GDS first"), in a fresh folder with an empty HOME, while three design runs
+shared the machine:
+
+    bash scripts/setup.sh && make loop
+
+It took 7 min 07 s (422 s of CPU on one thread). It built the C++ and the GDS of the pump and
+the detector, then ran one loop at tt and 600 MHz with nominal devices and the extracted pump
+and detector of that commit: locked 1, spe_ps 70.7, power_mw 2.564, lock_cycles 149. It exited
+with status 2, because signoff sim reports the rows that the run missed (static_phase_error and
+power). The detector and power work below came after it.
+
+## Detector redrawn with rising-edge storage
+
+Seed 1, no mismatch, one thread a run. Schematic runs add --schematic; extracted runs use the
+Magic netlist of build/layout/pfd.gds. The pfd bench gained fb at 30 and 70 % duty, ref and fb
+with 250 ps edges (10 to 90 %), a second wake case (fb 750 ps ahead, en at the end of a ref
+high phase) and an ammeter in the detector's supply.
+
+    signoff sim signoff/dewtap.toml pfd --corner ss_hot,tt,ff_cold -j 3 --out build/pfd/xN
+    signoff sim signoff/dewtap.toml pfd --corner ss_hot,tt,ff_cold --schematic -j 3 --out build/pfd/final_sch
+
+Schematic design steps at ss_hot. A clocked keeper on qb (a PMOS pair gated by the clock and by
+q) replaced the weak static keeper, so qb is driven through the whole low phase and let go at the
+rising edge. The reset went from a kit nand2 with an inverter pair (402.7 ps shortest pulse) to
+a plain NAND chain (337.8 ps). Making the coincidence path faster than the lagging output's rise
+raised the gain to 105 to 106 %, because the lagging pulse becomes a runt.
+
+Drawn attempts, extracted (pulse is the shortest pulse at balance, shift the worst move of the
+balance over fb duty and edge rate):
+
+| run | change | wiring fF | pulse ss / tt / ff (ps) | balance ss / tt / ff (ps) | shift ss (ps) | skew ss / tt / ff (ps) | gain ss (%) |
+|---|---|---|---|---|---|---|---|
+| x1 | first hand-named track table, kit reset gates | 197.1 | 676 / 459 / 324 | 98 / 12.5 / 9.2 | 19.9 | 34 / 21 / 16 | fails |
+| x2 | stronger q inverter, nand2_2 on rsta | 184.3 | 459 / 328 / 230 | 16.8 / 13.3 / 9.3 | 12.3 | 37 / 23 / 18 | 102.4 |
+| x5 | clock buffers in the halves, one OAI reset | 198.9 | 587 / 415 / 290 | 6.3 / 8.7 / 6.5 | 12.4 | 34 / 21 / 16 | 86.6 |
+| x6 | reset as a NAND chain of PCells between the halves | 192.4 | 404 / 290 / 205 | 9.3 / 7.7 / 5.4 | 8.8 | 33 / 20 / 15 | 101.9 |
+| x10 | drivers sized per side against the pump's load | 194.0 | 387 / 278 / 197 | 8.2 / 6.9 / 4.7 | 6.2 | 4.9 / 3.4 / 3.5 | 102.3 |
+| x11 | retimer back to sg13g2_dfrbp_1 | 212.8 | 392 / 280 / 200 | 10.9 / 8.8 / 6.1 | 6.8 | 4.9 / 3.5 / 3.5 | 102.2 |
+| x12 | down half drawn device by device as a mirror | 211.4 | 392 / 281 / 200 | 28.5 / 19.9 / 14.3 | 7.9 | 4.6 / 2.9 / 3.3 | 101.6 |
+| x13 | down half the exact mirror of the up half | 214.0 | 395 / 283 / 201 | 1.65 / 1.32 / 1.00 | 8.9 | 6.2 / 5.4 / 5.2 | 101.5 |
+| x15 | rsta pull-down 3 um, pa2 5 um (kept) | 215.6 | 356 / 255 / 181 | 1.76 / 1.39 / 1.05 | 5.1 | 6.4 / 5.4 / 5.2 | 102.0 |
+| x16 | smaller clock buffers (not kept) | | | | 7.2 | | |
+
+The balance follows the wire on refb and fbb at about 20 ps a fF at ss_hot, because the
+0.5/1 um tap-load inverter drives them (x11: 6.7 and 6.1 fF, 10.9 ps; x12: 6.7 and 5.2 fF,
+28.5 ps). Only when the down half became the exact mirror of the up half, so that every twin
+track has the same span, did the balance come back to the schematic's 1 to 2 ps.
+
+The kept detector (x15), `--out build/pfd/final` and `build/pfd/final_sch`:
+
+| figure | limit | ss_hot ext | tt ext | ff_cold ext | ss_hot sch | tt sch | ff_cold sch |
+|---|---|---|---|---|---|---|---|
+| balance_ps | +-20 | 1.76 | 1.39 | 1.05 | 0.38 | 0.49 | 0.33 |
+| balance_shift_ps | 10 | 5.13 | 0.33 | 0.19 | 2.17 | 0.93 | 0.26 |
+| reset_pulse_ps | 400 at ss_hot | 356.2 | 254.8 | 180.8 | 210.4 | 154.9 | 113.0 |
+| gain_pct | 95 to 105 | 102.03 | 101.6 | 101.7 | 107.63 | 105.5 | 104.31 |
+| drive_skew_ps | 15 | 6.35 | 5.37 | 5.17 | 7.45 | 5.49 | 4.90 |
+| wake_dn_first | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| pfd_power_uw | | 438.5 | 491.2 | 546.8 | 280.8 | 317.5 | 358.2 |
+
+The schematic alone misses the gain row, because the reset and the drivers are sized against
+the drawn wire; the drawn block is judged extracted. The committed detector before this change,
+in the new bench (extracted, a copy of the configuration reading the old files), found no
+balance within 24 ps at 30 % fb duty at ss_hot, moved 18.5 ps at 70 %, and had a 590 ps pulse.
+
+    signoff run signoff/pfd.toml -j 3
+    signoff run signoff/cp.toml -j 3
+
+Both passed. pfd_gain_extracted reads 101.54 to 102.24 %, the detector is 2,320.9 um2 with
+215.6 fF of wiring, and the pump's GDS, now drawn through the shared geometry module, is
+identical to the one before it by XOR. The planted missing contact is still caught by lvs. The
+pump ratio patch applied to a scratch copy builds a layout that matches its patched schematic
+(lvs only).
+
+Loops at 600 MHz, nominal devices, on the kept detector:
+
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=600 -j 1 --out build/pfd/loop3_C
+
+| corner | locked | spe_ps | lock_cycles | power_mw | power_pfd_mw | spe_ps, detector as schematic |
+|---|---|---|---|---|---|---|
+| ss_hot | 1 | 36.69 | 159 | 2.032 | 0.420 | 20.07 |
+| tt | 1 | 48.70 | 139 | 2.226 | 0.474 | 49.19 |
+| ff_cold | 1 | 45.45 | 109 | 2.515 | 0.529 | |
+
+The last column comes from a copy of the configuration without the detector's layout key
+(build/pfd/no_pfd_layout.toml). At tt the drawing costs nothing and the 49 ps come from the rest
+of the loop; at ss_hot the drawing adds about 17 ps. The detector's own balance is 1.4 ps at
+tt, so the loop's error there is not the detector's balance. An earlier schematic (latch
+retimer, OAI reset) gave 30.9 ps at tt; what the loop sees there and the bench does not was not
+isolated.
+
+A latch open while ref is high was tried as the retimer and dropped: at ff_cold, en arriving
+30 ps before the end of a ref high phase released the detector 40 ps after an fb edge, the
+detector saw ref first and the loop ran vctrl to 1.156 V with an error of 797 ps (run
+build/pfd/loop_ff_cold, deck rerun by hand in build/pfd/dbg_ff). The bench's second wake case
+reads 0 for that latch at ff_cold and 1 for the kit flip-flop at every corner.
+
+## Power by block and the monitor cuts
+
+Every block of the analog top now draws from its own branch of vdd through a 0 V source, and
+the line splits internally into vcbias, stages 0 to 5 and the input dummies. The loop bench
+prints each block's power over the same last 20 cycles as power_mw; the parts summed to the
+total within 0.0001 % in every run.
+
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=600 -j 1 --out build/power/loop_C_cut2
+    signoff sim signoff/dewtap.toml BENCH --corner C -j 1 --out build/power/BENCH_C_cut2
+
+Cuts, with the loop's figures at tt (mW):
+
+| cut | before | after |
+|---|---|---|
+| phsamp: minimum-inverter clock paths gated by mode, so the race flops stand still in lock; the input inverter drives the window RC itself (R 50 um, C 5 fF) | 0.3452 | 0.1079 |
+| harmdet: pulse chains of five minimum inverters, small NANDs in the pulse and latch, divider 400 kohm | 0.1752 | 0.0823 |
+| tapbuf: taper 1.5 / 4.5 / 13 um NMOS (was 1.8 / 5.5 / 15) | 0.4231 | 0.4007 |
+
+Their block rows at tt / ss_hot / ff_cold after the cuts (schematic): phsamp window early
+135 / 135 / 125 ps and late 135 / 135 / 125 ps (100 to 160), race_wrong 0, d09 87.6 / 87.6 /
+89.3 %, d11 106.8 / 107.9 / 111.0 %; harmdet lock margin 141.8 / 131.4 / 152.1 mV and harmonic
+margin 157.3 / 154.3 / 162.3 mV (60); tapbuf edge 62.7 / 94.7 / 40.7 ps (100). The new minimum
+inverter nodes carry 0.3 fF of wire each, an estimate for cells abutted in one row. A race
+sweep of 8 gate-open offsets at 40 and 60 % duty, 0.9 T and 1.1 T (the phsamp deck by hand
+with a stride of 4) gave 0 wrong reads of 16 at each corner; in the last 1.1 T case at 40 %
+fb never switched and the race read late, which is right.
+
+Two attempts were not kept: a harmdet pulse of three minimum inverters (about 60 ps) never
+completed the latch's flip (harmonic margin -450 mV), and a phsamp delay with half the capacitor
+and twice the rppd length never flagged up to 160 ps, because rppd's own capacitance grew with
+its length.
+
+Loop power by block (mW, 600 MHz, locked, the pump and the detector extracted), before the cuts
+on the detector of that time and after them on the detector being drawn (pfd.spice of 03:00 at
+tt and ss_hot). The ff_cold columns are copies of the deck rerun by hand on the earlier
+extracted detector, because the 03:00 detector did not lock there (its latch retimer, above).
+
+| block | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| phsamp | 0.3452 | 0.1079 | 0.2991 | 0.0912 | 0.4054 | 0.1283 |
+| harmdet | 0.1752 | 0.0823 | 0.1558 | 0.0718 | 0.1994 | 0.0954 |
+| tapbuf with spine | 0.4231 | 0.4007 | 0.3995 | 0.3812 | 0.4466 | 0.4216 |
+| pfd | 0.4540 | 0.4617 | 0.4112 | 0.4112 | 0.5092 | 0.5098 |
+| total | 2.5642 | 2.2175 | 2.3213 | 2.0194 | 2.8981 | 2.4934 |
+
+vmon's own power moved between runs of the same netlist (11.2 uW at tt in one run, 3.2 uW in
+another, 2.1 uW at ss_hot), which fits a reference that does not always start (vmon_startup).
+
+## Model bench on the redrawn detector
+
+Seed 1, one thread a run, schematic blocks with the extracted pump and detector; the loop
+figures are the model's, from parameters the same run measured.
+
+    signoff sim signoff/dewtap.toml model --corner C -j 1 --out build/model/model_C_4
+    signoff sim signoff/dewtap.toml agree --corner C -j 1 --out build/model/agree_C_4
+
+The detector alone balances within 2.3 ps of zero error on the loop's own edges at the lock
+point, at fb duty 45 %. What moves the loop is the extracted pump, which delivers net charge at
+zero error, so the loop settles with fb early. The balance deck runs the receiver, the gate, the
+line at its 600 MHz band, the detector and the pump on their own control capacitor, and ramps
+vctrl through the lock point and back. A ramp one way only read -6.2 ps one way and -35.8 ps the
+other at tt, because the pump's output capacitance (about 94 fF) draws charge as vctrl moves; the
+fit now carries a term for it.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| charge balance, ps | -35.1 | -51.6 | -18.9 |
+| detector width balance, ps | +1.3 | +2.3 | +1.2 |
+| pfd_offset in the model, ps | -38.9 | -58.6 | -21.8 |
+| fb duty at lock, % | 45.4 | 45.6 | 44.8 |
+| vmon high set / clear, V | 0.834 / 0.819 | 0.828 / 0.813 | 0.838 / 0.823 |
+| vmon low set / clear, V | 0.319 / 0.334 | 0.317 / 0.332 | 0.321 / 0.335 |
+| window early / late, ps | 133.8 / 138.5 | 126.5 / 133.8 | 129.5 / 127.0 |
+| clkmon timeout, clock stopped low, ns | 10.14 | 12.58 | 8.14 |
+| kt_min | 0.0363 | 0.0224 | 0.0586 |
+| kt_max | 0.119 | 0.0734 | 0.179 |
+| lock_cycles | 2175 | 2195 | 2176 |
+| jitter_rms_ps (estimate) | 1.78 | 1.58 | 1.32 |
+| of it stages / pump / vcbias / bias reference, ps | 0.76 / 0.15 / 1.60 / 0.05 | 0.92 / 0.15 / 1.28 / 0.04 | 0.57 / 0.11 / 1.18 / 0.04 |
+| input jitter, left out of the total, ps | 1.52 | 1.51 | 1.52 |
+| step_error_pct (agree) | 3.75 | 3.83 | 5.66 |
+| characterisation CPU, s | 405 | 449 | 408 |
+
+The detector was still being redrawn while the agree runs went, so each corner met a slightly
+different drawing of it (checksums in build/model/chain.log); the model runs are on the kept
+detector. At tt the transistor loop settles about 13 ps later than the model: at cycle 99 it
+reads -32.5 ps against the model's -40.0 ps, and exponential fits over cycles 50 to 100 end near
+-22 ps against -35 ps. That residual was not traced.
+
+The flat transfer of control-voltage noise, from the model's tests on an ideal loop at 500 MHz
+with KVCDL 2 ns/V over 200,000 cycles: 1 mV rms of white noise on the line's control gives
+1.594 ps rms at KT 0.05 and 1.689 ps at KT 0.5 (closed forms 1.589 and 1.683), while the same
+noise as pump charge on the node gives 6.400 and 2.311 ps (closed forms 6.405 and 2.309).
+
+The logic bench on the new parameter files (build/model/logic_bench) fails 10 of 114 cases. The
+eight out-of-range and ff_cold step cases are as before. tt_step_onto_pinning_band_710_mhz now
+drops locked after 49.0 clk_ctl cycles and ss_hot_step_onto_pinning_band_680_mhz after 41.0,
+against the bench's 40, because the detector's offset moved the frequency at which the loop
+pins and vhigh sets only at the measured 0.834 and 0.828 V.
