@@ -700,3 +700,29 @@ eight out-of-range and ff_cold step cases are as before. tt_step_onto_pinning_ba
 drops locked after 49.0 clk_ctl cycles and ss_hot_step_onto_pinning_band_680_mhz after 41.0,
 against the bench's 40, because the detector's offset moved the frequency at which the loop
 pins and vhigh sets only at the measured 0.834 and 0.828 V.
+
+## Loop under mismatch at ss_hot on the redrawn detector
+
+The loop bench at ss_hot and 600 MHz on the kept detector and the drawn pump, both extracted,
+five samples a seed. The first command draws the samples that CI draws; the other two seeds
+run outside CI.
+
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --at fref_mhz=600 -j 3 --out build/lead/loop_ss_mc_x15
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --seed 1 --at fref_mhz=600 -j 3 --out build/lead/loop_ss_seed1
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --seed 2 --at fref_mhz=600 -j 6 --out build/lead/loop_ss_seed2
+
+| run | locked | spe_ps, samples 1 to 5 | power_mw |
+|---|---|---|---|
+| nominal | 1 | 36.69 | 2.032 |
+| CI's samples | 1, 1, 0, 1, 1 | 44.93, 34.04, 112.9 (not locked), 29.26, 39.93 | 1.970 to 2.053 |
+| seed 1 | all 1 | 60.23, 44.27, 43.15, 30.84, 33.20 | 2.010 to 2.051 |
+| seed 2 | all 1 | 49.32, 34.77, 75.05, 47.62, 40.27 | |
+
+Sample 3 of CI's draw is the sample of design review P2. Its error saws over 130 ps in the tail
+(worst 232.9 ps) with vctrl at 0.52 V, inside the window, and even-odd 2.3 ps, where every
+locked sample reads 0.3 ps or less. The other fourteen samples lock. Less the nominal error,
+the mismatch part reaches 8.2 ps in CI's draw, 23.5 ps with seed 1 and 38.4 ps with seed 2,
+so two samples of the fifteen are over the 60 ps row (60.23 and 75.05 ps) besides the one that
+never locks. On the first drawn detector the samples read 53.0 to 96.7 ps over seeds 1 and 2
+(doc/runs.md, Loop under mismatch at ss_hot); the mismatch part there was 21 to 23 ps with a
+590 ps pulse, and the pump has not changed since.
