@@ -28,8 +28,9 @@ The logic `dewtap_ctrl` (rtl/, clocked by clk_ctl) starts and calibrates the loo
 a binary band search with the race detector, a duty pre-trim on the kept band at vpre, lock, a
 final duty trim, and loss-of-lock supervision with restart (doc/logic.md). An event-driven C++
 model of the loop runs around the Verilated logic. Its line, pump, bias and noise parameters
-are measured from the transistor blocks at the corner, and those of the corrector and vmon are
-the plan's until the cells exist (doc/model.md, doc/characterisation.md). It gives the KT, lock
+are measured from the transistor blocks at the corner, including the detector and pump's charge
+balance, vmon's thresholds, the lock window and clkmon's timeout; only those of the corrector
+are the plan's until its cells exist (doc/model.md, doc/characterisation.md). It gives the KT, lock
 time and random-jitter rows, and its self-checking bench closes the logic's loops.
 
 The pump and the detector are drawn (layout/, one KLayout script a block from the kit's PCells
@@ -48,58 +49,87 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of the commit "Open
-list after the first CI run on the drawn blocks: static phase error, power and model agreement
-listed with their figures and the runs that isolate the drawn detector as the cause". The
-commits after it change only documents.
+All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of the commit "Loop
+under mismatch at ss_hot on the redrawn detector: CI's samples and two more seeds recorded".
+The commits after it change only documents.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| line_delay_min (ns) | schematic | at most 1.58 | 0.902 | 1.14 | 0.736 | met |
+| line_delay_min (ns) | schematic | at most 1.58 | 0.902 | 1.144 | 0.736 | met |
 | line_delay_max (ns) | schematic | at least 3.50 | 6.51 | 6.96 | 6.04 | met |
 | band_overlap (%) | schematic | at least 10 | 75.1 | 63.5 | 81.1 | met |
-| quad_error (% of T) | schematic | at most 4 | 0.264 | 0.164 | 0.362 | met |
-| quad_error_mismatch (% of T) | schematic | at most 4 | 0.033 to 0.826, 20 samples | | | met |
+| quad_error (% of T) | schematic | at most 4 | 0.239 | 0.157 | 0.354 | met |
+| quad_error_mismatch (% of T) | schematic | at most 4 | at most 0.863, 20 samples | | | met |
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 70.7 | 74.1 | 62.0 | open, in signoff/pending |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 61.5 to 124.8 in 5 samples, sample 3 not locked | | open, in signoff/pending |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 70.7 | 74.1 | 62.0 | stretch, missed |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.564 | | | open, in signoff/pending |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 48.7 | 36.7 | 45.5 | met |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 29.3 to 44.9 in 4 samples, sample 3 not locked (112.9) | | open, in signoff/pending |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 48.7 | 36.7 | 45.5 | stretch, missed |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.226 | | | met |
 | kt_min | model | at least 0.02 | 0.0363 | 0.0224 | 0.0586 | met |
 | kt_max | model | at most 0.2 | 0.119 | 0.0734 | 0.179 | met |
-| lock_time (reference cycles) | model | at most 4000 | 2175 | 2179 | 2176 | met |
-| random_jitter (ps rms) | model, estimate | at most 5 | 1.48 | 1.40 | 1.32 | met |
-| model_agreement (%) | model and extracted | at most 20 | 24.7 | 35.6 | 42.0 | open, in signoff/pending |
-| logic_bench (failed cases) | model and RTL | 0 | 9 of 114 | | | open, in signoff/pending |
+| lock_time (reference cycles) | model | at most 4000 | 2175 | 2195 | 2176 | met |
+| random_jitter (ps rms) | model, estimate | at most 5 | 1.78 | 1.58 | 1.32 | met |
+| model_agreement (%) | model and extracted | at most 20 | 3.75 | 3.83 | 4.28 | met |
+| logic_bench (failed cases) | model and RTL | 0 | 10 of 114 | | | open, in signoff/pending |
 | logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | | | met |
 | flow setup slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 1.41 and 2.12 | | | met |
 | flow hold slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 0.317 and 0.078 | | | met |
 | flow_route (violations) | routed logic | 0 | 0 | | | met |
 | duty rows | | | | | | not built, in signoff/pending |
+| ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
 The drawn blocks pass their own configurations: `signoff run signoff/pfd.toml` (drc, lvs,
-pex, pfd_gain_extracted 99.5, 95.9 and 100.6 %) and `signoff run signoff/cp.toml` (drc, lvs,
-pex, cp_mismatch_extracted 1.03, 2.27 and 0.94 %, and the planted missing contact caught by
-lvs). The pfd is 1,676 um2 and the cp 4,402 um2 as drawn (layout areas from the same CI run).
+pex, pfd_gain_extracted 101.5 to 102.2 %) and `signoff run signoff/cp.toml` (drc, lvs, pex,
+cp_mismatch_extracted 2.27 % at ss_hot, and the planted missing contact caught by lvs). The
+pfd is 2,321 um2 with 216 fF of wiring and the cp 4,402 um2 as drawn (design runs of the same
+scripts, doc/runs.md).
 
-Drawing the detector cost the loop its static phase error. With both blocks as schematics the
-error was 12.4, 24.5 and 8.0 ps; the drawn detector adds about 50 ps, because its balance
-follows fb's duty where the schematic's does not (doc/runs.md, Static phase error of the drawn
-detector). Its wiring also takes the loop's power at tt 0.064 mW over the limit, and the
-model, whose detector has no offset, no longer agrees with the transistor loop. These rows are
-open in signoff/pending with their figures.
+The detector was redrawn so that its balance follows the rising edges alone: a clocked keeper
+holds each stored node through the low phase, and the two halves are exact mirror images with
+every track named by hand. Its balance moves by 5.1 ps at most over fb duty 30 to 70 % and
+250 ps edges (extracted, ss_hot), where the first drawing moved by about 20 ps for 50 to 60 %,
+and its shortest pulse is 356 ps at ss_hot against 590. The loop's static phase error fell from
+62 to 74 ps to 36.7 to 48.7 ps. What remains is mostly the pump's net charge at zero error,
+which the model bench measures on the loop's own edges (-35, -52 and -19 ps at tt, ss_hot and
+ff_cold), while the detector's own balance is 1 to 2 ps. One mismatch sample at ss_hot still
+never locks (the receiver and line duty case of design review P2), and two samples of ten in
+other seeds outside CI read 60.2 and 75.1 ps (doc/runs.md, Loop under mismatch at ss_hot on the
+redrawn detector).
 
-The CI run took 38 minutes on 8 cores, with two design runs sharing the cores: about a minute
-of build, unit tests and layout, 10 s for cp, 36 minutes for the analog top (of which about
-4 minutes of planted faults) and 40 s for pfd. The run before it, of the same design with the
-machine to itself, took 33 minutes (31 for the analog top).
+Loop power by block at 600 MHz, locked, logic excluded (mW, extracted pump and detector, the
+loop bench of the same CI run; the blocks sum to the total within 0.0001 %):
+
+| block | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pfd | 0.474 | 0.420 | 0.529 |
+| tapbuf with the 300 fF spine | 0.400 | 0.381 | 0.421 |
+| stages 0 to 5 | 0.365 | 0.326 | 0.411 |
+| rx | 0.258 | 0.200 | 0.327 |
+| vcbias | 0.237 | 0.264 | 0.240 |
+| phsamp | 0.108 | 0.091 | 0.127 |
+| harmdet | 0.083 | 0.072 | 0.095 |
+| cp | 0.078 | 0.078 | 0.084 |
+| bias | 0.043 | 0.040 | 0.047 |
+| clkmon, div8, monitor buffer | 0.095 | 0.079 | 0.114 |
+| gatesync, icg | 0.057 | 0.050 | 0.064 |
+| line input dummies | 0.027 | 0.022 | 0.041 |
+| vmon | 0.003 | 0.009 | 0.014 |
+| total | 2.226 | 2.032 | 2.515 |
+
+phsamp, harmdet and tapbuf were cut from 0.94 to 0.59 mW at tt for this, with their rows held
+at every corner. The 2.226 mW at tt leaves 0.27 mW for the corrector under 2.5 mW, against the
+plan's 2.10 mW before it; the detector is the block over its share (signoff/pending pfd_power).
+
+The CI run took 33 minutes on 8 cores with the machine to itself: about a minute of build, unit
+tests and layout, 9 s for cp, 31 minutes for the analog top (of which 7.5 minutes of planted
+faults) and 38 s for pfd.
 
 The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
 with a phase error, and is released by preset and pump_en. It counts as locked when the last
 40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl
-is inside 0.35 to 0.80 V. At tt and 600 MHz that took 149 reference cycles in the CI run.
+is inside 0.35 to 0.80 V. At tt and 600 MHz that took 139 reference cycles in the CI run.
 doc/plots/lock.png comes from a `make plots` run of the same deck before the pump and detector
 were drawn (139 cycles, schematic), and was not remade. The static phase error is the mean of
 the last 20 cycles.
@@ -108,15 +138,16 @@ The model's lock time covers the whole start-up from reset release (bias, band s
 pre-trim, lock and final trim) through the Verilated logic, worst over 300, 450 and 600 MHz and
 40, 50 and 60 % input. Its random jitter is an estimate from .noise and impulse sensitivities
 of the blocks, carried through the loop's transfers (doc/characterisation.md), not from a noisy
-transient. The dca and the duty detector are not built, so the model carries the plan's values
-for them, and no transistor duty figure exists yet; vmon's thresholds are its bench's.
+transient; vcbias's voltage noise, on its own flat path after the control node, is the largest
+share. The dca and the duty detector are not built, so the model carries the plan's values for
+them, and no transistor duty figure exists yet.
 
-The logic bench's 9 misses are listed, not hidden: 200 and 700 MHz inputs lock at every corner,
-because the line reaches them and the logic has no frequency reference, at ff_cold a step from
-300 to 600 or 520 MHz drops locked after 10.5 clk_ctl cycles against 8, and at tt the step onto
-a pinning band drops locked after 50 clk_ctl cycles against 40, because vmon's measured high
-threshold sits 34 mV above the plan's. Each block's own
-rows are in doc/datasheet.md, and the crossings in doc/crossings.md.
+The logic bench's 10 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
+corner, because the line reaches them and the logic has no frequency reference, at ff_cold a
+step from 300 to 600 or 520 MHz drops locked after 10.5 clk_ctl cycles against 8, and at tt and
+ss_hot the step onto a pinning band drops locked after 49 and 41 clk_ctl cycles against 40,
+because vmon's measured high threshold sits 28 to 34 mV above the plan's. Each block's own rows
+are in doc/datasheet.md, and the crossings in doc/crossings.md.
 
 ## Set-up and use
 
@@ -128,6 +159,10 @@ top, cp and pfd), followed by the list of open items.
 
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
+
+The main job took about 7 minutes on a fresh clone (doc/runs.md, Main job on a fresh clone). It
+prints the loop's figures, locked, spe_ps, power_mw, power by block and lock_cycles among them,
+and exits non-zero when the run misses a row at that corner.
 
 `make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
 runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in

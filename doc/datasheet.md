@@ -42,14 +42,14 @@ Figures name the run that made them and say whether they come from the schematic
 | stage | two starved inverters, 3-bit transmission-gate cap_cmim band on each output | first cut |
 | vcbias | linear V-to-I on rppd, starving references at 2 Iref and Iref from their own legs, pump references | second cut, settles a 20 mV step within 7 ns |
 | line | stages 0 to 4, a dummy stage, vcbias and dummy tap loads (level) | first cut |
-| pfd | tri-state detector, own single-phase flops with keepers, four-gate reset, en retimed by ref | drawn (layout/pfd.py): 1,676 um2 and 198 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/pfd.toml` in the CI run named below, doc/runs.md, Drawn detector) |
+| pfd | tri-state detector, own single-phase halves whose stored nodes a clocked keeper holds through the low phase, NAND-chain reset between mirror-image halves, en retimed by ref | drawn (layout/pfd.py, every track named by hand): 2,321 um2 and 216 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/pfd.toml` in the CI run named below, doc/runs.md, Detector redrawn with rising-edge storage) |
 | cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/cp.toml` in the CI run named below, doc/runs.md, Drawn pump) |
 | bias | beta multiplier on rppd with start-up, ifloor and vpre, core opened with en low | first cut |
-| phsamp | race detector and window detector | first cut |
-| harmdet | ref-to-tap SR latch, RC average against 3/8 vdd | first cut |
+| phsamp | race detector and window detector, race clocks gated by mode | second cut, cut for power (0.108 mW at tt in the loop) |
+| harmdet | ref-to-tap SR latch, RC average against 3/8 vdd | second cut, cut for power (0.083 mW at tt in the loop) |
 | clkmon | retriggerable missing-clock detector | first cut |
 | div8 | TSPC divide-by-8 | first cut |
-| tapbuf | tapered inverter chain onto 300 fF | first cut |
+| tapbuf | tapered inverter chain onto 300 fF | second cut, lighter taper (edge 94.7 ps at ss_hot against 100) |
 | vmon | window monitor on vctrl: two comparators against a pnp-referenced rppd ladder, hysteresis outside the window | first cut; sets at 0.828 to 0.838 V and 0.317 to 0.321 V, clears at 0.813 to 0.823 V and 0.332 to 0.335 V, 9.4 to 13.5 uW over the three corners (schematic, doc/runs.md, vmon at the corners) |
 | dca, dutydet, sacmp | duty-cycle corrector, detector, comparator | not built |
 | dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,662 um2 at 46 % utilisation, 5,918 instances with tap and fill cells; setup slack 1.41 ns slow and 2.12 ns fast, hold slack 0.317 and 0.078 ns at 75 MHz with a 5 % derate (bench flow, run recorded in doc/runs.md, Logic flow, bench run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
@@ -57,24 +57,55 @@ Figures name the run that made them and say whether they come from the schematic
 ## Specification rows
 
 The locked rows, with their figures at each corner, are in the README's results table. They
-come from the CI run of `signoff run` on a clean clone of the commit "Open list after the first
-CI run on the drawn blocks: static phase error, power and model agreement listed with their
-figures and the runs that isolate the drawn detector as the cause" (extracted pump and
+come from the CI run of `signoff run` on a clean clone of the commit "Loop under mismatch at
+ss_hot on the redrawn detector: CI's samples and two more seeds recorded" (extracted pump and
 detector, schematic elsewhere, and model, as marked there). The same run gave these further
 figures.
 
-- Loop power at 600 MHz was 2.33 mW at ss_hot and 2.90 mW at ff_cold; the row holds at tt
-  only, where it was 2.564 mW, over the 2.5 mW limit (signoff/pending). The loop took 149, 159
-  and 109 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and 99, 109 and 69 at
-  300 MHz, and vctrl settled at 0.51, 0.63 and 0.46 V at 600 MHz.
-- The loop bench's tail (last 40 cycles, noiseless) wandered 4.7, 5.6 and 5.0 ps peak to peak
-  at 600 MHz and 2.5, 4.9 and 11.6 ps at 300 MHz. Its even-odd difference was 0.09, 0.16 and
-  0.08 ps at 600 MHz, with div8 and clkmon on their own buffer (design review L7).
+- Loop power at 600 MHz was 2.226 mW at tt, 2.032 mW at ss_hot and 2.515 mW at ff_cold, and
+  1.594, 1.494 and 1.791 mW at 300 MHz. The row holds at tt only. Power by block is in the
+  table below.
+- The loop took 139, 159 and 109 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and
+  99, 109 and 69 at 300 MHz, and vctrl settled at 0.51, 0.61 and 0.46 V at 600 MHz. The static
+  phase error at 300 MHz, which no row holds, was 47.7, 31.2 and 49.2 ps.
+- The loop bench's tail (last 40 cycles, noiseless) wandered 5.7, 4.9 and 3.3 ps peak to peak
+  at 600 MHz and 3.0, 4.0 and 9.4 ps at 300 MHz. Its even-odd difference was 0.06, 0.20 and
+  0.20 ps at 600 MHz.
 - KT from the model lies between 0.0224 (ss_hot, band 2, 540 MHz) and 0.179 (ff_cold, band 4,
   300 MHz) over every band and lock point from 300 to 600 MHz.
-- The model's added random jitter at the tap at 600 MHz is 1.48 ps rms at tt. Input jitter is
-  left out, because the tap follows it, and the receiver's share is the plan's 1.5 ps budget
-  rather than a simulation.
+- The model's added random jitter at the tap at 600 MHz is 1.78 ps rms at tt, of which
+  vcbias's voltage noise on the control path gives 1.60, the stages 0.76, the pump 0.15 and the
+  bias reference 0.05 ps (design run of the model bench, doc/runs.md, Model bench on the
+  redrawn detector). Input jitter is left out, because the tap follows it, and the receiver's
+  share is the plan's 1.5 ps budget rather than a simulation.
+
+## Power by block
+
+Loop bench at 600 MHz, locked, logic excluded, in mW. Each block draws from its own branch of
+vdd through an ammeter, and the blocks sum to the total within 0.0001 %. Extracted pump and
+detector, schematic elsewhere, CI run named above.
+
+| block | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pfd | 0.474 | 0.420 | 0.529 |
+| tapbuf with the 300 fF spine | 0.400 | 0.381 | 0.421 |
+| stages 0 to 5 | 0.365 | 0.326 | 0.411 |
+| rx | 0.258 | 0.200 | 0.327 |
+| vcbias | 0.237 | 0.264 | 0.240 |
+| phsamp | 0.108 | 0.091 | 0.127 |
+| harmdet | 0.083 | 0.072 | 0.095 |
+| cp | 0.078 | 0.078 | 0.084 |
+| bias | 0.043 | 0.040 | 0.047 |
+| clkmon | 0.042 | 0.035 | 0.050 |
+| div8 | 0.036 | 0.029 | 0.046 |
+| monitor buffer | 0.016 | 0.015 | 0.019 |
+| gatesync | 0.033 | 0.029 | 0.037 |
+| icg | 0.024 | 0.021 | 0.027 |
+| line input dummies | 0.027 | 0.022 | 0.041 |
+| vmon | 0.003 | 0.009 | 0.014 |
+| total | 2.226 | 2.032 | 2.515 |
+
+The corrector (dca, dutydet and sacmp) is not built and not in these figures.
 
 ## Block benches
 
@@ -87,7 +118,7 @@ on their extracted netlists; the others on schematics.
 | vcbias_v0 | vcbias.v0_v | <= 0.33 V | tt 0.221; ss_hot 0.196; ff_cold 0.233 |
 | vcbias_linearity | vcbias.linearity_pct | <= 2 % of span | tt 0.297; ss_hot 0.537; ff_cold 0.46 |
 | vcbias_step_settle | vcbias.step_settle_ns | <= 7 ns | tt 5.23; ss_hot 5.98; ff_cold 4.48 |
-| line_short_pulse_40 | linecont.duty40_fb_pct | >= 30 % | tt 7.49; ss_hot 4.59; ff_cold 0.016 (unmet) |
+| line_short_pulse_40 | linecont.duty40_fb_pct | >= 30 % | tt 7.49; ss_hot 4.59; ff_cold 0.0161 (unmet) |
 | line_short_pulse_60 | linecont.duty60_fb_pct | <= 70 % | tt 69.2; ss_hot 73.1; ff_cold 63 (unmet) |
 | line_pretrim_switching_600 | linecont.pre600_swing_min_pct | >= 90 % of vdd | tt 102; ss_hot 95.7; ff_cold 103 |
 | line_pretrim_switching_300 | linecont.pre300_swing_min_pct | >= 90 % of vdd | tt 101; ss_hot 87.3; ff_cold 102 (unmet) |
@@ -104,18 +135,20 @@ on their extracted netlists; the others on schematics.
 | bias_power | bias.power_uw | <= 50 uW | tt 43.3; ss_hot 40.4; ff_cold 47.4 |
 | bias_off_current | bias.idd_off_na | <= 200 nA | tt 4.83; ss_hot 5.32; ff_cold 11 |
 | pfd_dead_zone | pfd.dead_zone_ps | <= 0 ps | tt 0; ss_hot 0; ff_cold 0 |
-| pfd_asymmetry | pfd.balance_ps | >= -20 and <= 20 ps | tt -13.3; ss_hot -1.58; ff_cold -11.7 |
-| pfd_gain | pfd.gain_pct | >= 95 and <= 105 % | tt 99.5; ss_hot 95.9; ff_cold 101 |
-| pfd_peak | pfd.peak_pct | >= 95 % of vdd | tt 101; ss_hot 101; ff_cold 101 |
-| pfd_drive_skew | pfd.drive_skew_ps | <= 15 ps | tt 9.84; ss_hot 11.5; ff_cold 8.01 |
+| pfd_asymmetry | pfd.balance_ps | >= -20 and <= 20 ps | tt 1.39; ss_hot 1.76; ff_cold 1.05 |
+| pfd_duty_balance | pfd.balance_shift_ps | <= 10 ps | tt 0.328; ss_hot 5.13; ff_cold 0.191 |
+| pfd_reset_pulse | pfd.reset_pulse_ps | <= 400 ps at ss_hot | ss_hot 356 |
+| pfd_gain | pfd.gain_pct | >= 95 and <= 105 % | tt 102; ss_hot 102; ff_cold 102 |
+| pfd_peak | pfd.peak_pct | >= 95 % of vdd | tt 102; ss_hot 102; ff_cold 102 |
+| pfd_drive_skew | pfd.drive_skew_ps | <= 15 ps | tt 5.37; ss_hot 6.35; ff_cold 5.17 |
 | pfd_wake_order | pfd.wake_dn_first | >= 1  | tt 1; ss_hot 1; ff_cold 1 |
-| phsamp_line_short | phsamp.d09_pct | >= 85 and <= 95 % of period | tt 87.5; ss_hot 87.5; ff_cold 89.3 |
+| phsamp_line_short | phsamp.d09_pct | >= 85 and <= 95 % of period | tt 87.6; ss_hot 87.6; ff_cold 89.3 |
 | phsamp_line_long | phsamp.d11_pct | >= 105 and <= 115 % of period | tt 107; ss_hot 108; ff_cold 111 |
 | phsamp_race | phsamp.race_wrong | <= 0  | tt 0; ss_hot 0; ff_cold 0 |
-| phsamp_window_early | phsamp.window_early_ps | >= 100 and <= 160 ps | tt 135; ss_hot 145; ff_cold 145 |
-| phsamp_window_late | phsamp.window_late_ps | >= 100 and <= 160 ps | tt 145; ss_hot 145; ff_cold 135 |
-| harmdet_lock_margin | harmdet.lock_margin_mv | >= 60 mV | tt 157; ss_hot 150; ff_cold 162 |
-| harmdet_harmonic_margin | harmdet.harm_margin_mv | >= 60 mV | tt 138; ss_hot 130; ff_cold 149 |
+| phsamp_window_early | phsamp.window_early_ps | >= 100 and <= 160 ps | tt 135; ss_hot 135; ff_cold 125 |
+| phsamp_window_late | phsamp.window_late_ps | >= 100 and <= 160 ps | tt 135; ss_hot 135; ff_cold 125 |
+| harmdet_lock_margin | harmdet.lock_margin_mv | >= 60 mV | tt 142; ss_hot 131; ff_cold 152 |
+| harmdet_harmonic_margin | harmdet.harm_margin_mv | >= 60 mV | tt 157; ss_hot 154; ff_cold 162 |
 | rx_duty_min | rx.duty_min_pct | >= 47 % | tt 50.2; ss_hot 50.6; ff_cold 50.1 |
 | rx_duty_max | rx.duty_max_pct | <= 53 % | tt 50.7; ss_hot 50.8; ff_cold 50.5 |
 | rx_power | rx.power_mw | <= 0.45 mW | tt 0.257; ss_hot 0.2; ff_cold 0.325 |
@@ -127,7 +160,7 @@ on their extracted netlists; the others on schematics.
 | clkmon_recovery | clkmon.recovery_ns | <= 2 ns | tt 0.521; ss_hot 0.784; ff_cold 0.355 |
 | clkmon_quiet_300 | clkmon.lost_peak_300_pct | <= 10 % of vdd | tt 0.00202; ss_hot 0.00137; ff_cold 0.00284 |
 | clkmon_quiet_600 | clkmon.lost_peak_600_pct | <= 10 % of vdd | tt 0.00165; ss_hot 0.00136; ff_cold 0.002 |
-| tapbuf_edge | tapbuf.edge_max_ps | <= 100 ps | tt 55.5; ss_hot 83.5; ff_cold 36.1 |
+| tapbuf_edge | tapbuf.edge_max_ps | <= 100 ps | tt 62.7; ss_hot 94.7; ff_cold 40.7 |
 | vmon_high_set | vmon.high_set_v | >= 0.8 and <= 0.85 V | tt 0.834; ss_hot 0.828; ff_cold 0.838 |
 | vmon_high_clear | vmon.high_clear_v | >= 0.8 V | tt 0.819; ss_hot 0.813; ff_cold 0.823 |
 | vmon_low_set | vmon.low_set_v | >= 0.3 and <= 0.35 V | tt 0.319; ss_hot 0.317; ff_cold 0.321 |
@@ -142,9 +175,9 @@ on their extracted netlists; the others on schematics.
 
 | figure | value | source |
 |---|---|---|
-| model unit tests | 29 passed, 0 failed | `make unit`, CI run |
+| model unit tests | 35 passed, 0 failed | `make unit`, CI run |
 | meas unit tests | 30 passed, 0 failed | `make unit`, CI run |
-| logic bench | 9 of 114 cases fail (listed), cold starts 0 of 27 fail | model and RTL, CI run |
+| logic bench | 10 of 114 cases fail (listed), cold starts 0 of 27 fail | model and RTL, CI run |
 | logic reset test | 0 unknown outputs | RTL in Icarus, CI run |
 | dewtap_ctrl size | 846 cells, 123 flops | Yosys generic synthesis, design run |
 | planted faults | band bits reversed, pump ratio slip, early and late swapped, and in signoff/cp.toml the missing contact in the drawn pump: each caught | CI run |
@@ -178,8 +211,11 @@ cores, so each had about one core, and the seconds are close to CPU seconds.
 | logic, reset | 11, 1 | | |
 | flow (one run, two cores) | 361 | | |
 
-The seconds are those of the first CI run on the drawn blocks, which had the machine to itself;
-the README gives the time of each configuration.
+The seconds are those of the first CI run on the drawn blocks, before the detector was redrawn
+and the model bench gained its balance, vmon, window and clkmon decks; they were not read again
+from the CI run named above. In that run the agree bench took 334 to 346 CPU seconds of
+characterisation and 269 to 299 of transistor loop a corner (10.0 to 10.8 CPU minutes), and
+the whole CI run 33 minutes; the README gives the time of each configuration.
 
 ## Known limits of this cut
 
@@ -187,14 +223,15 @@ the README gives the time of each configuration.
   plan trims the duty on the kept band at vpre before the loop runs, where the line keeps
   switching (rows line_pretrim_switching_600 and _300; the 300 MHz row misses at ss_hot with
   87.3 % of vdd). The corrector that does the trim is not built yet.
-- The drawn detector adds about 50 ps of static phase error, which takes static_phase_error
-  over its 60 ps at every corner (62 to 74 ps) and its mismatch row to 61.5 to 124.8 ps, with
-  one ss_hot sample not locked by the end of its run. Its balance follows fb's duty, which the
-  schematic's does not (doc/runs.md, Static phase error of the drawn detector).
+- The static phase error is 36.7 to 48.7 ps at the corners, mostly the pump's net charge at
+  zero error; the detector's own balance is 1 to 2 ps. One ss_hot mismatch sample never locks
+  (the receiver and line duty case of design review P2), and two samples of ten in other seeds
+  read 60.2 and 75.1 ps (doc/runs.md, Loop under mismatch at ss_hot on the redrawn detector).
 - 200 and 700 MHz inputs lock, because the line reaches them and the logic has no frequency
   reference (design review N2).
-- vcbias now draws about 0.26 mW at tt (cp bench's vcbias_uw, a design run after the vcbias
-  change), and cp about 0.07 mW, over their shared 0.15 mW budget. With the drawn detector's
-  wiring the loop's power at tt is 2.564 mW against 2.5 (CI run).
+- vcbias draws 0.237 mW at tt and cp 0.078 mW, over their shared 0.15 mW budget, and the
+  detector 0.474 mW against about 0.2. The loop's power at tt is 2.226 mW against 2.5, which
+  leaves 0.27 mW for the corrector, more than its 0.2 mW plan, but not the 2.10 mW planned
+  before it.
 - At the crossings, bias_ifloor, cp_charge_per_cycle, cp_leak_off, vcbias_step_settle and the
   phsamp window miss their rows (doc/crossings.md), and stand in signoff/pending.

@@ -724,5 +724,5 @@ locked sample reads 0.3 ps or less. The other fourteen samples lock. Less the no
 the mismatch part reaches 8.2 ps in CI's draw, 23.5 ps with seed 1 and 38.4 ps with seed 2,
 so two samples of the fifteen are over the 60 ps row (60.23 and 75.05 ps) besides the one that
 never locks. On the first drawn detector the samples read 53.0 to 96.7 ps over seeds 1 and 2
-(doc/runs.md, Loop under mismatch at ss_hot); the mismatch part there was 21 to 23 ps with a
+(section Loop under mismatch at ss_hot above); the mismatch part there was 21 to 23 ps with a
 590 ps pulse, and the pump has not changed since.
