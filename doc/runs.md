@@ -515,6 +515,12 @@ and detector of that commit: locked 1, spe_ps 70.7, power_mw 2.564, lock_cycles 
 with status 2, because signoff sim reports the rows that the run missed (static_phase_error and
 power). The detector and power work below came after it.
 
+The same command on a fresh clone of the commit "README and datasheet: figures of the CI run on
+the redrawn detector, power by block at the three corners, run times", with an empty HOME and
+the machine to itself, took 7 min 14 s (428 s of CPU). On the redrawn detector and the cut
+monitors it printed locked 1, spe_ps 48.7, power_mw 2.226 and lock_cycles 139 with power by
+block, and exited 0.
+
 ## Detector redrawn with rising-edge storage
 
 Seed 1, no mismatch, one thread a run. Schematic runs add --schematic; extracted runs use the
