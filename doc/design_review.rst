@@ -233,8 +233,9 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - Logic-bench case step_onto_pinning_band at every corner: vhigh reaches the logic and
        locked drops (model). vmon is built and in the analog top, and its bench holds its
        set and clear levels at every corner (schematic, doc/runs.md, vmon at the corners); the
-       model carries its measured thresholds, with which the tt case drops locked after 50
-       clk_ctl cycles against the bench's 40 (listed in signoff/pending under logic_bench).
+       model carries its measured thresholds and the detector's measured offset, with which
+       the tt case drops locked after 49 clk_ctl cycles and the ss_hot case after 41, against
+       the bench's 40 (CI run, listed in signoff/pending under logic_bench).
    * - M3
      - A band override skipped the pre-trim, and cal_fail was judged on bands 0 and 7 only.
      - medium

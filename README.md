@@ -64,7 +64,7 @@ The commits after it change only documents.
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
 | static_phase_error, 600 MHz (ps) | extracted | at most 60 | 48.7 | 36.7 | 45.5 | met |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 29.3 to 44.9 in 4 samples, sample 3 not locked (112.9) | | open, in signoff/pending |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 29.3 to 44.9 in 4 samples, sample 3 never settles (its error swings over 130 ps, mean 112.9) | | open, in signoff/pending |
 | static_phase_error_stretch (ps) | extracted | at most 25 | 48.7 | 36.7 | 45.5 | stretch, missed |
 | power, 600 MHz (mW) | extracted | at most 2.5 | 2.226 | | | met |
 | kt_min | model | at least 0.02 | 0.0363 | 0.0224 | 0.0586 | met |
@@ -94,7 +94,7 @@ and its shortest pulse is 356 ps at ss_hot against 590. The loop's static phase 
 62 to 74 ps to 36.7 to 48.7 ps. What remains is mostly the pump's net charge at zero error,
 which the model bench measures on the loop's own edges (-35, -52 and -19 ps at tt, ss_hot and
 ff_cold), while the detector's own balance is 1 to 2 ps. One mismatch sample at ss_hot still
-never locks (the receiver and line duty case of design review P2), and two samples of ten in
+never settles, its error swinging over 130 ps (the receiver and line duty case of design review P2), and two samples of ten in
 other seeds outside CI read 60.2 and 75.1 ps (doc/runs.md, Loop under mismatch at ss_hot on the
 redrawn detector).
 

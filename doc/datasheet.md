@@ -224,7 +224,7 @@ the whole CI run 33 minutes; the README gives the time of each configuration.
   switching (rows line_pretrim_switching_600 and _300; the 300 MHz row misses at ss_hot with
   87.3 % of vdd). The corrector that does the trim is not built yet.
 - The static phase error is 36.7 to 48.7 ps at the corners, mostly the pump's net charge at
-  zero error; the detector's own balance is 1 to 2 ps. One ss_hot mismatch sample never locks
+  zero error; the detector's own balance is 1 to 2 ps. One ss_hot mismatch sample never settles
   (the receiver and line duty case of design review P2), and two samples of ten in other seeds
   read 60.2 and 75.1 ps (doc/runs.md, Loop under mismatch at ss_hot on the redrawn detector).
 - 200 and 700 MHz inputs lock, because the line reaches them and the logic has no frequency

@@ -652,6 +652,23 @@ extracted detector, because the 03:00 detector did not lock there (its latch ret
 | pfd | 0.4540 | 0.4617 | 0.4112 | 0.4112 | 0.5092 | 0.5098 |
 | total | 2.5642 | 2.2175 | 2.3213 | 2.0194 | 2.8981 | 2.4934 |
 
+phsamp's window alone was also run at the crossings, in design decks outside the project (a
+phsamp with its standard input loads, fb moving 2 ps a period, the first flagged offset read),
+each run by plain ngspice with the kit's .spiceinit beside it:
+
+    ngspice -b build/power/design/winx_new_C.sp
+    ngspice -b build/power/design/winx_old_C.sp
+
+| crossing | early / late, cut phsamp (ps) | early / late, phsamp before the cut (ps) |
+|---|---|---|
+| ss, -40 C, 1.14 V | 144 / 144 | 160 / 164 |
+| ff, 105 C, 1.14 V | 140 / 134 | 146 / 146 |
+| ss with bcs passives | 74 / 72 | 76 / 76 |
+| ff with wcs passives | no early flag up to 178 / 178 | no flag up to 178 |
+
+Both miss the 100 to 160 ps window where passives and transistors are skewed apart
+(crossing_phsamp). The line bench and the other cut blocks were not run at the crossings.
+
 vmon's own power moved between runs of the same netlist (11.2 uW at tt in one run, 3.2 uW in
 another, 2.1 uW at ss_hot), which fits a reference that does not always start (vmon_startup).
 
@@ -696,6 +713,12 @@ detector. At tt the transistor loop settles about 13 ps later than the model: at
 reads -32.5 ps against the model's -40.0 ps, and exponential fits over cycles 50 to 100 end near
 -22 ps against -35 ps. That residual was not traced.
 
+The agreement was run once more at the three corners on the kept detector before the CI run,
+one thread each, and gave 3.75, 3.83 and 4.28 % at tt, ss_hot and ff_cold, the figures that the
+CI run then gave:
+
+    signoff sim signoff/dewtap.toml agree --corner C -j 1 --out build/lead/agree_C
+
 The flat transfer of control-voltage noise, from the model's tests on an ideal loop at 500 MHz
 with KVCDL 2 ns/V over 200,000 cycles: 1 mV rms of white noise on the line's control gives
 1.594 ps rms at KT 0.05 and 1.689 ps at KT 0.5 (closed forms 1.589 and 1.683), while the same
@@ -720,7 +743,7 @@ run outside CI.
 | run | locked | spe_ps, samples 1 to 5 | power_mw |
 |---|---|---|---|
 | nominal | 1 | 36.69 | 2.032 |
-| CI's samples | 1, 1, 0, 1, 1 | 44.93, 34.04, 112.9 (not locked), 29.26, 39.93 | 1.970 to 2.053 |
+| CI's samples | 1, 1, 0, 1, 1 | 44.93, 34.04, 112.9 (never settles), 29.26, 39.93 | 1.970 to 2.053 |
 | seed 1 | all 1 | 60.23, 44.27, 43.15, 30.84, 33.20 | 2.010 to 2.051 |
 | seed 2 | all 1 | 49.32, 34.77, 75.05, 47.62, 40.27 | |
 
@@ -729,6 +752,6 @@ Sample 3 of CI's draw is the sample of design review P2. Its error saws over 130
 locked sample reads 0.3 ps or less. The other fourteen samples lock. Less the nominal error,
 the mismatch part reaches 8.2 ps in CI's draw, 23.5 ps with seed 1 and 38.4 ps with seed 2,
 so two samples of the fifteen are over the 60 ps row (60.23 and 75.05 ps) besides the one that
-never locks. On the first drawn detector the samples read 53.0 to 96.7 ps over seeds 1 and 2
+never settles. On the first drawn detector the samples read 53.0 to 96.7 ps over seeds 1 and 2
 (section Loop under mismatch at ss_hot above); the mismatch part there was 21 to 23 ps with a
 590 ps pulse, and the pump has not changed since.
