@@ -666,7 +666,9 @@ each run by plain ngspice with the kit's .spiceinit beside it:
 | ss with bcs passives | 74 / 72 | 76 / 76 |
 | ff with wcs passives | no early flag up to 178 / 178 | no flag up to 178 |
 
-Both miss the 100 to 160 ps window where passives and transistors are skewed apart
+The cut phsamp's ss-with-bcs figure comes from winx_new_ss_bcs0.sp, which starts fb at 0 ps,
+because the deck starting at 60 ps flagged on its first sample. Both miss the 100 to 160 ps
+window where passives and transistors are skewed apart
 (crossing_phsamp). The line bench and the other cut blocks were not run at the crossings.
 
 vmon's own power moved between runs of the same netlist (11.2 uW at tt in one run, 3.2 uW in
