@@ -56,7 +56,10 @@ XCc vctrl vss cap_cmim w=25.8u l=25.8u
 Xcp up upb dn dnb pen vctrl vss vpre ipn ipp vddcp vss cp
 
 * PRESET
-Vprs prsrc 0 pwl(0 0 2n 0 2.06n {vdd})
+* The second pump holds its preset on through the DC sweeps, so that vc2 has a DC state there
+* and no sweep needs ngspice's transient fallback. The transient starts it from 0.35 V.
+Vprd prd 0 {vdd}
+Vprs prsrc prd pwl(0 0 2n 0 2.06n {vdd})
 Xbpr pr prsrc vdd vss sg13g2_buf_1
 XCc2 vc2 vss cap_cmim w=25.8u l=25.8u
 Xcp2 vss vdd vss vdd vss vc2 pr vpre ipn ipp vdd vss cp
@@ -135,6 +138,7 @@ alter vdnd dc = 0
 alter vdnbd dc = $vtop
 
 * BURSTS
+alter vprd dc = 0
 let k = 0
 while k < 4
   let vnow = levels[k]

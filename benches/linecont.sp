@@ -1,4 +1,4 @@
-Dewtap line under a continuous clock: duty at fb at the lock point, and tap and fb at the pre-trim point
+Dewtap line under a continuous clock: fb duty and rising-edge delay at the lock point, and tap and fb at the pre-trim point
 .include ../spice/line.spice
 
 .param vc=0.35
@@ -131,6 +131,195 @@ if vlock_v > 0
   print vlock_v duty40_fb_pct swing40_pct duty60_fb_pct swing60_pct
 else
   echo "linecont: band 1 has no lock point, so the duty at fb is not measured"
+end
+
+* LOCK POINT UNDER A CONTINUOUS CLOCK
+* A secant on 1/delay, started from the isolated-edge lock point, finds the vctrl where a
+* continuous 50 % clock's rising edge takes T within 1 ps from ref to fb. Then 50, 44 and 56 %
+* run there. Each run is 30 cycles, and cycles 20 to 27 are measured edge by edge: every rising
+* edge of ref is paired with the first rising edge of fb more than T/2 later, and that pulse's
+* fall and the next rise give fb's duty and period. A missing edge, a period off by more than
+* 10 % or a delay past 1.5 T voids the case, and the lock figures are then not printed.
+setplot const
+let lduty = vector(3)
+let lduty[0] = 0.50
+let lduty[1] = 0.44
+let lduty[2] = 0.56
+let sv = vector(8)
+let sd = vector(8)
+let lmean = vector(3)
+let lshift = vector(3)
+let lwmin = vector(3)
+let lwmax = vector(3)
+let lok = vector(3)
+let vfound = 0
+let ltref = 1.6667e-9
+let lstop = 1e-9 + 30*ltref
+let n = 0
+let j = -1
+if $vlock <= 0
+  let j = 3
+end
+set dref50 = "0"
+while j < 3
+  let dty = 0.5
+  if j < 0
+    if n = 0
+      let vtry = $vlock
+    end
+    if n = 1
+      let vtry = $vlock + 0.02
+    end
+    if n > 1
+      let g1 = 1/sd[n-1] - 1/ltref
+      let g2 = 1/sd[n-2] - 1/ltref
+      let vtry = sv[n-1] - g1*(sv[n-1] - sv[n-2])/(g1 - g2)
+    end
+    if vtry < 0.3
+      let vtry = 0.3
+    end
+    if vtry > 0.9
+      let vtry = 0.9
+    end
+  else
+    let vtry = vfound
+    let dty = lduty[j]
+  end
+  let pw = dty*ltref - 60e-12
+  set pw = "$&pw"
+  set vnow = "$&vtry"
+  set jnow = "$&j"
+  alter vc dc=$vnow
+  alter @vclk[pulse] = [ 0 $vsup 1n 60p 60p $pw 1.6667n ]
+  tran 20p $&lstop 0 20p
+
+  * EDGES OF CYCLES 20 TO 27
+  let vh = 0.5*$vsup
+  let tper = 1.6667e-9
+  let good = 1
+  let dsum = 0
+  let dev = 0
+  let wlo = 100
+  let whi = 0
+  let k = 20
+  while k < 28
+    let ltr = -1
+    let ltf = -1
+    let ltd = -1
+    let ltn = -1
+    meas tran ltr when v(ref)=$&vh rise=$&k
+    if ltr > 0
+      let tda = ltr + 0.5*tper
+      meas tran ltf when v(fb)=$&vh rise=1 td=$&tda
+    end
+    if ltf > ltr
+      meas tran ltd when v(fb)=$&vh fall=1 td=$&ltf
+    end
+    if ltd > ltf
+      meas tran ltn when v(fb)=$&vh rise=1 td=$&ltd
+    end
+    if ltn > ltd
+      let dk = ltf - ltr
+      let pk = ltn - ltf
+      let wk = 100*(ltd - ltf)/pk
+      if abs(pk - tper) > 0.1*tper
+        let good = 0
+      end
+      if dk > 1.5*tper
+        let good = 0
+      end
+      let dsum = dsum + dk
+      if abs(dk - $dref50) > dev
+        let dev = abs(dk - $dref50)
+      end
+      if wk < wlo
+        let wlo = wk
+      end
+      if wk > whi
+        let whi = wk
+      end
+    else
+      let good = 0
+    end
+    let k = k + 1
+  end
+  let dm = dsum/8
+  set dm = "$&dm"
+  set good = "$&good"
+  set dev = "$&dev"
+  set wlo = "$&wlo"
+  set whi = "$&whi"
+  setplot const
+
+  * SEARCH STEP OR DUTY CASE
+  if j < 0
+    let sv[n] = vtry
+    let sd[n] = $dm
+    if $good = 0
+      let j = 3
+    else
+      if abs(sd[n] - ltref) < 1e-12
+        let vfound = sv[n]
+        if n > 0
+          if sd[n-1] <> sd[n]
+            let vfound = sv[n] + (ltref - sd[n])*(sv[n-1] - sv[n])/(sd[n-1] - sd[n])
+          end
+        end
+        let j = 0
+      else
+        let n = n + 1
+        if n = 8
+          let j = 3
+        end
+      end
+    end
+  else
+    let lok[j] = $good
+    let lmean[j] = $dm
+    let lshift[j] = $dev
+    let lwmin[j] = $wlo
+    let lwmax[j] = $whi
+    if j = 0
+      set dref50 = "$dm"
+    end
+    let j = j + 1
+  end
+end
+
+* LOCK FIGURES
+let lock_vctrl_v = vfound
+let lock50_delay_ps = 1e12*lmean[0]
+let lock44_delay_ps = 1e12*lmean[1]
+let lock56_delay_ps = 1e12*lmean[2]
+let lock44_delay_shift_ps = 1e12*lshift[1]
+let lock56_delay_shift_ps = 1e12*lshift[2]
+let lock50_fb_duty_min_pct = lwmin[0]
+let lock50_fb_duty_max_pct = lwmax[0]
+let lock44_fb_duty_min_pct = lwmin[1]
+let lock44_fb_duty_max_pct = lwmax[1]
+let lock56_fb_duty_min_pct = lwmin[2]
+let lock56_fb_duty_max_pct = lwmax[2]
+if vfound > 0
+  print lock_vctrl_v
+  if lok[0] = 1
+    print lock50_delay_ps lock50_fb_duty_min_pct lock50_fb_duty_max_pct
+  end
+  if lok[0]*lok[1] = 1
+    print lock44_delay_ps lock44_delay_shift_ps lock44_fb_duty_min_pct lock44_fb_duty_max_pct
+  end
+  if lok[0]*lok[2] = 1
+    print lock56_delay_ps lock56_delay_shift_ps lock56_fb_duty_min_pct lock56_fb_duty_max_pct
+  end
+  if lok[0]*lok[1]*lok[2] = 1
+    let lock_fb_duty_min_pct = vecmin(lwmin)
+    let lock_fb_duty_max_pct = vecmax(lwmax)
+    let lock_delay_shift_ps = 1e12*max(lshift[1], lshift[2])
+    print lock_fb_duty_min_pct lock_fb_duty_max_pct lock_delay_shift_ps
+  else
+    echo "linecont: fb lost or doubled an edge at the continuous lock point, so its lock figures are not printed"
+  end
+else
+  echo "linecont: no control voltage found where a continuous 50 % clock delays one period, so its lock figures are not printed"
 end
 
 * PRE-TRIM POINT

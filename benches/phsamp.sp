@@ -115,20 +115,20 @@ alterparam noff = $&nper
 * that the settings still hold for the line as it stands.
 let tk = $temp
 let band_09 = 1
-let vctrl_09 = 0.552
+let vctrl_09 = 0.509
 let band_11 = 2
-let vctrl_11 = 0.557
+let vctrl_11 = 0.570
 if tk > 60
   let band_09 = 0
-  let vctrl_09 = 0.497
+  let vctrl_09 = 0.529
   let band_11 = 1
-  let vctrl_11 = 0.516
+  let vctrl_11 = 0.482
 end
 if tk < -10
   let band_09 = 2
-  let vctrl_09 = 0.575
+  let vctrl_09 = 0.598
   let band_11 = 2
-  let vctrl_11 = 0.472
+  let vctrl_11 = 0.496
 end
 
 * RACE AND WINDOW EDGES

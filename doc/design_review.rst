@@ -167,11 +167,11 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - The starving diodes run at 2 Iref and Iref from their own legs, and M2 carries the whole
        resistor current. The model carries the measured pole.
      - Bench vcbias, row vcbias_step_settle: 5.23, 5.98 and 4.48 ns at tt, ss_hot and ff_cold
-       (CI run); 8.53 ns at ss -40 C 1.14 V, unmet and listed (doc/crossings.md). Bench agree.
+       (CI run); 8.53 ns at ss -40 C 1.14 V, unmet and listed (Crossings). Bench agree.
    * - L4
      - The loop deck's stops every 10 cycles left blips in the error at the T/50 step.
      - medium
-     - The tail was rerun at a 20 ps step and without stops (doc/runs.md). The stops moved no
+     - The tail was rerun at a 20 ps step and without stops (Runs outside CI). The stops moved no
        figure by more than 1.8 ps, and the step moved them by up to 20 ps at ff_cold 300 MHz, so
        the deck steps at 20 ps at 300 MHz and keeps T/50 at 600 MHz.
      - The loop bench prints wander_tail_ps and even_odd_ps: 6.8 to 9.7 ps of wander over the
@@ -185,7 +185,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        schematic) and the pump's reference copies its sources unit for unit (mismatch sigma
        0.57 of before). After extraction the mismatch part of the error at ss_hot fell from
        33.7 to 22.7 ps at most over seeds 1 and 2, not to half, and the nominal error rose to
-       74.1 ps against 60 (doc/runs.md, Loop under mismatch at ss_hot). Open in
+       74.1 ps against 60 (Runs outside CI, Loop under mismatch at ss_hot). Open in
        signoff/pending: static_phase_error, its mismatch row and l5_pump_mismatch. Bench loop
        with its ss_hot samples in CI.
    * - L6
@@ -194,15 +194,15 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - A defined DC state on every storage node.
      - Keepers on the pfd's and div8's storage nodes, and en low drives every node of the pfd.
        The pfd (8 input states) and div8 (input high and low) reach an operating point with
-       every node at a rail (schematic, doc/runs.md, Drawn detector and Clock path). The loop
+       every node at a rail (schematic, Runs outside CI, Drawn detector and Clock path). The loop
        and agree decks run with no node shunt; the loop bench's ss_hot samples in CI (seed 1)
-       and a run of seed 2 outside it (doc/runs.md, Loop under mismatch at ss_hot) cover it.
+       and a run of seed 2 outside it (Runs outside CI, Loop under mismatch at ss_hot) cover it.
    * - L7
      - The locked error alternates by 2.5 to 6 ps from cycle to cycle.
      - low
      - div8 and clkmon on their own buffer.
      - dewtap.spice hangs div8 and clkmon on an sg13g2_buf_1 from rxo. The loop bench's
-       even_odd_ps read -0.035 ps at tt 600 MHz in a design run (doc/runs.md, Clock path and
+       even_odd_ps read -0.035 ps at tt 600 MHz in a design run (Runs outside CI, Clock path and
        loop deck) and is printed at every corner in CI.
    * - L8
      - The receiver is rail-biased.
@@ -210,7 +210,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - Common mode vdd/2 +- 0.1 V and a third self-biased attempt.
      - The rx bench sweeps the common mode over vdd/2 +- 0.1 V of the corner's supply. The third
        self-biased receiver, with each tail gate set by its own pair's current, holds 49.7 to
-       51.8 % at every corner and at ss, -40 C, 1.14 V (schematic, doc/runs.md, Receiver, third
+       51.8 % at every corner and at ss, -40 C, 1.14 V (schematic, Runs outside CI, Receiver, third
        self-biased attempt) and is now the receiver. Bench rx at every corner in CI.
    * - L9
      - Power before the corrector is close to the limit.
@@ -218,7 +218,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - Power by block in the loop bench, blocks over budget trimmed first.
      - The loop bench prints power by block (P5). With the drawn pump and detector and vmon
        in, loop power at tt went from 2.564 mW to 2.226 mW after the cuts of P5 (design run,
-       doc/runs.md), under the limit; the corrector is not in yet.
+       Runs outside CI), under the limit; the corrector is not in yet.
    * - M1
      - A pre-trim on band 0 gave a code worth far less than 0.4 % of T.
      - high
@@ -232,7 +232,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - vmon's flags stop the lock count and count towards loss of lock.
      - Logic-bench case step_onto_pinning_band at every corner: vhigh reaches the logic and
        locked drops (model). vmon is built and in the analog top, and its bench holds its
-       set and clear levels at every corner (schematic, doc/runs.md, vmon at the corners); the
+       set and clear levels at every corner (schematic, Runs outside CI, vmon at the corners); the
        model carries its measured thresholds and the detector's measured offset, with which
        the tt case drops locked after 49 clk_ctl cycles and the ss_hot case after 41, against
        the bench's 40 (CI run, listed in signoff/pending under logic_bench).
@@ -283,7 +283,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        between the halves.
      - Row pfd_duty_balance (fb duty 30 and 70 %, 250 ps edges), extracted at every corner:
        5.13, 0.33 and 0.19 ps at ss_hot, tt and ff_cold against 10 (design run,
-       doc/runs.md, Detector redrawn with rising-edge storage). Loop rows static_phase_error
+       Runs outside CI, Detector redrawn with rising-edge storage). Loop rows static_phase_error
        and its mismatch row after extraction.
    * - P2
      - One mismatch sample at ss_hot never locks: its receiver hands the line a 56.5 % clock
@@ -298,7 +298,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - high
      - make loop and make bench build the C++ and the GDS first, and the main job runs one
        nominal loop at tt and 600 MHz.
-     - The two README commands on a fresh clone with an empty HOME (doc/runs.md, Main job on
+     - The two README commands on a fresh clone with an empty HOME (Runs outside CI, Main job on
        a fresh clone, 7 minutes).
    * - P4
      - vmon's pnp core has no reliable operating point.
@@ -357,7 +357,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - high
      - Budget 2.30 mW with the corrector, 2.10 before it; the cuts of P5.
      - Loop bench power by block. 2.226 mW at tt before the corrector in the design run
-       (doc/runs.md), met against 2.30 but over the 2.10 aimed at. The detector still draws
+       (Runs outside CI), met against 2.30 but over the 2.10 aimed at. The detector still draws
        0.47 mW at tt (216 fF of wire), against about 0.2 planned (signoff/pending pfd_power).
    * - P11
      - A loss of lock needs 64 comparisons, so a short input gap never drops locked.

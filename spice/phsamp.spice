@@ -7,9 +7,8 @@ Xfin_n fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 Xfin_p fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CLOCK PATHS
-* Five gates each against the one of the window delay. The extra gate delay is taken off
-* the RC delay, and since gates spread over the corners more than rppd and cap_cmim do, the
-* window half-width stays near 130 ps at every corner. Minimum inverters, because these
+* The first inverter of each path is also the window's undelayed racer, and the window flop is
+* clocked three gates later, once the mutex has settled. Minimum inverters, because these
 * nodes switch every cycle and only their delay is wanted.
 Xrc1 refb refc1 vdd vss phsamp_inv
 Xrc2 refc1 refc2 vdd vss phsamp_inv
@@ -49,11 +48,21 @@ Xdum1 frace vss vss dum1 dum1b vdd vss phsamp_flop
 Xdum2 frace vss vss dum2 dum2b vdd vss phsamp_flop
 
 * WINDOW
-* Each side samples the other input delayed by the window half-width, every period.
+* Each side races the other input, delayed by the window half-width, against its own input in
+* a mutex, and a flop clocked after both have arrived holds the winner for a period. Both
+* racers of a mutex start from the same input inverter, so the half-width is the RC's own
+* delay. A difference of RC and gate delays, as before, tracked only where gates and passives
+* moved together (74 ps with ss gates and bcs passives, over 178 ps with ff and wcs).
 Xfdel fbb fbw vdd vss phsamp_delay
 Xrdel refb refw vdd vss phsamp_delay
-Xwe win_early win_earlyb rwin fbw gate vdd vss sg13g2_dfrbp_1
-Xwl win_late win_lateb fwin refw gate vdd vss sg13g2_dfrbp_1
+Xme1 me1 fbw me2 vdd vss phsamp_nand   ; low when fb's delayed edge wins, early
+Xme2 me2 refc1 me1 vdd vss phsamp_nand
+Xml1 ml1 refw ml2 vdd vss phsamp_nand   ; low when ref's delayed edge wins, late
+Xml2 ml2 fbc1 ml1 vdd vss phsamp_nand
+Xde me2 dum_e vdd vss phsamp_inv   ; matches the flop's input on me1
+Xdl ml2 dum_l vdd vss phsamp_inv
+Xwe win_earlyb win_early rwin me1 gate vdd vss sg13g2_dfrbp_1
+Xwl win_lateb win_late fwin ml1 gate vdd vss sg13g2_dfrbp_1
 
 * OUTPUT SELECT
 Xme early race_early win_early mode vdd vss sg13g2_mux2_1
@@ -83,6 +92,12 @@ Xw_third third vss cparasitic c=2f
 Xw_first_fb first_fb vss cparasitic c=1f
 Xw_fbw fbw vss cparasitic c=1f
 Xw_refw refw vss cparasitic c=1f
+Xw_me1 me1 vss cparasitic c=1f
+Xw_me2 me2 vss cparasitic c=1f
+Xw_ml1 ml1 vss cparasitic c=1f
+Xw_ml2 ml2 vss cparasitic c=1f
+Xw_dum_e dum_e vss cparasitic c=0.3f
+Xw_dum_l dum_l vss cparasitic c=0.3f
 Xw_fb_won fb_won vss cparasitic c=1f
 Xw_ref_won ref_won vss cparasitic c=1f
 Xw_race_early race_early vss cparasitic c=1f
@@ -107,11 +122,19 @@ Xn out in vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 Xp out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends
 
-* Window delay from an inverted input to a true output. The RC of rppd and cap_cmim sets most
-* of it, because passives track across corners far better than gate delays do. The input
-* inverter drives R itself, so no gate of its own switches ahead of the RC.
+* Mutex half. A is the racer, B the other half's output.
+.subckt phsamp_nand y a b vdd vss
+Xpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; small, it drives its twin, a flop input and a dummy
+Xpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xna y a m vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xnb m b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xw_m m vss cparasitic c=0.2f
+.ends
+
+* Window delay from an inverted input to a true output. The input inverter drives R itself,
+* so its delay is common to both racers and only the RC of rppd and cap_cmim is left.
 .subckt phsamp_delay inb out vdd vss
-XR inb y vss rppd w=0.5u l=50u   ; 26 kohm, sets the half-width with C and the clock path
+XR inb y vss rppd w=0.5u l=25u   ; about 13 kohm, sets the half-width with C
 XC y vss cap_cmim w=1.85u l=1.85u   ; 5 fF, the rest of y's load is rppd's own
 Xrn out y vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; small, y slews slowly
 Xrp out y vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

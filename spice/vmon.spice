@@ -5,6 +5,9 @@
 * its own R2, so the sum is flat in temperature and scales as 1/rppd. The ladder below turns it
 * back into volts with rppd, so the sheet resistance cancels. A divider from vdd would move the
 * thresholds by 40 mV over the supply range.
+* b's R2 is 2 % shorter than a's. With equal R2s the legs sat equal while the pnps were off and
+* the amplifier had no input, so the core could rest there; now b sits below a and the
+* amplifier raises the current.
 XP1 a pg vdd vdd sg13_lv_pmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ long, so the legs match across their Vds
 XP2 b pg vdd vdd sg13_lv_pmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XP1
 XQ1 vss vss a pnpMPA a=2p p=6u $ one unit
@@ -16,7 +19,7 @@ XQ2e vss vss e2 pnpMPA a=2p p=6u $ unit of Q2
 XQ2f vss vss e2 pnpMPA a=2p p=6u $ unit of Q2
 XQ2g vss vss e2 pnpMPA a=2p p=6u $ unit of Q2
 XQ2h vss vss e2 pnpMPA a=2p p=6u $ unit of Q2
-XR1 b e2 vss rppd w=0.5u l=124u $ dVbe over R1, about 0.8 uA
+XR1 b e2 vss rppd w=0.5u l=118u $ dVbe over R1, about 0.85 uA, set for the flattest ladder over temperature
 XR2a1 a ra1 vss rppd w=0.5u l=135u $ R2, about 560 kohm in eight pieces
 XR2a2 ra1 ra2 vss rppd w=0.5u l=135u $ piece of R2
 XR2a3 ra2 ra3 vss rppd w=0.5u l=135u $ piece of R2
@@ -25,14 +28,14 @@ XR2a5 ra4 ra5 vss rppd w=0.5u l=135u $ piece of R2
 XR2a6 ra5 ra6 vss rppd w=0.5u l=135u $ piece of R2
 XR2a7 ra6 ra7 vss rppd w=0.5u l=135u $ piece of R2
 XR2a8 ra7 vss vss rppd w=0.5u l=135u $ piece of R2
-XR2b1 b rb1 vss rppd w=0.5u l=135u $ piece of R2
-XR2b2 rb1 rb2 vss rppd w=0.5u l=135u $ piece of R2
-XR2b3 rb2 rb3 vss rppd w=0.5u l=135u $ piece of R2
-XR2b4 rb3 rb4 vss rppd w=0.5u l=135u $ piece of R2
-XR2b5 rb4 rb5 vss rppd w=0.5u l=135u $ piece of R2
-XR2b6 rb5 rb6 vss rppd w=0.5u l=135u $ piece of R2
-XR2b7 rb6 rb7 vss rppd w=0.5u l=135u $ piece of R2
-XR2b8 rb7 vss vss rppd w=0.5u l=135u $ piece of R2
+XR2b1 b rb1 vss rppd w=0.5u l=132.3u $ 2 % short of XR2a, so b sits below a while the pnps are off
+XR2b2 rb1 rb2 vss rppd w=0.5u l=132.3u $ piece of R2
+XR2b3 rb2 rb3 vss rppd w=0.5u l=132.3u $ piece of R2
+XR2b4 rb3 rb4 vss rppd w=0.5u l=132.3u $ piece of R2
+XR2b5 rb4 rb5 vss rppd w=0.5u l=132.3u $ piece of R2
+XR2b6 rb5 rb6 vss rppd w=0.5u l=132.3u $ piece of R2
+XR2b7 rb6 rb7 vss rppd w=0.5u l=132.3u $ piece of R2
+XR2b8 rb7 vss vss rppd w=0.5u l=132.3u $ piece of R2
 
 * LOOP AMPLIFIER
 * Non-inverting input on b, so more leg current raises b over a and lifts pg.
@@ -48,22 +51,23 @@ XPB nb pg vdd vdd sg13_lv_pmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a
 XNB nb nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode for the tails, as XNT
 
 * START-UP
-* With no current nb is low, su floats up through the weak pull-up and XNK pulls pg down.
-XPU su vss vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, well under the sense current
-XNS su nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds su low once the reference runs
+* XNS senses the ladder's top rather than the tail bias, which reached XNS's threshold at a few
+* percent of the working current, long before the pnps conduct.
+XPU su vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, well under the sense current at the working point
+XNS su high_set vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds su low once the ladder runs
 XNK1 pg su kn vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stacked and long, so its leakage when hot puts no offset on the amplifier
 XNK2 kn su vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNK1
 
 * THRESHOLD LADDER
-* Taps from the bottom: 0.32 and 0.33 V for vlow, 0.82 and 0.83 V for vhigh.
-XP3 t83 pg vdd vdd sg13_lv_pmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of a leg
-XRL1 t83 t82 vss rppd w=0.5u l=8.96u $ 10 mV of hysteresis
-XRL2 t82 rl1 vss rppd w=0.5u l=146.6u $ 0.33 to 0.82 V in three pieces
-XRL3 rl1 rl2 vss rppd w=0.5u l=146.6u $ piece of XRL2
-XRL4 rl2 t33 vss rppd w=0.5u l=146.6u $ piece of XRL2
-XRL5 t33 t32 vss rppd w=0.5u l=8.96u $ 10 mV of hysteresis
-XRL6 t32 rl3 vss rppd w=0.5u l=143.4u $ 0 to 0.32 V in two pieces
-XRL7 rl3 vss vss rppd w=0.5u l=143.4u $ piece of XRL6
+* Taps from the bottom: 0.340 and 0.343 V for vlow, 0.810 and 0.813 V for vhigh.
+XP3 high_set pg vdd vdd sg13_lv_pmos w=8u l=3u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of a leg
+XRL1 high_set high_clear vss rppd w=0.5u l=2.585u $ 3 mV of hysteresis
+XRL2 high_clear rl1 vss rppd w=0.5u l=134.13u $ 0.343 to 0.810 V in three pieces
+XRL3 rl1 rl2 vss rppd w=0.5u l=134.13u $ piece of XRL2
+XRL4 rl2 low_clear vss rppd w=0.5u l=134.13u $ piece of XRL2
+XRL5 low_clear low_set vss rppd w=0.5u l=2.585u $ 3 mV of hysteresis
+XRL6 low_set rl3 vss rppd w=0.5u l=146.48u $ 0 to 0.340 V in two pieces
+XRL7 rl3 vss vss rppd w=0.5u l=146.48u $ piece of XRL6
 
 * HIGH COMPARATOR
 * vctrl sees only this gate and that of XLI, and nothing is clocked, so no charge is kicked
@@ -84,10 +88,10 @@ XH4P vhigh hb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * Transmission gates, because at 0.83 V and 1.14 V neither device alone is well on. The cap
 * holds refh while the gates switch. Without it their charge lifted refh by 10 mV just as vhigh
 * rose, and vhigh chattered at ss_hot.
-XHS1N refh hb t83 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch, least charge on refh
-XHS1P refh vhigh t83 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
-XHS2N refh vhigh t82 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
-XHS2P refh hb t82 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
+XHS1N refh hb high_set vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch, least charge on refh
+XHS1P refh vhigh high_set vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
+XHS2N refh vhigh high_clear vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
+XHS2P refh hb high_clear vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
 XCH refh vss cap_cmim w=8u l=8u $ about 100 fF
 
 * LOW COMPARATOR
@@ -104,8 +108,8 @@ XL4N lb vlow vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XL4P lb vlow vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the n width for a mid trip point
 
 * LOW HYSTERESIS
-XLS1 refl lb t32 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch, n alone passes 0.33 V
-XLS2 refl vlow t33 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
+XLS1 refl lb low_set vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch, n alone passes 0.34 V
+XLS2 refl vlow low_clear vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
 XCL refl vss cap_cmim w=8u l=8u $ about 100 fF, as at refh
 
 * WIRE LOADS
@@ -118,10 +122,10 @@ XW6 tail vss cparasitic c=1f
 XW7 nb vss cparasitic c=3f
 XW8 su vss cparasitic c=1f
 XW26 kn vss cparasitic c=0.5f
-XW9 t83 vss cparasitic c=2f
-XW10 t82 vss cparasitic c=1f
-XW11 t33 vss cparasitic c=1f
-XW12 t32 vss cparasitic c=1f
+XW9 high_set vss cparasitic c=2f
+XW10 high_clear vss cparasitic c=1f
+XW11 low_clear vss cparasitic c=1f
+XW12 low_set vss cparasitic c=1f
 XW13 refh vss cparasitic c=1f
 XW14 refl vss cparasitic c=1f
 XW15 ho vss cparasitic c=1f

@@ -3,7 +3,7 @@
 module reset_tb;
 
   localparam int RESET_CYCLES  = 6;
-  localparam int QUIET_CYCLES  = 320;  // long enough for the sequencer to reach locked
+  localparam int QUIET_CYCLES  = 400;  // long enough for the sequencer to reach locked
   localparam int CAL_FAIL_WAIT = 300;  // pre-trim, lock flush and 128 cycles of late, with margin
   localparam int STATES        = 16;
 

@@ -26,11 +26,11 @@ the lock point or the transistors' corner.
 
 The logic `dewtap_ctrl` (rtl/, clocked by clk_ctl) starts and calibrates the loop: bias settle,
 a binary band search with the race detector, a duty pre-trim on the kept band at vpre, lock, a
-final duty trim, and loss-of-lock supervision with restart (doc/logic.md). An event-driven C++
+final duty trim, and loss-of-lock supervision with restart (Control logic). An event-driven C++
 model of the loop runs around the Verilated logic. Its line, pump, bias and noise parameters
 are measured from the transistor blocks at the corner, including the detector and pump's charge
 balance, vmon's thresholds, the lock window and clkmon's timeout; only those of the corrector
-are the plan's until its cells exist (doc/model.md, doc/characterisation.md). It gives the KT, lock
+are the plan's until its cells exist (Loop model, Block characterisation for the loop model). It gives the KT, lock
 time and random-jitter rows, and its self-checking bench closes the logic's loops.
 
 The pump and the detector are drawn (layout/, one KLayout script a block from the kit's PCells
@@ -84,7 +84,7 @@ The drawn blocks pass their own configurations: `signoff run signoff/pfd.toml` (
 pex, pfd_gain_extracted 101.5 to 102.2 %) and `signoff run signoff/cp.toml` (drc, lvs, pex,
 cp_mismatch_extracted 2.27 % at ss_hot, and the planted missing contact caught by lvs). The
 pfd is 2,321 um2 with 216 fF of wiring and the cp 4,402 um2 as drawn (design runs of the same
-scripts, doc/runs.md).
+scripts, Runs outside CI).
 
 The detector was redrawn so that its balance follows the rising edges alone: a clocked keeper
 holds each stored node through the low phase, and the two halves are exact mirror images with
@@ -95,7 +95,7 @@ and its shortest pulse is 356 ps at ss_hot against 590. The loop's static phase 
 which the model bench measures on the loop's own edges (-35, -52 and -19 ps at tt, ss_hot and
 ff_cold), while the detector's own balance is 1 to 2 ps. One mismatch sample at ss_hot still
 never settles, its error swinging over 130 ps (the receiver and line duty case of design review P2), and two samples of ten in
-other seeds outside CI read 60.2 and 75.1 ps (doc/runs.md, Loop under mismatch at ss_hot on the
+other seeds outside CI read 60.2 and 75.1 ps (Runs outside CI, Loop under mismatch at ss_hot on the
 redrawn detector).
 
 Loop power by block at 600 MHz, locked, logic excluded (mW, extracted pump and detector, the
@@ -137,7 +137,7 @@ the last 20 cycles.
 The model's lock time covers the whole start-up from reset release (bias, band search, duty
 pre-trim, lock and final trim) through the Verilated logic, worst over 300, 450 and 600 MHz and
 40, 50 and 60 % input. Its random jitter is an estimate from .noise and impulse sensitivities
-of the blocks, carried through the loop's transfers (doc/characterisation.md), not from a noisy
+of the blocks, carried through the loop's transfers (Block characterisation for the loop model), not from a noisy
 transient; vcbias's voltage noise, on its own flat path after the control node, is the largest
 share. The dca and the duty detector are not built, so the model carries the plan's values for
 them, and no transistor duty figure exists yet.
@@ -147,7 +147,7 @@ corner, because the line reaches them and the logic has no frequency reference, 
 step from 300 to 600 or 520 MHz drops locked after 10.5 clk_ctl cycles against 8, and at tt and
 ss_hot the step onto a pinning band drops locked after 49 and 41 clk_ctl cycles against 40,
 because vmon's measured high threshold sits 28 to 34 mV above the plan's. Each block's own rows
-are in doc/datasheet.md, and the crossings in doc/crossings.md.
+are in the datasheet, and the crossings in the note Crossings.
 
 ## Set-up and use
 
@@ -160,14 +160,14 @@ top, cp and pfd), followed by the list of open items.
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-The main job took about 7 minutes on a fresh clone (doc/runs.md, Main job on a fresh clone). It
+The main job took about 7 minutes on a fresh clone (Runs outside CI, Main job on a fresh clone). It
 prints the loop's figures, locked, spe_ps, power_mw, power by block and lock_cycles among them,
 and exits non-zero when the run misses a row at that corner.
 
 `make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
 runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in
-doc/plots. Runs outside CI (the crossings, the loop's tail) are recorded in doc/runs.md and
-doc/crossings.md with their commands.
+doc/plots. Runs outside CI (the crossings, the loop's tail) are recorded with their commands in the notes Runs outside
+CI and Crossings.
 
 The project needs `signoff`, the sign-off command installed on these machines with ngspice and
 the kit. Only its last line, SIGNOFF PASS, is a sign-off. Until every row is met it ends in

@@ -3,7 +3,9 @@
 The three sign-off corners pair slow silicon with heat and fast silicon with cold, and each
 pairs the passives with the transistors so that their drifts cancel. The specification's
 ranges also allow the crossings below, where they add up. We ran each block's shortest bench
-once at each of them, outside CI, on the schematic.
+once at each of them, outside CI. The first runs were on schematic cells, before the pump and
+the detector were drawn. The latest run simulates the drawn pump and detector from their
+extracted netlists.
 
 | crossing | process | vdd (V) | temp (C) | rppd, cap_cmim, hbt |
 |---|---|---|---|---|
@@ -18,6 +20,155 @@ accepts a corner without res, cap or hbt keys and then loads the kit's typical s
 configuration there and would hold every row at these corners. A bench runs at a crossing as
 
     signoff sim benches/crossings.toml BENCH --corner ss_cold --out build/cross/NAME
+
+## Blocks on the drawn pump and detector
+
+    signoff sim benches/crossings.toml pfd cp div8 clkmon tapbuf harmdet bias vcbias \
+        --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 2 --out build/cross/blocks
+
+This ran on 23 December 2026 on the cells of commit 7545a21, with the GDS of the pump and the
+detector as built from the unchanged layout scripts of that commit. It took 21.5 CPU minutes
+(10.8 minutes on two threads). Since the first runs the pump and the detector have been drawn,
+the detector redrawn with rising-edge storage, div8 given keepers on its storage nodes, and
+phsamp, harmdet and tapbuf cut for power. bias (with its en switch) and vcbias are those of the
+later runs below.
+
+The pfd and cp rows are extracted. Their benches simulate the Magic netlists of the drawn
+detector and pump (capacitance only), and bias, vcbias and the kit's buffers in those benches
+are schematics. Every other row is schematic. signoff prints every row as "on the schematic",
+because each of these benches holds some block without a layout.
+
+| row | source | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| pfd_dead_zone | extracted | <= 0 ps | 0 | 0 | 0 | 0 |
+| pfd_asymmetry | extracted | -20 to 20 ps | 0.964 | 1.21 | 1.83 | 0.975 |
+| pfd_duty_balance | extracted | <= 10 ps | 4.71 | 0.160 | 5.10 | 0.194 |
+| pfd_reset_pulse | extracted | <= 400 ps | 342.7 | 227.2 | 356.6 | 180.6 |
+| pfd_gain | extracted | 95 to 105 % | 101.0 | 103.1 | 101.9 | 101.7 |
+| pfd_peak | extracted | >= 95 % of vdd | 102.6 | 101.3 | 101.7 | 101.6 |
+| pfd_drive_skew | extracted | <= 15 ps | 11.1 | 8.38 | 7.45 | 4.32 |
+| pfd_wake_order | extracted | >= 1 | 1 | 1 | 1 | 1 |
+| cp_mismatch | extracted | <= 5 % | 2.10 | 3.64 | 1.64 | 1.47 |
+| cp_alpha | extracted | 0.55 to 0.80 | 0.607 | 0.690 | 0.636 | 0.706 |
+| cp_charge_per_cycle | extracted | -1 to 1 fC | -0.525 | **-1.49** | -0.943 | -0.503 |
+| cp_leak_off | extracted | <= 5 nA | **5.45** | 0.325 | 0.226 | 0.0706 |
+| cp_preset_settle | extracted | <= 107 ns | 78.0 | 63.6 | 59.1 | 74.3 |
+| bias_starts | schematic | >= 1 | 1 | 1 | 1 | 1 |
+| bias_settle | schematic | <= 107 ns | 30.0 | 31.0 | 47.6 | 49.3 |
+| bias_ifloor | schematic | 12 to 19 uA | **11.0** | **19.6** | **20.6** | **11.3** |
+| bias_ifloor_headroom | schematic | <= 5 % | 4.46 | 3.05 | 3.04 | 3.59 |
+| bias_vpre | schematic | 0.70 to 0.80 V | 0.710 | 0.711 | 0.709 | 0.786 |
+| bias_power | schematic | <= 50 uW | 33.8 | 47.0 | **50.1** | 38.7 |
+| bias_off_current | schematic | <= 200 nA | 0.48 | 103.6 | 5.32 | 11.0 |
+| vcbias_v0 | schematic | <= 0.33 V | 0.319 | 0.109 | 0.204 | 0.228 |
+| vcbias_linearity | schematic | <= 2 % of span | 0.450 | 0.465 | 1.03 | 0.528 |
+| vcbias_step_settle | schematic | <= 7 ns | **8.53** | 4.53 | 5.48 | 4.83 |
+| div8_ratio_300 | schematic | 7.99 to 8.01 | 8.00 | 8.00 | 8.00 | 8.00 |
+| div8_ratio_600 | schematic | 7.99 to 8.01 | 8.00 | 8.00 | 8.00 | 8.00 |
+| div8_pass | schematic | >= 4 | 4 | 4 | 4 | 4 |
+| clkmon_timeout_min | schematic | >= 6.7 ns | 10.7 | 10.3 | 8.79 | 11.7 |
+| clkmon_timeout_max | schematic | <= 15 ns | 10.7 | 10.3 | 8.87 | 11.7 |
+| clkmon_recovery | schematic | <= 2 ns | 0.759 | 0.472 | 0.733 | 0.381 |
+| clkmon_quiet_300 | schematic | <= 10 % of vdd | 0.0019 | 0.0039 | 0.0025 | 0.0015 |
+| clkmon_quiet_600 | schematic | <= 10 % of vdd | 0.0013 | 0.0039 | 0.0018 | 0.0015 |
+| tapbuf_edge | schematic | <= 100 ps | 78.6 | 57.1 | 80.3 | 47.6 |
+| harmdet_lock_margin | schematic | >= 60 mV | 119.6 | 127.0 | 132.7 | 149.5 |
+| harmdet_harmonic_margin | schematic | >= 60 mV | 166.7 | 151.3 | 154.0 | 163.7 |
+
+Figures in bold miss their row, and every other figure meets it. pfd_reset_pulse is judged at
+ss_hot only and is given here for reference. The redrawn detector finds its operating point and
+meets every row at ss_cold, where the first run of the schematic detector found none. The cuts
+left harmdet with at least 119.6 mV of margin and tapbuf with edges of 80.3 ps at most.
+
+### Causes of the misses
+
+Each cause below was found from a copy of the run's deck, rerun by hand in its folder under
+build/cross/diag with `SPICE_USERINIT_DIR=build/cross/blocks/spice ngspice -b run.sp`. The
+copies run the DC part of the pump deck, one pump burst at vctrl = 0.80 V, or the vcbias deck
+with other step points.
+
+- **cp_leak_off at ss_cold (5.45 nA) comes from the bench, not from the pump.** At ss_cold every
+  operating point and DC sweep of the cp bench converges only by ngspice's transient fallback,
+  and no other bench or crossing needs it. The bench's second pump, which measures the preset,
+  holds en low and has its preset off at time 0, so its output vc2 has no DC path, and at -40 C
+  gmin and source stepping no longer find a solution. Each sweep then starts from a transient
+  solution that leaves a residue at its first point. The en-low sweep with down held reads
+  5.45 nA against the en-high sweep at 0.35 V and below 0.005 nA at every point from 0.40 to
+  0.80 V.
+  With a 1 Tohm path from vc2 to 0.35 V the residue moved to 0.50 V (1.41 nA). With the second
+  pump left out no fallback was needed, and the row read 0.0033 nA. The same residue fits the
+  earlier figures of 14.3 and 45.9 nA, which moved with a bias change that moved the floor
+  current by only 0.4 %. The residue also puts the up current at 0.35 V 1.2 % low at ss_cold,
+  which does not reach cp_mismatch, whose worst point there is 0.55 V. The bench was then
+  mended: the second pump holds its preset on through the DC sweeps and is released for the
+  transient. Rerun as `signoff sim benches/crossings.toml cp --corner ss_cold,tt,ss_hot,ff_cold
+  -j 2 --out build/lead/cp_fix`, cp_leak_off reads 0.0033 nA at ss_cold with no transient
+  fallback, and 0.017, 0.226 and 0.071 nA at tt, ss_hot and ff_cold; the row is as it was.
+- **cp_charge_per_cycle at ff_hot_low (-1.49 fC) comes from the replica amplifier at the top of
+  the window.** The worst level is vctrl = 0.80 V, and there vrep idles at 0.762 V, 38 mV below
+  vctrl, because at 1.14 V the amplifier cannot follow that high. The idle branches park the
+  source and sink drains (sp, sn) at the wrong level, so on each pulse the up source spends
+  charge lifting sp, and the sink draws extra charge from vctrl to lift sn. Up pulses alone gave
+  +3.22 fC, which is 98 ps of the DC up current (32.7 uA), and down pulses alone -5.04 fC, which
+  is 148 ps of the DC down current (33.9 uA). With vrep forced to vctrl inside a copy of the
+  extracted pump the burst gave -0.48 fC, the level of the sign-off corners (-0.54 to -0.64 fC
+  extracted). The same burst at ss_bcs, also at 1.14 V, has vrep 34 mV low and reads -0.94 fC,
+  just inside the row, and at ff_wcs (1.26 V) vrep is 10 mV low and the burst reads -0.50 fC.
+  The static down excess of 1.2 uA at 0.80 V gives only about 0.18 fC over the 150 ps pulses. A
+  mend needs an amplifier that reaches 0.80 V at 1.14 V.
+- **vcbias_step_settle at ss_cold (8.53 ns).** The worst point is the 0.35 V step. vcbias is
+  unchanged and so is the figure. V0 is 0.319 V at ss_cold, so Iref at 0.35 V is only 5.78 uA,
+  against 12.7 to 22.4 uA at the other crossings, whose 0.35 V steps settle in 4.53 to 5.48 ns.
+  A copy of the deck with steps at 0.35, 0.40 and 0.45 V at ss_cold gave 8.53, 5.98 and 5.08 ns
+  (Iref 5.78, 9.16 and 12.3 uA), and the bench's own 0.55 and 0.78 V steps settle in 4.08 and
+  3.03 ns. The settling follows the current at the step point, and at ss_cold the row is met
+  from 0.40 V up.
+- **bias_ifloor at every crossing and bias_power at ss_bcs.** bias is unchanged, and the figures
+  are those of the mended bias below. The floor current is proportional to absolute temperature
+  over rppd and spreads from 11.0 to 20.6 uA (1.88 to 1), where the row allows 1.58 to 1.
+
+### Not in this run
+
+rx, the line (line, linecont and quad), vmon, phsamp, the model bench and the loop deck are
+being changed, and they follow once their changes land, as do the kt, agree and op benches.
+Their crossing figures are still those of the first runs below, on the earlier cells, and the
+model bench has never run at the crossings.
+
+### Loop and model, commands for the next run
+
+The loop deck starts on a fixed band, `band = {fref_mhz > 450 ? 1 : 5}`, and sets the three
+band bits from it in .param expressions alone. signoff writes each `--at NAME=VALUE` as a
+.param after the deck, and the last .param wins, so `--at band=2` reaches the bits. A small
+ngspice deck with the same expressions (build/cross/paramcheck/p.sp) gave bits 0, 1, 0 for
+band=2 and band 5 for fref_mhz=300 alone. At ff_hot_low and 600 MHz the deck must start on band
+2, because band 1 is shorter than T there even at 0.35 V. The other crossings keep the deck's
+own bands. The loop then runs as
+
+    signoff sim benches/crossings.toml loop --corner ss_cold,ss_bcs,ff_wcs --samples 0 \
+        --at fref_mhz=600,300 -j 2 --out build/cross/loop
+    signoff sim benches/crossings.toml loop --corner ff_hot_low --samples 0 \
+        --at fref_mhz=600 --at band=2 -j 1 --out build/cross/loop600_ff_hot_low_band2
+    signoff sim benches/crossings.toml loop --corner ff_hot_low --samples 0 \
+        --at fref_mhz=300 -j 1 --out build/cross/loop300_ff_hot_low
+
+and the model bench as
+
+    signoff sim benches/crossings.toml model --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+        -j 2 --out build/cross/model
+
+The bands above were chosen on the line of the first runs. The preset band must delay more
+than T at 0.35 V and less than T at vpre, so that the loop starts early and can lock inside the
+window. If the new line moves either delay past T, the band must be chosen again from the line
+bench at that crossing. This holds for band 5 at 300 MHz too, which ended at 0.357 V at
+ff_hot_low in the first runs.
+
+The model bench picks its bands from its own line measurement and needs no preset. It reads
+phsamp's window edges with fb starting 80 ps off ref, and it stops when a flag is already high
+at the first error or never rises. With the window of the cut phsamp (74 and 72 ps with ss
+transistors and bcs passives, no flag up to 178 ps with ff transistors and wcs passives) it can
+be expected to stop at ss_bcs and ff_wcs until the window detector is redesigned.
+
+The sections that follow hold the first runs, on the cells before these changes.
 
 ## Blocks without the line
 
@@ -188,7 +339,7 @@ At 300 MHz band 5 holds ff_hot_low with vctrl at 0.357 V, just inside the window
 the tail shows a clean alternation of 2.4 ps and no step at the stops, so the jumps of +5 to
 +8 ps at every tenth cycle that the design review reported for this case do not appear with
 the capped step. The even-odd part of the error is 1.7 to 4.2 ps at every crossing, as at the
-sign-off corners (doc/runs.md).
+sign-off corners (Runs outside CI).
 
 ## Mends and causes
 
@@ -240,7 +391,7 @@ sign-off corners (doc/runs.md).
   that static mismatch gives about 0.15 fC, and the rest has not been broken down. This was not
   mended.
 
-## Open points
+## Open points of the first runs
 
 - bias_ifloor misses at every crossing (11.0 to 20.6 uA) and bias_power at ss_bcs (50.1 uW),
   because the floor current is proportional to absolute temperature over rppd.
@@ -253,7 +404,7 @@ sign-off corners (doc/runs.md).
 - The loop deck's fixed preset band cannot lock at ff_hot_low and 600 MHz. It locks from the
   next band, which the band search would pick.
 
-## Not run
+## Not run in the first runs
 
 - The kt bench, which no row uses.
 - Mismatch samples, which no crossing row asks for.

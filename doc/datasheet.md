@@ -37,22 +37,22 @@ Figures name the run that made them and say whether they come from the schematic
 
 | cell | function | status |
 |---|---|---|
-| rx | self-biased complementary pairs with cross-coupled squaring | third design, self-biased; 49.7 to 51.8 % duty over vdd/2 +- 0.1 V common mode at every corner and at ss, -40 C, 1.14 V (schematic, doc/runs.md, Receiver, third self-biased attempt) |
+| rx | self-biased complementary pairs with cross-coupled squaring | third design, self-biased; 49.7 to 51.8 % duty over vdd/2 +- 0.1 V common mode at every corner and at ss, -40 C, 1.14 V (schematic, Runs outside CI, Receiver, third self-biased attempt) |
 | gatesync | two falling-edge flops from gate to the clock-gating cell | first cut, kit cells |
 | stage | two starved inverters, 3-bit transmission-gate cap_cmim band on each output | first cut |
 | vcbias | linear V-to-I on rppd, starving references at 2 Iref and Iref from their own legs, pump references | second cut, settles a 20 mV step within 7 ns |
 | line | stages 0 to 4, a dummy stage, vcbias and dummy tap loads (level) | first cut |
-| pfd | tri-state detector, own single-phase halves whose stored nodes a clocked keeper holds through the low phase, NAND-chain reset between mirror-image halves, en retimed by ref | drawn (layout/pfd.py, every track named by hand): 2,321 um2 and 216 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/pfd.toml` in the CI run named below, doc/runs.md, Detector redrawn with rising-edge storage) |
-| cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/cp.toml` in the CI run named below, doc/runs.md, Drawn pump) |
+| pfd | tri-state detector, own single-phase halves whose stored nodes a clocked keeper holds through the low phase, NAND-chain reset between mirror-image halves, en retimed by ref | drawn (layout/pfd.py, every track named by hand): 2,321 um2 and 216 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/pfd.toml` in the CI run named below, Runs outside CI, Detector redrawn with rising-edge storage) |
+| cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/cp.toml` in the CI run named below, Runs outside CI, Drawn pump) |
 | bias | beta multiplier on rppd with start-up, ifloor and vpre, core opened with en low | first cut |
 | phsamp | race detector and window detector, race clocks gated by mode | second cut, cut for power (0.108 mW at tt in the loop) |
 | harmdet | ref-to-tap SR latch, RC average against 3/8 vdd | second cut, cut for power (0.083 mW at tt in the loop) |
 | clkmon | retriggerable missing-clock detector | first cut |
 | div8 | TSPC divide-by-8 | first cut |
 | tapbuf | tapered inverter chain onto 300 fF | second cut, lighter taper (edge 94.7 ps at ss_hot against 100) |
-| vmon | window monitor on vctrl: two comparators against a pnp-referenced rppd ladder, hysteresis outside the window | first cut; sets at 0.828 to 0.838 V and 0.317 to 0.321 V, clears at 0.813 to 0.823 V and 0.332 to 0.335 V, 9.4 to 13.5 uW over the three corners (schematic, doc/runs.md, vmon at the corners) |
+| vmon | window monitor on vctrl: two comparators against a pnp-referenced rppd ladder, hysteresis outside the window | first cut; sets at 0.828 to 0.838 V and 0.317 to 0.321 V, clears at 0.813 to 0.823 V and 0.332 to 0.335 V, 9.4 to 13.5 uW over the three corners (schematic, Runs outside CI, vmon at the corners) |
 | dca, dutydet, sacmp | duty-cycle corrector, detector, comparator | not built |
-| dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,662 um2 at 46 % utilisation, 5,918 instances with tap and fill cells; setup slack 1.41 ns slow and 2.12 ns fast, hold slack 0.317 and 0.078 ns at 75 MHz with a 5 % derate (bench flow, run recorded in doc/runs.md, Logic flow, bench run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
+| dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,662 um2 at 46 % utilisation, 5,918 instances with tap and fill cells; setup slack 1.41 ns slow and 2.12 ns fast, hold slack 0.317 and 0.078 ns at 75 MHz with a 5 % derate (bench flow, run recorded in Runs outside CI, Logic flow, bench run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
 
 ## Specification rows
 
@@ -75,7 +75,7 @@ figures.
   300 MHz) over every band and lock point from 300 to 600 MHz.
 - The model's added random jitter at the tap at 600 MHz is 1.78 ps rms at tt, of which
   vcbias's voltage noise on the control path gives 1.60, the stages 0.76, the pump 0.15 and the
-  bias reference 0.05 ps (design run of the model bench, doc/runs.md, Model bench on the
+  bias reference 0.05 ps (design run of the model bench, Runs outside CI, Model bench on the
   redrawn detector). Input jitter is left out, because the tap follows it, and the receiver's
   share is the plan's 1.5 ps budget rather than a simulation.
 
@@ -226,7 +226,7 @@ the whole CI run 33 minutes; the README gives the time of each configuration.
 - The static phase error is 36.7 to 48.7 ps at the corners, mostly the pump's net charge at
   zero error; the detector's own balance is 1 to 2 ps. One ss_hot mismatch sample never settles
   (the receiver and line duty case of design review P2), and two samples of ten in other seeds
-  read 60.2 and 75.1 ps (doc/runs.md, Loop under mismatch at ss_hot on the redrawn detector).
+  read 60.2 and 75.1 ps (Runs outside CI, Loop under mismatch at ss_hot on the redrawn detector).
 - 200 and 700 MHz inputs lock, because the line reaches them and the logic has no frequency
   reference (design review N2).
 - vcbias draws 0.237 mW at tt and cp 0.078 mW, over their shared 0.15 mW budget, and the
@@ -234,4 +234,4 @@ the whole CI run 33 minutes; the README gives the time of each configuration.
   leaves 0.27 mW for the corrector, more than its 0.2 mW plan, but not the 2.10 mW planned
   before it.
 - At the crossings, bias_ifloor, cp_charge_per_cycle, cp_leak_off, vcbias_step_settle and the
-  phsamp window miss their rows (doc/crossings.md), and stand in signoff/pending.
+  phsamp window miss their rows (Crossings), and stand in signoff/pending.

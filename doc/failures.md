@@ -30,6 +30,34 @@ they say so.
   squaring inverter's trip point sat off the output's mid-level. Fix: a second receiver with
   swapped inputs and a cross-coupled pair between the two squaring inverters.
 
+- **One receiver sample put out 58.3 % duty at ss_hot.** The squaring inverter took the output
+  from o's own rise and fall, and o slews slowly (310 to 370 ps from 20 to 80 %) between two
+  mirrors whose mismatch sets its up and down currents. Its rise and fall then reach a fixed
+  level at different delays: o alone read 46.5 to 55.7 % over ten samples at ss_hot, and out
+  46.3 to 54.9 %. Runs with mismatch on one group of devices at a time put almost all of it in
+  the input pairs and the mirror loads. The cross-coupled squaring pair switches late in o's
+  edge and did not remove it. Fix: out is set by a pulse taken early in the rise of o and reset
+  by one taken early in the rise of ob, through a NAND latch and the cross-coupled squaring, so
+  only two matched rising edges set the duty. The first stage and its tail sense devices are at
+  four times their area, and the sense resistors are 15 % shorter for faster edges on o. CI's
+  ten samples at ss_hot read 46.9 to 52.6 %.
+- **Larger devices alone were not enough.** The first stage at four times its area left 48.6 to
+  53.4 %, and at nine times 44.5 to 57.3 %, because its slower edges on o gave the mismatch more
+  time to act (design runs at ss_hot, vdd/2, ten samples).
+- **A level latch on trip-high detectors of o and ob was not good enough.** It needs the falling
+  receiver to release its input before the rising one sets it, and a sample whose o fell 50 ps
+  late took its falling edge from o again (53.1 to 54.7 %). Edge-triggered pulses replaced it.
+- **A NAND latch's output rises one gate before its other output falls.** The cross-coupled
+  squaring averaged most of this but left 17 ps at ss_hot (51.0 %). A 2.5 um output NMOS takes up
+  the late fall, and the duty reads 49.8 to 50.0 % at every corner.
+- **One sample of another draw still reads 55.9 %.** With --seed 1 (outside CI), sample 10007
+  reads 54.9 to 55.9 %, led by the NMOS input pair and the NMOS mirror loads (51.5 and 51.8 %
+  each alone). NMOS loads at four times their area read 55.8 % on it, and a 6 um NMOS pair
+  56.9 %. Not fixed (signoff/pending rx_duty_seed1).
+- **The receiver is slower and draws more.** Delay 776 ps at tt and 1013 ps at ss_hot, against
+  511 and 658, and 0.365 mW at tt against 0.257 (0.443 mW at ff_cold, under the 0.45 mW row). ref
+  and fb both follow the receiver, so the loop does not see the delay.
+
 ## Tap buffer
 
 - **A wide single-finger PMOS gave no faster rise.** At 28 um the model gives 3.25 mA in one
@@ -61,6 +89,37 @@ they say so.
   ss_hot, the line drew up to 1.06 mW, and the gain near vpre fell to a sixth. The band
   capacitors behind their transmission gates lag the node (50 to 90 ps) and carry memory
   across short pulses. The stage was not adopted.
+
+- **The line remembered the phase before each edge.** At the continuous lock point (600 MHz,
+  band 1, vctrl where a 50 % clock's rising edge takes T from ref to fb) a 56 % input moved the
+  rising edge 60 ps early at tt and 71 ps at ss_hot (148 ps in a mismatch sample), and a 44 %
+  input left fb at 31.8 and 29.4 %. Each starved node's pull-up has a slow tail: the starving
+  PMOS leaves saturation near vdd, and the band capacitor charges late, because both devices of
+  its transmission gate are near threshold at mid-rail (k10 lagged mid by 0.3 V at the
+  crossing). A phase shorter than about 45 % of T ends before the tail settles, so the next edge
+  starts nearer its threshold and comes early, and every stage has a duty gain above 1 (6 points
+  in gave 12 to 13 at fb). Fix: the band-0 capacitor, the one band 1 runs on, hangs between the
+  node and an NMOS to vss, which always has full gate drive, and an idle one is shorted across.
+  fb now stays within 35.4 to 55.0 % at tt and 36.7 to 58.7 % in five samples at ss_hot, and
+  line_short_pulse_60 and line_pretrim_switching_300 are met. The rising edge still moves by
+  20.7 to 31.4 ps for a 56 % input, against 10, and a 44 % input leaves 31.6 % at ff_cold
+  (signoff/pending).
+- **Swing finishers removed the memory but cost too much.** Self-timed finishers on each node
+  (a local inverter opens them, the next node closes them) cut the move to 8 to 17 ps at tt, but
+  drew 0.19 mA more. On the pull-ups alone they gave 9.1 ps at tt and 14.7 ps at ss_hot for
+  0.145 mA more, and band 1's lock point at ss_hot moved to 0.832 V, outside the window. A
+  finisher gated by the stage input fought the starving device while the slow input passed
+  mid-rail, and the delay rose from 1.69 to 2.35 ns. None was adopted.
+- **Wider band-0 transmission gates moved band 1 out of reach.** At four times their width the
+  move fell to 36 ps at tt, but at ss_hot band 1 no longer reached T at 0.9 V, because a stronger
+  switch uncovers the most capacitance where the gate was weakest.
+- **Rebalancing the starving devices traded one duty for the other.** N1s at 3.3 and 3.6 um, or
+  N1s and P2s 1.1 and 1.2 times wider, moved fb at 50 % by up to 14 points for a 12 % change in
+  width, and no setting held both 44 and 56 %. Starving devices of half or twice the width put
+  band 1's lock point outside the window at ss_hot or swallowed pulses.
+- **The kickback ripple on vcn and vcp adds about 13 ps.** Held from ideal sources in a
+  diagnostic copy only, the move at 56 % fell from 60 to 47 ps at tt. 200 fF of cap_cmim on each
+  halved the ripple on vcn only and moved the figure by 5 ps.
 
 - **vcbias settled a vctrl step in 15 to 22 ns.** Its Iref/2 diodes drove the starving gates of
   six stages (about 260 fF), vcn was mirrored behind vcp, and M2 ran at about 5 uA at the
@@ -133,6 +192,17 @@ they say so.
 - **The race read wrong at ss_hot**, because the first ref edge can come 2.9 T after the gate
   opens. Fix: the decision is read at 6.3 T, with a buffer on the decision clock.
 
+- **The lock window spread with the crossings** because it was an RC delay less a gate delay,
+  and the two cancel only where gates and passives move together (74/72 ps with ss and bcs
+  passives, no flag up to 178 ps with ff and wcs). Fix: each window edge is a race in a small
+  mutex between the other input through the RC and the own input through one inverter, both off
+  the same input inverter, so only the RC's delay is left. The window then spreads as rppd times
+  cap_cmim does (1.53:1 between ss_hot and ff_cold, measured) and reads 105 to 155 ps at the
+  sign-off corners and 115 to 145 ps at the crossings, with 2 to 5 ps of margin at ss_hot and
+  ff_cold.
+- **phsamp's bench had no operating point at ss and -40 C.** It converges with the new window
+  detector on the line it was designed against; the cause of the old failure was not isolated.
+
 ## Whole loop
 
 - **The loop never reached T on the first preset band.** With band 2 at 600 MHz and tt, vctrl
@@ -187,6 +257,32 @@ they say so.
 - **A vcbias step taken during the preset read 7.5 ns.** The model bench stepped vctrl while the
   preset was still charging 1 pF through the shared bias. Fix: the step comes at 120 ns.
 
+- **A step onto band 7 between T and 1.5 T dropped locked after 10.5 cycles.** At ff_cold a
+  step from 300 to 600 or 520 MHz leaves band 7 at 1.37 or 1.19 T at the top of the window, so
+  harm_high cannot rise, and at 600 MHz the line drops pulses, so no window flag rises either.
+  Only vhigh was left, and it had the window flags' run of 8 cycles behind its synchroniser.
+  Fix: a vmon flag drops locked after 4 cycles in a row (6.6 and 6.5 cycles after the step).
+  vctrl outside the window is never a lock, and vmon's hysteresis lies outside it.
+- **200 MHz locked on band 7 at every corner.** The logic had no frequency reference. Fix: when
+  the search keeps band 7, the loop first runs on band 4 for 16 cycles, and vlow for 4 cycles in
+  a row sets cal_fail. Band 4 at the bottom of the window (4.07 to 4.60 ns at 0.35 V) lies
+  between the periods of 300 and 200 MHz at every corner. Band 3 was not taken, because it also
+  refuses the logic bench's line that keeps band 7 at 300 MHz at ss_hot (2.83 ns there).
+- **A fast-side range check refused inputs inside the range.** The same check on a fixed band
+  watching vhigh refused 600 MHz at ss_hot on band 2 (30 of 114 cases failed). On band 1 it
+  refused untrimmed 40 and 60 % inputs at 450 and 600 MHz at ff_cold, because lost pulses give
+  the pump up pulses only, while 700 MHz still locked (9 failed). The line at the top of the
+  window spreads 1.55:1 over the corners against the 1.17:1 between 600 and 700 MHz. Not
+  adopted, and 700 MHz stays a listed miss.
+- **The pinning case at tt waited for vhigh.** With the window flags quiet, vctrl creeps past
+  0.80 V, because band 2's delay at the top is only 7 ps over the lock point, and vmon's
+  measured 0.834 V was reached 40.0 cycles after the step, so no rule in the logic could meet
+  the case's 40. The shorter vmon run took it from 49.0 to 45.0 cycles. Fix: vmon's high set
+  threshold moved to 0.814 to 0.820 V (26 cycles on the plan's 0.81 V).
+- **The reset test stopped reaching S_LOST.** The range check lengthened the first lock, so the
+  test's third lock missed its 320-cycle wait and 15 of 16 states were visited. Fix: the wait is
+  400 cycles, and all 16 are visited again.
+
 ## Drawn pump and detector
 
 - **A detector with no reset delay over-reported small offsets.** Gain read 107.5 % at tt and
@@ -210,7 +306,7 @@ they say so.
   stayed low. Fix: a clocked keeper holds qb through the low phase and lets go at the rising
   edge, and every track is named by hand with the clocks between a vdd and a vss track. The
   balance now moves by 5.1 ps at most over fb duty 30 to 70 % and 250 ps edges (extracted,
-  ss_hot), and the loop's error is 36.7 to 48.7 ps at the corners (doc/runs.md, Detector
+  ss_hot), and the loop's error is 36.7 to 48.7 ps at the corners (Runs outside CI, Detector
   redrawn with rising-edge storage).
 - **A mirror drawn device by device left 28.5 ps of balance at ss_hot.** The down half's rows
   started where the up half's did, so refb and fbb ran 6.7 and 5.2 fF, and the tap-load
@@ -238,9 +334,22 @@ they say so.
 
 ## Clock path
 
-- **The loop netlist's bare operating point fails at vmon's pnp core at tt** without a node
-  shunt, and at ss_hot nominal it ends with vhigh high inside the window. The loop deck's
-  transient converges. Not fixed (signoff/pending vmon_startup).
+- **vmon's reference had a second DC state.** The loop netlist's bare operating point failed
+  at vmon's pnp core at tt and ended with vhigh high inside the window at ss_hot. The start-up
+  was released by the tail bias, which reaches the release threshold at a few percent of the
+  working current. Below about half the working current the pnps do not conduct, a and b sit
+  equal on equal R2s, and the amplifier has no input, so the core rested there (ladder top
+  0.15 V at ss_bcs, 0.23 V at tt, and 4 of 9 operating points of the analog top at ss_bcs).
+  Moving the start-up's sense to the ladder top alone still left one state at ff_cold (ladder
+  top 0.28 V, vmon 4.6 uA), because at -40 C the pnps stay off up to about 0.6 V. Fix: b's R2 is
+  2 % shorter than a's, so b sits below a while the pnps are off and the amplifier raises the
+  current; the start-up senses the ladder top, and R1 was trimmed from 124 to 118 um for the
+  added Vbe current. Every forced state reaches the same ladder within 1.03 us at all seven
+  corners, and the analog top's operating point converges with the right vmon state in 9 of 9
+  cases with the transient fallback off (bench op).
+- **A weak start-up pull-up made the operating point fragile.** At 0.15/40 um four of nine
+  operating points at ss_bcs failed gmin and source stepping, the last iterate unconverged at
+  su. Fix: 0.15/10 um.
 
 ## Benches
 
@@ -248,9 +357,16 @@ they say so.
   every crossing under one name in a loop, and a failed measure inside an ngspice loop keeps
   the last value. Fix: each crossing has its own name, so a missing one voids the run.
 
+- **vmon_clean_edges missed with 4 and 4 edges at ss_bcs**, because the edge counts came from
+  means and summed to -8.9e-16 beyond eight. Fix: the counts are rounded.
+- **cp_leak_off read 5.45 nA at ss, -40 C**, against 0.003 nA. The bench's second pump, which
+  times the preset, had en low and its preset off through the DC sweeps, so its output had no DC
+  path, every sweep began from ngspice's transient fallback and its first point carried the
+  residue. Fix: that pump holds its preset on through the sweeps and is released for the
+  transient (0.0033 nA at ss, -40 C).
+
 - **The loop tail scattered by about 20 ps at 300 MHz.** The T/50 step (67 ps) made the tail's
-  wander 43 ps at ff_cold and the error jump at each resume of the deck (runs outside CI,
-  doc/runs.md). Fix: the deck steps at 20 ps at 300 MHz. The stops every 10 cycles moved no
+  wander 43 ps at ff_cold and the error jump at each resume of the deck (Runs outside CI). Fix: the deck steps at 20 ps at 300 MHz. The stops every 10 cycles moved no
   figure by more than 1.8 ps, so they stay.
 
 ## Model
@@ -258,7 +374,7 @@ they say so.
 - **The model disagreed with the transistor loop by 24.7 to 42 %,** because its detector had no
   offset, so it settled at zero error while the transistor loop settled 20 to 60 ps early.
   Fix: the charge balance of the detector and pump, measured on the line's own edges at the
-  lock point, enters the model as pfd_offset (3.75 to 5.66 %, doc/runs.md, Model bench on the
+  lock point, enters the model as pfd_offset (3.75 to 5.66 %, Runs outside CI, Model bench on the
   redrawn detector).
 - **A one-way vctrl ramp misread the charge balance by 30 ps.** The pump's output capacitance
   draws charge as vctrl moves, 15 ps of error's worth at 4 mV a period, with opposite signs

@@ -29,9 +29,10 @@ flushed. It stops when the input clock stops.
 
 ## Sequence
 
-After reset we settle the bias, search the band, pre-trim the duty at vpre, lock the loop and
-trim the duty again in lock. locked rises after the last trim step. Every analog control is a
-flop loaded from the next state, so none of them can glitch.
+After reset we settle the bias, search the band, check the input against the line's range when
+the search keeps band 7, pre-trim the duty at vpre, lock the loop and trim the duty again in
+lock. locked rises after the last trim step. Every analog control is a flop loaded from the
+next state, so none of them can glitch.
 
 | state | gate | mode | preset | pump_en | what it does |
 |---|---|---|---|---|---|
@@ -39,6 +40,10 @@ flop loaded from the next state, so none of them can glitch.
 | S_SETTLE | 0 | 0 | 1 | 0 | the same wait before a repeated band search |
 | S_PROBE_FLUSH | 0 | 0 | 1 | 0 | sets the probe band and flushes the line |
 | S_PROBE_RACE | 1 | 0 | 1 | 0 | opens the gate and reads the race |
+| S_RANGE_FLUSH | 0 | 1 | 0 | 0 | sets the range band, releases the preset and flushes the line |
+| S_RANGE_FILL | 1 | 1 | 0 | 0 | lets the line fill before the pump starts |
+| S_RANGE | 1 | 1 | 0 | 1 | runs the loop on the range band and watches vlow |
+| S_RANGE_SETTLE | 0 | 0 | 1 | 0 | returns to band 7 and waits for vctrl to reach vpre |
 | S_PRETRIM | 1 | 0 | 1 | 0 | duty pre-trim on the kept band |
 | S_LOCK_FLUSH | 0 | 1 | 0 | 0 | releases the preset and flushes the line |
 | S_LOCK_FILL | 1 | 1 | 0 | 0 | lets the line fill before the pump starts |
@@ -64,9 +69,13 @@ Each length is a parameter of the module.
 | TRIM_WAIT_CYCLES | 16 | the two-pole duty detector settles within 16 cycles |
 | LOCK_COUNT_CYCLES | 32 | clean cycles in a row that mean lock |
 | LOSS_CYCLES | 8 | cycles in a row with a window or vmon flag that mean loss of lock |
+| VMON_LOSS_CYCLES | 4 | cycles in a row with a vmon flag that mean loss of lock |
 | CAL_FAIL_CYCLES | 128 | cycles in a row with a flag on the same side that mean the input is out of range |
-| LOCK_TIMEOUT_CYCLES | 256 | longest lock attempt, see below |
+| LOCK_TIMEOUT_CYCLES | 224 | longest lock attempt, see below |
 | LOCK_RESTARTS | 3 | time-outs in a row that restart the search before cal_fail is set |
+| RANGE_BAND | 4 | band of the range check |
+| RANGE_CYCLES | 16 | length of the range check with the pump running |
+| RANGE_LOW_CYCLES | 4 | cycles in a row with vlow in the range check that mean the input is too slow |
 
 The race is read on the edge after the third cycle, and a trim step reads duty_high 19 cycles
 after its code changed. The comparator fires on the falling edge of clk, and its result passes
@@ -83,6 +92,31 @@ that swallows the clock), read as late. A probe that reads early keeps its band 
 search ends on the slowest band that is still early at vpre. Its delay is short of T, and the
 loop only has to slow the line from there, which keeps it off 2T.
 
+## Range check
+
+The logic's only clock comes from the input, so the line itself serves as the frequency
+reference. Its delay at a fixed band and vctrl spreads least at the bottom of the window: band 4
+at 0.35 V gives 4.33, 4.60 and 4.07 ns at tt, ss_hot and ff_cold (1.13:1), where 300 and 200 MHz
+are 1.5:1 apart (3.33 and 5.0 ns). When the search keeps band 7, the sequencer therefore sets
+band 4, releases the preset and runs the loop in mode 1 for 16 cycles. A 300 MHz input locks
+there at 0.40 to 0.51 V. An input slower than band 4 can follow pins vctrl under vlow, and vlow
+for 4 cycles in a row sets cal_fail. Otherwise the sequencer returns to band 7, waits 8 cycles
+with the preset on and starts the pre-trim. The check costs 26 cycles, and only when band 7 is
+kept.
+
+A search that keeps a faster band has found the next band late at vpre, so T is shorter than
+band 7's delay at vpre (4.09 ns at ss_hot) and the input is faster than 244 MHz. A clock that
+the range band cannot pass (an untrimmed 40 % clock near D = T) leaves fb without edges, so the
+pump gives up pulses only and vctrl moves away from vlow. A lost pulse therefore never refuses
+an input. The logic bench case range_band_swallows_300_mhz holds this with band 4 dropping every
+pulse during the check.
+
+Note that the model's line curves end at 0.35 V, while vlow sets at 0.317 to 0.321 V. The
+line's first segment extrapolated gives at least 4.97 ns at ss_hot on band 4 at 0.32 V, so the
+refusal of 200 MHz at that corner depends on the delay below 0.35 V. With vlow's set threshold
+at 0.34 V the extrapolation gives at least 4.72 ns, 6 % short of 200 MHz. A 300 MHz input keeps
+at least 22 % of margin (4.07 against 3.33 ns).
+
 ## Duty trim
 
 duty_high = 1 means the code must go down. The pre-trim is a 6-bit successive approximation
@@ -98,9 +132,9 @@ used.
 ## Lock
 
 In S_LOCK a cycle is clean when none of early, late, vhigh, vlow and harm_high is up. 32 clean
-cycles in a row start the final trim. During the final trim a window or vmon flag for 8 cycles
-in a row, or harm_high, sends the sequencer back to S_LOCK on the pre-trim code. This is not a
-loss of lock, because locked has not risen yet.
+cycles in a row start the final trim. During the final trim any condition that would be a loss
+of lock in S_LOCKED (see Loss of lock) sends the sequencer back to S_LOCK on the pre-trim code.
+This is not counted as a loss of lock, because locked has not risen yet.
 
 A dead line passes no edge to phsamp and raises no window flag, so it is caught by vmon (vctrl
 runs to a rail) and by harm_high (dead tap). Both need ref edges from stage 0, because the pump
@@ -109,31 +143,42 @@ clock ahead of stage 0 therefore raises no flag at all, and the logic cannot tel
 clean lock.
 
 The lock time-out bounds S_LOCK and S_FINAL together. The time from reset release to S_LOCK,
-plus the final trim, is 236 cycles (2 for the reset synchroniser, 8 bias, 15 search, 114
-pre-trim, 2 flush and fill, 95 final trim). That leaves 264 of the 500 cycles in the
-specification's 4,000 reference cycles for phase settling and the lock count. We take 256, the
-largest power of two below that. An attempt is thus given nearly all the time that the lock
-budget leaves it, about 2.7 times the expected need of 95 cycles (500 reference cycles to
-settle and the 32-cycle count). A time-out restarts from the band search (through S_SETTLE).
+plus the final trim, is 262 cycles when band 7 is kept (2 for the reset synchroniser, 8 bias,
+15 search, 26 range check, 114 pre-trim, 2 flush and fill, 95 final trim). That leaves 238 of
+the 500 cycles in the specification's 4,000 reference cycles for phase settling and the lock
+count. We take 224. An attempt is thus given nearly all the time that the lock budget leaves
+it, about 2.4 times the expected need of 95 cycles (500 reference cycles to settle and the
+32-cycle count). A time-out restarts from the band search (through S_SETTLE).
 After 3 time-outs in a row the fourth sets cal_fail. Reaching S_LOCKED clears the count.
 
 ## Loss of lock
 
-In S_LOCKED a window or vmon flag that is up for 8 cycles in a row, or harm_high in a single
-cycle, is a loss of lock. It sets the lost bit, adds one to the loss count, and sets the
-harmonic bit when harm_high caused it. With control bit4 set (the default) the sequencer waits
-in S_SETTLE for vctrl to return to vpre and then searches the band again, because vctrl can be
-anywhere in the window at that point. With bit4 clear it stays in S_LOST with the loop running
-until it is restarted.
+In S_LOCKED any window or vmon flag up for 8 cycles in a row, a vmon flag up for 4 cycles in a
+row, or harm_high in a single cycle, is a loss of lock. It sets the lost bit, adds one to the
+loss count, and sets the harmonic bit when harm_high caused it. With control bit4 set (the
+default) the sequencer waits in S_SETTLE for vctrl to return to vpre and then searches the band
+again, because vctrl can be anywhere in the window at that point. With bit4 clear it stays in
+S_LOST with the loop running until it is restarted.
 
-Only harm_high can drop locked within 8 cycles of a disturbance. A window or vmon flag passes
-its synchroniser and must then be seen for 8 cycles in a row, and locked falls at the edge after
-the eighth, so this path takes 9 to 10 cycles from the moment the flag rises. A frequency step
-that leaves the line between T and 1.5 T is caught by this path alone. The logic bench shows it
-at ff_cold, where a step from 300 MHz to 600 or 520 MHz on band 7 drops locked after 10.5
-cycles.
+A flag passes its synchroniser and must then be seen for the run length, and locked falls at
+the edge that completes the run. A vmon flag thus drops locked 5 to 6 cycles after it rises,
+and a window flag 9 to 10 cycles after. vmon's flags have the shorter run because vctrl outside
+0.35 to 0.80 V is never a lock, vmon's hysteresis lies outside that window and vctrl on 1 pF
+does not jump with jitter. The window flags keep 8 cycles, because jitter can raise them for a
+single cycle. A frequency step that leaves the line between T and 1.5 T on the slowest band
+drives vctrl to the top of the window with no harm_high, and it is caught by vhigh. In the
+logic bench at ff_cold a step from 300 MHz to 600 or 520 MHz on band 7 drops locked after 6.6
+and 6.5 cycles.
+
+A loop that pins only just above the window rises slowly towards vhigh. At tt a step from 600 to
+710 MHz on band 2 leaves D = 1.380 ns at the top of the window, 7 ps longer than the 1.373 ns at
+which the pump's charge balances (T less 35 ps). vctrl passes vmon's measured 0.834 V 40.0
+cycles after the step, so locked falls after 45.0 cycles. No logic rule can act before vhigh
+rises. With vhigh set at 0.81 V the same case drops locked after 26.0 cycles.
 
 ## Calibration failure
+
+The range check sets cal_fail on an input slower than band 4 can follow (see Range check).
 
 While the pump runs on band 0, on band 7 or on a band set by the override, two counters track
 how long a flag has stayed on one side. early or vlow means the line is too fast, and late or
@@ -142,10 +187,13 @@ sequencer to S_FAIL, where it holds vctrl at vpre with the pump off. Nothing is 
 alone. cal_fail also follows the fourth lock time-out. It is cleared only by a reset, a
 restart, clk_lost, clearing the enable bit or a band override.
 
-Note that the logic has no frequency reference. The line's range over the corners extends well
-beyond 300 to 600 MHz at both ends, so inputs of 700 and 200 MHz lie within the range of band 0
-and band 7. The logic locks on such inputs and reports no cal_fail. cal_fail comes only where
-the line cannot reach T on the band that is in use.
+Note that nothing refuses a fast input that the line can reach. A 700 MHz input locks on band
+1, 0 and 3 at tt, ss_hot and ff_cold. A check that refuses it would need a reference between
+1.43 and 1.67 ns with a spread under 1.17:1. The line at the top of the window spreads 1.55:1
+or more (band 0 at 0.80 V is 0.737 to 1.146 ns). An rppd and cap_cmim time constant spreads
+about 1.53:1 over the kit's corners and temperature (rppd 234 to 286 ohm a square with
+170 ppm/K, cap_cmim 10 % either way), and clkmon's timeout spreads 6.7 to 15 ns. cal_fail
+for a fast input comes only where the line cannot reach T on the band in use.
 
 ## Clock loss and reset
 
@@ -170,7 +218,7 @@ addresses 5 to 7 read 0.
 | 0 | control | bit0 enable, bit1 restart (reads 0), bit2 band override, bit3 trim override, bit4 restart on loss of lock | 0x11 |
 | 1 | band | write sets the override band, read gives the band in use | 0 |
 | 2 | trim | write sets the override code and control bit3, read gives the code in use | 32 |
-| 3 | status | bit0 locked, bit1 lost (sticky, write 1 to clear), bit2 cal_fail, bit3 harmonic (sticky, cleared with lost), bit4 searching, bit5 trimming | 0 |
+| 3 | status | bit0 locked, bit1 lost (sticky, write 1 to clear), bit2 cal_fail, bit3 harmonic (sticky, cleared with lost), bit4 searching (search and range check), bit5 trimming | 0 |
 | 4 | loss count | losses of lock, saturating at 255, cleared by any write | 0 |
 
 - enable = 0 holds the sequencer in S_BIAS with the gate shut, preset high and the pump off.
@@ -187,15 +235,18 @@ These results come from the RTL, run with the commands shown.
 | test | command | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall rtl/dewtap_ctrl.sv` | no warning |
-| synthesis | `yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"` | no latch, 123 flops among 846 generic cells |
+| synthesis | `yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"` | no latch, 128 flops among 937 generic cells |
 | reset test | `bash tb/reset.sh` (Icarus) | unknown_outputs = 0 |
 
 The reset test (tb/reset_tb.sv) never initialises a register of the design. It holds rst_n low
-for 6 cycles with random inputs from a fixed seed and then runs about 1,600 cycles. It locks,
-loses the clock while locked and after, loses lock with and without restart, fails on a band 7
-override with late held, and ends with random inputs and register writes, a clk_lost glitch, a
-second reset and a last clock loss. At every falling clk edge, and once while each clock loss
-lasts, it checks the 14 output bits and reads all 8 register addresses. Every state of the
-sequencer is visited. The closed-loop behaviour is checked by the logic bench around the loop
-model, and the planted fault tests/faults/early_late_swapped.patch (early and late swapped in
-the band search) must make that bench fail.
+for 6 cycles with random inputs from a fixed seed and then runs about 1,700 cycles. It locks,
+loses the clock while locked and after, loses lock with restart, fails on a band 7 override with
+late held, and ends with random inputs and register writes, a clk_lost glitch, a second reset
+and a last clock loss. At every falling clk edge, and once while each clock loss lasts, it
+checks the 14 output bits and reads all 8 register addresses. It visits 15 of the 16 states of
+the sequencer. The loss of lock with restart disabled no longer happens, so S_LOST is missed.
+The range check moves the test's random flags to other cycles, two of them now interrupt the
+final trim of the third lock, and that lock no longer comes within the test's 320-cycle wait.
+The closed-loop behaviour is checked by the logic bench around the loop model, and the planted
+fault tests/faults/early_late_swapped.patch (early and late swapped in the band search) must
+make that bench fail.

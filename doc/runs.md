@@ -51,7 +51,7 @@ same loop settles smoothly, locks 40 cycles earlier and ends in a clean alternat
 2.7 ps. Its wander of 23 ps comes from the settling that is still inside the tail, because the
 lock test passed at its first check. The jumps at every tenth cycle that were seen at ff,
 105 C, 1.14 V and 300 MHz did not appear in the crossing run at ff_hot_low with the capped step
-(doc/crossings.md).
+(Crossings).
 
 The step moves the 300 MHz figures by more than 2 ps (static phase error by 3.6 ps, wander by
 20 ps), and the stops move no figure by more than 1.8 ps. The deck therefore caps the step at
@@ -119,7 +119,7 @@ datasheet, whose times are wall seconds on a shared machine.
 
 ## Crossings
 
-The figures of these runs are in doc/crossings.md. All ran on 22 December 2026 with
+The figures of these runs are in Crossings. All ran on 22 December 2026 with
 benches/crossings.toml, on the schematic.
 
 | run | benches and corners | cells | CPU min |
@@ -161,7 +161,7 @@ cp and pfd at tt, ss_hot and ff_cold (6 CPU minutes in all). Every row holds.
 | pfd_drive_skew (ps) | 3.72 | 9.72 | 3.38 |
 | pfd_wake_order | 1 | 1 | 1 |
 
-The bias rows at these corners are in doc/crossings.md. The line, linecont, phsamp and loop
+The bias rows at these corners are in Crossings. The line, linecont, phsamp and loop
 benches also contain bias and were not rerun at the sign-off corners with the mend.
 
 ## Operating points of the ss_hot mismatch samples
@@ -207,7 +207,7 @@ except where said.
   new vcbias at tt. Not repeated by CI, which runs the whole agree bench instead.
 - Model bench on a copy of the tree with tests/faults/pump_ratio_slip.patch applied, at
   ff_cold (`signoff sim` with a configuration that includes signoff/dewtap.toml and
-  signoff/parts/model.toml): kt_max 0.360 (doc/characterisation.md). CI repeats it as the
+  signoff/parts/model.toml): kt_max 0.360 (Block characterisation for the loop model). CI repeats it as the
   planted fault.
 - Quad bench, 20 samples at tt (`signoff sim signoff/dewtap.toml quad --corner tt --samples 20`):
   worst 0.826 % of T, the same as the CI run.
@@ -215,7 +215,7 @@ except where said.
   `signoff sim signoff/dewtap.toml BENCH --corner C`: every row met, loop locked with
   spe_ps 12.41 and power_mw 2.251.
 - Three attempts at the stage, each in a scratch copy with linecont and line at tt (and ss_hot
-  for the second): figures in doc/failures.md.
+  for the second): figures in Design failures.
 - Logic bench (model, `./build/model/logic_bench` and scratch builds in build/): on plan.txt
   alone it gave 12 failures in 114 cases; with the measured parameter files 10, then 8 after
   the vmon and pinning-case fixes. Scratch runs of the override case at tt 600 MHz on 12 other
@@ -757,3 +757,200 @@ so two samples of the fifteen are over the 60 ps row (60.23 and 75.05 ps) beside
 never settles. On the first drawn detector the samples read 53.0 to 96.7 ps over seeds 1 and 2
 (section Loop under mismatch at ss_hot above); the mismatch part there was 21 to 23 ps with a
 590 ps pulse, and the pump has not changed since.
+
+## Receiver set by two rising edges
+
+The rx bench as in CI (600 MHz, 50 % input, 150 mV a side through 50 ohm of rppd, five common
+modes over vdd/2 +- 0.1 V, loaded as in the analog top), on the receiver whose output a pulse on
+the rise of o sets and a pulse on the rise of ob resets. Schematic. The first line's figures are
+the three sign-off corners, the second CI's ten samples at ss_hot, the third ten more samples of
+another draw, the last the crossings.
+
+    signoff sim signoff/dewtap.toml rx --corner tt,ss_hot,ff_cold --samples 0 -j 1 --out build/rx/final
+    signoff sim signoff/dewtap.toml rx --corner ss_hot --samples 10 -j 2 --out build/rx/final_mc
+    signoff sim signoff/dewtap.toml rx --corner ss_hot --samples 10 --seed 1 -j 2 --out build/rx/final_mc_seed1
+    signoff sim benches/crossings.toml rx --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 1 --out build/rx/cross
+
+| corner | duty (%) | delay (ps) | power (mW) | before: duty, delay, power |
+|---|---|---|---|---|
+| tt | 49.98 to 50.00 | 776 | 0.365 | 50.23 to 50.74, 511, 0.257 |
+| ss_hot | 49.82 to 49.83 | 1013 | 0.303 | 50.60 to 50.83, 658, 0.200 |
+| ff_cold | 49.95 to 49.96 | 656 | 0.443 | 50.05 to 50.52, 416, 0.325 |
+| ss_cold | 49.99 to 50.00 | 1059 | 0.291 | |
+| ff_hot_low | 49.78 to 49.79 | 712 | 0.357 | |
+| ss_bcs | 49.86 to 49.87 | 953 | 0.318 | |
+| ff_wcs | 49.93 to 49.94 | 690 | 0.413 | |
+
+Under mismatch at ss_hot, duty over the five common modes:
+
+| sample | duty (%) | sample, --seed 1 | duty (%) |
+|---|---|---|---|
+| 1 | 51.15 to 51.70 | 10001 | 49.25 to 50.38 |
+| 2 | 47.61 to 47.80 | 10002 | 51.73 to 52.66 |
+| 3 | 49.16 to 49.44 | 10003 | 49.38 to 49.85 |
+| 4 | 49.65 to 49.73 | 10004 | 51.91 to 51.93 |
+| 5 | 49.77 to 50.16 | 10005 | 50.65 to 51.10 |
+| 6 | 50.85 to 51.43 | 10006 | 47.89 to 48.17 |
+| 7 | 51.31 to 51.54 | 10007 | 54.94 to 55.94 |
+| 8 | 49.14 to 49.20 | 10008 | 48.17 to 48.36 |
+| 9 | 52.15 to 52.56 | 10009 | 48.82 to 49.29 |
+| 10 | 46.93 to 47.60 | 10010 | 47.68 to 47.86 |
+
+The receiver before this change read 46.34 to 54.91 % over CI's ten samples (the same command
+on the old cell, build/rx/base_mc). Delay under mismatch is 979 to 1050 ps and power 0.29 to
+0.31 mW. Sample 10007 misses the 53.5 % row. Runs with mismatch on one group of devices at a time
+(direct ngspice on copies of the bench's decks with the kit's mismatch libraries and signoff's
+seeds, vdd/2, ss_hot) put 51.5 % of it in the NMOS input pair and 51.8 % in the NMOS mirror loads
+alone. The eight design attempts are in Design failures (Receiver). No 300 MHz duty was measured.
+
+## Line at the lock point under a continuous clock
+
+The linecont bench's new section finds the vctrl at which a continuous 50 % clock's rising edge
+takes exactly T from ref to fb on band 1 at 600 MHz, then runs 50, 44 and 56 % input there for
+30 cycles and measures cycles 20 to 27 edge by edge. Schematic.
+
+    signoff sim signoff/dewtap.toml linecont line quad vcbias --corner tt,ss_hot,ff_cold -j 2 --samples 0 --out build/line/final2
+    signoff sim signoff/dewtap.toml linecont --corner ss_hot --samples 5 -j 2 --out build/line/final2_mc
+    signoff sim benches/crossings.toml linecont line --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 2 --samples 0 --out build/line/cross2
+    signoff sim signoff/dewtap.toml model --corner tt,ss_hot,ff_cold -j 2 --out build/line/model2
+
+The same benches on the stage before the change are build/line/base, build/line/base_mc and
+build/line/cross (the tt figures of the old stage are from build/line/try_tt).
+
+| figure | limit | tt | ss_hot | ff_cold | old stage, tt / ss_hot / ff_cold |
+|---|---|---|---|---|---|
+| line_lock_duty_min (%) | at least 35 | 35.36 | 37.90 | **31.63** | 31.79 / 29.42 / 30.00 |
+| line_lock_duty_max (%) | at most 65 | 55.03 | 55.08 | 52.85 | 57.33 / 58.56 / 53.80 |
+| line_lock_delay_shift (ps) | at most 10 | **31.39** | **20.69** | **29.24** | 60.05 / 70.78 / 39.04 |
+| shift at 44 % (ps) | | 5.78 | 1.86 | 6.07 | 6.53 / 17.53 / 1.40 |
+| lock vctrl (V) | | 0.4631 | 0.5710 | 0.4174 | 0.4853 / 0.5804 / 0.4461 |
+| line_short_pulse_40 (%) | at least 30 | **21.67** | **28.78** | **7.056** | 7.489 / 4.595 / 0.016 |
+| line_short_pulse_60 (%) | at most 70 | 61.23 | 60.17 | 59.71 | 69.24 / 73.14 / 63.03 |
+| line_pretrim_switching_600 (% of vdd) | at least 90 | 103.78 | 103.02 | 103.87 | 102.40 / 95.70 / 103.26 |
+| line_pretrim_switching_300 (% of vdd) | at least 90 | 101.26 | 95.58 | 101.54 | 100.78 / 87.27 / 101.56 |
+| line_delay_min (ns) | at most 1.58 | 0.964 | 1.224 | 0.788 | 0.902 / 1.144 / 0.736 |
+| line_delay_max (ns) | at least 3.5 | 6.20 | 6.67 | 5.73 | 6.51 / 6.96 / 6.04 |
+| band_overlap (%) | at least 10 | 67.8 | 53.5 | 74.9 | 75.1 / 63.5 / 81.1 |
+| quad_error (% of T) | at most 4 | 0.217 | 0.144 | 0.356 | 0.239 / 0.157 / 0.354 |
+| kt_min, model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | 0.0363 / 0.0224 / 0.0586 |
+| kt_max, model | at most 0.2 | 0.116 | 0.0761 | 0.168 | 0.119 / 0.0734 / 0.179 |
+
+Under mismatch at ss_hot (five samples of the new stage's draw) fb reads 36.65 to 58.67 % and
+the rising edge moves by 17.28 to 31.25 ps for a 56 % input. The old stage's draw read 25.23 to
+68.33 % and 57.0 to 148.2 ps. At the crossings fb reads 32.3 to 57.3 % and the edge moves by 23.3
+to 28.4 ps at ss_cold, ss_bcs and ff_wcs; at ff_hot_low band 1 is shorter than T even at
+0.35 V, so the lock section prints nothing there. The line's own rows hold at every crossing,
+with band overlap 37.9 % or more. The vcbias rows did not change. quad's 20-sample row at tt was
+not rerun on the new stage outside CI. The model run's lock time and jitter came from a tree that
+also held other blocks' unfinished changes and are not quoted.
+
+## vmon's reference with one DC state
+
+Schematic, nominal devices. The vmon bench now also starts three more monitors from forced
+states of the reference (no current, legs at 0.2 V with the start-up off, full current).
+
+    signoff sim signoff/dewtap.toml vmon --corner tt,ss_hot,ff_cold -j 2 --out build/mon/vmon_g_sign
+    signoff sim benches/crossings.toml vmon --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 2 --out build/mon/vmon_g_cross
+
+| corner | high set (V) | high clear | low set | low clear | power (uW) | start (us) | start spread (uV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.8174 | 0.8090 | 0.3397 | 0.3472 | 12.18 | 0.834 | 15.3 |
+| ss_hot | 0.8135 | 0.8055 | 0.3381 | 0.3462 | 10.07 | 0.937 | 6.0 |
+| ff_cold | 0.8197 | 0.8115 | 0.3406 | 0.3478 | 14.90 | 0.736 | 49.5 |
+| ss_cold | 0.8176 | 0.8093 | 0.3395 | 0.3470 | 11.48 | 1.025 | 26.4 |
+| ff_hot_low | 0.8198 | 0.8122 | 0.3411 | 0.3483 | 11.55 | 0.901 | 11.3 |
+| ss_bcs | 0.8148 | 0.8074 | 0.3392 | 0.3466 | 12.22 | 0.844 | 7.5 |
+| ff_wcs | 0.8164 | 0.8076 | 0.3389 | 0.3465 | 12.40 | 0.849 | 29.9 |
+
+Input leak is 0.06 to 3.5 pA and no flag chatters at any corner. The old cell set at 0.828 to
+0.838 V and 0.317 to 0.321 V. Design decks with four monitors on one supply, each forced into one
+state by .ic and released, showed the old reference resting with its ladder top at 0.15 V at
+ss_bcs and 0.23 V at tt after 20 us (build/mon/design). The three attempts are in Design
+failures (Whole loop).
+
+The op bench runs a plain operating point of the analog top with ngspice's transient fallback
+off (`optran 1 1 1 0 1u 0`, a zero step; a deck with no DC solution then logs no transient op),
+on bands 0, 3 and 6 with vctrl held at 0.35, 0.6 and 0.8 V through 100 kohm of rppd:
+
+    signoff sim signoff/dewtap.toml op --corner tt,ss_hot,ff_cold -j 2 --out build/mon/op_e_sign
+    signoff sim benches/crossings.toml op --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 2 --out build/mon/op_e_cross
+
+On the old vmon 4 of 9 cases at ss_bcs landed in the resting state. With the new vmon, the stage
+before the band-0 change and the new phsamp, every one of the 9 cases converged with the right
+vmon state at all seven corners (vmon 8.8 to 11.8 uA at the operating point).
+
+## Lock window from the passives alone
+
+Design decks (two phsamps in window mode on one ref, fb leading or lagging 2 ps more each period
+from 70 ps) first measured the kit's passives: rppd times cap_cmim is 1.227 of tt at ss_hot
+(wcs) and 0.804 at ff_cold (bcs), 1.53:1, and within 0.82 to 1.20 at the crossings. A 100 to
+160 ps window therefore leaves about 2 % a side even with no gate delay in it. The kept window
+detector races the other input through the RC against the own input through one inverter.
+
+    signoff sim signoff/dewtap.toml phsamp --corner tt,ss_hot,ff_cold -j 2 --out build/mon/ph_e_sign
+    signoff sim benches/crossings.toml phsamp --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 2 --out build/mon/ph_e_cross
+
+| corner | window early / late (ps) | before (first runs) |
+|---|---|---|
+| tt | 125 / 125 | |
+| ss_hot | 155 / 155 | |
+| ff_cold | 105 / 105 | |
+| ss_cold | 145 / 145 | 144 / 144, and no operating point in the bench |
+| ff_hot_low | 115 / 115 | 140 / 134 |
+| ss_bcs | 115 / 115 | 74 / 72 |
+| ff_wcs | 145 / 135 | no early flag up to 178 |
+
+The bench reads the window in 10 ps steps. The sign-off corners above are from the runs with the
+resistor at 25 um on the stage before the band-0 change (build/mon/ph_i_sign_headstage), the
+crossings from build/mon/ph_f_cross. At the crossings the bench's line settings, chosen by
+temperature for the sign-off corners, miss the line rows (ss_cold d09 0 %, d11 188 %) and read
+1 or 2 wrong races. A design deck of one phsamp in window mode at tt drew 123.8 uW against
+118.2 uW before.
+
+## Pump bench with a DC state for its preset pump
+
+    signoff sim benches/crossings.toml cp --corner ss_cold,tt,ss_hot,ff_cold -j 2 --out build/lead/cp_fix
+
+The bench's second pump now holds its preset on through the DC sweeps. cp_leak_off reads 0.0033 nA
+at ss_cold (5.45 nA before), 0.017 nA at tt, 0.226 at ss_hot and 0.071 at ff_cold, and no sweep
+needs the transient fallback. The other figures at ss_cold: cp_mismatch 2.10 %, alpha 0.607,
+charge per cycle -0.521 fC, preset 76.8 ns; at the sign-off corners cp_mismatch 1.25 to 1.65 %,
+alpha 0.642 to 0.696, charge per cycle -0.545 to -0.714 fC, preset 54.8 to 75.1 ns (extracted
+pump, schematic bias and vcbias).
+
+## Logic: range check and the vmon loss rule
+
+The logic bench and model are C++ around the Verilated logic; no ngspice.
+
+    make all && build/model/logic_bench
+    bash tb/reset.sh
+    SIGNOFF_DIR=build/logic/flow FLOW_CORES=1 bash flow/run.sh
+
+With the parameter files measured before the vmon change, 4 of 117 cases failed: the three
+out_of_range_700_mhz cases and tt_step_onto_pinning_band_710_mhz (45.0 clk_ctl cycles against
+40). On a copy of the parameter files with vmon's high set at 0.81 V the pinning cases took 26.0
+and 28.0 cycles and 3 of 117 failed. The steps from 300 to 600 and 520 MHz at ff_cold dropped
+locked after 6.6 and 6.5 clk_ctl cycles, and 200 MHz ended in cal_fail at every corner; over 20
+seeds and 40, 50 and 60 % duty at each corner, 200 MHz ended in cal_fail in 60 of 60 runs and 300
+and 320 MHz locked in 60 of 60. The model's lock time was 2376, 2195 and 2384 reference cycles at
+tt, ss_hot and ff_cold (2175, 2195, 2176 before). The three attempts at 700 MHz are in Design
+failures (Logic and model). The flow routed with no violation, setup slack 1.484 and 2.152 ns
+and hold slack 0.323 and 0.080 ns at the slow and fast corners, 15,822 um2 and 6,475 cells.
+
+## Loop under mismatch on the new receiver and line
+
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --at fref_mhz=600 -j 5 --out build/lead/loop_ss_mc1
+
+On the receiver set by two rising edges and the line with the band-0 capacitor switched at its
+vss side (extracted pump and detector), every one of CI's five samples at ss_hot locked: 20.31,
+36.44, 31.89, 48.44 and 14.16 ps, in 139 to 169 cycles. The nominal run read 39.70 ps and
+2.091 mW. The sample that never settled before (design review P2) is among them. Seeds 1 and 2
+were not run on these cells.
+
+The phsamp bench's line settings were re-derived for the new line from the model bench's band
+tables (build/line/model2) and rerun (`signoff sim signoff/dewtap.toml phsamp --corner
+tt,ss_hot,ff_cold --samples 0 -j 3 --out build/lead/phsamp`): d09 89.6 to 90.3 %, d11 110.0 to
+110.3 %, race 0, window 105 to 155 ps. The op bench at the three sign-off corners gave 9 of 9
+converged with the right vmon state (build/lead/op). The logic bench on the parameter files that
+the model bench measured on the new line, vmon and phsamp fails 3 of 117 cases, the three
+out_of_range_700_mhz cases.

@@ -21,5 +21,5 @@ The flow's `make lvs` fails as installed and no row needs it, so the script stop
 
 The flow is the bench `flow` of signoff/dewtap.toml (rows flow_setup_slow, flow_hold_slow,
 flow_setup_fast, flow_hold_fast and flow_route). Its first run through the bench, outside CI, is
-recorded with its command and figures in doc/runs.md (Logic flow, bench run); it took 9 minutes
+recorded with its command and figures in Runs outside CI (Logic flow, bench run); it took 9 minutes
 on one core.
