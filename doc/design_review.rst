@@ -36,7 +36,8 @@ design runs of the first loop outside CI on the schematic.
        cal_fail only on band 0 or 7 after 128 clk_ctl cycles on one side.
      - Logic-bench cold starts at ss_hot 600 MHz and ff_cold 300 MHz lock; band7_early_300_mhz
        locks on band 7; out_of_range_100_mhz and _1500_mhz and override_unreachable end in
-       cal_fail (model, CI run). 200 and 700 MHz lock instead, a listed miss (N2).
+       cal_fail (model, CI run). 200 MHz ends in cal_fail through the range check; 700 MHz
+       locks instead, a listed miss (N2).
    * - R3
      - KT left 0.02 to 0.2 because the line's gain varied across the window and the pump
        followed the band.
@@ -84,7 +85,7 @@ design runs of the first loop outside CI on the schematic.
      - Benches harmdet (margins of 130 mV or more) and clkmon (timeout 8.1 to 12.6 ns) at
        every corner. Logic-bench cases (model, CI run): the clock stops of 200 ns drop locked
        and relock at D = T at every corner. The steps from 300 to 600 and 520 MHz do so at tt
-       and ss_hot; at ff_cold they drop locked after 10.5 clk_ctl cycles against 8 (N3).
+       and ss_hot, and at ff_cold after 6.6 and 6.5 clk_ctl cycles (N3).
    * - R10
      - A dcc deck running the whole trim through the RC would take about 1,200 CPU minutes.
      - high
@@ -257,16 +258,24 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        inputs lie inside band 7 and band 0, and the logic has no frequency reference to refuse
        them.
      - medium
-     - None in this cut. cal_fail comes only where the line cannot reach T.
-     - Logic-bench cases out_of_range_200_mhz and out_of_range_700_mhz lock at every corner,
-       listed misses. out_of_range_100_mhz and out_of_range_1500_mhz end in cal_fail.
+     - A range check: when the search keeps band 7, the loop runs on band 4 for 16 clk_ctl
+       cycles, and vlow for 4 cycles in a row sets cal_fail. Band 4 at 0.35 V spreads 4.07 to
+       4.60 ns over the corners, between the periods of 300 and 200 MHz. Nothing refuses
+       700 MHz: the line at the top of the window spreads 1.55:1, rppd times cap_cmim 1.53:1
+       and clkmon's timeout 6.7 to 15 ns, against 1.17:1 between 600 and 700 MHz.
+     - Logic-bench cases out_of_range_200_mhz end in cal_fail at every corner (model, CI
+       run); out_of_range_700_mhz locks at every corner, a listed miss after three attempts
+       (Design failures, Logic and model). out_of_range_100_mhz and _1500_mhz end in
+       cal_fail, and range_band_swallows_300_mhz locks.
    * - N3
      - At ff_cold a step from 300 to 600 or 520 MHz leaves band 7 between T and 1.5 T at the
        top of the window, so harm_high cannot fire and the vmon path drops locked after
        10.5 clk_ctl cycles against 8.
      - low
-     - None in this cut. The loss count of 8 stays.
-     - Logic-bench cases ff_cold_step_300_to_600_mhz and _520_mhz, listed misses.
+     - A vmon flag drops locked after 4 clk_ctl cycles in a row. vctrl outside the window is
+       never a lock and vmon's hysteresis lies outside it; the window flags keep their 8.
+     - Logic-bench cases ff_cold_step_300_to_600_mhz and _520_mhz drop locked after 6.6 and
+       6.5 clk_ctl cycles (model, CI run).
    * - N4
      - vmon's hysteresis inside the window held vhigh on a loop locked at 0.798 V.
      - medium
@@ -289,9 +298,15 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - One mismatch sample at ss_hot never locks: its receiver hands the line a 56.5 % clock
        and the line widens the high phase to fb 65 to 82 %.
      - high
-     - The receiver holds 50 +- 3.5 % in every sample, and the line keeps fb within 35 to
-       65 % and the rising edge's delay within 10 ps for input duty 44 to 56 %.
-     - Not built yet (signoff/pending). The loop's mismatch row at ss_hot shows the sample.
+     - The receiver's output is set by a pulse on the rise of o and reset by one on the rise
+       of ob, so only two matched rising edges set its duty. The line's band-0 capacitor is
+       switched at its vss side, so its switch has full gate drive and a short phase settles.
+     - Rows rx_duty_mismatch_min and _max, ten samples at ss_hot: 46.9 to 52.6 % (schematic,
+       CI run); another seed outside CI has one sample at 55.9 % (signoff/pending
+       rx_duty_seed1). Rows line_lock_duty_* and line_lock_delay_shift*: fb 35.4 to 58.7 %
+       except 31.6 % at ff_cold, and the rising edge moves 17 to 31 ps against 10, listed in
+       signoff/pending. Loop row static_phase_error_mismatch: all five samples lock at 14.2
+       to 48.4 ps (extracted, CI run). Seeds 1 and 2 not run on these cells.
    * - P3
      - The README's main job failed on a fresh clone, because nothing built the drawn
        blocks' GDS, and it would have run the 300 MHz case and five mismatch samples.
@@ -303,9 +318,13 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
    * - P4
      - vmon's pnp core has no reliable operating point.
      - high
-     - vmon's reference starts itself and has one DC state.
-     - Not built yet (signoff/pending vmon_startup). vmon's power moved from 2.1 to 11.2 uW
-       between loop runs of one netlist, which fits a reference that does not always start.
+     - b's R2 is 2 % shorter than a's, so the amplifier has an input while the pnps are off,
+       and the start-up senses the ladder top, so the reference has one DC state.
+     - Bench op: 9 of 9 operating points of the analog top with the transient fallback off,
+       bands 0, 3 and 6 at 0.35, 0.6 and 0.8 V, with the right vmon state, at every corner
+       (schematic, CI run); at ss, -40 C, 1.14 V all nine fail on the present cells
+       (signoff/pending crossing_op_ss_cold). Rows vmon_start_time and vmon_start_state: three
+       forced states reach the free monitor's ladder within 0.94 us and 49.5 uV.
    * - P5
      - Power was 2.564 mW at tt before the corrector. The detector and the two monitors drew
        0.97 mW against 0.2 planned.
@@ -337,11 +356,13 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - The lock window failed at the crossings and phsamp had no operating point at ss,
        -40 C.
      - medium
-     - The window holds 100 to 160 ps at every corner and crossing.
-     - Not built yet (signoff/pending crossing_phsamp, crossings_not_rerun). The cut phsamp's
-       window alone, in a design deck, gave 144/144 ps at ss -40 C, 140/134 ps at ff 105 C
-       1.14 V, 74/72 ps with ss and bcs passives, and no early flag up to 178 ps with ff and
-       wcs passives.
+     - Each window edge is a race between the other input through the RC and the own input
+       through one inverter, so only rppd times cap_cmim is left (1.53:1 over the corners).
+     - Rows phsamp_window_early and _late: 105 to 155 ps (schematic, CI run); 115 to 145 ps at
+       the four crossings (design runs, Runs outside CI, Lock window from the passives
+       alone). The rerun blocks at the crossings are in Runs outside CI and Crossings; the
+       loop and the model bench at the crossings were not run (signoff/pending
+       crossings_not_rerun).
    * - P9
      - A detector of kit flip-flops has a shortest pulse near 0.75 to 0.9 ns at ss_hot, and
        the drawn one had 590 ps.
@@ -373,7 +394,9 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - Nothing held the loop's fb within the detector's balanced duty range.
      - medium
      - A line row: fb within 35 to 65 % for input duty 44 to 56 % at the lock point.
-     - Not built yet. The detector's balance row now covers fb duty 30 to 70 %.
+     - Rows line_lock_duty_min and _max and their mismatch rows (linecont, schematic, CI run):
+       35.4 to 55.1 % at tt and ss_hot, 36.6 to 58.7 % in five samples at ss_hot, 31.6 % at
+       ff_cold (signoff/pending line_lock_duty_min).
    * - P14
      - The model's control-node noise entered only as a random walk on Cctrl, right for the
        pump's current noise but not for voltage noise on the control path.

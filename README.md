@@ -49,33 +49,36 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of the commit "Loop
-under mismatch at ss_hot on the redrawn detector: CI's samples and two more seeds recorded".
-The commits after it change only documents.
+All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of the commit
+"Receiver set by two rising edges, band-0 capacitor switched at its vss side, vmon with one DC
+state, lock window from the passives, op bench, logic range check; runs and pending rows". That
+run ended SIGNOFF FAIL only because one pending key lacked the space before its reason; the
+commit after it mends that key, gives the op bench's clock sources the kit's rppd and updates
+documents.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| line_delay_min (ns) | schematic | at most 1.58 | 0.902 | 1.144 | 0.736 | met |
-| line_delay_max (ns) | schematic | at least 3.50 | 6.51 | 6.96 | 6.04 | met |
-| band_overlap (%) | schematic | at least 10 | 75.1 | 63.5 | 81.1 | met |
-| quad_error (% of T) | schematic | at most 4 | 0.239 | 0.157 | 0.354 | met |
-| quad_error_mismatch (% of T) | schematic | at most 4 | at most 0.863, 20 samples | | | met |
+| line_delay_min (ns) | schematic | at most 1.58 | 0.964 | 1.224 | 0.788 | met |
+| line_delay_max (ns) | schematic | at least 3.50 | 6.20 | 6.67 | 5.73 | met |
+| band_overlap (%) | schematic | at least 10 | 67.8 | 53.5 | 74.9 | met |
+| quad_error (% of T) | schematic | at most 4 | 0.217 | 0.144 | 0.356 | met |
+| quad_error_mismatch (% of T) | schematic | at most 4 | at most 0.846, 20 samples | | | met |
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 48.7 | 36.7 | 45.5 | met |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 29.3 to 44.9 in 4 samples, sample 3 never settles (its error swings over 130 ps, mean 112.9) | | open, in signoff/pending |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 48.7 | 36.7 | 45.5 | stretch, missed |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.226 | | | met |
-| kt_min | model | at least 0.02 | 0.0363 | 0.0224 | 0.0586 | met |
-| kt_max | model | at most 0.2 | 0.119 | 0.0734 | 0.179 | met |
-| lock_time (reference cycles) | model | at most 4000 | 2175 | 2195 | 2176 | met |
-| random_jitter (ps rms) | model, estimate | at most 5 | 1.78 | 1.58 | 1.32 | met |
-| model_agreement (%) | model and extracted | at most 20 | 3.75 | 3.83 | 4.28 | met |
-| logic_bench (failed cases) | model and RTL | 0 | 10 of 114 | | | open, in signoff/pending |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 47.7 | 39.7 | 46.6 | met |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 14.2 to 48.4, all five samples lock | | met |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 47.7 | 39.7 | 46.6 | stretch, missed |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.283 | | | met |
+| kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
+| kt_max | model | at most 0.2 | 0.116 | 0.0761 | 0.168 | met |
+| lock_time (reference cycles) | model | at most 4000 | 2384 | 2184 | 2384 | met |
+| random_jitter (ps rms) | model, estimate | at most 5 | 1.27 | 1.79 | 1.37 | met |
+| model_agreement (%) | model and extracted | at most 20 | 1.69 | 9.03 | 16.57 | met |
+| logic_bench (failed cases) | model and RTL | 0 | 3 of 117 | | | open, in signoff/pending |
 | logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | | | met |
-| flow setup slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 1.41 and 2.12 | | | met |
-| flow hold slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 0.317 and 0.078 | | | met |
+| flow setup slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 1.48 and 2.15 | | | met |
+| flow hold slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 0.323 and 0.080 | | | met |
 | flow_route (violations) | routed logic | 0 | 0 | | | met |
 | duty rows | | | | | | not built, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
@@ -91,45 +94,55 @@ holds each stored node through the low phase, and the two halves are exact mirro
 every track named by hand. Its balance moves by 5.1 ps at most over fb duty 30 to 70 % and
 250 ps edges (extracted, ss_hot), where the first drawing moved by about 20 ps for 50 to 60 %,
 and its shortest pulse is 356 ps at ss_hot against 590. The loop's static phase error fell from
-62 to 74 ps to 36.7 to 48.7 ps. What remains is mostly the pump's net charge at zero error,
+62 to 74 ps to 36.7 to 48.7 ps in the CI run on that detector. What remains is mostly the pump's net charge at zero error,
 which the model bench measures on the loop's own edges (-35, -52 and -19 ps at tt, ss_hot and
-ff_cold), while the detector's own balance is 1 to 2 ps. One mismatch sample at ss_hot still
-never settles, its error swinging over 130 ps (the receiver and line duty case of design review P2), and two samples of ten in
-other seeds outside CI read 60.2 and 75.1 ps (Runs outside CI, Loop under mismatch at ss_hot on the
-redrawn detector).
+ff_cold, CI run on that detector), while the detector's own balance is 1 to 2 ps.
+
+On that detector one mismatch sample at ss_hot never settled: its receiver handed the line a
+56.5 % clock, the line widened it to fb 65 to 82 %, and the error sawed over 130 ps (design
+review P2). The receiver now sets its output from two matched rising edges (46.9 to 52.6 % over
+ten samples at ss_hot, schematic, CI run), and the line's band-0 capacitor is switched at its
+vss side, so fb stays within 36.6 to 58.7 % for 44 to 56 % in under mismatch (schematic, CI
+run). Every one of CI's five loop samples now locks, at 14.2 to 48.4 ps. The rising edge still
+moves by 17 to 31 ps with input duty against the 10 ps row, and 44 % in leaves 31.6 % at
+ff_cold; both stand in signoff/pending. Seeds 1 and 2 were not run on these cells. vmon's
+reference now has one DC state, and the op bench finds the analog top's operating point with
+ngspice's transient fallback off on bands 0, 3 and 6 at vctrl 0.35, 0.6 and 0.8 V, 9 of 9 at
+every corner (CI run); at ss, -40 C, 1.14 V it fails (signoff/pending crossing_op_ss_cold).
+model_agreement rose to 16.6 % at ff_cold (4.3 % before) and was not traced.
 
 Loop power by block at 600 MHz, locked, logic excluded (mW, extracted pump and detector, the
 loop bench of the same CI run; the blocks sum to the total within 0.0001 %):
 
 | block | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pfd | 0.474 | 0.420 | 0.529 |
-| tapbuf with the 300 fF spine | 0.400 | 0.381 | 0.421 |
-| stages 0 to 5 | 0.365 | 0.326 | 0.411 |
-| rx | 0.258 | 0.200 | 0.327 |
-| vcbias | 0.237 | 0.264 | 0.240 |
-| phsamp | 0.108 | 0.091 | 0.127 |
-| harmdet | 0.083 | 0.072 | 0.095 |
-| cp | 0.078 | 0.078 | 0.084 |
+| pfd | 0.474 | 0.420 | 0.531 |
+| tapbuf with the 300 fF spine | 0.400 | 0.381 | 0.419 |
+| rx | 0.365 | 0.299 | 0.446 |
+| stages 0 to 5 | 0.317 | 0.285 | 0.360 |
+| vcbias | 0.223 | 0.260 | 0.220 |
+| phsamp | 0.112 | 0.097 | 0.136 |
+| harmdet | 0.083 | 0.072 | 0.096 |
+| cp | 0.073 | 0.077 | 0.077 |
 | bias | 0.043 | 0.040 | 0.047 |
-| clkmon, div8, monitor buffer | 0.095 | 0.079 | 0.114 |
-| gatesync, icg | 0.057 | 0.050 | 0.064 |
+| clkmon, div8, monitor buffer | 0.094 | 0.079 | 0.114 |
+| gatesync, icg | 0.057 | 0.050 | 0.065 |
 | line input dummies | 0.027 | 0.022 | 0.041 |
-| vmon | 0.003 | 0.009 | 0.014 |
-| total | 2.226 | 2.032 | 2.515 |
+| vmon | 0.012 | 0.010 | 0.015 |
+| total | 2.283 | 2.091 | 2.568 |
 
-phsamp, harmdet and tapbuf were cut from 0.94 to 0.59 mW at tt for this, with their rows held
-at every corner. The 2.226 mW at tt leaves 0.27 mW for the corrector under 2.5 mW, against the
-plan's 2.10 mW before it; the detector is the block over its share (signoff/pending pfd_power).
+The 2.283 mW at tt leaves 0.22 mW for the corrector under 2.5 mW, against the plan's 2.10 mW
+before it. The new receiver draws 0.107 mW more than the old one, and the detector is over its
+share (signoff/pending pfd_power and rx_duty_seed1).
 
-The CI run took 33 minutes on 8 cores with the machine to itself: about a minute of build, unit
-tests and layout, 9 s for cp, 31 minutes for the analog top (of which 7.5 minutes of planted
-faults) and 38 s for pfd.
+The CI run took 42 minutes on 8 cores, with one main-job run sharing the machine for its first
+11 minutes: 11 s for cp, 40 minutes for the analog top (of which 8.2 minutes of planted
+faults) and 36 s for pfd.
 
 The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
 with a phase error, and is released by preset and pump_en. It counts as locked when the last
 40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl
-is inside 0.35 to 0.80 V. At tt and 600 MHz that took 139 reference cycles in the CI run.
+is inside 0.35 to 0.80 V. At tt and 600 MHz that took 159 reference cycles in the CI run.
 doc/plots/lock.png comes from a `make plots` run of the same deck before the pump and detector
 were drawn (139 cycles, schematic), and was not remade. The static phase error is the mean of
 the last 20 cycles.
@@ -142,11 +155,10 @@ transient; vcbias's voltage noise, on its own flat path after the control node, 
 share. The dca and the duty detector are not built, so the model carries the plan's values for
 them, and no transistor duty figure exists yet.
 
-The logic bench's 10 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
-corner, because the line reaches them and the logic has no frequency reference, at ff_cold a
-step from 300 to 600 or 520 MHz drops locked after 10.5 clk_ctl cycles against 8, and at tt and
-ss_hot the step onto a pinning band drops locked after 49 and 41 clk_ctl cycles against 40,
-because vmon's measured high threshold sits 28 to 34 mV above the plan's. Each block's own rows
+The logic bench's 3 misses are listed, not hidden: a 700 MHz input locks at every corner,
+because nothing on the die separates 700 from 600 MHz over the corners (design review N2). A
+200 MHz input now ends in cal_fail through a range check on band 4, and a vmon flag drops locked
+after 4 clk_ctl cycles, which brings the steps onto band 7 at ff_cold within 8 cycles. Each block's own rows
 are in the datasheet, and the crossings in the note Crossings.
 
 ## Set-up and use
@@ -160,7 +172,8 @@ top, cp and pfd), followed by the list of open items.
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-The main job took about 7 minutes on a fresh clone (Runs outside CI, Main job on a fresh clone). It
+The main job took about 11 minutes on a fresh clone, sharing the machine with a CI run (Runs
+outside CI, Main job on a fresh clone). It
 prints the loop's figures, locked, spe_ps, power_mw, power by block and lock_cycles among them,
 and exits non-zero when the run misses a row at that corner.
 

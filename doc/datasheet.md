@@ -7,6 +7,12 @@ current-steering pump moves the control voltage on a 1 pF cap_cmim until stages 
 one period, so the output of stage 1 is the 90-degree tap. A tapered buffer drives that tap
 onto a 300 fF spine.
 
+The figures in this datasheet are from the CI run on the redrawn detector, before the receiver
+was set from two rising edges, the line's band-0 capacitor was switched at its vss side, vmon's
+reference was given one DC state and the lock window was made from the passives alone. They
+were not remade for those changes. The README's results table and power-by-block table carry
+the figures of the CI run on the changed cells, and Runs outside CI has their block runs.
+
 Range comes from a 3-bit band of switched cap_cmim on every starved node, and the control
 voltage trims within a band. The starving current is linear in vctrl through rppd, and the pump
 current is a fixed share (alpha, about 0.66) of the same current, so the loop gain per

@@ -205,6 +205,14 @@ they say so.
 
 ## Whole loop
 
+- **A mismatch sample at ss_hot never settled.** Its error sawed between -116 and -278 ps with a
+  period of 25 to 30 cycles while vctrl ramped down and jumped up (loop bench, CI's sample 3 on
+  the redrawn detector, extracted pump and detector). Its receiver alone put out 58.3 % duty
+  from a 50 % clock, the line input ran at 56.5 %, and the line widened the high phase stage by
+  stage to fb 65 to 82 %, so fb's low phase shrank until a rising edge's delay depended on the
+  phase before it. Fix: the receiver set from two matched rising edges and the band-0 capacitor
+  switched at its vss side (both above). All five of CI's samples now lock, at 14.2 to 48.4 ps.
+
 - **The loop never reached T on the first preset band.** With band 2 at 600 MHz and tt, vctrl
   ran down to 0.40 V with the error stuck near -200 ps and jumps of 0.06 V. The line was
   losing pulses at the low end of the window (see above). Fix: the revised line, with

@@ -521,6 +521,12 @@ the machine to itself, took 7 min 14 s (428 s of CPU). On the redrawn detector a
 monitors it printed locked 1, spe_ps 48.7, power_mw 2.226 and lock_cycles 139 with power by
 block, and exited 0.
 
+The same command on a fresh clone of the commit "Receiver set by two rising edges, band-0
+capacitor switched at its vss side, vmon with one DC state, lock window from the passives, op
+bench, logic range check; runs and pending rows", with an empty HOME, while a CI run shared the
+machine, took 11 min 13 s (556 s of CPU) and exited 0. It printed locked 1, spe_ps 47.72,
+power_mw 2.2826 and lock_cycles 159 (extracted pump and detector, the rest schematic).
+
 ## Detector redrawn with rising-edge storage
 
 Seed 1, no mismatch, one thread a run. Schematic runs add --schematic; extracted runs use the
@@ -943,7 +949,8 @@ and hold slack 0.323 and 0.080 ns at the slow and fast corners, 15,822 um2 and 6
 
 On the receiver set by two rising edges and the line with the band-0 capacitor switched at its
 vss side (extracted pump and detector), every one of CI's five samples at ss_hot locked: 20.31,
-36.44, 31.89, 48.44 and 14.16 ps, in 139 to 169 cycles. The nominal run read 39.70 ps and
+36.44, 31.89, 48.44 and 14.16 ps, in 139 to 169 cycles (extracted pump and detector, the rest
+schematic). The CI run on the same cells read the same five figures. The nominal run read 39.70 ps and
 2.091 mW. The sample that never settled before (design review P2) is among them. Seeds 1 and 2
 were not run on these cells.
 
