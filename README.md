@@ -53,8 +53,11 @@ All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of the 
 "Receiver set by two rising edges, band-0 capacitor switched at its vss side, vmon with one DC
 state, lock window from the passives, op bench, logic range check; runs and pending rows". That
 run ended SIGNOFF FAIL only because one pending key lacked the space before its reason; the
-commit after it mends that key, gives the op bench's clock sources the kit's rppd and updates
-documents.
+commit after it ("Pending key mended, op bench clock through rppd; README, runs, failures and
+design review on the CI run of the changed cells") mends that key, gives the op bench's clock
+sources the kit's rppd and updates documents. CI on a clean clone of that commit, with an empty
+HOME, then printed every figure the same, ended SIGNOFF OPEN for the analog top and SIGNOFF PASS
+for cp and pfd, and exited 0 after 37 minutes.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
