@@ -25,11 +25,11 @@ Dewtap whole loop released from a preset phase error
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* INPUT CLOCK: 150 mV peak to peak a side about 0.6 V, 50 ohm sources, 60 ps edges
+* INPUT CLOCK: 150 mV peak to peak a side about 0.6 V, 50 ohm rppd sources, 60 ps edges
 Vckp ckp_s 0 pulse({0.6-0.075} {0.6+0.075} 2n {tedge} {tedge} {tref/2-tedge} {tref})
 Vckn ckn_s 0 pulse({0.6+0.075} {0.6-0.075} 2n {tedge} {tedge} {tref/2-tedge} {tref})
-Rckp ckp_s ckp 50
-Rckn ckn_s ckn 50
+XRckp ckp_s ckp 0 rppd w=5u l=0.96u
+XRckn ckn_s ckn 0 rppd w=5u l=0.96u
 XWckp ckp 0 cparasitic c=50f
 XWckn ckn 0 cparasitic c=50f
 

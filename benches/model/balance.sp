@@ -13,11 +13,11 @@ Ven en_s 0 {vdd}
 Xden en en_s vdd 0 sg13g2_buf_2
 Xbias en ifloor vpre vdd 0 bias
 
-* INPUT CLOCK: the agree deck's, 150 mV a side about 0.6 V through 50 ohm, 60 ps edges
+* INPUT CLOCK: the agree deck's, 150 mV a side about 0.6 V through 50 ohm of rppd, 60 ps edges
 Vckp ckp_s 0 pulse({0.6-0.075} {0.6+0.075} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 Vckn ckn_s 0 pulse({0.6+0.075} {0.6-0.075} 1n {tedge} {tedge} {tref/2-tedge} {tref})
-Rckp ckp_s ckp 50
-Rckn ckn_s ckn 50
+XRckp ckp_s ckp 0 rppd w=5u l=0.96u
+XRckn ckn_s ckn 0 rppd w=5u l=0.96u
 XWckp ckp 0 cparasitic c=50f
 XWckn ckn 0 cparasitic c=50f
 
