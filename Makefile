@@ -3,13 +3,25 @@
 CONFIG   := signoff/dewtap.toml
 CORNER   ?= tt
 
-.PHONY: all loop bench test unit signoff behavioural plots crossings layout clean
+.PHONY: all loop bench test unit signoff behavioural plots crossings layout figures clean
 
 # C++ measurements, the loop model around the Verilated logic, and the model bench
-all:
+all: build/scripts/figures
 	$(MAKE) -C meas
 	$(MAKE) -C model
 	$(MAKE) -C model/bench
+
+build/scripts/figures: scripts/figures.cpp
+	mkdir -p build/scripts
+	g++ -std=c++17 -O2 -Wall -Wextra -o $@ $<
+
+# figures document from the logs of one signoff run, e.g.
+# make figures RUN=/tmp/clone/build/signoff/dewtap/spec LABEL="the CI run of commit abc1234"
+PARTS := line pump detect clocking model logic vmon startup
+figures: build/scripts/figures
+	build/scripts/figures $(RUN) "$(LABEL)" signoff/dewtap.limits.toml \
+	  $(PARTS:%=signoff/parts/%.toml) > doc/figures.md.new
+	mv doc/figures.md.new doc/figures.md
 
 # main job: one whole transistor loop at 600 MHz, nominal devices, locking at the typical corner
 # The drawn pump and detector are simulated from their GDS, so the layout is built first.

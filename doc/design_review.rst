@@ -322,8 +322,10 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        and the start-up senses the ladder top, so the reference has one DC state.
      - Bench op: 9 of 9 operating points of the analog top with the transient fallback off,
        bands 0, 3 and 6 at 0.35, 0.6 and 0.8 V, with the right vmon state, at every corner
-       (schematic, CI run); at ss, -40 C, 1.14 V all nine fail on the present cells
-       (signoff/pending crossing_op_ss_cold). Rows vmon_start_time and vmon_start_state: three
+       (schematic, CI run), and 9 of 9 at ss, -40 C, 1.14 V with the clock through rppd
+       (Runs outside CI, Operating point at ss, -40 C, 1.14 V). Every case there needs
+       ngspice's dynamic gmin stepping, because the receiver's set and reset latch has no DC
+       state of its own. Rows vmon_start_time and vmon_start_state: three
        forced states reach the free monitor's ladder within 0.94 us and 49.5 uV.
    * - P5
      - Power was 2.564 mW at tt before the corrector. The detector and the two monitors drew

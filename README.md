@@ -111,7 +111,7 @@ moves by 17 to 31 ps with input duty against the 10 ps row, and 44 % in leaves 3
 ff_cold; both stand in signoff/pending. Seeds 1 and 2 were not run on these cells. vmon's
 reference now has one DC state, and the op bench finds the analog top's operating point with
 ngspice's transient fallback off on bands 0, 3 and 6 at vctrl 0.35, 0.6 and 0.8 V, 9 of 9 at
-every corner (CI run); at ss, -40 C, 1.14 V it fails (signoff/pending crossing_op_ss_cold).
+every corner (CI run), and at ss, -40 C, 1.14 V too (Runs outside CI).
 model_agreement rose to 16.6 % at ff_cold (4.3 % before) and was not traced.
 
 Loop power by block at 600 MHz, locked, logic excluded (mW, extracted pump and detector, the

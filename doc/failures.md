@@ -58,6 +58,17 @@ they say so.
   511 and 658, and 0.365 mW at tt against 0.257 (0.443 mW at ff_cold, under the 0.45 mW row). ref
   and fb both follow the receiver, so the loop does not see the delay.
 
+- **The set and reset latch has no DC state.** Between edges both pulse gates rest high, so
+  the NAND latch keeps whatever state it holds, and an operating point may land in either. rx
+  alone at ss, -40 C, 1.14 V put out vdd with inp below inn, where the cell before gave 0 V. The
+  analog top at that corner failed all nine op cases while the bench fed its clock through
+  plain 50 ohm resistors, and converges 9 of 9 by dynamic gmin stepping with the rppd sources.
+  Holding each pulse on while its own receiver is high and the other low gave the latch one DC
+  state and made the failing copy converge, but one op case at tt then failed (band 6 at
+  0.35 V with a 0.8 um hold device, band 0 at 0.35 V with 0.3 um), and the hold added 10 to
+  18 ps of delay at tt. Not kept. Every op case at every corner already needs dynamic gmin
+  stepping with the cell before too, so the top has little margin for Newton alone.
+
 ## Tap buffer
 
 - **A wide single-finger PMOS gave no faster rise.** At 28 um the model gives 3.25 mA in one

@@ -961,3 +961,87 @@ tt,ss_hot,ff_cold --samples 0 -j 3 --out build/lead/phsamp`): d09 89.6 to 90.3 %
 converged with the right vmon state (build/lead/op). The logic bench on the parameter files that
 the model bench measured on the new line, vmon and phsamp fails 3 of 117 cases, the three
 out_of_range_700_mhz cases.
+
+## Loop under mismatch, seeds 1 and 2, on the present cells
+
+The loop bench at ss_hot and 600 MHz on the commit "Benches: input clock through 50 ohm rppd
+sources in the loop, agree and balance decks", with the extracted pump and detector and every
+other block as schematic, five mismatch samples a seed, outside CI:
+
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --seed 1 --at fref_mhz=600 -j 2 --out build/seeds/seed1
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --seed 2 --at fref_mhz=600 -j 1 --out build/seeds/seed2
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 0 --at fref_mhz=600 -j 1 --out build/seeds/nominal
+
+Every sample deck loads the kit's ss mismatch libraries with wcs passives at 1.14 V and 105 C.
+A `--samples 5` call also runs the nominal deck, and it printed the same figures as the
+separate nominal run. CPU is the user and system time of each ngspice run. For samples 10001
+and 20001 only the wall time is known.
+
+| sample | locked | spe_ps | mismatch part (ps) | lock_cycles | wander_tail_ps | power_mw | vctrl_end (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| nominal | 1 | 39.54 | | 149 | 5.5 | 2.091 | 0.605 | 357 |
+| 10001 | 1 | 43.69 | +4.15 | 149 | 5.1 | 2.103 | 0.622 | 329 (wall) |
+| 10002 | 1 | 48.38 | +8.84 | 149 | 5.7 | 2.109 | 0.616 | 345 |
+| 10003 | 1 | 27.56 | -11.98 | 159 | 6.1 | 2.076 | 0.577 | 354 |
+| 10004 | 1 | 12.22 | -27.32 | 149 | 4.0 | 2.078 | 0.594 | 337 |
+| 10005 | 1 | 46.42 | +6.88 | 149 | 5.5 | 2.092 | 0.614 | 355 |
+| 20001 | 1 | 46.12 | +6.58 | 159 | 5.6 | 2.084 | 0.602 | 341 (wall) |
+| 20002 | 1 | 71.27 | +31.73 | 149 | 5.1 | 2.087 | 0.617 | 339 |
+| 20003 | 1 | 10.41 | -29.13 | 159 | 4.4 | 2.077 | 0.577 | 388 |
+| 20004 | 1 | 35.12 | -4.42 | 149 | 5.8 | 2.088 | 0.601 | 397 |
+| 20005 | 1 | 55.65 | +16.11 | 149 | 6.3 | 2.089 | 0.615 | 438 |
+
+All ten samples lock in 149 or 159 cycles from a starting error of -156 to -194 ps. The
+mismatch part is a sample's error less the nominal 39.54 ps. It spans -27.3 to +8.8 ps with
+seed 1 and -29.1 to +31.7 ps with seed 2, and the ten samples have a standard deviation of
+18.9 ps about a mean of 39.7 ps. Sample 20002 reads 71.27 ps, over the 60 ps of
+static_phase_error_mismatch, a row that CI judges on its own draw only.
+
+The error is still falling by 0.09 to 0.15 ps a cycle when the deck declares lock. A geometric
+fit to the last three 20-cycle means puts every settled error 1 to 4 ps lower, so sample 20002
+stays over 60 ps. The error grows with the final vctrl (correlation 0.80 over the ten samples).
+The deck has no noise source, so the 4.0 to 6.3 ps of wander over the last 40 cycles is the
+settling slope, and the tail scatters 0.22 to 0.33 ps rms about a straight line. This is not
+random jitter. Power is 2.076 to 2.109 mW, against 2.091 mW nominal.
+
+The seeds are the ones used in Loop under mismatch at ss_hot on the redrawn detector. The
+receiver and line have changed since then, and the draw follows the order of instances, so a
+sample id here need not be the same draw as the one with that id there.
+
+## Operating point at ss, -40 C, 1.14 V
+
+The op bench at the crossing, on the commit "Benches: input clock through 50 ohm rppd sources in
+the loop, agree and balance decks", schematic with the extracted pump and detector, nominal
+devices, and copies of its generated deck under build/rxop/dbg run by ngspice directly.
+
+    signoff sim benches/crossings.toml op --corner ss_cold -j 1 --out build/rxop/op_ss_cold
+
+| deck | receiver | converged |
+|---|---|---|
+| op bench, rppd clock sources | present | 9 of 9, dynamic gmin stepping in every case |
+| copy, plain 50 ohm sources | present | 0 of 9 (dynamic gmin, true gmin and source stepping fail) |
+| copy, plain 50 ohm, band 0, three vctrl | present | 0 of 3 |
+| same | cell of 7545a21 | 3 of 3 |
+| same | present first stage, squaring of 7545a21 | 3 of 3 |
+| same | first stage of 7545a21, present pulses and latch | 3 of 3 |
+| same | latch held by its inputs (attempt below) | 3 of 3 |
+
+The receiver alone at ss, -40 C, 1.14 V (0.525 and 0.675 V through 50 ohm, two inv_1 loads)
+settles with out at 1.14 V while inp is below inn, with both pulse gates inactive (sb and rb
+at vdd). Two attempts held each pulse on while its own receiver is high and the other low, one
+NMOS in parallel and one PMOS in series on each gate. They were run with
+
+    signoff sim signoff/dewtap.toml rx --corner tt,ff_cold --samples 0 -j 2 --out build/rxop/rx_M2
+    signoff sim signoff/dewtap.toml rx --corner ss_hot --samples 10 -j 2 --out build/rxop/rx_mc
+    signoff sim signoff/dewtap.toml op --corner tt,ss_hot,ff_cold -j 2 --out build/rxop/op_after
+    signoff sim benches/crossings.toml op --corner ss_cold -j 1 --out build/rxop/op_ss_cold_after
+
+| hold NMOS | tt duty (%) | tt delay (ps) | ff_cold power (mW) | ss_hot samples (%) | op tt; ss_hot; ff_cold; ss_cold |
+|---|---|---|---|---|---|
+| none (present) | 49.981 to 49.995 | 775.7 | 0.443 | 46.93 to 52.56 | 9; 9; 9; 9 |
+| 0.8 um | 49.947 to 49.984 | 793.5 | 0.4482 | not run | 8 at tt (copy), band 6 at 0.35 V fails |
+| 0.3 um | 49.945 to 49.983 | 785.9 | 0.4456 | 47.60 to 52.62 | 8; 9; 9; 9, band 0 at 0.35 V fails at tt |
+
+The present cell's tt figures are from a run of the same bench into build/rxop/rx_before_tt,
+its ff_cold power and ss_hot samples from the CI run of Receiver set by two rising edges.
+Neither attempt was kept (Design failures, Receiver). No run outside build/rxop used them.
