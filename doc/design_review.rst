@@ -36,8 +36,7 @@ design runs of the first loop outside CI on the schematic.
        cal_fail only on band 0 or 7 after 128 clk_ctl cycles on one side.
      - Logic-bench cold starts at ss_hot 600 MHz and ff_cold 300 MHz lock; band7_early_300_mhz
        locks on band 7; out_of_range_100_mhz and _1500_mhz and override_unreachable end in
-       cal_fail (model, CI run). 200 MHz ends in cal_fail through the range check; 700 MHz
-       locks instead, a listed miss (N2).
+       cal_fail (model, CI run). 200 and 700 MHz lock instead, listed misses (N2).
    * - R3
      - KT left 0.02 to 0.2 because the line's gain varied across the window and the pump
        followed the band.
@@ -46,7 +45,8 @@ design runs of the first loop outside CI on the schematic.
      - Benches vcbias (linearity within 0.32 % over the window) and kt (KT at 300, 351, 450,
        560 and 600 MHz, 0.027 to 0.149 over the three corners, first loop, outside CI).
        Model rows kt_min and kt_max over every band and lock point from 300 to 600 MHz:
-       0.0224 to 0.179 over the three corners (CI run). Not run at the crossings.
+       0.0224 to 0.179 over the three corners (CI run), 0.0254 to 0.125 at the four crossings
+       (model bench outside CI, Crossings).
    * - R4
      - The band plan assumed milder corner ratios than the kit's, so band 0 missed
        line_delay_min at ss_hot.
@@ -258,15 +258,16 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        inputs lie inside band 7 and band 0, and the logic has no frequency reference to refuse
        them.
      - medium
-     - A range check: when the search keeps band 7, the loop runs on band 4 for 16 clk_ctl
-       cycles, and vlow for 4 cycles in a row sets cal_fail. Band 4 at 0.35 V spreads 4.07 to
-       4.60 ns over the corners, between the periods of 300 and 200 MHz. Nothing refuses
-       700 MHz: the line at the top of the window spreads 1.55:1, rppd times cap_cmim 1.53:1
-       and clkmon's timeout 6.7 to 15 ns, against 1.17:1 between 600 and 700 MHz.
-     - Logic-bench cases out_of_range_200_mhz end in cal_fail at every corner (model, CI
-       run); out_of_range_700_mhz locks at every corner, a listed miss after three attempts
-       (Design failures, Logic and model). out_of_range_100_mhz and _1500_mhz end in
-       cal_fail, and range_band_swallows_300_mhz locks.
+     - None. A range check on band 4 refused 200 MHz at the three corners but also 300 MHz at
+       ff, 105 C, 1.14 V (band 4 reaches 3.00 ns there at 0.35 V), and was removed. Every
+       band's delay at 0.35 V spreads 3.2:1 over the corners and crossings and 1.65:1 at
+       0.80 V, against 1.5:1 between 300 and 200 MHz. Nothing refuses 700 MHz: the line at
+       the top of the window spreads 1.55:1, rppd times cap_cmim 1.53:1 and clkmon's timeout
+       6.7 to 15 ns, against 1.17:1 between 600 and 700 MHz.
+     - Logic-bench cases out_of_range_200_mhz and _700_mhz lock at every corner, listed
+       misses (model, Design failures, Logic and model). out_of_range_100_mhz and _1500_mhz
+       end in cal_fail, and the cold starts at 300, 450 and 600 MHz on the parameters measured
+       at ff, 105 C, 1.14 V lock.
    * - N3
      - At ff_cold a step from 300 to 600 or 520 MHz leaves band 7 between T and 1.5 T at the
        top of the window, so harm_high cannot fire and the vmon path drops locked after
@@ -306,7 +307,9 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        rx_duty_seed1). Rows line_lock_duty_* and line_lock_delay_shift*: fb 35.4 to 58.7 %
        except 31.6 % at ff_cold, and the rising edge moves 17 to 31 ps against 10, listed in
        signoff/pending. Loop row static_phase_error_mismatch: all five samples lock at 14.2
-       to 48.4 ps (extracted, CI run). Seeds 1 and 2 not run on these cells.
+       to 48.4 ps (extracted, CI run). Seeds 1 and 2 outside CI: all ten samples lock, at
+       10.4 to 71.3 ps; sample 20002 is over 60 ps (Runs outside CI, Loop under mismatch,
+       seeds 1 and 2, on the present cells; signoff/pending l5_pump_mismatch).
    * - P3
      - The README's main job failed on a fresh clone, because nothing built the drawn
        blocks' GDS, and it would have run the 300 MHz case and five mismatch samples.
@@ -362,9 +365,11 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        through one inverter, so only rppd times cap_cmim is left (1.53:1 over the corners).
      - Rows phsamp_window_early and _late: 105 to 155 ps (schematic, CI run); 115 to 145 ps at
        the four crossings (design runs, Runs outside CI, Lock window from the passives
-       alone). The rerun blocks at the crossings are in Runs outside CI and Crossings; the
-       loop and the model bench at the crossings were not run (signoff/pending
-       crossings_not_rerun).
+       alone). The rerun blocks at the crossings are in Runs outside CI and Crossings. The
+       loop at 600 and 300 MHz locks at all four crossings on a band that can lock there, at
+       22.5 to 66.6 ps (66.6 at ss, 105 C, bcs and 300 MHz, signoff/pending crossing_loop_spe);
+       the model bench gives KT 0.0254 to 0.125 and, with the range check removed, locks every
+       case in 2168 to 2247 cycles (Crossings, Loop, model and pump on the present cells).
    * - P9
      - A detector of kit flip-flops has a shortest pulse near 0.75 to 0.9 ns at ss_hot, and
        the drawn one had 590 ps.

@@ -10,10 +10,7 @@ module dewtap_ctrl #(
   parameter int unsigned VMON_LOSS_CYCLES    = 4,
   parameter int unsigned CAL_FAIL_CYCLES     = 128,
   parameter int unsigned LOCK_TIMEOUT_CYCLES = 224,
-  parameter int unsigned LOCK_RESTARTS       = 3,
-  parameter int unsigned RANGE_BAND          = 4,
-  parameter int unsigned RANGE_CYCLES        = 16,
-  parameter int unsigned RANGE_LOW_CYCLES    = 4
+  parameter int unsigned LOCK_RESTARTS       = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -44,15 +41,13 @@ module dewtap_ctrl #(
   // A trim step reads the comparator fired half a cycle after the wait, behind its two-flop synchroniser.
   localparam int unsigned TRIM_READ    = TRIM_WAIT_CYCLES + 2;
   localparam int unsigned STEP_MAX     = (TRIM_READ > LOCK_COUNT_CYCLES) ? TRIM_READ : LOCK_COUNT_CYCLES;
-  localparam int unsigned WAIT_MAX     = (STEP_MAX > BIAS_CYCLES) ? STEP_MAX : BIAS_CYCLES;
-  localparam int unsigned COUNT_MAX    = (WAIT_MAX > RANGE_CYCLES) ? WAIT_MAX : RANGE_CYCLES;
+  localparam int unsigned COUNT_MAX    = (STEP_MAX > BIAS_CYCLES) ? STEP_MAX : BIAS_CYCLES;
   localparam int unsigned COUNT_BITS   = $clog2(COUNT_MAX + 1);
   localparam int unsigned TIMER_BITS   = $clog2(LOCK_TIMEOUT_CYCLES + 1);
   localparam int unsigned RUN_BITS     = $clog2(CAL_FAIL_CYCLES + 1);
   localparam int unsigned LOSS_BITS    = $clog2(LOSS_CYCLES + 1);
   localparam int unsigned VMON_BITS    = $clog2(VMON_LOSS_CYCLES + 1);
   localparam int unsigned RESTART_BITS = $clog2(LOCK_RESTARTS + 1);
-  localparam int unsigned LOW_BITS     = $clog2(RANGE_LOW_CYCLES + 1);
 
   localparam logic [5:0] TRIM_MID = 6'd32;
 
@@ -61,10 +56,6 @@ module dewtap_ctrl #(
     S_SETTLE,       // vctrl back to vpre before a repeated band search
     S_PROBE_FLUSH,  // probe band set, line flushed
     S_PROBE_RACE,   // gate open, waiting for the race verdict
-    S_RANGE_FLUSH,  // band 7 kept: range band set, preset released, line flushed
-    S_RANGE_FILL,   // gate open, line filling before the pump starts
-    S_RANGE,        // loop running on the range band, watching vlow
-    S_RANGE_SETTLE, // vctrl back to vpre on band 7
     S_PRETRIM,      // duty pre-trim at vpre on the kept band
     S_LOCK_FLUSH,   // preset released, line flushed
     S_LOCK_FILL,    // gate open, line filling before the pump starts
@@ -215,7 +206,6 @@ module dewtap_ctrl #(
   logic [TIMER_BITS-1:0]   lock_timer, lock_timer_next;
   logic [RUN_BITS-1:0]     fast_run, slow_run;
   logic [LOSS_BITS-1:0]    flag_run;
-  logic [LOW_BITS-1:0]     low_run;
   logic [VMON_BITS-1:0]    vmon_run;
   logic [RESTART_BITS-1:0] restarts, restarts_next;
   logic [2:0]              band_q, band_next;
@@ -329,47 +319,11 @@ module dewtap_ctrl #(
             step_next      = 3'd5;
             sar_next       = '0;
             trim_code_next = TRIM_MID;
-            if (search_band_next == 3'd7) begin
-              band_next  = 3'(RANGE_BAND);
-              state_next = S_RANGE_FLUSH;
-            end
           end else begin
             step_next  = step - 1'b1;
             band_next  = search_band_next | (3'd1 << step_next);
             state_next = S_PROBE_FLUSH;
           end
-        end
-
-      // An input slower than the range band's delay at vlow pins vctrl below vlow there.
-      S_RANGE_FLUSH:
-        if (count == COUNT_BITS'(FLUSH_CYCLES - 1)) begin
-          state_next = S_RANGE_FILL;
-          count_next = '0;
-        end
-
-      S_RANGE_FILL: begin
-        state_next = S_RANGE;
-        count_next = '0;
-      end
-
-      S_RANGE:
-        if (vlow_s && low_run == LOW_BITS'(RANGE_LOW_CYCLES - 1)) begin
-          state_next    = S_FAIL;
-          band_next     = search_band;
-          cal_fail_next = 1'b1;
-        end else if (count == COUNT_BITS'(RANGE_CYCLES - 1)) begin
-          state_next = S_RANGE_SETTLE;
-          count_next = '0;
-          band_next  = search_band;
-        end
-
-      S_RANGE_SETTLE:
-        if (count == COUNT_BITS'(BIAS_CYCLES - 1)) begin
-          state_next     = S_PRETRIM;
-          count_next     = '0;
-          step_next      = 3'd5;
-          sar_next       = '0;
-          trim_code_next = TRIM_MID;
         end
 
       S_PRETRIM:
@@ -561,12 +515,6 @@ module dewtap_ctrl #(
       vmon_run <= (vmon_flag && vmon_run != VMON_BITS'(VMON_LOSS_CYCLES - 1)) ? vmon_run + 1'b1 : '0;
     end
 
-  always_ff @(posedge clk or negedge seq_reset_n)
-    if (!seq_reset_n)
-      low_run <= '0;
-    else
-      low_run <= (state == S_RANGE && vlow_s && low_run != LOW_BITS'(RANGE_LOW_CYCLES - 1)) ? low_run + 1'b1 : '0;
-
   // OUTPUTS
   // Every analog control is a flop loaded from the next state, so none can glitch.
   logic gate_q, mode_q, preset_q, pump_q, locked_q;
@@ -576,10 +524,9 @@ module dewtap_ctrl #(
   always_comb
     case (state_next)
       S_PROBE_RACE, S_PRETRIM, S_FAIL:   {gate_d, mode_d, preset_d, pump_d} = 4'b1010;
-      S_RANGE_FLUSH, S_LOCK_FLUSH:       {gate_d, mode_d, preset_d, pump_d} = 4'b0100;
-      S_RANGE_FILL, S_LOCK_FILL:         {gate_d, mode_d, preset_d, pump_d} = 4'b1100;
-      S_RANGE, S_LOCK, S_FINAL, S_LOCKED, S_LOST:
-                                         {gate_d, mode_d, preset_d, pump_d} = 4'b1101;
+      S_LOCK_FLUSH:                      {gate_d, mode_d, preset_d, pump_d} = 4'b0100;
+      S_LOCK_FILL:                       {gate_d, mode_d, preset_d, pump_d} = 4'b1100;
+      S_LOCK, S_FINAL, S_LOCKED, S_LOST: {gate_d, mode_d, preset_d, pump_d} = 4'b1101;
       default:                           {gate_d, mode_d, preset_d, pump_d} = 4'b0010;
     endcase
 
@@ -608,9 +555,7 @@ module dewtap_ctrl #(
   assign preset    = preset_q;
   assign pump_en   = pump_q;
   assign locked    = locked_q;
-  assign searching = (state == S_SETTLE) || (state == S_PROBE_FLUSH) || (state == S_PROBE_RACE)
-                  || (state == S_RANGE_FLUSH) || (state == S_RANGE_FILL) || (state == S_RANGE)
-                  || (state == S_RANGE_SETTLE);
+  assign searching = (state == S_SETTLE) || (state == S_PROBE_FLUSH) || (state == S_PROBE_RACE);
   assign trimming  = (state == S_PRETRIM) || (state == S_FINAL);
 
 endmodule

@@ -179,6 +179,19 @@ void cold_starts(const Corner& corner)
         }
 }
 
+// The crossing where the line is fastest (ff, 105 C, 1.14 V): its slow bands are shortest, so a
+// 300 MHz input needs band 7 there.
+void crossing_cold_starts(const Corner& corner)
+{
+    for (double mhz : {300.0, 450.0, 600.0}) {
+        std::string name = corner.name + format("_cold_%.0f_mhz_50_pct", mhz);
+        Scenario s = base(mhz, 0.5, name);
+        s.cycles_after_lock = 300;
+        Trace trace = simulate(corner.params, s);
+        report(name, lock_checks(trace, trace.release_cycle, 4000));
+    }
+}
+
 void swallowing_band(const Corner& corner)
 {
     std::string name = corner.name + "_swallowing_band_600_mhz";
@@ -241,52 +254,6 @@ void band7_early(const Corner& corner)
     std::string why = lock_checks(trace, trace.release_cycle, 4000);
     if (trace.last(trace.band) != 7)
         why = join(why, format("locked on band %.0f", trace.last(trace.band)));
-    report(name, why);
-}
-
-// The range band loses every pulse during the range check, so fb is dead there and the pump
-// only pushes vctrl up. The check must not refuse the input.
-void range_band_swallows(const Corner& corner)
-{
-    std::string name = corner.name + "_range_band_swallows_300_mhz";
-    Params p = corner.params;
-    if (kept_band(p, 300e6) != 7) {
-        double scale = 0.9 / 300e6 / p.delay(7, p.vpre);
-        for (auto& curve : p.band_delay)
-            for (auto& d : curve.y)
-                d *= scale;
-    }
-    if (kept_band(p, 300e6) != 7) {
-        report(name, "no variant keeps band 7");
-        return;
-    }
-
-    // the check starts where band 4 follows the probe of band 7
-    Scenario plain = base(300, 0.5, name);
-    plain.cycles_after_lock = 0;
-    Trace reference = simulate(p, plain);
-    double check = -1;
-    bool probed = false;
-    for (const auto& change : reference.band) {
-        if (change.value == 7)
-            probed = true;
-        else if (probed && change.value == 4 && check < 0)
-            check = change.time;
-    }
-    if (check < 0) {
-        report(name, "the reference run never started the range check");
-        return;
-    }
-
-    Scenario s = plain;
-    s.cycles_after_lock = 300;
-    s.changes.push_back({check, [](Params& q) { q.pulse_ratio_band[4] = 4.0; }});
-    Trace trace = simulate(p, s);
-    std::string why = lock_checks(trace, trace.release_cycle, 4000);
-    if (trace.last(trace.band) != 7)
-        why = join(why, format("locked on band %.0f", trace.last(trace.band)));
-    if (trace.pulses_dropped == 0)
-        why = join(why, "no pulse was dropped, so the variant did not bite");
     report(name, why);
 }
 
@@ -629,13 +596,21 @@ int main()
         }
     }
 
+    Corner crossing;
     try {
+        crossing = {"ff_hot_low", load_params("tests/cases/params/ff_hot_low.txt")};
+    } catch (const std::exception& error) {
+        std::printf("params ff_hot_low: cannot run: %s\n", error.what());
+        return 2;
+    }
+
+    try {
+        crossing_cold_starts(crossing);
         for (const Corner& corner : corners) {
             cold_starts(corner);
             swallowing_band(corner);
             out_of_range(corner);
             band7_early(corner);
-            range_band_swallows(corner);
             frequency_steps(corner);
             overrides(corner);
             clock_stops(corner);

@@ -21,6 +21,126 @@ configuration there and would hold every row at these corners. A bench runs at a
 
     signoff sim benches/crossings.toml BENCH --corner ss_cold --out build/cross/NAME
 
+## Loop, model and pump on the present cells
+
+These runs were made on the cells of commit 2613343 ("Benches: input clock through 50 ohm rppd
+sources in the loop, agree and balance decks"), in which the loop deck
+feeds its clock through 50 ohm of rppd. Every bench simulates the extracted pump and detector
+(Magic netlists, capacitance only) with every other block as a schematic, and signoff prints
+every row "on the schematic". No mismatch was drawn. The loop locks at all four crossings and
+both frequencies once it starts on a band that can lock there, and its static phase error is set
+by the pump's net charge on the detector's pulses, as at the sign-off corners.
+
+    signoff sim benches/crossings.toml loop --corner ss_cold,ss_bcs,ff_wcs --samples 0 \
+        --at fref_mhz=600,300 -j 2 --out build/cross2/loop
+    signoff sim benches/crossings.toml loop --corner ff_hot_low --samples 0 \
+        --at fref_mhz=600 --at band=2 -j 1 --out build/cross2/loop600_ff_hot_low_band2
+    signoff sim benches/crossings.toml loop --corner ff_hot_low --samples 0 \
+        --at fref_mhz=300 -j 1 --out build/cross2/loop300_ff_hot_low
+    signoff sim benches/crossings.toml loop --corner ff_hot_low --samples 0 \
+        --at fref_mhz=300 --at band=6 -j 1 --out build/cross2/loop300_ff_hot_low_band6
+    signoff sim benches/crossings.toml model --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+        -j 1 --out build/cross2/model
+    signoff sim benches/crossings.toml cp --corner ff_hot_low,ss_bcs,ff_wcs -j 1 \
+        --out build/cross2/cp
+
+### Loop
+
+The preset band must delay more than T at 0.35 V and less than T at vpre. We checked the deck's
+bands against the line bench at the crossings on the present line (`signoff sim
+benches/crossings.toml linecont line --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs -j 2 --samples 0
+--out build/line/cross2`), with the delay at vpre from d = B + A/(vctrl - V0) through the bench's
+delays at 0.35, 0.75 and 0.80 V. At ff_hot_low neither of the deck's bands can lock. Band 1
+delays 1.50 ns at 0.35 V against T = 1.67 ns, and band 5 delays 3.18 ns against T = 3.33 ns.
+Bands 2 and 6 delay 2.12 and 3.94 ns at 0.35 V and 1.37 and 2.50 ns at vpre, so they were run
+there. Every other crossing keeps the deck's bands, the tightest being band 1 at ss_cold, which
+delays 1.56 ns at vpre.
+
+| crossing | MHz | band | locked | spe_ps | lock cycles | vctrl at the end (V) | power_mw | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 600 | 1 | 1 | 26.9 | 99 | 0.685 | 2.01 | 363 |
+| ss_cold | 300 | 5 | 1 | 30.0 | 89 | 0.648 | 1.40 | 687 |
+| ff_hot_low | 600 | 2 | 1 | 22.5 | 139 | 0.514 | 2.46 | 402 |
+| ff_hot_low | 300 | 5 | **no figures** (time-out) | | | | | 2398 |
+| ff_hot_low | 300 | 6 | 1 | 29.0 | 89 | 0.451 | 1.74 | 583 |
+| ss_bcs | 600 | 1 | 1 | 52.1 | 139 | 0.498 | 2.04 | 304 |
+| ss_bcs | 300 | 5 | 1 | **66.6** | 99 | 0.464 | 1.44 | 542 |
+| ff_wcs | 600 | 1 | 1 | 48.9 | 139 | 0.502 | 2.62 | 461 |
+| ff_wcs | 300 | 5 | 1 | 34.0 | 89 | 0.533 | 1.89 | 618 |
+
+The limits are those of the loop rows: locked 1, static phase error at most 60 ps (stretch
+25 ps), vctrl inside 0.35 to 0.80 V for the deck to count lock. The power row applies at tt only
+(2.5 mW) and is given for reference. CPU time is each one-thread run's elapsed time, which matched
+its CPU time where it was sampled (618 s against 622 s at ff_wcs, 300 MHz). The deck prints no
+jitter, and lock time and jitter are the model's, below. In every run fb settles ahead of ref.
+The tail wanders by 3.5 to 7.9 ps, and the even-odd part is 1.1 ps or less.
+
+- **ff_hot_low at 300 MHz on band 5 gave no figures.** The phase settled with fb 52.3 to 53.0 ps
+  ahead of ref from cycle 51 on (the deck's own measures in the run's log), but the deck never
+  counted lock, because the band is short of T at 0.35 V. It then runs to 400 cycles, which at
+  the 20 ps step no longer fits the bench's 40 minutes, and signoff stopped it after 379 cycles.
+  A copy of its deck cut to 90 cycles (build/cross2/diag/ff_hot_low_300_band5_90) showed vctrl
+  steady at 0.341 V, 9 mV under the window, from cycle 50 on.
+- **Static phase error at ss_bcs (52.1 and 66.6 ps).** The model bench's balance run at ss_bcs
+  puts the pump's charge balance at -86.5 ps at its 600 MHz lock point, with the detector's
+  widths balanced within 2.6 ps, against -20.2 to -33.9 ps at the other crossings. The error
+  therefore comes from the net charge that the extracted pump delivers on the detector's pulses.
+  Why that charge is largest at ss_bcs was not isolated. The detector's overlap there (357 ps)
+  is close to that at ss_cold (343 ps), where the balance is -33.9 ps. The first runs, before
+  the pump and detector were drawn, read 22.3 ps at ss_bcs and 600 MHz.
+
+### Model
+
+The model bench picked its own bands (600 MHz: 1, 3, 1, 3; 300 MHz: 5, 7, 7, 7) and read
+phsamp's window at every crossing (103 to 154 ps), so it did not stop at ss_bcs or ff_wcs.
+Characterisation took 339 to 432 CPU s a crossing, and the whole command 1541 CPU s.
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| kt_min | >= 0.02 | 0.0341 | 0.0343 | 0.0254 | 0.0422 |
+| kt_max | <= 0.2 | 0.114 | 0.101 | 0.0983 | 0.125 |
+| lock_time | <= 4000 cycles | 2168 | **not locked in 8000** | 2352 | 2384 |
+| random_jitter | <= 5 ps rms | 1.67 | 1.37 | 1.85 | 1.56 |
+| charge balance, ps | | -33.9 | -23.6 | -86.5 | -20.2 |
+
+kt_min falls at 580 MHz on bands 1 to 3 (520 MHz on band 4 at ff_hot_low) and kt_max at 300
+to 350 MHz. The jitter is an estimate from noise analyses and leaves out the 1.5 ps of input
+jitter.
+
+- **lock_time at ff_hot_low.** At 300 MHz, at 40, 50 and 60 % duty, the band search keeps band 7,
+  and the range check then runs the loop on band 4. Band 4 delays 3.00 ns at 0.35 V at ff_hot_low,
+  less than T, so vctrl falls below vmon's low threshold (0.341 V) and the logic takes the input
+  for one below range and raises cal_fail at cycle 289. 450 and 600 MHz lock in 2163 and 2175
+  cycles. This was traced with the model library on the run's own parameter file, outside the
+  bench. The transistor loop deck holds no logic and cannot show it.
+- **Mend.** The range check was removed from the logic (Design failures, Logic and model). The
+  model on the same four parameter files with the logic after the change locks every case:
+  2168, 2184, 2247 and 2176 cycles at ss_cold, ff_hot_low, ss_bcs and ff_wcs, all_locked 1, with
+  kt_min, kt_max and random_jitter as above. The characterisation does not depend on the logic,
+  so the model bench was not run again through signoff. The command was
+  `build/model/model_figures build/cross2/model/spec/model/CROSSING/params.txt`. The logic bench
+  now holds cold starts at 300, 450 and 600 MHz on the ff_hot_low parameters
+  (tests/cases/params/ff_hot_low.txt, copied from that run).
+
+### Pump
+
+| row | limit | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| cp_mismatch | <= 5 % | 3.64 | 1.64 | 1.47 |
+| cp_alpha | 0.55 to 0.80 | 0.690 | 0.636 | 0.706 |
+| cp_charge_per_cycle | -1 to 1 fC | **-1.49** | -0.940 | -0.502 |
+| cp_leak_off | <= 5 nA | 0.325 | 0.226 | 0.0706 |
+| cp_preset_settle | <= 107 ns | 62.5 | 57.7 | 73.4 |
+
+The pump has not changed since the run on the cells of 7545a21. Its mismatch, alpha, charge and
+leak figures agree with that run within 0.3 %, and the preset settles 0.9 to 1.4 ns sooner. cp_charge_per_cycle still misses at ff_hot_low at vctrl = 0.80 V, where the up and down
+currents are 32.7 and 33.9 uA. The cause is the replica amplifier, which cannot follow vctrl that
+high at 1.14 V (Causes of the misses). ss_bcs is inside the row by 0.06 fC.
+
+Figures in bold miss their row, and every other figure meets it.
+
+The agree bench was not run at the crossings.
+
 ## Blocks on the drawn pump and detector
 
     signoff sim benches/crossings.toml pfd cp div8 clkmon tapbuf harmdet bias vcbias \
@@ -135,6 +255,10 @@ Their crossing figures are still those of the first runs below, on the earlier c
 model bench has never run at the crossings.
 
 ### Loop and model, commands for the next run
+
+These runs were made later, with the bands below checked again (Loop, model and pump on the
+present cells).
+
 
 The loop deck starts on a fixed band, `band = {fref_mhz > 450 ? 1 : 5}`, and sets the three
 band bits from it in .param expressions alone. signoff writes each `--at NAME=VALUE` as a

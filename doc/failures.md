@@ -287,6 +287,16 @@ they say so.
   a row sets cal_fail. Band 4 at the bottom of the window (4.07 to 4.60 ns at 0.35 V) lies
   between the periods of 300 and 200 MHz at every corner. Band 3 was not taken, because it also
   refuses the logic bench's line that keeps band 7 at 300 MHz at ss_hot (2.83 ns there).
+- **The range check refused 300 MHz at ff, 105 C, 1.14 V.** The model bench at that crossing
+  (outside CI) never locked at 300 MHz: the search keeps band 7 there, and band 4 reaches only
+  3.00 ns at 0.35 V against 3.33 ns, so vctrl stayed under vlow and cal_fail was set. Band 5
+  reaches 3.18 ns there, and band 6 (3.94 ns) is longer than 5 ns at tt, ss_hot and ss, -40 C,
+  1.14 V (5.92, 6.32 and 12.6 ns), so it would not refuse 200 MHz. At the top of the window
+  band 4 still spreads 1.65:1 (1.61 to 2.65 ns) against the 1.5:1 between 300 and 200 MHz.
+  Fix: the range check is removed, so 200 MHz locks again at the three corners, a listed miss,
+  and the logic bench holds cold starts at 300, 450 and 600 MHz on the parameters measured at
+  ff, 105 C, 1.14 V. With the check gone the model locks at all four crossings (2168 to 2247
+  cycles, model on the parameters of the crossing runs).
 - **A fast-side range check refused inputs inside the range.** The same check on a fixed band
   watching vhigh refused 600 MHz at ss_hot on band 2 (30 of 114 cases failed). On band 1 it
   refused untrimmed 40 and 60 % inputs at 450 and 600 MHz at ff_cold, because lost pulses give
@@ -300,7 +310,8 @@ they say so.
   threshold moved to 0.814 to 0.820 V (26 cycles on the plan's 0.81 V).
 - **The reset test stopped reaching S_LOST.** The range check lengthened the first lock, so the
   test's third lock missed its 320-cycle wait and 15 of 16 states were visited. Fix: the wait is
-  400 cycles, and all 16 are visited again.
+  400 cycles, and all 16 were visited again. With the range check removed the sequencer has 12
+  states, and the test visits all 12.
 
 ## Drawn pump and detector
 

@@ -29,8 +29,7 @@ flushed. It stops when the input clock stops.
 
 ## Sequence
 
-After reset we settle the bias, search the band, check the input against the line's range when
-the search keeps band 7, pre-trim the duty at vpre, lock the loop and trim the duty again in
+After reset we settle the bias, search the band, pre-trim the duty at vpre, lock the loop and trim the duty again in
 lock. locked rises after the last trim step. Every analog control is a flop loaded from the
 next state, so none of them can glitch.
 
@@ -40,10 +39,6 @@ next state, so none of them can glitch.
 | S_SETTLE | 0 | 0 | 1 | 0 | the same wait before a repeated band search |
 | S_PROBE_FLUSH | 0 | 0 | 1 | 0 | sets the probe band and flushes the line |
 | S_PROBE_RACE | 1 | 0 | 1 | 0 | opens the gate and reads the race |
-| S_RANGE_FLUSH | 0 | 1 | 0 | 0 | sets the range band, releases the preset and flushes the line |
-| S_RANGE_FILL | 1 | 1 | 0 | 0 | lets the line fill before the pump starts |
-| S_RANGE | 1 | 1 | 0 | 1 | runs the loop on the range band and watches vlow |
-| S_RANGE_SETTLE | 0 | 0 | 1 | 0 | returns to band 7 and waits for vctrl to reach vpre |
 | S_PRETRIM | 1 | 0 | 1 | 0 | duty pre-trim on the kept band |
 | S_LOCK_FLUSH | 0 | 1 | 0 | 0 | releases the preset and flushes the line |
 | S_LOCK_FILL | 1 | 1 | 0 | 0 | lets the line fill before the pump starts |
@@ -73,9 +68,6 @@ Each length is a parameter of the module.
 | CAL_FAIL_CYCLES | 128 | cycles in a row with a flag on the same side that mean the input is out of range |
 | LOCK_TIMEOUT_CYCLES | 224 | longest lock attempt, see below |
 | LOCK_RESTARTS | 3 | time-outs in a row that restart the search before cal_fail is set |
-| RANGE_BAND | 4 | band of the range check |
-| RANGE_CYCLES | 16 | length of the range check with the pump running |
-| RANGE_LOW_CYCLES | 4 | cycles in a row with vlow in the range check that mean the input is too slow |
 
 The race is read on the edge after the third cycle, and a trim step reads duty_high 19 cycles
 after its code changed. The comparator fires on the falling edge of clk, and its result passes
@@ -92,30 +84,18 @@ that swallows the clock), read as late. A probe that reads early keeps its band 
 search ends on the slowest band that is still early at vpre. Its delay is short of T, and the
 loop only has to slow the line from there, which keeps it off 2T.
 
-## Range check
+## Frequency range
 
-The logic's only clock comes from the input, so the line itself serves as the frequency
-reference. Its delay at a fixed band and vctrl spreads least at the bottom of the window: band 4
-at 0.35 V gives 4.33, 4.60 and 4.07 ns at tt, ss_hot and ff_cold (1.13:1), where 300 and 200 MHz
-are 1.5:1 apart (3.33 and 5.0 ns). When the search keeps band 7, the sequencer therefore sets
-band 4, releases the preset and runs the loop in mode 1 for 16 cycles. A 300 MHz input locks
-there at 0.40 to 0.51 V. An input slower than band 4 can follow pins vctrl under vlow, and vlow
-for 4 cycles in a row sets cal_fail. Otherwise the sequencer returns to band 7, waits 8 cycles
-with the preset on and starts the pre-trim. The check costs 26 cycles, and only when band 7 is
-kept.
-
-A search that keeps a faster band has found the next band late at vpre, so T is shorter than
-band 7's delay at vpre (4.09 ns at ss_hot) and the input is faster than 244 MHz. A clock that
-the range band cannot pass (an untrimmed 40 % clock near D = T) leaves fb without edges, so the
-pump gives up pulses only and vctrl moves away from vlow. A lost pulse therefore never refuses
-an input. The logic bench case range_band_swallows_300_mhz holds this with band 4 dropping every
-pulse during the check.
-
-Note that the model's line curves end at 0.35 V, while vlow sets at 0.317 to 0.321 V. The
-line's first segment extrapolated gives at least 4.97 ns at ss_hot on band 4 at 0.32 V, so the
-refusal of 200 MHz at that corner depends on the delay below 0.35 V. With vlow's set threshold
-at 0.34 V the extrapolation gives at least 4.72 ns, 6 % short of 200 MHz. A 300 MHz input keeps
-at least 22 % of margin (4.07 against 3.33 ns).
+The logic's only clock comes from the input, so nothing on the die but the line can tell the
+input's frequency. An input that no band reaches ends in cal_fail on band 0 or band 7 (see
+Calibration failure). Inputs of 200 and 700 MHz lie inside the line's range at every sign-off
+corner and lock there. A range check that ran the loop on band 4 whenever the search kept
+band 7, and set cal_fail when vctrl stayed under vlow, refused 200 MHz at the three corners, but
+it also refused 300 MHz at ff, 105 C, 1.14 V, where band 4 reaches only 3.00 ns at 0.35 V against
+the period's 3.33 ns. It was removed. Every band's delay at 0.35 V spreads 3.2:1 over the
+corners and crossings (band 4 from 3.00 ns at ff, 105 C, 1.14 V to 9.65 ns at ss, -40 C,
+1.14 V), and 1.65:1 at 0.80 V, against the 1.5:1 between 300 and 200 MHz, so no band and no
+point of the window separates the two everywhere (Design failures, Logic and model).
 
 ## Duty trim
 
@@ -143,8 +123,8 @@ clock ahead of stage 0 therefore raises no flag at all, and the logic cannot tel
 clean lock.
 
 The lock time-out bounds S_LOCK and S_FINAL together. The time from reset release to S_LOCK,
-plus the final trim, is 262 cycles when band 7 is kept (2 for the reset synchroniser, 8 bias,
-15 search, 26 range check, 114 pre-trim, 2 flush and fill, 95 final trim). That leaves 238 of
+plus the final trim, is 236 cycles (2 for the reset synchroniser, 8 bias, 15 search,
+114 pre-trim, 2 flush and fill, 95 final trim). That leaves 264 of
 the 500 cycles in the specification's 4,000 reference cycles for phase settling and the lock
 count. We take 224. An attempt is thus given nearly all the time that the lock budget leaves
 it, about 2.4 times the expected need of 95 cycles (500 reference cycles to settle and the
@@ -177,8 +157,6 @@ cycles after the step, so locked falls after 45.0 cycles. No logic rule can act 
 rises. With vhigh set at 0.81 V the same case drops locked after 26.0 cycles.
 
 ## Calibration failure
-
-The range check sets cal_fail on an input slower than band 4 can follow (see Range check).
 
 While the pump runs on band 0, on band 7 or on a band set by the override, two counters track
 how long a flag has stayed on one side. early or vlow means the line is too fast, and late or
@@ -218,7 +196,7 @@ addresses 5 to 7 read 0.
 | 0 | control | bit0 enable, bit1 restart (reads 0), bit2 band override, bit3 trim override, bit4 restart on loss of lock | 0x11 |
 | 1 | band | write sets the override band, read gives the band in use | 0 |
 | 2 | trim | write sets the override code and control bit3, read gives the code in use | 32 |
-| 3 | status | bit0 locked, bit1 lost (sticky, write 1 to clear), bit2 cal_fail, bit3 harmonic (sticky, cleared with lost), bit4 searching (search and range check), bit5 trimming | 0 |
+| 3 | status | bit0 locked, bit1 lost (sticky, write 1 to clear), bit2 cal_fail, bit3 harmonic (sticky, cleared with lost), bit4 searching, bit5 trimming | 0 |
 | 4 | loss count | losses of lock, saturating at 255, cleared by any write | 0 |
 
 - enable = 0 holds the sequencer in S_BIAS with the gate shut, preset high and the pump off.
@@ -235,7 +213,7 @@ These results come from the RTL, run with the commands shown.
 | test | command | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall rtl/dewtap_ctrl.sv` | no warning |
-| synthesis | `yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"` | no latch, 128 flops among 937 generic cells |
+| synthesis | `yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"` | no latch, 125 flops among 849 generic cells |
 | reset test | `bash tb/reset.sh` (Icarus) | unknown_outputs = 0 |
 
 The reset test (tb/reset_tb.sv) never initialises a register of the design. It holds rst_n low
@@ -243,10 +221,8 @@ for 6 cycles with random inputs from a fixed seed and then runs about 1,700 cycl
 loses the clock while locked and after, loses lock with restart, fails on a band 7 override with
 late held, and ends with random inputs and register writes, a clk_lost glitch, a second reset
 and a last clock loss. At every falling clk edge, and once while each clock loss lasts, it
-checks the 14 output bits and reads all 8 register addresses. It visits 15 of the 16 states of
-the sequencer. The loss of lock with restart disabled no longer happens, so S_LOST is missed.
-The range check moves the test's random flags to other cycles, two of them now interrupt the
-final trim of the third lock, and that lock no longer comes within the test's 320-cycle wait.
+checks the 14 output bits and reads all 8 register addresses. It visits all 12 states of the
+sequencer (1,592 cycles, `bash tb/reset.sh`, run on the present RTL).
 The closed-loop behaviour is checked by the logic bench around the loop model, and the planted
 fault tests/faults/early_late_swapped.patch (early and late swapped in the band search) must
 make that bench fail.
