@@ -19,7 +19,7 @@ build/scripts/figures: scripts/figures.cpp
 # make figures RUN=/tmp/clone/build/signoff/dewtap/spec LABEL="the CI run of commit abc1234"
 PARTS := line pump detect clocking model logic vmon startup
 figures: build/scripts/figures
-	build/scripts/figures $(RUN) "$(LABEL)" signoff/dewtap.limits.toml \
+	build/scripts/figures '$(RUN)' '$(LABEL)' signoff/dewtap.limits.toml \
 	  $(PARTS:%=signoff/parts/%.toml) > doc/figures.md.new
 	mv doc/figures.md.new doc/figures.md
 

@@ -50,38 +50,34 @@ run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff
 1.26 V, -40 C with bcs passives.
 
 All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of the commit
-"Receiver set by two rising edges, band-0 capacitor switched at its vss side, vmon with one DC
-state, lock window from the passives, op bench, logic range check; runs and pending rows". That
-run ended SIGNOFF FAIL only because one pending key lacked the space before its reason; the
-commit after it ("Pending key mended, op bench clock through rppd; README, runs, failures and
-design review on the CI run of the changed cells") mends that key, gives the op bench's clock
-sources the kit's rppd and updates documents. CI on a clean clone of that commit, with an empty
-HOME, then printed every figure the same, ended SIGNOFF OPEN for the analog top and SIGNOFF PASS
-for cp and pfd, and exited 0 after 37 minutes.
+"Logic: range check removed, because it refused 300 MHz at ff 105 C 1.14 V; cold starts on the
+ff_hot_low parameters; crossings of the loop, model and pump recorded". The note Figures of the
+CI run, generated from that run's logs by `make figures`, gives every row of the specification
+and of the project's own configuration at each corner.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| line_delay_min (ns) | schematic | at most 1.58 | 0.964 | 1.224 | 0.788 | met |
-| line_delay_max (ns) | schematic | at least 3.50 | 6.20 | 6.67 | 5.73 | met |
+| line_delay_min (ns) | schematic | at most 1.58 | 0.964 | 1.22 | 0.788 | met |
+| line_delay_max (ns) | schematic | at least 3.50 | 6.2 | 6.67 | 5.73 | met |
 | band_overlap (%) | schematic | at least 10 | 67.8 | 53.5 | 74.9 | met |
-| quad_error (% of T) | schematic | at most 4 | 0.217 | 0.144 | 0.356 | met |
+| quad_error (% of T) | schematic | at most 4 | 0.216 | 0.144 | 0.356 | met |
 | quad_error_mismatch (% of T) | schematic | at most 4 | at most 0.846, 20 samples | | | met |
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 47.7 | 39.7 | 46.6 | met |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 14.2 to 48.4, all five samples lock | | met |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 47.7 | 39.7 | 46.6 | stretch, missed |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.283 | | | met |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 47.5 | 39.5 | 47.4 | met |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 11.0 to 53.1, all five samples lock | | met |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 47.5 | 39.5 | 47.4 | stretch, missed, in signoff/pending |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.282 | | | met |
 | kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
 | kt_max | model | at most 0.2 | 0.116 | 0.0761 | 0.168 | met |
-| lock_time (reference cycles) | model | at most 4000 | 2384 | 2184 | 2384 | met |
+| lock_time (reference cycles) | model | at most 4000 | 2176 | 2184 | 2176 | met |
 | random_jitter (ps rms) | model, estimate | at most 5 | 1.27 | 1.79 | 1.37 | met |
-| model_agreement (%) | model and extracted | at most 20 | 1.69 | 9.03 | 16.57 | met |
-| logic_bench (failed cases) | model and RTL | 0 | 3 of 117 | | | open, in signoff/pending |
+| model_agreement (%) | model and extracted | at most 20 | 2.06 | 8.86 | 12.5 | met |
+| logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | open, in signoff/pending |
 | logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | | | met |
-| flow setup slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 1.48 and 2.15 | | | met |
-| flow hold slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 0.323 and 0.080 | | | met |
+| flow setup slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 1.45 and 2.13 | | | met |
+| flow hold slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 0.334 and 0.0843 | | | met |
 | flow_route (violations) | routed logic | 0 | 0 | | | met |
 | duty rows | | | | | | not built, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
@@ -97,22 +93,31 @@ holds each stored node through the low phase, and the two halves are exact mirro
 every track named by hand. Its balance moves by 5.1 ps at most over fb duty 30 to 70 % and
 250 ps edges (extracted, ss_hot), where the first drawing moved by about 20 ps for 50 to 60 %,
 and its shortest pulse is 356 ps at ss_hot against 590. The loop's static phase error fell from
-62 to 74 ps to 36.7 to 48.7 ps in the CI run on that detector. What remains is mostly the pump's net charge at zero error,
-which the model bench measures on the loop's own edges (-35, -52 and -19 ps at tt, ss_hot and
-ff_cold, CI run on that detector), while the detector's own balance is 1 to 2 ps.
+62 to 74 ps to 36.7 to 48.7 ps in the CI run on that detector. What remains is mostly the
+pump's net charge at zero error, which the model bench measures on the loop's own edges (-35,
+-52 and -19 ps at tt, ss_hot and ff_cold, CI run on that detector), while the detector's own
+balance is 1 to 2 ps.
 
 On that detector one mismatch sample at ss_hot never settled: its receiver handed the line a
 56.5 % clock, the line widened it to fb 65 to 82 %, and the error sawed over 130 ps (design
-review P2). The receiver now sets its output from two matched rising edges (46.9 to 52.6 % over
-ten samples at ss_hot, schematic, CI run), and the line's band-0 capacitor is switched at its
-vss side, so fb stays within 36.6 to 58.7 % for 44 to 56 % in under mismatch (schematic, CI
-run). Every one of CI's five loop samples now locks, at 14.2 to 48.4 ps. The rising edge still
-moves by 17 to 31 ps with input duty against the 10 ps row, and 44 % in leaves 31.6 % at
-ff_cold; both stand in signoff/pending. Seeds 1 and 2 were not run on these cells. vmon's
-reference now has one DC state, and the op bench finds the analog top's operating point with
-ngspice's transient fallback off on bands 0, 3 and 6 at vctrl 0.35, 0.6 and 0.8 V, 9 of 9 at
-every corner (CI run), and at ss, -40 C, 1.14 V too (Runs outside CI).
-model_agreement rose to 16.6 % at ff_cold (4.3 % before) and was not traced.
+review P2). The receiver now sets its output from two matched rising edges, and the line's
+band-0 capacitor is switched at its vss side, so fb stays within 36.6 to 58.7 % for 44 to 56 %
+in under mismatch (schematic). Every one of CI's five loop samples locks, at 11.0 to 53.1 ps, and so
+do the ten samples of two more seeds outside CI, at 10.4 to 71.3 ps; sample 20002 of the
+second seed is over 60 ps (Runs outside CI, Loop under mismatch, seeds 1 and 2, on the present
+cells; signoff/pending l5_pump_mismatch). The rising edge still moves by 17 to 31 ps with input
+duty against the 10 ps row, and 44 % in leaves 31.6 % at ff_cold; both stand in
+signoff/pending. vmon's reference has one DC state, and the op bench finds the analog top's
+operating point with ngspice's transient fallback off on bands 0, 3 and 6 at vctrl 0.35, 0.6
+and 0.8 V, 9 of 9 at every corner (CI run) and at ss, -40 C, 1.14 V (Runs outside CI), by
+dynamic gmin stepping. The loop, agree and model benches feed the clock through 50 ohm of rppd,
+as the rx and op benches do.
+
+At the four crossings of the specification's ranges the loop locks at 600 and 300 MHz on a
+band that can lock there, at 22.5 to 66.6 ps; 66.6 ps at ss, 105 C with bcs passives and
+300 MHz is over 60 (signoff/pending crossing_loop_spe). The model there gives KT 0.0254 to
+0.125. It first refused 300 MHz at ff, 105 C, 1.14 V, through the logic's range check on band
+4, which was then removed (Crossings, Loop, model and pump on the present cells).
 
 Loop power by block at 600 MHz, locked, logic excluded (mW, extracted pump and detector, the
 loop bench of the same CI run; the blocks sum to the total within 0.0001 %):
@@ -120,27 +125,26 @@ loop bench of the same CI run; the blocks sum to the total within 0.0001 %):
 | block | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | pfd | 0.474 | 0.420 | 0.531 |
-| tapbuf with the 300 fF spine | 0.400 | 0.381 | 0.419 |
-| rx | 0.365 | 0.299 | 0.446 |
+| tapbuf with the 300 fF spine | 0.400 | 0.381 | 0.418 |
+| rx | 0.365 | 0.299 | 0.447 |
 | stages 0 to 5 | 0.317 | 0.285 | 0.360 |
 | vcbias | 0.223 | 0.260 | 0.220 |
 | phsamp | 0.112 | 0.097 | 0.136 |
-| harmdet | 0.083 | 0.072 | 0.096 |
+| harmdet | 0.083 | 0.072 | 0.097 |
 | cp | 0.073 | 0.077 | 0.077 |
 | bias | 0.043 | 0.040 | 0.047 |
-| clkmon, div8, monitor buffer | 0.094 | 0.079 | 0.114 |
-| gatesync, icg | 0.057 | 0.050 | 0.065 |
+| clkmon, div8, monitor buffer | 0.095 | 0.079 | 0.115 |
+| gatesync, icg | 0.057 | 0.050 | 0.066 |
 | line input dummies | 0.027 | 0.022 | 0.041 |
 | vmon | 0.012 | 0.010 | 0.015 |
-| total | 2.283 | 2.091 | 2.568 |
+| total | 2.282 | 2.091 | 2.570 |
 
-The 2.283 mW at tt leaves 0.22 mW for the corrector under 2.5 mW, against the plan's 2.10 mW
-before it. The new receiver draws 0.107 mW more than the old one, and the detector is over its
-share (signoff/pending pfd_power and rx_duty_seed1).
+The 2.282 mW at tt leaves 0.22 mW for the corrector under 2.5 mW, against the plan's 2.10 mW
+before it. The receiver draws 0.107 mW more than the one before it, and the detector is over
+its share (signoff/pending pfd_power and rx_duty_seed1).
 
-The CI run took 42 minutes on 8 cores, with one main-job run sharing the machine for its first
-11 minutes: 11 s for cp, 40 minutes for the analog top (of which 8.2 minutes of planted
-faults) and 36 s for pfd.
+The CI run took 48 minutes on 8 cores: 11 s for cp, 2772 s for the analog top (of
+which 548 s of planted faults) and 41 s for pfd.
 
 The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
 with a phase error, and is released by preset and pump_en. It counts as locked when the last
@@ -153,16 +157,15 @@ the last 20 cycles.
 The model's lock time covers the whole start-up from reset release (bias, band search, duty
 pre-trim, lock and final trim) through the Verilated logic, worst over 300, 450 and 600 MHz and
 40, 50 and 60 % input. Its random jitter is an estimate from .noise and impulse sensitivities
-of the blocks, carried through the loop's transfers (Block characterisation for the loop model), not from a noisy
-transient; vcbias's voltage noise, on its own flat path after the control node, is the largest
-share. The dca and the duty detector are not built, so the model carries the plan's values for
-them, and no transistor duty figure exists yet.
+of the blocks, carried through the loop's transfers (Block characterisation for the loop
+model), not from a noisy transient; vcbias's voltage noise, on its own flat path after the
+control node, is the largest share. The dca and the duty detector are not built, so the model
+carries the plan's values for them, and no transistor duty figure exists yet.
 
-The logic bench's 3 misses are listed, not hidden: a 700 MHz input locks at every corner,
-because nothing on the die separates 700 from 600 MHz over the corners (design review N2). A
-200 MHz input now ends in cal_fail through a range check on band 4, and a vmon flag drops locked
-after 4 clk_ctl cycles, which brings the steps onto band 7 at ff_cold within 8 cycles. Each block's own rows
-are in the datasheet, and the crossings in the note Crossings.
+The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
+corner, because nothing on the die separates them from 300 and 600 MHz over the corners and
+crossings (design review N2). A vmon flag drops locked after 4 clk_ctl cycles, which brings the
+steps onto band 7 at ff_cold within 8 cycles. The crossings are in the note Crossings.
 
 ## Set-up and use
 
@@ -203,5 +206,5 @@ SIGNOFF OPEN, which means that everything that failed stands in signoff/pending.
 | model/ | the event-driven loop model around the Verilated logic, its tests, and in model/bench/ the model and agree command bench |
 | signoff/ | dewtap.toml (the analog top), cp.toml and pfd.toml (the drawn blocks, kind analog), the limits, one part a block group, and pending |
 | tests/ | cases/ (the model's measured parameter files, meas inputs), faults/ (planted faults as patches) |
-| doc/ | datasheet, block interfaces, logic, model, characterisation, design review, design failures, crossings, runs outside CI, plots |
-| scripts/ | set-up |
+| doc/ | datasheet, figures of the CI run (generated), block interfaces, logic, model, characterisation, design review, design failures, crossings, runs outside CI, plots |
+| scripts/ | set-up, and the writer of Figures of the CI run from one sign-off run's logs (`make figures RUN=... LABEL=...`) |

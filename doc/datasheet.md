@@ -7,7 +7,7 @@ current-steering pump moves the control voltage on a 1 pF cap_cmim until stages 
 one period, so the output of stage 1 is the 90-degree tap. A tapered buffer drives that tap
 onto a 300 fF spine.
 
-Every figure in this datasheet comes from the CI run named in Figures of the CI run, which
+A figure that names no other run comes from the CI run named in Figures of the CI run, which
 lists every row of the specification and of the project's own configuration at each corner,
 with the power by block. That document is generated from the run's logs (scripts/figures.cpp,
 `make figures`). Runs outside CI, the crossings among them, are in Runs outside CI and Crossings.
@@ -47,8 +47,8 @@ Figures name the run that made them and say whether they come from the schematic
 | stage | two starved inverters, 3-bit cap_cmim band on each output; the band-0 capacitor is switched at its vss side, the others through transmission gates | second cut; its duty and delay shift at the lock point miss their rows (signoff/pending) |
 | vcbias | linear V-to-I on rppd, starving references at 2 Iref and Iref from their own legs, pump references | second cut, settles a 20 mV step within 7 ns |
 | line | stages 0 to 4, a dummy stage, vcbias and dummy tap loads (level) | first cut |
-| pfd | tri-state detector, own single-phase halves whose stored nodes a clocked keeper holds through the low phase, NAND-chain reset between mirror-image halves, en retimed by ref | drawn (layout/pfd.py, every track named by hand): 2,321 um2 and 216 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/pfd.toml` in the CI run named below, Runs outside CI, Detector redrawn with rising-edge storage) |
-| cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/cp.toml` in the CI run named below, Runs outside CI, Drawn pump) |
+| pfd | tri-state detector, own single-phase halves whose stored nodes a clocked keeper holds through the low phase, NAND-chain reset between mirror-image halves, en retimed by ref | drawn (layout/pfd.py, every track named by hand): 2,321 um2 and 216 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/pfd.toml` in the CI run of Figures of the CI run, Runs outside CI, Detector redrawn with rising-edge storage) |
+| cp | cascoded current-steering pump, replica amplifier, preset gate, reference copied unit for unit | drawn (layout/cp.py): 4,402 um2 with its 11.5 um replica cap_cmim on vrep, 351 fF of wiring from its layout and extraction; DRC and LVS clean (`signoff run signoff/cp.toml` in the CI run of Figures of the CI run, Runs outside CI, Drawn pump) |
 | bias | beta multiplier on rppd with start-up, ifloor and vpre, core opened with en low | first cut |
 | phsamp | race detector and window detector, race clocks gated by mode; each window edge is a mutex race of the other input through an rppd RC against its own input through one inverter | third cut; window 105 to 155 ps at the sign-off corners and 115 to 145 ps at the crossings (schematic, Runs outside CI, Lock window from the passives alone) |
 | harmdet | ref-to-tap SR latch, RC average against 3/8 vdd | second cut, cut for power (0.083 mW at tt in the loop) |
@@ -57,7 +57,7 @@ Figures name the run that made them and say whether they come from the schematic
 | tapbuf | tapered inverter chain onto 300 fF | second cut, lighter taper (edge 94.7 ps at ss_hot against 100) |
 | vmon | window monitor on vctrl: two comparators against a pnp-referenced rppd ladder whose start-up senses the ladder top, hysteresis outside the window | second cut; one DC state, starts from either state of its reference (vmon bench), thresholds in Figures of the CI run |
 | dca, dutydet, sacmp | duty-cycle corrector, detector, comparator | not built |
-| dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,662 um2 at 46 % utilisation, 5,918 instances with tap and fill cells; setup slack 1.41 ns slow and 2.12 ns fast, hold slack 0.317 and 0.078 ns at 75 MHz with a 5 % derate (bench flow, run recorded in Runs outside CI, Logic flow, bench run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
+| dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,965 um2 (the flow's area_um2); setup slack 1.45 ns slow and 2.13 ns fast, hold slack 0.334 and 0.0843 ns at 75 MHz with a 5 % derate (CI run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
 
 ## Main figures
 
@@ -65,27 +65,27 @@ The rows themselves, with their figures at each corner and their sources, are in
 the CI run. These further figures come from the same run (loop deck, schematic with the pump
 and detector extracted, unless marked model).
 
-- Loop power at 600 MHz is @P600@ mW at tt, ss_hot and ff_cold, and @P300@ mW at
-  300 MHz. The power row holds at tt only.
-- The loop takes @LC600@ reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and
-  @LC300@ at 300 MHz, from vctrl preset to vpre. The static phase error at 300 MHz, which
-  no row holds, is @SPE300@ ps.
-- Every one of the five mismatch samples at ss_hot locks, at @SPEMC@ ps.
-- KT from the model lies between @KTMIN@ and @KTMAX@ over every band and lock point from 300
-  to 600 MHz and the three corners (model).
-- The model's added random jitter at the tap at 600 MHz is @JIT@ ps rms at tt, ss_hot and
-  ff_cold (model, estimate from .noise). Input jitter is left out, because the tap follows it,
+- Loop power at 600 MHz is 2.282, 2.091 and 2.570 mW at tt, ss_hot and ff_cold, and 1.630,
+  1.511 and 1.828 mW at 300 MHz. The power row is judged at tt.
+- The loop takes 159, 149 and 109 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and
+  89, 109 and 79 at 300 MHz, from vctrl preset to vpre. The static phase error at 300 MHz, which
+  no row holds, is 53.3, 38.5 and 48.5 ps.
+- Every one of the five mismatch samples at ss_hot locks, at 11.0 to 53.1 ps.
+- KT from the model lies between 0.0231 (ss_hot) and 0.168 (ff_cold) over every band and lock
+  point from 300 to 600 MHz and the three corners (model).
+- The model's added random jitter at the tap at 600 MHz is 1.27, 1.79 and 1.37 ps rms at tt,
+  ss_hot and ff_cold (model, estimate from .noise). Input jitter is left out, because the tap follows it,
   and the receiver's share is the plan's 1.5 ps budget rather than a simulation.
 
 ## Loop model and logic
 
 | figure | value | source |
 |---|---|---|
-| model unit tests | @MUNIT@ | `make unit`, CI run |
-| meas unit tests | @XUNIT@ | `make unit`, CI run |
-| logic bench | @LOGIC@ (listed in signoff/pending) | model and RTL, CI run |
+| model unit tests | 35 passed, 0 failed | `make unit`, CI run |
+| meas unit tests | 30 passed, 0 failed | `make unit`, CI run |
+| logic bench | 6 of 117 cases fail, cold starts 0 of 27 fail (listed in signoff/pending) | model and RTL, CI run |
 | logic reset test | 0 unknown outputs | RTL in Icarus, CI run |
-| dewtap_ctrl size | 846 cells, 123 flops | Yosys generic synthesis, design run |
+| dewtap_ctrl size | 849 generic cells, 125 flops | Yosys generic synthesis, design run on the present RTL |
 | planted faults | band bits reversed, pump ratio slip, early and late swapped, and in signoff/cp.toml the missing contact in the drawn pump: each caught | CI run |
 
 ## Run time
@@ -96,19 +96,23 @@ bench, about 7 to 12 CPU minutes a run, and the agree bench about 10 CPU minutes
 
 ## Known limits of this cut
 
-- A continuous 600 MHz clock of 40 % (or 60 %) duty dies in the line at the lock point, so the
-  plan trims the duty on the kept band at vpre before the loop runs, where the line keeps
-  switching (rows line_pretrim_switching_600 and _300; the 300 MHz row misses at ss_hot with
-  87.3 % of vdd). The corrector that does the trim is not built yet.
-- The static phase error is 36.7 to 48.7 ps at the corners, mostly the pump's net charge at
-  zero error; the detector's own balance is 1 to 2 ps. One ss_hot mismatch sample never settles
-  (the receiver and line duty case of design review P2), and two samples of ten in other seeds
-  read 60.2 and 75.1 ps (Runs outside CI, Loop under mismatch at ss_hot on the redrawn detector).
-- 200 and 700 MHz inputs lock, because the line reaches them and the logic has no frequency
-  reference (design review N2).
-- vcbias draws 0.237 mW at tt and cp 0.078 mW, over their shared 0.15 mW budget, and the
-  detector 0.474 mW against about 0.2. The loop's power at tt is 2.226 mW against 2.5, which
-  leaves 0.27 mW for the corrector, more than its 0.2 mW plan, but not the 2.10 mW planned
-  before it.
-- At the crossings, bias_ifloor, cp_charge_per_cycle, cp_leak_off, vcbias_step_settle and the
-  phsamp window miss their rows (Crossings), and stand in signoff/pending.
+- A continuous 600 MHz clock of 40 % duty leaves fb at 7 to 29 % at the lock point (row
+  line_short_pulse_40), so the plan trims the duty on the kept band at vpre before the loop
+  runs, where the line keeps switching (rows line_pretrim_switching_600 and _300). The corrector
+  that does the trim is not built yet.
+- At the lock point the rising edge through stages 1 to 4 moves by 17 to 31 ps for input duty
+  44 to 56 % against 10, and 44 % in leaves fb at 31.6 % at ff_cold against 35 (signoff/pending).
+- The static phase error is 39.5 to 47.5 ps at the corners, mostly the pump's net charge at
+  zero error, and the detector's own balance is 1 to 2 ps. Every mismatch sample at ss_hot
+  locks, in CI's draw and in two more seeds, but one sample of the second seed reads 71.3 ps
+  (Runs outside CI, Loop under mismatch, seeds 1 and 2, on the present cells). At ss, 105 C with
+  bcs passives and 300 MHz the error is 66.6 ps (Crossings).
+- 200 and 700 MHz inputs lock, because the line reaches them at every corner and nothing on the
+  die separates them from 300 and 600 MHz over the corners and crossings (design review N2).
+- The detector draws 0.474 mW at tt against about 0.2 planned, and the receiver 0.365 mW. The
+  loop's power at tt leaves about 0.22 mW for the corrector under the 2.5 mW row.
+- One receiver sample of another draw reads 55.9 % duty against the 53.5 % mismatch row
+  (signoff/pending rx_duty_seed1).
+- At the crossings, bias_ifloor, cp_charge_per_cycle and vcbias_step_settle miss their rows,
+  and the phsamp bench's own line settings miss at some crossings (Crossings). They stand in
+  signoff/pending.

@@ -1045,3 +1045,22 @@ NMOS in parallel and one PMOS in series on each gate. They were run with
 The present cell's tt figures are from a run of the same bench into build/rxop/rx_before_tt,
 its ff_cold power and ss_hot samples from the CI run of Receiver set by two rising edges.
 Neither attempt was kept (Design failures, Receiver). No run outside build/rxop used them.
+
+## Logic without the range check
+
+The logic bench and the reset test on the RTL with the range check removed, design runs before
+CI, model on the parameter files in tests/cases/params (the three sign-off corners and
+ff_hot_low, copied from the crossing run of the model bench):
+
+    make -C model
+    build/model/logic_bench
+    bash tb/reset.sh
+    build/model/model_figures tests/cases/params/tt.txt
+
+The logic bench ran 117 cases with 6 failures, the 200 and 700 MHz inputs at each corner, which
+lock on band 7 and on bands 0 to 3. The three cold starts at ff_hot_low (300, 450 and 600 MHz,
+50 % input) lock, and cold_start_failures is 0. The reset test read unknown_outputs = 0 over
+1,592 cycles and visited all 12 states. The model's lock time on the sign-off corners' files is
+2176, 2184 and 2176 cycles at tt, ss_hot and ff_cold, where CI's model bench read 2384, 2184 and
+2384 with the range check. The CI run after the change read 2176, 2184 and 2176 on its own
+parameters, and 6 of 117 logic-bench cases failed, the same six.
