@@ -308,7 +308,7 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        except 31.6 % at ff_cold, and the rising edge moves 17 to 31 ps against 10, listed in
        signoff/pending. Loop row static_phase_error_mismatch: all five samples lock at 14.2
        to 48.4 ps (extracted, CI run). Seeds 1 and 2 outside CI: all ten samples lock, at
-       10.4 to 71.3 ps; sample 20002 is over 60 ps (Runs outside CI, Loop under mismatch,
+       10.4 to 71.3 ps (extracted); sample 20002 is over 60 ps (Runs outside CI, Loop under mismatch,
        seeds 1 and 2, on the present cells; signoff/pending l5_pump_mismatch).
    * - P3
      - The README's main job failed on a fresh clone, because nothing built the drawn
@@ -325,10 +325,10 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        and the start-up senses the ladder top, so the reference has one DC state.
      - Bench op: 9 of 9 operating points of the analog top with the transient fallback off,
        bands 0, 3 and 6 at 0.35, 0.6 and 0.8 V, with the right vmon state, at every corner
-       (schematic, CI run), and 9 of 9 at ss, -40 C, 1.14 V with the clock through rppd
-       (Runs outside CI, Operating point at ss, -40 C, 1.14 V). Every case there needs
-       ngspice's dynamic gmin stepping, because the receiver's set and reset latch has no DC
-       state of its own. Rows vmon_start_time and vmon_start_state: three
+       (extracted, CI run), and 9 of 9 at ss, -40 C, 1.14 V with the clock through rppd
+       (Runs outside CI, Operating point at ss, -40 C, 1.14 V). Every case there converges only
+       by ngspice's dynamic gmin stepping. The receiver's set and reset latch, which has no DC
+       state of its own, is part of the cause, not all of it (Design failures, Receiver). Rows vmon_start_time and vmon_start_state: three
        forced states reach the free monitor's ladder within 0.94 us and 49.5 uV.
    * - P5
      - Power was 2.564 mW at tt before the corrector. The detector and the two monitors drew
@@ -367,8 +367,8 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        the four crossings (design runs, Runs outside CI, Lock window from the passives
        alone). The rerun blocks at the crossings are in Runs outside CI and Crossings. The
        loop at 600 and 300 MHz locks at all four crossings on a band that can lock there, at
-       22.5 to 66.6 ps (66.6 at ss, 105 C, bcs and 300 MHz, signoff/pending crossing_loop_spe);
-       the model bench gives KT 0.0254 to 0.125 and, with the range check removed, locks every
+       22.5 to 66.6 ps (extracted; 66.6 at ss, 105 C, bcs and 300 MHz, signoff/pending crossing_loop_spe);
+       the model bench gives KT 0.0254 to 0.125 (model) and, with the range check removed, locks every
        case in 2168 to 2247 cycles (Crossings, Loop, model and pump on the present cells).
    * - P9
      - A detector of kit flip-flops has a shortest pulse near 0.75 to 0.9 ns at ss_hot, and

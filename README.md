@@ -102,21 +102,22 @@ On that detector one mismatch sample at ss_hot never settled: its receiver hande
 56.5 % clock, the line widened it to fb 65 to 82 %, and the error sawed over 130 ps (design
 review P2). The receiver now sets its output from two matched rising edges, and the line's
 band-0 capacitor is switched at its vss side, so fb stays within 36.6 to 58.7 % for 44 to 56 %
-in under mismatch (schematic). Every one of CI's five loop samples locks, at 11.0 to 53.1 ps, and so
-do the ten samples of two more seeds outside CI, at 10.4 to 71.3 ps; sample 20002 of the
-second seed is over 60 ps (Runs outside CI, Loop under mismatch, seeds 1 and 2, on the present
+in under mismatch (schematic, CI run). Every one of CI's five loop samples locks, at 11.0 to 53.1 ps, and so
+do the ten samples of two more seeds outside CI, at 10.4 to 71.3 ps (extracted pump and
+detector); sample 20002 of the second seed is over 60 ps (Runs outside CI, Loop under mismatch, seeds 1 and 2, on the present
 cells; signoff/pending l5_pump_mismatch). The rising edge still moves by 17 to 31 ps with input
 duty against the 10 ps row, and 44 % in leaves 31.6 % at ff_cold; both stand in
 signoff/pending. vmon's reference has one DC state, and the op bench finds the analog top's
 operating point with ngspice's transient fallback off on bands 0, 3 and 6 at vctrl 0.35, 0.6
 and 0.8 V, 9 of 9 at every corner (CI run) and at ss, -40 C, 1.14 V (Runs outside CI), by
-dynamic gmin stepping. The loop, agree and model benches feed the clock through 50 ohm of rppd,
+dynamic gmin stepping (extracted pump and detector). The loop, agree and model benches feed the clock through 50 ohm of rppd,
 as the rx and op benches do.
 
 At the four crossings of the specification's ranges the loop locks at 600 and 300 MHz on a
-band that can lock there, at 22.5 to 66.6 ps; 66.6 ps at ss, 105 C with bcs passives and
+band that can lock there, at 22.5 to 66.6 ps (extracted pump and detector, runs outside CI);
+66.6 ps at ss, 105 C with bcs passives and
 300 MHz is over 60 (signoff/pending crossing_loop_spe). The model there gives KT 0.0254 to
-0.125. It first refused 300 MHz at ff, 105 C, 1.14 V, through the logic's range check on band
+0.125 (model from the model bench at each crossing). It first refused 300 MHz at ff, 105 C, 1.14 V, through the logic's range check on band
 4, which was then removed (Crossings, Loop, model and pump on the present cells).
 
 Loop power by block at 600 MHz, locked, logic excluded (mW, extracted pump and detector, the

@@ -17,7 +17,8 @@ voltage trims within a band. The starving current is linear in vctrl through rpp
 current is a fixed share (alpha, about 0.66) of the same current, so the loop gain per
 reference cycle is KT = alpha (T - Df) / (R Cctrl), set by the period and the passives.
 
-Figures name the run that made them and say whether they come from the schematic or from the extracted layout. The pump and the detector are drawn, and every bench of the analog top simulates their extracted netlists; the other blocks are schematics with estimated wire loads.
+The pump and the detector are drawn, and every bench of the analog top simulates their
+extracted netlists. The other blocks are schematics with estimated wire loads.
 
 ## Ports of the analog top
 
@@ -97,22 +98,25 @@ bench, about 7 to 12 CPU minutes a run, and the agree bench about 10 CPU minutes
 ## Known limits of this cut
 
 - A continuous 600 MHz clock of 40 % duty leaves fb at 7 to 29 % at the lock point (row
-  line_short_pulse_40), so the plan trims the duty on the kept band at vpre before the loop
+  line_short_pulse_40, schematic, CI run), so the plan trims the duty on the kept band at vpre before the loop
   runs, where the line keeps switching (rows line_pretrim_switching_600 and _300). The corrector
   that does the trim is not built yet.
 - At the lock point the rising edge through stages 1 to 4 moves by 17 to 31 ps for input duty
-  44 to 56 % against 10, and 44 % in leaves fb at 31.6 % at ff_cold against 35 (signoff/pending).
-- The static phase error is 39.5 to 47.5 ps at the corners, mostly the pump's net charge at
+  44 to 56 % against 10, and 44 % in leaves fb at 31.6 % at ff_cold against 35 (schematic, CI
+  run, signoff/pending).
+- The static phase error is 39.5 to 47.5 ps at the corners (extracted pump and detector, CI
+  run), mostly the pump's net charge at
   zero error, and the detector's own balance is 1 to 2 ps. Every mismatch sample at ss_hot
   locks, in CI's draw and in two more seeds, but one sample of the second seed reads 71.3 ps
   (Runs outside CI, Loop under mismatch, seeds 1 and 2, on the present cells). At ss, 105 C with
   bcs passives and 300 MHz the error is 66.6 ps (Crossings).
 - 200 and 700 MHz inputs lock, because the line reaches them at every corner and nothing on the
   die separates them from 300 and 600 MHz over the corners and crossings (design review N2).
-- The detector draws 0.474 mW at tt against about 0.2 planned, and the receiver 0.365 mW. The
+- The detector draws 0.474 mW at tt against about 0.2 planned, and the receiver 0.365 mW (loop
+  deck, extracted pump and detector, CI run). The
   loop's power at tt leaves about 0.22 mW for the corrector under the 2.5 mW row.
 - One receiver sample of another draw reads 55.9 % duty against the 53.5 % mismatch row
-  (signoff/pending rx_duty_seed1).
+  (schematic, Runs outside CI, Receiver set by two rising edges; signoff/pending rx_duty_seed1).
 - At the crossings, bias_ifloor, cp_charge_per_cycle and vcbias_step_settle miss their rows,
   and the phsamp bench's own line settings miss at some crossings (Crossings). They stand in
   signoff/pending.

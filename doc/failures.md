@@ -247,6 +247,17 @@ they say so.
   lost sample 2, and 0.5 and 4 Gohm lost sample 3 (short design runs of each sample's operating
   point). Not fixed: the shunt only moves the failure. The loop and agree decks keep 1 Gohm, as
   the CI run used, and the cells' storage nodes need a DC state of their own (design review L6).
+- **One loop sample of another draw settles at 71 ps.** Seed 2 at ss_hot, sample 20002, locks
+  in 149 cycles and settles at 71.27 ps against 60 (extracted pump and detector, Runs outside
+  CI, Loop under mismatch, seeds 1 and 2, on the present cells). The error rises with the final
+  vctrl over the ten samples (correlation 0.80), so it follows the pump's net charge at zero
+  error rather than the detector, whose widths balance within 1 to 2 ps. Not fixed
+  (signoff/pending l5_pump_mismatch).
+- **The loop at ss, 105 C with bcs passives settles at 66.6 ps at 300 MHz.** It locks in 99
+  cycles (52.1 ps at 600 MHz), and the model bench's balance run there puts the extracted pump's
+  charge balance at -86.5 ps, against -20.2 to -33.9 ps at the other crossings (Crossings).
+  The cause inside the pump was not isolated. Not fixed (signoff/pending crossing_loop_spe).
+
 ## Logic and model
 
 - **A clock loss in the first cycle of lock was not counted.** The lost bit and the loss count

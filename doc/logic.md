@@ -95,7 +95,9 @@ it also refused 300 MHz at ff, 105 C, 1.14 V, where band 4 reaches only 3.00 ns 
 the period's 3.33 ns. It was removed. Every band's delay at 0.35 V spreads 3.2:1 over the
 corners and crossings (band 4 from 3.00 ns at ff, 105 C, 1.14 V to 9.65 ns at ss, -40 C,
 1.14 V), and 1.65:1 at 0.80 V, against the 1.5:1 between 300 and 200 MHz, so no band and no
-point of the window separates the two everywhere (Design failures, Logic and model).
+point of the window separates the two everywhere. The delays are the model bench's line
+measurements (schematic) at the corners and crossings (Crossings, Loop, model and pump on the
+present cells; Design failures, Logic and model).
 
 ## Duty trim
 
