@@ -179,8 +179,8 @@ top, cp and pfd), followed by the list of open items.
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-The main job took about 11 minutes on a fresh clone, sharing the machine with a CI run (Runs
-outside CI, Main job on a fresh clone). It
+The main job took about 10 minutes on a fresh clone with nothing else running (Runs
+outside CI, Main job on a fresh clone, after the range check was removed). It
 prints the loop's figures, locked, spe_ps, power_mw, power by block and lock_cycles among them,
 and exits non-zero when the run misses a row at that corner.
 

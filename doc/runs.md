@@ -1064,3 +1064,15 @@ lock on band 7 and on bands 0 to 3. The three cold starts at ff_hot_low (300, 45
 2176, 2184 and 2176 cycles at tt, ss_hot and ff_cold, where CI's model bench read 2384, 2184 and
 2384 with the range check. The CI run after the change read 2176, 2184 and 2176 on its own
 parameters, and 6 of 117 logic-bench cases failed, the same six.
+
+## Main job on a fresh clone, after the range check was removed
+
+The README's main job on a clone of main (commit "Docs: sources named on the runs outside CI,
+failure notes for the two phase-error misses, corrector headroom from the CI run"), in a fresh
+folder with an empty HOME, with nothing else running:
+
+    bash scripts/setup.sh && make loop
+
+It took 9 min 50 s and exited 0. The loop at tt and 600 MHz (nominal devices, extracted pump and
+detector) read locked 1, spe_ps 47.48, power_mw 2.282 and lock_cycles 159, the figures of the CI
+run.
