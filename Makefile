@@ -2,11 +2,13 @@
 
 CONFIG   := signoff/dewtap.toml
 CORNER   ?= tt
+METERED  := dewtap line
 
-.PHONY: all loop bench test unit signoff behavioural plots crossings layout figures clean
+.PHONY: all loop bench test unit meter signoff behavioural plots crossings layout figures clean
 
-# C++ measurements, the loop model around the Verilated logic, and the model bench
-all: build/scripts/figures
+# C++ measurements, the loop model around the Verilated logic, the model bench, and the
+# metered netlists regenerated into build/metered
+all: build/scripts/figures build/scripts/meter $(METERED:%=build/metered/%.spice)
 	$(MAKE) -C meas
 	$(MAKE) -C model
 	$(MAKE) -C model/bench
@@ -14,6 +16,24 @@ all: build/scripts/figures
 build/scripts/figures: scripts/figures.cpp
 	mkdir -p build/scripts
 	g++ -std=c++17 -O2 -Wall -Wextra -o $@ $<
+
+build/scripts/meter: scripts/meter.cpp
+	mkdir -p build/scripts
+	g++ -std=c++17 -O2 -Wall -Wextra -o $@ $<
+
+build/scripts/meter_tests: scripts/tests/meter_test.cpp scripts/meter.cpp
+	mkdir -p build/scripts
+	g++ -std=c++17 -O2 -Wall -Wextra -o $@ $<
+
+# The loop bench reads power by block from benches/metered, copies of the netlists in spice/
+# with a 0 V source in each block's supply. `make meter` rewrites them after a change in spice/.
+build/metered/%.spice: spice/%.spice build/scripts/meter
+	mkdir -p build/metered
+	build/scripts/meter $< $@
+
+meter: $(METERED:%=build/metered/%.spice)
+	mkdir -p benches/metered
+	cp $^ benches/metered/
 
 # figures document from the logs of one signoff run, e.g.
 # make figures RUN=/tmp/clone/build/signoff/dewtap/spec LABEL="the CI run of commit abc1234"
@@ -32,8 +52,14 @@ loop: all layout
 bench: all layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# short tests of the measurements and the model
-unit: all
+# short tests of the measurements, the model and the meter generator, and the committed
+# metered netlists against their sources
+unit: all build/scripts/meter_tests
+	build/scripts/meter_tests
+	@for block in $(METERED); do \
+	  cmp build/metered/$$block.spice benches/metered/$$block.spice || \
+	  { echo "benches/metered/$$block.spice differs from spice/$$block.spice metered: run make meter"; exit 1; }; \
+	done
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
 

@@ -42,6 +42,8 @@ Vpump pump_s 0 pwl(0 0 {tpump} 0 {tpump+tedge} {vdd})
 Vb0 b0_s 0 {bit0*vdd}
 Vb1 b1_s 0 {bit1*vdd}
 Vb2 b2_s 0 {bit2*vdd}
+Vtrim0 trim0_s 0 0
+Vtrim1 trim1_s 0 {vdd}
 Xden en en_s vdrv 0 sg13g2_buf_2
 Xdgate gate gate_s vdrv 0 sg13g2_buf_2
 Xdmode mode mode_s vdrv 0 sg13g2_buf_2
@@ -50,10 +52,18 @@ Xdpump pump_en pump_s vdrv 0 sg13g2_buf_2
 Xdb0 b0 b0_s vdrv 0 sg13g2_buf_2
 Xdb1 b1 b1_s vdrv 0 sg13g2_buf_2
 Xdb2 b2 b2_s vdrv 0 sg13g2_buf_2
+* Mid trim code 64, the code the logic starts from: t6 high, t0 to t5 low.
+Xdt0 t0 trim0_s vdrv 0 sg13g2_buf_2
+Xdt1 t1 trim0_s vdrv 0 sg13g2_buf_2
+Xdt2 t2 trim0_s vdrv 0 sg13g2_buf_2
+Xdt3 t3 trim0_s vdrv 0 sg13g2_buf_2
+Xdt4 t4 trim0_s vdrv 0 sg13g2_buf_2
+Xdt5 t5 trim0_s vdrv 0 sg13g2_buf_2
+Xdt6 t6 trim1_s vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late vhigh vlow
-+ avgp avgn vdd 0 dewtap
+Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 spine clk_ctl clk_lost
++ early late vhigh vlow duty_high harm_high vdd 0 dewtap
 
 * LOADS
 XCspine spine 0 cparasitic c=300f
@@ -63,8 +73,8 @@ Xlearly learly early vdrv 0 sg13g2_inv_1
 Xllate llate late vdrv 0 sg13g2_inv_1
 Xlhigh lhigh vhigh vdrv 0 sg13g2_inv_1
 Xllow llow vlow vdrv 0 sg13g2_inv_1
-XCavgp avgp 0 cparasitic c=5f
-XCavgn avgn 0 cparasitic c=5f
+Xlduty lduty duty_high vdrv 0 sg13g2_inv_1
+Xlharm lharm harm_high vdrv 0 sg13g2_inv_1
 
 * START OF VCTRL
 * The control node starts from an .ic, not through the preset switch, because a vpre at

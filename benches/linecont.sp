@@ -113,7 +113,45 @@ tran 20p 50n 0 20p
 meas tran a40 avg v(fb) from=35n to=48.33n
 meas tran lo40 min v(fb) from=35n to=48.33n
 meas tran hi40 max v(fb) from=35n to=48.33n
-let d40 = 100*a40/v(vdd)[0]
+* DUTY FROM MID-RAIL CROSSINGS
+* The 8 periods start at the last rising crossing before the window, and the duty is their
+* high time over their rise-to-rise time. A node that never crosses mid-rail reads 0 or 100 %
+* by its mean.
+set sig = fb
+let vh = 0.5*$vsup
+let tw = 35e-9 - tref
+let vmean = a40
+let hsum = 0
+let psum = 0
+let ltr = -1
+meas tran ltr when v($sig)=$&vh rise=1 td=$&tw
+let m = 0
+while m < 8
+  let ltd = -1
+  let ltn = -1
+  if ltr > 0
+    meas tran ltd when v($sig)=$&vh fall=1 td=$&ltr
+  end
+  if ltd > ltr
+    meas tran ltn when v($sig)=$&vh rise=1 td=$&ltd
+  end
+  if ltn > ltd
+    let hsum = hsum + ltd - ltr
+    let psum = psum + ltn - ltr
+    let ltr = ltn
+  else
+    let ltr = -1
+  end
+  let m = m + 1
+end
+let dsig = 0
+if vmean > vh
+  let dsig = 100
+end
+if psum > 0
+  let dsig = 100*hsum/psum
+end
+let d40 = dsig
 let s40 = 100*(hi40 - lo40)/v(vdd)[0]
 set d40 = "$&d40"
 set s40 = "$&s40"
@@ -122,7 +160,42 @@ tran 20p 50n 0 20p
 meas tran a60 avg v(fb) from=35n to=48.33n
 meas tran lo60 min v(fb) from=35n to=48.33n
 meas tran hi60 max v(fb) from=35n to=48.33n
-let duty60_fb_pct = 100*a60/v(vdd)[0]
+* DUTY FROM MID-RAIL CROSSINGS
+set sig = fb
+let vh = 0.5*$vsup
+let tw = 35e-9 - tref
+let vmean = a60
+let hsum = 0
+let psum = 0
+let ltr = -1
+meas tran ltr when v($sig)=$&vh rise=1 td=$&tw
+let m = 0
+while m < 8
+  let ltd = -1
+  let ltn = -1
+  if ltr > 0
+    meas tran ltd when v($sig)=$&vh fall=1 td=$&ltr
+  end
+  if ltd > ltr
+    meas tran ltn when v($sig)=$&vh rise=1 td=$&ltd
+  end
+  if ltn > ltd
+    let hsum = hsum + ltd - ltr
+    let psum = psum + ltn - ltr
+    let ltr = ltn
+  else
+    let ltr = -1
+  end
+  let m = m + 1
+end
+let dsig = 0
+if vmean > vh
+  let dsig = 100
+end
+if psum > 0
+  let dsig = 100*hsum/psum
+end
+let duty60_fb_pct = dsig
 let swing60_pct = 100*(hi60 - lo60)/v(vdd)[0]
 let vlock_v = $vlock
 let duty40_fb_pct = $d40
@@ -361,6 +434,56 @@ while c < 4
   tran $&tstep $&tstop 0 $&tstep
   meas tran atap avg v(tap) from=$&tfrom to=$&tto
   meas tran afb avg v(fb) from=$&tfrom to=$&tto
+
+  * DUTY FROM MID-RAIL CROSSINGS, tap then fb
+  let vh = 0.5*$vsup
+  let tw = tfrom - $period
+  let s = 0
+  while s < 2
+    set sig = tap
+    let vmean = atap
+    if s = 1
+      set sig = fb
+      let vmean = afb
+    end
+    let hsum = 0
+    let psum = 0
+    let ltr = -1
+    meas tran ltr when v($sig)=$&vh rise=1 td=$&tw
+    let m = 0
+    while m < 8
+      let ltd = -1
+      let ltn = -1
+      if ltr > 0
+        meas tran ltd when v($sig)=$&vh fall=1 td=$&ltr
+      end
+      if ltd > ltr
+        meas tran ltn when v($sig)=$&vh rise=1 td=$&ltd
+      end
+      if ltn > ltd
+        let hsum = hsum + ltd - ltr
+        let psum = psum + ltn - ltr
+        let ltr = ltn
+      else
+        let ltr = -1
+      end
+      let m = m + 1
+    end
+    let dsig = 0
+    if vmean > vh
+      let dsig = 100
+    end
+    if psum > 0
+      let dsig = 100*hsum/psum
+    end
+    if s = 0
+      let pt = dsig
+    else
+      let pf = dsig
+    end
+    let s = s + 1
+  end
+
   let least = 1e3
   let k = 0
   while k < 8
@@ -379,8 +502,6 @@ while c < 4
     let k = k + 1
   end
   let least = 100*least/$vsup
-  let pt = 100*atap/$vsup
-  let pf = 100*afb/$vsup
   set least = "$&least"
   set pt = "$&pt"
   set pf = "$&pf"

@@ -1,6 +1,6 @@
 Dewtap whole loop on transistors from a preset band and vctrl
-.include ../spice/line.spice
-.include ../spice/dewtap.spice
+.include metered/line.spice
+.include metered/dewtap.spice
 .include ../spice/vmon.spice
 
 .param fref_mhz=600
@@ -39,6 +39,8 @@ Vpump pump_s 0 pwl(0 0 {trel+tref} 0 {trel+tref+tedge} {vdd})
 Vb0 b0_s 0 {bit0*vdd}
 Vb1 b1_s 0 {bit1*vdd}
 Vb2 b2_s 0 {bit2*vdd}
+Vtrim0 trim0_s 0 0
+Vtrim1 trim1_s 0 {vdd}
 Xden en en_s vdrv 0 sg13g2_buf_2
 Xdgate gate gate_s vdrv 0 sg13g2_buf_2
 Xdmode mode mode_s vdrv 0 sg13g2_buf_2
@@ -47,10 +49,18 @@ Xdpump pump_en pump_s vdrv 0 sg13g2_buf_2
 Xdb0 b0 b0_s vdrv 0 sg13g2_buf_2
 Xdb1 b1 b1_s vdrv 0 sg13g2_buf_2
 Xdb2 b2 b2_s vdrv 0 sg13g2_buf_2
+* Mid trim code 64, the code the logic starts from: t6 high, t0 to t5 low.
+Xdt0 t0 trim0_s vdrv 0 sg13g2_buf_2
+Xdt1 t1 trim0_s vdrv 0 sg13g2_buf_2
+Xdt2 t2 trim0_s vdrv 0 sg13g2_buf_2
+Xdt3 t3 trim0_s vdrv 0 sg13g2_buf_2
+Xdt4 t4 trim0_s vdrv 0 sg13g2_buf_2
+Xdt5 t5 trim0_s vdrv 0 sg13g2_buf_2
+Xdt6 t6 trim1_s vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late vhigh vlow
-+ avgp avgn vdd 0 dewtap
+Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 spine clk_ctl clk_lost
++ early late vhigh vlow duty_high harm_high vdd 0 dewtap
 
 * LOADS: the spine, and the logic's inputs on the monitor outputs
 XCspine spine 0 cparasitic c=300f
@@ -60,8 +70,8 @@ Xlearly learly early vdrv 0 sg13g2_inv_1
 Xllate llate late vdrv 0 sg13g2_inv_1
 Xlhigh lhigh vhigh vdrv 0 sg13g2_inv_1
 Xllow llow vlow vdrv 0 sg13g2_inv_1
-XCavgp avgp 0 cparasitic c=5f
-XCavgn avgn 0 cparasitic c=5f
+Xlduty lduty duty_high vdrv 0 sg13g2_inv_1
+Xlharm lharm harm_high vdrv 0 sg13g2_inv_1
 
 .control
 set num_threads=1
@@ -83,6 +93,21 @@ end
 let tcheck = trel + 50*tref
 stop when time > $&tcheck
 tran $&tstep $&tstop 0 $&tstep
+
+* OPERATING POINT
+* A failed operating point leaves every node NaN and the transient runs on, so the deck stops
+* here unless vctrl started at a real level. A NaN fails both comparisons.
+let v_start = v(xdut.vctrl)[0]
+let op_ok = 0
+if v_start > -1
+  if v_start < 2
+    let op_ok = 1
+  end
+end
+if op_ok < 1
+  echo "loop: the operating point failed, vctrl starts at $&v_start"
+  quit 1
+end
 
 let err = vector(nmax)*0
 let n = 0
@@ -210,6 +235,9 @@ meas tran i_bias avg i(v.xdut.vbias) from=$&tp0 to=$&tp1
 meas tran i_phsamp avg i(v.xdut.vphsamp) from=$&tp0 to=$&tp1
 meas tran i_harmdet avg i(v.xdut.vharmdet) from=$&tp0 to=$&tp1
 meas tran i_vmon avg i(v.xdut.vvmon) from=$&tp0 to=$&tp1
+meas tran i_dca avg i(v.xdut.vdca) from=$&tp0 to=$&tp1
+meas tran i_dutydet avg i(v.xdut.vdutydet) from=$&tp0 to=$&tp1
+meas tran i_sacmp avg i(v.xdut.vsacmp) from=$&tp0 to=$&tp1
 let power_rx_mw = i_rx*v(vdd)[0]*1e3
 let power_gatesync_mw = i_gatesync*v(vdd)[0]*1e3
 let power_icg_mw = i_icg*v(vdd)[0]*1e3
@@ -227,13 +255,18 @@ let power_bias_mw = i_bias*v(vdd)[0]*1e3
 let power_phsamp_mw = i_phsamp*v(vdd)[0]*1e3
 let power_harmdet_mw = i_harmdet*v(vdd)[0]*1e3
 let power_vmon_mw = i_vmon*v(vdd)[0]*1e3
+let power_dca_mw = i_dca*v(vdd)[0]*1e3
+let power_dutydet_mw = i_dutydet*v(vdd)[0]*1e3
+let power_sacmp_mw = i_sacmp*v(vdd)[0]*1e3
 let power_blocks_mw = power_rx_mw + power_gatesync_mw + power_icg_mw + power_monbuf_mw + power_div8_mw + power_clkmon_mw + power_vcbias_mw + power_stages_mw + power_dummies_mw
 let power_blocks_mw = power_blocks_mw + power_tapbuf_mw + power_pen_mw + power_pfd_mw + power_cp_mw + power_bias_mw + power_phsamp_mw + power_harmdet_mw + power_vmon_mw
+let power_blocks_mw = power_blocks_mw + power_dca_mw + power_dutydet_mw + power_sacmp_mw
 let power_sum_diff_pct = 100*(power_blocks_mw - power_mw)/power_mw
 
 print locked spe_ps power_mw lock_cycles run_cycles err_start_ps worst_tail_ps wander_tail_ps even_odd_ps vctrl_end
 print power_rx_mw power_gatesync_mw power_icg_mw power_monbuf_mw power_div8_mw power_clkmon_mw power_vcbias_mw power_stages_mw power_dummies_mw
-print power_tapbuf_mw power_pen_mw power_pfd_mw power_cp_mw power_bias_mw power_phsamp_mw power_harmdet_mw power_vmon_mw power_blocks_mw power_sum_diff_pct
+print power_tapbuf_mw power_pen_mw power_pfd_mw power_cp_mw power_bias_mw power_phsamp_mw power_harmdet_mw power_vmon_mw
+print power_dca_mw power_dutydet_mw power_sacmp_mw power_blocks_mw power_sum_diff_pct
 
 * TRAJECTORY for the lock plot
 wrdata loop_vctrl.txt v(xdut.vctrl)

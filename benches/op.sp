@@ -33,6 +33,8 @@ Vpump pump_s 0 0
 Vb0 b0_s 0 {bit0*vdd}
 Vb1 b1_s 0 {bit1*vdd}
 Vb2 b2_s 0 {bit2*vdd}
+Vtrim0 trim0_s 0 0
+Vtrim1 trim1_s 0 {vdd}
 Xden en en_s vdrv 0 sg13g2_buf_2
 Xdgate gate gate_s vdrv 0 sg13g2_buf_2
 Xdmode mode mode_s vdrv 0 sg13g2_buf_2
@@ -41,10 +43,18 @@ Xdpump pump_en pump_s vdrv 0 sg13g2_buf_2
 Xdb0 b0 b0_s vdrv 0 sg13g2_buf_2
 Xdb1 b1 b1_s vdrv 0 sg13g2_buf_2
 Xdb2 b2 b2_s vdrv 0 sg13g2_buf_2
+* Mid trim code 64, the code the logic starts from: t6 high, t0 to t5 low.
+Xdt0 t0 trim0_s vdrv 0 sg13g2_buf_2
+Xdt1 t1 trim0_s vdrv 0 sg13g2_buf_2
+Xdt2 t2 trim0_s vdrv 0 sg13g2_buf_2
+Xdt3 t3 trim0_s vdrv 0 sg13g2_buf_2
+Xdt4 t4 trim0_s vdrv 0 sg13g2_buf_2
+Xdt5 t5 trim0_s vdrv 0 sg13g2_buf_2
+Xdt6 t6 trim1_s vdrv 0 sg13g2_buf_2
 
 * DEVICE UNDER TEST
-Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 spine clk_ctl clk_lost early late vhigh vlow
-+ avgp avgn vdd 0 dewtap
+Xdut ckp ckn en gate mode preset pump_en b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 spine clk_ctl clk_lost
++ early late vhigh vlow duty_high harm_high vdd 0 dewtap
 
 * CONTROL NODE HOLD
 * The control node has no port, so the source reaches it by its flattened name through 100 kohm
@@ -60,8 +70,8 @@ Xlearly learly early vdrv 0 sg13g2_inv_1
 Xllate llate late vdrv 0 sg13g2_inv_1
 Xlhigh lhigh vhigh vdrv 0 sg13g2_inv_1
 Xllow llow vlow vdrv 0 sg13g2_inv_1
-XCavgp avgp 0 cparasitic c=5f
-XCavgn avgn 0 cparasitic c=5f
+Xlduty lduty duty_high vdrv 0 sg13g2_inv_1
+Xlharm lharm harm_high vdrv 0 sg13g2_inv_1
 
 .control
 set num_threads=1
@@ -70,6 +80,9 @@ set num_threads=1
 * A zero optran step turns ngspice's transient operating point off, so an op either
 * converges by Newton, gmin or source stepping or fails. A failed op still opens a plot, but
 * its vectors have zero length, so got keeps the 0 set in the const plot.
+* Which of the three found the op is not counted here. ngspice keeps no vector of it, and a
+* first pass with gminsteps=0 and srcsteps=0 prints an error when Newton alone fails, which
+* voids the run. The log's notes on gmin and source stepping tell it instead.
 optran 1 1 1 0 1u 0
 
 let bands = vector(3)
@@ -106,9 +119,8 @@ while nb < 3
       let vl = v(vlow)
       let vc = v(xdut.vctrl)
       let top = v(xdut.xvmon.high_set)
-      let imon = i(v.xdut.vvmon)*1e6
       let right[k] = (vh lt half)*(vl lt half)*(abs(top - 0.813) lt 0.05)
-      echo "op band $&b: vctrl $&vc V, vhigh $&vh V, vlow $&vl V, ladder top $&top V, vmon $&imon uA"
+      echo "op band $&b: vctrl $&vc V, vhigh $&vh V, vlow $&vl V, ladder top $&top V"
     end
     let nv = nv + 1
   end

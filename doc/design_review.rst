@@ -414,3 +414,87 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
        Simulation and Modelling of Digital Delay Locked Loops, section II).
      - Model tests control_noise_flat_kt_0.05_against_0.50 and the closed forms at both KT;
        the model bench prints jitter by source at every corner.
+
+Review of the redrawn detector, the receiver and the line
+---------------------------------------------------------
+
+The landed design was run again from a clean clone, read as netlists and decks, and run away
+from the sign-off corners and frequencies. Q1, Q7 and Q8 concern the pump and the loop deck's
+settled figures, which come after the corrector. Figures are from design runs named in Runs
+outside CI unless the CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The static phase error rests on the pump's net charge at zero error (-0.54 to -0.71 fC a
+       cycle, 38 to 47 ps at the lock-point current), because the replica amplifier cannot
+       follow vctrl near the top of the window at 1.14 V.
+     - high
+     - A replica that reaches 0.80 V at 1.14 V with about 1 mV offset sigma, and a pump row of
+       the charge at zero error in ps of the lock-point current.
+     - Not built yet (signoff/pending pump_offset, l5_pump_mismatch, crossing_loop_spe).
+   * - Q2
+     - The model's line passed duty unchanged, so the logic bench decided every trim step on an
+       undistorted tap.
+     - high
+     - The model bench measures tap and fb duty and the rising edge's shift against input duty
+       at vpre and at the lock point, at 600 and 300 MHz, and the model's line applies them.
+     - Model bench at every corner; logic-bench cold starts at 40 and 60 % on the measured
+       curves; model tests of the applied transfer and of a garbled curve.
+   * - Q3
+     - linecont read duty as the mean of v(fb); the RC detector reads mean voltage, which
+       differs from crossing duty; a detector on the tap would load stage 1 apart.
+     - medium
+     - Duty is read from vdd/2 crossings. The detector hangs on the spine, and its mean-voltage
+       error is a row.
+     - linecont reads crossings (duty40_fb_pct 22.53 against 21.67 by the mean at tt). Row
+       dutydet_error: 0.355, 0.347 and 0.224 % at tt, ss_hot and ff_cold against 0.4. The dcc
+       bench reads the spine's crossings.
+   * - Q4
+     - The loop drew 2.282 mW at tt before the corrector, and the corrector's parts were not
+       costed.
+     - high
+     - Budget by part: dca with bias and latches 0.12, dutydet 0.01, two sacmps 0.04 mW. The
+       loop bench prints each.
+     - Rows dca_power 0.119, dutydet_power 0.0098 and sacmp_power 0.0092 mW each at tt; loop
+       power with the corrector in, power_dca_mw, power_dutydet_mw and power_sacmp_mw.
+   * - Q5
+     - The receiver's duty under mismatch reached 55.94 % in another draw; the corrector must
+       take that out with the 40 to 60 % input.
+     - medium
+     - The dca's range at vpre covers 40 to 60 % input plus 6 points with a code of margin.
+     - Rows dca_range_low and dca_range_high at vpre; dcc cases at 40 and 60 % with three
+       mismatch samples at ss_hot (rows duty_min_mismatch_ss_hot and duty_max_mismatch_ss_hot).
+   * - Q6
+     - At ss, -40 C, 1.14 V two of three loop samples had no operating point, at vmon's pnp.
+     - high
+     - vmon's amplifier tails biased from rppd to vdd, one start-up device, cap_cmim PLUS on
+       the rails; the loop deck stops when its operating point fails.
+     - Row op_converged_mismatch, three samples at each sign-off corner; the op bench at the
+       four crossings with three samples (Runs outside CI): 9 of 9 everywhere but ss, -40 C,
+       1.14 V, where two samples lose cases (signoff/pending crossing_op_ss_cold).
+   * - Q7
+     - The model settles by the error of its measured charge balance away from the
+       transistor loop.
+     - medium
+     - The balance measured on the loop's own lock point; agree at 450 and 300 MHz.
+     - Not built yet (signoff/pending model_settling_residual).
+   * - Q8
+     - The loop deck reads the static phase error while the phase still drifts.
+     - medium
+     - A settled value from the tail's drift or a fit of its geometric decay.
+     - Not built yet.
+   * - Q9
+     - Fifteen 0 V meters sat in the product netlist.
+     - low
+     - spice/ holds no source. scripts/meter.cpp writes a metered copy of the top and the
+       line for the loop bench, marked as generated.
+     - `make unit` regenerates the copies and compares them byte for byte; the loop run at tt
+       printed the same figures to the last digit before and after (Runs outside CI).

@@ -19,16 +19,16 @@ private:
     bool gate_ = false, first_ = false, second_ = false, latch_ = false;
 };
 
-// dca: moves the falling edge by (code - 32) * dca_step * D, with the code taken while the clock is low
+// dca: moves the falling edge by (code - 64) * dca_step * D, with the code taken while the clock is low
 class DutyAdjust {
 public:
     void set_code(int code) { code_ = code; }
     void on_rise() { taken_ = code_; }
-    double fall_shift(double step, double line_delay) const { return (taken_ - 32) * step * line_delay; }
+    double fall_shift(double step, double line_delay) const { return (taken_ - 64) * step * line_delay; }
     int taken() const { return taken_; }
 
 private:
-    int code_ = 32, taken_ = 32;
+    int code_ = 64, taken_ = 64;
 };
 
 } // namespace model

@@ -1,12 +1,23 @@
 #pragma once
 
 #include "noise.h"
+#include "params.h"
 
 #include <array>
 #include <deque>
 #include <functional>
 
 namespace model {
+
+// Extra delay of each edge at the tap (stage 1) and at fb (stage 4) over the line that keeps
+// duty, from the measured duty transfer, s.
+struct Distortion {
+    double tap_rise = 0, tap_fall = 0;
+    double fb_rise = 0, fb_fall = 0;
+};
+
+// At the input duty of the pulse, the present period and line delay D.
+Distortion line_distortion(const Params& p, double input_duty, double period, double delay);
 
 // Stages 0 to 4. An edge moves through a stage at the rate 1/d, where d is the stage delay at
 // the present v_eff, so a vctrl step reaches the edges already in flight.
@@ -24,7 +35,8 @@ public:
     void advance(double t);                        // integrate progress up to t at the old delays
     void set_delays(double stage0, double others); // from now on
     void set_min_pulse(double width);              // shortest pulse at ref that reaches fb
-    void inject(bool rising, double noise);        // at the present time, into stage 0
+    void set_distortion(std::function<Distortion(double)> of_input_duty) { distortion_ = std::move(of_input_duty); }
+    void inject(bool rising, double noise, double input_duty = 0.5); // at the present time, into stage 0
     double next_exit() const;
     Exit pop_exit(const std::function<double(int, bool)>& noise); // noise of the stage the edge enters next
 
@@ -38,10 +50,12 @@ private:
         double progress, target;
         bool rising;
         double origin;
-        int dies_at; // the stage that this edge never enters
+        int dies_at;       // the stage that this edge never enters
+        double input_duty; // of the pulse that the edge belongs to
     };
     double delay(int stage) const { return stage == 0 ? delay0_ : delay_; }
     double exit_time(int stage) const;
+    double extra_delay(int stage, const Flight& flight) const;
 
     std::array<std::deque<Flight>, stages> flights_;
     std::array<bool, stages> level_{};
@@ -51,6 +65,7 @@ private:
     double last_ref_ = -1e300;   // last edge out of stage 0
     bool last_entered_ = false;  // that edge is still on its way to fb
     long dropped_ = 0;
+    std::function<Distortion(double)> distortion_;
 };
 
 } // namespace model

@@ -13,7 +13,7 @@ struct LogicInputs {
 };
 
 struct LogicOutputs {
-    int band = 0, trim = 32;
+    int band = 0, trim = 64;
     bool gate = false, mode = false, preset = true, pump_en = false, locked = false, cal_fail = false;
     uint8_t reg_rdata = 0;
 };

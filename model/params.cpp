@@ -72,6 +72,60 @@ Curve curve(const std::vector<double>& values, const std::string& origin, int li
     return result;
 }
 
+// Line duty tables: "KEY MHZ LEVEL" before the numbers, MHZ 600 or 300, LEVEL vpre or lock.
+struct DutyKey {
+    int frequency, level;
+};
+
+DutyKey duty_key(const std::vector<std::string>& fields, const std::string& origin, int line, const std::string& key)
+{
+    if (fields.size() < 2)
+        fail(origin, line, key, "needs a frequency (600 or 300) and a level (vpre or lock)");
+    DutyKey result{-1, -1};
+    if (fields[0] == "600")
+        result.frequency = duty_600;
+    else if (fields[0] == "300")
+        result.frequency = duty_300;
+    if (fields[1] == "vpre")
+        result.level = duty_vpre;
+    else if (fields[1] == "lock")
+        result.level = duty_lock;
+    if (result.frequency < 0 || result.level < 0)
+        fail(origin, line, key, "'" + fields[0] + " " + fields[1] + "' is not 600 or 300 followed by vpre or lock");
+    return result;
+}
+
+// Input duty against output duty or shift, at least 3 points, spanning 45 to 55 % input.
+Curve duty_curve(const std::vector<double>& values, bool shift, const std::string& origin, int line, const std::string& key)
+{
+    if (values.size() % 2 != 0)
+        fail(origin, line, key, "needs pairs of input duty and value");
+    Curve result;
+    for (size_t i = 0; i < values.size(); i += 2) {
+        result.x.push_back(values[i]);
+        result.y.push_back(values[i + 1]);
+    }
+    if (result.x.size() < 3)
+        fail(origin, line, key, "needs at least 3 points");
+    for (size_t i = 1; i < result.x.size(); ++i)
+        if (!(result.x[i] > result.x[i - 1]))
+            fail(origin, line, key, "table is not increasing in input duty");
+    if (result.x.front() > 0.45 || result.x.back() < 0.55)
+        fail(origin, line, key, "table does not span 45 to 55 % input duty");
+    for (double x : result.x)
+        if (!(x > 0 && x < 1))
+            fail(origin, line, key, "input duty outside 0 to 1");
+    for (double y : result.y) {
+        if (shift && !(std::fabs(y) < 1e-9))
+            fail(origin, line, key, "shift outside +-1 ns");
+        if (!shift && !(y > 0 && y < 1))
+            fail(origin, line, key, "duty outside 0 to 1");
+    }
+    if (shift && !(std::fabs(result.at(0.5)) < 1e-12))
+        fail(origin, line, key, "shift is not zero at 50 % input");
+    return result;
+}
+
 } // namespace
 
 Params parse_params(const std::string& text, const std::string& origin)
@@ -88,6 +142,8 @@ Params parse_params(const std::string& text, const std::string& origin)
     std::map<std::string, Noise> noise;
     std::array<bool, 8> have_band{};
     bool have_corner = false, have_pump = false;
+    const std::vector<std::string> duty_keys = {"line_point", "line_spine_duty", "line_fb_duty", "line_tap_shift", "line_fb_shift"};
+    std::set<std::string> have_duty;
 
     std::istringstream input(text);
     std::string raw;
@@ -110,6 +166,39 @@ Params parse_params(const std::string& text, const std::string& origin)
                 fail(origin, line, key, "given twice");
             p.corner = fields[0];
             have_corner = true;
+            continue;
+        }
+
+        if (std::find(duty_keys.begin(), duty_keys.end(), key) != duty_keys.end()) {
+            DutyKey at = duty_key(fields, origin, line, key);
+            std::string name = key + " " + fields[0] + " " + fields[1];
+            if (!have_duty.insert(name).second)
+                fail(origin, line, name, "given twice");
+            std::vector<double> values;
+            for (size_t i = 2; i < fields.size(); ++i)
+                values.push_back(number(fields[i], origin, line, name));
+            DutyPoint& point = p.duty[at.frequency][at.level];
+            if (key == "line_point") {
+                if (values.size() != 2)
+                    fail(origin, line, name, "needs a band and a vctrl");
+                if (values[0] != std::floor(values[0]) || values[0] < 0 || values[0] > 7)
+                    fail(origin, line, name, "band must be 0 to 7");
+                if (!(values[1] >= 0.3 && values[1] <= 0.9))
+                    fail(origin, line, name, "vctrl outside 0.3 to 0.9 V");
+                point.band = int(values[0]);
+                point.vctrl = values[1];
+            } else {
+                bool shift = key == "line_tap_shift" || key == "line_fb_shift";
+                Curve curve = duty_curve(values, shift, origin, line, name);
+                if (key == "line_spine_duty")
+                    point.spine_duty = curve;
+                else if (key == "line_fb_duty")
+                    point.fb_duty = curve;
+                else if (key == "line_tap_shift")
+                    point.tap_shift = curve;
+                else
+                    point.fb_shift = curve;
+            }
             continue;
         }
 
@@ -167,6 +256,13 @@ Params parse_params(const std::string& text, const std::string& origin)
     for (const auto& key : pairs)
         if (!noise.count(key))
             fail(origin, line, key, "missing");
+    for (const auto& key : duty_keys)
+        for (const char* mhz : {"600", "300"})
+            for (const char* level : {"vpre", "lock"}) {
+                std::string name = key + " " + mhz + " " + level;
+                if (!have_duty.count(name))
+                    fail(origin, line, name, "missing");
+            }
 
     p.vdd = scalar["vdd"];
     p.pump_mismatch = scalar["pump_mismatch"];

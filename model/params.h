@@ -13,6 +13,19 @@ struct Curve {
     double slope(double v) const;  // of the segment that holds v
 };
 
+// Duty and rising-edge delay of the line against the duty at its input, under a running clock,
+// at one band and vctrl. The spine's duty stands for the tap's, because the duty detector hangs
+// on the spine behind tapbuf.
+struct DutyPoint {
+    int band = 0;
+    double vctrl = 0;
+    Curve spine_duty, fb_duty;     // high share of the period
+    Curve tap_shift, fb_shift;     // rising-edge delay from ref, less its value at 50 % input, s
+};
+
+enum DutyFrequency { duty_600, duty_300 };
+enum DutyLevel { duty_vpre, duty_lock };
+
 struct Noise {
     double white = 0, flicker = 0; // S(f) = white + flicker / f
 };
@@ -37,6 +50,7 @@ struct Params {
     double dca_step = 0;
     double duty_tau1 = 0, duty_tau2 = 0, duty_offset = 0;
     double input_jitter = 0;
+    DutyPoint duty[2][2];          // [DutyFrequency][DutyLevel]
     Noise noise_stage;             // each stage's delay, s^2/Hz
     Noise noise_pump;              // vctrl steps from the pump's current on Cctrl, V^2/Hz
     Noise noise_vcbias, noise_reference; // voltage on the line's control after the node, V^2/Hz

@@ -78,6 +78,7 @@ struct Simulator::Impl {
     bool rst_n = false, clk_level = false, pump_en = false;
     long cycle = 0, clk_cycle = 0;
     double pending_fall = never;    // falling edge into the line, after the dca
+    double pulse_duty = 0.5;        // of the pulse now entering the line
     bool line_input_high = false;
     size_t next_reset = 0, next_change = 0;
     bool released = false;
@@ -125,6 +126,7 @@ Simulator::Impl::Impl(Params& params, const Scenario& scenario)
         gatesync.on_fall();
         phsamp.set_gate(gatesync.open());
     }
+    line.set_distortion([this](double duty) { return line_distortion(p, duty, clock.period_at(now), line_delay()); });
     vmon.update(node.vctrl());
     update_delays();
 }
@@ -317,7 +319,8 @@ void Simulator::Impl::on_rx(const Edge& edge)
     dca.on_rise();
     if (gatesync.open()) {
         double fall = clock.peek(0).time + dca.fall_shift(p.dca_step, line_delay());
-        line.inject(true, stage_noise(0, true));
+        pulse_duty = (fall - now) / clock.period_at(now);
+        line.inject(true, stage_noise(0, true), pulse_duty);
         line_input_high = true;
         pending_fall = std::max(fall, now + 1e-13);
     }
@@ -332,7 +335,7 @@ void Simulator::Impl::on_line_fall()
 {
     pending_fall = never;
     if (line_input_high) {
-        line.inject(false, stage_noise(0, false));
+        line.inject(false, stage_noise(0, false), pulse_duty);
         line_input_high = false;
     }
 }

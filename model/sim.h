@@ -47,7 +47,7 @@ struct Scenario {
     // without the logic, the controls stay as set here
     bool use_logic = true;
     int band = 0;
-    int trim = 32;
+    int trim = 64;
     bool preset = false, pump_en = true, gate = true, window_mode = true;
     double vctrl_start = -1;               // below zero: vpre
 };

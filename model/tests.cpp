@@ -46,6 +46,22 @@ std::string format(const char* pattern, double a, double b = 0, double c = 0)
 // so KT = kvcdl Icp / Cctrl exactly.
 constexpr double fref = 500e6, period = 1 / fref, kvcdl = 2e-9, v_lock = 0.6;
 
+// A line that keeps duty, every point at vctrl
+std::string duty_text(double vctrl)
+{
+    std::ostringstream text;
+    for (const char* mhz : {"600", "300"})
+        for (const char* level : {"vpre", "lock"}) {
+            std::string at = std::string(mhz) + " " + level;
+            text << "line_point " << at << " 0 " << vctrl << "\n";
+            text << "line_spine_duty " << at << " 0.4 0.4 0.5 0.5 0.6 0.6\n";
+            text << "line_fb_duty " << at << " 0.4 0.4 0.5 0.5 0.6 0.6\n";
+            text << "line_tap_shift " << at << " 0.4 0 0.5 0 0.6 0\n";
+            text << "line_fb_shift " << at << " 0.4 0 0.5 0 0.6 0\n";
+        }
+    return text.str();
+}
+
 std::string ideal_text(double kt)
 {
     double current = kt * 1e-12 / kvcdl;
@@ -66,6 +82,7 @@ std::string ideal_text(double kt)
             "harm_threshold 0.375\nharm_tau 30e-9\npfd_offset 0\n"
             "clkmon_timeout 10e-9\ndca_step 0.004\nduty_tau1 15e-9\nduty_tau2 15e-9\nduty_offset 0\n"
             "input_jitter 0\nnoise_stage 0 0\nnoise_pump 0 0\nnoise_vcbias 0 0\nnoise_reference 0 0\n";
+    text << duty_text(v_lock);
     return text.str();
 }
 
@@ -475,6 +492,38 @@ int main()
         return std::string();
     });
 
+    // MEASURED DUTY TRANSFER
+    // A known transfer at every point, the pump off at D = T, so the tap's duty and fb's lag
+    // read the curves at the input duty directly.
+    for (double duty : {0.50, 0.56}) {
+        check(format("duty_transfer_applied_%.0f_pct", duty * 100), [duty] {
+            Params p = ideal(0.05);
+            p.dca_step = 0;
+            for (auto& row : p.duty)
+                for (DutyPoint& point : row) {
+                    point.spine_duty = {{0.4, 0.5, 0.6}, {0.30, 0.42, 0.55}};
+                    point.fb_duty = {{0.4, 0.5, 0.6}, {0.33, 0.46, 0.58}};
+                    point.fb_shift = {{0.4, 0.5, 0.6}, {-20e-12, 0, 30e-12}};
+                    point.tap_shift = {{0.4, 0.5, 0.6}, {-5e-12, 0, 8e-12}};
+                }
+            Scenario s;
+            s.clock = {{0, fref, duty}};
+            s.use_logic = false;
+            s.noise = false;
+            s.pump_en = false;
+            s.vctrl_start = v_lock;
+            s.max_cycles = 40;
+            Trace trace = simulate(p, s);
+            double tap = p.duty[0][0].spine_duty.at(duty), lag = p.duty[0][0].fb_shift.at(duty);
+            if (trace.tap_duty.empty() || std::fabs(trace.tap_duty.back() - tap) > 1e-3)
+                return format("tap duty %.4f, %.4f expected", trace.tap_duty.empty() ? -1 : trace.tap_duty.back(), tap);
+            if (trace.phase_error.empty() || std::fabs(trace.phase_error.back() - lag) > 0.1e-12)
+                return format("fb lags ref by %.2f ps, %.2f ps expected", trace.phase_error.empty() ? -1 : trace.phase_error.back() * 1e12,
+                              lag * 1e12);
+            return std::string();
+        });
+    }
+
     // PARAMETER FILE
     std::ifstream file("tests/cases/params/plan.txt");
     std::stringstream buffer;
@@ -492,6 +541,21 @@ int main()
                             "band_delay 2");
     });
     check("params_missing_band", [&] { return expect_error(replace_line(text, "band_delay 5 ", ""), "band_delay"); });
+    check("params_missing_duty_curve", [&] {
+        return expect_error(replace_line(text, "line_fb_duty 300 lock ", ""), "line_fb_duty 300 lock");
+    });
+    check("params_odd_duty_curve", [&] {
+        return expect_error(replace_line(text, "line_spine_duty 600 vpre ", "line_spine_duty 600 vpre 0.40 0.40 0.50 0.50 0.60"),
+                            "line_spine_duty 600 vpre");
+    });
+    check("params_duty_curve_over_one", [&] {
+        return expect_error(replace_line(text, "line_fb_duty 600 lock ", "line_fb_duty 600 lock 0.40 0.40 0.50 0.50 0.60 60"),
+                            "line_fb_duty 600 lock");
+    });
+    check("params_duty_curve_bad_level", [&] {
+        return expect_error(replace_line(text, "line_tap_shift 300 vpre ", "line_tap_shift 300 pre 0.40 0 0.50 0 0.60 0"),
+                            "line_tap_shift");
+    });
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

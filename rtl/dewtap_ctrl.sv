@@ -22,7 +22,7 @@ module dewtap_ctrl #(
   input  logic       duty_high,
   input  logic       harm_high,
   output logic [2:0] band,
-  output logic [5:0] trim,
+  output logic [6:0] trim,
   output logic       gate,
   output logic       mode,
   output logic       preset,
@@ -31,7 +31,7 @@ module dewtap_ctrl #(
   output logic       cal_fail,
   input  logic [2:0] reg_addr,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [7:0] reg_wdata,  // bits 7:6 are never written
+  input  logic [7:0] reg_wdata,  // bit 7 is never written
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic       reg_write,
   output logic [7:0] reg_rdata
@@ -49,7 +49,7 @@ module dewtap_ctrl #(
   localparam int unsigned VMON_BITS    = $clog2(VMON_LOSS_CYCLES + 1);
   localparam int unsigned RESTART_BITS = $clog2(LOCK_RESTARTS + 1);
 
-  localparam logic [5:0] TRIM_MID = 6'd32;
+  localparam logic [6:0] TRIM_MID = 7'd64;
 
   typedef enum logic [3:0] {
     S_BIAS,         // vctrl to vpre after reset, gate shut
@@ -110,7 +110,7 @@ module dewtap_ctrl #(
   logic       ctl_trim_override;
   logic       ctl_restart_on_loss;
   logic [2:0] band_override;
-  logic [5:0] trim_override;
+  logic [6:0] trim_override;
   logic       status_lost;
   logic       status_harmonic;
   logic [7:0] loss_count;
@@ -169,7 +169,7 @@ module dewtap_ctrl #(
       if (write_band)
         band_override <= reg_wdata[2:0];
       if (write_trim) begin
-        trim_override     <= reg_wdata[5:0];
+        trim_override     <= reg_wdata[6:0];
         ctl_trim_override <= 1'b1;
       end
 
@@ -194,7 +194,7 @@ module dewtap_ctrl #(
     case (reg_addr)
       3'd0:    reg_rdata = {3'b000, ctl_restart_on_loss, ctl_trim_override, ctl_band_override, 1'b0, ctl_enable};
       3'd1:    reg_rdata = {5'd0, band};
-      3'd2:    reg_rdata = {2'd0, trim};
+      3'd2:    reg_rdata = {1'b0, trim};
       3'd3:    reg_rdata = {2'd0, trimming, searching, status_harmonic, cal_fail, status_lost, locked};
       3'd4:    reg_rdata = loss_count;
       default: reg_rdata = 8'd0;
@@ -211,9 +211,9 @@ module dewtap_ctrl #(
   logic [2:0]              band_q, band_next;
   logic [2:0]              search_band, search_band_next;
   logic [2:0]              step, step_next;           // probe or trim bit under test
-  logic [5:0]              sar, sar_next;             // bits decided so far
-  logic [5:0]              trim_code, trim_code_next;
-  logic [5:0]              pretrim_code, pretrim_code_next;
+  logic [6:0]              sar, sar_next;             // bits decided so far
+  logic [6:0]              trim_code, trim_code_next;
+  logic [6:0]              pretrim_code, pretrim_code_next;
   logic                    on_override, on_override_next;  // band came from the override register
   logic                    cal_fail_next;
 
@@ -238,24 +238,24 @@ module dewtap_ctrl #(
                      || (vmon_flag && vmon_run == VMON_BITS'(VMON_LOSS_CYCLES - 1));
 
   // TRIM CODES
-  function automatic logic [5:0] final_code(input logic [5:0] centre, input logic [4:0] offset);
-    logic [6:0] sum;
-    sum = {1'b0, centre} + {2'b00, offset};
-    if (sum < 7'd16)
-      return 6'd0;
-    else if (sum > 7'd79)
-      return 6'd63;
+  function automatic logic [6:0] final_code(input logic [6:0] centre, input logic [4:0] offset);
+    logic [7:0] sum;
+    sum = {1'b0, centre} + {3'b000, offset};
+    if (sum < 8'd16)
+      return 7'd0;
+    else if (sum > 8'd143)
+      return 7'd127;
     else
-      return 6'(sum - 7'd16);
+      return 7'(sum - 8'd16);
   endfunction
 
-  logic [5:0] step_mask;
+  logic [6:0] step_mask;
   logic [2:0] probe_mask;
-  logic [5:0] sar_read;
+  logic [6:0] sar_read;
   logic [4:0] offset_read;
   logic       step_done;
 
-  assign step_mask   = 6'd1 << step;
+  assign step_mask   = 7'd1 << step;
   assign probe_mask  = 3'd1 << step;
   assign sar_read    = duty_s ? sar : (sar | step_mask);
   assign offset_read = duty_s ? sar[4:0] : (sar[4:0] | step_mask[4:0]);
@@ -289,7 +289,7 @@ module dewtap_ctrl #(
             state_next       = S_PRETRIM;
             band_next        = band_override;
             on_override_next = 1'b1;
-            step_next        = 3'd5;
+            step_next        = 3'd6;
             sar_next         = '0;
             trim_code_next   = TRIM_MID;
           end else begin
@@ -316,7 +316,7 @@ module dewtap_ctrl #(
           if (step == 3'd0) begin
             band_next      = search_band_next;
             state_next     = S_PRETRIM;
-            step_next      = 3'd5;
+            step_next      = 3'd6;
             sar_next       = '0;
             trim_code_next = TRIM_MID;
           end else begin
@@ -341,7 +341,7 @@ module dewtap_ctrl #(
             state_next        = S_LOCK_FLUSH;
           end else begin
             step_next      = step - 1'b1;
-            trim_code_next = sar_read | (6'd1 << step_next);
+            trim_code_next = sar_read | (7'd1 << step_next);
           end
         end
 
@@ -456,7 +456,7 @@ module dewtap_ctrl #(
       count_next       = '0;
       band_next        = band_override;
       on_override_next = 1'b1;
-      step_next        = 3'd5;
+      step_next        = 3'd6;
       sar_next         = '0;
       trim_code_next   = TRIM_MID;
       cal_fail_next    = 1'b0;
@@ -519,7 +519,7 @@ module dewtap_ctrl #(
   // Every analog control is a flop loaded from the next state, so none can glitch.
   logic gate_q, mode_q, preset_q, pump_q, locked_q;
   logic gate_d, mode_d, preset_d, pump_d;
-  logic [5:0] trim_q;
+  logic [6:0] trim_q;
 
   always_comb
     case (state_next)

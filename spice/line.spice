@@ -1,22 +1,16 @@
 .subckt line in ref tap fb vctrl ifloor vcn vcp ipn ipp b0 b1 b2 vdd vss
 
-* SUPPLY BRANCHES
-* 0 V sources, so the loop bench can read vcbias, the stages and the input dummies apart.
-Vvcbias vdd vdd_vcbias 0
-Vstages vdd vdd_stages 0
-Vdummies vdd vdd_dummies 0
-
 * BIAS
-Xbias vctrl ifloor vcn vcp ipn ipp vdd_vcbias vss vcbias
+Xbias vctrl ifloor vcn vcp ipn ipp vdd vss vcbias
 
 * STAGES
 * Stage 0 shapes the reference edge like every later stage, and stage 5 loads stage 4.
-Xstage0 in ref vcn vcp b0 b1 b2 vdd_stages vss stage
-Xstage1 ref tap vcn vcp b0 b1 b2 vdd_stages vss stage
-Xstage2 tap n2 vcn vcp b0 b1 b2 vdd_stages vss stage
-Xstage3 n2 n3 vcn vcp b0 b1 b2 vdd_stages vss stage
-Xstage4 n3 fb vcn vcp b0 b1 b2 vdd_stages vss stage
-Xstage5 fb n5 vcn vcp b0 b1 b2 vdd_stages vss stage
+Xstage0 in ref vcn vcp b0 b1 b2 vdd vss stage
+Xstage1 ref tap vcn vcp b0 b1 b2 vdd vss stage
+Xstage2 tap n2 vcn vcp b0 b1 b2 vdd vss stage
+Xstage3 n2 n3 vcn vcp b0 b1 b2 vdd vss stage
+Xstage4 n3 fb vcn vcp b0 b1 b2 vdd vss stage
+Xstage5 fb n5 vcn vcp b0 b1 b2 vdd vss stage
 
 * INPUT DUMMIES
 * Every stage output carries the next stage and four standard input inverters (tapbuf, pfd,
@@ -25,33 +19,33 @@ Xstage5 fb n5 vcn vcp b0 b1 b2 vdd_stages vss stage
 * on tap, four on n2 and n3, two on fb, and one on n5. The top's routes to those blocks count
 * against the 3 fF of wire each output has here, so keep them short or add the same to n2 and n3.
 XN_ref0 y_ref0 ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_ref0 y_ref0 ref vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_ref0 y_ref0 ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_tap0 y_tap0 tap vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_tap0 y_tap0 tap vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_tap0 y_tap0 tap vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_tap1 y_tap1 tap vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_tap1 y_tap1 tap vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_tap1 y_tap1 tap vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n20 y_n20 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n20 y_n20 n2 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n20 y_n20 n2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n21 y_n21 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n21 y_n21 n2 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n21 y_n21 n2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n22 y_n22 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n22 y_n22 n2 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n22 y_n22 n2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n23 y_n23 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n23 y_n23 n2 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n23 y_n23 n2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n30 y_n30 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n30 y_n30 n3 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n30 y_n30 n3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n31 y_n31 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n31 y_n31 n3 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n31 y_n31 n3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n32 y_n32 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n32 y_n32 n3 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n32 y_n32 n3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n33 y_n33 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n33 y_n33 n3 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n33 y_n33 n3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_fb0 y_fb0 fb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_fb0 y_fb0 fb vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_fb0 y_fb0 fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_fb1 y_fb1 fb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_fb1 y_fb1 fb vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_fb1 y_fb1 fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XN_n50 y_n50 n5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP_n50 y_n50 n5 vdd_dummies vdd_dummies sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP_n50 y_n50 n5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 XW1 ref vss cparasitic c=3f

@@ -44,10 +44,26 @@ XNA2 pg a tail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 XPA1 oa oa vdd vdd sg13_lv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ current density of XP1, so pg sits where the legs need it
 XPA2 pg oa vdd vdd sg13_lv_pmos w=1u l=3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XPA1
 XNT tail nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.5 uA
-XCC pg vdd cap_cmim w=10u l=10u $ dominant pole of the loop
+* cap_cmim carries its 55 mohm series resistor at PLUS, so PLUS goes to the rail. On pg it tied
+* an inner node to pg by 18 S while pg had no DC path at the initial guess.
+XCC vdd pg cap_cmim w=10u l=10u $ dominant pole of the loop
 
 * TAIL BIAS
-XPB nb pg vdd vdd sg13_lv_pmos w=2u l=3u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a quarter of a leg
+* The tails run from a resistor off vdd, not from a copy of the leg current, so the amplifier is
+* biased before the core conducts. Mirrored from pg, the tails left no operating point at ss,
+* -40 C, 1.14 V in most mismatch samples.
+XRT1 vdd rt1 vss rppd w=0.5u l=256u $ 1.6 Mohm in twelve pieces, 0.5 to 0.7 uA over the corners
+XRT2 rt1 rt2 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT3 rt2 rt3 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT4 rt3 rt4 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT5 rt4 rt5 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT6 rt5 rt6 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT7 rt6 rt7 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT8 rt7 rt8 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT9 rt8 rt9 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT10 rt9 rt10 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT11 rt10 rt11 vss rppd w=0.5u l=256u $ piece of XRT1
+XRT12 rt11 nb vss rppd w=0.5u l=256u $ piece of XRT1
 XNB nb nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode for the tails, as XNT
 
 * START-UP
@@ -55,8 +71,7 @@ XNB nb nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ d
 * percent of the working current, long before the pnps conduct.
 XPU su vss vdd vdd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up, well under the sense current at the working point
 XNS su high_set vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds su low once the ladder runs
-XNK1 pg su kn vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stacked and long, so its leakage when hot puts no offset on the amplifier
-XNK2 kn su vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNK1
+XNK pg su vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one long device, so no inner node rests on leakage alone
 
 * THRESHOLD LADDER
 * Taps from the bottom: 0.340 and 0.343 V for vlow, 0.810 and 0.813 V for vhigh.
@@ -92,7 +107,7 @@ XHS1N refh hb high_set vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 XHS1P refh vhigh high_set vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
 XHS2N refh vhigh high_clear vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
 XHS2P refh hb high_clear vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
-XCH refh vss cap_cmim w=8u l=8u $ about 100 fF
+XCH vss refh cap_cmim w=8u l=8u $ about 100 fF, PLUS on the rail as at XCC
 
 * LOW COMPARATOR
 XLI lo vctrl lt vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ p pair, so it works at 0.33 V, and long for low offset
@@ -110,7 +125,7 @@ XL4P lb vlow vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * LOW HYSTERESIS
 XLS1 refl lb low_set vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch, n alone passes 0.34 V
 XLS2 refl vlow low_clear vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch
-XCL refl vss cap_cmim w=8u l=8u $ about 100 fF, as at refh
+XCL vss refl cap_cmim w=8u l=8u $ about 100 fF, as at refh
 
 * WIRE LOADS
 XW1 a vss cparasitic c=3f
@@ -120,8 +135,18 @@ XW4 pg vss cparasitic c=5f
 XW5 oa vss cparasitic c=1f
 XW6 tail vss cparasitic c=1f
 XW7 nb vss cparasitic c=3f
+XW27 rt1 vss cparasitic c=1f
+XW28 rt2 vss cparasitic c=1f
+XW29 rt3 vss cparasitic c=1f
+XW30 rt4 vss cparasitic c=1f
+XW31 rt5 vss cparasitic c=1f
+XW32 rt6 vss cparasitic c=1f
+XW33 rt7 vss cparasitic c=1f
+XW34 rt8 vss cparasitic c=1f
+XW35 rt9 vss cparasitic c=1f
+XW36 rt10 vss cparasitic c=1f
+XW37 rt11 vss cparasitic c=1f
 XW8 su vss cparasitic c=1f
-XW26 kn vss cparasitic c=0.5f
 XW9 high_set vss cparasitic c=2f
 XW10 high_clear vss cparasitic c=1f
 XW11 low_clear vss cparasitic c=1f

@@ -20,6 +20,11 @@ struct Corner {
 int failures = 0;
 int cold_start_failures = 0; // the cold starts alone, a row of their own
 
+// TRIM CODES
+// The pre-trim starts on the mid code, and a low duty_high on its first step sets the next bit.
+constexpr int mid_code = 64;
+constexpr int second_pretrim_code = 96;
+
 void report(const std::string& name, const std::string& why)
 {
     if (why.empty()) {
@@ -383,7 +388,7 @@ void overrides(const Corner& corner)
             why = join(why, format("locked on band %.0f, override %.0f", trace.last(trace.band), band));
         bool pretrim = false;
         for (const auto& change : trace.trim)
-            if (change.cycle > 14 * 8 && change.value == 48)
+            if (change.cycle > 14 * 8 && change.value == second_pretrim_code)
                 pretrim = true;
         if (!pretrim)
             why = join(why, "no pre-trim after the override");
@@ -462,7 +467,7 @@ void resets(const Corner& corner)
         if (change.value && pump < 0)
             pump = change.time;
     for (const auto& change : reference.trim) {
-        if (change.value == 48 && pretrim < 0)
+        if (change.value == second_pretrim_code && pretrim < 0)
             pretrim = change.time;
         if (pump > 0 && change.time > pump && final_trim < 0)
             final_trim = change.time;
@@ -488,7 +493,7 @@ void resets(const Corner& corner)
             why = "locked before the reset";
         // every control back at its reset value by the end of the pulse
         double end = point.time + 40e-9;
-        int gate = 0, band = 0, trim = 32, pump = 0;
+        int gate = 0, band = 0, trim = mid_code, pump = 0;
         for (const auto& change : trace.gate)
             if (change.time <= end)
                 gate = change.value;
@@ -501,7 +506,7 @@ void resets(const Corner& corner)
         for (const auto& change : trace.pump_en)
             if (change.time <= end)
                 pump = change.value;
-        if (gate || band || trim != 32 || pump)
+        if (gate || band || trim != mid_code || pump)
             why = join(why, format("at the end of the pulse gate %.0f band %.0f trim %.0f pump_en %.0f", gate, band, trim, pump));
         why = join(why, lock_checks(trace, release, 4000));
         report(case_name, why);

@@ -13,7 +13,7 @@ module reset_tb;
   logic       vhigh = 1'b0, vlow = 1'b0, early = 1'b0, late = 1'b0;
   logic       duty_high = 1'b0, harm_high = 1'b0;
   logic [2:0] band;
-  logic [5:0] trim;
+  logic [6:0] trim;
   logic       gate, mode, preset, pump_en, locked, cal_fail;
   logic [2:0] reg_addr = 3'd0;
   logic [7:0] reg_wdata = 8'd0;
@@ -56,7 +56,7 @@ module reset_tb;
   // Every register address is read in turn, then the address of a pending write is put back.
   task automatic check_outputs;
     logic [2:0] held_addr;
-    unknown_bits += unknown_in({5'd0, band}) + unknown_in({2'd0, trim})
+    unknown_bits += unknown_in({5'd0, band}) + unknown_in({1'b0, trim})
                   + unknown_in({2'd0, gate, mode, preset, pump_en, locked, cal_fail});
     held_addr = reg_addr;
     for (int address = 0; address < 8; address++) begin
@@ -187,7 +187,7 @@ module reset_tb;
     visited = 0;
     for (int i = 0; i < STATES; i++)
       visited += state_seen[i];
-    $display("reset test: %0d clock cycles, %0d checks of 14 output bits and 8 register reads, %0d sequencer states visited, locked %0s, cal_fail %0s",
+    $display("reset test: %0d clock cycles, %0d checks of 16 output bits and 8 register reads, %0d sequencer states visited, locked %0s, cal_fail %0s",
              cycle, checks, visited, locked_seen ? "seen" : "not seen", cal_fail_seen ? "seen" : "not seen");
     $display("unknown_outputs = %0d", unknown_bits);
   endtask

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <fstream>
 #include <map>
 #include <numeric>
@@ -25,6 +26,8 @@ constexpr double kick_amp = 20e-6;      // 0.5 fC in 25 ps, about 1 % of a switc
 constexpr double f_lock = 600e6;
 constexpr double f_slow = 300e6;
 constexpr double pi = 3.14159265358979;
+const std::vector<double> duty_sources = {0.40, 0.44, 0.50, 0.56, 0.60};
+constexpr int duty_cycles = 12;         // the last 8 are measured
 
 [[noreturn]] void fail(const std::string& what)
 {
@@ -493,6 +496,190 @@ void read_balance(const std::string& raw, Characterisation& c, double period, do
     c.ref_duty = meas::duty(t, p["v(ref)"], half, from, to);
 }
 
+// DUTY UNDER A RUNNING CLOCK
+// Each case's last eight periods are split in two halves of four. A node's duty is the mean over
+// its whole periods in a half, and a case counts only when the two halves agree, which shows that
+// the line and its bias have settled. A node that loses a pulse fails the case too. Near the
+// shortest pulse that fb passes, fb's duty can still ring after eight periods (15 % at ff_cold
+// for 40 % in), so such a case is left out rather than stopping the bench.
+struct Halves {
+    double first = 0, second = 0;
+    bool whole = false;
+};
+
+Halves node_duty(const meas::Plot& p, const char* node, double half, double from, double middle, double to, int periods)
+{
+    const std::vector<double>& t = p.scale();
+    std::vector<double> rises = meas::crossings(t, p[node], half, meas::Edge::rise, from, to);
+    std::vector<double> falls = meas::crossings(t, p[node], half, meas::Edge::fall, from, to);
+    Halves result;
+    std::vector<double> duties[2];
+    for (size_t i = 1; i < rises.size(); ++i) {
+        auto fall = std::upper_bound(falls.begin(), falls.end(), rises[i - 1]);
+        if (fall == falls.end() || *fall > rises[i])
+            return result;
+        duties[rises[i - 1] < middle ? 0 : 1].push_back((*fall - rises[i - 1]) / (rises[i] - rises[i - 1]));
+    }
+    if (int(rises.size()) < periods - 1 || duties[0].empty() || duties[1].empty())
+        return result;
+    result = {mean(duties[0]), mean(duties[1]), true};
+    return result;
+}
+
+// Rising edges of `to_node` paired with the ref edge that they follow by about `expected`. A ref
+// edge whose partner would fall within a quarter period of the run's end is left out.
+Halves edge_delay(const meas::Plot& p, const char* to_node, double expected, double period, double half, double from,
+                  double middle, double to)
+{
+    const std::vector<double>& t = p.scale();
+    std::vector<double> ref = meas::crossings(t, p["v(ref)"], half, meas::Edge::rise, from,
+                                              std::min(to, t.back() - expected - 0.25 * period));
+    std::vector<double> out = meas::crossings(t, p[to_node], half, meas::Edge::rise, from);
+    std::vector<double> delays[2];
+    for (double r : ref) {
+        auto nearest = std::min_element(out.begin(), out.end(), [&](double a, double b) {
+            return std::fabs(a - r - expected) < std::fabs(b - r - expected);
+        });
+        if (nearest != out.end())
+            delays[r < middle ? 0 : 1].push_back(*nearest - r);
+    }
+    Halves result;
+    if (!delays[0].empty() && !delays[1].empty())
+        result = {mean(delays[0]), mean(delays[1]), true};
+    return result;
+}
+
+void read_duty(const std::string& raw, Characterisation& c, int frequency)
+{
+    size_t cases = duty_sources.size();
+    std::vector<meas::Plot> all = plots(raw, 2 * cases);
+    double half = 0.5 * c.vdd;
+    for (int level = 0; level < 2; ++level) {
+        DutyRuns& runs = c.duty[frequency][level];
+        double period = runs.period;
+        double from = 1e-9 + (duty_cycles - 8) * period, middle = from + 4 * period, to = 1e-9 + duty_cycles * period;
+        double expected = level == 0 ? band_delay_at(c, runs.band, runs.vctrl) : period;
+        std::string where = format(1e-6 / period) + " MHz, band " + std::to_string(runs.band) + " at " +
+                            format(runs.vctrl) + " V";
+        runs.source = duty_sources;
+        for (size_t k = 0; k < cases; ++k) {
+            const meas::Plot& p = all[level * cases + k];
+            Halves input = node_duty(p, "v(gclk)", half, from, middle, to, 8);
+            Halves tap = node_duty(p, "v(tap)", half, from, middle, to, 8);
+            Halves spine = node_duty(p, "v(spine)", half, from, middle, to, 8);
+            Halves fb = node_duty(p, "v(fb)", half, from, middle, to, 8);
+            Halves tap_delay = edge_delay(p, "v(tap)", expected / 4, period, half, from, middle, to);
+            Halves fb_delay = edge_delay(p, "v(fb)", expected, period, half, from, middle, to);
+            if (!input.whole || std::fabs(input.first - input.second) > 0.005)
+                fail("duty run at " + where + ": the line's input lost a pulse or did not settle at " +
+                     format(100 * duty_sources[k]) + " %");
+            std::string why;
+            if (!(tap.whole && spine.whole && fb.whole && tap_delay.whole && fb_delay.whole))
+                why = "lost a pulse";
+            for (const Halves& h : {tap, spine, fb})
+                if (why.empty() && std::fabs(h.first - h.second) > 0.005)
+                    why = "did not settle";
+            for (const Halves& h : {tap_delay, fb_delay})
+                if (why.empty() && std::fabs(h.first - h.second) > 2e-12)
+                    why = "did not settle";
+            bool passed = why.empty();
+            runs.left_out.push_back(why);
+            auto both = [](const Halves& h) { return 0.5 * (h.first + h.second); };
+            runs.passed.push_back(passed);
+            runs.input.push_back(both(input));
+            runs.tap.push_back(passed ? both(tap) : 0.0);
+            runs.spine.push_back(passed ? both(spine) : 0.0);
+            runs.fb.push_back(passed ? both(fb) : 0.0);
+            runs.tap_delay.push_back(passed ? both(tap_delay) : 0.0);
+            runs.fb_delay.push_back(passed ? both(fb_delay) : 0.0);
+        }
+
+        // Shifts from the delay at 50 % input, interpolated between the cases that passed.
+        std::vector<double> x, tap_delay, fb_delay;
+        for (size_t k = 0; k < cases; ++k)
+            if (runs.passed[k]) {
+                x.push_back(runs.input[k]);
+                tap_delay.push_back(runs.tap_delay[k]);
+                fb_delay.push_back(runs.fb_delay[k]);
+            }
+        for (size_t k = 1; k < x.size(); ++k)
+            if (!(x[k] > x[k - 1]))
+                fail("duty run at " + where + ": the input duty at the line does not rise with the source's");
+        if (x.size() < 3 || x.front() > 0.45 || x.back() < 0.55)
+            fail("duty run at " + where + ": fewer than three cases passed, or they do not span 45 to 55 % input");
+        double tap_mid = interpolate(x, tap_delay, 0.5), fb_mid = interpolate(x, fb_delay, 0.5);
+        for (size_t k = 0; k < cases; ++k) {
+            runs.tap_shift.push_back(runs.passed[k] ? runs.tap_delay[k] - tap_mid : 0.0);
+            runs.fb_shift.push_back(runs.passed[k] ? runs.fb_delay[k] - fb_mid : 0.0);
+        }
+    }
+}
+
+// DUTY DETECTOR
+// Two poles from one AC point well below them, where 1/H = 1 + s (tau1 + tau2) + s^2 tau1 tau2.
+// The mean-voltage duty (avgp - avgn) / 2 vdd + 0.5 is compared with the spine's crossing duty
+// over the run's last 16 periods, and must agree with the 16 before to 0.05 % of duty.
+void read_dutydet(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 2);
+    const meas::Plot& ac = all[0];
+    if (!ac.complex)
+        fail(raw + ": the detector's AC plot is not complex");
+    auto index = [&](const std::string& name) {
+        for (size_t i = 0; i < ac.variables.size(); ++i)
+            if (lower(ac.variables[i]) == name)
+                return i;
+        fail(raw + ": no " + name + " in the AC plot");
+    };
+    std::complex<double> out(ac.real[index("v(acp)")][0], ac.imag[index("v(acp)")][0]);
+    std::complex<double> in(ac.real[index("v(acin)")][0], ac.imag[index("v(acin)")][0]);
+    std::complex<double> inverse = in / out;
+    double w = 2 * pi * ac.scale()[0];
+    double sum = inverse.imag() / w, product = (1 - inverse.real()) / (w * w);
+    double discriminant = sum * sum - 4 * product;
+    if (!(sum > 0 && product > 0 && discriminant >= 0))
+        fail("the duty detector's response is not two real poles (sum " + format(sum) + " s, product " + format(product) + " s^2)");
+    c.duty_tau1 = 0.5 * (sum + std::sqrt(discriminant));
+    c.duty_tau2 = 0.5 * (sum - std::sqrt(discriminant));
+
+    const meas::Plot& p = all[1];
+    const std::vector<double>& t = p.scale();
+    const std::vector<double>& ap = p["v(avgp)"];
+    const std::vector<double>& an = p["v(avgn)"];
+    double period = 1 / f_lock, end = t.back();
+    auto detector = [&](double from, double to) {
+        std::vector<double> ts, diff;
+        for (size_t k = 0; k < t.size(); ++k)
+            if (t[k] >= from && t[k] <= to) {
+                ts.push_back(t[k]);
+                diff.push_back(ap[k] - an[k]);
+            }
+        return trapezoid(ts, diff) / (ts.back() - ts.front()) / (2 * c.vdd) + 0.5;
+    };
+    double earlier = detector(end - 32 * period, end - 16 * period), last = detector(end - 16 * period, end);
+    if (std::fabs(last - earlier) > 0.0005)
+        fail("the duty detector moved from " + format(100 * earlier) + " to " + format(100 * last) + " % over its last 32 periods");
+    c.dutydet_spine_duty = meas::duty(t, p["v(spine)"], 0.5 * c.vdd, end - 16 * period, end);
+    c.dutydet_error = last - c.dutydet_spine_duty;
+}
+
+// COMPARATOR OFFSET
+// The deck's bisection repeated from its runs: out high after the second decision means inp
+// was above inn by more than the offset.
+void read_sacmp(const std::string& raw, Characterisation& c)
+{
+    const int steps = 10;
+    std::vector<meas::Plot> all = plots(raw, steps);
+    double low = -0.02, high = 0.02;
+    for (const meas::Plot& p : all) {
+        double middle = 0.5 * (low + high);
+        (p["v(out)"].back() > 0.5 * c.vdd ? high : low) = middle;
+    }
+    if (high > 0.0199 || low < -0.0199)
+        fail("the comparator's offset lies beyond +-20 mV");
+    c.sacmp_offset = 0.5 * (low + high);
+}
+
 // SHORT PULSES
 void read_pulses(const std::string& raw, Characterisation& c, const std::array<double, 2>& stage)
 {
@@ -757,6 +944,8 @@ Characterisation characterise(const Setup& setup)
         {"vmon", {}},
         {"window", {}},
         {"clkmon", {}},
+        {"dutydet", {}},
+        {"sacmp", {}},
     };
     std::vector<std::string> raws = run_decks(setup, opening);
     read_line(raws[0], c);
@@ -764,6 +953,9 @@ Characterisation characterise(const Setup& setup)
     read_vmon(raws[2], c);
     read_window(raws[3], c);
     read_clkmon(raws[4], c);
+    read_dutydet(raws[5], c);
+    read_sacmp(raws[6], c);
+    c.duty_offset = c.sacmp_offset / (2 * c.vdd) - c.dutydet_error;
 
     // POINTS
     c.band_600 = kept_band(c, 1 / f_lock);
@@ -799,11 +991,39 @@ Characterisation characterise(const Setup& setup)
                    {"BIT2", bits(c.band_600, setup.vdd, 2)}}},
         {"balance", balance},
     };
+
+    // The loop deck's preset bands, band 1 at 600 MHz and band 5 at 300 MHz, at vpre and where
+    // each delays one period.
+    const int duty_bands[2] = {1, 5};
+    const double duty_periods[2] = {1 / f_lock, 1 / f_slow};
+    const char* duty_names[2] = {"duty600", "duty300"};
+    std::ostringstream duties;
+    for (size_t k = 0; k < duty_sources.size(); ++k)
+        duties << "let duties[" << k << "] = " << format(duty_sources[k]) << "\n";
+    for (int f = 0; f < 2; ++f) {
+        int band = duty_bands[f];
+        double lock = level_beyond(c, band, duty_periods[f]);
+        c.duty[f][0].vctrl = c.vpre;
+        c.duty[f][1].vctrl = lock;
+        for (DutyRuns& runs : c.duty[f]) {
+            runs.band = band;
+            runs.period = duty_periods[f];
+        }
+        closing.push_back({duty_names[f],
+                           {{"PERIOD", format(duty_periods[f])}, {"VPRE", format(c.vpre)}, {"VLOCK", format(lock)},
+                            {"BIT0", bits(band, setup.vdd, 0)}, {"BIT1", bits(band, setup.vdd, 1)},
+                            {"BIT2", bits(band, setup.vdd, 2)}, {"CYCLES", std::to_string(duty_cycles)},
+                            {"NDUTIES", std::to_string(duty_sources.size())}, {"DUTIES", duties.str()}},
+                           "duty"});
+    }
+
     raws = run_decks(setup, closing);
     read_pulses(raws[0], c, stage);
     read_kicks(raws[1], c);
     read_noise(raws[2], c);
     read_balance(raws[3], c, t_lock, ramp_from + t_lock, stop - 0.6 * t_lock);
+    read_duty(raws[4], c, 0);
+    read_duty(raws[5], c, 1);
 
     // The model charges pump_mismatch * pfd_overlap of lag by itself, so its detector carries the
     // rest of the loop's charge balance.
@@ -854,13 +1074,45 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
     out << "vmon_low_clear " << format(c.vmon_low_clear) << "\n";
     out << "clkmon_timeout " << format(c.clkmon_timeout_low) << "   # clkmon, clock stopped low, last edge to lost\n";
 
+    out << "\n# line under a running clock, the loop deck's preset band at vpre and at D = T, by input duty at the line\n";
+    out << "# (duty at the spine behind tapbuf and at fb, rising-edge shift from ref to tap and to fb)\n";
+    const char* mhz[2] = {"600", "300"};
+    const char* levels[2] = {"vpre", "lock"};
+    for (int f = 0; f < 2; ++f)
+        for (int level = 0; level < 2; ++level) {
+            const DutyRuns& runs = c.duty[f][level];
+            std::string at = std::string(mhz[f]) + " " + levels[level];
+            auto curve = [&](const char* key, const std::vector<double>& y) {
+                out << key << " " << at;
+                for (size_t k = 0; k < y.size(); ++k)
+                    if (runs.passed[k])
+                        out << " " << format(runs.input[k]) << " " << format(y[k]);
+                out << "\n";
+            };
+            out << "line_point " << at << " " << runs.band << " " << format(runs.vctrl);
+            std::string left_out;
+            for (size_t k = 0; k < runs.passed.size(); ++k)
+                if (!runs.passed[k])
+                    left_out += (left_out.empty() ? "" : ", ") + format(100 * runs.source[k]) + " % (" + runs.left_out[k] + ")";
+            if (!left_out.empty())
+                out << "   # left out at the source's " << left_out;
+            out << "\n";
+            curve("line_spine_duty", runs.spine);
+            curve("line_fb_duty", runs.fb);
+            curve("line_tap_shift", runs.tap_shift);
+            curve("line_fb_shift", runs.fb_shift);
+        }
+
+    out << "\n# corrector\n";
+    out << "dca_step 0.004   # the plan's value, dca is not characterised\n";
+    out << "duty_tau1 " << format(c.duty_tau1) << "   # dutydet on the spine, AC at 2 MHz\n";
+    out << "duty_tau2 " << format(c.duty_tau2) << "\n";
+    out << "duty_offset " << format(c.duty_offset) << "   # sacmp offset " << format(c.sacmp_offset * 1e3)
+        << " mV over 2 vdd, less dutydet's mean-voltage error " << format(100 * c.dutydet_error) << " % at 600 MHz\n";
+
     out << "\n# not simulated by the model bench\n";
     out << "harm_threshold 0.375   # the plan's value, 3/8 vdd\n";
     out << "harm_tau 19e-9   # spice/harmdet.spice, 50 kohm against 380 fF\n";
-    out << "dca_step 0.004   # the plan's value, dca is not built\n";
-    out << "duty_tau1 15e-9   # the plan's value, dutydet is not built\n";
-    out << "duty_tau2 15e-9   # the plan's value, dutydet is not built\n";
-    out << "duty_offset 0.005   # the plan's value, dutydet and sacmp are not built\n";
     out << "input_jitter 1.5e-12   # the plan's receiver budget, rx noise is not simulated\n";
 
     out << "\n# noise estimate at the 600 MHz lock point, band " << c.band_600 << " at " << format(c.vctrl_600) << " V\n";
@@ -939,6 +1191,29 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
     out.push_back({"noise_reference_white", c.noise_reference.white});
     out.push_back({"noise_reference_flicker", c.noise_reference.flicker});
     out.push_back({"control_noise_bench_share", c.control_bench_share});
+    const char* names[2][2] = {{"duty600_vpre", "duty600_lock"}, {"duty300_vpre", "duty300_lock"}};
+    for (int f = 0; f < 2; ++f)
+        for (int level = 0; level < 2; ++level) {
+            const DutyRuns& runs = c.duty[f][level];
+            std::string name = names[f][level];
+            out.push_back({name + "_vctrl_v", runs.vctrl});
+            for (size_t k = 0; k < runs.source.size(); ++k) {
+                if (!runs.passed[k])
+                    continue;
+                std::string pct = format(std::round(100 * runs.source[k]));
+                out.push_back({name + "_in" + pct + "_pct", 100 * runs.input[k]});
+                out.push_back({name + "_in" + pct + "_tap_pct", 100 * runs.tap[k]});
+                out.push_back({name + "_in" + pct + "_spine_pct", 100 * runs.spine[k]});
+                out.push_back({name + "_in" + pct + "_fb_pct", 100 * runs.fb[k]});
+                out.push_back({name + "_in" + pct + "_fb_shift_ps", 1e12 * runs.fb_shift[k]});
+            }
+        }
+    out.push_back({"duty_tau1_ns", c.duty_tau1 * 1e9});
+    out.push_back({"duty_tau2_ns", c.duty_tau2 * 1e9});
+    out.push_back({"dutydet_spine_duty_pct", 100 * c.dutydet_spine_duty});
+    out.push_back({"dutydet_error_pct", 100 * c.dutydet_error});
+    out.push_back({"sacmp_offset_mv", c.sacmp_offset * 1e3});
+    out.push_back({"duty_offset_pct", 100 * c.duty_offset});
     out.push_back({"charac_cpu_s", c.cpu_s});
     return out;
 }

@@ -13,6 +13,19 @@ struct NoiseFit {
     double white = 0, flicker = 0;   // S(f) = white + flicker / f
 };
 
+// One operating point of the duty runs: a case per input duty, each measured from its crossings.
+struct DutyRuns {
+    int band = 0;
+    double vctrl = 0;
+    double period = 0;
+    std::vector<double> source;                      // the clock source's duty of each case
+    std::vector<bool> passed;                        // tap, spine and fb kept every pulse and settled
+    std::vector<std::string> left_out;               // why a case did not pass
+    std::vector<double> input, tap, spine, fb;       // duty at the line's input (gclk) and outputs
+    std::vector<double> tap_delay, fb_delay;         // rising edge from ref, s
+    std::vector<double> tap_shift, fb_shift;         // less the delay at 50 % input, s
+};
+
 struct Characterisation {
     std::string corner;
     double vdd = 0;
@@ -52,6 +65,16 @@ struct Characterisation {
     // SHORT PULSES
     std::array<double, 4> pulse_ratio{};             // lock point high, low; vpre high, low
     double min_pulse_ratio = 0;
+
+    // DUTY TRANSFER
+    std::array<std::array<DutyRuns, 2>, 2> duty;     // [600, 300 MHz][vpre, lock point]
+
+    // CORRECTOR
+    double duty_tau1 = 0, duty_tau2 = 0;             // dutydet's poles, s
+    double dutydet_error = 0;                        // its mean-voltage duty less the spine's crossing duty
+    double dutydet_spine_duty = 0;
+    double sacmp_offset = 0;                         // inp less inn where the decision flips, V
+    double duty_offset = 0;                          // as the model takes it, share of T
 
     // NOISE
     double gamma_mid_int = 0, gamma_mid_sq = 0;      // s/C and s^2/C^2 s, stage 2's mid node

@@ -131,8 +131,10 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
 {
     std::vector<std::string> raws, errors(jobs.size());
     for (const Job& job : jobs) {
-        std::string text = read_text(setup.root + "/benches/model/" + job.name + ".sp");
+        std::string deck = job.deck.empty() ? job.name : job.deck;
+        std::string text = read_text(setup.root + "/benches/model/" + deck + ".sp");
         std::map<std::string, std::string> values = job.values;
+        values["NAME"] = job.name;
         values["HEADER"] = setup.header;
         values["NETLIST"] = setup.netlist;
         values["KIT"] = setup.dir + "/kit.spice";
@@ -147,7 +149,7 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
         static const std::regex left(R"(@[A-Z0-9]+@)");
         std::smatch missing;
         if (std::regex_search(text, missing, left))
-            throw std::runtime_error("benches/model/" + job.name + ".sp: no value for " + missing.str());
+            throw std::runtime_error("benches/model/" + deck + ".sp: no value for " + missing.str());
         write_text(setup.dir + "/" + job.name + ".sp", text);
         std::string raw = setup.dir + "/" + job.name + ".raw";
         fs::remove(raw);

@@ -23,8 +23,9 @@ Setup setup_from_environment();
 void prepare_folder(const Setup& setup);
 
 struct Job {
-    std::string name;                              // benches/model/NAME.sp, NAME.raw
+    std::string name;                              // NAME.sp, NAME.raw and NAME.log in the work folder
     std::map<std::string, std::string> values;     // @KEY@ replacements beyond the common ones
+    std::string deck = "";                         // benches/model/DECK.sp, NAME when empty
 };
 
 // Fills each template, runs ngspice on it in the work folder, two at a time, and returns the

@@ -1,0 +1,251 @@
+.subckt dca in out vcn vcp b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 vdd vss
+
+* BIAS COPY
+* A slow copy of the line's starving current is taken from vcn through an RC, so the dca puts
+* no fast load on the line's bias. A pmos diode bank divides it by the band's charge, so one
+* trim unit is the same share of T on every band. vcp is not used.
+XRf vcn vcnf vss rppd w=0.5u l=40u $ about 20 kohm
+XCf vcnf vss cap_cmim w=5u l=5u $ about 2 ns with the resistor
+XCb pb vdd cap_cmim w=7u l=7u
+* Each cell's starving gate is filtered apart, so the fall cell's drain swing, whose timing
+* moves with the code, does not reach the rise cell's current.
+XRgr pb gr vss rppd w=0.5u l=40u $ about 20 kohm
+XCgr gr vdd cap_cmim w=7u l=7u $ about 1.5 ns with the resistor
+XRgf pb gf vss rppd w=0.5u l=40u
+XCgf gf vdd cap_cmim w=7u l=7u
+XMc pb vcnf vss vss sg13_lv_nmos w=0.25u l=0.26u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ Iref/4 at the stage length
+XD0 pb pb vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charge common to all bands
+XD1 pd1 pb vdd vdd sg13_lv_pmos w=0.15u l=0.26u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ band bit 0, fitted to the band delays and the 300 MHz step
+XE1 pd1 nb0 pb vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ leg switch
+XD2 pd2 pb vdd vdd sg13_lv_pmos w=0.7u l=0.26u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ band bit 1, fitted to the band delays and the 300 MHz step
+XE2 pd2 nb1 pb vdd sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ leg switch
+XD3 pd3 pb vdd vdd sg13_lv_pmos w=1.45u l=0.26u as=0.493p ad=0.493p ps=3.58u pd=3.58u $ band bit 2, fitted to the band delays and the 300 MHz step
+XE3 pd3 nb2 pb vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u $ leg switch
+
+* BAND BIT INVERTERS
+XIN0 nb0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIP0 nb0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIN1 nb1 b1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIP1 nb1 b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIN2 nb2 b2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIP2 nb2 b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* EDGE PULSES
+* A short low pulse on each input edge arms one cell, so neither ramp is cut by the next input
+* edge and the rising edge's delay needs no minimum high time.
+XNc1 c1 in vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPc1 c1 in vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNc2 c2 c1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPc2 c2 c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNc3 c3 c2 vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ the last three set the arming pulse's width
+XPc3 c3 c2 vdd vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNc4 c4 c3 vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPc4 c4 c3 vdd vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNc5 c5 c4 vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPc5 c5 c4 vdd vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The rise path's pulse comes one gate later, as the fall path has one more gate in the output latch.
+XNasr setr c2 msr vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNbsr msr c5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPasr setr c2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbsr setr c5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNasf setf c1 msf vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNbsf msf c4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPasf setf c1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbsf setf c4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ARMING LATCHES
+* armed from the edge pulse, cleared when the cell's own node crosses the sense threshold
+XNaar armr setr mar vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNbar mar armrb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPaar armr setr vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbar armr armrb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNaarb armrb armr marb vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XNbarb marb srb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XPaarb armrb armr vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbarb armrb srb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNaaf armf setf maf vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNbaf maf armfb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPaaf armf setf vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbaf armf armfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNaafb armfb armf mafb vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XNbafb mafb sfb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XPaafb armfb armf vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbafb armfb sfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* RISE CELL
+* A copy of the fall cell held at mid code, with a pad for the fall path's extra gates, so mid
+* code moves neither edge.
+XPsr pr gr vdd vdd sg13_lv_pmos w=10.9u l=0.26u as=3.706p ad=3.706p ps=22.48u pd=22.48u $ starving, the bank current times the width ratio
+XPgr sr armrb pr vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ switch, small drop at the starving current
+XNgr sr armrb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ resets the node and its units
+XSr0 sr vss ur0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit switch, with the keeper it is bit 0's weight
+XKr0 ur0 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds an idle unit at vss
+XSr1 sr vss ur1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKr1 ur1 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUr1 vss ur1 vss vss sg13_lv_nmos w=0.27u l=0.13u as=0.0918p ad=0.0918p ps=1.22u pd=1.22u $ gate capacitance, less its switch's share
+XSr2 sr vss ur2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKr2 ur2 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUr2 vss ur2 vss vss sg13_lv_nmos w=0.95u l=0.13u as=0.323p ad=0.323p ps=2.58u pd=2.58u
+XSr3 sr vss ur3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKr3 ur3 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUr3 vss ur3 vss vss sg13_lv_nmos w=1.86u l=0.13u as=0.6324p ad=0.6324p ps=4.4u pd=4.4u
+XSr4 sr vss ur4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ width scaled with its units
+XKr4 ur4 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUr4 vss ur4 vss vss sg13_lv_nmos w=4.08u l=0.13u as=1.387p ad=1.387p ps=8.84u pd=8.84u
+XSr5 sr vss ur5 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XKr5 ur5 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUr5 vss ur5 vss vss sg13_lv_nmos w=8.5u l=0.13u as=2.89p ad=2.89p ps=17.68u pd=17.68u
+XSr6 sr vdd ur6 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XKr6 ur6 vss vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUr6 vss ur6 vss vss sg13_lv_nmos w=16.6u l=0.13u as=5.644p ad=5.644p ps=33.88u pd=33.88u
+XNsr srb sr vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ sense inverter, low threshold for the starving device's headroom
+XPs2r srb sr vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XUpad vss sr vss vss sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u $ the fall path's extra gate delays, about 10 codes
+
+* FALL CELL
+XPsf pf gf vdd vdd sg13_lv_pmos w=10.9u l=0.26u as=3.706p ad=3.706p ps=22.48u pd=22.48u $ starving, the bank current times the width ratio
+XPgf sf armfb pf vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ switch, small drop at the starving current
+XNgf sf armfb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ resets the node and its units
+XSf0 sf q0 uf0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit switch, with the keeper it is bit 0's weight
+XKf0 uf0 qn0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds an idle unit at vss
+XSf1 sf q1 uf1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKf1 uf1 qn1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUf1 vss uf1 vss vss sg13_lv_nmos w=0.27u l=0.13u as=0.0918p ad=0.0918p ps=1.22u pd=1.22u $ gate capacitance, less its switch's share
+XSf2 sf q2 uf2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKf2 uf2 qn2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUf2 vss uf2 vss vss sg13_lv_nmos w=0.95u l=0.13u as=0.323p ad=0.323p ps=2.58u pd=2.58u
+XSf3 sf q3 uf3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKf3 uf3 qn3 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUf3 vss uf3 vss vss sg13_lv_nmos w=1.86u l=0.13u as=0.6324p ad=0.6324p ps=4.4u pd=4.4u
+XSf4 sf q4 uf4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ width scaled with its units
+XKf4 uf4 qn4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUf4 vss uf4 vss vss sg13_lv_nmos w=4.08u l=0.13u as=1.387p ad=1.387p ps=8.84u pd=8.84u
+XSf5 sf q5 uf5 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XKf5 uf5 qn5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUf5 vss uf5 vss vss sg13_lv_nmos w=8.5u l=0.13u as=2.89p ad=2.89p ps=17.68u pd=17.68u
+XSf6 sf q6 uf6 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XKf6 uf6 qn6 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XUf6 vss uf6 vss vss sg13_lv_nmos w=16.6u l=0.13u as=5.644p ad=5.644p ps=33.88u pd=33.88u
+XNsf sfb sf vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ sense inverter, low threshold for the starving device's headroom
+XPs2f sfb sf vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+
+* CODE FLOPS
+* The code is taken as the output falls, when the fall cell's node is being reset, and it is
+* settled before the next falling input edge arms the cell. A unit that joined a node above
+* the sense threshold would pull it back and add an edge. The flops are clocked only while the
+* code differs from their state, to save clock power.
+Xtie rstb vdd vss sg13g2_tiehi
+XX0 x0 t0 q0 vdd vss sg13g2_xor2_1
+XX1 x1 t1 q1 vdd vss sg13g2_xor2_1
+XX2 x2 t2 q2 vdd vss sg13g2_xor2_1
+XX3 x3 t3 q3 vdd vss sg13g2_xor2_1
+XX4 x4 t4 q4 vdd vss sg13g2_xor2_1
+XX5 x5 t5 q5 vdd vss sg13g2_xor2_1
+XX6 x6 t6 q6 vdd vss sg13g2_xor2_1
+Xn1 n1 x0 x1 x2 x3 vdd vss sg13g2_nor4_1
+Xn2 n2 x4 x5 x6 vdd vss sg13g2_nor3_1
+Xen en n1 n2 vdd vss sg13g2_nand2_1
+Xgck gck outb en vdd vss sg13g2_lgcp_1
+XF0 q0 qn0 gck t0 rstb vdd vss sg13g2_dfrbp_1
+XF1 q1 qn1 gck t1 rstb vdd vss sg13g2_dfrbp_1
+XF2 q2 qn2 gck t2 rstb vdd vss sg13g2_dfrbp_1
+XF3 q3 qn3 gck t3 rstb vdd vss sg13g2_dfrbp_1
+XF4 q4 qn4 gck t4 rstb vdd vss sg13g2_dfrbp_1
+XF5 q5 qn5 gck t5 rstb vdd vss sg13g2_dfrbp_1
+XF6 q6 qn6 gck t6 rstb vdd vss sg13g2_dfrbp_1
+
+* OUTPUT LATCH
+* set as the rise cell crosses, reset as the fall cell crosses
+XNao outl srb mo vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNbo mo outb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPao outl srb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbo outl outb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNaob outb sfb mob vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNbob mob outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPaob outb sfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbob outb outl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNo1 outd outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPo1 outd outl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNo out outd vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ drives the gating cell
+XPo out outd vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+
+* WIRE LOADS
+XW1 vcnf vss cparasitic c=2f
+XW2 pb vss cparasitic c=2f
+XW3 gr vss cparasitic c=1f
+XW4 gf vss cparasitic c=1f
+XW5 pd1 vss cparasitic c=0.3f
+XW6 pd2 vss cparasitic c=0.3f
+XW7 pd3 vss cparasitic c=0.3f
+XW8 nb0 vss cparasitic c=0.5f
+XW9 nb1 vss cparasitic c=0.5f
+XW10 nb2 vss cparasitic c=0.5f
+XW11 c1 vss cparasitic c=0.3f
+XW12 c2 vss cparasitic c=0.3f
+XW13 c3 vss cparasitic c=0.3f
+XW14 c4 vss cparasitic c=0.3f
+XW15 c5 vss cparasitic c=0.3f
+XW16 msr vss cparasitic c=0.2f
+XW17 msf vss cparasitic c=0.2f
+XW18 setr vss cparasitic c=0.5f
+XW19 setf vss cparasitic c=0.5f
+XW20 armr vss cparasitic c=0.5f
+XW21 armrb vss cparasitic c=1f
+XW22 armf vss cparasitic c=0.5f
+XW23 armfb vss cparasitic c=1f
+XW24 mar vss cparasitic c=0.2f
+XW25 marb vss cparasitic c=0.2f
+XW26 maf vss cparasitic c=0.2f
+XW27 mafb vss cparasitic c=0.2f
+XW28 pr vss cparasitic c=1f
+XW29 pf vss cparasitic c=1f
+XW30 sr vss cparasitic c=1f
+XW31 sf vss cparasitic c=1f
+XW32 srb vss cparasitic c=0.5f
+XW33 sfb vss cparasitic c=0.5f
+XW34 outl vss cparasitic c=0.5f
+XW35 outb vss cparasitic c=1f
+XW36 mo vss cparasitic c=0.2f
+XW37 mob vss cparasitic c=0.2f
+XW38 outd vss cparasitic c=0.5f
+XW39 rstb vss cparasitic c=2f
+XW40 ur0 vss cparasitic c=0.2f
+XW41 ur1 vss cparasitic c=0.2f
+XW42 ur2 vss cparasitic c=0.2f
+XW43 ur3 vss cparasitic c=0.2f
+XW44 ur4 vss cparasitic c=0.2f
+XW45 ur5 vss cparasitic c=0.2f
+XW46 ur6 vss cparasitic c=0.2f
+XW47 uf0 vss cparasitic c=0.2f
+XW48 uf1 vss cparasitic c=0.2f
+XW49 uf2 vss cparasitic c=0.2f
+XW50 uf3 vss cparasitic c=0.2f
+XW51 uf4 vss cparasitic c=0.2f
+XW52 uf5 vss cparasitic c=0.2f
+XW53 uf6 vss cparasitic c=0.2f
+XW54 q0 vss cparasitic c=0.5f
+XW55 q1 vss cparasitic c=0.5f
+XW56 q2 vss cparasitic c=0.5f
+XW57 q3 vss cparasitic c=0.5f
+XW58 q4 vss cparasitic c=0.5f
+XW59 q5 vss cparasitic c=0.5f
+XW60 q6 vss cparasitic c=0.5f
+XW61 qn0 vss cparasitic c=0.5f
+XW62 qn1 vss cparasitic c=0.5f
+XW63 qn2 vss cparasitic c=0.5f
+XW64 qn3 vss cparasitic c=0.5f
+XW65 qn4 vss cparasitic c=0.5f
+XW66 qn5 vss cparasitic c=0.5f
+XW67 qn6 vss cparasitic c=0.5f
+XW68 x0 vss cparasitic c=0.3f
+XW69 x1 vss cparasitic c=0.3f
+XW70 x2 vss cparasitic c=0.3f
+XW71 x3 vss cparasitic c=0.3f
+XW72 x4 vss cparasitic c=0.3f
+XW73 x5 vss cparasitic c=0.3f
+XW74 x6 vss cparasitic c=0.3f
+XW75 n1 vss cparasitic c=0.3f
+XW76 n2 vss cparasitic c=0.3f
+XW77 en vss cparasitic c=0.5f
+XW78 gck vss cparasitic c=3f
+.ends

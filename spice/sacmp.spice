@@ -1,0 +1,67 @@
+.subckt sacmp clk inp inn out vdd vss
+
+* CLOCK INVERTER
+* The latch evaluates while clk is low and precharges while it is high.
+Xck_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; tail, precharge and the two dummy channels
+Xck_p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; twice the nmos, a sharp start of evaluation
+
+* INPUT PAIR AND TAIL
+Xtail tail clkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; low resistance, so the pair sets the current
+Xinp xp inp tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 2 um2 of gate for the offset budget
+Xinn xn inn tail vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; matches Xinp
+
+* KICKBACK DUMMIES
+* Each input device draws its channel charge from its input as the tail turns on, which moved
+* a 200 fF source by 14 to 43 mV a decision. A dummy with source and drain on clkb forms the
+* same channel in the other phase and gives the charge back. It has the pair's gate area at
+* half its width, because its overlap sees the whole clkb swing. That leaves a step of about
+* 1.5 mV.
+Xdmp clkb inp clkb vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; gate area of Xinp
+Xdmn clkb inn clkb vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; gate area of Xinn
+
+* REGENERATIVE LATCH
+* dn falls when inp is above inn.
+Xln dn dp xp vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; longer than minimum against dl mismatch
+Xlp dp dn xn vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches Xln
+Xhn dn dp vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same size as the nmos, it only restores the losing node
+Xhp dp dn vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches Xhn
+
+* PRECHARGE
+* The pair drains are reset too, so no charge from the last decision is left on them.
+Xrdn dn clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; resets within a quarter period at ss_hot
+Xrdp dp clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; matches Xrdn
+Xrxn xp clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as for the latch nodes
+Xrxp xn clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as for the latch nodes
+
+* SR LATCH
+* Holds the decision while the latch precharges, so out is settled at the next rising clk.
+* The inverters keep the latch state off dn and dp. A NAND latch straight on them loaded the
+* two nodes by its state, which held the last decision against a 2 mV input.
+Xsn set dn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; low threshold, trips once dn has clearly fallen
+Xsp set dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, for the low threshold
+Xrn rst dp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; matches Xsn
+Xrp rst dp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; matches Xsp
+Xhold out rst outb vdd vss sacmp_nor   ; drives the synchroniser flop
+Xholdb outb set out vdd vss sacmp_nor
+
+* WIRE LOADS
+Xw_clkb clkb vss cparasitic c=2f
+Xw_tail tail vss cparasitic c=0.5f
+Xw_xp xp vss cparasitic c=0.5f
+Xw_xn xn vss cparasitic c=0.5f
+Xw_dn dn vss cparasitic c=1f
+Xw_dp dp vss cparasitic c=1f
+Xw_set set vss cparasitic c=0.5f
+Xw_rst rst vss cparasitic c=0.5f
+Xw_out out vss cparasitic c=1f
+Xw_outb outb vss cparasitic c=1f
+.ends
+
+* Small two-input NOR.
+.subckt sacmp_nor y a b vdd vss
+Xpa m a vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.16p ps=2.28u pd=0.8u   ; shares m with Xpb
+Xpb y b m vdd sg13_lv_pmos w=0.8u l=0.13u as=0.16p ad=0.272p ps=0.8u pd=2.28u   ; matches Xpa
+Xna y a vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; about as strong as the stacked pull-up
+Xnb y b vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; matches Xna
+Xw_m m vss cparasitic c=0.1f
+.ends

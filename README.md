@@ -13,15 +13,15 @@ KT = alpha (T - Df) / (R Cctrl), depends only on the period and the passives, no
 the lock point or the transistors' corner.
 
 ```
- ckp ─┐                  gate ─> gatesync ─┐ (retimed on the falling edge)
-      rx ─┬──────────────────────────────── icg ─> stage0 ─┬─ ref ─> stage1 ─┬─> stage2 ─> stage3 ─> stage4 ─┬─ fb
- ckn ─┘   │                                                │                 └─ tap ─ tapbuf ─> spine (300 fF)
-          ├─> clkmon ─> clk_lost                           ├─> pfd <─────────────────────────────────────────┤
-          └─> div8 ─> clk_ctl                              │    └─ up, dn ─> cp ─> vctrl on Cctrl (1 pF)      │
-                                                           ├─> phsamp <───────────────────────────────────────┘
-                                                           │        └─> early, late
-                                                           └─> harmdet (with tap) ─> avgp, avgn
- bias (beta multiplier on rppd) ─> ifloor, vpre;  vcbias: vctrl ─> vcn, vcp (stages), ipn, ipp (cp)
+ ckp ─┐              trim[6:0]     gate ─> gatesync ─┐ (retimed on the falling edge)
+      rx ─┬───────────> dca ─────────────────────── icg ─> stage0 ─┬─ ref ─> stage1 ─┬─> stage2 ─> stage3 ─> stage4 ─┬─ fb
+ ckn ─┘   │                                                        │                 └─ tap ─ tapbuf ─> spine (300 fF)
+          ├─> clkmon ─> clk_lost                                   ├─> pfd <────────────────────────────┤          │
+          └─> div8 ─> clk_ctl                                      │    └─ up, dn ─> cp ─> vctrl on Cctrl (1 pF) │  dutydet ─> sacmp ─> duty_high
+                                                                   ├─> phsamp <─────────────────────────┘
+                                                                   │        └─> early, late
+                                                                   └─> harmdet (with tap) ─> sacmp ─> harm_high
+ bias (beta multiplier on rppd) ─> ifloor, vpre;  vcbias: vctrl ─> vcn, vcp (stages, dca), ipn, ipp (cp)
 ```
 
 The logic `dewtap_ctrl` (rtl/, clocked by clk_ctl) starts and calibrates the loop: bias settle,
@@ -29,15 +29,19 @@ a binary band search with the race detector, a duty pre-trim on the kept band at
 final duty trim, and loss-of-lock supervision with restart (Control logic). An event-driven C++
 model of the loop runs around the Verilated logic. Its line, pump, bias and noise parameters
 are measured from the transistor blocks at the corner, including the detector and pump's charge
-balance, vmon's thresholds, the lock window and clkmon's timeout; only those of the corrector
-are the plan's until its cells exist (Loop model, Block characterisation for the loop model). It gives the KT, lock
+balance, vmon's thresholds, the lock window, clkmon's timeout, the line's duty transfer and the
+duty detector's poles and offset; only the dca's step per code is still the plan's (Loop model,
+Block characterisation for the loop model). It gives the KT, lock
 time and random-jitter rows, and its self-checking bench closes the logic's loops.
 
 The pump and the detector are drawn (layout/, one KLayout script a block from the kit's PCells
 and cells), each signed off in its own analog configuration (signoff/cp.toml, signoff/pfd.toml),
 and every bench of the analog top simulates their extracted netlists. The logic goes through
-the kit's stock OpenROAD flow to routing (flow/). The duty-cycle corrector (`dca`, `dutydet`,
-`sacmp`) is not built yet; signoff/pending lists it with every other open item.
+the kit's stock OpenROAD flow to routing (flow/). The duty-cycle corrector sits between the
+receiver and the line gate: `dca` moves the falling edge by a 7-bit code, a step being a fixed
+share of T on every band, `dutydet` averages the spine and its complement, and a `sacmp`
+decides each trim step on the falling edge of clk_ctl; a second `sacmp` reads the harmonic
+monitor. signoff/pending lists every open item.
 
 ## Results
 

@@ -30,6 +30,9 @@ non-zero exit, and no figure is printed.
 | noise.sp | .noise of two held stages, of vcn and vcp with every device's share, and of the pump idle and with both halves on | noise keys |
 | kick.sp | charge kicks on stage 2's switching nodes at the lock point | noise_stage |
 | balance.sp | receiver, line gate and line on the band kept at 600 MHz, with the detector and the pump on Cctrl as in the loop, vctrl ramped through the lock point | pfd_offset |
+| duty.sp | the line behind the kit's clock-gating cell under a running clock, tapbuf on the tap driving 300 fF of spine, 40, 44, 50, 56 and 60 % at the clock source, 12 periods a case | line_point, line_spine_duty, line_fb_duty, line_tap_shift, line_fb_shift |
+| dutydet.sp | dutydet with a comparator as its load, AC at 2 MHz from mid-rail, and 1200 ns on a 600 MHz, 50 % spine from tapbuf | duty_tau1, duty_tau2, duty_offset |
+| sacmp.sp | sacmp at 75 MHz, ten halvings of its differential input at 0.6 V common mode, two decisions a run | duty_offset |
 
 Operating points come from the line table of the same run:
 
@@ -42,6 +45,10 @@ Operating points come from the line table of the same run:
 - balance.sp runs the band kept at 600 MHz, from the vctrl where its table delays T + 120 ps to
   where it delays T - 120 ps (carried past the table on its end segments, within 0.30 to
   0.90 V).
+- duty.sp runs the loop deck's preset bands, band 1 at 600 MHz and band 5 at 300 MHz, each at
+  vpre and at the vctrl where its table delays T (carried past the table in the same way).
+  These are not always the bands that the search keeps (band 3 at tt for 600 MHz), so the model
+  interpolates the curves in D / T rather than by band.
 
 ## Definitions
 
@@ -88,6 +95,29 @@ Operating points come from the line table of the same run:
   each of high and low pulses at both points (resolution about 9 %), and the largest of the
   four ratios is kept. A ratio above 3 stops the bench. The pulse passes four stages, each of
   which narrows it, so the ratio is larger than one stage alone would need.
+
+- **Duty curves** come from the last eight periods of each duty.sp case, read at vdd/2
+  crossings. A node's duty is the mean of (fall - rise) / (next rise - rise) over its whole
+  periods. The input duty is read at the line's input (the gating cell's output), so the curves
+  hold the cell's own distortion of the clock source but not the dca's. The rising-edge delay
+  pairs each ref edge with the tap or fb edge nearest to D / 4 or D after it, and the shift is
+  that delay less its value interpolated at 50 % input. The two halves of the eight periods
+  must agree to 0.5 % of duty and 2 ps, which shows that the line and its bias have settled
+  (at tt they hold to 0.1 % from the fourth period). A case in which the tap, the spine or fb
+  loses a pulse is left out of the curves and named in the parameter file, and a point with
+  fewer than three cases left, or none on either side of 45 to 55 %, stops the bench.
+- **Spine as the tap.** The duty detector hangs on the spine behind tapbuf, so the curve that
+  the model gives its tap is the spine's. tapbuf's own distortion (spine less tap, -0.6 to
+  -2.2 points at 50 % input at tt) is therefore in the model. The tap's duty is printed as
+  duty*_in*_tap_pct.
+- **duty_tau1 and duty_tau2** are the roots of 1/H(s) = 1 + s (tau1 + tau2) + s^2 tau1 tau2,
+  with H = avgp / in of a dutydet read at one AC point of 2 MHz. The rppd bodies and the
+  comparator's gates load the filter, so the poles are slower than the bare RC products.
+- **duty_offset** is sacmp's offset over 2 vdd less dutydet's mean-voltage error, because the
+  pair decides on (avgp - avgn) / 2 vdd, which is the spine's mean-voltage duty less 0.5. The
+  error is (avgp - avgn) / 2 vdd + 0.5 less the spine's crossing duty over the last 16 periods
+  of the 1200 ns run, which must agree with the 16 before to 0.05 % of duty. The offset is
+  where sacmp's decision after its second clock flips in a ten-step bisection over +-20 mV.
 
 ## Noise estimate
 
@@ -171,70 +201,107 @@ once a comparison:
 ## Keys that are not simulated
 
 These keys come from the plan or from a cell's netlist, and the parameter file says so on each
-line. They belong to blocks that are not built yet or that the model bench does not simulate.
+line. They belong to blocks that the model bench does not simulate. A dca deck was tried while
+the dca was still being designed: one version had no operating point at code 64, and at ss_hot
+the next one still moved the duty at code 127 by 0.2 % a period after ten periods, so it was
+left out of the bench.
 
 | key | value | source |
 |---|---|---|
 | harm_tau | 19 ns | spice/harmdet.spice, 50 kohm against 380 fF |
 | harm_threshold | 0.375 | the plan, 3/8 vdd |
-| dca_step | 0.004 | the plan, dca is not built |
-| duty_tau1, duty_tau2 | 15 ns | the plan, dutydet is not built |
-| duty_offset | 0.005 | the plan, dutydet and sacmp are not built |
+| dca_step | 0.004 | the plan, dca is not characterised |
 | input_jitter | 1.5 ps | the plan's receiver budget |
 
 ## Results
 
-The figures below come from one run of the bench `model` at each corner, on the blocks as they
-stood at 03:56 to 04:10 UTC on 2026-12-23 (schematic, with the drawn detector and pump
-extracted):
+The figures below come from one run of the bench `model` at each corner on 2026-12-24, between
+01:16 and 01:35 UTC (schematic blocks, with the drawn detector and pump extracted):
 
-    signoff sim signoff/dewtap.toml model --corner C -j 1 --out build/model/model_C_4
+    signoff sim CONFIG model --corner C --out OUT
 
-The block figures are from the schematic and the extracted drawn blocks, and the loop figures
-are the model's on those parameters. The parameter files of these runs are kept as
+CONFIG was a copy of signoff/dewtap.toml whose [library] cells also list dutydet and sacmp,
+which the bench now simulates. Once signoff/dewtap.toml listed them itself, its run at tt
+wrote the same parameter file. The parameter files of these runs are kept as
 tests/cases/params/tt.txt, ss_hot.txt and ff_cold.txt.
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| kt_min | at least 0.02 | 0.0363 (band 3, 550 MHz) | 0.0224 (band 2, 540 MHz) | 0.0586 (band 4, 580 MHz) |
-| kt_max | at most 0.2 | 0.119 (band 4, 300 MHz) | 0.0734 (band 2, 340 MHz) | 0.179 (band 4, 300 MHz) |
-| lock_cycles | at most 4000 | 2175 | 2195 | 2176 |
-| jitter_rms_ps | at most 5 | 1.78 | 1.58 | 1.32 |
-| jitter_stage_ps | | 0.76 | 0.92 | 0.57 |
-| jitter_pump_ps | | 0.15 | 0.15 | 0.11 |
-| jitter_vcbias_ps | | 1.60 | 1.28 | 1.18 |
-| jitter_reference_ps | | 0.05 | 0.04 | 0.04 |
-| jitter_input_ps (not in jitter_rms_ps) | | 1.52 | 1.51 | 1.52 |
+| kt_min | at least 0.02 | 0.0342 (band 3, 580 MHz) | 0.0231 (band 2, 510 MHz) | 0.0607 (band 4, 560 MHz) |
+| kt_max | at most 0.2 | 0.116 (band 5, 300 MHz) | 0.0761 (band 2, 320 MHz) | 0.168 (band 5, 300 MHz) |
+| lock_cycles | at most 4000 | 2328 | 2336 | 2328 |
+| jitter_rms_ps | at most 5 | 1.27 | 1.79 | 1.37 |
+| jitter_stage_ps | | 0.68 | 0.88 | 0.55 |
+| jitter_pump_ps | | 0.12 | 0.17 | 0.12 |
+| jitter_vcbias_ps | | 1.07 | 1.55 | 1.24 |
+| jitter_reference_ps | | 0.05 | 0.05 | 0.05 |
+| jitter_input_ps (not in jitter_rms_ps) | | 1.51 | 1.51 | 1.53 |
 
-Every row is met at the three corners. kt_min at ss_hot has the least margin (12 %). vcbias's
-own noise, now on its flat path after the node, is the largest part of the jitter at every
-corner, and most of it is flicker (W 4.6e-15 to 8.0e-15 V^2/Hz, K 1.5e-8 to 1.8e-8 V^2 referred
-to vctrl). The pump's current noise integrated on Cctrl gives 0.11 to 0.15 ps.
+Every row is met at the three corners. kt_min at ss_hot has the least margin (16 %). The worst
+lock case is 300 MHz at 40 % at every corner, and lock_cycles grew from 2176 to 2328 at tt
+with the measured duty transfer and the 7-bit trim in. vcbias's own noise, on its flat path
+after the node, is the largest part of the jitter at every corner.
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band kept at 600 MHz, lock vctrl | 2, 0.615 V | 1, 0.593 V | 4, 0.743 V |
+| band kept at 600 MHz, lock vctrl | 3, 0.744 V | 1, 0.568 V | 4, 0.774 V |
 | band kept at 300 MHz | 7 | 5 | 7 |
+| vpre | 0.748 V | 0.710 V | 0.786 V |
 | pump_mismatch | 1.48 % | 1.98 % | 1.57 % |
-| pfd_overlap | 256 ps | 357 ps | 183 ps |
-| equal widths at (pfd_width_balance_ps) | +1.3 ps | +2.3 ps | +1.2 ps |
-| no charge at (charge_balance_ps) | -35.1 ps | -51.6 ps | -18.9 ps |
-| pfd_offset | -38.9 ps | -58.6 ps | -21.8 ps |
-| pumped charge gain, pump output capacitance | 18.0 uA, 94 fF | 15.4 uA, 92 fF | 29.9 uA, 96 fF |
-| fb and ref duty at the lock point | 45.4, 49.8 % | 45.6, 49.9 % | 44.8, 49.5 % |
-| vmon high set, high clear | 0.834, 0.819 V | 0.828, 0.813 V | 0.838, 0.823 V |
-| vmon low set, low clear | 0.319, 0.334 V | 0.317, 0.332 V | 0.321, 0.335 V |
-| window early, late | 133.8, 138.5 ps | 126.5, 133.8 ps | 129.5, 127.0 ps |
+| pfd_overlap | 256 ps | 357 ps | 182 ps |
+| equal widths at (pfd_width_balance_ps) | +1.3 ps | +2.5 ps | +1.2 ps |
+| no charge at (charge_balance_ps) | -21.1 ps | -59.2 ps | -16.2 ps |
+| pfd_offset | -24.8 ps | -66.2 ps | -19.0 ps |
+| pumped charge gain, pump output capacitance | 24.0 uA, 94 fF | 14.2 uA, 99 fF | 31.4 uA, 95 fF |
+| fb and ref duty at the lock point | 44.7, 48.9 % | 44.5, 48.6 % | 44.6, 49.0 % |
+| vmon high set, high clear | 0.817, 0.808 V | 0.812, 0.803 V | 0.819, 0.811 V |
+| vmon low set, low clear | 0.339, 0.347 V | 0.337, 0.345 V | 0.341, 0.347 V |
+| window early, late | 125.8, 130.4 ps | 150.2, 161.8 ps | 101.6, 102.9 ps |
 | clkmon timeout, stopped low (high) | 10.14 (10.08) ns | 12.58 (12.49) ns | 8.14 (8.10) ns |
-| noise_pump W, K | 5.3e-18, 8.7e-14 | 5.8e-18, 1.1e-13 | 5.7e-18, 8.7e-14 |
-| noise_vcbias W, K | 5.8e-15, 1.5e-8 | 8.0e-15, 1.8e-8 | 4.6e-15, 1.6e-8 |
-| noise_reference W, K | 4.1e-18, 1.5e-10 | 7.4e-18, 1.7e-10 | 4.9e-18, 1.4e-10 |
-| bench resistors' share of vcn's noise at 1 MHz | 0.14 % | 0.16 % | 0.10 % |
+| duty_tau1, duty_tau2 | 38.6, 5.59 ns | 44.7, 4.79 ns | 33.0, 5.70 ns |
+| dutydet mean-voltage error, sacmp offset | +0.237 %, -0.020 mV | +0.010 %, +0.020 mV | +0.107 %, -0.020 mV |
+| duty_offset | -0.238 % | -0.009 % | -0.108 % |
+| noise_pump W, K | 6.2e-18, 1.2e-13 | 5.6e-18, 1.1e-13 | 5.8e-18, 9.3e-14 |
+| noise_vcbias W, K | 6.6e-15, 2.1e-8 | 7.8e-15, 1.7e-8 | 4.7e-15, 1.7e-8 |
+| noise_reference W, K | 1.0e-17, 1.5e-10 | 5.4e-18, 1.7e-10 | 6.1e-18, 1.4e-10 |
+| bench resistors' share of vcn's noise at 1 MHz | 0.11 % | 0.17 % | 0.10 % |
 
-The detector alone balances within 2.3 ps of zero error on the loop's own edges. The pump moves
-the balance by 20 to 54 ps, because it delivers net charge at zero error, so the loop settles
-fb early by the charge balance. The line table, pump current, cctrl, vpre, preset_tau, the vcbias
-step and min_pulse_ratio are printed by every run and kept in its parameter file.
+The sacmp offset is the nominal device's and is resolved to 0.04 mV by the bisection. The
+mismatch that sets the real offset is not drawn in this bench.
+
+The crossing corner ff_hot_low (ff, 1.14 V, 105 C) was run the same way from
+benches/crossings.toml at 00:44 UTC, on the same cells, and its file is kept as
+tests/cases/params/ff_hot_low.txt. It gave kt_min 0.0344, kt_max 0.101, lock_cycles 2336 and
+jitter_rms_ps 1.37. There band 1 cannot delay T at 600 MHz even at 0.30 V, so its 600 MHz lock
+curves were taken at 0.30 V, where the line is still short of T.
+
+### Duty transfer
+
+The duty runs of the same three runs, each at the line's measured input duty (a 50 % source
+reaches the line at 48.9 to 49.6 %). Shift is fb's rising edge less its delay at 50 % input.
+
+| point | input | tt: spine, fb, shift | ss_hot: spine, fb, shift | ff_cold: spine, fb, shift |
+|---|---|---|---|---|
+| 600 MHz, vpre | 44 % | 41.8, 42.1 %, -2.1 ps | 41.1, 40.7 %, +3.5 ps | 42.4, 42.6 %, -1.2 ps |
+| | 50 % | 47.9, 48.4 % | 47.2, 47.5 % | 48.0, 48.1 % |
+| | 56 % | 54.3, 54.7 %, -3.0 ps | 53.1, 53.9 %, -2.9 ps | 54.3, 54.3 %, +1.3 ps |
+| 600 MHz, lock | 40 % | 35.2, 25.5 %, -5.7 ps | 35.5, 30.2 %, -0.5 ps | left out (fb rings) |
+| | 44 % | 40.0, 34.7 %, -2.0 ps | 40.2, 37.7 %, +2.1 ps | 39.3, 29.8 %, -5.6 ps |
+| | 50 % | 46.7, 44.8 % | 46.9, 46.6 % | 46.0, 40.9 % |
+| | 56 % | 54.1, 55.2 %, -31.4 ps | 53.6, 55.0 %, -16.7 ps | 53.3, 52.8 %, -29.9 ps |
+| | 60 % | 58.6, 61.6 %, -71.2 ps | 58.1, 60.7 %, -45.8 ps | 58.1, 59.4 %, -68.9 ps |
+| 300 MHz, vpre | 50 % | 48.5, 47.6 % | 48.1, 46.1 % | 48.9, 48.2 % |
+| 300 MHz, lock | 44 % | 40.9, 35.3 %, -7.3 ps | 40.8, 35.4 %, +19.3 ps | 40.8, 33.9 %, -22.0 ps |
+| | 50 % | 47.5, 43.9 % | 47.8, 45.4 % | 46.9, 41.4 % |
+| | 56 % | 54.8, 53.5 %, -60.1 ps | 54.8, 54.5 %, -55.9 ps | 53.6, 50.8 %, -39.7 ps |
+| | 60 % | 59.8, 60.5 %, -148 ps | 60.1, 63.0 %, -179 ps | 58.3, 57.1 %, -104 ps |
+
+The lock points (band 1 at 600 MHz, band 5 at 300 MHz) lie at 0.458 and 0.475 V at tt, 0.568
+and 0.595 V at ss_hot, and 0.411 and 0.428 V at ff_cold. At vpre the line is 0.52 to 0.90 T long
+on these bands (0.68 T at tt) and keeps fb within 3.5 points of a 50 % input. At the lock point a pulse lasts fewer stage
+delays, fb loses 4 to 9 points at 50 % and more at 44 %, and a short low phase lets the next
+rising edge through early. The spine runs 0.5 to 2.3 points below the tap at 50 %, which is
+tapbuf's own distortion on 300 fF.
 
 ### Agreement with the transistor loop
 
@@ -274,11 +341,9 @@ jitter_rms_ps 1.34).
 
 ## Run time
 
-The bench reports the CPU time of its own ngspice runs as charac_cpu_s: 405, 449 and 408 s at
-tt, ss_hot and ff_cold in the model runs above (320, 358 and 372 s in the agree runs), 5.3 to
-7.5 CPU minutes a corner. At ss_hot the
-balance deck took 124 s, the line deck 85 s, the pulse deck 43 s, the blocks deck 38 s, the
-window deck 34 s, the kick deck 23 s, the noise deck 6 s, and the vmon and clkmon decks 2.5
-and 2.0 s. Two decks run at a time, so a corner takes about 3.5 minutes of wall time. The bench
-`agree` adds the loop run, 278, 325 and 387 CPU seconds (loop_cpu_s), so it needs 10 to 13 CPU
-minutes a corner, against the 8 of the plan. The model's own figures take well under a second.
+The bench reports the CPU time of its own ngspice runs as charac_cpu_s: 634, 633 and 573 s at
+tt, ss_hot and ff_cold in the runs above. At tt it read 429 s before the duty decks were added
+and 599 s with them alone, so they cost about 170 CPU s a corner. The dutydet deck took 57 CPU s
+when run by hand. Two decks run at a time, so a corner takes 5 to 6 minutes of wall time. The
+bench `agree` adds the loop run, 278 to 387 CPU seconds in its last recorded runs. The model's
+own figures take well under a second.

@@ -31,12 +31,14 @@ extracted netlists. The other blocks are schematics with estimated wire loads.
 | preset | in | holds vctrl at vpre |
 | pump_en | in | enables detector and pump, retimed by the ref edge |
 | b0, b1, b2 | in | band, 0 fastest |
+| t0 to t6 | in | duty trim code, t6 the MSB; mid code 64, a higher code gives a higher duty |
 | spine | out | 90-degree tap on the 300 fF spine |
 | clk_ctl | out | input clock divided by 8, for the logic |
 | clk_lost | out | high when the input clock has stopped; also stops the pump at once |
 | early, late | out | phsamp flags, held for the logic's synchronisers |
 | vhigh, vlow | out | vmon's flags: vctrl above or below the control window |
-| avgp, avgn | out | harmdet average and its 3/8 vdd reference, for a comparator not built yet |
+| duty_high | out | the spine's duty is above 50 %, decided on the falling edge of clk_ctl and held until the next |
+| harm_high | out | the tap lies near T/2 (harmonic lock), decided on the falling edge of clk_ctl and held until the next |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
 ## Cells
@@ -57,7 +59,9 @@ extracted netlists. The other blocks are schematics with estimated wire loads.
 | div8 | TSPC divide-by-8 | first cut |
 | tapbuf | tapered inverter chain onto 300 fF | second cut, lighter taper (edge 94.7 ps at ss_hot against 100) |
 | vmon | window monitor on vctrl: two comparators against a pnp-referenced rppd ladder whose start-up senses the ladder top, hysteresis outside the window | second cut; one DC state, starts from either state of its reference (vmon bench), thresholds in Figures of the CI run |
-| dca, dutydet, sacmp | duty-cycle corrector, detector, comparator | not built |
+| dca | duty-adjust stage: a slow copy of the line's current divided by a diode bank that the band sets, two ramp cells armed by pulses on their own input edges, 7 binary trim units of pmos gate capacitance on the fall cell, an SR output latch, code flops clocked as the output falls | first design; its range at vpre, its step at 300 MHz at ss_hot, and its rising-edge spread and one carry at ff_cold miss their rows (schematic, Runs outside CI, Duty-adjust stage; signoff/pending) |
+| dutydet | two-pole rppd and cap_cmim averages of the spine and its complement | first design; error against crossing duty 0.22 to 0.36 %, settling 156 to 194 ns (schematic, Runs outside CI, Duty detector) |
+| sacmp | StrongARM comparator with kickback dummies and a NOR output latch, fired on the falling edge of clk_ctl | first design; offset 0.04 mV nominal, -4.7 to 13.9 mV over 20 samples of two draws at tt (schematic, Runs outside CI, StrongARM comparator) |
 | dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,965 um2 (the flow's area_um2); setup slack 1.45 ns slow and 2.13 ns fast, hold slack 0.334 and 0.0843 ns at 75 MHz with a 5 % derate (CI run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
 
 ## Main figures

@@ -214,6 +214,88 @@ they say so.
 - **phsamp's bench had no operating point at ss and -40 C.** It converges with the new window
   detector on the line it was designed against; the cause of the old failure was not isolated.
 
+## Duty corrector
+
+Figures under dca are from design runs of the dca bench or its development copies, at tt,
+600 MHz, band 1, duty read at the dca output, unless named.
+
+- **A trim of fixed capacitors on the line's current gives a step that follows the band.** A
+  step is a fixed charge over the starving current, while at lock the line's current times T
+  follows the band's charge, which spans about 4:1 from band 0 to band 7. Fix: the dca's
+  current is a slow copy of the line's current divided by a diode bank whose width the band
+  bits set, so one unit is the same share of T on every band (0.400 % at band 1, 600 MHz, and
+  0.302 % at band 5, 300 MHz).
+- **Ramp cells that follow the input's phases could not trim a 40 % input at lock.** The first
+  design delayed the rising edge by a copy of the trimmed cell at mid code, 64 codes plus the
+  node's own parasitics (60 to 80 codes more), about 0.85 ns or half of T at 600 MHz, and that
+  ramp was cut when the input fell. No sizing within the power budget moved it. Fix: each ramp
+  cell is armed by a short pulse on its own input edge and disarms itself when its node crosses
+  the sense threshold, and an SR latch makes the output, so no ramp depends on the input's high
+  or low time.
+- **The two cells ramped on one bias node.** The rising edge moved 73 ps over the codes, because
+  the fall cell's ramp kicked the shared gate while the rise cell ramped. Fix: one rppd and
+  cap_cmim filter for each cell's starving gate, and sense inverters with a low threshold.
+- **Seven kit flip-flops clocked every cycle drew 80 uW.** Fix: the flops are clocked as the
+  output falls through one sg13g2_lgcp_1 that opens only while the code differs from them.
+  Power went from 0.199 to 0.119 mW at mid code.
+- **nmos gate units sat in depletion over the whole ramp**, so bit weights were 0.96, 1.26,
+  1.82, 3.11 and 5.41 % for bits 0 to 4 against 22.9 % for bit 6. Fix: pmos gate units with
+  source, drain and well at vdd, inverted over the ramp, bit 0 as a bare switch and keeper,
+  and each larger unit less its switch's share.
+- **Carries that were not monotonic.** The lower bits outweighed the upper ones by 3 to 4 steps,
+  since a switch's own capacitance does not scale with its unit. Fix: every switch at 0.13 um
+  and each unit trimmed for its switch. The carries are 0.17 to 0.56 steps at tt and ss_hot,
+  and -0.02 steps at 63/64 at ff_cold (signoff/pending).
+- **No operating point.** An armed cell ramps until it disarms itself, so the arming loop has
+  no armed DC state and Newton wandered. The dca and dcc benches point the operating point at
+  the disarmed state with a nodeset, and the dca bench also carries a 1 Tohm shunt, without
+  which it found none at ss_hot; no dca node without a DC path was found. The analog top finds
+  its nine operating points without either (op bench). Listed as dca_op_state.
+- **Left open after these attempts** (dca bench, design runs tt9, ss9, ff9 in Runs outside CI):
+  range at vpre -16.27 % at tt and -12.9 and +15.7 % at ff_cold against 16.5, rising-edge
+  spread 7.25 ps at ff_cold against 5, and step 0.237 % at 300 MHz at ss_hot against 0.3. At
+  ss_hot a 40 % input at code 0 at vpre stops the output, below about 20 % duty, where the
+  output latch's set and reset pulses overlap.
+
+- **dutydet: the rppd model's end capacitance.** The kit's rppd carries 0.094 fF a kohm at each
+  end (9.07 fF on a 97 kohm unit, read by an ac run), so a ladder of 100 kohm and 200 fF, then
+  500 kohm in five units and 25 fF, settled in 278 ns against 213 and drew 11.5 uW. Fix: the
+  first resistor in eight 24 kohm units, so the complement inverter charges 2.3 fF, and the
+  second in two units, whose end capacitance filters the ripple further.
+- **dutydet: the complement's mean against the spine's crossing.** A 0.4 um pmos read 0.415 %
+  at 600 MHz and 60 % at tt, and 0.45 um read -0.58 % at ss_hot and 40 %. The error rises with
+  duty because the small inverter is weak against the first resistor's current after each edge.
+  A wider inverter halves the slope but costs 0.8 uW. Fix: pmos 0.41 um, centred between tt and
+  ss_hot (0.355 and 0.347 % against 0.4).
+- **dutydet: the comparator's real gate.** Two 2u/0.13u gates as load met every row, but the
+  sacmp's input device (4u/0.5u and its dummy) made the ss_hot step settle in 217 ns. Fix: a
+  smaller second capacitor, and the bench loads each average with the sacmp's input device.
+
+- **sacmp: the SR latch on the latch nodes.** A NAND latch straight on the regenerating nodes
+  loaded them unequally with its state, and +2 mV read low at 0.45 to 0.75 V common mode. Fix: a
+  low-threshold inverter on each latch node and a NOR latch behind them.
+- **sacmp: kickback on a 100 kohm source.** The input devices' channel charge (about 5 fC) left
+  steps of -14 to -43 mV on a 200 fF node, which a 20 ns source does not recover within a 75 MHz
+  period. A dummy of the pair's size over-cancelled (+8.3 to +5.0 mV). Fix: dummies of the same
+  gate area at half the width, with source and drain on the inverted clock: -0.8 to -1.3 mV,
+  and inp within 0.7 mV of its source at the next decision.
+- **sacmp: the SR latch starts halfway.** At the operating point the output latch has no
+  preferred state and needs dynamic gmin stepping; it settles at the first decision. Not
+  changed.
+
+- **vmon had no operating point in mismatch samples at ss, -40 C, 1.14 V.** Its amplifier tails
+  were mirrored from the core, so the amplifier had no bias until the core conducted: eight
+  monitors in one deck failed gmin and source stepping in 12 of 12 seeds. Two more faults were
+  found on the way: a stacked start-up device whose middle node only leakage set, and cap_cmim
+  with PLUS (the side of its 55 mohm series resistor) on a node with no DC path. Fix: the tails
+  from 1.6 Mohm of rppd to vdd, one start-up device, and PLUS on the rails. Source degeneration
+  and ideal resistors in the ladder did not help.
+- **The analog top at ss, -40 C, 1.14 V still loses cases in two of three samples** with the new
+  vmon (op bench, 4 and 5 of 9). Nodesets on the receiver's input stage fixed one sample and
+  a nodeset on the bias the other, while nodesets on the receiver's latch did not, so the
+  receiver's self-biased input stage and the bias are the next suspects (signoff/pending
+  crossing_op_ss_cold).
+
 ## Whole loop
 
 - **A mismatch sample at ss_hot never settled.** Its error sawed between -116 and -278 ps with a

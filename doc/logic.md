@@ -18,7 +18,7 @@ flushed. It stops when the input clock stops.
 | duty_high | in | tap duty above 50 %, from the duty detector's comparator |
 | harm_high | in | line delay above 1.5 T or a dead tap, from harmdet |
 | band[2:0] | out | line band, 0 is the fastest |
-| trim[5:0] | out | dca code, 32 is mid |
+| trim[6:0] | out | dca code, 64 is mid |
 | gate | out | 0 flushes the line |
 | mode | out | phsamp mode, 0 race and 1 window |
 | preset | out | holds vctrl at vpre (0.75 V) |
@@ -101,12 +101,13 @@ present cells; Design failures, Logic and model).
 
 ## Duty trim
 
-duty_high = 1 means the code must go down. The pre-trim is a 6-bit successive approximation
-from code 32 on the kept band, with preset high, pump_en low and the gate open. The final trim
-runs in lock. It is a 5-bit successive approximation of an offset from -16 to +15 around the
-pre-trim code, starting on the pre-trim code itself, and the result is clipped to 0 and 63. The
-dca takes a new code only while the clock is low and moves only the falling edge, so a step
-never moves the locked edge.
+A higher code gives more duty. When duty_high reads 1 (tap duty above 50 %), the bit under
+test is cleared. The pre-trim is a 7-bit successive approximation from code 64 on the kept
+band, with preset high, pump_en low and the gate open. The final trim runs in lock. It is a
+5-bit successive approximation of an offset from -16 to +15 around the pre-trim code, starting
+on the pre-trim code itself, and the result is clipped to 0 and 127. The dca takes a new code
+only while the clock is low and moves only the falling edge, so a step never moves the locked
+edge.
 
 With the trim override set (control bit3), both searches are skipped and the written code is
 used.
@@ -125,8 +126,8 @@ clock ahead of stage 0 therefore raises no flag at all, and the logic cannot tel
 clean lock.
 
 The lock time-out bounds S_LOCK and S_FINAL together. The time from reset release to S_LOCK,
-plus the final trim, is 236 cycles (2 for the reset synchroniser, 8 bias, 15 search,
-114 pre-trim, 2 flush and fill, 95 final trim). That leaves 264 of
+plus the final trim, is 255 cycles (2 for the reset synchroniser, 8 bias, 15 search,
+133 pre-trim, 2 flush and fill, 95 final trim). That leaves 245 of
 the 500 cycles in the specification's 4,000 reference cycles for phase settling and the lock
 count. We take 224. An attempt is thus given nearly all the time that the lock budget leaves
 it, about 2.4 times the expected need of 95 cycles (500 reference cycles to settle and the
@@ -197,7 +198,7 @@ addresses 5 to 7 read 0.
 |---|---|---|---|
 | 0 | control | bit0 enable, bit1 restart (reads 0), bit2 band override, bit3 trim override, bit4 restart on loss of lock | 0x11 |
 | 1 | band | write sets the override band, read gives the band in use | 0 |
-| 2 | trim | write sets the override code and control bit3, read gives the code in use | 32 |
+| 2 | trim | bits 6:0, write sets the override code and control bit3, read gives the code in use | 64 |
 | 3 | status | bit0 locked, bit1 lost (sticky, write 1 to clear), bit2 cal_fail, bit3 harmonic (sticky, cleared with lost), bit4 searching, bit5 trimming | 0 |
 | 4 | loss count | losses of lock, saturating at 255, cleared by any write | 0 |
 
@@ -215,7 +216,7 @@ These results come from the RTL, run with the commands shown.
 | test | command | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall rtl/dewtap_ctrl.sv` | no warning |
-| synthesis | `yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"` | no latch, 125 flops among 849 generic cells |
+| synthesis | `yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"` | no latch, 130 flops among 887 generic cells |
 | reset test | `bash tb/reset.sh` (Icarus) | unknown_outputs = 0 |
 
 The reset test (tb/reset_tb.sv) never initialises a register of the design. It holds rst_n low
@@ -223,8 +224,8 @@ for 6 cycles with random inputs from a fixed seed and then runs about 1,700 cycl
 loses the clock while locked and after, loses lock with restart, fails on a band 7 override with
 late held, and ends with random inputs and register writes, a clk_lost glitch, a second reset
 and a last clock loss. At every falling clk edge, and once while each clock loss lasts, it
-checks the 14 output bits and reads all 8 register addresses. It visits all 12 states of the
-sequencer (1,592 cycles, `bash tb/reset.sh`, run on the present RTL).
+checks the 16 output bits and reads all 8 register addresses. It visits all 12 states of the
+sequencer (1,739 cycles, `bash tb/reset.sh`, run on the present RTL).
 The closed-loop behaviour is checked by the logic bench around the loop model, and the planted
 fault tests/faults/early_late_swapped.patch (early and late swapped in the band search) must
 make that bench fail.

@@ -24,15 +24,15 @@ use this equation. It is built from the edges, and its tests check that the edge
   low and restart at set times.
 - div8 gives clk on every 8th rising edge, so it stops when the input stops. clkmon sets
   clk_lost clkmon_timeout after the last input edge and clears it at the next edge.
-- The dca moves the falling edge by (code - 32) * dca_step * D, with D the present line delay.
+- The dca moves the falling edge by (code - 64) * dca_step * D, with D the present line delay.
   It takes the code at the rising edge, which is the value the logic left while the clock was
   low.
 - gatesync retimes gate by two flops on the falling input edge, and the gating latch is open
   while the clock is low, so a pulse enters the line whole or not at all.
-- Each stage delays an edge by D(band, v_eff + u) / 4 plus its own noise, where D is
-  interpolated linearly in the band's table and held at the table's ends, and u is the voltage
-  noise on the line's control after the node (vcbias and the bias reference it follows), drawn
-  once a reference cycle. An edge advances through a stage at the rate 1 / d(t), so a vctrl
+- Each stage delays an edge by D(band, v_eff + u) / 4 plus its own noise, and stages 1 to 4
+  add the measured duty transfer (below). D is interpolated linearly in the band's table and
+  held at the table's ends, and u is the voltage noise on the line's control after the node
+  (vcbias and the bias reference it follows), drawn once a reference cycle. An edge advances through a stage at the rate 1 / d(t), so a vctrl
   step also moves the edges that are already inside the line.
 - vcbias is one pole: v_eff follows vctrl with vcbias_tau.
 - The detector is tri-state on ref and fb rising edges. pump_en is retimed by the next ref edge,
@@ -56,8 +56,8 @@ use this equation. It is built from the edges, and its tests check that the edge
   with harm_threshold on the falling clk.
 - vmon compares vctrl with its four measured thresholds: vhigh rises above vmon_high_set and
   falls below vmon_high_clear, and vlow rises below vmon_low_set and falls above vmon_low_clear.
-- The duty detector is two poles on the tap (duty_tau1, duty_tau2), compared with
-  0.5 + duty_offset on the falling clk.
+- The duty detector is two poles (duty_tau1, duty_tau2) on the tap, which carries the spine's
+  duty, compared with 0.5 + duty_offset on the falling clk.
 
 Every continuous state (vctrl under preset, v_eff, the harmdet average, the two detector poles)
 is integrated exactly between events, because its input is piecewise constant or exponential.
@@ -78,6 +78,45 @@ longer reads a quarter period. The logic bench covers it in `*_line_dies_while_l
 `*_step_300_to_*`. An earlier cut of the model dropped the pulse where it entered the line,
 so ref died too and no detector could see the dead line.
 
+### Duty transfer of the line
+
+A starved line does not keep duty. Under a running clock at the 600 MHz lock point on band 1 at
+tt, a 50 % input leaves fb at 44.8 % and a 44 % input leaves it at 34.7 %, and the rising edge
+arrives 31 ps early when the input is at 56 %. The model takes both effects from the model
+bench's duty runs (see Block characterisation for the loop model) and applies them to the tap
+and to fb. ref keeps its edges as they enter the line.
+
+Each edge carries the input duty delta of the pulse that it belongs to, measured at the line's
+input after the dca, and each stage's output gets an extra delay on top of D / 4. With T the
+present period, the tap's edges and fb's edges are moved by
+
+    tap rise   s_tap(delta)
+    tap fall   s_tap(delta) + (d_spine(delta) - delta) T
+    fb rise    s_fb(delta)
+    fb fall    s_fb(delta) + (d_fb(delta) - delta) T
+
+where d_spine and d_fb are the measured output duties and s_tap and s_fb the measured shifts
+of the rising edge from ref, taken as zero at 50 % input. The tap's part is added in stage 1
+and fb's remainder is spread evenly over stages 2 to 4, so no stage takes a large negative
+delay. A falling edge that would overtake its rising edge leaves the stage with it, which
+gives a pulse of zero width.
+
+The duty detector hangs on the spine behind tapbuf, so the tap carries the spine's duty
+(d_spine, measured at the spine on 300 fF). The tap's own duty is printed by the bench but not
+used. harmdet reads only the tap's rising edges, which carry s_tap.
+
+The curves are measured at two points for each of 600 MHz (band 1) and 300 MHz (band 5): at
+vpre and at the vctrl where the band delays T. Between them the model interpolates linearly in
+D / T, because the share of a pulse that the starved edges eat depends on how many stage delays
+it lasts, and this also covers the band that the search keeps, which is often not the one the
+curves were measured on. Between the two frequencies it interpolates linearly in the period.
+Outside 300 to 600 MHz, outside the two points and outside the measured input duties (about
+40 to 60 %) the nearest value is held. The curves take their input duty after the line gate,
+while the model's delta is the clock's after the dca, so the gate's own shift (about -0.5
+points) and any shift of the dca at its middle code are not modelled. The trim takes them out
+with the rest on transistors. Pulses that die before fb are still dropped by the pulse rule
+above, which is measured separately.
+
 ### Stage 0 on the bias
 
 Stage 0 is starved by the same bias, so an update also moves the next ref edge. The update of
@@ -96,7 +135,9 @@ keeps stage 0 on the bias.
 The parameter file is read by `model::load_params`. Each line is a key and its values in SI
 units, and `#` starts a comment. An unknown or missing key, a malformed number, a table with
 fewer than 5 points, one that does not span 0.35 to 0.80 V or one that is not increasing in
-vctrl is an error that names the key.
+vctrl is an error that names the key. Each of the four duty points needs its line_point and its
+four curves. A duty curve needs at least 3 pairs, increasing input duty spanning 45 to 55 %,
+output duties between 0 and 1, and shifts within 1 ns that are zero at 50 % input.
 
 | key | meaning | source |
 |---|---|---|
@@ -116,8 +157,13 @@ vctrl is an error that names the key.
 | vmon_high_set, vmon_high_clear, vmon_low_set, vmon_low_clear | vctrl at which each flag rises and falls | vmon on a 20 mV/us ramp |
 | harm_threshold, harm_tau | harmdet threshold (share of T) and average | plan, harmdet's RC |
 | clkmon_timeout | last edge to clk_lost with the clock stopped low | clkmon |
-| dca_step | duty change per code, share of D | plan (dca not built) |
-| duty_tau1, duty_tau2, duty_offset | duty detector poles and offset | plan (dutydet and sacmp not built) |
+| line_point F L b v | band and vctrl of a duty point, F 600 or 300, L vpre or lock | duty deck of the model bench |
+| line_spine_duty F L x y ... | spine duty against the input duty at the line | duty deck, crossings at vdd/2 |
+| line_fb_duty F L x y ... | fb duty against the input duty | duty deck |
+| line_tap_shift F L x s ..., line_fb_shift F L x s ... | rising edge from ref to the tap and to fb, less its value at 50 % input, s | duty deck |
+| dca_step | duty change per code, share of D | plan (dca not characterised) |
+| duty_tau1, duty_tau2 | duty detector poles | dutydet's AC response at 2 MHz |
+| duty_offset | threshold of the detector and comparator above 0.5, share of T | sacmp's offset over 2 vdd, less dutydet's mean-voltage error |
 | input_jitter | rms jitter of each input edge | plan's receiver budget |
 | noise_stage W K | each stage's delay noise, s^2/Hz | .noise and impulse sensitivity of a stage |
 | noise_pump W K | step of vctrl from the pump's current noise each comparison, V^2/Hz | .noise of cp with the preset switch, over Cctrl |
@@ -131,7 +177,8 @@ fref / 1e7, each carrying K ln(sqrt 10).
 
 The model bench writes tests/cases/params/tt.txt, ss_hot.txt and ff_cold.txt from the block
 benches. Until those exist, tests/cases/params/plan.txt stands in. It is hand-written from the
-plan and the schematic figures and is not measured. Its band tables follow
+plan and the schematic figures and is not measured. Its line keeps duty and rising-edge delay
+at every point. Its band tables follow
 D = 0.374 ns + 23.3 fC (1 + 0.35 b) / Iref, fitted to the line rows at tt, and its noise
 densities are sized to the plan's jitter budget. Its min_pulse_ratio of 1.7 makes a 40 % input
 die at the lock point, as the linecont rows show. A design run kept a 50 % clock on band 2
@@ -214,7 +261,8 @@ no pole, no overlap, no mismatch) whose KT is set exactly, at 500 MHz.
 | agreement_kt_against_3kt, _kt_over_3, _plan_cctrl_over_3 | agreement_pct over 20 % (R11) |
 | fb_lagging_raises_vctrl, pump_up_dominates | sign of the pump |
 | short_pulse_dropped, long_pulse_passes | the pulse rule |
-| params_* | each bad file fails and names its key |
+| duty_transfer_applied_50_pct, _56_pct | with a known transfer at every point and the pump off at D = T, the tap's duty is the curve's spine duty within 0.1 % and fb lags ref by the curve's fb shift within 0.1 ps |
+| params_* | each bad file fails and names its key, a missing or garbled duty curve among them |
 
 In the ringing and divergence tests the start error is 0.5 to 2 ps. A lagging fb updates vctrl
 after the next edge has entered stage 1, so a share e / D of that update misses the edge, and a
@@ -243,37 +291,18 @@ inside the window instead (band 1 at ss_hot and 700 MHz settles at 0.797 V and D
 
 ## Results
 
-`make -C model test` gave 35 passed and 0 failed. `build/model/logic_bench` read
-tests/cases/params/tt.txt, ss_hot.txt and ff_cold.txt, which the model bench generated at
-04:00 to 04:10 UTC on 2026-12-23 (schematic blocks, drawn detector and pump extracted, the
-detector's offset and the measured monitors in), and gave 10 failures in 114 cases:
+`make -C model test` gave 41 passed and 0 failed. `build/model/logic_bench` read
+tests/cases/params/tt.txt, ss_hot.txt, ff_cold.txt and ff_hot_low.txt, which the model bench
+generated at 01:16 to 01:35 UTC on 2026-12-24 (00:49 UTC for ff_hot_low), with the measured
+duty transfer, dutydet and sacmp in and the 7-bit trim, and gave 6 failures in 117 cases and
+no failed cold start. The six are `*_out_of_range_200_mhz` and `*_out_of_range_700_mhz` at
+every corner, which lock (band 7 at 200 MHz, and band 1, 0 and 3 at 700 MHz at tt, ss_hot and
+ff_cold), because the line reaches both frequencies and the logic has no frequency reference.
+Every cold start at 40, 50 and 60 % input ends with the tap's (the spine's) mean duty within
+50 +- 2.5 % after the final trim, on a line that now turns a 50 % input into 46 to 47 % at the
+spine at the 600 MHz lock point.
 
-- `*_out_of_range_200_mhz` and `*_out_of_range_700_mhz` lock at every corner (band 7 at 200 MHz,
-  and band 1, 0 and 3 at 700 MHz at tt, ss_hot and ff_cold).
-- `ff_cold_step_300_to_600_mhz` and `ff_cold_step_300_to_520_mhz` drop locked 10.5 and 10.6 clk
-  cycles after the step.
-- `tt_step_onto_pinning_band_710_mhz` and `ss_hot_step_onto_pinning_band_680_mhz` drop locked
-  49.0 and 41.0 clk cycles after the step, against 40. The loop's static lag now holds the
-  detector's offset (fb 35 and 52 ps early), so the pinning frequency is lower than before
-  (730 MHz at tt), and vctrl must climb to the measured vmon_high_set (0.834 and 0.828 V)
-  before vhigh rises.
-
-At ff_cold the search keeps band 7 at 300 MHz, and its delay at the top of the window (2.29 ns)
-is 1.37 T at 600 MHz and 1.19 T at 520 MHz. The step leaves the line at 2 T (1.73 T at
-520 MHz), where its pulses die before fb, so the pump holds up and vctrl runs from 0.547 V to
-the pump's rail (1.04 V) within 12 reference cycles. D falls below 1.5 T 7 reference cycles
-(11.7 ns) after the step. harmdet's average starts at 0.245 and would need 13.6 ns at a latch
-duty of 0.5 to pass 3/8, and it peaks at 0.344, the stage-1 delay over T at the rail.
-harm_high therefore never rises, and only vhigh (with late at 520 MHz) is left. vhigh is first
-sampled 1.5 clk cycles after the step and passes the two-flop synchroniser, and the loss needs
-8 flagged cycles, so locked falls after 10.5 cycles. The window and vmon path cannot meet 8 clk
-cycles, and the two cases stay listed misses.
-
-At tt and ss_hot the kept band (band 7 and band 5) stays above 1.5 T at the rail, at 1.75 T and
-1.79 T for 600 MHz and at 1.51 T and 1.55 T for 520 MHz, so harm_high rises and both steps
-pass. Note that tt at 520 MHz clears the harmdet threshold by less than 1 %. The model holds D
-at its 0.80 V value above the window, so the transistor line at the rail is faster still and
-can only sit further below 1.5 T.
+The results below are from earlier cuts of the model and were not repeated.
 
 With tests/cases/params/plan.txt alone (a scratch folder whose tests/cases/params/ holds only
 that file) the logic bench gave 12 failures in 114 cases. They are the 6 out-of-range cases

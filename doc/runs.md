@@ -1076,3 +1076,704 @@ folder with an empty HOME, with nothing else running:
 It took 9 min 50 s and exited 0. The loop at tt and 600 MHz (nominal devices, extracted pump and
 detector) read locked 1, spe_ps 47.48, power_mw 2.282 and lock_cycles 159, the figures of the CI
 run.
+
+## Corrector, 7-bit logic, measured line duty and vmon: design runs
+
+These runs built the duty corrector and the changes that came with it. Each was run from the
+project root, one ngspice thread a run. Folders named runs/... were scratch folders beside the
+checkout (run folders, scratch signoff configurations that list the cells and benches named,
+and development copies of decks); they are not kept. A scratch configuration of kind models
+carries the three sign-off corners of the limits file, or includes benches/crossings.toml.
+
+### Supply meters out of the product netlist
+#### Build and unit tests
+
+    make all && make unit
+
+Exit 0. Generator tests 6 passed, 0 failed; meas 30 passed, 0 failed; model 41 passed, 0 failed.
+The regenerated build/metered/dewtap.spice and line.spice equal benches/metered/ byte for byte.
+A one-line change to benches/metered/line.spice made `make unit` stop with exit 2 and the
+message "benches/metered/line.spice differs from spice/line.spice metered: run make meter".
+
+#### Loop at tt, 600 MHz, before and after
+
+Before: a copy of the working tree with the meters still in spice/ (runs/meter/base),
+after `make layout` there:
+
+    cd runs/meter/base && signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out runs/meter/loop_tt_base
+
+After: the product netlists without sources and benches/loop.sp on benches/metered/, after `make layout`:
+
+    signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out runs/meter/loop_tt
+
+Both exited 0 (8 min 32 s and 8 min 44 s of wall time, one thread). run.sp and cells.spice of the
+two runs are identical, and so is every printed figure:
+
+| figure | tt, 600 MHz |
+|---|---|
+| locked | 1 |
+| spe_ps | 47.48 |
+| power_mw | 2.2824324 |
+| lock_cycles | 159 |
+| power_rx_mw | 0.36505536 |
+| power_gatesync_mw | 0.03302532 |
+| power_icg_mw | 0.023712744 |
+| power_monbuf_mw | 0.016376364 |
+| power_div8_mw | 0.036408324 |
+| power_clkmon_mw | 0.04181502 |
+| power_vcbias_mw | 0.22326876 |
+| power_stages_mw | 0.31734516 |
+| power_dummies_mw | 0.027079176 |
+| power_tapbuf_mw | 0.40019244 |
+| power_pen_mw | 2.0120112e-06 |
+| power_pfd_mw | 0.47434464 |
+| power_cp_mw | 0.073433772 |
+| power_bias_mw | 0.043330104 |
+| power_phsamp_mw | 0.112262184 |
+| power_harmdet_mw | 0.082596456 |
+| power_vmon_mw | 0.012184092 |
+| power_blocks_mw | 2.282431928 |
+| power_sum_diff_pct | -2.06792017e-05 |
+
+These equal the figures document of the CI run at its printed digits (power 2.282 mW, spe 47.48
+ps, every block's power at tt).
+
+#### Operating-point bench against the meter-less top
+
+benches/op.sp prints each case's vmon current from i(v.xdut.vvmon), and it still includes spice/.
+
+    signoff sim signoff/dewtap.toml op --corner tt -j 1 --out runs/meter/op_tt
+
+Exit 1 after 1 min 23 s: `Error: RHS "i(v.xdut.vvmon)*1e6" invalid`, and op_converged and
+op_vmon_state were not measured. A copy of the deck with its two includes on benches/metered/
+(runs/meter/op_metered.sp, absolute include paths, scratch configuration
+runs/meter/op_metered.toml that includes signoff/dewtap.toml):
+
+    signoff sim runs/meter/op_metered.toml op_metered --corner tt -j 1 --out runs/meter/op_metered_tt
+
+Exit 0 after 2 min 50 s: op_converged 9, vmon_state_right 9.
+
+### Duty-adjust stage
+Every run was made from the project root with the scratch configuration runs/dca/scratch.toml
+(kind models, the three corners of the limits file, cells stage, vcbias, bias and dca, one
+thread). spice/dca.spice is written by runs/dca/gen.py; its parameters at each run are
+given. "duty" is at the dca output, from vdd/2 crossings, 600 MHz, 50 % input unless said.
+
+#### Development runs (tt)
+
+| run | command | design | printed |
+|---|---|---|---|
+| dev1, dev2 | `signoff sim runs/dca/scratch.toml dcadev --corner tt --out runs/dca/dev2` | first design: ramp-up cells, nmos units, flops on `a`, line at vctrl 0.45 V, band 1 | codes 64/0/32/48/80/96/127: duty 54.3/18.4/30.1/42.7/63.7/70.3/87.2 %, rise 978/1030/1019/1000/960/958/956 ps, power 0.199 mW at mid |
+| dev3 | `... noline --corner tt --out .../dev3` (noline.sp, vcbias only) | same | rise 983 to 954 ps over the codes without the line: the rise shift is inside the dca |
+| dev4 | `... split --corner tt --out .../dev4` (split.sp, split supplies) | low-threshold sense, pb cap | mid code: bias 5.5 uA, cells 72 uA, flops 67 uA, logic 22 uA |
+| dev5 | same, `--out .../dev5` | gated flop clock, smaller gates | bias 5.4, cells 42.6, flops 7.2, logic 17.6 uA; mid duty 58.1 %; rise 880 to 850 ps |
+| dev6 | same, `--out .../dev6` | filtered gate per cell, 1.5 um rise reset | mid 54.5 %; rise 844 to 835 ps; 0->64: 0.36 %/code; 96->127: 0.53 %/code |
+| dev7 | same, `--out .../dev7` | all switches 0.13 um, bit weights | bits 0,1,2,3,4 and 6: 0.96, 1.26, 1.82, 3.11, 5.41 and 22.94 % |
+| dev8 | same, `--out .../dev8` | pmos units at vdd, WS 10 | bits 0,1,2,3,4 and 6: 0.443, 0.578, 0.858, 1.41, 2.57 and 12.29 %; rise 566 ps |
+| tt1 | `signoff sim runs/dca/scratch.toml dca --corner tt --out runs/dca/tt1` | first full bench, first design | step_600 0.279, step_300 0.420, rise_shift 3.6 ps, carries -3.9/-2.7/-3.1, range_lo -6.2, range_hi 15.5, power 0.0916 mW, 8 min 11 s |
+| tt2 | same, `--out .../tt2` | first design, bits 1-4 at 0.85, legs at 0.6, WS 8 | step_600 0.081, step_300 0.430, carries -12.2/-3.3/-17.4, range -10.0/+10.3, extra edges 15 (window count then unshifted), power 0.086 mW |
+| dev9 to dev13 | `... split2 --corner tt --out .../devN` (split2.sp) | edge-armed cells (second design) | dev10: mid 60.7 %, 0->64 0.54 %/code, code 96 lost a pulse; dev11: cells 41, logic 63 uA; dev13: codes 64/0/31/32/63/95/96/127 duty 50.05/21.5/35.4/36.8/49.3/62.9/64.3/74.0 %, rise 1107 to 1102 ps, 0.129 mW |
+| tt3 | `signoff sim runs/dca/scratch.toml dca --corner tt --out runs/dca/tt3` | second design, pmos units, WS 11.2, legs 0.14/0.37/0.76 | vlock600 0.4568, vlock300 0.4579, step_600 0.389, step_300 0.284, rise_shift 3.44 ps, carries 0.48/0.66/0.10, range_lo -14.8, range_hi 19.7, mid offset 0.35, settle 0.13, power 0.129 mW, edges 1 (window not yet shifted by the rise delay), 7 min 6 s |
+| ss3 | same, `--corner ss_hot --out .../ss3` | same | operating point failed at ss_hot (pmos units with source, drain and well at vdd); an op-only bisection (op_*.sp in ss3/spec/dca/ss_hot) converged with the units removed or as nmos at vss |
+| tt4 | `signoff sim runs/dca/scratch.toml dca --corner tt --out runs/dca/tt4` | nmos units at vss, legs 0.14/0.70/1.45, smaller logic | operating point failed, no figures |
+| ff4 | same, `--corner ff_cold --out .../ff4` | same netlist as tt4, bench without .nodeset | vlock600 0.5095, vlock300 0.5117, step_600 0.303, step_300 0.275, rise_shift 1.64 ps, carries -0.11/0.54/0.02, range_lo -12.7, range_hi 15.4, mid offset -0.19, settle 0.12, power 0.132 mW, extra edges 0 |
+| ss5 | same, `--corner ss_hot --out .../ss5` | bench with .nodeset | operating point failed (killed) |
+| tt5 | same, `--corner tt --out .../tt5` | bench with .nodeset, WS 11.2, bit 5 8.35 um | vlock600 0.4295, vlock300 0.4578, step_600 0.398, step_300 0.346, rise_shift 3.12 ps, carries -0.16/0.60/-0.06, range_lo -16.12, range_hi 19.18, mid offset 0.00, settle 0.010, power 0.121 mW, edges 0 (outr 34, outf 34, ckr 34) |
+| ss6 | same, `--corner ss_hot --out .../ss6` | tt5 netlist, bench with rshunt | vlock600 0.522, band 5 lock search failed (vlock300 read 1.0), step_600 0.408, rise spread 3.0 ps over codes 31 to 96, carries -0.2/+1.0/+0.1 steps, 40 % input at code 0 at vpre gave no output edges, run voided by the failed measures; 6 min 28 s |
+| tt7 | same, `--corner tt --out .../tt7` | WS 10.9, bit 5 8.5 um, output driver 0.45/0.9 | band 1 lock search read 0.740 (a failed point inside the sweep), band 5 read 1.0, so the lock-point figures are void; at vpre: range_lo -16.27, range_hi 19.39; edges 0 |
+
+#### Final design (spice/dca.spice as written by gen.py now) and final bench
+
+| run | command | printed |
+|---|---|---|
+| tt9 | `signoff sim runs/dca/scratch.toml dca --corner tt --out runs/dca/tt9` | vlock600 0.4315, vlock300 0.5210, step_600 0.400, step_300 0.302, rise_shift 2.96 ps, carries 31/32 0.24, 63/64 0.17, 95/96 0.34 (dnl_min_lsb 0.17), range_lo -16.27, range_hi 19.39, mid offset -0.09, settle 0.136, power 0.119 mW, vpre 0.748, edges 0 (outr 34, outf 34, ckr 34); 7 min 18 s |
+| ss9 | same, `--corner ss_hot --out runs/dca/ss9` | vlock600 0.5204, vlock300 0.7731, step_600 0.406, step_300 0.237, rise_shift 2.59 ps, carries 0.18/0.56/0.31, range_lo -20.93, range_hi 17.29, mid offset 3.07, settle 0.085, power 0.106 mW, vpre 0.710, edges 0; the 40 % input at code 0 at vpre gave no output edges (duty read 0); 7 min 7 s |
+| ff9 | same, `--corner ff_cold --out runs/dca/ff9` | vlock600 0.3913, vlock300 0.4541, step_600 0.413, step_300 0.325, rise_shift 7.25 ps, carries 0.34/-0.02/0.65, range_lo -12.91, range_hi 15.74, mid offset -1.69, settle 0.281, power 0.134 mW, vpre 0.786, edges 0; 7 min 4 s |
+
+After ff9 only the comments of the three band legs in spice/dca.spice changed (gen.py); the
+devices are those simulated in tt9, ss9 and ff9.
+
+Duty by case (tt9, ss9), codes 64, 48, 80, 31, 32, 63, 95, 96 at the 600 MHz lock point, 48 and
+80 at the 300 MHz lock point, then vpre: 40 % input at codes 0 and 127, 60 % at 0 and 127:
+
+- tt9: 50.0 (row 0, from step and offset), 43.41, 56.21, 37.19, 37.28, 49.84, 62.59, 62.73 | 43.78, 53.45 | 23.42, 59.39, 43.73, 79.78 %; rise 1.0940 to 1.0911 ns
+- ss9: 45.63, 58.62, 38.04, 38.11, 52.85, 62.67, 62.79 (codes 48 to 96) | 46.59, 54.18 | 0, 57.29, 39.07, 78.42 %; rise 1.3583 to 1.3565 ns
+
+### Duty detector and linecont from crossings
+All runs from the project root, one ngspice thread each.
+
+#### linecont at tt, duty from crossings
+
+    signoff sim signoff/dewtap.toml linecont --corner tt --out runs/dutydet/linecont_tt
+
+The command also started five mismatch samples at tt in parallel; they were stopped by pid
+(exit code -15) to keep to one simulation at a time, so the three mismatch rows read "not
+measured" in this run. The nominal tt run finished (4 min 17 s).
+
+Figures printed at tt (new, from vdd/2 crossings) against the mean-voltage figures of the same
+run (the avg measures a40, a60, atap and afb that the deck still makes) and doc/figures.md:
+
+| figure | mean over vdd | from crossings |
+|---|---|---|
+| duty40_fb_pct (row line_short_pulse_40, at least 30) | 21.67 (doc/figures.md 21.67) | 22.53, still missed |
+| duty60_fb_pct (row line_short_pulse_60, at most 70) | 61.23 (doc/figures.md 61.23) | 62.45, met |
+| pre600_40_tap_pct / fb | 38.97 / 37.67 | 39.68 / 38.35 |
+| pre600_60_tap_pct / fb | 58.88 / 57.80 | 59.48 / 58.48 |
+| pre300_40_tap_pct / fb | 38.87 / 37.11 | 39.01 / 37.30 |
+| pre300_60_tap_pct / fb | 58.86 / 57.51 | 59.01 / 57.70 |
+
+Other figures of that run, unchanged in method: vlock_v 0.45036, swing40_pct 88.645,
+swing60_pct 102.83, lock_fb_duty_min_pct 35.36, lock_fb_duty_max_pct 55.027,
+lock_delay_shift_ps 31.39, pre600_swing_min_pct 103.78, pre300_swing_min_pct 101.256.
+
+#### dutydet bench
+
+Scratch configuration runs/dutydet/scratch.toml (kind models, the three corners of the
+lock, cells tapbuf and dutydet, includes signoff/parts/dutydet.toml).
+
+    signoff sim runs/dutydet/scratch.toml dutydet --corner tt --out runs/dutydet/t1_tt
+    -> no figures: a bench fault (a name substitution made `if` a node name); see FAILURES.md
+    signoff sim runs/dutydet/scratch.toml dutydet --corner tt --out runs/dutydet/t2_tt
+    -> no static figures (meas avg v(a,b) refused); first design (100 k / 200 fF, 5 x 97 k /
+       25 fF): icell 9.57 uA (11.5 uW), the step case not settled within 250 ns
+    signoff sim runs/dutydet/scratch.toml dutydet --corner tt --out runs/dutydet/t3_tt
+    -> 8 x 24 k / 54 fF, 2 x 97 k / 14 fF, complement 0.15/0.4 um:
+       error_pct 0.41526 (600 MHz: 0.111, 0.271, 0.415 at 40, 50, 60 %; 300 MHz: 0.165,
+       0.238, 0.274), settle_ns 166.12, ripple_pct 0.092605, power_uw 9.8138
+    signoff sim runs/dutydet/scratch.toml dutydet --corner tt,ss_hot -j 2 --out runs/dutydet/t4
+    -> complement pmos 0.45 um:
+       tt: error_pct 0.14346 (600: -0.142, 0.004, 0.143; 300: 0.003, 0.069, 0.104),
+           settle_ns 166.1, ripple_pct 0.092664, power_uw 9.915
+       ss_hot: error_pct 0.58128 (600: -0.581, -0.278, 0.037; 300: -0.178, -0.060, 0.048),
+           settle_ns 183.68, ripple_pct 0.058387, power_uw 8.1336
+
+Design-space runs by hand (ngspice -b on decks in runs/dutydet/diag, built from the
+header of t2_tt with SPICE_USERINIT_DIR=runs/dutydet/t2_tt/spice; ideal pulse sources
+drive copies of the cell, so these are sizing aids and not bench figures):
+- rtest.sp, rtest2.sp: a w=0.5u l=190u rppd reads 96.6 kohm and 9.07 fF at each end.
+- gen.py: power at 600 MHz 50 % from the tapbuf-driven spine, step settling and 300 MHz
+  ripple of the ladder, per variant and corner (results in the .log files beside each deck).
+- noload_tt.sp: the complement inverter alone draws 1.41 uW.
+- inv.sp, invsweep.py, sweep2.py: mean of inb against the ideal source at 40, 50, 60 %.
+
+    signoff sim runs/dutydet/scratch.toml dutydet --corner tt,ss_hot -j 2 --out runs/dutydet/t5
+    signoff sim runs/dutydet/scratch.toml dutydet --corner ff_cold --out runs/dutydet/t5_ff
+    -> complement pmos 0.41 um, C2 3u x 3u, two 2u/0.13u gates on each average:
+       tt: error_pct 0.35662 (600: 0.057, 0.213, 0.357; 300: 0.130, 0.201, 0.237),
+           settle_ns 166.11, ripple_pct 0.092621, power_uw 9.8349
+       ss_hot: error_pct 0.34741 (600: -0.306, 0.020, 0.347; 300: -0.002, 0.125, 0.237),
+           settle_ns 183.76, ripple_pct 0.05835, power_uw 8.0503
+       ff_cold: error_pct 0.22592 (600: 0.096, 0.175, 0.226; 300: 0.096, 0.124, 0.140),
+           settle_ns 139.66, ripple_pct 0.17572, power_uw 11.72
+
+Kickback with the real comparator (diag/kick.sp, by hand, tt, spice/sacmp.spice as found at
+00:33 UTC, clocked at 75 MHz from a kit buffer, spine at 600 MHz 50 %, C2 3u x 3u, against a
+twin detector with two 2u/0.13u gates): avgp moves 272 mV peak to peak around each decision,
+but at the six decision instants read, avgp is within 1.4 mV and (avgp - avgn)/(2 vdd) within
+0.03 % of duty of the twin, and the mean of (avgp - avgn)/(2 vdd) moves by -0.009 % of duty.
+
+Load check (diag/ldsweep.py, ideal step and ideal 300 MHz source, by hand): with the sacmp
+input device (4u/0.5u) instead of two 2u/0.13u gates, C2 3u x 3u settled in 217 ns at ss_hot.
+With C2 2u x 2u: 201 ns at ss_hot with the sacmp device, ripple 0.114 % at ff_cold with it and
+0.189 % with the light gates.
+
+    signoff sim runs/dutydet/scratch.toml dutydet --corner tt,ss_hot -j 2 --out runs/dutydet/t6
+    signoff sim runs/dutydet/scratch.toml dutydet --corner ff_cold --out runs/dutydet/t6_ff
+    -> C2 2u x 2u, the sacmp input device (4u/0.5u) on each average:
+       tt: error_pct 0.35522 (600: 0.057, 0.213, 0.355; 300: 0.130, 0.201, 0.236),
+           settle_ns 179.42, ripple_pct 0.074183, power_uw 9.8349
+       ss_hot: error_pct 0.34724 (600: -0.305, 0.020, 0.347; 300: -0.002, 0.125, 0.237),
+           settle_ns 193.47, ripple_pct 0.049458, power_uw 8.0503
+       ff_cold: error_pct 0.2239 (600: 0.098, 0.174, 0.224; 300: 0.097, 0.125, 0.138),
+           settle_ns 156.39, ripple_pct 0.13672, power_uw 11.72 (the power row is judged at tt)
+
+Final files (comments changed since t6, no element or measure):
+
+    signoff sim runs/dutydet/scratch.toml dutydet --corner tt,ss_hot,ff_cold -j 2 --out runs/dutydet/final
+    -> the same figures as t6 and t6_ff at every corner, to every printed digit.
+       `signoff sim` judged the power row at ff_cold as well (11.72 uW, missed) although the row
+       names corners = ["tt"]; the row at tt reads 9.8349 uW.
+
+linecont.sp had one comment shortened after its run; no measure changed.
+
+### StrongARM comparator
+Every simulation run is from the project root with the scratch configuration
+runs/sacmp/scratch.toml (kind models, the three corners of the limits file, cell sacmp,
+signoff/parts/sacmp.toml included). One ngspice thread a run; at most two runs at once.
+
+#### Final cell and bench
+
+| run | command | corner | figures |
+|---|---|---|---|
+| final_tt | `signoff sim runs/sacmp/scratch.toml sacmp --corner tt --samples 10 -j 2 --out runs/sacmp/final_tt` | tt nominal | cases_2mv 8, cases_50mv 12, decide_2mv 8, decide_50mv 12, resolve_ns 3.2196, offset_mv 0.039062, kickback_mv 1.4623, kickback_peak_mv 47.978, kickback_rest_mv 0.5293, kickback_held_mv 0.2009, kickback_low_mv 1.3777, kickback_low_rest_mv 0.7385, kickback_low_held_mv 0.3957, power_uw 9.2386 |
+| final_tt | same run | tt, 10 samples (seed 1) | offset_mv 2.2266, 13.867, 1.2109, 0.82031, -2.6953, 8.6328, 5.2734, 6.2109, 1.8359, 0.74219 (samples 1 to 10; sigma 4.79, mean 3.8); decide_2mv 4 to 6 of 8 (offsets above 2 mV); decide_50mv 12 in every sample; resolve_ns 2.9498 to 3.9869; kickback_rest_mv 0.2099 to 0.9058; kickback_held_mv 0.2068 to 0.6205; power_uw 9.034 to 9.3081. 3 min 11 s wall, 4 min 46 s CPU for 11 runs |
+| final_ss_hot | `signoff sim runs/sacmp/scratch.toml sacmp --corner ss_hot --samples 0 --out runs/sacmp/final_ss_hot` | ss_hot | decide_2mv 8, decide_50mv 12, resolve_ns 3.1717, offset_mv -0.039062, kickback_mv 1.4407, kickback_peak_mv 42.078, kickback_rest_mv 0.4616, kickback_held_mv 0.1955, kickback_low_mv 1.1679, kickback_low_rest_mv 0.6418, kickback_low_held_mv 0.3559, power_uw 8.3754; 26 s CPU |
+| final_ff_cold | same with `--corner ff_cold --out runs/sacmp/final_ff_cold` | ff_cold | decide_2mv 8, decide_50mv 12, resolve_ns 2.8207, offset_mv -0.89844, kickback_mv 1.4674, kickback_peak_mv 59.784, kickback_rest_mv 0.5904, kickback_held_mv 0.1998, kickback_low_mv 1.5321, kickback_low_rest_mv 0.7683, kickback_low_held_mv 0.416, power_uw 10.262; 28 s CPU |
+| mc4_tt_seed2 | `signoff sim runs/sacmp/scratch.toml sacmp --corner tt --samples 10 --seed 2 -j 2 --out runs/sacmp/out4_tt_mc_seed2` (deck of try4, same circuit and figures) | tt, 10 samples (seed 2) | offset_mv -2.3047, 2.5391, 5.8203, 0.42969, 8.0859, -4.6484, 1.1328, 0.039062, -0.27344, 0.19531 (mean 1.1); row met, 8.0859 worst |
+
+Every row of signoff/parts/sacmp.toml was met at tt, ss_hot and ff_cold, and
+sacmp_offset_mismatch (10 samples, +-24 mV) at tt with seed 1 and seed 2. Over the 20 samples
+the offset has a mean of +2.5 mV and a sigma of 4.4 mV, and 16 of 20 are positive. Whether
+that mean is a systematic shift or the draw was not tested further.
+
+The same figures came from the try4 and try5 runs (`--out runs/sacmp/out4_<corner>`,
+`out5_<corner>`, `out4_tt_mc`), which differ from the final deck in comments and in the
+run-failure check only.
+
+Failure check: a copy of the deck (diag/failtest2.sp) whose second case asks for a negative stop
+time stopped with "error: sacmp transient stopped at 0 s" and exit code 1.
+
+#### Diagnostics on the final cell
+
+Copies of a run's deck, run by hand with `SPICE_USERINIT_DIR=<run>/spice ngspice -b FILE` in
+runs/sacmp/diag.
+
+| file | corner | what | result |
+|---|---|---|---|
+| off_first.sp | ff_cold | offset search reading the first decision after the operating point | +1.1328 mV |
+| off_fourth.sp | ff_cold | the same, fourth decision | +0.97656 mV |
+| off_second_stiff.sp | ff_cold | second decision, sources 500 ohm instead of 100 kohm | -1.1328 mV |
+| iso_first.sp, iso_second.sp | ff_cold | first and second decision with two inverters and a NAND latch in place of the inverters and NOR latch, so the latch state cannot load the inverters' outputs | +1.0547 and -0.89844 mV |
+
+The bench's own search (second decision, 100 kohm) reads -0.89844 mV at ff_cold. The
+threshold moves by about +-1 mV with the decision it is read on, also with stiff sources, so it
+is a memory inside the cell at ff_cold, not kickback left on the sources, and not the SR
+latch's state either (the isolated latch reads the same). Its source was not found. At tt and
+ss_hot the search reads +-0.039 mV.
+
+#### Earlier attempts
+
+| run | command | corner | figures |
+|---|---|---|---|
+| try1_tt | `signoff sim runs/sacmp/scratch.toml sacmp --corner tt --out runs/sacmp/out_tt` | tt | void: "TSTOP is invalid" (bench vectors lost, FAILURES 2); the log shows +2 mV read low at 0.45, 0.6 and 0.75 V (NAND SR latch on the latch nodes, FAILURES 1) |
+| try2_tt | same | tt | inverters and NOR latch, dummies 4u/0.5u: cases 8, decide_2mv 8, decide_50mv 8, resolve_ns 2.8941, offset_mv 0.039062, kickback_mv 46.362 (then the largest excursion), kickback_held_mv 0.3362, power_uw 9.8373 |
+| d1 to d5 in diag | hand runs of the try2 deck | tt | d3 and d5: kickback dummy size, see Design failures, Duty corrector (sacmp kickback) |
+| d6_tt, d6_ff | hand runs, dummies 2u/1u, 2.2u/0.9u, 2.4u/0.833u, common mode 0.25 to 0.8 V | tt, ff_cold | 2u/1u: step -0.65 to -1.42 mV and inp within 0.45 mV of its source at the next decision over 0.45 to 0.8 V; +2.4 to +3.4 mV step and -2.1 to -2.6 mV at 0.25 V |
+| try3 tt, ss_hot, ff_cold | `--out runs/sacmp/out_<corner>`, dummies 2u/1u, 50 mV cases at 0.3 to 0.75 V only | all | tt: decide 8/8, resolve 3.2196, offset 0.039062, kickback_rest 0.6778 (all cases), power 9.2386. ss_hot: 8/8, 3.1717, -0.039062, 0.5848, 8.3754. ff_cold: 8/8, 2.8207, -0.89844, 0.7155, 10.262 |
+| mc_tt | `--samples 10 -j 2 --out runs/sacmp/out_tt_mc` | tt | void in every sample: the resolve measure was aimed at the expected node, which never fell when the offset beat 2 mV. Fixed: timed on the node the flop read, tdone in may_fail |
+| mc2_tt | same, 50 mV cases at 0.25 to 0.8 V common mode | tt | offset samples -2.6953 to 13.867 (sigma 4.79); resolve_ns 4.8999 nominal, up to 5.62 with mismatch, from the 0.25 V +-25 mV case (inputs down to 0.225 V, below the range); kickback_rest_mv 1.3714 over all cases. Cases moved to 0.275 to 0.775 V, kickback figures split at 0.4 V |
+
+### Logic with a 7-bit trim
+Three trees were used. `base` is a copy of the project root taken before any edit (no other change of
+the model in it yet). `mine` is `base` with only the files of this work replaced: rtl/dewtap_ctrl.sv,
+tb/logic_bench.cpp, tb/reset_tb.sv, model/dca.h, model/logic.h, model/sim.h, doc/logic.md.
+`fault` is `mine` with tests/faults/early_late_swapped.patch applied. The tree the project root itself
+held another worker's model change in progress (line duty tables), whose parameter files did not
+load yet, so the logic bench could not run there during this work (see the last section).
+
+#### Baseline, 6-bit trim (base)
+
+    cd runs/logic/base && make all                  # 57 s
+    cd runs/logic/base && build/model/logic_bench   # 21 s
+
+117 cases, cold_start_failures = 0, failures = 6 (200 and 700 MHz out of range at tt, ss_hot,
+ff_cold, each "locked ... does not end in cal_fail"; 200 MHz locks at cycle 2177, 2185, 2169).
+
+    cd runs/logic/base && build/model/model_figures tests/cases/params/{tt,ss_hot,ff_cold}.txt
+
+lock_cycles = 2176 (tt), 2184 (ss_hot), 2176 (ff_cold), all_locked = 1, worst case 300 MHz 40 %.
+
+    cd runs/logic/base && SIGNOFF_DIR=runs/logic/reset_base bash tb/reset.sh
+
+1592 clock cycles, 14 output bits (the count printed then), 12 states, unknown_outputs = 0.
+
+    cd runs/logic/base && TMPDIR=/tmp yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"
+
+849 cells, 125 flops.
+
+#### 7-bit trim (mine)
+
+    verilator --lint-only -Wall rtl/dewtap_ctrl.sv        # in the project root: no warning
+    cd runs/logic/mine && make all                  # 30 s, no error
+    cd runs/logic/mine && build/model/logic_bench   # 26 s
+
+117 cases, cold_start_failures = 0, failures = 6: the same six cases as the baseline and no
+other (verdicts compared line by line with the cycle numbers masked). Every lock moves 152
+reference cycles later (one pre-trim step of 19 clk_ctl cycles), e.g. tt 200 MHz now locks at
+cycle 2329.
+
+    cd runs/logic/mine && build/model/model_figures tests/cases/params/{tt,ss_hot,ff_cold}.txt
+
+lock_cycles = 2328 (tt), 2336 (ss_hot), 2328 (ff_cold), all_locked = 1, worst case 300 MHz 40 %.
+Under the budget of 2484 and the limit of 4000. These come from the stored parameter files in
+tests/cases/params, not from a fresh `model` bench of each corner.
+
+    g++ -std=c++17 -O2 -Imodel ../probe/trim_codes.cpp build/model/libdewtap_model.a -pthread -o ../probe/trim_codes
+    ../probe/trim_codes                                   # log in probe/trim_codes.log
+
+Final codes over 300/450/600 MHz and 40/50/60 % at the three corners: 90 to 91 at 40 %, 65 at
+50 %, 39 to 40 at 60 %; tap duty after lock 50.12 to 50.51 %. probe/first_changes (tt, 600 MHz,
+40 %) shows the sequence 64, 96, 80, 88, 92, 90, 91, 90 (7 pre-trim steps, 152 reference cycles
+apart), then 98, 94, 92, 91, 90 in lock (5 final steps), locked at reference cycle 2313.
+
+    cd runs/logic/mine && SIGNOFF_DIR=runs/logic/reset_out bash tb/reset.sh    # 0.4 s
+
+1739 clock cycles, 1741 checks of 16 output bits and 8 register reads, 12 sequencer states
+visited, locked seen, cal_fail seen, unknown_outputs = 0.
+
+    cd runs/logic/mine && TMPDIR=/tmp yosys -p "read_slang rtl/dewtap_ctrl.sv; synth -top dewtap_ctrl; stat"
+
+887 generic cells, 130 flops (39 DFFE_PN0P, 4 DFFE_PN1P, 84 DFF_PN0, 3 DFF_PN1), no latch
+(only the PROC_DLATCH pass name mentions one).
+
+#### Planted fault
+
+    patch -p1 --dry-run < tests/faults/early_late_swapped.patch      # applies, rc 0
+    cd runs/logic/fault && patch -p1 < tests/faults/early_late_swapped.patch && make all
+    cd runs/logic/fault && build/model/logic_bench  # 10 s
+
+cold_start_failures = 26, failures = 83. The fault is caught. The RTL edit moved no line, so
+the patch needed no refresh.
+
+#### Flow (mine)
+
+    cd runs/logic/mine && FLOW_CORES=2 SIGNOFF_DIR=runs/logic/flow_out bash flow/run.sh
+
+9 min 18 s wall (23:54 to 00:04 UTC), 2 cores: setup_slack_slow_ns = 1.4571,
+hold_slack_slow_ns = 0.3287, setup_slack_fast_ns = 2.1362, hold_slack_fast_ns = 0.0824,
+route_violations = 0, area_um2 = 15578, cell_count = 6420. No flow setting was changed.
+
+#### Integration with the model change in progress (snap2)
+
+A copy of the project root taken at 00:34 UTC (both changes in progress), with the plan's identity
+line tables (the `line_*` lines of tests/cases/params/plan.txt) appended to the four corner
+parameter files in the copy only, so that they load:
+
+    cd runs/logic/snap2 && make all && build/model/logic_bench    # 16 s
+
+cold_start_failures = 0, failures = 6, the same six cases and lock cycles as in `mine`. This
+checks that the 7-bit logic builds and runs with the new model source. It says nothing about the
+measured line tables, which did not exist yet.
+
+#### On the regenerated corner parameters (snap3)
+
+the project root at 00:44 UTC: `make all` built (no-op), and `build/model/logic_bench` stopped with
+"params ff_hot_low: cannot run: tests/cases/params/ff_hot_low.txt:48: key line_point 600 vpre:
+missing", because tt, ss_hot and ff_cold had been regenerated with the measured line tables
+(header "generated by build/model/dewtap_bench model ... run 2026-12-24 00:25 UTC" for tt) and
+ff_hot_low not yet. A copy taken then, with the plan's identity line tables appended to
+ff_hot_low.txt only (in the copy):
+
+    cd runs/logic/snap3 && make all && build/model/logic_bench    # 16 s
+
+117 cases, cold_start_failures = 0, failures = 6, the same six cases.
+
+    cd runs/logic/snap3 && build/model/model_figures tests/cases/params/{tt,ss_hot,ff_cold}.txt
+
+lock_cycles = 2328 (tt), 2336 (ss_hot), 2328 (ff_cold), all_locked = 1, worst 300 MHz 40 %.
+
+    ../probe/trim_codes_snap3     # probe/trim_codes.cpp built against snap3; log probe/trim_codes_snap3.log
+
+Final codes 92 to 95 at 40 %, 67 to 70 at 50 %, 41 to 45 at 60 % input; tap duty after lock
+49.56 to 49.93 %; highest code reached 112.
+
+#### In the project root, all four corner files regenerated (00:51 UTC)
+
+    make all                         # nothing to rebuild in model/, build of 23:52
+    build/model/logic_bench          # 15 s
+
+117 cases, cold_start_failures = 0, failures = 6: tt, ss_hot and ff_cold out_of_range at 200 and
+700 MHz, each "locked ... does not end in cal_fail" (200 MHz locks at cycle 2329, 2337, 2321).
+
+    build/model/model_figures tests/cases/params/{tt,ss_hot,ff_cold,ff_hot_low}.txt
+
+lock_cycles = 2328 (tt), 2336 (ss_hot), 2328 (ff_cold), 2336 (ff_hot_low), all_locked = 1,
+worst case 300 MHz 40 % at each.
+
+    SIGNOFF_DIR=runs/logic/reset_main bash tb/reset.sh
+
+unknown_outputs = 0 (1739 cycles, 16 output bits, 12 states, locked and cal_fail seen).
+
+Planted fault on a copy of this state:
+
+    cd runs/logic/fault_main && patch -p1 < tests/faults/early_late_swapped.patch && make all && build/model/logic_bench
+
+cold_start_failures = 26, failures = 83.
+
+### Model line with the measured duty
+All runs from the project root, ngspice one thread a run, two at a time at most.
+
+#### Baseline, before the change (tt)
+
+    signoff sim signoff/dewtap.toml model --corner tt --out runs/model/base_tt
+
+kt_min 0.0341887, kt_max 0.116362, lock_cycles 2176 (worst 300 MHz 40 %), jitter_rms_ps 1.27382,
+band_600 3, band_300 7, charac_cpu_s 429.37. 5 min 49 s wall.
+
+#### Duty deck tried by hand (tt)
+
+benches/model/duty.sp filled by hand in runs/model/deck_try from base_tt's header, netlist
+and kit cells (band 1 at 600 MHz, band 5 at 300 MHz, vpre 0.747757 V, lock 0.463 and 0.4757 V),
+20 periods a case, step T/80:
+
+    PDK=ihp-sg13g2 ngspice -b -r duty600_batch.raw duty600.sp   (and duty300.sp)
+
+duty600 took 141 CPU s. Duty at every node held to 0.1 % from the fourth period on, and the
+rising-edge delay to 0.2 ps, so the bench was cut to 12 periods (last 8 read) and step T/50.
+At 600 MHz lock: 49.3 % in gave tap 49.1, spine 47.0, fb 45.2 %; 43.3 % in gave fb 35.4 %.
+
+#### Duty transfer in the bench, no corrector keys yet
+
+    signoff sim signoff/dewtap.toml model --corner tt --out runs/model/tt
+    signoff sim signoff/dewtap.toml model --corner ss_hot --out runs/model/ss_hot
+
+| figure | tt | ss_hot |
+|---|---|---|
+| kt_min | 0.034186 | 0.0231089 |
+| kt_max | 0.116362 | 0.0760983 |
+| lock_cycles (worst case) | 2328 (300 MHz 40 %) | 2336 (300 MHz 40 %) |
+| jitter_rms_ps | 1.27375 | 1.79115 |
+| 600 MHz lock, 44 % source: spine, fb | 40.02, 34.70 % | 40.16, 37.67 % |
+| 600 MHz lock, 50 % source: spine, fb | 46.71, 44.80 % | 46.86, 46.61 % |
+| 600 MHz lock, 56 % source: spine, fb, fb shift | 54.07, 55.24 %, -31.4 ps | 53.56, 55.00 %, -16.7 ps |
+| 300 MHz lock, 50 % source: fb | 43.87 % | 45.43 % |
+| charac_cpu_s | 599.1 (170 s more than base_tt) | 581.9 |
+
+Wall 7 min 7 s and 5 min 57 s.
+
+#### Logic bench trial on the new tt file (others with tt's duty block appended, trial only)
+
+    cd runs/model/lb_trial && the project root/build/model/logic_bench
+
+failures 7 (the six out-of-range cases and ss_hot_step_onto_pinning_band_690_mhz, 41.0 clk
+cycles against 40), cold_start_failures 0.
+
+#### Corrector decks tried by hand (tt)
+
+In runs/model/corr_try, on the cells as they stood at 00:11 UTC:
+
+- dutydet.sp: AC at 2 MHz gave poles of 66.4 and 22.7 ns (R1 C1 alone is 20 ns: the rppd
+  bodies and the comparator's gates load the filter). After 400 ns the detector still moved
+  0.1 % between windows, so the run was made 1200 ns (57 CPU s).
+- sacmp.sp: offset -0.0195 mV at 0.6 V common mode, ten halvings.
+- dca.sp (parked in runs/model/dca_parked, not in the bench): the kit cells of the dca
+  had to be added to kit.spice. Gate duty still drifted 0.1 % a period after 10 periods, and
+  code 64 moved the duty from 50.2 % to 57.5 % (vpre) and 54.8 % (lock), so the cell was not
+  taken as finished.
+
+#### Corrector keys in the bench, every corner
+
+scratch.toml is signoff/dewtap.toml with "dutydet" and "sacmp" added to [library] cells
+(signoff/dewtap.toml itself stops with "dutydet is not in library.cells").
+
+    signoff sim runs/model/scratch.toml model --corner tt --out runs/model/tt2
+    signoff sim runs/model/scratch.toml model --corner ss_hot --out runs/model/ss_hot2
+    signoff sim runs/model/scratch.toml model --corner ff_cold --out runs/model/ff_cold2   (stopped, see FAILURES.md)
+    signoff sim runs/model/scratch.toml model --corner ff_cold --out runs/model/ff_cold3
+    signoff sim runs/model/crossings.toml model --corner ff_hot_low --out runs/model/ff_hot_low
+
+crossings.toml is benches/crossings.toml including scratch.toml. dca_step was the plan's value.
+
+| figure | tt | ss_hot | ff_cold | ff_hot_low |
+|---|---|---|---|---|
+| kt_min | 0.034186 | 0.0231089 | 0.060739 | 0.03435 |
+| kt_max | 0.116362 | 0.0760983 | 0.167983 | 0.101267 |
+| lock_cycles | 2328 | 2336 | 2328 | 2336 |
+| jitter_rms_ps | 1.27375 | 1.79115 | 1.36587 | 1.36866 |
+| duty_tau1_ns, duty_tau2_ns | 41.54, 5.72 | 47.56, 5.47 | 35.13, 5.91 | 32.37, 10.67 |
+| dutydet_error_pct | 0.0291 | 0.0096 | 0.1068 | 0.0463 |
+| sacmp_offset_mv | -0.0195 | 0.0195 | -0.0195 | -0.0195 |
+| duty_offset_pct | -0.0299 | -0.0088 | -0.1076 | -0.0472 |
+| charac_cpu_s | 573.7 | 620.2 | 594.5 | 570.6 |
+
+Every row met. The dutydet cell differed between these runs (its owner was still sizing it:
+C2 3u x 3u at tt, 2u x 2u and a narrower complement pmos later). At ff_hot_low band 1 cannot
+delay T at 600 MHz inside 0.30 V, so its "lock" point sits at 0.30 V.
+
+Logic bench on these four files (copied to tests/cases/params/):
+
+    make all && build/model/logic_bench
+
+failures 6 of 117 (tt, ss_hot and ff_cold out_of_range_200_mhz and _700_mhz, the listed
+misses), cold_start_failures 0. `make -C model test`: 41 passed, 0 failed.
+
+#### dca deck by hand on the redrawn dca (tt, 00:50 UTC)
+
+runs/model/corr_try, 16 periods a case: gate duty at codes 0, 64, 127 was 33.98, 51.24,
+69.09 % at vpre and 22.84, 49.53, 73.38 % at the lock point (clock 50.32 %), so 0.276 % and
+0.398 % of T a code. Code 0 at the lock point still moved 0.02 % a period. 168 CPU s, so the
+bench runs 10 periods a case.
+
+#### dca deck in the bench (taken out again)
+
+    signoff sim runs/model/scratch.toml model --corner tt --out runs/model/tt3       (stopped: dca code 64 had no operating point)
+    signoff sim runs/model/scratch.toml model --corner ss_hot --out runs/model/ss_hot3   (stopped by pid behind it)
+    signoff sim runs/model/scratch.toml model --corner tt --out runs/model/tt4
+    signoff sim runs/model/scratch.toml model --corner ss_hot --out runs/model/ss_hot4   (stopped: dca not settled)
+    signoff sim runs/model/scratch.toml model --corner ff_cold --out runs/model/ff_cold4 (stopped by pid)
+
+tt4 (codes 0 and 127 only, 10 periods): gate duty 32.59 / 68.41 % at vpre and 25.06 / 70.73 %
+at the lock point, clock 50.32 %, so 0.282 % and 0.360 % of T a code; dutydet_error 0.237 %,
+duty_offset -0.238 %; kt_min 0.034186, kt_max 0.116362, lock_cycles 2328, jitter_rms_ps
+1.27375; charac_cpu_s 700.9. See FAILURES.md for ss_hot.
+
+#### Final runs (the parameter files kept)
+
+Bench without the dca deck, on the cells as they stood at 01:16 UTC (dutydet of 00:43 UTC, the
+same in all four runs below):
+
+    runs/model/final_runs.sh
+    = signoff sim runs/model/scratch.toml model --corner C --out runs/model/C_final, C = tt, ss_hot, ff_cold
+    signoff sim runs/model/crossings.toml model --corner ff_hot_low --out runs/model/ff_hot_low   (00:44 UTC, above)
+
+| figure | tt | ss_hot | ff_cold | ff_hot_low |
+|---|---|---|---|---|
+| kt_min (band, MHz) | 0.034186 (3, 580) | 0.0231089 (2, 510) | 0.060739 (4, 560) | 0.03435 (4, 520) |
+| kt_max (band, MHz) | 0.116362 (5, 300) | 0.0760983 (2, 320) | 0.167983 (5, 300) | 0.101267 (5, 330) |
+| lock_cycles (worst 300 MHz 40 %) | 2328 | 2336 | 2328 | 2336 |
+| jitter_rms_ps | 1.27375 | 1.79115 | 1.36587 | 1.36866 |
+| duty_tau1_ns, duty_tau2_ns | 38.63, 5.59 | 44.68, 4.79 | 32.97, 5.70 | 32.37, 10.67 |
+| dutydet_error_pct | 0.2373 | 0.0096 | 0.1068 | 0.0463 |
+| sacmp_offset_mv | -0.0195 | +0.0195 | -0.0195 | -0.0195 |
+| duty_offset_pct | -0.2382 | -0.0088 | -0.1076 | -0.0472 |
+| charac_cpu_s | 634.3 | 633.0 | 572.8 | 570.6 |
+| wall | 5 min 34 s | 5 min 54 s | 5 min 10 s | 5 min 12 s |
+
+Every row met at every corner. params.txt of each copied to tests/cases/params/ (header line
+kept). ff_cold leaves out 40 % at the 600 MHz lock point (fb did not settle).
+
+    make all && build/model/logic_bench
+    failures = 6 (of 117 cases), cold_start_failures = 0
+    make -C model test: 41 passed, 0 failed
+
+#### Check on the project configuration (tt)
+
+signoff/dewtap.toml had meanwhile gained dca, dutydet and sacmp in [library] cells:
+
+    signoff sim signoff/dewtap.toml model --corner tt --out runs/model/tt_project
+
+All four rows met (kt_min 0.034186, kt_max 0.116362, lock_cycles 2328, jitter_rms_ps 1.27375),
+5 min 3 s wall, and params.txt is the same as tt_final's apart from the run line.
+
+### vmon and the operating point under mismatch
+Schematic with the extracted pump and detector (build/layout as found), seed as signoff sets it,
+one thread per run. The mismatch draw follows the order of instances, and vmon now holds more
+instances than before, so a sample id after the change need not be the same draw as before it.
+
+#### Op bench at ss, -40 C, 1.14 V before the change
+
+    signoff sim runs/op/scratch.toml op --corner ss_cold --samples 3 -j 2 --out runs/op/op0_ss_cold
+
+scratch.toml includes benches/crossings.toml and adds a row on op.op_converged with samples = 3.
+20.9 CPU minutes for the four runs.
+
+| run | converged | vmon state right | ladder top (V) |
+|---|---|---|---|
+| nominal | 9 | 9 | 0.8156 |
+| sample 1 | 0 | 0 | |
+| sample 2 | 5 | 5 | 0.8039 |
+| sample 3 | 1 | 1 | 0.8315 |
+
+Every converged case logged dynamic gmin stepping. A failed case fails dynamic gmin, true gmin
+and source stepping, and the ngspice error voids the run, so the row reads "not measured".
+
+#### Standalone vmon decks
+
+Copies of the kit's corner header with mismatch libraries (`.option seed=N`), eight monitors on
+one supply, each with vctrl at 0.6 V through 19 um of rppd and inv_1 loads, plain op with the
+transient fallback off (scripts and decks in runs/op/diag, cell variants in
+runs/op/var):
+
+    N=8 ./sweep.sh CELL CORNER FIRST_SEED LAST_SEED TAG
+
+| cell | corner | seeds | all eight converged |
+|---|---|---|---|
+| committed vmon | ss_cold | 1 to 12 | 0 of 12 |
+| one XNK in place of the stack | ss_cold | 1 to 4 | 0 of 4 |
+| same, ideal resistors in place of rppd | ss_cold | 1 to 3 | 0 of 3 |
+| one XNK, cap_cmim PLUS on the rail | ss_cold | 1 to 4 | 0 of 4 |
+| committed vmon, cap_cmim PLUS on the rail | ss_cold | 1 to 4 | 0 of 4 |
+| one XNK, PLUS on the rail, 40 kohm leg degeneration | ss_cold | 1 to 2 | 0 of 2 |
+| one XNK, PLUS on the rail, ideal 0.5 uA tail bias | ss_cold | 1 to 3 | 3 of 3 |
+| new vmon (tail bias from 1.6 Mohm of rppd) | ss_cold | 1 to 4 | 4 of 4 |
+| new vmon | tt, ss_hot, ff_cold, ss_bcs, ff_wcs, ff_hot_low | 0 to 2 each | 3 of 3 at each |
+
+Seed 0 is the nominal draw. Every converged deck used dynamic gmin stepping, none converged by
+Newton alone. A single committed vmon at ss_cold converged in 6 of 6 seeds (seeds 0 to 5), one of
+them only by source stepping.
+
+#### vmon bench on the new cell
+
+    signoff sim signoff/dewtap.toml vmon --corner tt -j 1 --out runs/op/vmon_tt
+    signoff sim signoff/dewtap.toml vmon --corner ss_hot -j 1 --out runs/op/vmon_ss_hot
+    signoff sim signoff/dewtap.toml vmon --corner ff_cold -j 1 --out runs/op/vmon_ff_cold
+
+| figure | row | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| high_set_v (V) | 0.80 to 0.85 | 0.8166 | 0.8120 | 0.8194 |
+| high_clear_v (V) | >= 0.80 | 0.8078 | 0.8035 | 0.8110 |
+| low_set_v (V) | 0.30 to 0.35 | 0.3393 | 0.3373 | 0.3405 |
+| low_clear_v (V) | <= 0.35 | 0.3467 | 0.3454 | 0.3474 |
+| power_uw | <= 20 | 12.06 | 9.92 | 14.83 |
+| input_leak_pa | <= 100 | 0.414 | 0.226 | 0.737 |
+| flag_mid_pct | <= 10 | 1.1e-5 | 3.1e-5 | 1.2e-5 |
+| extra_edges | 0 | 0 | 0 | 0 |
+| start_us | <= 2 | 0.696 | 0.933 | 0.559 |
+| start_spread_uv | <= 1000 | 7.5 | 15.8 | 57.9 |
+| CPU s | | 26 | 31 | 33 |
+
+Every vmon row is met at the three corners. The committed cell gave 0.8174 / 0.8090 V (tt) and
+0.8135 / 0.8055 V (ss_hot) for high set and clear, so the high clear margin at ss_hot fell from
+5.5 to 3.5 mV.
+
+#### Op bench under mismatch on the new cell
+
+Three mismatch samples and the nominal draw at every sign-off corner and crossing. The row
+op_converged_mismatch (signoff/parts/vmon.toml) carries the samples at tt, ss_hot and ff_cold;
+at the crossings `--corner` puts it there.
+
+    signoff sim benches/crossings.toml op --corner ss_cold --samples 3 -j 1 --out runs/op/op1_ss_cold
+    signoff sim signoff/dewtap.toml op --corner ff_cold --samples 3 -j 1 --out runs/op/op1_ff_cold
+    signoff sim signoff/dewtap.toml op --corner tt,ss_hot --samples 3 -j 1 --out runs/op/op1_tt_ss_hot
+    signoff sim benches/crossings.toml op --corner ss_bcs,ff_wcs,ff_hot_low --samples 3 -j 1 --out runs/op/op1_cross3
+
+Converged cases of 9 (op_converged) and cases with the right vmon state (vmon_state_right),
+nominal / samples 1, 2, 3, with the ladder top of each draw:
+
+| corner | op_converged | vmon_state_right | ladder top (V) | cases found by source stepping |
+|---|---|---|---|---|
+| tt | 9 / 9, 9, 9 | 9 / 9, 6, 6 | 0.814 / 0.815, 0.799, 0.837 | 0 |
+| ss_hot | 9 / 9, 9, 9 | 9 / 9, 6, 6 | 0.810 / 0.812, 0.796, 0.832 | 8 (sample 3) |
+| ff_cold | 9 / 9, 9, 9 | 9 / 9, 9, 6 | 0.817 / 0.817, 0.802, 0.841 | 3 (nominal), 7 (sample 2) |
+| ss_cold | 9 / **4**, 9, **5** | 9 / 4, 6, 2 | 0.812 / 0.813, 0.797, 0.835 | 0 |
+| ff_hot_low | 9 / 9, 9, 9 | 9 / 9, 9, 6 | 0.818 / 0.820, 0.804, 0.841 | 0 |
+| ss_bcs | 9 / 9, 9, 9 | 9 / 9, 6, 6 | 0.811 / 0.813, 0.798, 0.833 | 0 |
+| ff_wcs | 9 / 9, 9, 9 | 9 / 9, 6, 6 | 0.814 / 0.814, 0.798, 0.838 | 5 (nominal), 3 (sample 2) |
+
+No case at any corner converged by Newton alone: every log notes dynamic gmin stepping for every
+case, and the cases not found by it were found by source stepping. At ss_cold samples 1 and 3
+lose 5 and 4 cases, and the ngspice error voids those runs, so the row reads "not measured"
+there. The vmon_state_right misses are threshold shifts of the draw, not a wrong DC state: in
+the draws whose ladder top sits at 0.796 to 0.799 V, vhigh is up at vctrl 0.8 V, and in those
+at 0.832 to 0.841 V, vlow is up at 0.35 V (the three cases at that vctrl in each). Draws at
+0.802 and 0.804 V read right.
+
+CPU time: 13.6 min for the four ss_cold runs (about 200 s a run, longer for the failing
+samples), 8.8 min for ff_cold (130 s a run), 11.7 min for the eight tt and ss_hot runs (90 s a
+run), 18.8 min for the twelve crossing runs (95 s a run). The row's nine sample runs in CI add
+15 to 20 CPU minutes. Before the change the four ss_cold runs took 20.9 min.
+
+#### What blocks ss_cold samples 1 and 3
+
+Copies of the failing decks with one case each and nodesets taken from a converged case of the
+same sample (band 0, vctrl 0.35 V), run by ngspice directly (decks in runs/op/diag):
+
+| nodeset on | sample 1, band 0, 0.6 V | sample 3, band 0, 0.8 V |
+|---|---|---|
+| none | fails | fails |
+| every node but vmon's | converges (gmin stepping) | converges (gmin stepping) |
+| vmon only | stopped before it finished | fails |
+| rx input stage and tail bias (12 nodes) | converges by Newton alone | fails |
+| rx latch and squaring (lt, ltb, ls, lr, ia, ib, outb) | fails | not run |
+| line, bias, cp and pfd | not run | converges by Newton alone |
+| bias only (24 nodes) | fails | converges (gmin stepping) |
+| line only | not run | converges (gmin stepping) |
+
+So after the vmon change the remaining losses at ss_cold sit in other self-biased blocks: the
+receiver's input stage in sample 1 and the bias in sample 3. The receiver's set/reset latch is not
+what blocks them, so rx was not changed.
+
+The tail bias current of the new cell, from a standalone copy with a meter in series with XRT1
+(nominal draw): 0.604 uA at tt, 0.517 at ss_hot, 0.715 at ff_cold, 0.521 at ss_cold, 0.614 at
+ff_hot_low, 0.624 at ss_bcs and 0.590 at ff_wcs.
+
