@@ -37,7 +37,7 @@ meter: $(METERED:%=build/metered/%.spice)
 
 # figures document from the logs of one signoff run, e.g.
 # make figures RUN=/tmp/clone/build/signoff/dewtap/spec LABEL="the CI run of commit abc1234"
-PARTS := line pump detect clocking model logic vmon startup
+PARTS := line pump detect clocking model logic vmon startup dca dutydet sacmp corrector
 figures: build/scripts/figures
 	build/scripts/figures '$(RUN)' '$(LABEL)' signoff/dewtap.limits.toml \
 	  $(PARTS:%=signoff/parts/%.toml) > doc/figures.md.new

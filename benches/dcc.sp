@@ -309,7 +309,7 @@ while icase < 4
     alterparam icn=$&mn_pred
     alterparam tfire=1u
     reset
-    let const.tstop = 5.6*period
+    let const.tstop = 6.5*period
     tran $&tstep $&tstop
     let const.runs = runs + 1
     let const.t_first = 2.5*period
@@ -430,7 +430,7 @@ let code40_600 = final_code[0]
 let code60_600 = final_code[1]
 let code40_300 = final_code[2]
 let code60_300 = final_code[3]
-print duty_min_pct duty_max_pct ic_error_max_mv duty_drift_pct vlock_600 vlock_300 runs
+print duty_min_pct duty_max_pct duty_drift_pct vlock_600 vlock_300 runs
 print duty40_600_pct duty60_600_pct duty40_300_pct duty60_300_pct
 print code40_600 code60_600 code40_300 code60_300
 .endc

@@ -246,8 +246,10 @@ int main(int argc, char** argv) {
 
   // POWER TABLE
   std::cout << "\n## Power by block\n\n"
-               "Loop deck locked at 600 MHz, logic excluded, in mW. Each block draws from its "
-               "own branch of vdd through an ammeter (schematic, pump and detector extracted).\n\n"
+               "Loop deck locked at 600 MHz, logic excluded, in mW. The deck runs the metered copy "
+               "of the analog top that scripts/meter.cpp writes, where each block draws from its "
+               "own branch of vdd through a 0 V source (schematic, pump and detector "
+               "extracted).\n\n"
                "| block | tt | ss_hot | ff_cold |\n|---|---|---|---|\n";
   std::map<string, std::map<string, double>> power;
   vector<string> blocks;
