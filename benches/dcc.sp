@@ -166,6 +166,9 @@ let duty_max_pct = 0
 let ic_error_max_mv = 0
 let vlock_600 = 0
 let vlock_300 = 0
+let t_lat = 0
+let t_lat_600 = 0
+let t_lat_300 = 0
 let runs = 0
 let vh = 0
 let fref = 0
@@ -234,6 +237,7 @@ while icase < 4
   * The first rising edge through an empty line gives stage 1's delay at each vctrl, and
   * vctrl for a quarter period is interpolated. Five points span the window.
   if fref <> fref_last
+    let const.t_lat = 0
     let const.point = 0
     while point < 5
       let const.v_point = vtry[point]
@@ -241,13 +245,16 @@ while icase < 4
       alterparam duty_in=0.5
       alterparam code=64
       reset
-      let const.tstop = 2*period + 2e-9
+      let const.tstop = 3*period + 4e-9
       tran $&tstep $&tstop
       let const.runs = runs + 1
       let const.vh = 0.5*v(vdd)[0]
       meas tran tref0 when v(ref)=$&vh rise=1
       meas tran tfb0 when v(tap)=$&vh rise=1
       let const.dtry[point] = 4*(tfb0 - tref0)
+      if tref0 > t_lat
+        let const.t_lat = tref0
+      end
       destroy
       let const.point = point + 1
     end
@@ -267,8 +274,10 @@ while icase < 4
     end
     if fref > 450
       let const.vlock_600 = vlock
+      let const.t_lat_600 = t_lat
     else
       let const.vlock_300 = vlock
+      let const.t_lat_300 = t_lat
     end
     let const.fref_last = fref
   end
@@ -278,12 +287,12 @@ while icase < 4
 
   * SEARCH
   * Seven binary steps from mid code, as the logic's pre-trim takes them. Each step is two runs
-  * of the same sample. The first runs the chain at the code: the first edge reaches the spine
-  * within two cycles (receiver, corrector, gate, two stages and the tap buffer), so the
-  * spine's duty and the means of the spine and its complement are read over three cycles from
-  * 2.5 on, and duty_drift_pct, the largest change of the duty between the first and the third
-  * of them, shows that the spine repeats. The means are what the detector's two poles settle
-  * to. The second run starts the detector at those means and fires the comparator 20 ps in,
+  * of the same sample. The first runs the chain at the code. The spine's duty and the means
+  * of the spine and its complement are read over three cycles that start one and a half
+  * periods after the latest first ref edge of the lock search (the receiver and the corrector
+  * delay the first edge by up to 6.4 ns at ss_hot), and duty_drift_pct, the largest change of
+  * the duty between the first and the third of them, shows that the spine repeats. The means
+  * are what the detector's two poles settle to. The second run starts the detector at those means and fires the comparator 20 ps in,
   * before the first edge reaches the spine, so the decision sees the settled detector, the
   * comparator's offset and its kickback; duty_high is read 3.5 ns later, ahead of the 6.7 ns
   * at which the logic's flop samples it at 75 MHz.
@@ -309,11 +318,11 @@ while icase < 4
     alterparam icn=$&mn_pred
     alterparam tfire=1u
     reset
-    let const.tstop = 6.5*period
+    let const.t_first = t_lat + 1.5*period
+    let const.t_last = t_first + 3*period
+    let const.tstop = t_last + period
     tran $&tstep $&tstop
     let const.runs = runs + 1
-    let const.t_first = 2.5*period
-    let const.t_last = 5.5*period
     meas tran mp avg v(spine) from=$&t_first to=$&t_last
     meas tran mn avg v(xdd.inb) from=$&t_first to=$&t_last
     meas tran smax max v(spine) from=$&t_first to=$&t_last
@@ -430,7 +439,7 @@ let code40_600 = final_code[0]
 let code60_600 = final_code[1]
 let code40_300 = final_code[2]
 let code60_300 = final_code[3]
-print duty_min_pct duty_max_pct duty_drift_pct vlock_600 vlock_300 runs
+print duty_min_pct duty_max_pct duty_drift_pct vlock_600 vlock_300 t_lat_600 t_lat_300 runs
 print duty40_600_pct duty60_600_pct duty40_300_pct duty60_300_pct
 print code40_600 code60_600 code40_300 code60_300
 .endc

@@ -470,8 +470,9 @@ outside CI unless the CI run is named.
        take that out with the 40 to 60 % input.
      - medium
      - The dca's range at vpre covers 40 to 60 % input plus 6 points with a code of margin.
-     - Rows dca_range_low and dca_range_high at vpre; dcc cases at 40 and 60 % with three
-       mismatch samples at ss_hot (rows duty_min_mismatch_ss_hot and duty_max_mismatch_ss_hot).
+     - Rows dca_range_low and dca_range_high at vpre; the dcc bench's receiver under mismatch
+       in the locked rows duty_min_mismatch and duty_max_mismatch (ten samples at tt). The dcc
+       cases with mismatch samples at ss_hot are not run (signoff/pending dcc_mismatch_ss_hot).
    * - Q6
      - At ss, -40 C, 1.14 V two of three loop samples had no operating point, at vmon's pnp.
      - high

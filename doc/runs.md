@@ -1777,3 +1777,16 @@ The tail bias current of the new cell, from a standalone copy with a meter in se
 (nominal draw): 0.604 uA at tt, 0.517 at ss_hot, 0.715 at ff_cold, 0.521 at ss_cold, 0.614 at
 ff_hot_low, 0.624 at ss_bcs and 0.590 at ff_wcs.
 
+
+### Analog top with the corrector
+
+Design runs from the project root on the working tree of the corrector's commit, one thread a
+run, at tt.
+
+| run | command | figures |
+|---|---|---|
+| loop, 600 MHz, first integration | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1` in a copy of the tree with an earlier dca (before its code flops were gated) | locked 1, spe_ps 47.585, power_mw 2.4289, lock_cycles 149, power_dca_mw 0.1256, power_dutydet_mw 0.0098, power_sacmp_mw 0.0127 (both comparators), power_sum_diff_pct -1.5e-05; 12 min 25 s |
+| op | `signoff sim signoff/dewtap.toml op --corner tt --samples 0 -j 1` | op_converged 9, vmon_state_right 9, with the final dca and no nodeset; 1 min 51 s |
+| agree | `signoff sim signoff/dewtap.toml agree --corner tt --samples 0 -j 1` | step_error_pct 6.66 (model_agreement met), band 3, loop_cpu_s 540; 14 min 20 s wall, 19 CPU minutes. The first try failed with "unknown subckt dca", because the agree bench's cell list lacked the dca |
+| dcc, first form | same with `dcc` | the comparator fired 3.5 periods into the chain run read low at +26 mV: a copy that printed avgp and avgn showed them crossing within the first 5.8 ns, because the spine is still low for the two cycles before the first edge arrives and pulls the detector off the levels it was started at. Fix: a separate decision run that fires 20 ps in |
+| dcc, two runs a step | same with `dcc` | 600 MHz: 49.47 % from 40 % (code 115) and 49.12 % from 60 % (code 26), lock point 0.455 V. The 300 MHz cases read 16.5 % because the third read cycle's fall lay past the run's end (the means gave about 50 %); the chain run was lengthened to 6.5 periods. 10 min 48 s, 68 runs |
