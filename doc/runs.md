@@ -1790,3 +1790,4 @@ run, at tt.
 | agree | `signoff sim signoff/dewtap.toml agree --corner tt --samples 0 -j 1` | step_error_pct 6.66 (model_agreement met), band 3, loop_cpu_s 540; 14 min 20 s wall, 19 CPU minutes. The first try failed with "unknown subckt dca", because the agree bench's cell list lacked the dca |
 | dcc, first form | same with `dcc` | the comparator fired 3.5 periods into the chain run read low at +26 mV: a copy that printed avgp and avgn showed them crossing within the first 5.8 ns, because the spine is still low for the two cycles before the first edge arrives and pulls the detector off the levels it was started at. Fix: a separate decision run that fires 20 ps in |
 | dcc, two runs a step | same with `dcc` | 600 MHz: 49.47 % from 40 % (code 115) and 49.12 % from 60 % (code 26), lock point 0.455 V. The 300 MHz cases read 16.5 % because the third read cycle's fall lay past the run's end (the means gave about 50 %); the chain run was lengthened to 6.5 periods. 10 min 48 s, 68 runs |
+| dcc, final form, three corners | `signoff sim signoff/dewtap.toml dcc --corner C --samples 0 -j 1` for tt, ss_hot and ff_cold | duty_min_pct / duty_max_pct 49.76 / 50.27 at tt, 48.14 / 49.95 at ss_hot, 49.27 / 50.63 at ff_cold; final codes (40 and 60 % at 600, then at 300 MHz) 117, 28, 102, 46 at tt, 127, 29, 104, 36 at ss_hot, 120, 31, 107, 45 at ff_cold; duty_drift_pct 0.71, 2.27 and 1.65; first ref edge of the lock search at up to 2.5, 6.4 and 3.7 ns at 600 MHz; 11 min 44 s, 13 min 30 s and 13 min 45 s, three runs at once. An earlier form that read from 2.5 periods found no lock point at ss_hot, where the first ref edge comes at 6.4 ns |
