@@ -251,6 +251,16 @@ Figures under dca are from design runs of the dca bench or its development copie
   the disarmed state with a nodeset, and the dca bench also carries a 1 Tohm shunt, without
   which it found none at ss_hot; no dca node without a DC path was found. The analog top finds
   its nine operating points without either (op bench). Listed as dca_op_state.
+- **Second pass on the misses, not adopted.** Weak pull-ups on the arming latches' inverted
+  nodes, a 10 kohm source resistor under the bias copy's input device (0.5 um wide), a narrower
+  band-2 leg, larger bias filters and wider bit-6 units (dca bench, design runs outside CI):
+  range at vpre -17.94 % at tt and -16.17 % at ff_cold, rising-edge spread 6.75 ps at ff_cold,
+  step at 300 MHz 0.271 % at tt (from 0.302), power 0.1235 mW at tt (from 0.119), and the ss_hot
+  run voided by one case's failed operating point. It came out worse, so the first design stays.
+  The arming pull-ups alone let the operating points that failed without a nodeset converge at
+  the three corners, and the output latch still starts set whatever its nodeset says, so the
+  pull-ups are the next DC fix; the range needs a source resistor sized with the 300 MHz step and
+  the power row in view.
 - **Left open after these attempts** (dca bench, design runs tt9, ss9, ff9 in Runs outside CI):
   range at vpre -16.27 % at tt and -12.9 and +15.7 % at ff_cold against 16.5, rising-edge
   spread 7.25 ps at ff_cold against 5, and step 0.237 % at 300 MHz at ss_hot against 0.3. At
