@@ -153,6 +153,7 @@ XWdh duty_high 0 cparasitic c=2f
 set num_threads=1
 
 * STATE
+* A run whose operating point or transient fails leaves an empty plot, and the deck stops.
 * Every run's plot is destroyed after it is read, so the state lives in the constants plot:
 * these vectors are made there before the first run, and every later assignment names it.
 let case_mhz = vector(4)
@@ -170,6 +171,7 @@ let t_lat = 0
 let t_lat_600 = 0
 let t_lat_300 = 0
 let runs = 0
+let npoints = 0
 let vh = 0
 let fref = 0
 let fref_last = 0
@@ -247,6 +249,12 @@ while icase < 4
       reset
       let const.tstop = 3*period + 4e-9
       tran $&tstep $&tstop
+      let const.npoints = 0
+      let const.npoints = length(time)
+      if npoints < 10
+        echo "dcc: a run's operating point or transient failed"
+        quit 1
+      end
       let const.runs = runs + 1
       let const.vh = 0.5*v(vdd)[0]
       meas tran tref0 when v(ref)=$&vh rise=1
@@ -322,6 +330,12 @@ while icase < 4
     let const.t_last = t_first + 3*period
     let const.tstop = t_last + period
     tran $&tstep $&tstop
+    let const.npoints = 0
+    let const.npoints = length(time)
+    if npoints < 10
+      echo "dcc: a run's operating point or transient failed"
+      quit 1
+    end
     let const.runs = runs + 1
     meas tran mp avg v(spine) from=$&t_first to=$&t_last
     meas tran mn avg v(xdd.inb) from=$&t_first to=$&t_last
@@ -380,6 +394,12 @@ while icase < 4
       alterparam tfire=20p
       reset
       tran $&tstep 3.6n
+      let const.npoints = 0
+      let const.npoints = length(time)
+      if npoints < 10
+        echo "dcc: a run's operating point or transient failed"
+        quit 1
+      end
       let const.runs = runs + 1
       meas tran dh find v(duty_high) at=3.5n
       let const.decided_high = 0

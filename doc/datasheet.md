@@ -1,11 +1,13 @@
 # Dewtap datasheet
 
 Dewtap delays a 300 to 600 MHz clock by exactly a quarter period. A receiver squares the
-differential input, a clock-gating cell passes it into a five-stage current-starved line, and a
-tri-state detector compares the edge out of stage 4 with the next edge out of stage 0. A
+differential input, a duty-adjust stage trims its duty, a clock-gating cell passes it into a
+five-stage current-starved line, and a tri-state detector compares the edge out of stage 4 with the next edge out of stage 0. A
 current-steering pump moves the control voltage on a 1 pF cap_cmim until stages 1 to 4 delay
 one period, so the output of stage 1 is the 90-degree tap. A tapered buffer drives that tap
-onto a 300 fF spine.
+onto a 300 fF spine. A two-pole RC detector on the spine and a StrongARM comparator tell the
+logic whether the spine's duty is above 50 %, and the logic sets the 7-bit trim by a binary
+search, first at vpre on the kept band and then in lock.
 
 A figure that names no other run comes from the CI run named in Figures of the CI run, which
 lists every row of the specification and of the project's own configuration at each corner,
