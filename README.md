@@ -53,124 +53,77 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of the commit
-"Logic: range check removed, because it refused 300 MHz at ff 105 C 1.14 V; cold starts on the
-ff_hot_low parameters; crossings of the loop, model and pump recorded". The note Figures of the
-CI run, generated from that run's logs by `make figures`, gives every row of the specification
-and of the project's own configuration at each corner.
+All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 09ffd45
+("Failure note: the dca's second pass, not adopted"). The note Figures of the CI run,
+generated from that run's logs by `make figures`, gives every row of the specification and of
+the project's own configuration at each corner, and the power by block.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | line_delay_min (ns) | schematic | at most 1.58 | 0.964 | 1.22 | 0.788 | met |
 | line_delay_max (ns) | schematic | at least 3.50 | 6.2 | 6.67 | 5.73 | met |
 | band_overlap (%) | schematic | at least 10 | 67.8 | 53.5 | 74.9 | met |
-| quad_error (% of T) | schematic | at most 4 | 0.216 | 0.144 | 0.356 | met |
-| quad_error_mismatch (% of T) | schematic | at most 4 | at most 0.846, 20 samples | | | met |
+| quad_error (% of T) | schematic | at most 4 | 0.217 | 0.144 | 0.356 | met |
+| quad_error_mismatch (% of T) | schematic | at most 4 | 0.061 to 0.846, 20 samples | | | met |
+| duty_min (%) | schematic | at least 47.5 | 49.76 | 48.14 | 49.27 | met |
+| duty_max (%) | schematic | at most 52.5 | 50.27 | 49.95 | 50.63 | met |
+| duty_min_mismatch, duty_max_mismatch (%) | schematic | 47.5 to 52.5 | 0 to 100 over the measured samples | | | missed, in signoff/pending |
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 47.5 | 39.5 | 47.4 | met |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 11.0 to 53.1, all five samples lock | | met |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 47.5 | 39.5 | 47.4 | stretch, missed, in signoff/pending |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.282 | | | met |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 53.9 | 41.5 | 57.5 | met |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 15.9 to 64.9, five samples, all lock | | missed, in signoff/pending |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 53.9 | 41.5 | 57.5 | stretch, missed |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.432 | | | met |
 | kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
 | kt_max | model | at most 0.2 | 0.116 | 0.0761 | 0.168 | met |
-| lock_time (reference cycles) | model | at most 4000 | 2176 | 2184 | 2176 | met |
+| lock_time (reference cycles) | model | at most 4000 | 2328 | 2336 | 2328 | met |
 | random_jitter (ps rms) | model, estimate | at most 5 | 1.27 | 1.79 | 1.37 | met |
-| model_agreement (%) | model and extracted | at most 20 | 2.06 | 8.86 | 12.5 | met |
-| logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | open, in signoff/pending |
-| logic_reset (unknown outputs) | RTL in Icarus | 0 | 0 | | | met |
-| flow setup slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 1.45 and 2.13 | | | met |
-| flow hold slack, slow and fast (ns) | routed logic, kit Liberty | at least 0 | 0.334 and 0.0843 | | | met |
-| flow_route (violations) | routed logic | 0 | 0 | | | met |
-| duty rows | | | | | | not built, in signoff/pending |
+| model_agreement (%) | model and extracted | at most 20 | 6.66 | 9.02 | @AGFF@ | @AGST@ |
+| logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
-The drawn blocks pass their own configurations: `signoff run signoff/pfd.toml` (drc, lvs,
-pex, pfd_gain_extracted 101.5 to 102.2 %) and `signoff run signoff/cp.toml` (drc, lvs, pex,
-cp_mismatch_extracted 2.27 % at ss_hot, and the planted missing contact caught by lvs). The
-pfd is 2,321 um2 with 216 fF of wiring and the cp 4,402 um2 as drawn (design runs of the same
-scripts, Runs outside CI).
+The corrector trims the spine to 50 % within the duty rows at every corner on the nominal draw
+(dcc bench: the receiver, the dca, the line up to the tap, the tap buffer on its spine, and the
+duty detector and comparator deciding each of seven binary steps at the lock point). Under
+mismatch at tt the duty rows miss: some samples' runs found no operating point, and some
+trims ended far from 50 % (signoff/pending duty_min_mismatch, duty_max_mismatch). The dca's
+arming and output latches have no DC state of their own, which is the suspected cause and the
+next piece of work. The dca's own rows miss their range at vpre at tt and ff_cold, its step at
+300 MHz at ss_hot, and its rising-edge spread and one carry at ff_cold (signoff/pending, with
+two design passes in Design failures, Duty corrector).
 
-The detector was redrawn so that its balance follows the rising edges alone: a clocked keeper
-holds each stored node through the low phase, and the two halves are exact mirror images with
-every track named by hand. Its balance moves by 5.1 ps at most over fb duty 30 to 70 % and
-250 ps edges (extracted, ss_hot), where the first drawing moved by about 20 ps for 50 to 60 %,
-and its shortest pulse is 356 ps at ss_hot against 590. The loop's static phase error fell from
-62 to 74 ps to 36.7 to 48.7 ps in the CI run on that detector. What remains is mostly the
-pump's net charge at zero error, which the model bench measures on the loop's own edges (-35,
--52 and -19 ps at tt, ss_hot and ff_cold, CI run on that detector), while the detector's own
-balance is 1 to 2 ps.
+Loop power with the corrector in is 2.432 mW at tt, under the 2.5 mW row but over the plan's
+2.30, because the detector (0.47 mW against about 0.2 planned) and the receiver were not cut
+(signoff/pending pfd_power). The dca draws 0.124 mW, the duty detector 0.0098 mW and the two
+comparators 0.0136 mW together at tt (loop bench, power by block in Figures of the CI run).
 
-On that detector one mismatch sample at ss_hot never settled: its receiver handed the line a
-56.5 % clock, the line widened it to fb 65 to 82 %, and the error sawed over 130 ps (design
-review P2). The receiver now sets its output from two matched rising edges, and the line's
-band-0 capacitor is switched at its vss side, so fb stays within 36.6 to 58.7 % for 44 to 56 %
-in under mismatch (schematic, CI run). Every one of CI's five loop samples locks, at 11.0 to 53.1 ps, and so
-do the ten samples of two more seeds outside CI, at 10.4 to 71.3 ps (extracted pump and
-detector); sample 20002 of the second seed is over 60 ps (Runs outside CI, Loop under mismatch, seeds 1 and 2, on the present
-cells; signoff/pending l5_pump_mismatch). The rising edge still moves by 17 to 31 ps with input
-duty against the 10 ps row, and 44 % in leaves 31.6 % at ff_cold; both stand in
-signoff/pending. vmon's reference has one DC state, and the op bench finds the analog top's
-operating point with ngspice's transient fallback off on bands 0, 3 and 6 at vctrl 0.35, 0.6
-and 0.8 V, 9 of 9 at every corner (CI run) and at ss, -40 C, 1.14 V (Runs outside CI), by
-dynamic gmin stepping (extracted pump and detector). The loop, agree and model benches feed the clock through 50 ohm of rppd,
-as the rx and op benches do.
+The static phase error is unchanged by the corrector within a few ps and still rests on the
+pump's net charge at zero error (signoff/pending pump_offset); that is the next piece of work
+after the corrector. The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and
+band 5 at 300 MHz, with a phase error, and is released by preset and pump_en, with the trim at
+mid code. It counts as locked when the last 40 cycles lie within 100 ps, the mean of the last
+20 is within 3 ps of the 20 before, and vctrl is inside 0.35 to 0.80 V. The deck stops with an
+error when its operating point fails. doc/plots/lock.png comes from a `make plots` run of the
+same deck before the pump and detector were drawn (schematic), and was not remade.
 
-At the four crossings of the specification's ranges the loop locks at 600 and 300 MHz on a
-band that can lock there, at 22.5 to 66.6 ps (extracted pump and detector, runs outside CI);
-66.6 ps at ss, 105 C with bcs passives and
-300 MHz is over 60 (signoff/pending crossing_loop_spe). The model there gives KT 0.0254 to
-0.125 (model from the model bench at each crossing). It first refused 300 MHz at ff, 105 C, 1.14 V, through the logic's range check on band
-4, which was then removed (Crossings, Loop, model and pump on the present cells).
-
-Loop power by block at 600 MHz, locked, logic excluded (mW, extracted pump and detector, the
-loop bench of the same CI run; the blocks sum to the total within 0.0001 %):
-
-| block | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| pfd | 0.474 | 0.420 | 0.531 |
-| tapbuf with the 300 fF spine | 0.400 | 0.381 | 0.418 |
-| rx | 0.365 | 0.299 | 0.447 |
-| stages 0 to 5 | 0.317 | 0.285 | 0.360 |
-| vcbias | 0.223 | 0.260 | 0.220 |
-| phsamp | 0.112 | 0.097 | 0.136 |
-| harmdet | 0.083 | 0.072 | 0.097 |
-| cp | 0.073 | 0.077 | 0.077 |
-| bias | 0.043 | 0.040 | 0.047 |
-| clkmon, div8, monitor buffer | 0.095 | 0.079 | 0.115 |
-| gatesync, icg | 0.057 | 0.050 | 0.066 |
-| line input dummies | 0.027 | 0.022 | 0.041 |
-| vmon | 0.012 | 0.010 | 0.015 |
-| total | 2.282 | 2.091 | 2.570 |
-
-The 2.282 mW at tt leaves 0.22 mW for the corrector under 2.5 mW, against the plan's 2.10 mW
-before it. The receiver draws 0.107 mW more than the one before it, and the detector is over
-its share (signoff/pending pfd_power and rx_duty_seed1).
-
-The CI run took 48 minutes on 8 cores: 11 s for cp, 2772 s for the analog top (of
-which 548 s of planted faults) and 41 s for pfd.
-
-The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
-with a phase error, and is released by preset and pump_en. It counts as locked when the last
-40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl
-is inside 0.35 to 0.80 V. At tt and 600 MHz that took 159 reference cycles in the CI run.
-doc/plots/lock.png comes from a `make plots` run of the same deck before the pump and detector
-were drawn (139 cycles, schematic), and was not remade. The static phase error is the mean of
-the last 20 cycles.
-
-The model's lock time covers the whole start-up from reset release (bias, band search, duty
-pre-trim, lock and final trim) through the Verilated logic, worst over 300, 450 and 600 MHz and
-40, 50 and 60 % input. Its random jitter is an estimate from .noise and impulse sensitivities
-of the blocks, carried through the loop's transfers (Block characterisation for the loop
-model), not from a noisy transient; vcbias's voltage noise, on its own flat path after the
-control node, is the largest share. The dca and the duty detector are not built, so the model
-carries the plan's values for them, and no transistor duty figure exists yet.
+The model's line carries the transistor line's measured duty transfer and rising-edge shift at
+vpre and at the lock point, at 600 and 300 MHz, and its duty detector the measured poles and
+mean-voltage error, so the logic bench's cold starts decide every trim step on the distorted
+line. The dca's step per code is still the plan's 0.4 % of T in the model (signoff/pending
+model_plan_keys). The model's lock time covers the whole start-up from reset release, worst
+over 300, 450 and 600 MHz and 40, 50 and 60 % input, with the 7-bit trim's seven pre-trim
+steps. Its random jitter is an estimate from .noise and impulse sensitivities of the blocks,
+carried through the loop's transfers, not from a noisy transient.
 
 The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
 corner, because nothing on the die separates them from 300 and 600 MHz over the corners and
-crossings (design review N2). A vmon flag drops locked after 4 clk_ctl cycles, which brings the
-steps onto band 7 at ff_cold within 8 cycles. The crossings are in the note Crossings.
+crossings (design review N2), and three recorded attempts and an analysis show the row out of
+reach. The crossings are in the note Crossings; they were not rerun on the corrector.
+
+The CI run took @CITIME@ on 8 cores: @TCP@ s for cp, @TDEW@ s for the analog top and @TPFD@ s
+for pfd. It is longer than before because the dcc bench takes 12 to 14 CPU minutes a run and
+runs thirteen times (signoff/pending dcc_cpu).
 
 ## Set-up and use
 
@@ -183,8 +136,10 @@ top, cp and pfd), followed by the list of open items.
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-The main job took about 10 minutes on a fresh clone with nothing else running (Runs
-outside CI, Main job on a fresh clone, after the range check was removed). It
+The main job took about 10 minutes on a fresh clone with nothing else running, before the
+corrector was added (Runs outside CI, Main job on a fresh clone, after the range check was
+removed); a loop run at tt with the corrector in took about 12 minutes (Runs outside CI,
+Analog top with the corrector). The main job was not rerun on a fresh clone after that. It
 prints the loop's figures, locked, spe_ps, power_mw, power by block and lock_cycles among them,
 and exits non-zero when the run misses a row at that corner.
 
