@@ -72,12 +72,17 @@ The rows themselves, with their figures at each corner and their sources, are in
 the CI run. These further figures come from the same run (loop deck, schematic with the pump
 and detector extracted, unless marked model).
 
-- Loop power at 600 MHz is 2.282, 2.091 and 2.570 mW at tt, ss_hot and ff_cold, and 1.630,
-  1.511 and 1.828 mW at 300 MHz. The power row is judged at tt.
-- The loop takes 159, 149 and 109 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold) and
-  89, 109 and 79 at 300 MHz, from vctrl preset to vpre. The static phase error at 300 MHz, which
-  no row holds, is 53.3, 38.5 and 48.5 ps.
-- Every one of the five mismatch samples at ss_hot locks, at 11.0 to 53.1 ps.
+- Loop power at 600 MHz with the corrector in is 2.432, 2.223 and 2.746 mW at tt, ss_hot and
+  ff_cold. The dca draws 0.124, 0.111 and 0.140 mW of it, the duty detector about 0.01 mW and
+  the two comparators 0.012 to 0.016 mW. The power row is judged at tt.
+- The loop takes 139, 149 and 99 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
+  from vctrl preset to vpre with the trim at mid code. The static phase error at 300 MHz, which
+  no row holds, is 52.4, 38.5 and 49.1 ps.
+- Every one of the five mismatch samples at ss_hot locks, at 15.9 to 64.9 ps; sample 1 is over
+  60 ps (signoff/pending static_phase_error_mismatch).
+- Duty after the trim is 49.76 to 50.27 % at tt, 48.14 to 49.95 % at ss_hot and 49.27 to
+  50.63 % at ff_cold for 40 and 60 % input at 300 and 600 MHz (dcc bench, nominal draw); under
+  mismatch it misses (signoff/pending).
 - KT from the model lies between 0.0231 (ss_hot) and 0.168 (ff_cold) over every band and lock
   point from 300 to 600 MHz and the three corners (model).
 - The model's added random jitter at the tap at 600 MHz is 1.27, 1.79 and 1.37 ps rms at tt,
@@ -120,7 +125,8 @@ bench, about 7 to 12 CPU minutes a run, and the agree bench about 10 CPU minutes
   die separates them from 300 and 600 MHz over the corners and crossings (design review N2).
 - The detector draws 0.474 mW at tt against about 0.2 planned, and the receiver 0.365 mW (loop
   deck, extracted pump and detector, CI run). The
-  loop's power at tt leaves about 0.22 mW for the corrector under the 2.5 mW row.
+  loop's power at tt with the corrector in is 2.432 mW, under the 2.5 mW row but over the
+  plan's 2.30 mW.
 - One receiver sample of another draw reads 55.9 % duty against the 53.5 % mismatch row
   (schematic, Runs outside CI, Receiver set by two rising edges; signoff/pending rx_duty_seed1).
 - At the crossings, bias_ifloor, cp_charge_per_cycle and vcbias_step_settle miss their rows,
