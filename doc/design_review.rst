@@ -478,9 +478,12 @@ outside CI unless the CI run is named.
      - high
      - vmon's amplifier tails biased from rppd to vdd, one start-up device, cap_cmim PLUS on
        the rails; the loop deck stops when its operating point fails.
-     - Row op_converged_mismatch, three samples at each sign-off corner; the op bench at the
-       four crossings with three samples (Runs outside CI): 9 of 9 everywhere but ss, -40 C,
-       1.14 V, where two samples lose cases (signoff/pending crossing_op_ss_cold).
+     - Row op_converged_mismatch, three samples at each sign-off corner: met before the
+       corrector went in; with it, sample 1 loses cases at every corner (CI run,
+       signoff/pending op_converged_mismatch, dca_op_state). The op bench at the four
+       crossings with three samples before the corrector (Runs outside CI): 9 of 9 everywhere
+       but ss, -40 C, 1.14 V, where two samples lose cases (signoff/pending
+       crossing_op_ss_cold). The loop deck stops when its operating point fails.
    * - Q7
      - The model settles by the error of its measured charge balance away from the
        transistor loop.

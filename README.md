@@ -79,7 +79,7 @@ the project's own configuration at each corner, and the power by block.
 | kt_max | model | at most 0.2 | 0.116 | 0.0761 | 0.168 | met |
 | lock_time (reference cycles) | model | at most 4000 | 2328 | 2336 | 2328 | met |
 | random_jitter (ps rms) | model, estimate | at most 5 | 1.27 | 1.79 | 1.37 | met |
-| model_agreement (%) | model and extracted | at most 20 | 6.66 | 9.02 | @AGFF@ | @AGST@ |
+| model_agreement (%) | model and extracted | at most 20 | 6.66 | 9.02 | 28.8 | missed at ff_cold, in signoff/pending |
 | logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
@@ -98,7 +98,12 @@ Loop power with the corrector in is 2.432 mW at tt, under the 2.5 mW row but ove
 (signoff/pending pfd_power). The dca draws 0.124 mW, the duty detector 0.0098 mW and the two
 comparators 0.0136 mW together at tt (loop bench, power by block in Figures of the CI run).
 
-The static phase error is unchanged by the corrector within a few ps and still rests on the
+The operating point of the analog top converges in 9 of 9 cases at every corner on the nominal
+draw, but one of three mismatch draws loses cases with the corrector in (signoff/pending
+op_converged_mismatch), and the model's agreement with the transistor loop reads 28.8 % at
+ff_cold against 20 (signoff/pending model_agreement).
+
+The static phase error rose by 2 to 10 ps with the corrector in, and it still rests on the
 pump's net charge at zero error (signoff/pending pump_offset); that is the next piece of work
 after the corrector. The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and
 band 5 at 300 MHz, with a phase error, and is released by preset and pump_en, with the trim at
