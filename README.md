@@ -54,9 +54,9 @@ run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff
 1.26 V, -40 C with bcs passives.
 
 All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 09ffd45
-("Failure note: the dca's second pass, not adopted"). The note Figures of the CI run,
-generated from that run's logs by `make figures`, gives every row of the specification and of
-the project's own configuration at each corner, and the power by block.
+("Failure note: the dca's second pass, not adopted"), read from the run's logs as each bench
+finished. The note Figures of the CI run was not regenerated from this run and still gives the
+run before the corrector (commit 11a0f89); `make figures` remakes it from a finished run.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
