@@ -126,9 +126,10 @@ corner, because nothing on the die separates them from 300 and 600 MHz over the 
 crossings (design review N2), and three recorded attempts and an analysis show the row out of
 reach. The crossings are in the note Crossings; they were not rerun on the corrector.
 
-The CI run took @CITIME@ on 8 cores: @TCP@ s for cp, @TDEW@ s for the analog top and @TPFD@ s
-for pfd. It is longer than before because the dcc bench takes 12 to 14 CPU minutes a run and
-runs thirteen times (signoff/pending dcc_cpu).
+The analog top's configuration in this CI run had passed 78 minutes on 8 cores when these
+figures were read, and was still running its planted faults; cp took 14 s. It is longer than
+before because the dcc bench takes 12 to 14 CPU minutes a run and runs thirteen times
+(signoff/pending dcc_cpu).
 
 ## Set-up and use
 

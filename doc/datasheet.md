@@ -9,7 +9,8 @@ onto a 300 fF spine. A two-pole RC detector on the spine and a StrongARM compara
 logic whether the spine's duty is above 50 %, and the logic sets the 7-bit trim by a binary
 search, first at vpre on the kept band and then in lock.
 
-A figure that names no other run comes from the CI run named in Figures of the CI run, which
+Figures with the corrector in come from the CI run on commit 09ffd45, named in the README.
+Any other figure that names no run comes from the CI run named in Figures of the CI run, which
 lists every row of the specification and of the project's own configuration at each corner,
 with the power by block. That document is generated from the run's logs (scripts/figures.cpp,
 `make figures`). Runs outside CI, the crossings among them, are in Runs outside CI and Crossings.
