@@ -126,6 +126,12 @@ corner, because nothing on the die separates them from 300 and 600 MHz over the 
 crossings (design review N2), and three recorded attempts and an analysis show the row out of
 reach. The crossings are in the note Crossings; they were not rerun on the corrector.
 
+In this CI run signoff's spec check stopped with an error when it reached the locked
+logic_bench row, whose out_of_reach entries are sentences where the command expects paths to
+attempt records, so the rows after it in the configuration (the block benches' own rows, the
+corrector's among them) were not judged; their figures above and in Runs outside CI come from
+the same run's logs and from design runs (signoff/pending dewtap:spec:run, a tool row).
+
 The analog top's configuration in this CI run had passed 78 minutes on 8 cores when these
 figures were read, and was still running its planted faults; cp took 14 s. It is longer than
 before because the dcc bench takes 12 to 14 CPU minutes a run and runs thirteen times
