@@ -71,6 +71,8 @@ XNaafb armfb armf mafb vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1
 XNbafb mafb sfb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XPaafb armfb armf vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPbafb armfb sfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPkr armrb vss vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, the only DC state is disarmed
+XPkf armfb vss vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, the only DC state is disarmed
 
 * RISE CELL
 * A copy of the fall cell held at mid code, with a pad for the fall path's extra gates, so mid
