@@ -80,6 +80,8 @@ let good = 0
 let high = 0
 let side = 0
 let tend = 0
+let low_start = 0
+let clear_min = T
 
 let a = 0
 while a < 2
@@ -110,6 +112,12 @@ while a < 2
       let vdd_now = v(vdd)[0]
       let vh = 0.5*vdd_now
       let vlow = 0.1*vdd_now
+
+      * START STATE
+      * clk_ctl is high at the operating point, so the clear phase must hold out low there.
+      if v(out)[0] < vlow
+        let low_start = low_start + 1
+      end
 
       * DECISIONS
       * The flop samples out on the rising clk edge, half a period after the falling edge that
@@ -143,6 +151,19 @@ while a < 2
           end
           if vo > 0.1*vdd_now
             let good = 0
+          end
+        end
+
+        * CLEAR
+        * A high decision must stay on out for 1 ns past the rising edge before the clear
+        * phase takes it down. The last decision is not timed, since the run may end first.
+        if high = 1
+          if k < ndec - 1
+            let tclr = tclock
+            meas tran tclr when v(out)=$&vh fall=1 td=$&tclock
+            if tclr - tclock < clear_min
+              let clear_min = tclr - tclock
+            end
           end
         end
 
@@ -257,8 +278,9 @@ let kickback_low_rest_mv = rest[1]*1e3
 let kickback_low_held_mv = held[1]*1e3
 let offset_mv = (lo + hi)/2*1e3
 let power_uw = pmax*1e6
+let clear_ns = clear_min*1e9
 let cases_2mv = cases[0]
 let cases_50mv = cases[1]
-print cases_2mv cases_50mv decide_2mv decide_50mv resolve_ns offset_mv kickback_mv kickback_peak_mv kickback_rest_mv kickback_held_mv kickback_low_mv kickback_low_rest_mv kickback_low_held_mv power_uw
+print cases_2mv cases_50mv decide_2mv decide_50mv low_start clear_ns resolve_ns offset_mv kickback_mv kickback_peak_mv kickback_rest_mv kickback_held_mv kickback_low_mv kickback_low_rest_mv kickback_low_held_mv power_uw
 .endc
 .end

@@ -41,8 +41,24 @@ Xsn set dn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1
 Xsp set dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, for the low threshold
 Xrn rst dp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; matches Xsn
 Xrp rst dp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; matches Xsp
-Xhold out rst outb vdd vss sacmp_nor   ; drives the synchroniser flop
-Xholdb outb set out vdd vss sacmp_nor
+* Both gates have three inputs, so set and rst see the same load. The spare input of Xholdb
+* is tied low.
+Xhold out clear rst outb vdd vss sacmp_nor3   ; drives the synchroniser flop
+Xholdb outb vss set out vdd vss sacmp_nor3
+
+* CLEAR PHASE
+* clear rises a delay after clk and holds out low for the rest of the precharge, so the latch
+* has a single DC state while clk is high. Without it the operating point could leave out and
+* outb halfway until the first decision. The delay keeps out valid for 1.36 ns after the rising
+* clk edge at ff_cold, against the 1 ns input delay the logic is timed with. The long device
+* sits on lagb, because on the rail side its channel charge pulled lagb down at once. clear
+* falls within two gates of the falling edge, ahead of any decision.
+Xlgp lagb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; quick release at the falling edge
+Xlgs lagb vdd lagm vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; starves the fall of lagb, sets the clear delay
+Xlgn lagm clk vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; minimum, keeps the load on clk small
+Xlgc vss lagb vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; gate capacitance on lagb
+Xcn clear lagb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; pulls clear down fast at the falling edge
+Xcp clear lagb vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; long, limits the crossover current of the slow lagb
 
 * WIRE LOADS
 Xw_clkb clkb vss cparasitic c=2f
@@ -55,13 +71,19 @@ Xw_set set vss cparasitic c=0.5f
 Xw_rst rst vss cparasitic c=0.5f
 Xw_out out vss cparasitic c=1f
 Xw_outb outb vss cparasitic c=1f
+Xw_lagb lagb vss cparasitic c=0.5f
+Xw_lagm lagm vss cparasitic c=0.2f
+Xw_clear clear vss cparasitic c=0.5f
 .ends
 
-* Small two-input NOR.
-.subckt sacmp_nor y a b vdd vss
-Xpa m a vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.16p ps=2.28u pd=0.8u   ; shares m with Xpb
-Xpb y b m vdd sg13_lv_pmos w=0.8u l=0.13u as=0.16p ad=0.272p ps=0.8u pd=2.28u   ; matches Xpa
+* Three-input NOR, a on the rail side of the stack.
+.subckt sacmp_nor3 y a b c vdd vss
+Xpa m1 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.16p ps=2.28u pd=0.8u   ; small, out has half a period to settle
+Xpb m2 b m1 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.16p ad=0.16p ps=0.8u pd=0.8u   ; matches Xpa
+Xpc y c m2 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.16p ad=0.272p ps=0.8u pd=2.28u   ; matches Xpa
 Xna y a vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; about as strong as the stacked pull-up
 Xnb y b vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; matches Xna
-Xw_m m vss cparasitic c=0.1f
+Xnc y c vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; matches Xna
+Xw_m1 m1 vss cparasitic c=0.1f
+Xw_m2 m2 vss cparasitic c=0.1f
 .ends
