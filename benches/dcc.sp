@@ -140,6 +140,11 @@ XWdh duty_high 0 cparasitic c=2f
 .nodeset v(xdca.armr)=0 v(xdca.armrb)={vdd} v(xdca.armf)=0 v(xdca.armfb)={vdd}
 .nodeset v(xdca.sr)=0 v(xdca.sf)=0 v(xdca.srb)={vdd} v(xdca.sfb)={vdd} v(xdca.outl)=0 v(xdca.outb)={vdd}
 
+* OPERATING POINT
+* Direct Newton iteration never converges on this netlist, and every operating point is found
+* by dynamic gmin stepping, so the direct attempt is skipped.
+.option noopiter
+
 * DETECTOR AT ITS SETTLED LEVEL
 * Each trim step starts every node of the detector's two resistor ladders at the mean that
 * the spine or its complement settles to for that code, so a short run stands for the 16
@@ -182,6 +187,9 @@ let vlock = 0
 let v_point = 0
 let duty_now = 0
 let point = 0
+let direction = 0
+let lower = 0
+let searching = 0
 let icase = 0
 let mp_pred = 0
 let mn_pred = 0
@@ -199,15 +207,21 @@ let t_first = 0
 let t_last = 0
 let mp_now = 0
 let mn_now = 0
-let high_sum = 0
-let high_early = 0
+let duty_kept = 0
+let above = vector(3)
+let t_start = 0
+let t_end = 0
+let t_prev = 0
+let t_scan = 0
+let level = 0
+let crossing = 0
+let slice = 0
 let drift = 0
 let duty_drift_pct = 0
-let cycle = 0
-let t_next = 0
 let duty = 0
 let err_mv = 0
 let decided_high = 0
+let margin = 0.05
 
 * CASES: 40 and 60 % at 600 and 300 MHz, on band 1 and band 5, the loop deck's presets
 let case_mhz[0] = 600
@@ -236,16 +250,25 @@ while icase < 4
   alterparam fref_mhz=$&fref
 
   * LOCK POINT
-  * The first rising edge through an empty line gives stage 1's delay at each vctrl, and
-  * vctrl for a quarter period is interpolated. Five points span the window.
+  * The first rising edge through an empty line gives stage 1's delay at each vctrl, with the
+  * detector and comparator as the deck starts them, whatever the last case left. The walk
+  * starts at 0.5 V and moves in 0.1 V steps toward a quarter period until two neighbours on
+  * the 0.4 to 0.8 V grid bracket it, and vctrl is interpolated between them. Delay falls with
+  * vctrl on every band, so the bracket is the one a scan of the whole grid would find.
   if fref <> fref_last
     let const.t_lat = 0
-    let const.point = 0
-    while point < 5
+    let const.vlock = 0
+    let const.point = 1
+    let const.direction = 0
+    let const.searching = 1
+    while searching > 0
       let const.v_point = vtry[point]
       alterparam vc=$&v_point
       alterparam duty_in=0.5
       alterparam code=64
+      alterparam icp=0.6
+      alterparam icn=0.6
+      alterparam tfire=1u
       reset
       let const.tstop = 3*period + 4e-9
       tran $&tstep $&tstop
@@ -257,24 +280,47 @@ while icase < 4
       end
       let const.runs = runs + 1
       let const.vh = 0.5*v(vdd)[0]
+      let tref0 = 0
+      let tfb0 = 0
       meas tran tref0 when v(ref)=$&vh rise=1
       meas tran tfb0 when v(tap)=$&vh rise=1
+      if tfb0 <= 0
+        echo "dcc: a lock run ended before the first tap edge"
+        quit 1
+      end
       let const.dtry[point] = 4*(tfb0 - tref0)
       if tref0 > t_lat
         let const.t_lat = tref0
       end
       destroy
-      let const.point = point + 1
-    end
-    let const.vlock = 0
-    let const.point = 0
-    while point < 4
+
+      * next grid point, or the bracket
+      let const.lower = -1
       if dtry[point] >= period
-        if dtry[point+1] < period
-          let const.vlock = vtry[point] + (vtry[point+1] - vtry[point])*(period - dtry[point])/(dtry[point+1] - dtry[point])
+        if direction < 0
+          let const.lower = point
+        else
+          let const.direction = 1
+          let const.point = point + 1
+        end
+      else
+        if direction > 0
+          let const.lower = point - 1
+        else
+          let const.direction = -1
+          let const.point = point - 1
         end
       end
-      let const.point = point + 1
+      if lower >= 0
+        let const.vlock = vtry[lower] + (vtry[lower+1] - vtry[lower])*(period - dtry[lower])/(dtry[lower+1] - dtry[lower])
+        let const.searching = 0
+      end
+      if point < 0
+        let const.searching = 0
+      end
+      if point > 4
+        let const.searching = 0
+      end
     end
     if vlock = 0
       echo "dcc: the line has no lock point on its band at this frequency"
@@ -294,22 +340,23 @@ while icase < 4
   alterparam duty_in=$&duty_now
 
   * SEARCH
-  * Seven binary steps from mid code, as the logic's pre-trim takes them. Each step is two runs
-  * of the same sample. The first runs the chain at the code. The spine's duty and the means
-  * of the spine and its complement are read over three cycles that start one and a half
-  * periods after the latest first ref edge of the lock search (the receiver and the corrector
-  * delay the first edge by up to 6.4 ns at ss_hot), and duty_drift_pct, the largest change of
-  * the duty between the first and the third of them, shows that the spine repeats. The means
-  * are what the detector's two poles settle to. The second run starts the detector at those means and fires the comparator 20 ps in,
-  * before the first edge reaches the spine, so the decision sees the settled detector, the
-  * comparator's offset and its kickback; duty_high is read 3.5 ns later, ahead of the 6.7 ns
-  * at which the logic's flop samples it at 75 MHz.
+  * Seven binary steps from mid code, as the logic's pre-trim takes them. Each step runs the
+  * chain at the code. The spine's duty and the means of the spine and its complement are read
+  * over three periods that start one and a half periods after the latest first ref edge of
+  * the lock search (the receiver and the corrector delay the first edge by up to 6.4 ns at
+  * ss_hot), and duty_drift_pct, the largest change of the time above mid-rail between the
+  * first and the third of them, shows that the spine repeats. The means are what the
+  * detector's two poles settle to. A decision run then starts the detector at those means
+  * and fires the comparator 20 ps in, before the first edge reaches the spine, so the decision
+  * sees the settled detector, the comparator's offset and its kickback. duty_high is read
+  * 3.5 ns later, ahead of the 6.7 ns at which the logic's flop samples it at 75 MHz.
   let const.mp_pred = vh
   let const.mn_pred = vh
   let const.slope = 0.008*vh
   let const.slope_n = -0.008*vh
   let const.have_last = 0
   let const.sar = 0
+  let const.duty_kept = 0
   let const.step = 6
   while step >= -1
     if step >= 0
@@ -328,7 +375,7 @@ while icase < 4
     reset
     let const.t_first = t_lat + 1.5*period
     let const.t_last = t_first + 3*period
-    let const.tstop = t_last + period
+    let const.tstop = t_last + 1.1*period
     tran $&tstep $&tstop
     let const.npoints = 0
     let const.npoints = length(time)
@@ -342,35 +389,78 @@ while icase < 4
     meas tran smax max v(spine) from=$&t_first to=$&t_last
     meas tran smin min v(spine) from=$&t_first to=$&t_last
 
-    * spine duty from its vdd/2 crossings over three cycles; a spine that does not cross
-    * mid-rail in the window reads 0 or 100 %
+    * SPINE DUTY
+    * The time above vdd/2 is summed from the spine's crossings over three periods that open a
+    * tenth of a period before the first rising edge after the window's start, so each period
+    * holds one whole pulse (duty under 90 %). A spine that stops toggling inside them still
+    * reads its time above mid-rail, and one that never crosses mid-rail reads 0 or 100 %.
+    * meas misses a crossing within a time step of its from= point, so every search starts
+    * three steps early and drops what it finds before the point it wants.
     if smax < vh
       let const.duty = 0
     else
       if smin > vh
         let const.duty = 1
       else
-        let const.high_sum = 0
-        let const.high_early = 0
-        let const.cycle = 0
-        let const.t_next = t_first
-        while cycle < 3
-          meas tran tru when v(spine)=$&vh rise=1 from=$&t_next
-          meas tran tfa when v(spine)=$&vh fall=1 from=$&tru
-          let const.high_sum = high_sum + tfa - tru
-          if cycle < 1
-            let const.high_early = tfa - tru
-          end
-          if cycle > 1
-            let const.drift = 100*abs(high_early - (tfa - tru))/period
-            if drift > duty_drift_pct
-              let const.duty_drift_pct = drift
+        let const.t_scan = t_first - 3*tstep
+        let const.t_end = t_first + 1.2*period
+        let const.t_start = t_first
+        let const.crossing = 1
+        while crossing < 3
+          let tru = 0
+          meas tran tru when v(spine)=$&vh rise=$&crossing from=$&t_scan to=$&t_end
+          if tru > t_first
+            let const.t_start = tru - 0.1*period
+            let const.crossing = 3
+          else
+            if tru > 0
+              let const.crossing = crossing + 1
+            else
+              let const.crossing = 3
             end
           end
-          let const.t_next = tru + 0.5*period
-          let const.cycle = cycle + 1
         end
-        let const.duty = high_sum/(3*period)
+        let const.slice = 0
+        while slice < 3
+          let const.t_end = t_start + period
+          let const.t_scan = t_start - 3*tstep
+          meas tran vstart find v(spine) at=$&t_start
+          let const.level = 0
+          if vstart > vh
+            let const.level = 1
+          end
+          let const.above[slice] = 0
+          let const.t_prev = t_start
+          let const.crossing = 1
+          while crossing < 8
+            let tc = 0
+            meas tran tc when v(spine)=$&vh cross=$&crossing from=$&t_scan to=$&t_end
+            if tc > t_start
+              if level > 0
+                let const.above[slice] = above[slice] + tc - t_prev
+              end
+              let const.level = 1 - level
+              let const.t_prev = tc
+              let const.crossing = crossing + 1
+            else
+              if tc > 0
+                let const.crossing = crossing + 1
+              else
+                let const.crossing = 8
+              end
+            end
+          end
+          if level > 0
+            let const.above[slice] = above[slice] + t_end - t_prev
+          end
+          let const.t_start = t_end
+          let const.slice = slice + 1
+        end
+        let const.duty = (above[0] + above[1] + above[2])/(3*period)
+        let const.drift = 100*abs(above[0] - above[2])/period
+        if drift > duty_drift_pct
+          let const.duty_drift_pct = drift
+        end
       end
     end
     let const.err_mv = 1e3*abs(mp - mp_pred)
@@ -388,34 +478,45 @@ while icase < 4
       let const.final_code[icase] = code_now
       let const.final_duty[icase] = 100*duty
     else
-      * DECISION RUN: duty_high from the detector at its settled means
-      alterparam icp=$&mp_now
-      alterparam icn=$&mn_now
-      alterparam tfire=20p
-      reset
-      tran $&tstep 3.6n
-      let const.npoints = 0
-      let const.npoints = length(time)
-      if npoints < 10
-        echo "dcc: a run's operating point or transient failed"
-        quit 1
+      * DECISION
+      * Means more than 50 mV apart decide the step by their sign without a decision run. That
+      * is over three times the largest comparator offset with kickback seen in the mismatch
+      * samples (13 mV).
+      if abs(mp_now - mn_now) > margin
+        let const.decided_high = 0
+        if mp_now > mn_now
+          let const.decided_high = 1
+        end
+      else
+        alterparam icp=$&mp_now
+        alterparam icn=$&mn_now
+        alterparam tfire=20p
+        reset
+        tran $&tstep 3.6n
+        let const.npoints = 0
+        let const.npoints = length(time)
+        if npoints < 10
+          echo "dcc: a run's operating point or transient failed"
+          quit 1
+        end
+        let const.runs = runs + 1
+        meas tran dh find v(duty_high) at=3.5n
+        let const.decided_high = 0
+        if dh > vh
+          let const.decided_high = 1
+        end
+        destroy
       end
-      let const.runs = runs + 1
-      meas tran dh find v(duty_high) at=3.5n
-      let const.decided_high = 0
-      if dh > vh
-        let const.decided_high = 1
-      end
-      destroy
       if decided_high < 0.5
         let const.sar = code_now
+        let const.duty_kept = duty
       end
 
-      * a last step that keeps its bit has already run the final code
+      * After the last step the final code has already run, unless no step kept its bit.
       if step = 0
-        if sar = code_now
-          let const.final_code[icase] = code_now
-          let const.final_duty[icase] = 100*duty
+        if sar > 0
+          let const.final_code[icase] = sar
+          let const.final_duty[icase] = 100*duty_kept
           let const.step = -1
         end
       end
