@@ -19,7 +19,10 @@ Dewtap whole loop released from a preset phase error
 * and the detector wakes on the next one.
 .param tpump={2n + 18.8*tref}
 .param tstop={tpump + (cycles + 3)*tref}
-.param tstep={tref/50}
+* The step is a 200th of a period. At 50 a period the dca's output edge wanders by up to 10 ps
+* from one cycle to the next at ff_cold, an error of the time step and not of the circuit, and
+* the comparison is made cycle by cycle.
+.param tstep={tref/200}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

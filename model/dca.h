@@ -19,7 +19,8 @@ private:
     bool gate_ = false, first_ = false, second_ = false, latch_ = false;
 };
 
-// dca: moves the falling edge by (code - 64) * dca_step * D, with the code taken while the clock is low
+// dca: moves the falling edge by (code - 64) * dca_step * D, with the code taken while the clock is low.
+// Its offset at code 64 is in front_fall_shift, measured with rx and the clock gate.
 class DutyAdjust {
 public:
     void set_code(int code) { code_ = code; }

@@ -136,6 +136,8 @@ Params parse_params(const std::string& text, const std::string& origin)
         "vmon_high_clear", "vmon_low_set", "vmon_low_clear", "harm_threshold", "harm_tau", "clkmon_timeout",
         "dca_step", "duty_tau1", "duty_tau2", "duty_offset", "input_jitter"};
     const std::set<std::string> pairs = {"noise_stage", "noise_pump", "noise_vcbias", "noise_reference"};
+    // Files written before the front end was measured have no front_fall_shift and read as 0.
+    const std::set<std::string> optional = {"front_fall_shift"};
 
     Params p;
     std::map<std::string, double> scalar;
@@ -206,7 +208,7 @@ Params parse_params(const std::string& text, const std::string& origin)
         for (const auto& field : fields)
             values.push_back(number(field, origin, line, key));
 
-        if (scalars.count(key)) {
+        if (scalars.count(key) || optional.count(key)) {
             if (values.size() != 1)
                 fail(origin, line, key, "needs exactly one value");
             if (scalar.count(key))
@@ -289,6 +291,7 @@ Params parse_params(const std::string& text, const std::string& origin)
     p.duty_tau2 = scalar["duty_tau2"];
     p.duty_offset = scalar["duty_offset"];
     p.input_jitter = scalar["input_jitter"];
+    p.front_fall_shift = scalar.count("front_fall_shift") ? scalar["front_fall_shift"] : 0.0;
     p.noise_stage = noise["noise_stage"];
     p.noise_pump = noise["noise_pump"];
     p.noise_vcbias = noise["noise_vcbias"];
@@ -325,6 +328,8 @@ Params parse_params(const std::string& text, const std::string& origin)
         fail(origin, line, "vmon_low_set", "must not be above vmon_low_clear");
     if (!(p.vmon_high_clear > p.vmon_low_clear))
         fail(origin, line, "vmon_high_clear", "must be above vmon_low_clear");
+    if (!(std::fabs(p.front_fall_shift) < 1e-9))
+        fail(origin, line, "front_fall_shift", "must lie within +-1 ns");
     if (!(std::fabs(p.pfd_offset) < 1e-9))
         fail(origin, line, "pfd_offset", "must lie within +-1 ns");
     if (!(p.harm_threshold > 0 && p.harm_threshold < 1))

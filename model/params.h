@@ -48,6 +48,7 @@ struct Params {
     double harm_threshold = 0, harm_tau = 0;
     double clkmon_timeout = 0;
     double dca_step = 0;
+    double front_fall_shift = 0;   // falling edge from the pins to the line at code 64, s
     double duty_tau1 = 0, duty_tau2 = 0, duty_offset = 0;
     double input_jitter = 0;
     DutyPoint duty[2][2];          // [DutyFrequency][DutyLevel]

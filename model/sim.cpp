@@ -318,7 +318,7 @@ void Simulator::Impl::on_rx(const Edge& edge)
     // DCA AND GATE
     dca.on_rise();
     if (gatesync.open()) {
-        double fall = clock.peek(0).time + dca.fall_shift(p.dca_step, line_delay());
+        double fall = clock.peek(0).time + p.front_fall_shift + dca.fall_shift(p.dca_step, line_delay());
         pulse_duty = (fall - now) / clock.period_at(now);
         line.inject(true, stage_noise(0, true), pulse_duty);
         line_input_high = true;

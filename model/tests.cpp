@@ -524,6 +524,34 @@ int main()
         });
     }
 
+    // FRONT END AT MID CODE
+    // A 56 % clock with the falling edge 6 % of T early at the line reads the transfer at 50 %.
+    check("front_shift_moves_line_input", [] {
+        Params p = ideal(0.05);
+        p.dca_step = 0;
+        p.front_fall_shift = -0.06 * period;
+        for (auto& row : p.duty)
+            for (DutyPoint& point : row) {
+                point.spine_duty = {{0.4, 0.5, 0.6}, {0.30, 0.42, 0.55}};
+                point.fb_duty = {{0.4, 0.5, 0.6}, {0.33, 0.46, 0.58}};
+                point.fb_shift = {{0.4, 0.5, 0.6}, {-20e-12, 0, 30e-12}};
+                point.tap_shift = {{0.4, 0.5, 0.6}, {-5e-12, 0, 8e-12}};
+            }
+        Scenario s;
+        s.clock = {{0, fref, 0.56}};
+        s.use_logic = false;
+        s.noise = false;
+        s.pump_en = false;
+        s.vctrl_start = v_lock;
+        s.max_cycles = 40;
+        Trace trace = simulate(p, s);
+        if (trace.tap_duty.empty() || std::fabs(trace.tap_duty.back() - 0.42) > 1e-3)
+            return format("tap duty %.4f, 0.42 expected", trace.tap_duty.empty() ? -1 : trace.tap_duty.back());
+        if (trace.phase_error.empty() || std::fabs(trace.phase_error.back()) > 0.1e-12)
+            return format("fb lags ref by %.2f ps, 0 expected", trace.phase_error.empty() ? -1 : trace.phase_error.back() * 1e12);
+        return std::string();
+    });
+
     // PARAMETER FILE
     std::ifstream file("tests/cases/params/plan.txt");
     std::stringstream buffer;
@@ -535,6 +563,13 @@ int main()
     });
     check("params_missing_key", [&] { return expect_error(replace_line(text, "cctrl ", ""), "cctrl"); });
     check("params_unknown_key", [&] { return expect_error(text + "pump_gain 3\n", "pump_gain"); });
+    check("params_front_shift", [&] {
+        Params without = parse_params(text, "plan");
+        Params with = parse_params(text + "front_fall_shift -2e-11\n", "plan");
+        if (without.front_fall_shift != 0 || with.front_fall_shift != -2e-11)
+            return format("%.3g s without the key, %.3g s with it", without.front_fall_shift, with.front_fall_shift);
+        return expect_error(text + "front_fall_shift 2e-9\n", "front_fall_shift");
+    });
     check("params_malformed_number", [&] { return expect_error(replace_line(text, "vpre ", "vpre 0.7.5"), "vpre"); });
     check("params_decreasing_table", [&] {
         return expect_error(replace_line(text, "band_delay 2 ", "band_delay 2 0.35 3e-9 0.30 3.5e-9 0.5 2e-9 0.6 1.8e-9 0.8 1.5e-9"),

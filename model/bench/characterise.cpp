@@ -28,6 +28,7 @@ constexpr double f_slow = 300e6;
 constexpr double pi = 3.14159265358979;
 const std::vector<double> duty_sources = {0.40, 0.44, 0.50, 0.56, 0.60};
 constexpr int duty_cycles = 12;         // the last 8 are measured
+constexpr int front_cycles = 16;        // the last 8 are measured
 
 [[noreturn]] void fail(const std::string& what)
 {
@@ -615,6 +616,32 @@ void read_duty(const std::string& raw, Characterisation& c, int frequency)
     }
 }
 
+// FRONT END AT MID CODE
+// The pins' duty is read where ckp crosses ckn. Both halves of the last eight periods must agree
+// to 0.1 % of duty at the line's input.
+void read_front(const std::string& raw, Characterisation& c, double period)
+{
+    std::vector<meas::Plot> all = plots(raw, 1);
+    const meas::Plot& p = all[0];
+    const std::vector<double>& t = p.scale();
+    const std::vector<double>& ckp = p["v(ckp)"];
+    const std::vector<double>& ckn = p["v(ckn)"];
+    std::vector<double> pins(t.size());
+    for (size_t i = 0; i < t.size(); ++i)
+        pins[i] = ckp[i] - ckn[i];
+
+    double from = 1e-9 + (front_cycles - 8) * period, middle = from + 4 * period, to = 1e-9 + front_cycles * period;
+    double half = 0.5 * c.vdd;
+    double first = meas::duty(t, p["v(lin)"], half, from, middle);
+    double second = meas::duty(t, p["v(lin)"], half, middle, to);
+    if (std::fabs(first - second) > 0.001)
+        fail("front run: the duty at the line's input moved from " + format(100 * first) + " to " +
+             format(100 * second) + " % over the last eight periods");
+    c.front_duty = 0.5 * (first + second);
+    c.front_input_duty = meas::duty(t, pins, 0.0, from, to);
+    c.front_fall_shift = (c.front_duty - c.front_input_duty) * period;
+}
+
 // DUTY DETECTOR
 // Two poles from one AC point well below them, where 1/H = 1 + s (tau1 + tau2) + s^2 tau1 tau2.
 // The mean-voltage duty (avgp - avgn) / 2 vdd + 0.5 is compared with the spine's crossing duty
@@ -1017,6 +1044,11 @@ Characterisation characterise(const Setup& setup)
                            "duty"});
     }
 
+    closing.push_back({"front",
+                       {{"PERIOD", format(t_lock)}, {"VLOCK", format(c.vctrl_600)},
+                        {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
+                        {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"CYCLES", std::to_string(front_cycles)}}});
+
     raws = run_decks(setup, closing);
     read_pulses(raws[0], c, stage);
     read_kicks(raws[1], c);
@@ -1024,6 +1056,7 @@ Characterisation characterise(const Setup& setup)
     read_balance(raws[3], c, t_lock, ramp_from + t_lock, stop - 0.6 * t_lock);
     read_duty(raws[4], c, 0);
     read_duty(raws[5], c, 1);
+    read_front(raws[6], c, t_lock);
 
     // The model charges pump_mismatch * pfd_overlap of lag by itself, so its detector carries the
     // rest of the loop's charge balance.
@@ -1104,7 +1137,9 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
         }
 
     out << "\n# corrector\n";
-    out << "dca_step 0.004   # the plan's value, dca is not characterised\n";
+    out << "dca_step 0.004   # the plan's value, the dca's step is not characterised\n";
+    out << "front_fall_shift " << format(c.front_fall_shift) << "   # rx, dca at code 64 and clock gate, 600 MHz lock point (line input duty "
+        << format(100 * c.front_duty) << " % from " << format(100 * c.front_input_duty) << " % at the pins)\n";
     out << "duty_tau1 " << format(c.duty_tau1) << "   # dutydet on the spine, AC at 2 MHz\n";
     out << "duty_tau2 " << format(c.duty_tau2) << "\n";
     out << "duty_offset " << format(c.duty_offset) << "   # sacmp offset " << format(c.sacmp_offset * 1e3)
@@ -1214,6 +1249,9 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
     out.push_back({"dutydet_error_pct", 100 * c.dutydet_error});
     out.push_back({"sacmp_offset_mv", c.sacmp_offset * 1e3});
     out.push_back({"duty_offset_pct", 100 * c.duty_offset});
+    out.push_back({"front_duty_pct", 100 * c.front_duty});
+    out.push_back({"front_input_duty_pct", 100 * c.front_input_duty});
+    out.push_back({"front_fall_shift_ps", c.front_fall_shift * 1e12});
     out.push_back({"charac_cpu_s", c.cpu_s});
     return out;
 }

@@ -75,6 +75,8 @@ struct Characterisation {
     double dutydet_spine_duty = 0;
     double sacmp_offset = 0;                         // inp less inn where the decision flips, V
     double duty_offset = 0;                          // as the model takes it, share of T
+    double front_duty = 0, front_input_duty = 0;     // at the line's input and at the pins, mid trim code
+    double front_fall_shift = 0;                     // falling edge at the line less the pins', s
 
     // NOISE
     double gamma_mid_int = 0, gamma_mid_sq = 0;      // s/C and s^2/C^2 s, stage 2's mid node

@@ -32,6 +32,7 @@ non-zero exit, and no figure is printed.
 | balance.sp | receiver, line gate and line on the band kept at 600 MHz, with the detector and the pump on Cctrl as in the loop, vctrl ramped through the lock point | pfd_offset |
 | duty.sp | the line behind the kit's clock-gating cell under a running clock, tapbuf on the tap driving 300 fF of spine, 40, 44, 50, 56 and 60 % at the clock source, 12 periods a case | line_point, line_spine_duty, line_fb_duty, line_tap_shift, line_fb_shift |
 | dutydet.sp | dutydet with a comparator as its load, AC at 2 MHz from mid-rail, and 1200 ns on a 600 MHz, 50 % spine from tapbuf | duty_tau1, duty_tau2, duty_offset |
+| front.sp | rx, the dca at code 64, gatesync and the line gate, driven as in the agree deck at the 600 MHz lock point of the kept band, with the line as load; 16 periods, the last eight read at vdd/2 and their halves agreeing to 0.1 % | front_fall_shift |
 | sacmp.sp | sacmp at 75 MHz, ten halvings of its differential input at 0.6 V common mode, two decisions a run | duty_offset |
 
 Operating points come from the line table of the same run:
@@ -331,6 +332,17 @@ for the model. The balance deck's own fit holds -35.6 ps whether it takes every 
 only those within 30 ps of the balance, so the 13 ps lies between the two decks. It was not
 traced.
 
+With the dca in front of the line the transistor loop was first stepped at T/50, as the loop
+deck is. At ff_cold that step does not resolve the dca's fast internal edges, so the period at
+its output wandered by up to 10 ps from one cycle to the next on an exactly periodic input
+(1657 to 1678 ps over 20 cycles, against 1666.6 to 1667.1 ps at T/200), and each wander landed
+whole in that cycle's error. The CI run on the corrector read 6.66, 9.02 and 28.8 % at tt,
+ss_hot and ff_cold. The agree deck now steps at T/200, and the model carries the front end's
+duty at mid code (front_fall_shift, -23.3 ps at ff_cold, a 48.6 % line input), which the model
+adds to the falling edge ahead of the dca's own code step. Design runs on that form read 6.37 %
+at tt and 4.32 % at ff_cold (Runs outside CI, Model agreement with the corrector); ss_hot was
+not run in that form.
+
 ## Planted fault
 
 tests/faults/pump_ratio_slip.patch sizes the pump's mirror input XMN1 like the ipn diode, where
@@ -345,5 +357,5 @@ The bench reports the CPU time of its own ngspice runs as charac_cpu_s: 634, 633
 tt, ss_hot and ff_cold in the runs above. At tt it read 429 s before the duty decks were added
 and 599 s with them alone, so they cost about 170 CPU s a corner. The dutydet deck took 57 CPU s
 when run by hand. Two decks run at a time, so a corner takes 5 to 6 minutes of wall time. The
-bench `agree` adds the loop run, 278 to 387 CPU seconds in its last recorded runs. The model's
+bench `agree` adds the loop run, about 1300 CPU seconds at T/200 (twice what T/50 took). The model's
 own figures take well under a second.
