@@ -51,19 +51,15 @@ XWck ck 0 cparasitic c=2f
 XWd dout 0 cparasitic c=3f
 XWg gclk 0 cparasitic c=3f
 
-* STARTING STATE
-* An armed dca cell ramps until it disarms itself, so its only DC state is disarmed. The
-* operating point is pointed there, since Newton otherwise wanders along that loop, and the
-* output starts low, so the first input edge gives the line its first rising edge.
-.nodeset v(xdca.armr)=0 v(xdca.armrb)=1.2 v(xdca.armf)=0 v(xdca.armfb)=1.2
-.nodeset v(xdca.sr)=0 v(xdca.sf)=0 v(xdca.srb)=1.2 v(xdca.sfb)=1.2 v(xdca.outl)=0 v(xdca.outb)=1.2
-* At ss_hot gmin and source stepping found no operating point of the whole deck, and no single
-* dca node was found floating. 1 Tohm on every node lets them converge; it passes about 1 pA.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 option method=trap
+
+* NO TRANSIENT FALLBACK
+* The dca and the line have an operating point that Newton, gmin or source stepping finds, with
+* the output latch low. A zero optran step turns ngspice's transient operating point off, so a
+* failed operating point stops the run at once.
+optran 1 1 1 0 1u 0
 op
 let vsup = v(vdd)
 let vp = v(vpre)
@@ -73,19 +69,16 @@ setplot const
 
 * LOCK POINTS
 * vctrl where the first edge through an empty line takes one period from ref to fb, on band 1
-* for 600 MHz and band 5 for 300 MHz, interpolated on 1/delay between the two points around T.
-let volts = vector(6)
-let volts[0] = 0.80
-let volts[1] = 0.64
-let volts[2] = 0.53
-let volts[3] = 0.46
-let volts[4] = 0.41
-let volts[5] = 0.36
+* for 600 MHz and band 5 for 300 MHz. A secant search on 1/delay starts at 0.80 V and a second
+* point, and the lock point is the estimate after three more runs. A run whose fb edge misses
+* the window is moved halfway back to the last point that had one.
 let vlock = vector(2)
 let pers = vector(2)
 let pers[0] = 1.6667e-9
 let pers[1] = 3.3333e-9
-let delay = vector(6)
+let vsecond = vector(2)
+let vsecond[0] = 0.60
+let vsecond[1] = 0.70
 let m = 0
 while m < 2
   if m = 1
@@ -96,11 +89,16 @@ while m < 2
   set per = "$&tper"
   set wid = "$&wid"
   alter @vclk[pulse] = [ 0 $vsup 1n 60p 60p $wid $per ]
-  let tstop = 3.5e-9 + 1.8*tper
+  let tstop = 3e-9 + 1.5*tper
   set tstop = "$&tstop"
+  let vnext = 0.80
+  let va = 0
+  let ga = 0
+  let vb = 0
+  let gb = 0
   let k = 0
-  while k < 6
-    let v = volts[k]
+  while k < 5
+    let v = vnext
     alter vc dc=$&v
     tran 20p $tstop 0 20p
     let vh = 0.5*$vsup
@@ -108,20 +106,29 @@ while m < 2
     meas tran dref trig v(ref) val=$&vh rise=1 targ v(fb) val=$&vh rise=1
     set dd = "$&dref"
     setplot const
-    let delay[k] = $dd
-    let k = k + 1
-  end
-  let k = 0
-  while k < 5
-    if delay[k] <= pers[m]
-      if delay[k+1] > pers[m]
-        let g0 = 1/delay[k]
-        let g1 = 1/delay[k+1]
-        let vlock[m] = volts[k] + (volts[k+1] - volts[k])*(g0 - 1/pers[m])/(g0 - g1)
+    let d = $dd
+    if d < 1e-6
+      let va = vb
+      let ga = gb
+      let vb = v
+      let gb = 1e-9/d - 1e-9/tper
+      if k = 0
+        let vnext = vsecond[m]
+      else
+        let vnext = vb - gb*(vb - va)/(gb - ga)
       end
+    else
+      let vnext = 0.5*(v + vb)
+    end
+    if vnext < 0.3
+      let vnext = 0.3
+    end
+    if vnext > 0.9
+      let vnext = 0.9
     end
     let k = k + 1
   end
+  let vlock[m] = vnext
   let m = m + 1
 end
 alter vb2 dc=0
@@ -135,17 +142,17 @@ print vlock600_v vlock300_v
 * once the code flops have loaded on the first edge; settle_pct, the change in duty from cycle
 * 3 to cycle 6 at mid code, shows it.
 * case: code, period index, input duty, vctrl (0 lock, 1 vpre)
-let nc = 14
-let ccode = vector(14)
-let cper = vector(14)
-let cduty = vector(14)
-let cvpre = vector(14)
-compose ccode values 64 48 80 31 32 63 95 96 48 80 0 127 0 127
-compose cper values 0 0 0 0 0 0 0 0 1 1 0 0 0 0
-compose cduty values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.4 0.4 0.6 0.6
-compose cvpre values 0 0 0 0 0 0 0 0 0 0 1 1 1 1
-let duty = vector(14)
-let rise = vector(14)
+let nc = 12
+let ccode = vector(12)
+let cper = vector(12)
+let cduty = vector(12)
+let cvpre = vector(12)
+compose ccode values 64 48 80 31 32 63 95 96 48 80 127 0
+compose cper values 0 0 0 0 0 0 0 0 1 1 0 0
+compose cduty values 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.4 0.6
+compose cvpre values 0 0 0 0 0 0 0 0 0 0 1 1
+let duty = vector(12)
+let rise = vector(12)
 let settle = 0
 let power = 0
 let j = 0
@@ -242,8 +249,8 @@ let carry63 = (duty[0] - duty[5])/step_600_pct
 let carry95 = (duty[7] - duty[6])/step_600_pct
 let dnl_min_lsb = min(carry31, min(carry63, carry95))
 let dnl_max_lsb = max(carry31, max(carry63, carry95))
-let range_hi_pct = duty[11] - 40
-let range_lo_pct = duty[12] - 60
+let range_hi_pct = duty[10] - 40
+let range_lo_pct = duty[11] - 60
 let mid_offset_pct = duty[0] - 50
 let settle_pct = settle
 let power_mw = power

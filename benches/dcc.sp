@@ -134,12 +134,6 @@ XWmon lmon 0 cparasitic c=3f
 XWclk clk_ctl 0 cparasitic c=5f
 XWdh duty_high 0 cparasitic c=2f
 
-* CORRECTOR'S STARTING STATE
-* An armed dca cell ramps until it disarms itself, so its only DC state is disarmed, and the
-* operating point is pointed there.
-.nodeset v(xdca.armr)=0 v(xdca.armrb)={vdd} v(xdca.armf)=0 v(xdca.armfb)={vdd}
-.nodeset v(xdca.sr)=0 v(xdca.sf)=0 v(xdca.srb)={vdd} v(xdca.sfb)={vdd} v(xdca.outl)=0 v(xdca.outb)={vdd}
-
 * OPERATING POINT
 * Direct Newton iteration never converges on this netlist, and every operating point is found
 * by dynamic gmin stepping, so the direct attempt is skipped.
@@ -166,6 +160,10 @@ let case_duty = vector(4)
 let final_code = vector(4)
 let final_duty = vector(4)
 let vtry = vector(5)
+let no_edge = 0
+let tref_now = 0
+let tfb_now = 0
+let halvings = 0
 let dtry = vector(5)
 let duty_min_pct = 100
 let duty_max_pct = 0
@@ -232,11 +230,6 @@ let case_duty[0] = 0.40
 let case_duty[1] = 0.60
 let case_duty[2] = 0.40
 let case_duty[3] = 0.60
-let vtry[0] = 0.40
-let vtry[1] = 0.50
-let vtry[2] = 0.60
-let vtry[3] = 0.70
-let vtry[4] = 0.80
 
 while icase < 4
   let const.fref = case_mhz[icase]
@@ -261,6 +254,12 @@ while icase < 4
     let const.point = 1
     let const.direction = 0
     let const.searching = 1
+    let const.halvings = 0
+    let const.vtry[0] = 0.40
+    let const.vtry[1] = 0.50
+    let const.vtry[2] = 0.60
+    let const.vtry[3] = 0.70
+    let const.vtry[4] = 0.80
     while searching > 0
       let const.v_point = vtry[point]
       alterparam vc=$&v_point
@@ -284,15 +283,36 @@ while icase < 4
       let tfb0 = 0
       meas tran tref0 when v(ref)=$&vh rise=1
       meas tran tfb0 when v(tap)=$&vh rise=1
+      let const.no_edge = 0
+      if tref0 <= 0
+        let const.no_edge = 1
+      end
       if tfb0 <= 0
-        echo "dcc: a lock run ended before the first tap edge"
-        quit 1
+        let const.no_edge = 1
       end
-      let const.dtry[point] = 4*(tfb0 - tref0)
-      if tref0 > t_lat
-        let const.t_lat = tref0
-      end
+      let const.tref_now = tref0
+      let const.tfb_now = tfb0
       destroy
+
+      * Below the lock point the corrector's ramps can outlast a period, and then no edge
+      * reaches the tap. Such a point is retried halfway toward the one above, three times at
+      * most; the deck stops if none passes an edge.
+      if no_edge > 0
+        if direction >= 0
+          echo "dcc: a lock run ended before the first tap edge"
+          quit 1
+        end
+        if halvings >= 3
+          echo "dcc: a lock run ended before the first tap edge"
+          quit 1
+        end
+        let const.vtry[point] = 0.5*(vtry[point] + vtry[point+1])
+        let const.halvings = halvings + 1
+      else
+      let const.dtry[point] = 4*(tfb_now - tref_now)
+      if tref_now > t_lat
+        let const.t_lat = tref_now
+      end
 
       * next grid point, or the bracket
       let const.lower = -1
@@ -320,6 +340,7 @@ while icase < 4
       end
       if point > 4
         let const.searching = 0
+      end
       end
     end
     if vlock = 0

@@ -4,23 +4,36 @@
 * A slow copy of the line's starving current is taken from vcn through an RC, so the dca puts
 * no fast load on the line's bias. A pmos diode bank divides it by the band's charge, so one
 * trim unit is the same share of T on every band. vcp is not used.
+* Each cell has its own copy and bank. With one shared bank the fall cell's drain swing, whose
+* timing moves with the code, moved the rise cell's current by up to 10 ps at ff_cold.
+* The source resistors flatten the copy at high vcn, so a code at vpre keeps more of its worth
+* at the lock point on the fast corner.
 XRf vcn vcnf vss rppd w=0.5u l=40u $ about 20 kohm
 XCf vcnf vss cap_cmim w=5u l=5u $ about 2 ns with the resistor
-XCb pb vdd cap_cmim w=7u l=7u
-* Each cell's starving gate is filtered apart, so the fall cell's drain swing, whose timing
-* moves with the code, does not reach the rise cell's current.
-XRgr pb gr vss rppd w=0.5u l=40u $ about 20 kohm
+XRgr pbr gr vss rppd w=0.5u l=40u $ about 20 kohm
 XCgr gr vdd cap_cmim w=7u l=7u $ about 1.5 ns with the resistor
-XRgf pb gf vss rppd w=0.5u l=40u
+XRgf pbf gf vss rppd w=0.5u l=40u
 XCgf gf vdd cap_cmim w=7u l=7u
-XMc pb vcnf vss vss sg13_lv_nmos w=0.25u l=0.26u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ Iref/4 at the stage length
-XD0 pb pb vdd vdd sg13_lv_pmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ charge common to all bands
-XD1 pd1 pb vdd vdd sg13_lv_pmos w=0.15u l=0.26u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ band bit 0, fitted to the band delays and the 300 MHz step
-XE1 pd1 nb0 pb vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ leg switch
-XD2 pd2 pb vdd vdd sg13_lv_pmos w=0.7u l=0.26u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ band bit 1, fitted to the band delays and the 300 MHz step
-XE2 pd2 nb1 pb vdd sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ leg switch
-XD3 pd3 pb vdd vdd sg13_lv_pmos w=1.45u l=0.26u as=0.493p ad=0.493p ps=3.58u pd=3.58u $ band bit 2, fitted to the band delays and the 300 MHz step
-XE3 pd3 nb2 pb vdd sg13_lv_pmos w=0.72u l=0.13u as=0.2448p ad=0.2448p ps=2.12u pd=2.12u $ leg switch
+XMcf pbf vcnf sbf vss sg13_lv_nmos w=0.28u l=0.26u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u $ a quarter of Iref at the lock point
+XRsf sbf vss vss rppd w=0.5u l=144u $ about 72 kohm
+XCbf pbf vdd cap_cmim w=7u l=7u
+XD0f pbf pbf vdd vdd sg13_lv_pmos w=0.25u l=0.26u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ charge common to all bands
+XD1f pd1f pbf vdd vdd sg13_lv_pmos w=0.15u l=1.04u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ band bit 0, long for its small share
+XE1f pd1f nb0 pbf vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XD2f pd2f pbf vdd vdd sg13_lv_pmos w=0.18u l=0.26u as=0.0612p ad=0.0612p ps=1.04u pd=1.04u $ band bit 1
+XE2f pd2f nb1 pbf vdd sg13_lv_pmos w=0.18u l=0.13u as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
+XD3f pd3f pbf vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ band bit 2, fitted to the 300 MHz step at ss_hot
+XE3f pd3f nb2 pbf vdd sg13_lv_pmos w=0.36u l=0.13u as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
+XMcr pbr vcnf sbr vss sg13_lv_nmos w=0.28u l=0.26u as=0.0952p ad=0.0952p ps=1.24u pd=1.24u $ a quarter of Iref at the lock point
+XRsr sbr vss vss rppd w=0.5u l=144u $ about 72 kohm
+XCbr pbr vdd cap_cmim w=7u l=7u
+XD0r pbr pbr vdd vdd sg13_lv_pmos w=0.25u l=0.26u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ charge common to all bands
+XD1r pd1r pbr vdd vdd sg13_lv_pmos w=0.15u l=1.04u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ band bit 0, long for its small share
+XE1r pd1r nb0 pbr vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XD2r pd2r pbr vdd vdd sg13_lv_pmos w=0.18u l=0.26u as=0.0612p ad=0.0612p ps=1.04u pd=1.04u $ band bit 1
+XE2r pd2r nb1 pbr vdd sg13_lv_pmos w=0.18u l=0.13u as=0.0612p ad=0.0612p ps=1.04u pd=1.04u
+XD3r pd3r pbr vdd vdd sg13_lv_pmos w=0.5u l=0.26u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ band bit 2, fitted to the 300 MHz step at ss_hot
+XE3r pd3r nb2 pbr vdd sg13_lv_pmos w=0.36u l=0.13u as=0.1224p ad=0.1224p ps=1.4u pd=1.4u
 
 * BAND BIT INVERTERS
 XIN0 nb0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -62,7 +75,7 @@ XPbar armr armrb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 XNaarb armrb armr marb vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XNbarb marb srb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XPaarb armrb armr vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPbarb armrb srb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPbarb armrb srb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast disarm, so the cell is ready for its next edge
 XNaaf armf setf maf vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNbaf maf armfb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPaaf armf setf vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -70,16 +83,17 @@ XPbaf armf armfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 XNaafb armfb armf mafb vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XNbafb mafb sfb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XPaafb armfb armf vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPbafb armfb sfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPkr armrb vss vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, the only DC state is disarmed
-XPkf armfb vss vdd vdd sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, the only DC state is disarmed
+XPbafb armfb sfb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast disarm, so the cell is ready for its next edge
+XPkr armrb vss vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, the only DC state is disarmed
+XPkf armfb vss vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak keeper, the only DC state is disarmed
 
 * RISE CELL
-* A copy of the fall cell held at mid code, with a pad for the fall path's extra gates, so mid
-* code moves neither edge.
-XPsr pr gr vdd vdd sg13_lv_pmos w=10.9u l=0.26u as=3.706p ad=3.706p ps=22.48u pd=22.48u $ starving, the bank current times the width ratio
-XPgr sr armrb pr vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ switch, small drop at the starving current
-XNgr sr armrb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ resets the node and its units
+* A half-size copy of the fall cell held at mid code, with a pad for the fall path's extra
+* gates, so mid code moves neither edge. Half the starving width on the same bank gives half
+* the current for half the charge, which saves about 10 uW.
+XPsr pr gr vdd vdd sg13_lv_pmos w=5.45u l=0.26u as=1.853p ad=1.853p ps=11.58u pd=11.58u $ starving, half the fall cell's
+XPgr sr armrb pr vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ switch, small drop at the starving current
+XNgr sr armrb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ resets the node well before the next input edge
 XSr0 sr vss ur0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit switch, with the keeper it is bit 0's weight
 XKr0 ur0 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds an idle unit at vss
 XSr1 sr vss ur1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -88,26 +102,26 @@ XUr1 vss ur1 vss vss sg13_lv_nmos w=0.27u l=0.13u as=0.0918p ad=0.0918p ps=1.22u
 XSr2 sr vss ur2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKr2 ur2 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XUr2 vss ur2 vss vss sg13_lv_nmos w=0.95u l=0.13u as=0.323p ad=0.323p ps=2.58u pd=2.58u
-XSr3 sr vss ur3 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSr3 sr vss ur3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKr3 ur3 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XUr3 vss ur3 vss vss sg13_lv_nmos w=1.86u l=0.13u as=0.6324p ad=0.6324p ps=4.4u pd=4.4u
-XSr4 sr vss ur4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ width scaled with its units
+XSr4 sr vss ur4 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ width scaled with its units
 XKr4 ur4 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XUr4 vss ur4 vss vss sg13_lv_nmos w=4.08u l=0.13u as=1.387p ad=1.387p ps=8.84u pd=8.84u
-XSr5 sr vss ur5 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XSr5 sr vss ur5 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XKr5 ur5 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XUr5 vss ur5 vss vss sg13_lv_nmos w=8.5u l=0.13u as=2.89p ad=2.89p ps=17.68u pd=17.68u
-XSr6 sr vdd ur6 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XSr6 sr vdd ur6 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XKr6 ur6 vss vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUr6 vss ur6 vss vss sg13_lv_nmos w=16.6u l=0.13u as=5.644p ad=5.644p ps=33.88u pd=33.88u
+XUr6 vss ur6 vss vss sg13_lv_nmos w=8.4u l=0.13u as=2.856p ad=2.856p ps=17.48u pd=17.48u
 XNsr srb sr vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ sense inverter, low threshold for the starving device's headroom
 XPs2r srb sr vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XUpad vss sr vss vss sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u $ the fall path's extra gate delays, about 10 codes
+XUpad vss sr vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ the fall path's extra gate delays
 
 * FALL CELL
 XPsf pf gf vdd vdd sg13_lv_pmos w=10.9u l=0.26u as=3.706p ad=3.706p ps=22.48u pd=22.48u $ starving, the bank current times the width ratio
 XPgf sf armfb pf vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ switch, small drop at the starving current
-XNgf sf armfb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ resets the node and its units
+XNgf sf armfb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ resets a code-95 node within 0.1 ns at ss_hot
 XSf0 sf q0 uf0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ unit switch, with the keeper it is bit 0's weight
 XKf0 uf0 qn0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds an idle unit at vss
 XSf1 sf q1 uf1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -127,15 +141,19 @@ XKf5 uf5 qn5 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 XUf5 vss uf5 vss vss sg13_lv_nmos w=8.5u l=0.13u as=2.89p ad=2.89p ps=17.68u pd=17.68u
 XSf6 sf q6 uf6 vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XKf6 uf6 qn6 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XUf6 vss uf6 vss vss sg13_lv_nmos w=16.6u l=0.13u as=5.644p ad=5.644p ps=33.88u pd=33.88u
+XUf6 vss uf6 vss vss sg13_lv_nmos w=16.75u l=0.13u as=5.695p ad=5.695p ps=34.18u pd=34.18u
 XNsf sfb sf vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ sense inverter, low threshold for the starving device's headroom
 XPs2f sfb sf vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * CODE FLOPS
-* The code is taken as the output falls, when the fall cell's node is being reset, and it is
-* settled before the next falling input edge arms the cell. A unit that joined a node above
-* the sense threshold would pull it back and add an edge. The flops are clocked only while the
-* code differs from their state, to save clock power.
+* The code is taken as the output falls, when the fall cell's node is being reset, or a few
+* gates after the next rising input edge when the output fell while the input was low. Either
+* way it is settled before the next falling input edge arms the cell. A unit that joined a node
+* above the sense threshold would pull it back and add an edge. The flops are clocked only while
+* the code differs from their state, to save clock power.
+* The gate's clock is low at DC, so the first rising clock comes just after the first input
+* edge, whatever state the flops start in. Clocked from outb, a code-0 start left too short a
+* first pulse to load them at tt.
 Xtie rstb vdd vss sg13g2_tiehi
 XX0 x0 t0 q0 vdd vss sg13g2_xor2_1
 XX1 x1 t1 q1 vdd vss sg13g2_xor2_1
@@ -147,7 +165,14 @@ XX6 x6 t6 q6 vdd vss sg13g2_xor2_1
 Xn1 n1 x0 x1 x2 x3 vdd vss sg13g2_nor4_1
 Xn2 n2 x4 x5 x6 vdd vss sg13g2_nor3_1
 Xen en n1 n2 vdd vss sg13g2_nand2_1
-Xgck gck outb en vdd vss sg13g2_lgcp_1
+* clock gate input: outd and not (c5 and armfb), one complex gate
+XNk1 ckg outl vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNk2 ckg c5 mk vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNk3 mk armfb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPk1 ckg outl pk vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPk2 pk c5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPk3 pk armfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xgck gck ckg en vdd vss sg13g2_lgcp_1
 XF0 q0 qn0 gck t0 rstb vdd vss sg13g2_dfrbp_1
 XF1 q1 qn1 gck t1 rstb vdd vss sg13g2_dfrbp_1
 XF2 q2 qn2 gck t2 rstb vdd vss sg13g2_dfrbp_1
@@ -166,6 +191,15 @@ XNaob outb sfb mob vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XNbob mob outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPaob outb sfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPbob outb outl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The latch is also reset while the input is low and the fall cell is disarmed, which in
+* operation only follows the fall cell's own crossing. It gives the latch one DC state with the
+* input low, so the operating point needs no nodeset. c5 rises two gates after the fall cell
+* arms.
+XPcob outb rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ overcomes the set side at DC
+XNr1 rb c5 mr vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNr2 mr armfb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPr1 rb c5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPr2 rb armfb vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XNo1 outd outl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XPo1 outd outl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XNo out outd vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ drives the gating cell
@@ -173,12 +207,18 @@ XPo out outd vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd
 
 * WIRE LOADS
 XW1 vcnf vss cparasitic c=2f
-XW2 pb vss cparasitic c=2f
+XW2 pbf vss cparasitic c=2f
+XW79 pbr vss cparasitic c=2f
+XW80 sbf vss cparasitic c=0.5f
+XW81 sbr vss cparasitic c=0.5f
 XW3 gr vss cparasitic c=1f
 XW4 gf vss cparasitic c=1f
-XW5 pd1 vss cparasitic c=0.3f
-XW6 pd2 vss cparasitic c=0.3f
-XW7 pd3 vss cparasitic c=0.3f
+XW5 pd1f vss cparasitic c=0.3f
+XW6 pd2f vss cparasitic c=0.3f
+XW7 pd3f vss cparasitic c=0.3f
+XW82 pd1r vss cparasitic c=0.3f
+XW83 pd2r vss cparasitic c=0.3f
+XW84 pd3r vss cparasitic c=0.3f
 XW8 nb0 vss cparasitic c=0.5f
 XW9 nb1 vss cparasitic c=0.5f
 XW10 nb2 vss cparasitic c=0.5f
@@ -209,6 +249,8 @@ XW34 outl vss cparasitic c=0.5f
 XW35 outb vss cparasitic c=1f
 XW36 mo vss cparasitic c=0.2f
 XW37 mob vss cparasitic c=0.2f
+XW86 rb vss cparasitic c=0.5f
+XW87 mr vss cparasitic c=0.2f
 XW38 outd vss cparasitic c=0.5f
 XW39 rstb vss cparasitic c=2f
 XW40 ur0 vss cparasitic c=0.2f
@@ -250,4 +292,7 @@ XW75 n1 vss cparasitic c=0.3f
 XW76 n2 vss cparasitic c=0.3f
 XW77 en vss cparasitic c=0.5f
 XW78 gck vss cparasitic c=3f
+XW88 ckg vss cparasitic c=0.5f
+XW89 mk vss cparasitic c=0.2f
+XW90 pk vss cparasitic c=0.2f
 .ends

@@ -267,6 +267,37 @@ Figures under dca are from design runs of the dca bench or its development copie
   ss_hot a 40 % input at code 0 at vpre stops the output, below about 20 % duty, where the
   output latch's set and reset pulses overlap.
 
+- **Third pass: the fall cell's ramp reached the rise cell through the shared bias.** With the
+  bias device at 1 um and a 20 kohm source resistor the ranges, steps and carries were met at tt
+  and ff_cold, but the rising edge spread 9.78 ps over the codes at ff_cold, and still 8.13 ps
+  with the dca's vcn on a DC source. The fall cell's drain swing, whose timing moves with the
+  code, kicked the rise cell's gate through the one bias node. Fix: one quarter-current bias
+  copy and diode bank for each cell, each with a 72 kohm source resistor (2.04 ps at ff_cold).
+- **Third pass: the output latch came up set.** Without a nodeset the output latch took either
+  state at the operating point, mostly set. A skew towards reset cut the set pulse in the
+  transient, and a milder one still came up set at 33 of 36 points. Fix: the latch is also
+  reset while the input is low and the fall cell is disarmed, so its only DC state is output
+  low. The code flops then came up at code 0 with their clock high and, with a slow
+  three-device reset, never loaded; the clock gate is now driven from a gate whose clock is
+  low at DC. The bench runs with no nodeset and no shunt, and every operating point converged.
+- **Third pass: power.** The kit's and2 cell for the flops' clock alone added 9.7 uA at tt, and
+  a wider bias device 0.8 uA of lock current. Fix: half the rise cell, quarter-current bias
+  banks and a gate of our own for the clock (0.1184 mW at tt in that form). The final cell draws
+  0.1208 mW against 0.12; a weaker output driver and clock-gate pmos broke the lock search and
+  were not kept.
+- **Third pass, left open: ss_hot at high codes.** At ss_hot the rise cell delays 0.85 T and the
+  fall cell needs about 0.6 ns after its crossing (disarm, reset, sense recovery) before it
+  takes the next arming pulse, so code 127 at vpre runs into the next cycle: range_hi 13.41
+  against 16.5 and rising-edge spread 6.90 ps against 5. A restore pmos on the sense outputs
+  gave 22.7 at ss_hot but cut the set and reset pulses where the ramp crosses slowly, and band
+  5 at ff_cold lost every edge; at 0.15/0.3 um it still lost band 5 and read 14.2. A shorter
+  rise cell (less charge on its node) or a faster recovery that keeps the pulses whole is the
+  next step.
+- **Lock point read after a falling edge.** With the first cell's output latch set at the
+  operating point, the lock searches of the dca and dcc benches timed the first rising edge
+  after a falling one rather than through an empty line. With the latch reset at DC the ss_hot
+  lock point at 300 MHz moved from 0.754 to 0.564 V, most of the step at 300 MHz there.
+
 - **dutydet: the rppd model's end capacitance.** The kit's rppd carries 0.094 fF a kohm at each
   end (9.07 fF on a 97 kohm unit, read by an ac run), so a ladder of 100 kohm and 200 fF, then
   500 kohm in five units and 25 fF, settled in 278 ns against 213 and drew 11.5 uW. Fix: the
@@ -289,9 +320,17 @@ Figures under dca are from design runs of the dca bench or its development copie
   period. A dummy of the pair's size over-cancelled (+8.3 to +5.0 mV). Fix: dummies of the same
   gate area at half the width, with source and drain on the inverted clock: -0.8 to -1.3 mV,
   and inp within 0.7 mV of its source at the next decision.
-- **sacmp: the SR latch starts halfway.** At the operating point the output latch has no
-  preferred state and needs dynamic gmin stepping; it settles at the first decision. Not
-  changed.
+- **sacmp: the SR latch starts halfway.** At the operating point the output latch had no
+  preferred state; at ss_hot 15 of 30 operating points sat with out and outb both at 0.58 V.
+  Skewing the NOR gates did not help: the solver still landed on either state by corner and
+  seed. Fix: a clear phase, a delayed copy of clk_ctl that pulls out low late in the precharge,
+  so with clk_ctl high the latch has one DC state (out low in 108 of 108 operating points over
+  three corners and six seeds). A clear on the out side only loaded rst 2.5 times more than
+  set, missed decide_2mv at ff_cold and drew up to 16.4 uW, so both sides are three-input NORs
+  of 0.8 um. A long starving device between the clock switch and vss shortened the clear delay
+  as it grew, because its channel charge was shared onto the delay node when the switch closed,
+  so the long device sits on the delay node and the switch on the rail. out now falls 1.36 to
+  3.12 ns after clk_ctl rises, after the logic has sampled it (row sacmp_clear).
 
 - **vmon had no operating point in mismatch samples at ss, -40 C, 1.14 V.** Its amplifier tails
   were mirrored from the core, so the amplifier had no bias until the core conducted: eight
@@ -502,6 +541,21 @@ Figures under dca are from design runs of the dca bench or its development copie
   wander 43 ps at ff_cold and the error jump at each resume of the deck (Runs outside CI). Fix: the deck steps at 20 ps at 300 MHz. The stops every 10 cycles moved no
   figure by more than 1.8 ps, so they stay.
 
+- **dcc: a duty window that ended with the run.** Reading the time above vdd/2 over exactly
+  three periods from the settling point, so the chain run could stop there, put the fall of a
+  pulse that rose before the window into it (49.78 against 50.28 % at tt, 32.8 % at ss_hot,
+  where the first rise fell within one step after the window opened and the crossing search
+  did not see it). Fix: the window opens a tenth of a period before the first rise after the
+  settling point, every crossing search starts three steps early, and the run keeps its extra
+  period.
+- **dcc: short lock runs.** Stopping later lock runs 1 ns after the latest tap edge saved about
+  9 s a run, but in a mismatch sample at 0.4 V the dca's mid-code pulse on lin was 0.39 ns wide,
+  ref reached only 0.72 V and the tap never rose, so the run ended without an edge. The short
+  runs were dropped; that sample still has no lock point at 0.4 V with the full run.
+- **dcc: faster operating points.** gminfactor 100 and 1000 cost more iterations (416 to 600
+  an operating point) than skipping the direct Newton attempt alone (399 to 548), so only
+  noopiter is kept.
+
 ## Model
 
 - **The model disagreed with the transistor loop by 24.7 to 42 %,** because its detector had no
@@ -513,3 +567,13 @@ Figures under dca are from design runs of the dca bench or its development copie
   draws charge as vctrl moves, 15 ps of error's worth at 4 mV a period, with opposite signs
   for the two directions. Fix: the ramp runs through the lock point and back, and the fit
   carries a term in vctrl's change.
+
+- **The agree bench's transistor loop wandered at ff_cold.** With the dca in front of the line,
+  the T/50 step did not resolve its fast internal edges at ff_cold, so the ref period ran 1654.9
+  to 1676.1 ps on an exactly periodic clock and model_agreement read 28.8 % in CI. The model's
+  duty transfer was not the cause: a 48.7 % line input instead of 50 % moved the worst cycle by
+  0.01 %. Fix: the agree deck steps at T/200 (4.32 % at ff_cold), and the model carries the
+  front end's measured duty at mid code.
+- **The front deck's operating point.** Its first form drove en, the band and the trim bits
+  through rppd, ran at ff_cold and stopped at tt and ss_hot (trouble with node en). Fix: every
+  control through sg13g2_buf_2, as in the loop deck.

@@ -1791,3 +1791,130 @@ run, at tt.
 | dcc, first form | same with `dcc` | the comparator fired 3.5 periods into the chain run read low at +26 mV: a copy that printed avgp and avgn showed them crossing within the first 5.8 ns, because the spine is still low for the two cycles before the first edge arrives and pulls the detector off the levels it was started at. Fix: a separate decision run that fires 20 ps in |
 | dcc, two runs a step | same with `dcc` | 600 MHz: 49.47 % from 40 % (code 115) and 49.12 % from 60 % (code 26), lock point 0.455 V. The 300 MHz cases read 16.5 % because the third read cycle's fall lay past the run's end (the means gave about 50 %); the chain run was lengthened to 6.5 periods. 10 min 48 s, 68 runs |
 | dcc, final form, three corners | `signoff sim signoff/dewtap.toml dcc --corner C --samples 0 -j 1` for tt, ss_hot and ff_cold | duty_min_pct / duty_max_pct 49.76 / 50.27 at tt, 48.14 / 49.95 at ss_hot, 49.27 / 50.63 at ff_cold; final codes (40 and 60 % at 600, then at 300 MHz) 117, 28, 102, 46 at tt, 127, 29, 104, 36 at ss_hot, 120, 31, 107, 45 at ff_cold; duty_drift_pct 0.71, 2.27 and 1.65; first ref edge of the lock search at up to 2.5, 6.4 and 3.7 ns at 600 MHz; 11 min 44 s, 13 min 30 s and 13 min 45 s, three runs at once. An earlier form that read from 2.5 periods found no lock point at ss_hot, where the first ref edge comes at 6.4 ns |
+
+### Corrector third pass, comparator clear phase, faster dcc bench, model agreement
+
+Design runs of 24 December, each in its own copy of the tree (`rsync` of the working tree
+without build and .git, then `make all` and `make layout`), one ngspice thread a run, at most
+three runs of a copy at once on the shared machine. CPU figures are user time from
+`/usr/bin/time -v` and compare to about 10 %.
+
+#### dca, third pass
+
+Development decks ran the dca bench's cases at fixed lock points from a variant root holding a
+copy of spice/ (`signoff sim SCRATCH.toml BENCH --corner C --samples 0 -j 1`, a scratch
+configuration with the cells stage, vcbias, bias and dca). Each variant's figures and cause
+are in Design failures (Duty corrector). The final cell in the bench:
+
+    signoff sim signoff/dewtap.toml dca --corner C --samples 0 -j 1
+
+| row | limit | first pass (CI run) tt / ss_hot / ff_cold | third pass tt / ss_hot / ff_cold |
+|---|---|---|---|
+| range_lo (%) | at most -16.5 | -16.23 / -20.94 / -12.85 | -16.99 / -20.95 / -16.49 |
+| range_hi (%) | at least 16.5 | 19.38 / 17.29 / 15.67 | 23.09 / 13.41 / 20.88 |
+| step_600 (% of T) | 0.3 to 0.5 | 0.398 / 0.406 / 0.405 | 0.395 / 0.422 / 0.469 |
+| step_300 (% of T) | 0.3 to 0.5 | 0.301 / 0.237 / 0.320 | 0.412 / 0.341 / 0.427 |
+| rise_shift (ps) | at most 5 | 2.89 / 2.59 / 7.02 | 2.49 / 6.90 / 2.04 |
+| dnl_min (steps) | at least 0 | 0.174 / 0.176 / -0.011 | 0.22 / 0.30 / 0.28 |
+| power (mW, tt) | at most 0.12 | 0.119 | 0.1208 |
+| CPU a corner | | about 7 min | 5.7 / 5.7 / 5.9 min |
+
+The bench runs with no nodeset, no shunt and the transient fallback off, and every operating
+point converged. The op bench on the same cell (`op`, nominal) found 9 of 9 with
+vmon_state_right 9 at the three corners.
+
+#### sacmp with the clear phase
+
+    signoff sim signoff/dewtap.toml sacmp --corner tt,ss_hot,ff_cold --samples 10 -j 1
+
+| figure | before, tt / ss_hot / ff_cold | clear phase, tt / ss_hot / ff_cold |
+|---|---|---|
+| cases starting with out low (of 20) | 0 / 10 / 0 | 20 / 20 / 20 |
+| decide 2 mV / 50 mV | 8/12 at each | 8/12 at each |
+| resolve_ns | 3.2196 / 3.1717 / 2.8207 | 3.2215 / 3.1728 / 2.8221 |
+| offset_mv | 0.039 / -0.039 / -0.898 | -0.039 / -0.039 / -1.055 |
+| kickback_rest_mv | 0.529 / 0.462 / 0.590 | 0.525 / 0.454 / 0.566 |
+| power_uw | 9.24 / 8.38 / 10.26 | 12.70 / 11.31 / 14.17 |
+| clear_ns | | 2.016 / 3.117 / 1.361 |
+
+Worst mismatch offsets over ten samples: 13.63 mV at tt (13.87 before), 13.09 at ss_hot and
+12.54 at ff_cold; lowest clear_ns 1.314 (ff_cold). ff_cold sample 8 stopped with a time step
+too small at xbck.net1 (73.68 ns, case 0.75 V and -2 mV); it stops at the same time with gear
+integration and with 1 fF more on the delay node, and the cell before the clear phase runs that
+seed through (sacmp_timestep_ff_cold).
+
+#### op bench under mismatch, before the third-pass dca
+
+    signoff sim signoff/dewtap.toml op --corner tt,ss_hot,ff_cold --samples 3 -j 1
+
+op_converged for samples 1, 2 and 3 (sample numbers name different draws from row to row,
+because added devices move the draw of every instance after them):
+
+| netlist | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CI run on 09ffd45 | 8, 9, 9 | 8, 9, 9 | 4, 9, 9 |
+| arming keepers in the dca | 9, 9, 9 | 9, 6, 9 | 9, 9, 4 |
+| keepers and the sacmp clear phase | 9, 9, 9 | 9, 9, 9 | 9, 9, 2 |
+
+Every failed case ended in source stepping on nodes of the dca or the clock path it drives.
+Hand reruns of the failing cases (the run's deck with only those cases, lines appended after
+the netlist so that every draw stays) converged with a nodeset on the dca's arming and sense
+nodes in 5 of 5 at ff_cold sample 3 of the keeper netlist, and in the clear-phase netlist only
+with nodesets on the dca's output latch and harmdet's latch as well (3 of 3). Weak nmos or
+pmos keepers on the arming, sense and set nodes each mended 2 to 5 cases, never all.
+
+#### dcc bench
+
+Profile of the old deck at tt (its run.sp with `rusage all` after every `tran`): 798 CPU s over
+69 runs, 197 s of operating points (380 to 470 iterations each, every one after 100 failed
+direct Newton iterations), 524 s of transient, 77 s of parsing after each `reset`. Lock runs
+took 97 s, chain runs 463 s and decision runs 162 s.
+
+    signoff sim signoff/dewtap.toml dcc --corner C --samples 0 -j 1
+
+| deck | corner | duty_min / duty_max (%) | codes 40/600, 60/600, 40/300, 60/300 | runs | CPU |
+|---|---|---|---|---|---|
+| old, keeper dca | tt | 49.618 / 50.375 | 121, 28, 104, 46 | 69 | 785 s |
+| old, keeper dca | ss_hot | 45.737 / 50.244 | 116, 28, 106, 36 | 70 | 963 s |
+| new, keeper dca | tt | 49.618 / 50.413 | 121, 28, 104, 48 | 47 | 534 s |
+| new, keeper dca | ss_hot | 45.735 / 50.196 | 116, 28, 106, 36 | 46 | 588 s |
+
+With the keepers the 40 % case at 600 MHz at ss_hot missed falling edges at code 117 and above
+and read 45.7 %; before the keepers it reached code 127 at 48.14 %. The new deck skips the
+direct Newton attempt (noopiter), walks the lock grid from 0.5 V and stops at the first
+bracket, decides a step by the sign of the detector's means where they differ by more than
+50 mV (the worst comparator offset in its mismatch samples is 13.6 mV), and reuses the kept
+step's duty for the final code. A nodeset file written by the deck cannot reach a later run,
+because `reset` rebuilds the circuit from the stored deck without reading an `.include` again.
+
+Ten mismatch samples at tt on the keeper dca (`--samples 10 -j 3`, 5981 CPU s in all):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| duty_min (%) | 49.151 | 49.707 | 47.098 | none | 49.380 | 48.614 | 49.853 | 45.930 | 45.612 | 49.278 |
+| duty_max (%) | 49.865 | 50.571 | 49.700 | none | 50.648 | 50.975 | 50.348 | 50.449 | 50.044 | 50.101 |
+| code 40/600 | 100 | 121 | 127 | | 104 | 127 | 121 | 127 | 127 | 116 |
+
+Sample 4 has no lock point: at 0.4 V the dca's mid-code pulse on lin is 0.39 ns wide, ref peaks
+at 0.72 V and the tap never rises. In samples 3, 6, 8 and 9 the 40 % case at 600 MHz ends on
+code 127 with the detector's means still 49 to 146 mV apart, so the range runs out.
+
+#### Model agreement with the corrector
+
+The CI run's agree folders were read back with a small tool that runs the model from a run's
+parameter file and compares it with the run's waveform (6.661, 9.016 and 28.81 %, the CI
+figures). The ref period's spread was 0.83, 0.52 and 4.29 ps (1 sigma) at tt, ss_hot and
+ff_cold. The CI ff_cold deck cut to 20 cycles and rerun by hand (`ngspice -b -r agree.raw
+agree.sp`) gave rising-edge periods of 1657.42 to 1677.86 ps at the dca output at T/50 (235.8
+CPU s) and 1666.63 to 1667.12 ps at T/200 (477.8 CPU s), on an exact 1666.67 ps input.
+
+    signoff sim signoff/dewtap.toml agree --corner C --samples 0 -j 1
+
+| form | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CI run, T/50 | 6.66 | 9.02 | 28.81 |
+| T/200 | not run | not run | 4.32 (loop 1280 CPU s) |
+| T/200 and front_fall_shift in the model | 6.37 | not run | 4.32 |
+
+The front deck read a line input of 48.60 % at ff_cold (front_fall_shift -23.3 ps, 68 CPU s) and
+52.03 % at ss_hot by hand.
