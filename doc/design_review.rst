@@ -463,14 +463,18 @@ outside CI unless the CI run is named.
      - high
      - Budget by part: dca with bias and latches 0.12, dutydet 0.01, two sacmps 0.04 mW. The
        loop bench prints each.
-     - Rows dca_power 0.119, dutydet_power 0.0098 and sacmp_power 0.0092 mW each at tt; loop
-       power with the corrector in, power_dca_mw, power_dutydet_mw and power_sacmp_mw.
+     - Rows dca_power 0.1208 (against 0.12, signoff/pending dewtap:spec:dca_power; third-pass
+       design run), dutydet_power 0.0098 and sacmp_power 0.0127 mW each at tt (with its clear
+       phase); loop power with the corrector in, 2.438 mW at tt (design run on the third-pass
+       dca), printed by block as power_dca_mw, power_dutydet_mw and power_sacmp_mw.
    * - Q5
      - The receiver's duty under mismatch reached 55.94 % in another draw; the corrector must
        take that out with the 40 to 60 % input.
      - medium
      - The dca's range at vpre covers 40 to 60 % input plus 6 points with a code of margin.
-     - Rows dca_range_low and dca_range_high at vpre; the dcc bench's receiver under mismatch
+     - Rows dca_range_low and dca_range_high at vpre (third pass: -16.99 / -20.95 / -16.49 and
+       23.09 / 13.41 / 20.88 % at tt, ss_hot, ff_cold; ss_hot high side in signoff/pending);
+       the dcc bench's receiver under mismatch
        in the locked rows duty_min_mismatch and duty_max_mismatch (ten samples at tt). The dcc
        cases with mismatch samples at ss_hot are not run (signoff/pending dcc_mismatch_ss_hot).
    * - Q6
@@ -479,8 +483,9 @@ outside CI unless the CI run is named.
      - vmon's amplifier tails biased from rppd to vdd, one start-up device, cap_cmim PLUS on
        the rails; the loop deck stops when its operating point fails.
      - Row op_converged_mismatch, three samples at each sign-off corner: met before the
-       corrector went in; with it, sample 1 loses cases at every corner (CI run,
-       signoff/pending op_converged_mismatch, dca_op_state). The op bench at the four
+       corrector went in; with the first dca, sample 1 lost cases at every corner (CI run on
+       09ffd45). With the dca's and the sacmp's latches given one DC state each, 9 of 9 in every
+       sample at tt, ss_hot and ff_cold (design run, Runs outside CI). The op bench at the four
        crossings with three samples before the corrector (Runs outside CI): 9 of 9 everywhere
        but ss, -40 C, 1.14 V, where two samples lose cases (signoff/pending
        crossing_op_ss_cold). The loop deck stops when its operating point fails.

@@ -45,16 +45,23 @@ stage 4), one tapbuf input, one pfd input, one phsamp input and one harmdet inpu
 ## Duty corrector
 
 - `dca` sits between rx and the line gate and takes the line's starving gate vcn through its
-  own rppd and cap_cmim filter, so it puts no fast load on vcbias. Its current is that copy
-  divided by a diode bank whose width the band bits set, so a code is the same share of T on
-  every band near the lock point (about 0.4 % at 600 MHz on band 1). It moves the output's
-  falling edge by (code - 64) steps and leaves the rising edge. Its code flops take a new
-  code only as the output falls, so a code change never cuts a pulse.
+  own rppd and cap_cmim filter, so it puts no fast load on vcbias. Each of its two ramp cells
+  has its own quarter-current copy of that gate, divided by a diode bank whose width the band
+  bits set, so a code is the same share of T on every band near the lock point (about 0.4 % at
+  600 MHz on band 1) and the fall cell's swing does not reach the rise cell. It moves the
+  output's falling edge by (code - 64) steps and leaves the rising edge. Its code flops take a
+  new code only as the output falls, so a code change never cuts a pulse.
+- The dca has one DC state: weak keepers hold both cells disarmed, and the output latch is
+  reset while the input is low and the fall cell is disarmed. The first rising edge after
+  power-up therefore passes through an empty cell. Below the lock point its ramps can outlast
+  a period, and then the output stops switching.
 - `dutydet` hangs on the spine. avgp is the two-pole average of the spine and avgn that of its
   complement, so avgp > avgn means a duty above 50 %. Its mean-voltage reading differs from
   the spine's crossing duty by at most 0.4 % of duty.
-- `sacmp` evaluates while clk_ctl is low and holds its decision in an SR latch through the high
-  phase, so the logic's synchroniser samples a settled level at the next rising edge. out is
-  high when inp > inn. One reads dutydet (duty_high), one reads harmdet (harm_high).
+- `sacmp` evaluates while clk_ctl is low and holds its decision in an SR latch into the high
+  phase, so the logic's synchroniser samples a settled level at the next rising edge. A
+  delayed copy of clk_ctl then clears out, 1.3 to 3.1 ns after that edge, which gives the latch
+  one DC state. out is high when inp > inn. One reads dutydet (duty_high), one reads harmdet
+  (harm_high).
 - The trim code is latched by the logic on clk_ctl and is static between steps. A higher code
   gives a higher duty, so duty_high clears the bit under test.

@@ -1918,3 +1918,16 @@ CPU s) and 1666.63 to 1667.12 ps at T/200 (477.8 CPU s), on an exact 1666.67 ps 
 
 The front deck read a line input of 48.60 % at ff_cold (front_fall_shift -23.3 ps, 68 CPU s) and
 52.03 % at ss_hot by hand.
+
+#### Checks on the integrated tree (third-pass dca, clear-phase sacmp, new dcc deck)
+
+From a copy of the working tree, one thread a run:
+
+| run | command | figures |
+|---|---|---|
+| dcc, tt | `signoff sim signoff/dewtap.toml dcc --corner tt --samples 0 -j 1` | duty_min 49.870, duty_max 50.648 %; codes 112, 28, 106, 53; vlock 0.45494 / 0.47595 V; drift 0.97 %; 47 runs |
+| dcc, ss_hot | same, `--corner ss_hot` | duty_min 49.262, duty_max 50.251 %; codes 100, 30, 105, 45; vlock 0.56222 / 0.59072 V; drift 1.58 %; 49 runs |
+| dcc, ff_cold | same, `--corner ff_cold` | stopped: at 300 MHz the lock run at 0.4 V passed no edge to ref within 14 ns (the 0.5 V run's first ref edge came at 6.29 ns). A hand run of the 600 MHz points at 0.5 and 0.4 V passed edges (tap at 2.26 and 2.60 ns). The deck now retries such a point halfway toward the one above |
+| op under mismatch | `signoff sim signoff/dewtap.toml op --corner tt,ss_hot,ff_cold --samples 3 -j 2` | op_converged 9 in every sample and every nominal run at the three corners; op_vmon_state 9 nominal |
+| agree, ss_hot | `signoff sim signoff/dewtap.toml agree --corner ss_hot --samples 0 -j 1` | step_error_pct 8.77 (row 20), band 1, loop_cpu_s 1058.7 |
+| loop, tt, 600 MHz | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1` | static_phase_error 56.26 ps (row 60), power 2.438 mW (row 2.5) |
