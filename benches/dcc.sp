@@ -161,6 +161,8 @@ let final_code = vector(4)
 let final_duty = vector(4)
 let vtry = vector(5)
 let no_edge = 0
+let v_fail = 0
+let bisect_on = 0
 let tref_now = 0
 let tfb_now = 0
 let halvings = 0
@@ -295,17 +297,18 @@ while icase < 4
       destroy
 
       * Below the lock point the corrector's ramps can outlast a period, and then no edge
-      * reaches the tap. Such a point is retried halfway toward the one above, three times at
-      * most; the deck stops if none passes an edge.
+      * reaches the tap. The search then bisects between that point and the lowest point that
+      * passed an edge, five times at most, and stops if no bracket turns up.
       if no_edge > 0
         if direction >= 0
           echo "dcc: a lock run ended before the first tap edge"
           quit 1
         end
-        if halvings >= 3
-          echo "dcc: a lock run ended before the first tap edge"
+        if halvings >= 5
+          echo "dcc: no lock point above the lowest vctrl that passes an edge"
           quit 1
         end
+        let const.v_fail = vtry[point]
         let const.vtry[point] = 0.5*(vtry[point] + vtry[point+1])
         let const.halvings = halvings + 1
       else
@@ -313,6 +316,22 @@ while icase < 4
       if tref_now > t_lat
         let const.t_lat = tref_now
       end
+      let const.bisect_on = 0
+      if halvings > 0
+        if dtry[point] < period
+          let const.bisect_on = 1
+        end
+      end
+      if bisect_on > 0
+        if halvings >= 5
+          echo "dcc: no lock point above the lowest vctrl that passes an edge"
+          quit 1
+        end
+        let const.vtry[point+1] = vtry[point]
+        let const.dtry[point+1] = dtry[point]
+        let const.vtry[point] = 0.5*(v_fail + vtry[point])
+        let const.halvings = halvings + 1
+      else
 
       * next grid point, or the bracket
       let const.lower = -1
@@ -340,6 +359,7 @@ while icase < 4
       end
       if point > 4
         let const.searching = 0
+      end
       end
       end
     end

@@ -1930,4 +1930,4 @@ From a copy of the working tree, one thread a run:
 | dcc, ff_cold | same, `--corner ff_cold` | stopped: at 300 MHz the lock run at 0.4 V passed no edge to ref within 14 ns (the 0.5 V run's first ref edge came at 6.29 ns). A hand run of the 600 MHz points at 0.5 and 0.4 V passed edges (tap at 2.26 and 2.60 ns). The deck now retries such a point halfway toward the one above |
 | op under mismatch | `signoff sim signoff/dewtap.toml op --corner tt,ss_hot,ff_cold --samples 3 -j 2` | op_converged 9 in every sample and every nominal run at the three corners; op_vmon_state 9 nominal |
 | agree, ss_hot | `signoff sim signoff/dewtap.toml agree --corner ss_hot --samples 0 -j 1` | step_error_pct 8.77 (row 20), band 1, loop_cpu_s 1058.7 |
-| loop, tt, 600 MHz | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1` | static_phase_error 56.26 ps (row 60), power 2.438 mW (row 2.5) |
+| loop, tt, 600 MHz | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1` | static_phase_error 56.26 ps (row 60), power 2.438 mW (row 2.5), power_dca_mw 0.1250, power_dutydet_mw 0.0098, power_sacmp_mw 0.0160 (both comparators), lock in 129 cycles |
