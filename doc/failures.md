@@ -293,6 +293,15 @@ Figures under dca are from design runs of the dca bench or its development copie
   5 at ff_cold lost every edge; at 0.15/0.3 um it still lost band 5 and read 14.2. A shorter
   rise cell (less charge on its node) or a faster recovery that keeps the pulses whole is the
   next step.
+- **Third pass: the dca stops on band 5 at ff_cold below 0.45 V.** In the CI run the dcc
+  bench found no lock point at 300 MHz at ff_cold: the chain passed edges at vctrl 0.45 V,
+  where stage 1 is already shorter than a quarter period (0.77 against 0.83 ns), and at
+  0.44 V the dca's output stayed low over 40 ns. The first rising edge at 0.45 V took 5.8 ns
+  from rx to ref, so the rise cell's quarter-current ramp on band 5 outlasts a period there.
+  Bisecting the lock search toward 0.45 V found no edge below it. The loop deck locks at
+  300 MHz at ff_cold, so its lock point lies where the dca still switches. Fix not made: the
+  rise cell on band 5 needs more current at ff_cold, which the next pass must weigh against
+  the ss_hot recovery and the power row.
 - **Lock point read after a falling edge.** With the first cell's output latch set at the
   operating point, the lock searches of the dca and dcc benches timed the first rising edge
   after a falling one rather than through an empty line. With the latch reset at DC the ss_hot
