@@ -1931,3 +1931,6 @@ From a copy of the working tree, one thread a run:
 | op under mismatch | `signoff sim signoff/dewtap.toml op --corner tt,ss_hot,ff_cold --samples 3 -j 2` | op_converged 9 in every sample and every nominal run at the three corners; op_vmon_state 9 nominal |
 | agree, ss_hot | `signoff sim signoff/dewtap.toml agree --corner ss_hot --samples 0 -j 1` | step_error_pct 8.77 (row 20), band 1, loop_cpu_s 1058.7 |
 | loop, tt, 600 MHz | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1` | static_phase_error 56.26 ps (row 60), power 2.438 mW (row 2.5), power_dca_mw 0.1250, power_dutydet_mw 0.0098, power_sacmp_mw 0.0160 (both comparators), lock in 129 cycles |
+| dcc, ff_cold, bisecting lock search | `signoff sim signoff/dewtap.toml dcc --corner ff_cold --samples 0 -j 1` | 600 MHz lock found; at 300 MHz on band 5 edges at 0.5 and 0.45 V (stage 1 delay 0.67 and 0.77 ns against 0.83), none at 0.4, 0.425, 0.4375 V and the bisection below 0.45 V; the deck stopped with "no lock point above the lowest vctrl that passes an edge" |
+| hand run, ff_cold, band 5, 300 MHz, 0.44 V | that run's deck with one 40 ns transient at vc 0.44 V (`ngspice -b d.sp` with the run's spice folder as SPICE_USERINIT_DIR) | rxo rises at 0.62 ns; dcao, lin and ref never rise (lin at most 24 uV from 20 to 40 ns) |
+| main job on a fresh clone | `bash scripts/setup.sh && make loop` in a `mktemp -d` clone of da1e494 with an empty HOME | locked 1, spe_ps 56.26, power_mw 2.4382, lock in 129 cycles; 20 min 22 s wall |
