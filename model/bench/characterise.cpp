@@ -28,7 +28,7 @@ constexpr double f_slow = 300e6;
 constexpr double pi = 3.14159265358979;
 const std::vector<double> duty_sources = {0.40, 0.44, 0.50, 0.56, 0.60};
 constexpr int duty_cycles = 12;         // the last 8 are measured
-constexpr int front_cycles = 16;        // the last 8 are measured
+constexpr int front_cycles = 32;        // the last 8 are measured; at ff_cold the dca settles by period 16
 
 [[noreturn]] void fail(const std::string& what)
 {

@@ -586,3 +586,9 @@ Figures under dca are from design runs of the dca bench or its development copie
 - **The front deck's operating point.** Its first form drove en, the band and the trim bits
   through rppd, ran at ff_cold and stopped at tt and ss_hot (trouble with node en). Fix: every
   control through sg13g2_buf_2, as in the loop deck.
+- **The front deck had not settled at ff_cold on the third-pass dca.** In the CI run on da1e494
+  the model and agree benches stopped at ff_cold, because the line's input duty moved from
+  45.32 to 45.46 % between the halves of the last eight of 16 periods (the check asks for
+  0.1 %). A 40-period hand run of that deck read 45.375 % over periods 8 to 16 and 45.500 % in
+  every four-period window from period 16 on. Fix: the deck runs 32 periods and reads the last
+  eight. The fix was not run through the benches before the stop.

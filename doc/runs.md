@@ -1934,3 +1934,4 @@ From a copy of the working tree, one thread a run:
 | dcc, ff_cold, bisecting lock search | `signoff sim signoff/dewtap.toml dcc --corner ff_cold --samples 0 -j 1` | 600 MHz lock found; at 300 MHz on band 5 edges at 0.5 and 0.45 V (stage 1 delay 0.67 and 0.77 ns against 0.83), none at 0.4, 0.425, 0.4375 V and the bisection below 0.45 V; the deck stopped with "no lock point above the lowest vctrl that passes an edge" |
 | hand run, ff_cold, band 5, 300 MHz, 0.44 V | that run's deck with one 40 ns transient at vc 0.44 V (`ngspice -b d.sp` with the run's spice folder as SPICE_USERINIT_DIR) | rxo rises at 0.62 ns; dcao, lin and ref never rise (lin at most 24 uV from 20 to 40 ns) |
 | main job on a fresh clone | `bash scripts/setup.sh && make loop` in a `mktemp -d` clone of da1e494 with an empty HOME | locked 1, spe_ps 56.26, power_mw 2.4382, lock in 129 cycles; 20 min 22 s wall |
+| front deck, ff_cold, 40 periods | the CI run's model/ff_cold/front.sp with 40 periods and `wrdata` of lin (`ngspice -b f40.sp` with the run's spice folder as SPICE_USERINIT_DIR) | line input duty over four-period windows from period 8: 45.375, 45.375, then 45.500 % in every window from period 16 to 40 |
