@@ -53,89 +53,66 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-All figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 09ffd45
-("Failure note: the dca's second pass, not adopted"), read from the run's logs as each bench
-finished. The note Figures of the CI run was not regenerated from this run and still gives the
-run before the corrector (commit 11a0f89); `make figures` remakes it from a finished run.
+Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit da1e494 ("dcc
+bench: bisect below the lowest grid point that passes an edge"), read from the run's logs; rows
+whose bench did not run in it name the run they come from. That run ended with SIGNOFF FAIL
+(see below). The note Figures of the CI run was not regenerated and still gives the run before
+the corrector (commit 11a0f89); `make figures` remakes it from a finished run.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| line_delay_min (ns) | schematic | at most 1.58 | 0.964 | 1.22 | 0.788 | met |
-| line_delay_max (ns) | schematic | at least 3.50 | 6.2 | 6.67 | 5.73 | met |
-| band_overlap (%) | schematic | at least 10 | 67.8 | 53.5 | 74.9 | met |
-| quad_error (% of T) | schematic | at most 4 | 0.217 | 0.144 | 0.356 | met |
-| quad_error_mismatch (% of T) | schematic | at most 4 | 0.061 to 0.846, 20 samples | | | met |
-| duty_min (%) | schematic | at least 47.5 | 49.76 | 48.14 | 49.27 | met |
-| duty_max (%) | schematic | at most 52.5 | 50.27 | 49.95 | 50.63 | met |
-| duty_min_mismatch, duty_max_mismatch (%) | schematic | 47.5 to 52.5 | 0 to 100 over the measured samples | | | missed, in signoff/pending |
+| duty_min (%) | schematic | at least 47.5 | 49.87 | 49.26 | no figure | missed at ff_cold, in signoff/pending |
+| duty_max (%) | schematic | at most 52.5 | 50.65 | 50.25 | no figure | missed at ff_cold, in signoff/pending |
+| duty_min_mismatch, duty_max_mismatch (%) | schematic | 47.5 to 52.5 | 49.24 to 50.92, ten samples | | | met |
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 53.9 | 41.5 | 57.5 | met |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 15.9 to 64.9, five samples, all lock | | missed, in signoff/pending |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 53.9 | 41.5 | 57.5 | stretch, missed |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.432 | | | met |
-| kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
-| kt_max | model | at most 0.2 | 0.116 | 0.0761 | 0.168 | met |
-| lock_time (reference cycles) | model | at most 4000 | 2328 | 2336 | 2328 | met |
-| random_jitter (ps rms) | model, estimate | at most 5 | 1.27 | 1.79 | 1.37 | met |
-| model_agreement (%) | model and extracted | at most 20 | 6.66 | 9.02 | 28.8 | missed at ff_cold, in signoff/pending |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 56.26 | 41.40 | 56.20 | met |
+| static phase error, 300 MHz (ps) | extracted | | 53.06 | 38.23 | 49.53 | |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 33.37 to 60.69, five samples, all lock | | missed, in signoff/pending |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 56.26 | 41.40 | 56.20 | stretch, missed |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.438 | | | met |
+| kt_min, kt_max, lock_time, random_jitter | model | | met | met | no figure | see below |
+| model_agreement (%) | model and extracted | at most 20 | met | met | no figure | see below |
 | logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
-The corrector trims the spine to 50 % within the duty rows at every corner on the nominal draw
-(dcc bench: the receiver, the dca, the line up to the tap, the tap buffer on its spine, and the
-duty detector and comparator deciding each of seven binary steps at the lock point). Under
-mismatch at tt the duty rows miss: some samples' runs found no operating point, and some
-trims ended far from 50 % (signoff/pending duty_min_mismatch, duty_max_mismatch). The dca's
-arming and output latches have no DC state of their own, which is the suspected cause and the
-next piece of work. The dca's own rows miss their range at vpre at tt and ff_cold, its step at
-300 MHz at ss_hot, and its rising-edge spread and one carry at ff_cold (signoff/pending, with
-two design passes in Design failures, Duty corrector).
+The corrector now trims every one of the ten mismatch samples at tt into the duty rows (dcc
+bench: the receiver, the dca, the line up to the tap, the tap buffer on its spine, and the duty
+detector and comparator deciding each of seven binary steps at the lock point). At ff_cold the
+bench finds no lock point at 300 MHz on band 5, because the dca stops switching below 0.45 V
+there, where stage 1 is already shorter than a quarter period (signoff/pending duty_min,
+Design failures, Duty corrector). The loop deck locks at 300 MHz at ff_cold with the dca in.
 
-Loop power with the corrector in is 2.432 mW at tt, under the 2.5 mW row but over the plan's
-2.30, because the detector (0.47 mW against about 0.2 planned) and the receiver were not cut
-(signoff/pending pfd_power). The dca draws 0.124 mW, the duty detector 0.0098 mW and the two
-comparators 0.0136 mW together at tt (loop bench, power by block in Figures of the CI run).
+At ff_cold the model and agree benches stopped in this run, because their new front-end deck
+had not settled within 16 periods on the third-pass dca. The deck now runs 32 periods; that
+change was made after the run and is not covered by a CI run of this stop. At tt and ss_hot the
+model rows were met in this run, and model_agreement read 6.37 % at tt (first-pass dca) and
+8.77 % at ss_hot in design runs (Runs outside CI).
 
-The operating point of the analog top converges in 9 of 9 cases at every corner on the nominal
-draw, but one of three mismatch draws loses cases with the corrector in (signoff/pending
-op_converged_mismatch), and the model's agreement with the transistor loop reads 28.8 % at
-ff_cold against 20 (signoff/pending model_agreement).
+The dca's own rows (design runs of its third pass) meet range_lo, step_600, step_300 and the
+carries at every corner, and miss range_hi (13.41 %) and the rising-edge spread (6.90 ps) at
+ss_hot and its power (0.1208 against 0.12 mW at tt); all three are in signoff/pending. Loop
+power is 2.438 mW at tt with the dca at 0.125, the duty detector at 0.0098 and the two
+comparators at 0.016 mW (design run). The operating point of the analog top converges in every
+case of every mismatch sample at the three corners (design run).
 
-The static phase error rose by 2 to 10 ps with the corrector in, and it still rests on the
-pump's net charge at zero error (signoff/pending pump_offset); that is the next piece of work
-after the corrector. The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and
-band 5 at 300 MHz, with a phase error, and is released by preset and pump_en, with the trim at
-mid code. It counts as locked when the last 40 cycles lie within 100 ps, the mean of the last
-20 is within 3 ps of the 20 before, and vctrl is inside 0.35 to 0.80 V. The deck stops with an
-error when its operating point fails. doc/plots/lock.png comes from a `make plots` run of the
-same deck before the pump and detector were drawn (schematic), and was not remade.
-
-The model's line carries the transistor line's measured duty transfer and rising-edge shift at
-vpre and at the lock point, at 600 and 300 MHz, and its duty detector the measured poles and
-mean-voltage error, so the logic bench's cold starts decide every trim step on the distorted
-line. The dca's step per code is still the plan's 0.4 % of T in the model (signoff/pending
-model_plan_keys). The model's lock time covers the whole start-up from reset release, worst
-over 300, 450 and 600 MHz and 40, 50 and 60 % input, with the 7-bit trim's seven pre-trim
-steps. Its random jitter is an estimate from .noise and impulse sensitivities of the blocks,
-carried through the loop's transfers, not from a noisy transient.
+The static phase error still rests on the pump's net charge at zero error (signoff/pending
+pump_offset), the next piece of work. The loop starts from vctrl held at vpre (0.75 V) on band 1
+at 600 MHz and band 5 at 300 MHz, with a phase error, and is released by preset and pump_en,
+with the trim at mid code. It counts as locked when the last 40 cycles lie within 100 ps, the
+mean of the last 20 is within 3 ps of the 20 before, and vctrl is inside 0.35 to 0.80 V.
 
 The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
 corner, because nothing on the die separates them from 300 and 600 MHz over the corners and
 crossings (design review N2), and three recorded attempts and an analysis show the row out of
 reach. The crossings are in the note Crossings; they were not rerun on the corrector.
 
-In this CI run signoff's spec check stopped with an error when it reached the locked
-logic_bench row, whose out_of_reach entries are sentences where the command expects paths to
-attempt records, so the rows after it in the configuration (the block benches' own rows, the
-corrector's among them) were not judged; their figures above and in Runs outside CI come from
-the same run's logs and from design runs (signoff/pending dewtap:spec:run, a tool row).
-
-The analog top's configuration in this CI run had passed 78 minutes on 8 cores when these
-figures were read, and was still running its planted faults; cp took 14 s. It is longer than
-before because the dcc bench takes 12 to 14 CPU minutes a run and runs thirteen times
-(signoff/pending dcc_cpu).
+signoff's spec check stops with an error when it reaches the locked logic_bench row, whose
+out_of_reach entries are sentences where the command expects paths to attempt records, so the
+rows after it in the configuration (the block benches' own rows among them) are not judged in
+CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from design runs in Runs
+outside CI. The CI run took about 90 minutes on 8 cores.
 
 ## Set-up and use
 
