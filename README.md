@@ -85,8 +85,9 @@ there, where stage 1 is already shorter than a quarter period (signoff/pending d
 Design failures, Duty corrector). The loop deck locks at 300 MHz at ff_cold with the dca in.
 
 At ff_cold the model and agree benches stopped in this run, because their new front-end deck
-had not settled within 16 periods on the third-pass dca. The deck now runs 32 periods; that
-change was made after the run and is not covered by a CI run of this stop. At tt and ss_hot the
+had not settled within 16 periods on the third-pass dca. The deck now runs 32 periods, and a model bench run at ff_cold on
+that form met kt_min, kt_max, lock_time and random_jitter; no CI run of this stop covers it, and
+the agree bench was not rerun at ff_cold. At tt and ss_hot the
 model rows were met in this run, and model_agreement read 6.37 % at tt (first-pass dca) and
 8.77 % at ss_hot in design runs (Runs outside CI).
 

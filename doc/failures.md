@@ -591,4 +591,4 @@ Figures under dca are from design runs of the dca bench or its development copie
   45.32 to 45.46 % between the halves of the last eight of 16 periods (the check asks for
   0.1 %). A 40-period hand run of that deck read 45.375 % over periods 8 to 16 and 45.500 % in
   every four-period window from period 16 on. Fix: the deck runs 32 periods and reads the last
-  eight. The fix was not run through the benches before the stop.
+  eight. The model bench at ff_cold then met every row (Runs outside CI); the agree bench was not rerun.

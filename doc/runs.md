@@ -1935,3 +1935,4 @@ From a copy of the working tree, one thread a run:
 | hand run, ff_cold, band 5, 300 MHz, 0.44 V | that run's deck with one 40 ns transient at vc 0.44 V (`ngspice -b d.sp` with the run's spice folder as SPICE_USERINIT_DIR) | rxo rises at 0.62 ns; dcao, lin and ref never rise (lin at most 24 uV from 20 to 40 ns) |
 | main job on a fresh clone | `bash scripts/setup.sh && make loop` in a `mktemp -d` clone of da1e494 with an empty HOME | locked 1, spe_ps 56.26, power_mw 2.4382, lock in 129 cycles; 20 min 22 s wall |
 | front deck, ff_cold, 40 periods | the CI run's model/ff_cold/front.sp with 40 periods and `wrdata` of lin (`ngspice -b f40.sp` with the run's spice folder as SPICE_USERINIT_DIR) | line input duty over four-period windows from period 8: 45.375, 45.375, then 45.500 % in every window from period 16 to 40 |
+| model, ff_cold, 32-period front deck | `signoff sim signoff/dewtap.toml model --corner ff_cold --samples 0 -j 2` | front_duty_pct 45.58, front_fall_shift_ps -73.59; kt_min 0.0607, kt_max 0.168, lock_time 2335, random_jitter 1.366 ps rms, every row met. model_agreement at ff_cold on this form was not run |
