@@ -21,10 +21,14 @@ Xdmn clkb inn clkb vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * REGENERATIVE LATCH
 * dn falls when inp is above inn.
-Xln dn dp xp vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; longer than minimum against dl mismatch
-Xlp dp dn xn vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches Xln
-Xhn dn dp vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same size as the nmos, it only restores the losing node
-Xhp dp dn vdd vdd sg13_lv_pmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; matches Xhn
+* The nmos pair is narrow and long to keep the regeneration time constant above 65 ps at
+* ff_cold. At a time step of twice that constant the trapezoidal companion of the latch is
+* singular. With 1u/0.2u devices the constant fell to 38 ps, under half the 100 ps step the
+* sacmp testbench allows, and near-metastable decisions ended in NaN and a time step too small.
+Xln dn dp xp vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; low gm per unit of node capacitance
+Xlp dp dn xn vss sg13_lv_nmos w=0.4u l=0.5u as=0.136p ad=0.136p ps=1.48u pd=1.48u   ; matches Xln
+Xhn dn dp vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; restores the losing node, adds little to the loop gain
+Xhp dp dn vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; matches Xhn
 
 * PRECHARGE
 * The pair drains are reset too, so no charge from the last decision is left on them.
