@@ -29,6 +29,8 @@ constexpr double pi = 3.14159265358979;
 const std::vector<double> duty_sources = {0.40, 0.44, 0.50, 0.56, 0.60};
 constexpr int duty_cycles = 12;         // the last 8 are measured
 constexpr int front_cycles = 32;        // the last 8 are measured; at ff_cold the dca settles by period 16
+const int step_cycles[2] = {32, 16};    // 600 and 300 MHz, a run at each of codes 48 and 80, the last 8 measured
+const int step_codes[2] = {48, 80};
 
 [[noreturn]] void fail(const std::string& what)
 {
@@ -642,6 +644,36 @@ void read_front(const std::string& raw, Characterisation& c, double period)
     c.front_fall_shift = (c.front_duty - c.front_input_duty) * period;
 }
 
+// DCA STEP
+// After a code change the dca's duty settles over about ten periods at ff_cold, so each code
+// runs from the operating point on its own. At 600 MHz code 80 still moves 0.025 % a period after
+// 18 periods there, so those runs are as long as the front deck's. Both halves of the last eight
+// periods must agree to 0.1 % of duty at the line's input.
+double read_step_duty(const std::string& raw, const DcaStep& step, int cycles, int code, double vdd)
+{
+    std::vector<meas::Plot> all = plots(raw, 1);
+    const meas::Plot& p = all[0];
+    const std::vector<double>& t = p.scale();
+    double to = 1e-9 + cycles * step.period, middle = to - 4 * step.period, from = to - 8 * step.period;
+    double first = meas::duty(t, p["v(lin)"], 0.5 * vdd, from, middle);
+    double second = meas::duty(t, p["v(lin)"], 0.5 * vdd, middle, to);
+    if (std::fabs(first - second) > 0.001)
+        fail("dca step run on band " + std::to_string(step.band) + " at code " + std::to_string(code) +
+             ": the duty at the line's input moved from " + format(100 * first) + " to " + format(100 * second) +
+             " % over the last eight periods");
+    return 0.5 * (first + second);
+}
+
+void read_dca_step(const std::string& low, const std::string& high, DcaStep& step, int cycles, double vdd)
+{
+    step.duty_low = read_step_duty(low, step, cycles, step_codes[0], vdd);
+    step.duty_high = read_step_duty(high, step, cycles, step_codes[1], vdd);
+    step.step = (step.duty_high - step.duty_low) / (step_codes[1] - step_codes[0]);
+    if (!(step.step > 0))
+        fail("dca step run on band " + std::to_string(step.band) + ": the duty does not rise from code " +
+             std::to_string(step_codes[0]) + " to " + std::to_string(step_codes[1]));
+}
+
 // DUTY DETECTOR
 // Two poles from one AC point well below them, where 1/H = 1 + s (tau1 + tau2) + s^2 tau1 tau2.
 // The mean-voltage duty (avgp - avgn) / 2 vdd + 0.5 is compared with the spine's crossing duty
@@ -952,7 +984,7 @@ double level_for_delay(const Characterisation& c, int band, double delay)
     return interpolate(d, c.levels, delay);
 }
 
-Characterisation characterise(const Setup& setup)
+Characterisation characterise(const Setup& setup, bool with_dca_step)
 {
     Characterisation c;
     c.corner = setup.corner;
@@ -1049,6 +1081,24 @@ Characterisation characterise(const Setup& setup)
                         {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
                         {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"CYCLES", std::to_string(front_cycles)}}});
 
+    // DCA STEP AT THE DUTY DECKS' LOCK POINTS
+    c.dca_step_measured = with_dca_step;
+    for (int f = 0; f < 2 && with_dca_step; ++f) {
+        DcaStep& step = c.dca_step[f];
+        step.band = duty_bands[f];
+        step.period = duty_periods[f];
+        step.vctrl = c.duty[f][1].vctrl;
+        for (int code : step_codes) {
+            std::map<std::string, std::string> values = {
+                {"PERIOD", format(step.period)}, {"VLOCK", format(step.vctrl)}, {"CODE", std::to_string(code)},
+                {"BIT0", bits(step.band, setup.vdd, 0)}, {"BIT1", bits(step.band, setup.vdd, 1)},
+                {"BIT2", bits(step.band, setup.vdd, 2)}, {"CYCLES", std::to_string(step_cycles[f])}};
+            for (int bit = 0; bit < 7; ++bit)
+                values["T" + std::to_string(bit)] = bits(code, setup.vdd, bit);
+            closing.push_back({std::string("dca") + (f == 0 ? "600" : "300") + "_" + std::to_string(code), values, "dcastep"});
+        }
+    }
+
     raws = run_decks(setup, closing);
     read_pulses(raws[0], c, stage);
     read_kicks(raws[1], c);
@@ -1057,6 +1107,10 @@ Characterisation characterise(const Setup& setup)
     read_duty(raws[4], c, 0);
     read_duty(raws[5], c, 1);
     read_front(raws[6], c, t_lock);
+    if (with_dca_step) {
+        read_dca_step(raws[7], raws[8], c.dca_step[0], step_cycles[0], c.vdd);
+        read_dca_step(raws[9], raws[10], c.dca_step[1], step_cycles[1], c.vdd);
+    }
 
     // The model charges pump_mismatch * pfd_overlap of lag by itself, so its detector carries the
     // rest of the loop's charge balance.
@@ -1137,7 +1191,15 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
         }
 
     out << "\n# corrector\n";
-    out << "dca_step 0.004   # the plan's value, the dca's step is not characterised\n";
+    const DcaStep& fast = c.dca_step[0];
+    const DcaStep& slow = c.dca_step[1];
+    if (!c.dca_step_measured)
+        out << "dca_step 0   # not measured in this run: the trim holds code 64, where the step moves no edge\n";
+    else
+        out << "dca_step " << format(fast.step) << "   # line input duty " << format(100 * fast.duty_low) << " % at code 48 and "
+        << format(100 * fast.duty_high) << " % at 80, band " << fast.band << " at " << format(fast.vctrl)
+        << " V, 600 MHz lock point; on band " << slow.band << " at " << format(slow.vctrl) << " V at 300 MHz "
+        << format(slow.step) << " (" << format(100 * slow.duty_low) << " to " << format(100 * slow.duty_high) << " %)\n";
     out << "front_fall_shift " << format(c.front_fall_shift) << "   # rx, dca at code 64 and clock gate, 600 MHz lock point (line input duty "
         << format(100 * c.front_duty) << " % from " << format(100 * c.front_input_duty) << " % at the pins)\n";
     out << "duty_tau1 " << format(c.duty_tau1) << "   # dutydet on the spine, AC at 2 MHz\n";
@@ -1252,6 +1314,13 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
     out.push_back({"front_duty_pct", 100 * c.front_duty});
     out.push_back({"front_input_duty_pct", 100 * c.front_input_duty});
     out.push_back({"front_fall_shift_ps", c.front_fall_shift * 1e12});
+    const char* step_names[2] = {"600", "300"};
+    for (int f = 0; f < 2 && c.dca_step_measured; ++f) {
+        const DcaStep& step = c.dca_step[f];
+        out.push_back({std::string("dca_duty48_") + step_names[f] + "_pct", 100 * step.duty_low});
+        out.push_back({std::string("dca_duty80_") + step_names[f] + "_pct", 100 * step.duty_high});
+        out.push_back({std::string("dca_step_") + step_names[f] + "_pct", 100 * step.step});
+    }
     out.push_back({"charac_cpu_s", c.cpu_s});
     return out;
 }

@@ -26,6 +26,15 @@ struct DutyRuns {
     std::vector<double> tap_shift, fb_shift;         // less the delay at 50 % input, s
 };
 
+// Duty at the line's input at trim codes 48 and 80, on one band at its lock point.
+struct DcaStep {
+    int band = 0;
+    double vctrl = 0;
+    double period = 0;
+    double duty_low = 0, duty_high = 0;              // codes 48 and 80
+    double step = 0;                                 // duty change a code, share of T
+};
+
 struct Characterisation {
     std::string corner;
     double vdd = 0;
@@ -77,6 +86,8 @@ struct Characterisation {
     double duty_offset = 0;                          // as the model takes it, share of T
     double front_duty = 0, front_input_duty = 0;     // at the line's input and at the pins, mid trim code
     double front_fall_shift = 0;                     // falling edge at the line less the pins', s
+    bool dca_step_measured = false;
+    std::array<DcaStep, 2> dca_step;                 // [600, 300 MHz]
 
     // NOISE
     double gamma_mid_int = 0, gamma_mid_sq = 0;      // s/C and s^2/C^2 s, stage 2's mid node
@@ -88,7 +99,9 @@ struct Characterisation {
     double cpu_s = 0;                                // ngspice, all decks
 };
 
-Characterisation characterise(const Setup& setup);
+// The agree run holds the trim at code 64, where the dca's step moves no edge, so it passes
+// with_dca_step false and the step runs are left out.
+Characterisation characterise(const Setup& setup, bool with_dca_step = true);
 
 // The parameter file's text, first line naming the generator and the run.
 std::string parameter_file(const Characterisation& c, const std::string& run);

@@ -94,7 +94,7 @@ int main(int argc, char** argv)
     }
     try {
         bench::Setup setup = bench::setup_from_environment();
-        bench::Characterisation c = bench::characterise(setup);
+        bench::Characterisation c = bench::characterise(setup, mode == "model");
         std::string path = setup.dir + "/params.txt";
         {
             std::ofstream out(path);

@@ -32,7 +32,8 @@ non-zero exit, and no figure is printed.
 | balance.sp | receiver, line gate and line on the band kept at 600 MHz, with the detector and the pump on Cctrl as in the loop, vctrl ramped through the lock point | pfd_offset |
 | duty.sp | the line behind the kit's clock-gating cell under a running clock, tapbuf on the tap driving 300 fF of spine, 40, 44, 50, 56 and 60 % at the clock source, 12 periods a case | line_point, line_spine_duty, line_fb_duty, line_tap_shift, line_fb_shift |
 | dutydet.sp | dutydet with a comparator as its load, AC at 2 MHz from mid-rail, and 1200 ns on a 600 MHz, 50 % spine from tapbuf | duty_tau1, duty_tau2, duty_offset |
-| front.sp | rx, the dca at code 64, gatesync and the line gate, driven as in the agree deck at the 600 MHz lock point of the kept band, with the line as load; 16 periods, the last eight read at vdd/2 and their halves agreeing to 0.1 % | front_fall_shift |
+| front.sp | rx, the dca at code 64, gatesync and the line gate, driven as in the agree deck at the 600 MHz lock point of the kept band, with the line as load; 32 periods, the last eight read at vdd/2 and their halves agreeing to 0.1 % | front_fall_shift |
+| dcastep.sp | the front deck's circuit at trim codes 48 and 80, a run each, on the duty decks' lock points (band 1 at 600 MHz, band 5 at 300 MHz); 32 periods at 600 MHz and 16 at 300 MHz, the last eight read at vdd/2 and their halves agreeing to 0.1 % | dca_step |
 | sacmp.sp | sacmp at 75 MHz, ten halvings of its differential input at 0.6 V common mode, two decisions a run | duty_offset |
 
 Operating points come from the line table of the same run:
@@ -50,6 +51,10 @@ Operating points come from the line table of the same run:
   vpre and at the vctrl where its table delays T (carried past the table in the same way).
   These are not always the bands that the search keeps (band 3 at tt for 600 MHz), so the model
   interpolates the curves in D / T rather than by band.
+- dcastep.sp runs the same two lock points as duty.sp, so its step can be compared with the
+  dca bench's step_600 and step_300 rows, which are taken on the same bands.
+- The agree bench leaves the dcastep runs out and writes dca_step 0 with a comment, because
+  its model and transistor loops both hold the trim at code 64, where the step moves no edge.
 
 ## Definitions
 
@@ -114,6 +119,14 @@ Operating points come from the line table of the same run:
 - **duty_tau1 and duty_tau2** are the roots of 1/H(s) = 1 + s (tau1 + tau2) + s^2 tau1 tau2,
   with H = avgp / in of a dutydet read at one AC point of 2 MHz. The rppd bodies and the
   comparator's gates load the filter, so the poles are slower than the bare RC products.
+- **dca_step** is (duty at code 80 - duty at code 48) / 32 at the line's input, on band 1 at
+  the 600 MHz lock point, where D = T, so the share of T is the model's share of D. Each code
+  runs from its own operating point. After a code change the duty at the line's input settles
+  over about ten periods at ff_cold, and at 600 MHz code 80 needs about 30 periods there before
+  the halves of the last eight agree. The 300 MHz step on band 5 is printed as
+  dca_step_300_pct and named in the key's comment. The model takes the 600 MHz step at every
+  frequency, which is within 6 % of the 300 MHz step at tt and ff_cold but 25 % above it at
+  ss_hot (0.421 against 0.337 %).
 - **duty_offset** is sacmp's offset over 2 vdd less dutydet's mean-voltage error, because the
   pair decides on (avgp - avgn) / 2 vdd, which is the spine's mean-voltage duty less 0.5. The
   error is (avgp - avgn) / 2 vdd + 0.5 less the spine's crossing duty over the last 16 periods
@@ -202,16 +215,12 @@ once a comparison:
 ## Keys that are not simulated
 
 These keys come from the plan or from a cell's netlist, and the parameter file says so on each
-line. They belong to blocks that the model bench does not simulate. A dca deck was tried while
-the dca was still being designed: one version had no operating point at code 64, and at ss_hot
-the next one still moved the duty at code 127 by 0.2 % a period after ten periods, so it was
-left out of the bench.
+line. They belong to blocks that the model bench does not simulate.
 
 | key | value | source |
 |---|---|---|
 | harm_tau | 19 ns | spice/harmdet.spice, 50 kohm against 380 fF |
 | harm_threshold | 0.375 | the plan, 3/8 vdd |
-| dca_step | 0.004 | the plan, dca is not characterised |
 | input_jitter | 1.5 ps | the plan's receiver budget |
 
 ## Results
@@ -304,6 +313,25 @@ delays, fb loses 4 to 9 points at 50 % and more at 44 %, and a short low phase l
 rising edge through early. The spine runs 0.5 to 2.3 points below the tap at 50 %, which is
 tapbuf's own distortion on 300 fF.
 
+### dca step
+
+Runs of the bench `model` on 2026-12-24 with the dcastep deck, at the line table's lock levels
+(`signoff sim signoff/dewtap.toml model --corner C -j 1`). The dca bench reads its steps at the
+dca's own output at its own lock points.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 600 MHz, band 1: duty at codes 48 and 80 | 43.77, 56.30 % | 43.95, 57.44 % | 40.31, 55.61 % |
+| dca_step (600 MHz) | 0.391 % | 0.421 % | 0.478 % |
+| 300 MHz, band 5: duty at codes 48 and 80 | 39.09, 52.34 % | 42.32, 53.11 % | 33.93, 49.31 % |
+| 300 MHz step | 0.414 % | 0.337 % | 0.481 % |
+| dca bench, step_600 and step_300 (third pass) | 0.395, 0.412 % | 0.422, 0.341 % | 0.469, 0.427 % |
+
+kt_min, kt_max, lock_cycles and jitter_rms_ps came out the same as with the plan's 0.004 at
+each corner, and the logic bench's cold starts all pass on the new parameter files. The
+parameter files of these runs are kept as tests/cases/params/tt.txt, ss_hot.txt and
+ff_cold.txt.
+
 ### Agreement with the transistor loop
 
 The bench `agree` starts the whole transistor loop (benches/agree.sp) and the model at 600 MHz
@@ -356,6 +384,10 @@ jitter_rms_ps 1.34).
 The bench reports the CPU time of its own ngspice runs as charac_cpu_s: 634, 633 and 573 s at
 tt, ss_hot and ff_cold in the runs above. At tt it read 429 s before the duty decks were added
 and 599 s with them alone, so they cost about 170 CPU s a corner. The dutydet deck took 57 CPU s
-when run by hand. Two decks run at a time, so a corner takes 5 to 6 minutes of wall time. The
-bench `agree` adds the loop run, about 1300 CPU seconds at T/200 (twice what T/50 took). The model's
-own figures take well under a second.
+when run by hand. Two decks run at a time, so a corner takes 5 to 6 minutes of wall time.
+The four dcastep runs add 590 to 730 CPU s a corner, most of it in the two 32-period runs at
+600 MHz. With them charac_cpu_s read 1735 s at tt (1076 s just before, with the 32-period
+front deck), 1613 s at ss_hot and 1603 s at ff_cold, and a corner took 14 to 16 minutes of wall
+time on a shared machine. The bench `agree` runs the same characterisation, so it carries the
+same cost, and adds the loop run, about 1300 CPU seconds at T/200 (twice what T/50 took). The
+model's own figures take well under a second.

@@ -161,7 +161,7 @@ output duties between 0 and 1, and shifts within 1 ns that are zero at 50 % inpu
 | line_spine_duty F L x y ... | spine duty against the input duty at the line | duty deck, crossings at vdd/2 |
 | line_fb_duty F L x y ... | fb duty against the input duty | duty deck |
 | line_tap_shift F L x s ..., line_fb_shift F L x s ... | rising edge from ref to the tap and to fb, less its value at 50 % input, s | duty deck |
-| dca_step | duty change per code, share of D | plan (dca not characterised) |
+| dca_step | duty change per code, share of D | dcastep deck of the model bench, codes 48 and 80 on band 1 at the 600 MHz lock point |
 | duty_tau1, duty_tau2 | duty detector poles | dutydet's AC response at 2 MHz |
 | duty_offset | threshold of the detector and comparator above 0.5, share of T | sacmp's offset over 2 vdd, less dutydet's mean-voltage error |
 | input_jitter | rms jitter of each input edge | plan's receiver budget |
