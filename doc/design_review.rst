@@ -473,9 +473,11 @@ outside CI unless the CI run is named.
      - medium
      - The dca's range at vpre covers 40 to 60 % input plus 6 points with a code of margin.
      - Rows dca_range_low and dca_range_high at vpre (third pass: -16.99 / -20.95 / -16.49 and
-       23.09 / 13.41 / 20.88 % at tt, ss_hot, ff_cold; ss_hot high side in signoff/pending);
+       23.09 / 13.41 / 20.88 % at tt, ss_hot, ff_cold; the ss_hot high side and the ff_cold low
+       side in signoff/pending; a fourth pass was not adopted);
        the dcc bench's receiver under mismatch
-       in the locked rows duty_min_mismatch and duty_max_mismatch (ten samples at tt). The dcc
+       in the locked rows duty_min_mismatch and duty_max_mismatch (ten samples at tt), whose
+       chain runs read the duty before it has settled (signoff/pending dcc_unsettled). The dcc
        cases with mismatch samples at ss_hot are not run (signoff/pending dcc_mismatch_ss_hot).
    * - Q6
      - At ss, -40 C, 1.14 V two of three loop samples had no operating point, at vmon's pnp.

@@ -30,8 +30,8 @@ final duty trim, and loss-of-lock supervision with restart (Control logic). An e
 model of the loop runs around the Verilated logic. Its line, pump, bias and noise parameters
 are measured from the transistor blocks at the corner, including the detector and pump's charge
 balance, vmon's thresholds, the lock window, clkmon's timeout, the line's duty transfer and the
-duty detector's poles and offset; only the dca's step per code is still the plan's (Loop model,
-Block characterisation for the loop model). It gives the KT, lock
+duty detector's poles and offset, and the dca's step per code (Loop model, Block
+characterisation for the loop model). It gives the KT, lock
 time and random-jitter rows, and its self-checking bench closes the logic's loops.
 
 The pump and the detector are drawn (layout/, one KLayout script a block from the kit's PCells
@@ -77,12 +77,18 @@ the corrector (commit 11a0f89); `make figures` remakes it from a finished run.
 | logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
-The corrector now trims every one of the ten mismatch samples at tt into the duty rows (dcc
-bench: the receiver, the dca, the line up to the tap, the tap buffer on its spine, and the duty
-detector and comparator deciding each of seven binary steps at the lock point). At ff_cold the
-bench finds no lock point at 300 MHz on band 5, because the dca stops switching below 0.45 V
-there, where stage 1 is already shorter than a quarter period (signoff/pending duty_min,
-Design failures, Duty corrector). The loop deck locks at 300 MHz at ff_cold with the dca in.
+The corrector trims every one of the ten mismatch samples at tt into the duty rows in the dcc
+bench (the receiver, the dca, the line up to the tap, the tap buffer on its spine, and the duty
+detector and comparator deciding each of seven binary steps at the lock point). These figures
+are read before the chain has settled, though. Each chain run reads three periods soon after it
+starts, while the dca's bias copies are still recovering (time constants of about eight
+periods), and long runs at the bench's own final codes at tt settle up to 1.9 % of T away,
+53.27 % at 40 % in and 300 MHz (signoff/pending dcc_unsettled, Design failures, Benches). At
+ff_cold the bench finds no lock point at 300 MHz on band 5, because the dca stops switching below
+0.45 V there: its rise cell is cleared before the output latch has flipped. A handshake that
+ends this was found in a fourth pass of the dca, whose cells missed other rows and were not
+adopted (signoff/pending duty_min, Design failures, Duty corrector). The loop deck locks at
+300 MHz at ff_cold with the dca in.
 
 At ff_cold the model and agree benches stopped in this run, because their new front-end deck
 had not settled within 16 periods on the third-pass dca. The deck now runs 32 periods, and a model bench run at ff_cold on
@@ -91,9 +97,13 @@ the agree bench was not rerun at ff_cold. At tt and ss_hot the
 model rows were met in this run, and model_agreement read 6.37 % at tt (first-pass dca) and
 8.77 % at ss_hot in design runs (Runs outside CI).
 
-The dca's own rows (design runs of its third pass) meet range_lo, step_600, step_300 and the
-carries at every corner, and miss range_hi (13.41 %) and the rising-edge spread (6.90 ps) at
-ss_hot and its power (0.1208 against 0.12 mW at tt); all three are in signoff/pending. Loop
+The dca's own rows (design runs of its third pass) meet step_600, step_300 and the carries at
+every corner, and miss range_hi (13.41 %) and the rising-edge spread (6.90 ps) at ss_hot,
+range_lo at ff_cold (-16.48 against -16.5 %) and its power (0.1208 against 0.12 mW at tt); all
+four are in signoff/pending. The model now takes the dca's step measured at the 600 MHz lock
+point (0.391, 0.421 and 0.478 % of T at tt, ss_hot and ff_cold, model bench design runs), and
+the comparator's latch was resized after a time-step failure in a mismatch sample at ff_cold
+(Runs outside CI). Loop
 power is 2.438 mW at tt with the dca at 0.125, the duty detector at 0.0098 and the two
 comparators at 0.016 mW (design run). The operating point of the analog top converges in every
 case of every mismatch sample at the three corners (design run).

@@ -302,6 +302,37 @@ Figures under dca are from design runs of the dca bench or its development copie
   300 MHz at ff_cold, so its lock point lies where the dca still switches. Fix not made: the
   rise cell on band 5 needs more current at ff_cold, which the next pass must weigh against
   the ss_hot recovery and the power row.
+- **Fourth pass: the stall on band 5 at ff_cold is a latch that is cleared too soon.** The
+  cause given above was wrong. At vctrl 0.40 V the rise cell's node crossed 1.37 ns after the
+  input edge, well inside the 3.33 ns period, but the ramp crossed slowly, the arming gate
+  cleared the cell and reset its node before the output latch had flipped, and the latch
+  climbed to 0.73 V and fell back. Fix found: the rise cell clears only once the latch has
+  switched (a handshake into its arming gate), gated off while the latch is held in reset so
+  that the DC state stays as in the third pass. A handshake without that gate closed a DC loop
+  through the latch, and 24 of 30 operating points at tt came up with the output high. Every
+  form that ended the stall drew more current, because the rise node now charges for two more
+  gate delays (0.1262 to 0.1341 mW at tt with the half rise cell).
+- **Fourth pass: quarter rise cell with the handshake (q9).** 0.1181 mW at tt, every operating
+  point low (90 of 90), no lost period at 0.35 V on band 5 at 300 MHz or band 1 at 600 MHz, the
+  300 MHz lock point at ff_cold at 0.413 V, and range_hi 27.46 / 36.88 / 21.00 %. But the
+  quarter cell does not track the fall cell over the corners: mid code sat at +0.98 and +9.90 %
+  at tt and ss_hot (third pass +0.65 and +2.35), so range_lo read -13.35 and -12.93 %,
+  rise_shift 11.07 ps at ss_hot, and the code-step run lost 65 edges at ss_hot. Its fixed
+  charge (switches, sense gate, wire) is a larger share of a quarter cell. Not adopted.
+- **Fourth pass: half rise cell with the handshake, 4 um keepers, 1.2 um fall reset (h1).**
+  range_hi 25.32 / 30.30 / 22.27 %, but mid code moved up (+2.52 / +5.12 / +0.39 %), range_lo
+  read -15.42 / -16.08 / -15.35 %, rise_shift 9.87 ps at ss_hot, the code-step run lost 3 and 1
+  edges at tt and ss_hot, power 0.1228 mW, and 3 of 30 operating points at ff_cold came up
+  with the output high. The shorter keepers arm both cells sooner and the handshake holds the
+  rise node longer, so the cells no longer cancel at mid code; unit 6 was not retrimmed. Not
+  adopted. Still open with every form: code 127 on band 1 at 600 MHz at 0.35 V stops the
+  output at ss_hot, because the fall ramp and its recovery outlast T after a rise delay of
+  0.85 T. A cell that forces the output edge and restarts its ramp when the next arming pulse
+  finds it still armed is the next step, with the handshake and the third pass's half rise
+  cell retrimmed at mid code.
+- **range_lo at ff_cold was read as met after the third pass.** It reads -16.49 and -16.48 %
+  in two runs against at most -16.5, and it was taken off the open list by mistake; it is back
+  on it.
 - **Lock point read after a falling edge.** With the first cell's output latch set at the
   operating point, the lock searches of the dca and dcc benches timed the first rising edge
   after a falling one rather than through an empty line. With the latch reset at DC the ss_hot
@@ -340,6 +371,17 @@ Figures under dca are from design runs of the dca bench or its development copie
   as it grew, because its channel charge was shared onto the delay node when the switch closed,
   so the long device sits on the delay node and the switch on the rail. out now falls 1.36 to
   3.12 ns after clk_ctl rises, after the logic has sampled it (row sacmp_clear).
+- **sacmp: a time step too small in a near-metastable decision at ff_cold.** Mismatch sample 8
+  stopped at 73.68 ns, 0.34 to 0.40 ns after clk_ctl fell, with dn and dp both between 0.4 and
+  0.9 V. Every node was NaN by then, and the delay node named in the message was only the
+  first that the convergence test reported. The latch's companion matrix (G + 2C/h on dn, dp,
+  xp, xn and the tail) is singular at a step of twice the regeneration time constant, 76 to
+  95 ps with the 1u/0.2u latch devices, and the bench allows a 100 ps step. The clear phase was
+  not the cause: over seeds 1 to 60 and the eight 2 mV cases the cell stopped in 3 of 480 runs
+  and the cell before the clear phase in 2 of 480. Slower latches of the same gate area drew
+  12.76 to 13.21 uW at tt against 12.70, and 0.5u/0.4u left the singular step at 112 ps. Fix:
+  the nmos pair at 0.4u/0.5u and the pmos pair at 0.6u/0.3u, singular step 135 to 149 ps at
+  ff_cold, 0 of 480 stops, 12.65 uW at tt.
 
 - **vmon had no operating point in mismatch samples at ss, -40 C, 1.14 V.** Its amplifier tails
   were mirrored from the core, so the amplifier had no bias until the core conducted: eight
@@ -564,6 +606,32 @@ Figures under dca are from design runs of the dca bench or its development copie
 - **dcc: faster operating points.** gminfactor 100 and 1000 cost more iterations (416 to 600
   an operating point) than skipping the direct Newton attempt alone (399 to 548), so only
   noopiter is kept.
+- **dcc: the chain runs read a duty that has not settled.** Each chain run starts from the
+  operating point and reads three periods that open 1.5 periods after the latest first ref
+  edge of the lock search. Long hand runs at the bench's own lock point and final code (tt,
+  T/200) show the spine still climbing there: at 40 % in and 600 MHz it reads 50.39 % over
+  periods 2 to 4 against a settled 51.66 %, and stays within 0.1 % of T only from period 28; at
+  40 % in and 300 MHz 51.80 against 53.27 %, settled from period 13; at 60 % in and 600 MHz it
+  falls from 50.28 to 49.92 %. The trim's decisions are read on the same periods. Cause: when
+  the ramp cells start switching, the period mean of each cell's filtered starving gate (gf,
+  gr) drops by 2 to 5 mV within two periods, and it comes back only through its bias copy's
+  diode bank at about 1.5 uA, with time constants of 8.7 periods (fall cell) and 7.6 periods
+  (rise cell) at 600 MHz. Holding the two diode nodes left only the gate filters' 1.6 periods,
+  with the same settled duty. Nothing else in the chain has a slow state: the line multiplies
+  the dca's own drift by 1.34 to 1.38 in every period. Starting gf and pbf above their
+  operating point did not help, because the operating point is also the settled mean. In the
+  product each trim decision comes 128 reference periods after its step, so only the bench is
+  hit. Fix not made: bias copies eight times as wide with Rsf and Rsr at 19.5 um and Rgf and
+  Rgr at 20 um settled the spine from period 6 on hand decks at tt (about 21 uA more, the settled
+  duty moved by -0.17 to +0.29 % of T); copies two and four times as wide settled from period 18
+  and 11. It has not been run in the dca or dcc bench, and the dca's power row is already
+  missed, so it waits for the next pass of the dca (signoff/pending dcc_unsettled).
+- **dcc: T/50 is too coarse at 300 MHz.** The 40 % case at 300 MHz reads 51.80 % over the
+  bench's three periods at T/200 against 50.81 % at T/50 at tt, and at ss_hot it has no
+  periodic state in 25 periods at T/50 but settles smoothly at T/200; T/500 moves the T/200
+  figures by 0.04 % of T or less. The dca's fast internal edges need the finer step, as in the
+  loop deck at ff_cold. Not changed yet: a T/200 chain run costs about 1.7 times the CPU a
+  period (signoff/pending dcc_unsettled).
 
 ## Model
 
@@ -592,3 +660,11 @@ Figures under dca are from design runs of the dca bench or its development copie
   0.1 %). A 40-period hand run of that deck read 45.375 % over periods 8 to 16 and 45.500 % in
   every four-period window from period 16 on. Fix: the deck runs 32 periods and reads the last
   eight. The model bench at ff_cold then met every row (Runs outside CI); the agree bench was not rerun.
+- **dca step: one run with the code switched from 48 to 80.** After the switch the dca's duty at
+  the line's input settled over about ten periods at ff_cold, so twelve periods later the halves
+  of the last eight read differed by 0.26 % against the bench's 0.1 %. Fix: each code runs from
+  its own operating point.
+- **dca step: 20 periods a code.** At 600 MHz on band 1 at ff_cold, code 80 still rose 0.025 %
+  a period after 18 periods (54.56 % in period 1, 55.48 % in period 18), from the same slow
+  recovery of the dca's bias copies as in the dcc bench (Benches). Fix: 32 periods at 600 MHz
+  and 16 at 300 MHz, where both codes had settled.

@@ -1841,7 +1841,7 @@ Worst mismatch offsets over ten samples: 13.63 mV at tt (13.87 before), 13.09 at
 12.54 at ff_cold; lowest clear_ns 1.314 (ff_cold). ff_cold sample 8 stopped with a time step
 too small at xbck.net1 (73.68 ns, case 0.75 V and -2 mV); it stops at the same time with gear
 integration and with 1 fF more on the delay node, and the cell before the clear phase runs that
-seed through (sacmp_timestep_ff_cold).
+seed through. The cause and the fix are in the next section.
 
 #### op bench under mismatch, before the third-pass dca
 
@@ -1936,3 +1936,113 @@ From a copy of the working tree, one thread a run:
 | main job on a fresh clone | `bash scripts/setup.sh && make loop` in a `mktemp -d` clone of da1e494 with an empty HOME | locked 1, spe_ps 56.26, power_mw 2.4382, lock in 129 cycles; 20 min 22 s wall |
 | front deck, ff_cold, 40 periods | the CI run's model/ff_cold/front.sp with 40 periods and `wrdata` of lin (`ngspice -b f40.sp` with the run's spice folder as SPICE_USERINIT_DIR) | line input duty over four-period windows from period 8: 45.375, 45.375, then 45.500 % in every window from period 16 to 40 |
 | model, ff_cold, 32-period front deck | `signoff sim signoff/dewtap.toml model --corner ff_cold --samples 0 -j 2` | front_duty_pct 45.58, front_fall_shift_ps -73.59; kt_min 0.0607, kt_max 0.168, lock_time 2335, random_jitter 1.366 ps rms, every row met. model_agreement at ff_cold on this form was not run |
+
+### Comparator latch, settling of the corrector chain
+
+Design runs of 24 December, on copies of the tree at 257a40f (`rsync` without build and .git,
+then `make all` and `make layout`), one ngspice thread a run. Hand runs are the named bench
+run's own netlist with one transient in place of its control block, run as
+`SPICE_USERINIT_DIR=<run folder>/spice ngspice -b DECK.sp`.
+
+#### sacmp latch at ff_cold
+
+| run | command | result |
+|---|---|---|
+| reproduction | `signoff sim signoff/dewtap.toml sacmp --corner ff_cold --samples 10 -j 1` | nominal rows met; 9 of 10 samples ran, sample 8 stopped with a time step too small at 73.68 ns |
+| seed sweep, cell as found | the bench's netlist, the eight 2 mV cases, seeds 1 to 60, one run a case | 3 of 480 stopped (seeds 8, 38, 52), each 0.34 to 0.40 ns after clk_ctl fell |
+| seed sweep, cell before the clear phase | the same with the cell of commit 2b296b1 | 2 of 480 stopped (seeds 34, 37), at the same phase of the clock |
+| companion matrix | small-signal G and C of dn, dp, xp, xn and the tail along the first decision, smallest step at which G + 2C/h is singular | 75.6 to 94.1 ps with the latch as found; 135 to 152 ps with the new sizes over seven cases of seeds 8, 38 and 52 |
+| seed sweep, new latch | as above with the nmos pair at 0.4u/0.5u and the pmos pair at 0.6u/0.3u | 0 of 480 stopped |
+| bench, new latch | `signoff sim signoff/dewtap.toml sacmp --corner tt,ss_hot,ff_cold --samples 10 -j 2` | every row met, all 33 runs ran through |
+
+Eleven other latch sizes were screened by the singular step and the tt power (Design failures,
+Duty corrector). The bench with the new latch, against the cell as found in brackets:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| decide 2 mV / 50 mV | 8 / 12 | 8 / 12 | 8 / 12 |
+| low_start | 20 | 20 | 20 |
+| clear_ns | 2.018 (2.016) | 3.117 (3.117) | 1.361 (1.361) |
+| resolve_ns | 2.991 (3.222) | 3.011 (3.173) | 2.606 (2.822) |
+| offset_mv | -0.039 (-0.039) | -0.039 (-0.039) | -0.195 (-1.055) |
+| kickback_rest_mv | 0.552 (0.525) | 0.467 (0.454) | 0.561 (0.566) |
+| power_uw | 12.649 (12.70) | 11.375 (11.31) | 14.395 (14.17) |
+| mismatch offset, ten samples (mV) | -3.79 to 13.79 | -3.95 to 13.95 | -2.62 to 11.99 |
+
+The loop, dcc, dutydet and harmdet benches, which hold the comparator too, were not rerun on
+the new latch before the CI run.
+
+#### Settling of the corrector chain
+
+The dcc bench at two corners on the tree as it was (`signoff sim signoff/dewtap.toml dcc
+--corner C --samples 0 -j 1`), then long hand runs of its cases at its own lock point and final
+code. A duty is settled from the first period after which every later period stays within
+0.1 % of T of the fitted final value.
+
+| run | figures | CPU |
+|---|---|---|
+| dcc, tt | duty_min 49.870, duty_max 50.648 %; codes 112, 28, 106, 53 (40/600, 60/600, 40/300, 60/300); 47 simulations | 786 s |
+| dcc, ss_hot | duty_min 49.262, duty_max 50.251 %; codes 100, 30, 105, 45; 49 simulations | 803 s |
+| dcc at tt with `rusage` after each transient | same figures; chain transients 396 s, operating points 116 s, decision transients 53 s, lock transients 40 s, parsing and measurement about 80 s | 685 s |
+| tt, 40 % in, 600 MHz, code 112, 40 periods, T/200 | spine 50.39 % over the bench's read periods 2 to 4, settled 51.66 % from period 28 (time constant 9.5 periods); the dca output drifts alike, the receiver's output holds 34.24 % from period 1 | 194 s |
+| tt, 40 % in, 300 MHz, code 106, T/200 | 51.80 % over periods 2 to 4, settled 53.27 % from period 13 | |
+| tt, 60 % in, 600 MHz, code 28, T/200 | 50.28 % over periods 2 to 4, settled 49.92 % from period 13 | |
+| tt, 40 % in, 300 MHz, T/50, T/200 and T/500 | periods 2 to 4 read 50.81 % at T/50, 51.80 % at T/200, 51.83 % at T/500 | 77, 84, 112 s |
+| ss_hot, the four cases at T/50, 25 to 40 periods | 600 MHz settle by +0.21 and -0.21 % of T after the read; 40 % at 300 MHz has no periodic state at T/50, and at T/200 it reads 50.67 % over the bench's periods and approaches 51.06 % | |
+| tt, 40 % in, 600 MHz, the dca's diode nodes pbf and pbr held at their operating point by sources (diagnosis only) | settled from period 5 at the same 51.63 %; the gate filters alone settle in 1.6 periods | 115 s |
+| the same with pbf alone and pbr alone held | the fall cell's copy gives about -1.0 % of T at the read periods, the rise cell's +0.6 % | 110, 115 s |
+| the dca's bias copies 2, 4 and 8 times as wide (Rsf, Rsr 144/k um), hand decks | settled from periods 18, 11 and 8 | 101 to 115 s |
+| copies 8 times as wide, Rgf and Rgr 20 um, Rsf and Rsr 19.5 um | settled from period 6 at 51.49 %; about 21 uA more supply | 110 s |
+
+Two attempts to shorten the bench without the dca's change missed: starting gf and pbf 6 to
+8 mV above their operating point left about 1 % of T of drift, and one transient a case with the
+code changed by `alter` at a stop still took ten periods a step and cannot hold the decision runs,
+which need a `reset` (Design failures, Benches). No bench change was made.
+
+#### Model bench with the measured dca step
+
+`signoff sim signoff/dewtap.toml model --corner C -j 1` on a copy of the tree at 257a40f with
+the dcastep deck (the cell files of that commit, before the comparator's new latch). The two
+first forms of the deck are in Design failures (Model).
+
+| figure | tt before | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| kt_min | 0.034186 | 0.034186 | 0.0231089 | 0.060739 |
+| kt_max | 0.116362 | 0.116362 | 0.0760983 | 0.167983 |
+| lock_time (cycles) | 2328 | 2328 | 2336 | 2335 |
+| random_jitter (ps) | 1.27375 | 1.27375 | 1.79115 | 1.36587 |
+| dca_step_600_pct | the plan's 0.4 | 0.3915 | 0.4213 | 0.4780 |
+| dca_step_300_pct | | 0.4139 | 0.3371 | 0.4805 |
+| charac_cpu_s | 1076 | 1735 | 1613 | 1603 |
+
+The logic bench on the new parameter files failed 6 of 117 cases, the listed 200 and 700 MHz
+inputs, as before, and its cold starts passed; `make -C model test` passed 43 of 43. The agree
+bench was not run with the deck; it leaves the step runs out (Block characterisation for the
+loop model).
+
+#### dca, fourth pass
+
+Development decks of the dca on the line (the dca bench's own corner header, cells and line,
+one dca variant a deck, `ngspice -b`) screened fifteen variants; the three that went into the
+bench (`signoff sim signoff/dewtap.toml dca --corner C --samples 0 -j 1`, with a stall case of
+output edges at vctrl 0.35 V, mid code, on band 5 at 300 MHz and band 1 at 600 MHz) are below.
+Neither fourth-pass cell was adopted, and the stall case went out with them.
+
+| figure | limit | third pass | quarter rise cell, handshake (q9) | half rise cell, handshake (h1) |
+|---|---|---|---|---|
+| lost edges at 0.35 V | 0 | not in the bench | 0 / 0 / 0 | 0 / 0 / 0 |
+| vlock300_v | | 0.4579 / 0.5638 / 0.4556 | 0.4573 / 0.5635 / 0.4129 | 0.4587 / 0.5640 / 0.4131 |
+| step_600_pct | 0.3 to 0.5 | 0.3947 / 0.4223 / 0.4694 | 0.4030 / 0.4268 / 0.4764 | 0.4024 / 0.4266 / 0.4773 |
+| step_300_pct | 0.3 to 0.5 | 0.4124 / 0.3407 / 0.4269 | 0.4147 / 0.3430 / 0.4808 | 0.4135 / 0.3426 / 0.4780 |
+| range_lo_pct | at most -16.5 | -16.99 / -20.95 / -16.48 | -13.35 / -12.93 / -16.66 | -15.42 / -16.08 / -15.35 |
+| range_hi_pct | at least 16.5 | 23.09 / 13.41 / 20.88 | 27.46 / 36.88 / 21.00 | 25.32 / 30.30 / 22.27 |
+| rise_shift_ps | at most 5 | 2.49 / 6.90 / 2.04 | 2.75 / 11.07 / 2.61 | 3.68 / 9.87 / 1.63 |
+| dnl_min_lsb | at least 0 | 0.222 / 0.298 / 0.281 | 0.212 / 0.287 / 0.268 | 0.212 / 0.060 / 0.274 |
+| code_step_extra_edges | 0 | 0 / 0 / 0 | 0 / 65 / 0 | 3 / 1 / 0 |
+| power_mw (row at tt) | at most 0.12 | 0.1208 | 0.1181 | 0.1228 |
+| CPU (s) | | 554 / 532 / 574 | 553 / 548 / 559 | 557 / 537 / 590 |
+
+Figures are tt / ss_hot / ff_cold. The third-pass column is a rerun of the cell in the project
+beside the other runs. An operating-point sweep (vctrl 0.35 to 0.80 V, bands 1 and 5, codes 0,
+64 and 127, 30 points a corner) found the output low at 90 of 90 points with q9, and high at 3
+of 30 at ff_cold with h1.
