@@ -509,3 +509,43 @@ outside CI unless the CI run is named.
        line for the loop bench, marked as generated.
      - `make unit` regenerates the copies and compares them byte for byte; the loop run at tt
        printed the same figures to the last digit before and after (Runs outside CI).
+
+Findings while building the corrector
+-------------------------------------
+
+These came up in design runs of the corrector's cells and benches (Runs outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The dcc bench reads the spine's duty three periods after each chain run starts, while
+       the dca's bias copies still recover (7.6 to 8.7 periods), and steps at T/50, about 1 %
+       of T off at 300 MHz. Settled runs at the bench's own final codes differ by up to 1.9 %
+       of T (53.27 % at tt, 40 % in, 300 MHz).
+     - high
+     - Bias copies that settle within a few periods (eight times as wide settled from period
+       6 on hand decks), then a bench that reads where the chain has settled at T/200.
+     - Not built yet (signoff/pending dcc_unsettled).
+   * - C2
+     - A near-metastable comparator decision stopped a mismatch sample at ff_cold with a time
+       step too small: the latch's companion matrix is singular at twice its regeneration time
+       constant, under the bench's 100 ps step.
+     - medium
+     - A slower latch of the same gate area (nmos 0.4u/0.5u, pmos 0.6u/0.3u).
+     - sacmp bench with ten samples at each corner, all runs through; a seed sweep of 480
+       runs at ff_cold with no stop (design runs).
+   * - C3
+     - The dca passes no edge on band 5 at 300 MHz at ff_cold below 0.45 V, so the dcc bench
+       finds no lock point there: where the rise cell's ramp crosses slowly, its arming gate
+       clears it before the output latch has flipped.
+     - high
+     - A handshake that clears the rise cell only after the latch has switched, off while the
+       latch is held in reset; found in the fourth pass, with cells that missed other rows.
+     - Not built yet in the adopted cell (signoff/pending duty_min, duty_max, dcc_lock_below).
