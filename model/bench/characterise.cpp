@@ -29,7 +29,7 @@ constexpr double pi = 3.14159265358979;
 const std::vector<double> duty_sources = {0.40, 0.44, 0.50, 0.56, 0.60};
 constexpr int duty_cycles = 12;         // the last 8 are measured
 constexpr int front_cycles = 32;        // the last 8 are measured; at ff_cold the dca settles by period 16
-const int step_cycles[2] = {32, 16};    // 600 and 300 MHz, a run at each of codes 48 and 80, the last 8 measured
+constexpr int step_cycles = 32;         // 600 MHz, a run at each of codes 48 and 80, the last 8 measured
 const int step_codes[2] = {48, 80};
 
 [[noreturn]] void fail(const std::string& what)
@@ -1081,21 +1081,23 @@ Characterisation characterise(const Setup& setup, bool with_dca_step)
                         {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
                         {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"CYCLES", std::to_string(front_cycles)}}});
 
-    // DCA STEP AT THE DUTY DECKS' LOCK POINTS
+    // DCA STEP AT THE 600 MHZ DUTY DECK'S LOCK POINT
+    // The model takes one step at every frequency. The 300 MHz step is left out to keep the bench
+    // within its time, as the model does not use it.
     c.dca_step_measured = with_dca_step;
-    for (int f = 0; f < 2 && with_dca_step; ++f) {
-        DcaStep& step = c.dca_step[f];
-        step.band = duty_bands[f];
-        step.period = duty_periods[f];
-        step.vctrl = c.duty[f][1].vctrl;
+    if (with_dca_step) {
+        DcaStep& step = c.dca_step;
+        step.band = duty_bands[0];
+        step.period = duty_periods[0];
+        step.vctrl = c.duty[0][1].vctrl;
         for (int code : step_codes) {
             std::map<std::string, std::string> values = {
                 {"PERIOD", format(step.period)}, {"VLOCK", format(step.vctrl)}, {"CODE", std::to_string(code)},
                 {"BIT0", bits(step.band, setup.vdd, 0)}, {"BIT1", bits(step.band, setup.vdd, 1)},
-                {"BIT2", bits(step.band, setup.vdd, 2)}, {"CYCLES", std::to_string(step_cycles[f])}};
+                {"BIT2", bits(step.band, setup.vdd, 2)}, {"CYCLES", std::to_string(step_cycles)}};
             for (int bit = 0; bit < 7; ++bit)
                 values["T" + std::to_string(bit)] = bits(code, setup.vdd, bit);
-            closing.push_back({std::string("dca") + (f == 0 ? "600" : "300") + "_" + std::to_string(code), values, "dcastep"});
+            closing.push_back({"dca600_" + std::to_string(code), values, "dcastep"});
         }
     }
 
@@ -1107,10 +1109,8 @@ Characterisation characterise(const Setup& setup, bool with_dca_step)
     read_duty(raws[4], c, 0);
     read_duty(raws[5], c, 1);
     read_front(raws[6], c, t_lock);
-    if (with_dca_step) {
-        read_dca_step(raws[7], raws[8], c.dca_step[0], step_cycles[0], c.vdd);
-        read_dca_step(raws[9], raws[10], c.dca_step[1], step_cycles[1], c.vdd);
-    }
+    if (with_dca_step)
+        read_dca_step(raws[7], raws[8], c.dca_step, step_cycles, c.vdd);
 
     // The model charges pump_mismatch * pfd_overlap of lag by itself, so its detector carries the
     // rest of the loop's charge balance.
@@ -1191,15 +1191,13 @@ std::string parameter_file(const Characterisation& c, const std::string& run)
         }
 
     out << "\n# corrector\n";
-    const DcaStep& fast = c.dca_step[0];
-    const DcaStep& slow = c.dca_step[1];
+    const DcaStep& fast = c.dca_step;
     if (!c.dca_step_measured)
         out << "dca_step 0   # not measured in this run: the trim holds code 64, where the step moves no edge\n";
     else
         out << "dca_step " << format(fast.step) << "   # line input duty " << format(100 * fast.duty_low) << " % at code 48 and "
         << format(100 * fast.duty_high) << " % at 80, band " << fast.band << " at " << format(fast.vctrl)
-        << " V, 600 MHz lock point; on band " << slow.band << " at " << format(slow.vctrl) << " V at 300 MHz "
-        << format(slow.step) << " (" << format(100 * slow.duty_low) << " to " << format(100 * slow.duty_high) << " %)\n";
+        << " V, 600 MHz lock point\n";
     out << "front_fall_shift " << format(c.front_fall_shift) << "   # rx, dca at code 64 and clock gate, 600 MHz lock point (line input duty "
         << format(100 * c.front_duty) << " % from " << format(100 * c.front_input_duty) << " % at the pins)\n";
     out << "duty_tau1 " << format(c.duty_tau1) << "   # dutydet on the spine, AC at 2 MHz\n";
@@ -1314,12 +1312,10 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
     out.push_back({"front_duty_pct", 100 * c.front_duty});
     out.push_back({"front_input_duty_pct", 100 * c.front_input_duty});
     out.push_back({"front_fall_shift_ps", c.front_fall_shift * 1e12});
-    const char* step_names[2] = {"600", "300"};
-    for (int f = 0; f < 2 && c.dca_step_measured; ++f) {
-        const DcaStep& step = c.dca_step[f];
-        out.push_back({std::string("dca_duty48_") + step_names[f] + "_pct", 100 * step.duty_low});
-        out.push_back({std::string("dca_duty80_") + step_names[f] + "_pct", 100 * step.duty_high});
-        out.push_back({std::string("dca_step_") + step_names[f] + "_pct", 100 * step.step});
+    if (c.dca_step_measured) {
+        out.push_back({"dca_duty48_600_pct", 100 * c.dca_step.duty_low});
+        out.push_back({"dca_duty80_600_pct", 100 * c.dca_step.duty_high});
+        out.push_back({"dca_step_600_pct", 100 * c.dca_step.step});
     }
     out.push_back({"charac_cpu_s", c.cpu_s});
     return out;

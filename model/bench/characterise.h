@@ -87,7 +87,7 @@ struct Characterisation {
     double front_duty = 0, front_input_duty = 0;     // at the line's input and at the pins, mid trim code
     double front_fall_shift = 0;                     // falling edge at the line less the pins', s
     bool dca_step_measured = false;
-    std::array<DcaStep, 2> dca_step;                 // [600, 300 MHz]
+    DcaStep dca_step;                                // 600 MHz lock point
 
     // NOISE
     double gamma_mid_int = 0, gamma_mid_sq = 0;      // s/C and s^2/C^2 s, stage 2's mid node

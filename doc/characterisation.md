@@ -33,7 +33,7 @@ non-zero exit, and no figure is printed.
 | duty.sp | the line behind the kit's clock-gating cell under a running clock, tapbuf on the tap driving 300 fF of spine, 40, 44, 50, 56 and 60 % at the clock source, 12 periods a case | line_point, line_spine_duty, line_fb_duty, line_tap_shift, line_fb_shift |
 | dutydet.sp | dutydet with a comparator as its load, AC at 2 MHz from mid-rail, and 1200 ns on a 600 MHz, 50 % spine from tapbuf | duty_tau1, duty_tau2, duty_offset |
 | front.sp | rx, the dca at code 64, gatesync and the line gate, driven as in the agree deck at the 600 MHz lock point of the kept band, with the line as load; 32 periods, the last eight read at vdd/2 and their halves agreeing to 0.1 % | front_fall_shift |
-| dcastep.sp | the front deck's circuit at trim codes 48 and 80, a run each, on the duty decks' lock points (band 1 at 600 MHz, band 5 at 300 MHz); 32 periods at 600 MHz and 16 at 300 MHz, the last eight read at vdd/2 and their halves agreeing to 0.1 % | dca_step |
+| dcastep.sp | the front deck's circuit at trim codes 48 and 80, a run each, on the 600 MHz duty deck's lock point (band 1); 32 periods, the last eight read at vdd/2 and their halves agreeing to 0.1 % | dca_step |
 | sacmp.sp | sacmp at 75 MHz, ten halvings of its differential input at 0.6 V common mode, two decisions a run | duty_offset |
 
 Operating points come from the line table of the same run:
@@ -51,8 +51,9 @@ Operating points come from the line table of the same run:
   vpre and at the vctrl where its table delays T (carried past the table in the same way).
   These are not always the bands that the search keeps (band 3 at tt for 600 MHz), so the model
   interpolates the curves in D / T rather than by band.
-- dcastep.sp runs the same two lock points as duty.sp, so its step can be compared with the
-  dca bench's step_600 and step_300 rows, which are taken on the same bands.
+- dcastep.sp runs the 600 MHz lock point of duty.sp, so its step can be compared with the dca
+  bench's step_600 row, which is taken on the same band. The design runs below also ran band 5
+  at 300 MHz; those runs were left out of the bench to keep it within its time.
 - The agree bench leaves the dcastep runs out and writes dca_step 0 with a comment, because
   its model and transistor loops both hold the trim at code 64, where the step moves no edge.
 
@@ -123,9 +124,7 @@ Operating points come from the line table of the same run:
   the 600 MHz lock point, where D = T, so the share of T is the model's share of D. Each code
   runs from its own operating point. After a code change the duty at the line's input settles
   over about ten periods at ff_cold, and at 600 MHz code 80 needs about 30 periods there before
-  the halves of the last eight agree. The 300 MHz step on band 5 is printed as
-  dca_step_300_pct and named in the key's comment. The model takes the 600 MHz step at every
-  frequency, which is within 6 % of the 300 MHz step at tt and ff_cold but 25 % above it at
+  the halves of the last eight agree. The model takes the 600 MHz step at every frequency, which is within 6 % of the 300 MHz step at tt and ff_cold but 25 % above it at
   ss_hot (0.421 against 0.337 %).
 - **duty_offset** is sacmp's offset over 2 vdd less dutydet's mean-voltage error, because the
   pair decides on (avgp - avgn) / 2 vdd, which is the spine's mean-voltage duty less 0.5. The
@@ -330,7 +329,7 @@ dca's own output at its own lock points.
 kt_min, kt_max, lock_cycles and jitter_rms_ps came out the same as with the plan's 0.004 at
 each corner, and the logic bench's cold starts all pass on the new parameter files. The
 parameter files of these runs are kept as tests/cases/params/tt.txt, ss_hot.txt and
-ff_cold.txt.
+ff_cold.txt; their corrector comments still name the 300 MHz step of those runs.
 
 ### Agreement with the transistor loop
 

@@ -2046,3 +2046,14 @@ Figures are tt / ss_hot / ff_cold. The third-pass column is a rerun of the cell 
 beside the other runs. An operating-point sweep (vctrl 0.35 to 0.80 V, bands 1 and 5, codes 0,
 64 and 127, 30 points a corner) found the output low at 90 of 90 points with q9, and high at 3
 of 30 at ff_cold with h1.
+
+#### Model bench after the CI time-out
+
+The CI run on 47b9b11 stopped the model bench at all three corners at its 20 minutes (model_cpu).
+With the 300 MHz dca step runs taken out and the time-out at 30 minutes:
+
+    signoff sim signoff/dewtap.toml model --corner tt --samples 0 -j 1
+
+on a copy of the tree, while the tail of that CI run shared the machine: kt_min 0.034186,
+kt_max 0.11636, lock_time 2328, jitter_rms_ps 1.2737, dca_step 0.00391479 (43.77 % at code 48,
+56.30 % at code 80), exit 0; 18 min 19 s wall, 1568 CPU s. ss_hot and ff_cold were not run.
