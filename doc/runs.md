@@ -2057,3 +2057,16 @@ With the 300 MHz dca step runs taken out and the time-out at 30 minutes:
 on a copy of the tree, while the tail of that CI run shared the machine: kt_min 0.034186,
 kt_max 0.11636, lock_time 2328, jitter_rms_ps 1.2737, dca_step 0.00391479 (43.77 % at code 48,
 56.30 % at code 80), exit 0; 18 min 19 s wall, 1568 CPU s. ss_hot and ff_cold were not run.
+
+#### CI run on 47b9b11
+
+`.ci/run` on a `mktemp -d` clone of 47b9b11 with an empty HOME, started 16:39 UTC on the shared
+8 cores. cp passed (14 s). The dewtap spec check ended with ERROR after 6474 s, 12 of 21 items
+passed: kt_min, kt_max, lock_time and random_jitter gave no value because the model bench ran
+out of its 20 minutes at every corner, and model_agreement none because the agree bench ran out
+of its 50; duty_min and duty_max gave no value at ff_cold, static_phase_error_mismatch read
+60.69 ps at ss_hot sample 2, and the spec check stopped at the locked logic_bench row (all
+three on the list). The dcc figures were the same as before the comparator's new latch: tt
+49.870 / 50.648 %, ss_hot 49.262 / 50.251 %, tt samples 1 and 2 49.19 / 49.49 and 49.97 /
+50.86 %. The faults were still running at 18:50 UTC and their verdict was not read. The two
+time-outs led to the model and agree changes above (model_cpu, agree_cpu); no CI run covers them.
