@@ -123,7 +123,9 @@ signoff's spec check stops with an error when it reaches the locked logic_bench 
 out_of_reach entries are sentences where the command expects paths to attempt records, so the
 rows after it in the configuration (the block benches' own rows among them) are not judged in
 CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from design runs in Runs
-outside CI. The CI run took about 90 minutes on 8 cores.
+outside CI. The CI run took about 90 minutes on 8 cores. A later CI run on 47b9b11 took longer
+still, and its model and agree benches ran out of time at every corner, so their time-outs were
+raised (signoff/pending model_cpu and agree_cpu, Runs outside CI); no CI run covers that yet.
 
 ## Set-up and use
 
