@@ -2068,5 +2068,7 @@ of its 50; duty_min and duty_max gave no value at ff_cold, static_phase_error_mi
 60.69 ps at ss_hot sample 2, and the spec check stopped at the locked logic_bench row (all
 three on the list). The dcc figures were the same as before the comparator's new latch: tt
 49.870 / 50.648 %, ss_hot 49.262 / 50.251 %, tt samples 1 and 2 49.19 / 49.49 and 49.97 /
-50.86 %. The faults were still running at 18:50 UTC and their verdict was not read. The two
+50.86 %. The faults ended OPEN, 0 of 3 judged, each on the list as a tool row (1782 s), and
+dewtap ended SIGNOFF FAIL after 8258 s; pfd passed (61 s). `.ci/run` exited 2 after 140 min
+35 s of wall time. The two
 time-outs led to the model and agree changes above (model_cpu, agree_cpu); no CI run covers them.
