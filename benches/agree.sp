@@ -19,10 +19,12 @@ Dewtap whole loop released from a preset phase error
 * and the detector wakes on the next one.
 .param tpump={2n + 18.8*tref}
 .param tstop={tpump + (cycles + 3)*tref}
-* The step is a 200th of a period. At 50 a period the dca's output edge wanders by up to 10 ps
+* The step is a 100th of a period. At 50 a period the dca's output edge wanders by up to 10 ps
 * from one cycle to the next at ff_cold, an error of the time step and not of the circuit, and
-* the comparison is made cycle by cycle.
-.param tstep={tref/200}
+* the comparison is made cycle by cycle. At ff_cold a 100th read step_error_pct 4.15 % and the
+* start error -43.39 ps, against 4.02 % and -43.88 ps at a 200th, for 62 % of the loop's CPU
+* (Runs outside CI, CI time).
+.param tstep={tref/100}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -76,13 +76,16 @@ XWyr1 yr1 0 cparasitic c=0.3f
 XWyf1 yf1 0 cparasitic c=0.3f
 
 * RUN
-* The step is a 200th of a period, as in the front deck. The bench reads the last eight of
-* @CYCLES@ periods and checks that their two halves agree.
+* The step is a 100th of a period. At ff_cold a 200th read a step of 0.4782 % of T and a 100th
+* 0.4749 % (the mean of lin over the last eight periods, Runs outside CI, CI time), for 61 % of
+* the CPU; the time step's error is nearly the same at the two codes and drops out of their
+* difference. The bench reads the last eight of @CYCLES@ periods and checks that their two
+* halves agree.
 .options method=trap
 .control
 set num_threads=1
 let period = @PERIOD@
-let tstep = period/200
+let tstep = period/100
 let tstop = 1e-9 + @CYCLES@*period
 tran $&tstep $&tstop 0 $&tstep
 write @NAME@.raw v(ckp) v(ckn) v(lin)

@@ -984,7 +984,8 @@ double level_for_delay(const Characterisation& c, int band, double delay)
     return interpolate(d, c.levels, delay);
 }
 
-Characterisation characterise(const Setup& setup, bool with_dca_step)
+Characterisation characterise(const Setup& setup, bool with_dca_step,
+                              const std::function<void(const Characterisation&)>& after_opening)
 {
     Characterisation c;
     c.corner = setup.corner;
@@ -998,13 +999,13 @@ Characterisation characterise(const Setup& setup, bool with_dca_step)
     for (size_t k = 0; k < line_levels.size(); ++k)
         levels << "let volts[" << k << "] = " << format(line_levels[k]) << "\n";
     std::vector<Job> opening = {
-        {"line", {{"NLEVELS", std::to_string(line_levels.size())}, {"LEVELS", levels.str()}}},
-        {"blocks", {{"CW", c.cctrl_w}, {"CL", c.cctrl_l}, {"VSWEEP", format(setup.vdd - 0.05)}}},
-        {"vmon", {}},
-        {"window", {}},
-        {"clkmon", {}},
-        {"dutydet", {}},
-        {"sacmp", {}},
+        {"line", {{"NLEVELS", std::to_string(line_levels.size())}, {"LEVELS", levels.str()}}, "", 5.5},
+        {"blocks", {{"CW", c.cctrl_w}, {"CL", c.cctrl_l}, {"VSWEEP", format(setup.vdd - 0.05)}}, "", 3.5},
+        {"vmon", {}, "", 0.1},
+        {"window", {}, "", 2.7},
+        {"clkmon", {}, "", 0.1},
+        {"dutydet", {}, "", 4},
+        {"sacmp", {}, "", 0.3},
     };
     std::vector<std::string> raws = run_decks(setup, opening);
     read_line(raws[0], c);
@@ -1023,6 +1024,9 @@ Characterisation characterise(const Setup& setup, bool with_dca_step)
     double band1_level = level_for_delay(c, 1, 1 / f_lock);
     std::array<double, 2> stage = {band_delay_at(c, 1, band1_level) / 4, band_delay_at(c, c.band_300, c.vpre) / 4};
 
+    if (after_opening)
+        after_opening(c);
+
     // The balance run starts the line 120 ps slow of T, ramps it to 120 ps fast over 26 periods and
     // back over 26, after 16 periods in which the line's delay under a running clock settles.
     const double t_lock = 1 / f_lock, start = 1e-9;
@@ -1040,15 +1044,16 @@ Characterisation characterise(const Setup& setup, bool with_dca_step)
     std::vector<Job> closing = {
         {"pulse", {{"BAND1", "1"}, {"VCTRL1", format(band1_level)}, {"STAGE1", format(stage[0])},
                    {"BAND2", std::to_string(c.band_300)}, {"VCTRL2", format(c.vpre)}, {"STAGE2", format(stage[1])},
-                   {"STEPS", std::to_string(pulse_steps)}}},
+                   {"STEPS", std::to_string(pulse_steps)}}, "", 3},
         {"kick", {{"VCTRL1", format(c.vctrl_600)}, {"CW", c.cctrl_w}, {"CL", c.cctrl_l},
                   {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
-                  {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"KICKS", std::to_string(kicks)}, {"AMP", format(kick_amp)}}},
+                  {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"KICKS", std::to_string(kicks)}, {"AMP", format(kick_amp)}},
+         "", 1.6},
         {"noise", {{"VCTRL1", format(c.vctrl_600)}, {"VLOW", format(c.vctrl_600 - 0.005)},
                    {"VHIGH", format(c.vctrl_600 + 0.0051)}, {"CW", c.cctrl_w}, {"CL", c.cctrl_l},
                    {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
-                   {"BIT2", bits(c.band_600, setup.vdd, 2)}}},
-        {"balance", balance},
+                   {"BIT2", bits(c.band_600, setup.vdd, 2)}}, "", 0.3},
+        {"balance", balance, "", 10},
     };
 
     // The loop deck's preset bands, band 1 at 600 MHz and band 5 at 300 MHz, at vpre and where
@@ -1073,13 +1078,13 @@ Characterisation characterise(const Setup& setup, bool with_dca_step)
                             {"BIT0", bits(band, setup.vdd, 0)}, {"BIT1", bits(band, setup.vdd, 1)},
                             {"BIT2", bits(band, setup.vdd, 2)}, {"CYCLES", std::to_string(duty_cycles)},
                             {"NDUTIES", std::to_string(duty_sources.size())}, {"DUTIES", duties.str()}},
-                           "duty"});
+                           "duty", f == 0 ? 4.2 : 4.7});
     }
 
     closing.push_back({"front",
                        {{"PERIOD", format(t_lock)}, {"VLOCK", format(c.vctrl_600)},
                         {"BIT0", bits(c.band_600, setup.vdd, 0)}, {"BIT1", bits(c.band_600, setup.vdd, 1)},
-                        {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"CYCLES", std::to_string(front_cycles)}}});
+                        {"BIT2", bits(c.band_600, setup.vdd, 2)}, {"CYCLES", std::to_string(front_cycles)}}, "", 8.3});
 
     // DCA STEP AT THE 600 MHZ DUTY DECK'S LOCK POINT
     // The model takes one step at every frequency. The 300 MHz step is left out to keep the bench
@@ -1097,7 +1102,7 @@ Characterisation characterise(const Setup& setup, bool with_dca_step)
                 {"BIT2", bits(step.band, setup.vdd, 2)}, {"CYCLES", std::to_string(step_cycles)}};
             for (int bit = 0; bit < 7; ++bit)
                 values["T" + std::to_string(bit)] = bits(code, setup.vdd, bit);
-            closing.push_back({"dca600_" + std::to_string(code), values, "dcastep"});
+            closing.push_back({"dca600_" + std::to_string(code), values, "dcastep", 8});
         }
     }
 

@@ -3,6 +3,7 @@
 #include "spice_run.h"
 
 #include <array>
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -100,8 +101,11 @@ struct Characterisation {
 };
 
 // The agree run holds the trim at code 64, where the dca's step moves no edge, so it passes
-// with_dca_step false and the step runs are left out.
-Characterisation characterise(const Setup& setup, bool with_dca_step = true);
+// with_dca_step false and the step runs are left out. after_opening, when given, is called
+// once the opening decks are read and the lock points found (line tables, bands, vpre), before
+// the closing decks start; the agree bench starts its transistor loop there.
+Characterisation characterise(const Setup& setup, bool with_dca_step = true,
+                              const std::function<void(const Characterisation&)>& after_opening = {});
 
 // The parameter file's text, first line naming the generator and the run.
 std::string parameter_file(const Characterisation& c, const std::string& run);

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <ctime>
 #include <fstream>
+#include <future>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -56,15 +57,36 @@ Figures model_figures(const model::Params& p)
     return out;
 }
 
-Figures agree_figures(const bench::Setup& setup, const bench::Characterisation& c, const model::Params& p)
-{
-    // Start with the line a fifth of a period too fast, on the band that the search keeps.
-    double period = 1 / f_lock;
-    int band = c.band_600;
-    double start = bench::level_for_delay(c, band, 0.8 * period);
+// The transistor loop's start: the line a fifth of a period too fast, on the band that the search
+// keeps. It needs only the line's tables, so it is known once the opening decks are read.
+struct AgreeStart {
+    int band = 0;
+    double vctrl = 0;
+};
 
-    bench::LoopRun loop = bench::transistor_step(setup.root, setup.dir, setup.header, setup.netlist, f_lock, band, start,
-                                                 agree_cycles);
+AgreeStart agree_start(const bench::Characterisation& c)
+{
+    return {c.band_600, bench::level_for_delay(c, c.band_600, 0.8 / f_lock)};
+}
+
+// The transistor loop runs in its own folder, loop/, beside the closing decks of the
+// characterisation, which it does not depend on.
+std::future<bench::LoopRun> start_transistor_loop(const bench::Setup& setup, const bench::Characterisation& c)
+{
+    AgreeStart start = agree_start(c);
+    return std::async(std::launch::async, [setup, start] {
+        return bench::transistor_step(setup.root, setup.dir + "/loop", setup.header, setup.netlist, f_lock, start.band,
+                                      start.vctrl, agree_cycles);
+    });
+}
+
+Figures agree_figures(const bench::Characterisation& c, const model::Params& p, const bench::LoopRun& loop)
+{
+    double period = 1 / f_lock;
+    AgreeStart start_point = agree_start(c);
+    int band = start_point.band;
+    double start = start_point.vctrl;
+
     std::vector<double> response = model::step_response(p, f_lock, band, start, agree_cycles);
     if (loop.error_s.empty() || response.empty())
         throw std::runtime_error("the transistor loop or the model gave no cycles");
@@ -94,7 +116,11 @@ int main(int argc, char** argv)
     }
     try {
         bench::Setup setup = bench::setup_from_environment();
-        bench::Characterisation c = bench::characterise(setup, mode == "model");
+        std::future<bench::LoopRun> loop;
+        bench::Characterisation c = bench::characterise(setup, mode == "model", [&](const bench::Characterisation& opened) {
+            if (mode == "agree")
+                loop = start_transistor_loop(setup, opened);
+        });
         std::string path = setup.dir + "/params.txt";
         {
             std::ofstream out(path);
@@ -104,7 +130,7 @@ int main(int argc, char** argv)
         }
         model::Params p = model::load_params(path);
 
-        Figures figures = mode == "model" ? model_figures(p) : agree_figures(setup, c, p);
+        Figures figures = mode == "model" ? model_figures(p) : agree_figures(c, p, loop.get());
         for (const auto& [name, value] : bench::measured_figures(c))
             figures.push_back({name, value});
         for (const auto& [name, value] : figures) {

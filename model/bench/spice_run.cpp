@@ -156,7 +156,15 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
         raws.push_back(raw);
     }
 
-    // Two ngspice processes at once, each on one thread, each taking the next deck when it ends.
+    // Three ngspice processes at once, each on one thread, each taking the next deck when it ends.
+    // The decks start longest first, so that no long deck starts last: in the fault check the
+    // bench runs at three corners alone on the machine, and its wall time is then the longest
+    // chain of decks on one process.
+    std::vector<size_t> order(jobs.size());
+    for (size_t index = 0; index < jobs.size(); ++index)
+        order[index] = index;
+    std::stable_sort(order.begin(), order.end(),
+                     [&](size_t a, size_t b) { return jobs[a].cpu_min > jobs[b].cpu_min; });
     auto run = [&](size_t index) {
         const std::string& name = jobs[index].name;
         std::string command = "cd '" + setup.dir + "' && PDK=ihp-sg13g2 ngspice -b -r " + name + "_batch.raw " + name +
@@ -173,12 +181,13 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
     };
     std::atomic<size_t> next{0};
     auto worker = [&] {
-        for (size_t index = next++; index < jobs.size(); index = next++)
-            run(index);
+        for (size_t slot = next++; slot < jobs.size(); slot = next++)
+            run(order[slot]);
     };
-    std::thread second(worker);
+    std::thread second(worker), third(worker);
     worker();
     second.join();
+    third.join();
     for (size_t index = 0; index < jobs.size(); ++index)
         if (!errors[index].empty())
             throw std::runtime_error(errors[index] + " (see " + setup.dir + "/" + jobs[index].name + ".log)");

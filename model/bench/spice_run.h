@@ -26,10 +26,12 @@ struct Job {
     std::string name;                              // NAME.sp, NAME.raw and NAME.log in the work folder
     std::map<std::string, std::string> values;     // @KEY@ replacements beyond the common ones
     std::string deck = "";                         // benches/model/DECK.sp, NAME when empty
+    double cpu_min = 1;                            // its rough CPU minutes at tt, for the order of starts
 };
 
-// Fills each template, runs ngspice on it in the work folder, two at a time, and returns the
-// raw file's path for each. Throws when a run exits non-zero, prints an error or leaves no raw.
+// Fills each template, runs ngspice on it in the work folder, three at a time, the longest
+// first, and returns the raw file's path for each in the order of jobs. Throws when a run exits
+// non-zero, prints an error or leaves no raw.
 std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs);
 
 // CPU seconds that the finished ngspice runs of this process used.

@@ -370,6 +370,12 @@ adds to the falling edge ahead of the dca's own code step. Design runs on that f
 at tt and 4.32 % at ff_cold (Runs outside CI, Model agreement with the corrector); ss_hot was
 not run in that form.
 
+To bring the CI run within its time the loop now runs in its own folder (loop/ in the run's
+folder), started as soon as the opening decks are read, beside the closing ones, since it needs
+only the line's tables for its band and start. It steps at T/100: at ff_cold that read 4.15 %
+against 4.02 % at T/200 on the same tree, with starting errors of -43.39 and -43.88 ps, for
+1234 against 1992 CPU s of loop (Runs outside CI, CI time).
+
 ## Planted fault
 
 tests/faults/pump_ratio_slip.patch sizes the pump's mirror input XMN1 like the ipn diode, where
@@ -383,10 +389,12 @@ jitter_rms_ps 1.34).
 The bench reports the CPU time of its own ngspice runs as charac_cpu_s: 634, 633 and 573 s at
 tt, ss_hot and ff_cold in the runs above. At tt it read 429 s before the duty decks were added
 and 599 s with them alone, so they cost about 170 CPU s a corner. The dutydet deck took 57 CPU s
-when run by hand. Two decks run at a time, so a corner takes 5 to 6 minutes of wall time.
+when run by hand. Two decks ran at a time then, so a corner took 5 to 6 minutes of wall time;
+three now run at a time, longest first.
 The four dcastep runs add 590 to 730 CPU s a corner, most of it in the two 32-period runs at
 600 MHz. With them charac_cpu_s read 1735 s at tt (1076 s just before, with the 32-period
 front deck), 1613 s at ss_hot and 1603 s at ff_cold, and a corner took 14 to 16 minutes of wall
 time on a shared machine. The bench `agree` runs the same characterisation, so it carries the
-same cost, and adds the loop run, about 1300 CPU seconds at T/200 (twice what T/50 took). The
+same cost, and adds the loop run, about 1300 to 2000 CPU seconds at T/200 (twice what T/50
+took) and 1234 at T/100 at ff_cold, beside the closing decks. The
 model's own figures take well under a second.

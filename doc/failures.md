@@ -633,6 +633,17 @@ Figures under dca are from design runs of the dca bench or its development copie
   loop deck at ff_cold. Not changed yet: a T/200 chain run costs about 1.7 times the CPU a
   period (signoff/pending dcc_unsettled).
 
+- **CI ran past its time.** The stop's CI run on 153aa60 was stopped at 7200 s, with the spec
+  check done after 6575 s and the faults still running. The spec check fills the machine from
+  start to end, so its length is its total work: the dcc bench under mismatch and the loop bench
+  took the most, the model and agree benches' T/200 decks came on top, and the agree bench's
+  loop waited for its whole characterisation. The faults start only after the last spec run, and
+  the kt_max fault's model runs, two decks at a time, took 1776 s at the three corners. Fix:
+  three decks at a time in the model bench, longest first; the agree loop beside the closing
+  decks and at T/100; the parts with long runs first in the configuration (Runs outside CI, CI
+  time). KLU was tried and not taken: 5 to 12 % faster, but with it the loop deck found no
+  operating point in two mismatch samples at tt, and those samples were not run without it.
+
 ## Model
 
 - **The model disagreed with the transistor loop by 24.7 to 42 %,** because its detector had no

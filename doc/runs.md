@@ -2072,3 +2072,43 @@ three on the list). The dcc figures were the same as before the comparator's new
 dewtap ended SIGNOFF FAIL after 8258 s; pfd passed (61 s). `.ci/run` exited 2 after 140 min
 35 s of wall time. The two
 time-outs led to the model and agree changes above (model_cpu, agree_cpu); no CI run covers them.
+
+### CI time
+
+The stop's CI run on 153aa60 did not finish within its 7200 s: the dewtap spec check took
+6575 s (17 of 21 items passed, every miss on the list) and the faults were still running when
+the run was stopped. In the CI run on 47b9b11 the faults started only when the last spec run had
+ended (6217 s in) and the kt_max fault's model runs then took 1776 s at the three corners, two
+decks at a time. The spec check is bound by the machine: its runs filled the eight slots from
+start to end, with the model, agree and flow runs each on two or more processes besides (load
+about 13). The runs below, on copies of the tree from the project root, one thread an ngspice
+run, chose what changed.
+
+| run | command | result |
+|---|---|---|
+| KLU solver, dca bench, tt | `signoff sim signoff/dewtap.toml dca --corner tt -j 1` with and without `option klu` in [spice] init | same figures to every printed digit; 515.9 against 589.6 user s |
+| KLU solver, loop bench, tt | `signoff sim signoff/dewtap.toml loop --corner tt -j 1`, both forms side by side | 822 against 863 s at 300 MHz; with KLU the operating point failed in mismatch samples 1 and 2 at tt (xdut.xvmon.xq1, the pnp of vmon); those samples were not run without KLU. KLU not taken |
+| loop deck, where the time goes, tt | the CI run's loop deck cut to one 40 ns transient with `rusage everything` | 1579 accepted and 99 rejected time points in 24 periods (66 a period at T/50), 4.9 Newton iterations a point, 6958 equations; device load 123 of 146 s. The time is the PSP devices', not the solver's |
+| dcc chain run, tt | the CI run's dcc deck cut to one op and a 12 ns transient | op 2.6 s; 507 time points, 2164 iterations, load 15.0 of 19.2 s |
+| front deck at ff_cold, time step | the CI run's ff_cold front deck (`ngspice -b`) with the mean of lin over the last 8 periods | T/200 45.524 % (223 user s), T/100 45.314 % (139 s), T/100 with trtol=1 45.425 % (202 s), T/50 with trtol=1 45.278 % (216 s); the halves agreed within 0.07 % in each. Kept at T/200 |
+| dca step decks at ff_cold, time step | the CI run's ff_cold dca600_48 and dca600_80 decks, mean of lin over the last 8 periods | T/200 40.249 and 55.550 %, step 0.4782 % of T (259 and 248 user s); T/100 40.067 and 55.263 %, step 0.4749 % (156 and 155 s) |
+| model bench, three decks at a time, longest first, tt | `signoff sim signoff/dewtap.toml model --corner tt --samples 0 -j 1` | params.txt the same as the earlier tt run's line for line; kt_min 0.034186, kt_max 0.116362, lock_time 2328, jitter 1.274 ps; charac_cpu_s 1567; 10 min 35 s wall beside about ten other processes (18 min 19 s before, two at a time) |
+| agree bench, loop beside the closing decks, T/200, tt | `signoff sim signoff/dewtap.toml agree --corner tt --samples 0 -j 1` | step_error_pct 6.708; loop_cpu_s 1889, charac_cpu_s 1107; 33 min 54 s wall (about 55 before) |
+| agree bench, loop beside the closing decks, T/200, ff_cold | same, `--corner ff_cold` | step_error_pct 4.018, start error -43.88 ps, vctrl_end 0.7819 V; loop_cpu_s 1992, charac_cpu_s 1281; 36 min 36 s wall |
+| agree bench, loop at T/100, ff_cold | same on a copy with the agree deck at T/100 | step_error_pct 4.147, start error -43.39 ps, vctrl_end 0.7822 V; loop_cpu_s 1234, charac_cpu_s 1275; 24 min 15 s wall |
+
+The model bench now runs three decks at a time, longest first, so that in the fault check,
+where it runs at three corners on a machine that is otherwise nearly idle, no long deck starts
+last. The agree bench starts its transistor loop as soon as the line's tables are read, beside
+the closing decks of the characterisation, which the loop does not need. The agree deck steps
+at T/100: at ff_cold, the corner where the dca's edges wandered at T/50, it read 4.15 % against
+4.02 % at T/200 for 62 % of the loop's CPU. The front deck stays at T/200, because T/100 moved
+its duty by 0.21 % of T at ff_cold. The parts of the configuration with the longest runs now
+come first, so their runs start early and the short ones fill the end.
+
+Two more changes were tried on copies of the tree with the agree change in:
+
+| run | command | result |
+|---|---|---|
+| model bench with the dca step decks at T/100, ff_cold | `signoff sim signoff/dewtap.toml model --corner ff_cold --samples 0 -j 1` | dca_step_600 0.4744 % (0.478 at T/200 in the design run), front_duty 45.585 %, kt_min 0.060739, kt_max 0.167983, lock_time 2335 (2335 before), jitter 1.366 ps; charac_cpu_s 1704; 9 min 59 s wall beside five other processes. Taken |
+| loop at 300 MHz stepped at T/100 (33 ps) instead of 20 ps, ff_cold | `signoff sim signoff/dewtap.toml loop --corner ff_cold --samples 0 --at fref_mhz=300 -j 1` | locked, spe 59.31 ps (49.53 at 20 ps in the CI run on da1e494), worst tail 63.7 ps, 69 cycles. Not taken; the same run at ss_hot was stopped |
