@@ -549,3 +549,15 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
      - A handshake that clears the rise cell only after the latch has switched, off while the
        latch is held in reset; found in the fourth pass, with cells that missed other rows.
      - Not built yet in the adopted cell (signoff/pending duty_min, duty_max, dcc_lock_below).
+   * - C4
+     - The CI run does not fit its time: the stop's run on 153aa60 was stopped at 7200 s with
+       the spec check done after 6575 s and the faults running. The spec check fills the
+       machine, and the faults start only after its last run, so the kt_max fault's model
+       runs (1776 s at the three corners, two decks at a time) came on top.
+     - high
+     - Three decks at a time in the model bench, longest first; the agree loop beside the
+       closing decks and at T/100 (4.15 against 4.02 % at ff_cold); the dca step decks at
+       T/100 (0.4744 against 0.478 % at ff_cold, lock_time unchanged); the parts with long
+       runs first in the configuration. KLU and a 33 ps step for the loop at 300 MHz were
+       tried and not taken. The plan's 30 minutes (R10) are still far off.
+     - Runs outside CI, CI time; the CI run after the change (signoff/pending ci_time).
