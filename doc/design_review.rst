@@ -560,4 +560,5 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
        T/100 (0.4744 against 0.478 % at ff_cold, lock_time unchanged); the parts with long
        runs first in the configuration. KLU and a 33 ps step for the loop at 300 MHz were
        tried and not taken. The plan's 30 minutes (R10) are still far off.
-     - Runs outside CI, CI time; the CI run after the change (signoff/pending ci_time).
+     - Runs outside CI, CI time and CI run on a2e79b2: 110 min 16 s, exit 0 (signoff/pending
+       ci_time).

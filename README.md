@@ -53,11 +53,12 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit da1e494 ("dcc
-bench: bisect below the lowest grid point that passes an edge"), read from the run's logs; rows
-whose bench did not run in it name the run they come from. That run ended with SIGNOFF FAIL
-(see below). The note Figures of the CI run was not regenerated and still gives the run before
-the corrector (commit 11a0f89); `make figures` remakes it from a finished run.
+Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit a2e79b2 ("Pending:
+the CI run's time against the plan's 30 minutes"), read from the run's logs; rows whose bench
+did not run in it name the run they come from. That run exited 0 with SIGNOFF OPEN for dewtap,
+every miss on the list (see below). The note Figures of the CI run was not regenerated and still
+gives the run before the corrector (commit 11a0f89); `make figures` remakes it from a finished
+run.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -67,13 +68,16 @@ the corrector (commit 11a0f89); `make figures` remakes it from a finished run.
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 56.26 | 41.40 | 56.20 | met |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 56.26 | 41.38 | 56.07 | met |
 | static phase error, 300 MHz (ps) | extracted | | 53.06 | 38.23 | 49.53 | |
 | static_phase_error_mismatch (ps) | extracted | at most 60 | | 33.37 to 60.69, five samples, all lock | | missed, in signoff/pending |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 56.26 | 41.40 | 56.20 | stretch, missed |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 56.26 | 41.38 | 56.07 | stretch, missed |
 | power, 600 MHz (mW) | extracted | at most 2.5 | 2.438 | | | met |
-| kt_min, kt_max, lock_time, random_jitter | model | | met | met | no figure | see below |
-| model_agreement (%) | model and extracted | at most 20 | met | met | no figure | see below |
+| kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
+| kt_max | model | at most 0.2 | 0.1164 | 0.0761 | 0.1680 | met |
+| lock_time (reference cycles) | model | at most 4000 | 2328 | 2336 | 2335 | met |
+| random_jitter (ps rms) | model | at most 5 | 1.27 | 1.79 | 1.37 | met |
+| model_agreement (%) | model and extracted | at most 20 | 6.48 | 8.73 | 4.15 | met |
 | logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
@@ -90,20 +94,16 @@ ends this was found in a fourth pass of the dca, whose cells missed other rows a
 adopted (signoff/pending duty_min, Design failures, Duty corrector). The loop deck locks at
 300 MHz at ff_cold with the dca in.
 
-At ff_cold the model and agree benches stopped in this run, because their new front-end deck
-had not settled within 16 periods on the third-pass dca. The deck now runs 32 periods, and a model bench run at ff_cold on
-that form met kt_min, kt_max, lock_time and random_jitter; no CI run of this stop covers it, and
-the agree bench was not rerun at ff_cold. At tt and ss_hot the
-model rows were met in this run, and model_agreement read 6.37 % at tt (first-pass dca) and
-8.77 % at ss_hot in design runs (Runs outside CI).
+The model and agree benches met their rows at the three corners in this run. The model takes
+the dca's step measured at the 600 MHz lock point (0.391, 0.422 and 0.474 % of T at tt, ss_hot
+and ff_cold), and the agree bench's transistor loop now steps at T/100 (Runs outside CI, CI
+time).
 
 The dca's own rows (design runs of its third pass) meet step_600, step_300 and the carries at
 every corner, and miss range_hi (13.41 %) and the rising-edge spread (6.90 ps) at ss_hot,
 range_lo at ff_cold (-16.48 against -16.5 %) and its power (0.1208 against 0.12 mW at tt); all
-four are in signoff/pending. The model now takes the dca's step measured at the 600 MHz lock
-point (0.391, 0.421 and 0.478 % of T at tt, ss_hot and ff_cold, model bench design runs), and
-the comparator's latch was resized after a time-step failure in a mismatch sample at ff_cold
-(Runs outside CI). Loop
+four are in signoff/pending. The comparator's latch was resized after a time-step failure in a
+mismatch sample at ff_cold (Runs outside CI). Loop
 power is 2.438 mW at tt with the dca at 0.125, the duty detector at 0.0098 and the two
 comparators at 0.016 mW (design run). The operating point of the analog top converges in every
 case of every mismatch sample at the three corners (design run).
@@ -123,9 +123,13 @@ signoff's spec check stops with an error when it reaches the locked logic_bench 
 out_of_reach entries are sentences where the command expects paths to attempt records, so the
 rows after it in the configuration (the block benches' own rows among them) are not judged in
 CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from design runs in Runs
-outside CI. The CI run took about 90 minutes on 8 cores. A later CI run on 47b9b11 took longer
-still, and its model and agree benches ran out of time at every corner, so their time-outs were
-raised (signoff/pending model_cpu and agree_cpu, Runs outside CI); no CI run covers that yet.
+outside CI. `.ci/run` on a2e79b2 took 110 minutes on 8 cores (the dewtap spec check 5578 s, its
+faults 867 s), under the 120 minutes that CI allows but far from the plan's 30 (signoff/pending
+ci_time). The CI run before it, on 153aa60, was stopped at 120 minutes. Since that stop, the model bench
+runs three decks at a time and the agree bench's loop runs beside its characterisation at T/100.
+The dca step decks also run at T/100, and the parts with long runs come first in the configuration
+(Runs outside CI, CI time). The time-outs of the dca, dutydet and loop runs were raised
+afterwards, because that run came within 1 to 28 % of them; no CI run covers that last change.
 
 ## Set-up and use
 

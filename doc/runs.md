@@ -2112,3 +2112,32 @@ Two more changes were tried on copies of the tree with the agree change in:
 |---|---|---|
 | model bench with the dca step decks at T/100, ff_cold | `signoff sim signoff/dewtap.toml model --corner ff_cold --samples 0 -j 1` | dca_step_600 0.4744 % (0.478 at T/200 in the design run), front_duty 45.585 %, kt_min 0.060739, kt_max 0.167983, lock_time 2335 (2335 before), jitter 1.366 ps; charac_cpu_s 1704; 9 min 59 s wall beside five other processes. Taken |
 | loop at 300 MHz stepped at T/100 (33 ps) instead of 20 ps, ff_cold | `signoff sim signoff/dewtap.toml loop --corner ff_cold --samples 0 --at fref_mhz=300 -j 1` | locked, spe 59.31 ps (49.53 at 20 ps in the CI run on da1e494), worst tail 63.7 ps, 69 cycles. Not taken; the same run at ss_hot was stopped |
+
+#### CI run on a2e79b2
+
+`.ci/run` on a `mktemp -d` clone of a2e79b2 with an empty HOME, started 22:57 UTC on the 8
+cores with nothing else running: exit 0 after 6616 s (110 min 16 s). cp passed (14 s) and pfd
+passed (51 s). The dewtap configuration ended SIGNOFF OPEN after 6446 s. Its spec check took
+5578 s against 6575 s in the stop's run on 153aa60, with 17 of 21 items passed. The four misses
+were the listed ones: duty_min and duty_max at ff_cold (no lock point at 300 MHz), sample 2 of
+static_phase_error_mismatch at 60.69 ps, and the tool row at logic_bench. The faults took 867 s
+and ended OPEN, 0 of 3, each on the list as a tool row. In the fault check the kt_max fault's
+model runs at tt and ss_hot ran together (7 min each) and ff_cold after them.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| step_error_pct (agree, T/100) | 6.476 | 8.734 | 4.147 |
+| agree loop_cpu_s / charac_cpu_s | 1689 / 1227 | 1474 / 1259 | 1582 / 1308 |
+| kt_min / kt_max | 0.0342 / 0.1164 | 0.0231 / 0.0761 | 0.0607 / 0.1680 |
+| lock_time (cycles) | 2328 | 2336 | 2335 |
+| jitter_rms_ps | 1.274 | 1.791 | 1.366 |
+| dca_step_600_pct (T/100) | 0.3911 | 0.4216 | 0.4744 |
+| model charac_cpu_s | 1437 | 1483 | 1596 |
+| static_phase_error (ps), 600 / 300 MHz | 56.26 / 53.06 | 41.38 / 38.23 | 56.07 / 49.53 |
+
+The dcc figures were unchanged: duty_min 49.19 to 50.19 % and duty_max 49.49 to 50.86 % over
+the ten samples at tt. The loop's power was 2.438 mW at tt. While the model and agree benches ran their
+three and four processes each (load up to 23), single runs took up to 1.6 times their
+CPU in wall time. The longest dca run took 712 s of its 12-minute time-out (tt), the 300 MHz loop run at
+ss_hot 2190 s of 40 minutes and the longest dutydet run 259 s of 6 minutes. Those three time-outs
+were raised to 20, 60 and 10 minutes after the run; no CI run covers that change.
