@@ -2137,7 +2137,7 @@ model runs at tt and ss_hot ran together (7 min each) and ff_cold after them.
 
 The dcc figures were unchanged: duty_min 49.19 to 50.19 % and duty_max 49.49 to 50.86 % over
 the ten samples at tt. The loop's power was 2.438 mW at tt. While the model and agree benches ran their
-three and four processes each (load up to 23), single runs took up to 1.6 times their
-CPU in wall time. The longest dca run took 712 s of its 12-minute time-out (tt), the 300 MHz loop run at
+three and four processes each (load up to 23), single runs took longer than alone (the dca
+at tt 712 s against 590 CPU s in its design run). The longest dca run took 712 s of its 12-minute time-out (tt), the 300 MHz loop run at
 ss_hot 2190 s of 40 minutes and the longest dutydet run 259 s of 6 minutes. Those three time-outs
 were raised to 20, 60 and 10 minutes after the run; no CI run covers that change.
