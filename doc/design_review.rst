@@ -562,3 +562,12 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
        tried and not taken. The plan's 30 minutes (R10) are still far off.
      - Runs outside CI, CI time and CI run on a2e79b2: 110 min 16 s, exit 0 (signoff/pending
        ci_time).
+   * - C5
+     - The agree bench's start is held at 0.80 V on the kept band, where the line is only
+       80 ps (tt) and 43 ps (ff_cold) fast, not the fifth of a period that R11 asks for, and
+       that is close to the static phase error. The normalised comparison then separates KT
+       values less well at those corners.
+     - medium
+     - A start that gives about 0.2 T of error on every corner (another band, or a vctrl
+       outside the window held by the preset).
+     - Not built yet (signoff/pending agree_start_error); found in the CI run on a2e79b2.
