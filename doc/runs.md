@@ -2111,7 +2111,7 @@ Two more changes were tried on copies of the tree with the agree change in:
 | run | command | result |
 |---|---|---|
 | model bench with the dca step decks at T/100, ff_cold | `signoff sim signoff/dewtap.toml model --corner ff_cold --samples 0 -j 1` | dca_step_600 0.4744 % (0.478 at T/200 in the design run), front_duty 45.585 %, kt_min 0.060739, kt_max 0.167983, lock_time 2335 (2335 before), jitter 1.366 ps; charac_cpu_s 1704; 9 min 59 s wall beside five other processes. Taken |
-| loop at 300 MHz stepped at T/100 (33 ps) instead of 20 ps, ff_cold | `signoff sim signoff/dewtap.toml loop --corner ff_cold --samples 0 --at fref_mhz=300 -j 1` | locked, spe 59.31 ps (49.53 at 20 ps in the CI run on da1e494), worst tail 63.7 ps, 69 cycles. Not taken; the same run at ss_hot was stopped |
+| loop at 300 MHz stepped at T/100 (33 ps) instead of 20 ps, ff_cold | `signoff sim signoff/dewtap.toml loop --corner ff_cold --samples 0 --at fref_mhz=300 -j 1` | locked, spe 59.31 ps (49.53 at 20 ps in the CI runs on da1e494 and a2e79b2), worst tail 63.7 ps, 69 cycles. Not taken; the same run at ss_hot was stopped |
 
 #### CI run on a2e79b2
 
