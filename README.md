@@ -142,10 +142,9 @@ top, cp and pfd), followed by the list of open items.
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-The main job took about 10 minutes on a fresh clone with nothing else running, before the
-corrector was added (Runs outside CI, Main job on a fresh clone, after the range check was
-removed); a loop run at tt with the corrector in took about 12 minutes (Runs outside CI,
-Analog top with the corrector). The main job was not rerun on a fresh clone after that. It
+The main job took 13 min 6 s on a fresh clone of 87d200f with an empty HOME while nothing else
+ran, and exited 0 with locked 1, spe_ps 56.26, power_mw 2.4379 and 129 lock cycles (Runs outside
+CI, Main job with the corrector). It
 prints the loop's figures, locked, spe_ps, power_mw, power by block and lock_cycles among them,
 and exits non-zero when the run misses a row at that corner.
 

@@ -2141,3 +2141,9 @@ three and four processes each (load up to 23), single runs took longer than alon
 at tt 712 s against 590 CPU s in its design run). The longest dca run took 712 s of its 12-minute time-out (tt), the 300 MHz loop run at
 ss_hot 2190 s of 40 minutes and the longest dutydet run 259 s of 6 minutes. Those three time-outs
 were raised to 20, 60 and 10 minutes after the run; no CI run covers that change.
+
+#### Main job with the corrector
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 87d200f with an empty HOME, nothing
+else running: exit 0 after 786 s, locked 1, spe_ps 56.26, power_mw 2.4379, lock_cycles 129, the
+same as the CI run's loop at tt.
