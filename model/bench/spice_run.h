@@ -26,7 +26,10 @@ struct Job {
     std::string name;                              // NAME.sp, NAME.raw and NAME.log in the work folder
     std::map<std::string, std::string> values;     // @KEY@ replacements beyond the common ones
     std::string deck = "";                         // benches/model/DECK.sp, NAME when empty
-    double cpu_min = 1;                            // its rough CPU minutes at tt, for the order of starts
+    // A relative CPU weight for the order of starts only, from the analysis times in the logs of
+    // one model run at tt (the dca step decks' from their T/200 form; at T/100 they cost about
+    // 0.6 of that and still start after the front deck and before the duty decks).
+    double cpu_min = 1;
 };
 
 // Fills each template, runs ngspice on it in the work folder, three at a time, the longest

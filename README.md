@@ -95,8 +95,8 @@ adopted (signoff/pending duty_min, Design failures, Duty corrector). The loop de
 300 MHz at ff_cold with the dca in.
 
 The model and agree benches met their rows at the three corners in this run. The model takes
-the dca's step measured at the 600 MHz lock point (0.391, 0.422 and 0.474 % of T at tt, ss_hot
-and ff_cold), and the agree bench's transistor loop now steps at T/100 (Runs outside CI, CI
+the dca's step that the model bench measured on the schematic front end at the 600 MHz lock
+point in this run (0.391, 0.422 and 0.474 % of T at tt, ss_hot and ff_cold), and the agree bench's transistor loop now steps at T/100 (Runs outside CI, CI
 time).
 
 The dca's own rows (design runs of its third pass) meet step_600, step_300 and the carries at

@@ -2082,7 +2082,8 @@ ended (6217 s in) and the kt_max fault's model runs then took 1776 s at the thre
 decks at a time. The spec check is bound by the machine: its runs filled the eight slots from
 start to end, with the model, agree and flow runs each on two or more processes besides (load
 about 13). The runs below, on copies of the tree from the project root, one thread an ngspice
-run, chose what changed.
+run, chose what changed. All are schematic decks with the extracted pump and detector where the
+loop holds them; the model rows are the model's on parameters measured in the same run.
 
 | run | command | result |
 |---|---|---|
@@ -2123,6 +2124,9 @@ were the listed ones: duty_min and duty_max at ff_cold (no lock point at 300 MHz
 static_phase_error_mismatch at 60.69 ps, and the tool row at logic_bench. The faults took 867 s
 and ended OPEN, 0 of 3, each on the list as a tool row. In the fault check the kt_max fault's
 model runs at tt and ss_hot ran together (7 min each) and ff_cold after them.
+
+The loop, agree and dcc figures are from schematics with the extracted pump and detector; kt,
+lock_time and jitter are the model's, on parameters that the model bench measured in this run.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
