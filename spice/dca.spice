@@ -145,41 +145,63 @@ XUf6 vss uf6 vss vss sg13_lv_nmos w=16.75u l=0.13u as=5.695p ad=5.695p ps=34.18u
 XNsf sfb sf vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ sense inverter, low threshold for the starving device's headroom
 XPs2f sfb sf vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
-* CODE FLOPS
-* The code is taken as the output falls, when the fall cell's node is being reset, or a few
-* gates after the next rising input edge when the output fell while the input was low. Either
-* way it is settled before the next falling input edge arms the cell. A unit that joined a node
-* above the sense threshold would pull it back and add an edge. The flops are clocked only while
-* the code differs from their state, to save clock power.
-* The gate's clock is low at DC, so the first rising clock comes just after the first input
-* edge, whatever state the flops start in. Clocked from outb, a code-0 start left too short a
-* first pulse to load them at tt.
-Xtie rstb vdd vss sg13g2_tiehi
-XX0 x0 t0 q0 vdd vss sg13g2_xor2_1
-XX1 x1 t1 q1 vdd vss sg13g2_xor2_1
-XX2 x2 t2 q2 vdd vss sg13g2_xor2_1
-XX3 x3 t3 q3 vdd vss sg13g2_xor2_1
-XX4 x4 t4 q4 vdd vss sg13g2_xor2_1
-XX5 x5 t5 q5 vdd vss sg13g2_xor2_1
-XX6 x6 t6 q6 vdd vss sg13g2_xor2_1
-Xn1 n1 x0 x1 x2 x3 vdd vss sg13g2_nor4_1
-Xn2 n2 x4 x5 x6 vdd vss sg13g2_nor3_1
-Xen en n1 n2 vdd vss sg13g2_nand2_1
-* clock gate input: outd and not (c5 and armfb), one complex gate
-XNk1 ckg outl vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNk2 ckg c5 mk vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNk3 mk armfb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPk1 ckg outl pk vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPk2 pk c5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPk3 pk armfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xgck gck ckg en vdd vss sg13g2_lgcp_1
-XF0 q0 qn0 gck t0 rstb vdd vss sg13g2_dfrbp_1
-XF1 q1 qn1 gck t1 rstb vdd vss sg13g2_dfrbp_1
-XF2 q2 qn2 gck t2 rstb vdd vss sg13g2_dfrbp_1
-XF3 q3 qn3 gck t3 rstb vdd vss sg13g2_dfrbp_1
-XF4 q4 qn4 gck t4 rstb vdd vss sg13g2_dfrbp_1
-XF5 q5 qn5 gck t5 rstb vdd vss sg13g2_dfrbp_1
-XF6 q6 qn6 gck t6 rstb vdd vss sg13g2_dfrbp_1
+* CODE LATCHES
+* Each bit is a pass gate into an inverter pair, open while the fall cell is disarmed. The fall
+* node is then held at vss by its reset switch, so a unit that joins or leaves carries no
+* charge to it. The gate shuts as the cell arms, and the code is held while the cell ramps: no
+* unit joins a node on its way to the sense threshold, where it would pull the node back and
+* add an edge. The held node floats only while the fall cell ramps, a few ns at the longest
+* code, and the cell disarms at every crossing, so the gate is open at DC and the operating
+* point loads the code. Seven kit flip-flops, their XOR compare and clock gate came to 346
+* devices, two thirds of the cell, and every deck that holds the dca simulated them.
+* le follows armfb through two inverters, so the latches' seven gates load the arming latch
+* by one inverter's input.
+XNl1 leb armfb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, one inverter's load on the arming latch
+XPl1 leb armfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNl2 le leb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives seven pass nmos and the wire across the bits
+XPl2 le leb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGN0 d0 le t0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum: it charges one inverter's input in well under a period, and its gates are the latches' clock load
+XGP0 d0 leb t0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ passes the high level that the nmos would leave a threshold short
+XIN0q qn0 d0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ the kit flop's output size: qn holds the keeper's gate
+XIP0q qn0 d0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XON0 q0 qn0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ holds the unit switch's gate against its channel's coupling as the node ramps; minimum size moved the 63/64 carry by 0.66 steps at ff_cold
+XOP0 q0 qn0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XGN1 d1 le t1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP1 d1 leb t1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN1q qn1 d1 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIP1q qn1 d1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XON1 q1 qn1 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XOP1 q1 qn1 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XGN2 d2 le t2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP2 d2 leb t2 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN2q qn2 d2 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIP2q qn2 d2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XON2 q2 qn2 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XOP2 q2 qn2 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XGN3 d3 le t3 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP3 d3 leb t3 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN3q qn3 d3 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIP3q qn3 d3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XON3 q3 qn3 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XOP3 q3 qn3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XGN4 d4 le t4 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP4 d4 leb t4 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN4q qn4 d4 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIP4q qn4 d4 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XON4 q4 qn4 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XOP4 q4 qn4 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XGN5 d5 le t5 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP5 d5 leb t5 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN5q qn5 d5 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIP5q qn5 d5 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XON5 q5 qn5 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XOP5 q5 qn5 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XGN6 d6 le t6 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XGP6 d6 leb t6 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XIN6q qn6 d6 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XIP6q qn6 d6 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XON6 q6 qn6 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XOP6 q6 qn6 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 
 * OUTPUT LATCH
 * set as the rise cell crosses, reset as the fall cell crosses
@@ -252,7 +274,6 @@ XW37 mob vss cparasitic c=0.2f
 XW86 rb vss cparasitic c=0.5f
 XW87 mr vss cparasitic c=0.2f
 XW38 outd vss cparasitic c=0.5f
-XW39 rstb vss cparasitic c=2f
 XW40 ur0 vss cparasitic c=0.2f
 XW41 ur1 vss cparasitic c=0.2f
 XW42 ur2 vss cparasitic c=0.2f
@@ -281,18 +302,13 @@ XW64 qn3 vss cparasitic c=0.5f
 XW65 qn4 vss cparasitic c=0.5f
 XW66 qn5 vss cparasitic c=0.5f
 XW67 qn6 vss cparasitic c=0.5f
-XW68 x0 vss cparasitic c=0.3f
-XW69 x1 vss cparasitic c=0.3f
-XW70 x2 vss cparasitic c=0.3f
-XW71 x3 vss cparasitic c=0.3f
-XW72 x4 vss cparasitic c=0.3f
-XW73 x5 vss cparasitic c=0.3f
-XW74 x6 vss cparasitic c=0.3f
-XW75 n1 vss cparasitic c=0.3f
-XW76 n2 vss cparasitic c=0.3f
-XW77 en vss cparasitic c=0.5f
-XW78 gck vss cparasitic c=3f
-XW88 ckg vss cparasitic c=0.5f
-XW89 mk vss cparasitic c=0.2f
-XW90 pk vss cparasitic c=0.2f
+XWd0 d0 vss cparasitic c=0.3f
+XWd1 d1 vss cparasitic c=0.3f
+XWd2 d2 vss cparasitic c=0.3f
+XWd3 d3 vss cparasitic c=0.3f
+XWd4 d4 vss cparasitic c=0.3f
+XWd5 d5 vss cparasitic c=0.3f
+XWd6 d6 vss cparasitic c=0.3f
+XWle le vss cparasitic c=2f
+XWleb leb vss cparasitic c=2f
 .ends
