@@ -139,8 +139,8 @@ print vlock600_v vlock300_v
 * DUTY CASES
 * Each case runs 7 periods from the operating point, and cycles 4 to 6 are read from vdd/2
 * crossings of the dca output. The dca and the line carry no state from one period to the next
-* once the code flops have loaded on the first edge; settle_pct, the change in duty from cycle
-* 3 to cycle 6 at mid code, shows it.
+* once the code latches have loaded, which they do at the operating point; settle_pct, the
+* change in duty from cycle 3 to cycle 6 at mid code, shows it.
 * case: code, period index, input duty, vctrl (0 lock, 1 vpre)
 let nc = 12
 let ccode = vector(12)

@@ -487,7 +487,9 @@ outside CI unless the CI run is named.
      - Row op_converged_mismatch, three samples at each sign-off corner: met before the
        corrector went in; with the first dca, sample 1 lost cases at every corner (CI run on
        09ffd45). With the dca's and the sacmp's latches given one DC state each, 9 of 9 in every
-       sample at tt, ss_hot and ff_cold (design run, Runs outside CI). The op bench at the four
+       sample at tt, ss_hot and ff_cold (design run, Runs outside CI); with the dca's code
+       latches (C6), sample 1 at tt converges in 6 of 9 cases and sample 1 at ff_cold in 8 of 9
+       (CI run on 8c8bb6d; signoff/pending dewtap:spec:op_converged_mismatch). The op bench at the four
        crossings with three samples before the corrector (Runs outside CI): 9 of 9 everywhere
        but ss, -40 C, 1.14 V, where two samples lose cases (signoff/pending
        crossing_op_ss_cold). The loop deck stops when its operating point fails.
@@ -571,3 +573,17 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
      - A start that gives about 0.2 T of error on every corner (another band, or a vctrl
        outside the window held by the preset).
      - Not built yet (signoff/pending agree_start_error); found in the CI run on a2e79b2.
+   * - C6
+     - The stop's CI run on ddbc5e2 was stopped at 7200 s again: its dewtap configuration took
+       7055 s against 6446 s here for the same circuits, so the 8 % spare of the run on
+       a2e79b2 was not enough. The dca's seven kit flip-flops, XOR compare and clock gate were
+       two thirds of its devices, and every deck that holds the dca (dcc, loop, agree, the
+       model's front, duty and step decks, op) simulated them.
+     - high
+     - Code latches of a pass gate and two inverters a bit (482 to 174 devices in the dca): the
+       CI run took 90 min 36 s against 110 min 16 s. The held node has no DC path while the
+       pass gate is shut, and the op bench lost cases in two mismatch samples; a keeper and a
+       clocked feedback mended that but moved the carries at ff_cold below zero, so
+       op_converged_mismatch is listed.
+     - Runs outside CI, Code latches in the dca and CI run on 8c8bb6d (signoff/pending
+       ci_time, dewtap:spec:op_converged_mismatch).

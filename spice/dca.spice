@@ -152,8 +152,10 @@ XPs2f sfb sf vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd
 * unit joins a node on its way to the sense threshold, where it would pull the node back and
 * add an edge. The held node floats only while the fall cell ramps, a few ns at the longest
 * code, and the cell disarms at every crossing, so the gate is open at DC and the operating
-* point loads the code. Seven kit flip-flops, their XOR compare and clock gate came to 346
-* devices, two thirds of the cell, and every deck that holds the dca simulated them.
+* point loads the code. An operating-point search can pass through armed states in which the
+* held node floats, and in two mismatch samples it then failed (Design failures, Duty
+* corrector). Seven kit flip-flops, their XOR compare and clock gate came to 346 devices, two
+* thirds of the cell, and every deck that holds the dca simulated them.
 * le follows armfb through two inverters, so the latches' seven gates load the arming latch
 * by one inverter's input.
 XNl1 leb armfb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, one inverter's load on the arming latch
@@ -164,7 +166,7 @@ XGN0 d0 le t0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 XGP0 d0 leb t0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ passes the high level that the nmos would leave a threshold short
 XIN0q qn0 d0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ the kit flop's output size: qn holds the keeper's gate
 XIP0q qn0 d0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XON0 q0 qn0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ holds the unit switch's gate against its channel's coupling as the node ramps; minimum size moved the 63/64 carry by 0.66 steps at ff_cold
+XON0 q0 qn0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ the flop's output size; at minimum size the 63/64 carry read -0.31 steps at ff_cold against 0.33 at this size
 XOP0 q0 qn0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XGN1 d1 le t1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGP1 d1 leb t1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

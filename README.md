@@ -53,66 +53,66 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit a2e79b2 ("Pending:
-the CI run's time against the plan's 30 minutes"), read from the run's logs; rows whose bench
-did not run in it name the run they come from. That run exited 0 with SIGNOFF OPEN for dewtap,
-every miss on the list (see below). The note Figures of the CI run was not regenerated and still
-gives the run before the corrector (commit 11a0f89); `make figures` remakes it from a finished
-run.
+Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 8c8bb6d ("dca:
+code latches ..."), read from the run's logs; rows whose bench did not run in it name the run
+they come from. That run exited 0 with SIGNOFF OPEN for dewtap, every miss on the list (see
+below). The note Figures of the CI run was not regenerated and still gives the run before the
+corrector (commit 11a0f89); `make figures` remakes it from a finished run.
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| duty_min (%) | schematic | at least 47.5 | 49.87 | 49.26 | no figure | missed at ff_cold, in signoff/pending |
-| duty_max (%) | schematic | at most 52.5 | 50.65 | 50.25 | no figure | missed at ff_cold, in signoff/pending |
-| duty_min_mismatch, duty_max_mismatch (%) | schematic | 47.5 to 52.5 | 49.24 to 50.92, ten samples | | | met |
+| duty_min (%) | schematic | at least 47.5 | 49.79 | 49.34 | 50.07 | met |
+| duty_max (%) | schematic | at most 52.5 | 50.19 | 50.39 | 50.51 | met |
+| duty_min_mismatch, duty_max_mismatch (%) | schematic | 47.5 to 52.5 | 49.18 to 51.12, ten samples | | | met |
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 56.26 | 41.38 | 56.07 | met |
-| static phase error, 300 MHz (ps) | extracted | | 53.06 | 38.23 | 49.53 | |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 33.37 to 60.69, five samples, all lock | | missed, in signoff/pending |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 56.26 | 41.38 | 56.07 | stretch, missed |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.438 | | | met |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 51.86 | 40.88 | 51.90 | met |
+| static phase error, 300 MHz (ps) | extracted | | 53.21 | 38.32 | 50.86 | |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 22.57 to 59.80, five samples, all lock | | met by 0.2 ps; kept in signoff/pending (71.27 ps in another draw) |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 51.86 | 40.88 | 51.90 | stretch, missed |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.431 | | | met |
 | kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
 | kt_max | model | at most 0.2 | 0.1164 | 0.0761 | 0.1680 | met |
 | lock_time (reference cycles) | model | at most 4000 | 2328 | 2336 | 2335 | met |
 | random_jitter (ps rms) | model | at most 5 | 1.27 | 1.79 | 1.37 | met |
-| model_agreement (%) | model and extracted | at most 20 | 6.48 | 8.73 | 4.15 | met |
+| model_agreement (%) | model and extracted | at most 20 | 6.75 | 8.74 | 4.38 | met |
 | logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
-The corrector trims every one of the ten mismatch samples at tt into the duty rows in the dcc
-bench (the receiver, the dca, the line up to the tap, the tap buffer on its spine, and the duty
-detector and comparator deciding each of seven binary steps at the lock point). These figures
-are read before the chain has settled, though. Each chain run reads three periods soon after it
-starts, while the dca's bias copies are still recovering (time constants of about eight
-periods), and long runs at the bench's own final codes at tt settle up to 1.9 % of T away,
-53.27 % at 40 % in and 300 MHz (signoff/pending dcc_unsettled, Design failures, Benches). At
-ff_cold the bench finds no lock point at 300 MHz on band 5, because the dca stops switching below
-0.45 V there: its rise cell is cleared before the output latch has flipped. A handshake that
-ends this was found in a fourth pass of the dca, whose cells missed other rows and were not
-adopted (signoff/pending duty_min, Design failures, Duty corrector). The loop deck locks at
-300 MHz at ff_cold with the dca in.
+The corrector trims 40 and 60 % inputs at 300 and 600 MHz into the duty rows at every corner
+and in every one of the ten mismatch samples at tt in the dcc bench (the receiver, the dca, the
+line up to the tap, the tap buffer on its spine, and the duty detector and comparator deciding
+each of seven binary steps at the lock point). These figures are read before the chain has
+settled, though. Each chain run reads three periods soon after it starts, while the dca's bias
+copies are still recovering (time constants of about eight periods), and long runs at the
+bench's own final codes at tt settled up to 1.9 % of T away with the earlier code flops
+(signoff/pending dcc_unsettled, Design failures, Benches).
+
+The dca's code is now held in seven latches of a pass gate and two inverters, open while the
+fall cell is disarmed, in place of seven kit flip-flops with an XOR compare and a clock gate
+(482 to 174 devices). That cut the CI run from 110 to 91 minutes, brought the dca inside its
+power row (0.1139 mW at tt) and let the dcc bench find its 300 MHz lock point at ff_cold,
+where the chain with the flops passed no edge. It cost the op bench two mismatch samples that
+lose operating points (6 and 8 of 9 cases; signoff/pending dewtap:spec:op_converged_mismatch):
+the latch's held node floats while its pass gate is shut, and the two mends tried moved the
+dca's carries at ff_cold below zero (Design failures, Duty corrector). The dca's own rows meet
+step_600, step_300, the carries, the code-step run and power at every corner, and miss
+range_hi (-0.42 %) and the rising-edge spread (5.31 ps) at ss_hot and range_lo at ff_cold
+(-16.29 against -16.5 %); all three are in signoff/pending (CI run on 8c8bb6d). Loop power is
+2.431 mW at tt with the dca at 0.118, the duty detector at 0.0098 and the two comparators at
+0.017 mW.
 
 The model and agree benches met their rows at the three corners in this run. The model takes
 the dca's step that the model bench measured on the schematic front end at the 600 MHz lock
-point in this run (0.391, 0.422 and 0.474 % of T at tt, ss_hot and ff_cold), and the agree bench's transistor loop now steps at T/100 (Runs outside CI, CI
-time).
-
-The dca's own rows (design runs of its third pass) meet step_600, step_300 and the carries at
-every corner, and miss range_hi (13.41 %) and the rising-edge spread (6.90 ps) at ss_hot,
-range_lo at ff_cold (-16.48 against -16.5 %) and its power (0.1208 against 0.12 mW at tt); all
-four are in signoff/pending. The comparator's latch was resized after a time-step failure in a
-mismatch sample at ff_cold (Runs outside CI). Loop
-power is 2.438 mW at tt with the dca at 0.125, the duty detector at 0.0098 and the two
-comparators at 0.016 mW (design run). The operating point of the analog top converges in every
-case of every mismatch sample at the three corners (design run).
+point in this run (0.388, 0.419 and 0.474 % of T at tt, ss_hot and ff_cold).
 
 The static phase error still rests on the pump's net charge at zero error (signoff/pending
-pump_offset), the next piece of work. The loop starts from vctrl held at vpre (0.75 V) on band 1
-at 600 MHz and band 5 at 300 MHz, with a phase error, and is released by preset and pump_en,
-with the trim at mid code. It counts as locked when the last 40 cycles lie within 100 ps, the
-mean of the last 20 is within 3 ps of the 20 before, and vctrl is inside 0.35 to 0.80 V.
+pump_offset), the next piece of work; sample 2 of CI's mismatch draw at ss_hot reads 59.80 ps.
+The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
+with a phase error, and is released by preset and pump_en, with the trim at mid code. It counts
+as locked when the last 40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of
+the 20 before, and vctrl is inside 0.35 to 0.80 V.
 
 The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
 corner, because nothing on the die separates them from 300 and 600 MHz over the corners and
@@ -122,14 +122,11 @@ reach. The crossings are in the note Crossings; they were not rerun on the corre
 signoff's spec check stops with an error when it reaches the locked logic_bench row, whose
 out_of_reach entries are sentences where the command expects paths to attempt records, so the
 rows after it in the configuration (the block benches' own rows among them) are not judged in
-CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from design runs in Runs
-outside CI. `.ci/run` on a2e79b2 took 110 minutes on 8 cores (the dewtap spec check 5578 s, its
-faults 867 s), under the 120 minutes that CI allows but far from the plan's 30 (signoff/pending
-ci_time). The CI run before it, on 153aa60, was stopped at 120 minutes. Since that stop, the model bench
-runs three decks at a time and the agree bench's loop runs beside its characterisation at T/100.
-The dca step decks also run at T/100, and the parts with long runs come first in the configuration
-(Runs outside CI, CI time). The time-outs of the dca, dutydet and loop runs were raised
-afterwards, because that run came within 1 to 28 % of them; no CI run covers that last change.
+CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from the same run's logs
+and from design runs in Runs outside CI. `.ci/run` on 8c8bb6d took 90 min 36 s on 8 cores (the
+dewtap spec check 4520 s, its faults 775 s), under the 120 minutes that CI allows but far from
+the plan's 30 (signoff/pending ci_time). The stop's CI run before it, on ddbc5e2, was stopped at
+120 minutes.
 
 ## Set-up and use
 

@@ -49,8 +49,11 @@ stage 4), one tapbuf input, one pfd input, one phsamp input and one harmdet inpu
   has its own quarter-current copy of that gate, divided by a diode bank whose width the band
   bits set, so a code is the same share of T on every band near the lock point (about 0.4 % at
   600 MHz on band 1) and the fall cell's swing does not reach the rise cell. It moves the
-  output's falling edge by (code - 64) steps and leaves the rising edge. Its code flops take a
-  new code only as the output falls, so a code change never cuts a pulse.
+  output's falling edge by (code - 64) steps and leaves the rising edge. Its seven code
+  latches (a pass gate and two inverters a bit) are open only while the fall cell is disarmed
+  and its node held at vss, so a code change never joins a unit to a ramping node or cuts a
+  pulse. They replaced seven kit flip-flops with an XOR compare and a clock gate, which were
+  two thirds of the cell's devices.
 - The dca has one DC state: weak keepers hold both cells disarmed, and the output latch is
   reset while the input is low and the fall cell is disarmed. The first rising edge after
   power-up therefore passes through an empty cell. Below the lock point its ramps can outlast

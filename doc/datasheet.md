@@ -62,28 +62,31 @@ extracted netlists. The other blocks are schematics with estimated wire loads.
 | div8 | TSPC divide-by-8 | first cut |
 | tapbuf | tapered inverter chain onto 300 fF | second cut, lighter taper (edge 94.7 ps at ss_hot against 100) |
 | vmon | window monitor on vctrl: two comparators against a pnp-referenced rppd ladder whose start-up senses the ladder top, hysteresis outside the window | second cut; one DC state, starts from either state of its reference (vmon bench), thresholds in Figures of the CI run |
-| dca | duty-adjust stage: a slow copy of the line's current divided by a diode bank that the band sets, two ramp cells armed by pulses on their own input edges, 7 binary trim units of pmos gate capacitance on the fall cell, an SR output latch, code flops clocked as the output falls | first design; its range at vpre, its step at 300 MHz at ss_hot, and its rising-edge spread and one carry at ff_cold miss their rows (schematic, Runs outside CI, Duty-adjust stage; signoff/pending) |
+| dca | duty-adjust stage: a slow copy of the line's current divided by a diode bank that the band sets, two ramp cells armed by pulses on their own input edges, 7 binary trim units of pmos gate capacitance on the fall cell, an SR output latch, code latches open while the fall cell is disarmed | its range at vpre (code 127 at ss_hot, code 0 at ff_cold) and its rising-edge spread at ss_hot miss their rows (schematic, Runs outside CI, Code latches in the dca; signoff/pending) |
 | dutydet | two-pole rppd and cap_cmim averages of the spine and its complement | first design; error against crossing duty 0.22 to 0.36 %, settling 156 to 194 ns (schematic, Runs outside CI, Duty detector) |
 | sacmp | StrongARM comparator with kickback dummies and a NOR output latch, fired on the falling edge of clk_ctl | first design; offset 0.04 mV nominal, -4.7 to 13.9 mV over 20 samples of two draws at tt (schematic, Runs outside CI, StrongARM comparator) |
 | dewtap_ctrl | start-up sequencer, band search, duty trims, lock supervision, registers (SystemVerilog) | routed in the kit's stock OpenROAD flow: 14,965 um2 (the flow's area_um2); setup slack 1.45 ns slow and 2.13 ns fast, hold slack 0.334 and 0.0843 ns at 75 MHz with a 5 % derate (CI run). The flow stops after routing, because its LVS step fails as installed and no row needs it |
 
 ## Main figures
 
-The rows themselves, with their figures at each corner and their sources, are in Figures of
-the CI run. These further figures come from the same run (loop deck, schematic with the pump
-and detector extracted, unless marked model).
+The rows themselves, with their figures at each corner, are in the README's results table,
+from the CI run on 8c8bb6d (Figures of the CI run still gives an earlier run). These further
+figures come from the same run (loop deck, schematic with the pump and detector extracted,
+unless marked model).
 
-- Loop power at 600 MHz with the corrector in is 2.432, 2.223 and 2.746 mW at tt, ss_hot and
-  ff_cold. The dca draws 0.124, 0.111 and 0.140 mW of it, the duty detector about 0.01 mW and
-  the two comparators 0.012 to 0.016 mW. The power row is judged at tt.
-- The loop takes 139, 149 and 99 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
+- Loop power at 600 MHz with the corrector in is 2.431, 2.221 and 2.741 mW at tt, ss_hot and
+  ff_cold. The dca draws 0.118, 0.104 and 0.133 mW of it, the duty detector 0.008 to 0.012 mW
+  and the two comparators 0.015 to 0.019 mW. The power row is judged at tt.
+- The loop takes 139, 149 and 109 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
   from vctrl preset to vpre with the trim at mid code. The static phase error at 300 MHz, which
-  no row holds, is 52.4, 38.5 and 49.1 ps.
-- Every one of the five mismatch samples at ss_hot locks, at 15.9 to 64.9 ps; sample 1 is over
-  60 ps (signoff/pending static_phase_error_mismatch).
-- Duty after the trim is 49.76 to 50.27 % at tt, 48.14 to 49.95 % at ss_hot and 49.27 to
-  50.63 % at ff_cold for 40 and 60 % input at 300 and 600 MHz (dcc bench, nominal draw); under
-  mismatch it misses (signoff/pending).
+  no row holds, is 53.2, 38.3 and 50.9 ps.
+- Every one of the five mismatch samples at ss_hot locks, at 22.6 to 59.8 ps; sample 2 is
+  0.2 ps inside 60 ps, and a sample of another draw read 71.3 ps outside CI (signoff/pending
+  static_phase_error_mismatch).
+- Duty after the trim is 49.79 to 50.19 % at tt, 49.34 to 50.39 % at ss_hot and 50.07 to
+  50.51 % at ff_cold for 40 and 60 % input at 300 and 600 MHz (dcc bench, nominal draw), and
+  49.18 to 51.12 % over ten mismatch samples at tt; these are read before the chain has settled
+  (signoff/pending dcc_unsettled).
 - KT from the model lies between 0.0231 (ss_hot) and 0.168 (ff_cold) over every band and lock
   point from 300 to 600 MHz and the three corners (model).
 - The model's added random jitter at the tap at 600 MHz is 1.27, 1.79 and 1.37 ps rms at tt,

@@ -396,6 +396,34 @@ Figures under dca are from design runs of the dca bench or its development copie
   receiver's self-biased input stage and the bias are the next suspects (signoff/pending
   crossing_op_ss_cold).
 
+- **dca: the carries move with the code latches' details at ff_cold.** The seven kit
+  flip-flops, their XOR compare and the clock gate (346 of the cell's 482 devices) were replaced
+  by a pass gate and two inverters a bit, open while the fall cell is disarmed. With minimum
+  inverters the 63/64 carry read -0.31 steps at ff_cold (+0.35 with the flops); with both
+  inverters at the flop's output size (0.74/1.12 um) it read 0.33, and that form was kept. A
+  weak keeper on the held node (0.15/1 um) then gave -0.41 and -0.20 steps at the 63/64 and
+  31/32 carries, and a clocked feedback inverter -0.17 at 31/32 with the step at 0.440 against
+  0.474 % of T (dca bench, Runs outside CI, Code latches in the dca). The same figures came
+  back at T/200, so the time step is not the cause. None of these devices lies on the fall
+  path, and how they move its timing by up to 3 ps was not traced. The carries at ff_cold are
+  as sensitive as that with the flops too, and dca_monotonic at ff_cold rests on it.
+- **dca: the code latches' held node has no DC path while the pass gate is shut.** In the CI
+  run on 8c8bb6d the op bench lost 3 of 9 operating points in mismatch sample 1 at tt and 1 of 9
+  in sample 1 at ff_cold (dynamic gmin, true gmin and source stepping all failed), where the
+  flops had converged in every case. While gmin stepping passes through states in which the
+  arming latch is armed, the pass gate is off and the held node floats. A weak keeper and a
+  clocked feedback inverter each gave 9 of 9 in every sample tried (keeper: three samples at
+  each corner; clocked feedback: tt), but each moved the carries at ff_cold below zero (above).
+  Not mended: the latches stay as they are and op_converged_mismatch is listed
+  (signoff/pending).
+- **dca: code 127 at vpre at ss_hot runs into the next cycle**, with the code latches as with
+  the flops. The fall cell crosses about 0.15 ns before the next falling input edge while its
+  node is still being reset, so that edge's arming pulse is lost and the output runs at two
+  periods. dca_range_high read -0.42 % on the latches against 13.41 % with the flops; in a
+  hand run of the case on the flops, arming also failed or only half took (armfb held at 0.6 V
+  for 0.7 ns), so that figure came from irregular cycles too. Both miss the 16.5 % row
+  (signoff/pending dca_range_high). Not mended: it needs a faster recovery of the fall cell.
+
 ## Whole loop
 
 - **A mismatch sample at ss_hot never settled.** Its error sawed between -116 and -278 ps with a

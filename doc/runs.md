@@ -2151,3 +2151,79 @@ were raised to 20, 60 and 10 minutes after the run; no CI run covers that change
 `bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 87d200f with an empty HOME, nothing
 else running: exit 0 after 786 s, locked 1, spe_ps 56.26, power_mw 2.4379, lock_cycles 129, the
 same as the CI run's loop at tt.
+
+### Code latches in the dca
+
+The dca's seven kit flip-flops, their XOR compare and clock gate (346 of the cell's 482
+devices) were replaced by seven latches of a pass gate and two inverters, open while the fall
+cell is disarmed (174 devices in all). Every deck that holds the dca simulated those devices,
+and the dcc bench's deck is two thirds dca. The runs below are schematic decks on a copy of the
+tree from the project root (/work/runs/lead/ci6/tree on this machine), one thread an ngspice
+run, with the extracted pump and detector where the deck holds them, started 03:17 to 03:30
+UTC with four to six runs on the machine at once.
+
+| run | command | result |
+|---|---|---|
+| dca bench, latches with minimum inverters, tt / ss_hot / ff_cold | `signoff sim signoff/dewtap.toml dca --corner C --samples 0 -j 1 --out DIR` | tt: every row met, power 0.1139 mW. ss_hot: range_hi -0.35 %, rise_shift 5.37 ps. ff_cold: range_lo -16.31 %, dnl_min -0.31 steps (the 63/64 carry; +0.35 with the flops). 227 to 242 s wall a corner |
+| dcc bench, latches with minimum inverters, tt | `signoff sim signoff/dewtap.toml dcc --corner tt --samples 0 -j 1 --out DIR` | duty 49.11 to 50.14 %, 49 runs, duty_drift_pct 1.72; 358 s wall |
+| dca bench, latches with the flop's output size (kept), tt | same as above | step_600 0.3918, step_300 0.4115 % of T, range_hi 23.28, range_lo -16.73 %, rise_shift 2.50 ps, dnl_min 0.240 steps, code_step 0 edges, power 0.11386 mW (0.1208 with the flops) |
+| same, ss_hot | same | step_600 0.4208, step_300 0.3418, range_hi -0.42, range_lo -20.61, rise_shift 5.31 ps, dnl_min 0.290, code_step 0, power 0.1001 |
+| same, ff_cold | same | step_600 0.4745, step_300 0.4712, range_hi 21.01, range_lo -16.29, rise_shift 1.65 ps, dnl_min 0.256 (carries 0.256, 0.326, 2.04), code_step 0, power 0.1282 |
+| dcc bench (kept latches), ss_hot | `signoff sim signoff/dewtap.toml dcc --corner ss_hot --samples 0 -j 1 --out DIR` | duty 49.34 to 50.39 %; 40 % in at 600 MHz ends on code 100 (127 with the flops); 381 s wall |
+| dcc bench (kept latches), ff_cold | same, `--corner ff_cold` | duty 50.07 to 50.51 %, codes 112, 37, 104, 62; the lock search finds a lock point at 300 MHz on band 5, where the chain with the flops passed no edge at 0.44 V; 419 s wall |
+| loop at 600 MHz (kept latches), tt | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 -j 1 --out DIR` | locked, spe 51.86 ps, power 2.4306 mW (dca 0.1181), 139 cycles; 647 s wall |
+| op bench (kept latches), tt | `signoff sim signoff/dewtap.toml op --corner tt --samples 0 -j 1 --out DIR` | 9 of 9 operating points, 9 of 9 vmon states right, each by dynamic gmin stepping; 113 s wall |
+| model bench (kept latches), tt | `signoff sim signoff/dewtap.toml model --corner tt --samples 0 -j 1 --out DIR` | kt_min 0.034186, kt_max 0.116362, lock_time 2328, jitter 1.274 ps; dca_step 0.3876 % of T, front_fall_shift -3.96 ps (-8.38 with the flops); charac_cpu_s 1028; 352 s wall |
+| dcc chain run, where the time goes, tt | the dcc deck of the CI run on a2e79b2 cut to one op and a 13 ns transient with `rusage everything`, and a deck of three alterparam and reset commands, on the old and the new cells (`ngspice -b`) | op 2.2 s to 0.82 s, transient 11.4 to 7.8 s, each reset 2.1 to 1.3 s |
+| code 127 at vpre, 40 % in, ss_hot, by hand | the ss_hot dca deck cut to that case with the cell nodes written out, on the old and the new cells | with the latches the fall cell crosses about 0.15 ns before the next falling input edge, its node is still at 0.42 V when the arming pulse comes, and every other arming is lost; with the flops the first ramp ran at code 0 until they loaded, and a later arming held armfb at 0.6 V for 0.7 ns |
+
+The two misses at ss_hot (range_hi, rise_shift) and the one at ff_cold (range_lo) were misses
+with the flops too (signoff/pending). The power row of the dca is now met at tt.
+
+The CI run on 8c8bb6d (below) then found the op bench short of operating points in two
+mismatch samples. The runs that followed, on copies of the tree started 05:15 to 05:29 UTC
+beside each other:
+
+| run | command | result |
+|---|---|---|
+| op bench, latches with a weak keeper (0.15/1 um) on each held node, tt / ff_cold / ss_hot | `signoff sim signoff/dewtap.toml op --corner C --samples 3 -j 4 --out DIR` | 9 of 9 in the nominal draw and in samples 1 to 3 at each corner (6 and 8 of 9 in sample 1 at tt and ff_cold without the keeper, CI run on 8c8bb6d) |
+| dca bench, weak keeper, tt / ss_hot / ff_cold | `signoff sim signoff/dewtap.toml dca --corner C --samples 0 -j 1 --out DIR` | ff_cold: carries -0.19, -0.41, 0.56 (dca_monotonic missed), step 0.4694; tt: 0.119, 0.375, 0.160; ss_hot: rows as without the keeper. Not taken |
+| dca bench at T/200, weak keeper and no keeper, tt and ff_cold | the same with the duty cases' step at T/200 | keeper, ff_cold: carries -0.20, -0.40, 0.56; no keeper, ff_cold: 0.28, 0.32, 2.03; tt: 0.108, 0.374, 0.156 and 0.224, 0.445, 0.329. The figures follow the circuit, not the step |
+| dca bench, clocked feedback inverter on each held node, tt and ff_cold | as above | ff_cold: carries -0.17, 0.24, 0.55, step 0.4397, power 0.1315 mW; tt: 0.237, 0.622, 0.540, power 0.1168 mW. Not taken |
+| op bench, clocked feedback, tt | `signoff sim signoff/dewtap.toml op --corner tt --samples 3 -j 4 --out DIR` | 9 of 9 in the nominal draw and samples 1 and 2 (sample 3 was stopped unfinished) |
+
+#### CI run on 8c8bb6d
+
+`.ci/run` on a `mktemp -d` clone of 8c8bb6d (the code latches) with an empty HOME, started
+03:42 UTC on the 8 cores with nothing else running: exit 0 after 5436 s (90 min 36 s), against
+6616 s on a2e79b2. cp passed (10 s) and pfd passed (49 s). The dewtap configuration ended
+SIGNOFF OPEN after 5296 s. Its spec check took 4520 s (5578 on a2e79b2), with 20 of 21 items
+passed; the one miss was the tool row at logic_bench. The faults took 775 s (867) and ended
+OPEN, 0 of 3, each on the list as a tool row; the kt_max fault's model runs took about 390 s a
+corner, tt and ss_hot together and ff_cold after them.
+
+The loop, agree and dcc figures are from schematics with the extracted pump and detector; kt,
+lock_time and jitter are the model's, on parameters that the model bench measured in this run.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| duty after trim, 40 and 60 % in, 300 and 600 MHz (%) | 49.79 to 50.19 | 49.34 to 50.39 | 50.07 to 50.51 |
+| static_phase_error (ps), 600 / 300 MHz | 51.86 / 53.21 | 40.88 / 38.32 | 51.90 / 50.86 |
+| lock cycles at 600 / 300 MHz | 139 / 89 | 149 / 109 | 109 / 69 |
+| loop power at 600 MHz (mW); dca, dutydet, two sacmps | 2.4306; 0.1181, 0.0098, 0.0169 | 2.2205; 0.1039, 0.0080, 0.0148 | 2.7410; 0.1334, 0.0117, 0.0190 |
+| step_error_pct (agree, T/100) | 6.749 | 8.743 | 4.377 |
+| agree loop_cpu_s / charac_cpu_s | 1238 / 1054 | 1048 / 1046 | 1085 / 1066 |
+| kt_min / kt_max | 0.0342 / 0.1164 | 0.0231 / 0.0761 | 0.0607 / 0.1680 |
+| lock_time (cycles) | 2328 | 2336 | 2335 |
+| jitter_rms_ps | 1.274 | 1.791 | 1.366 |
+| dca_step_600_pct (model bench, T/100) | 0.3876 | 0.4188 | 0.4743 |
+| model charac_cpu_s | 1107 | 1169 | 1236 |
+| dca bench: step_600 / step_300 (% of T) | 0.3918 / 0.4115 | 0.4208 / 0.3418 | 0.4745 / 0.4712 |
+| dca bench: range_hi / range_lo (% of T) | 23.28 / -16.73 | -0.42 / -20.61 | 21.01 / -16.29 |
+| dca bench: rise_shift (ps), dnl_min (steps), power (mW) | 2.50, 0.240, 0.1139 | 5.31, 0.290, 0.1001 | 1.65, 0.256, 0.1282 |
+
+The ten dcc samples at tt read 49.18 to 50.45 % (duty_min) and 50.20 to 51.12 % (duty_max).
+The five loop samples at ss_hot locked at 25.46, 59.80, 51.13, 46.80 and 22.57 ps. The op
+bench's samples at tt and ff_cold are in the runs above; the row is not judged in CI. Run
+times: dcc 413 to 551 s a run, loop 588 to 1110 s at 600 MHz and 819 to 1588 s at 300 MHz,
+agree 1417 to 1528 s, model 637 to 904 s, dca 537 to 605 s, the flow 674 s.
