@@ -124,8 +124,9 @@ out_of_reach entries are sentences where the command expects paths to attempt re
 rows after it in the configuration (the block benches' own rows among them) are not judged in
 CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from the same run's logs
 and from design runs in Runs outside CI. `.ci/run` on 8c8bb6d took 90 min 36 s on 8 cores (the
-dewtap spec check 4520 s, its faults 775 s), under the 120 minutes that CI allows but far from
-the plan's 30 (signoff/pending ci_time). The stop's CI run before it, on ddbc5e2, was stopped at
+dewtap spec check 4520 s, its faults 775 s), and 77 min 11 s on 046a87c with the same circuits
+and figures, under the 120 minutes that CI allows but far from the plan's 30 (signoff/pending
+ci_time). The stop's CI run before it, on ddbc5e2, was stopped at
 120 minutes.
 
 ## Set-up and use

@@ -405,15 +405,15 @@ Figures under dca are from design runs of the dca bench or its development copie
   31/32 carries, and a clocked feedback inverter -0.17 at 31/32 with the step at 0.440 against
   0.474 % of T (dca bench, Runs outside CI, Code latches in the dca). The same figures came
   back at T/200, so the time step is not the cause. None of these devices lies on the fall
-  path, and how they move its timing by up to 3 ps was not traced. The carries at ff_cold are
-  as sensitive as that with the flops too, and dca_monotonic at ff_cold rests on it.
+  path, and how they move its timing by up to 3 ps was not traced. dca_monotonic at ff_cold
+  (0.256 steps in the kept form) rests on figures that move this much.
 - **dca: the code latches' held node has no DC path while the pass gate is shut.** In the CI
   run on 8c8bb6d the op bench lost 3 of 9 operating points in mismatch sample 1 at tt and 1 of 9
   in sample 1 at ff_cold (dynamic gmin, true gmin and source stepping all failed), where the
   flops had converged in every case. While gmin stepping passes through states in which the
   arming latch is armed, the pass gate is off and the held node floats. A weak keeper and a
   clocked feedback inverter each gave 9 of 9 in every sample tried (keeper: three samples at
-  each corner; clocked feedback: tt), but each moved the carries at ff_cold below zero (above).
+  each corner; clocked feedback: three samples at tt), but each moved the carries at ff_cold below zero (above).
   Not mended: the latches stay as they are and op_converged_mismatch is listed
   (signoff/pending).
 - **dca: code 127 at vpre at ss_hot runs into the next cycle**, with the code latches as with
