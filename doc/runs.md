@@ -2235,5 +2235,5 @@ this section's runs) with an empty HOME, started 05:35 UTC with nothing else run
 after 4631 s (77 min 11 s). cp and pfd passed. The dewtap configuration ended SIGNOFF OPEN after
 4489 s: the spec check took 3888 s (20 of 21 items, the miss the logic_bench tool row) and the
 faults 600 s (0 of 3, tool rows). Every figure named above came out the same as on 8c8bb6d, op
-samples included (6 and 8 of 9 in sample 1 at tt and ff_cold); the same circuits took 14 %
-less time than in that run, which shows how much the machine's own speed varies from run to run.
+samples included (6 and 8 of 9 in sample 1 at tt and ff_cold). The same circuits took 14 %
+less time than in that run; why the two runs differ that much was not looked into.
