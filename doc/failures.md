@@ -405,8 +405,14 @@ Figures under dca are from design runs of the dca bench or its development copie
   31/32 carries, and a clocked feedback inverter -0.17 at 31/32 with the step at 0.440 against
   0.474 % of T (dca bench, Runs outside CI, Code latches in the dca). The same figures came
   back at T/200, so the time step is not the cause. None of these devices lies on the fall
-  path, and how they move its timing by up to 3 ps was not traced. dca_monotonic at ff_cold
-  (0.256 steps in the kept form) rests on figures that move this much.
+  path. Hand decks of the 63 case at ff_cold (Runs outside CI) traced the keeper's shift to the
+  operating point: with the keeper the solver left the fall cell's arming latch half-way
+  (armfb 0.58 V, sf 0.58 V, le 0.001 V), without it disarmed (armfb 1.26 V). The dca's bias
+  copies settle over about eight periods (dcc_unsettled), so that start still moves the fall
+  gate gf by about 1 mV in cycle 4, where the bench reads, and code 63's duty by 0.37 % of T;
+  code 64 read the same in both. So dca_monotonic at ff_cold (0.256 steps in the kept form)
+  rests on reads taken before the copies settle, from an operating point that a small change
+  can move. The clocked feedback's operating point was not looked at.
 - **dca: the code latches' held node has no DC path while the pass gate is shut.** In the CI
   run on 8c8bb6d the op bench lost 3 of 9 operating points in mismatch sample 1 at tt and 1 of 9
   in sample 1 at ff_cold (dynamic gmin, true gmin and source stepping all failed), where the

@@ -2237,3 +2237,20 @@ after 4631 s (77 min 11 s). cp and pfd passed. The dewtap configuration ended SI
 faults 600 s (0 of 3, tool rows). Every figure named above came out the same as on 8c8bb6d, op
 samples included (6 and 8 of 9 in sample 1 at tt and ff_cold). The same circuits took 14 %
 less time than in that run; why the two runs differ that much was not looked into.
+
+#### Carries at ff_cold, traced by hand
+
+The ff_cold dca decks of the keeper run and of the kept latches' design run, cut to the
+duty case at code 63 and 64 (50 % in, 600 MHz, band 1, vctrl 0.3878 V) with the cell's nodes
+written out, `PDK=ihp-sg13g2 ngspice -b c63.sp` in /work/runs/lead/ci6/carry, 06:58 UTC, after
+the CI run on 046a87c:
+
+| case | keeper | no keeper |
+|---|---|---|
+| duty at cycle 4, code 63 / 64 (%) | 48.320 / 48.087 | 47.948 / 48.087 |
+| operating point: armfb, sf, le (V) | 0.580, 0.581, 0.001 | 1.260, 0.000, 1.260 |
+| fall gate gf, mean of the first period / of cycle 4 (V) | 0.7633 / 0.7588 | 0.7576 / 0.7576 |
+
+With the keeper the operating point left the fall cell's arming latch half-way, and the slowly
+settling bias copies carried that start into the periods that the dca bench reads. The design
+was not changed after this run.
