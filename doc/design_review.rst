@@ -100,8 +100,12 @@ design runs of the first loop outside CI on the schematic.
    * - R12
      - A trim code changed while the clock is high cuts a pulse at the line input.
      - medium
-     - The dca latches its code while the clock is low.
-     - Not built yet.
+     - The dca latches its code while the clock is low: its code latches are open only while
+       the fall cell is disarmed (code flops clocked as the output fell before; latches since
+       C6).
+     - Row dca_code_step: 0 edges missing or added while the code steps 0 to 127 and back at
+       eight phases each way, at tt, ss_hot and ff_cold (schematic, CI runs on 8c8bb6d and
+       046a87c).
    * - S1
      - A slow band swallows the clock, so a probe gives no verdict and a dead line can count as
        locked.

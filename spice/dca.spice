@@ -159,15 +159,16 @@ XPs2f sfb sf vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd
 * le follows armfb through two inverters, so the latches' seven gates load the arming latch
 * by one inverter's input.
 XNl1 leb armfb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, one inverter's load on the arming latch
-XPl1 leb armfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPl1 leb armfb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the nmos, for even edges
 XNl2 le leb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives seven pass nmos and the wire across the bits
-XPl2 le leb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPl2 le leb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the nmos, for even edges
 XGN0 d0 le t0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum: it charges one inverter's input in well under a period, and its gates are the latches' clock load
 XGP0 d0 leb t0 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ passes the high level that the nmos would leave a threshold short
 XIN0q qn0 d0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ the kit flop's output size: qn holds the keeper's gate
-XIP0q qn0 d0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XIP0q qn0 d0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ the kit flop's output pmos
 XON0 q0 qn0 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u $ the flop's output size; at minimum size the 63/64 carry read -0.31 steps at ff_cold against 0.33 at this size
-XOP0 q0 qn0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XOP0 q0 qn0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u $ the kit flop's output pmos
+* Bits 1 to 6 repeat bit 0 device for device; only their unit switches and capacitors differ.
 XGN1 d1 le t1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XGP1 d1 leb t1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XIN1q qn1 d1 vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
@@ -304,13 +305,13 @@ XW64 qn3 vss cparasitic c=0.5f
 XW65 qn4 vss cparasitic c=0.5f
 XW66 qn5 vss cparasitic c=0.5f
 XW67 qn6 vss cparasitic c=0.5f
-XWd0 d0 vss cparasitic c=0.3f
+XWd0 d0 vss cparasitic c=0.3f $ a short local wire from the pass gate to its inverter, as on the other bits
 XWd1 d1 vss cparasitic c=0.3f
 XWd2 d2 vss cparasitic c=0.3f
 XWd3 d3 vss cparasitic c=0.3f
 XWd4 d4 vss cparasitic c=0.3f
 XWd5 d5 vss cparasitic c=0.3f
 XWd6 d6 vss cparasitic c=0.3f
-XWle le vss cparasitic c=2f
-XWleb leb vss cparasitic c=2f
+XWle le vss cparasitic c=2f $ runs across the seven bits
+XWleb leb vss cparasitic c=2f $ runs across the seven bits
 .ends

@@ -69,7 +69,7 @@ corrector (commit 11a0f89); `make figures` remakes it from a finished run.
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
 | static_phase_error, 600 MHz (ps) | extracted | at most 60 | 51.86 | 40.88 | 51.90 | met |
 | static phase error, 300 MHz (ps) | extracted | | 53.21 | 38.32 | 50.86 | |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 22.57 to 59.80, five samples, all lock | | met by 0.2 ps; kept in signoff/pending (71.27 ps in another draw) |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 22.57 to 59.80, five samples, all lock | | met by 0.2 ps (71.27 ps in another draw outside CI, signoff/pending l5_pump_mismatch) |
 | static_phase_error_stretch (ps) | extracted | at most 25 | 51.86 | 40.88 | 51.90 | stretch, missed |
 | power, 600 MHz (mW) | extracted | at most 2.5 | 2.431 | | | met |
 | kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
@@ -99,9 +99,9 @@ the latch's held node floats while its pass gate is shut, and the two mends trie
 dca's carries at ff_cold below zero (Design failures, Duty corrector). The dca's own rows meet
 step_600, step_300, the carries, the code-step run and power at every corner, and miss
 range_hi (-0.42 %) and the rising-edge spread (5.31 ps) at ss_hot and range_lo at ff_cold
-(-16.29 against -16.5 %); all three are in signoff/pending (CI run on 8c8bb6d). Loop power is
-2.431 mW at tt with the dca at 0.118, the duty detector at 0.0098 and the two comparators at
-0.017 mW.
+(-16.29 against -16.5 %); all three are in signoff/pending (schematic, CI run on 8c8bb6d).
+Loop power is 2.431 mW at tt with the dca at 0.118, the duty detector at 0.0098 and the two
+comparators at 0.017 mW (extracted pump and detector, CI run on 8c8bb6d).
 
 The model and agree benches met their rows at the three corners in this run. The model takes
 the dca's step that the model bench measured on the schematic front end at the 600 MHz lock

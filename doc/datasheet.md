@@ -82,7 +82,7 @@ unless marked model).
   no row holds, is 53.2, 38.3 and 50.9 ps.
 - Every one of the five mismatch samples at ss_hot locks, at 22.6 to 59.8 ps; sample 2 is
   0.2 ps inside 60 ps, and a sample of another draw read 71.3 ps outside CI (signoff/pending
-  static_phase_error_mismatch).
+  l5_pump_mismatch).
 - Duty after the trim is 49.79 to 50.19 % at tt, 49.34 to 50.39 % at ss_hot and 50.07 to
   50.51 % at ff_cold for 40 and 60 % input at 300 and 600 MHz (dcc bench, nominal draw), and
   49.18 to 51.12 % over ten mismatch samples at tt; these are read before the chain has settled

@@ -403,9 +403,9 @@ Figures under dca are from design runs of the dca bench or its development copie
   inverters at the flop's output size (0.74/1.12 um) it read 0.33, and that form was kept. A
   weak keeper on the held node (0.15/1 um) then gave -0.41 and -0.20 steps at the 63/64 and
   31/32 carries, and a clocked feedback inverter -0.17 at 31/32 with the step at 0.440 against
-  0.474 % of T (dca bench, Runs outside CI, Code latches in the dca). The same figures came
+  0.474 % of T (dca bench, schematic, design runs in Runs outside CI, Code latches in the dca). The same figures came
   back at T/200, so the time step is not the cause. None of these devices lies on the fall
-  path. Hand decks of the 63 case at ff_cold (Runs outside CI) traced the keeper's shift to the
+  path. Hand decks of the 63 case at ff_cold (schematic, Runs outside CI) traced the keeper's shift to the
   operating point: with the keeper the solver left the fall cell's arming latch half-way
   (armfb 0.58 V, sf 0.58 V, le 0.001 V), without it disarmed (armfb 1.26 V). The dca's bias
   copies settle over about eight periods (dcc_unsettled), so that start still moves the fall
@@ -414,7 +414,7 @@ Figures under dca are from design runs of the dca bench or its development copie
   rests on reads taken before the copies settle, from an operating point that a small change
   can move. The clocked feedback's operating point was not looked at.
 - **dca: the code latches' held node has no DC path while the pass gate is shut.** In the CI
-  run on 8c8bb6d the op bench lost 3 of 9 operating points in mismatch sample 1 at tt and 1 of 9
+  run on 8c8bb6d the op bench (schematic with the extracted pump and detector) lost 3 of 9 operating points in mismatch sample 1 at tt and 1 of 9
   in sample 1 at ff_cold (dynamic gmin, true gmin and source stepping all failed), where the
   flops had converged in every case. While gmin stepping passes through states in which the
   arming latch is armed, the pass gate is off and the held node floats. A weak keeper and a
