@@ -2254,3 +2254,10 @@ the CI run on 046a87c:
 With the keeper the operating point left the fall cell's arming latch half-way, and the slowly
 settling bias copies carried that start into the periods that the dca bench reads. The design
 was not changed after this run.
+
+#### Main job with the code latches
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 3bf0274 with an empty HOME,
+nothing else running, 07:02 UTC: exit 0 after 616 s; locked 1, spe_ps 51.86, power_mw 2.4306,
+lock_cycles 139 (loop deck at tt and 600 MHz, schematic with the extracted pump and detector),
+the same as the CI runs' loop at tt.
