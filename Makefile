@@ -62,6 +62,7 @@ unit: all build/scripts/meter_tests
 	done
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
+	$(MAKE) -C model/bench test
 
 # drawn blocks, GDS into build/layout
 layout:

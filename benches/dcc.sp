@@ -223,7 +223,7 @@ let err_mv = 0
 let decided_high = 0
 let margin = 0.05
 
-* CASES: 40 and 60 % at 600 and 300 MHz, on band 1 and band 5, the loop deck's presets
+* CASES: 40 and 60 % at 600 and 300 MHz, on band 1 and band 5
 let case_mhz[0] = 600
 let case_mhz[1] = 600
 let case_mhz[2] = 300

@@ -396,10 +396,10 @@ else
 end
 
 * PRE-TRIM POINT
-* vctrl sits at the bias cell's vpre, on the loop's preset band: band 1 at 600 MHz and band 5
-* at 300 MHz. Each case runs 20 cycles, and cycles 12 to 19 are measured. The swing figure is
-* the least peak-to-peak of tap or fb within any one of those cycles, so a swallowed pulse, a
-* dead line or a half swing all pull it down.
+* vctrl sits at the bias cell's vpre, on band 1 at 600 MHz and band 5 at 300 MHz. Each case runs
+* 20 cycles, and cycles 12 to 19 are measured. The swing figure is the least peak-to-peak of tap
+* or fb within any one of those cycles, so a swallowed pulse, a dead line or a half swing all
+* pull it down.
 op
 let vp = v(vpre)
 set vpreset = "$&vp"

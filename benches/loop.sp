@@ -1,4 +1,4 @@
-Dewtap whole loop on transistors from a preset band and vctrl
+Dewtap whole loop on transistors on the band that its own race search keeps
 .include metered/line.spice
 .include metered/dewtap.spice
 .include ../spice/vmon.spice
@@ -6,14 +6,20 @@ Dewtap whole loop on transistors from a preset band and vctrl
 .param fref_mhz=600
 .param tref={1u/fref_mhz}
 .param tedge=60p
-* PRESET BAND
-* One band below the slowest that is still short of T at vpre, so the start is early at
-* every corner (at ss_hot band 2 is already late at 600 MHz, and band 7 at 300 MHz).
-.param band={fref_mhz > 450 ? 1 : 5}
+
+* BAND
+* The deck keeps the band that the logic's search keeps, found below by the same race on these
+* transistors. probe is 1 while a race runs: the preset stays on, and the gate opens at topen.
+* The gate-clock flops start in either state at the operating point and can pass the first edges,
+* so the gate is held low for three periods first, which flushes those edges and lets the dca's
+* period settle before the race.
+.param band=4
+.param probe=0
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
 .param bit2={floor(band/4)}
-.param trel=20n
+.param topen={2n + 3*tref}
+.param trel={probe > 0.5 ? 1u : 20n}
 .csparam tref={tref}
 .csparam trel={trel}
 
@@ -32,8 +38,8 @@ XWckn ckn 0 cparasitic c=50f
 
 * CONTROLS FROM THE LOGIC, through standard-cell drivers
 Ven en_s 0 {vdd}
-Vgate gate_s 0 {vdd}
-Vmode mode_s 0 {vdd}
+Vgate gate_s 0 pwl(0 {(1-probe)*vdd} {topen} {(1-probe)*vdd} {topen+tedge} {vdd})
+Vmode mode_s 0 {(1-probe)*vdd}
 Vpreset preset_s 0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 Vpump pump_s 0 pwl(0 0 {trel+tref} 0 {trel+tref+tedge} {vdd})
 Vb0 b0_s 0 {bit0*vdd}
@@ -73,8 +79,77 @@ Xllow llow vlow vdrv 0 sg13g2_inv_1
 Xlduty lduty duty_high vdrv 0 sg13g2_inv_1
 Xlharm lharm harm_high vdrv 0 sg13g2_inv_1
 
+* SAVED VECTORS
+* Only what the control section reads is kept, because a run holds over a hundred periods of the
+* whole top. Eight copies of the first race side by side ran about 9 % slower with every node
+* kept (Runs outside CI, Saved vectors and the deck store's reach).
+.save v(vdd) v(xdut.vctrl) v(xdut.fb) v(xdut.ref) v(early) v(late) i(Vdd)
++ i(v.xdut.vrx) i(v.xdut.vgatesync) i(v.xdut.vicg) i(v.xdut.vmonbuf) i(v.xdut.vdiv8)
++ i(v.xdut.vclkmon) i(v.xdut.xline.vvcbias) i(v.xdut.xline.vstages) i(v.xdut.xline.vdummies)
++ i(v.xdut.vtapbuf) i(v.xdut.vpen) i(v.xdut.vpfd) i(v.xdut.vcp) i(v.xdut.vbias) i(v.xdut.vphsamp)
++ i(v.xdut.vharmdet) i(v.xdut.vvmon) i(v.xdut.vdca) i(v.xdut.vdutydet) i(v.xdut.vsacmp)
+
 .control
 set num_threads=1
+
+* BAND SEARCH
+* Three races as the logic runs them: band 4, then 2 or 6, then the odd band, each from its own
+* operating point with the line flushed and vctrl at vpre. Only early sets a bit, and late or no
+* verdict leaves it clear. gatesync passes the opening within two periods, and the race shows at
+* the third ref edge after that, so each race stops six periods after topen. The races step at
+* T/50 without the 20 ps cap of the loop run, because only their sign is read.
+let kept = 0
+let probe_bit = 4
+let races = 0
+let race_verdicts = 0
+let tprobe = 2n + 9*tref
+let tpstep = tref/50
+while probe_bit > 0.5
+  let trial = kept + probe_bit
+  set trialv = "$&trial"
+  alterparam band=$trialv
+  alterparam probe=1
+  reset
+  tran $&tpstep $&tprobe 0 $&tpstep
+  let v_probe = v(xdut.vctrl)[0]
+  let probe_ok = 0
+  if v_probe > -1
+    if v_probe < 2
+      let probe_ok = 1
+    end
+  end
+  if probe_ok < 1
+    echo "loop: the operating point of the race on band $trialv failed"
+    quit 1
+  end
+  let raced_early = v(early)[length(time)-1]
+  let raced_late = v(late)[length(time)-1]
+  echo "loop: race on band $trialv reads early $&raced_early V, late $&raced_late V"
+  set won = 0
+  set verdict = 0
+  if raced_early > 0.5*v(vdd)[0]
+    set won = 1
+    set verdict = 1
+  end
+  if raced_late > 0.5*v(vdd)[0]
+    set verdict = 1
+  end
+  setplot const
+  destroy all
+  if $won > 0
+    let kept = trial
+  end
+  let races = races + 1
+  if $verdict > 0
+    let race_verdicts = race_verdicts + 1
+  end
+  let probe_bit = floor(probe_bit/2)
+end
+set keptv = "$&kept"
+alterparam band=$keptv
+alterparam probe=0
+reset
+let band = kept
 
 * RUN IN CHUNKS
 * The transient stops every 10 cycles after the first 50 to test for lock, and ends once the
@@ -263,7 +338,7 @@ let power_blocks_mw = power_blocks_mw + power_tapbuf_mw + power_pen_mw + power_p
 let power_blocks_mw = power_blocks_mw + power_dca_mw + power_dutydet_mw + power_sacmp_mw
 let power_sum_diff_pct = 100*(power_blocks_mw - power_mw)/power_mw
 
-print locked spe_ps power_mw lock_cycles run_cycles err_start_ps worst_tail_ps wander_tail_ps even_odd_ps vctrl_end
+print band races race_verdicts locked spe_ps power_mw lock_cycles run_cycles err_start_ps worst_tail_ps wander_tail_ps even_odd_ps vctrl_end
 print power_rx_mw power_gatesync_mw power_icg_mw power_monbuf_mw power_div8_mw power_clkmon_mw power_vcbias_mw power_stages_mw power_dummies_mw
 print power_tapbuf_mw power_pen_mw power_pfd_mw power_cp_mw power_bias_mw power_phsamp_mw power_harmdet_mw power_vmon_mw
 print power_dca_mw power_dutydet_mw power_sacmp_mw power_blocks_mw power_sum_diff_pct

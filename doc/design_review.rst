@@ -591,3 +591,18 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
        op_converged_mismatch is listed.
      - Runs outside CI, Code latches in the dca and CI run on 8c8bb6d (signoff/pending
        ci_time, dewtap:spec:op_converged_mismatch).
+   * - C7
+     - The search keeps band 3 or 2 at tt, 600 MHz, locking near vpre: 2.81 or 2.72 mW.
+     - high
+     - Not fixed: a lower vpre keeps band 0 at ss_hot under mismatch.
+     - Loop deck races its own band; power row (listed).
+   * - C8
+     - The stop's CI run on b3e7e9f did not finish in 7200 s: the band search adds three races
+       to each of the eleven loop runs, and the 300 MHz runs lock from further away on band 7.
+       The agree bench also repeated the model bench's characterisation at each corner.
+     - high
+     - The agree bench takes the model bench's decks from a store keyed on each deck's
+       template, values, header and the cells it reaches, so the pump fault's model runs take
+       13 of 16 decks from it. Not enough: the CI run took 125 min 25 s on d162355.
+     - Store tests in `make unit`; Runs outside CI, Saved vectors and the deck store's reach
+       (signoff/pending ci_time).

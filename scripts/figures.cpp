@@ -164,6 +164,10 @@ static std::map<string, double> read_power(const string& log) {
   std::map<string, double> power;
   string line;
   while (std::getline(in, line)) {
+    // ngspice names the plot before a vector that print takes from another plot (tran1.power_mw).
+    size_t dot = line.find('.');
+    if (dot != string::npos && dot < line.find(' ') && line.rfind("power_", 0) != 0)
+      line = line.substr(dot + 1);
     if (line.rfind("power_", 0) != 0) continue;
     size_t eq = line.find(" = ");
     if (eq == string::npos) continue;
@@ -246,7 +250,7 @@ int main(int argc, char** argv) {
 
   // POWER TABLE
   std::cout << "\n## Power by block\n\n"
-               "Loop deck locked at 600 MHz, logic excluded, in mW. The deck runs the metered copy "
+               "Loop deck locked at 600 MHz on the band that its own race search keeps at each corner, logic excluded, in mW. The deck runs the metered copy "
                "of the analog top that scripts/meter.cpp writes, where each block draws from its "
                "own branch of vdd through a 0 V source (schematic, pump and detector "
                "extracted).\n\n"

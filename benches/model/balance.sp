@@ -84,6 +84,8 @@ XWyt2 yt2 0 cparasitic c=0.3f
 XWyf1 yf1 0 cparasitic c=0.3f
 
 .options method=trap
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vam)
 .control
 set num_threads=1
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@

@@ -73,6 +73,8 @@ XRhold vh_src vpc 0 rppd w=0.5u l=20u
 XCw cw 0 cap_cmim w=@CW@ l=@CL@
 Vcw cw 0 dc 0 ac 1
 
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save i(vcw) i(vam) i(vn) v(vpump) v(vpre) v(pup) v(pdn) v(vpr) i(vfb)
 .control
 set num_threads=1
 option method=trap

@@ -1,4 +1,4 @@
-Dewtap model bench: clkmon timeout, 300 MHz clock stopping high and then low for 20 ns each
+Dewtap model bench: clkmon timeout, 300 MHz clock stopping high for about 24 ns, then low for about 22 ns
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
@@ -23,6 +23,8 @@ Xload lostb lost vdd 0 sg13g2_inv_1
 Xwl lost 0 cparasitic c=5f
 
 .options method=trap
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save v(ck) v(lost)
 .control
 set num_threads=1
 tran 10p 77n 0 10p

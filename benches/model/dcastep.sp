@@ -82,6 +82,8 @@ XWyf1 yf1 0 cparasitic c=0.3f
 * difference. The bench reads the last eight of @CYCLES@ periods and checks that their two
 * halves agree.
 .options method=trap
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save v(ckp) v(ckn) v(lin)
 .control
 set num_threads=1
 let period = @PERIOD@

@@ -31,6 +31,8 @@ XRhold2 hold_src hold2 0 rppd w=0.5u l=4u
 Xcmp2 hold2 acp acn cmp2 vdd 0 sacmp
 XWcmp2 cmp2 0 cparasitic c=1f
 
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save v(acp) v(acin) v(spine) v(avgp) v(avgn)
 .control
 set num_threads=1
 option method=trap

@@ -74,6 +74,8 @@ XWyf1 yf1 0 cparasitic c=0.3f
 * from one cycle to the next at ff_cold. The bench reads the last eight of @CYCLES@ periods and
 * checks that their two halves agree, which is how it knows the bias filters have settled.
 .options method=trap
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save v(ckp) v(ckn) v(rxo) v(dcao) v(lin)
 .control
 set num_threads=1
 let period = @PERIOD@

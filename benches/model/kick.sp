@@ -61,6 +61,8 @@ XWyt2 yt2 0 cparasitic c=0.3f
 XWyf1 yf1 0 cparasitic c=0.3f
 XWyf2 yf2 0 cparasitic c=0.3f
 
+* Only the vectors written to the raw file and read below are kept, to cut memory and run time.
+.save v(ref) v(fb) i(vkm) i(vko) v(xline.xstage2.mid) v(xline.n2)
 .control
 set num_threads=1
 option method=trap

@@ -27,6 +27,8 @@ XPo yo out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XWo out 0 cparasitic c=2f
 XWyo yo 0 cparasitic c=0.3f
 
+* Only the vectors written to the raw file and read below are kept, to cut memory and run time.
+.save v(out) v(inp) v(inn)
 .control
 set num_threads=1
 option method=trap

@@ -20,6 +20,8 @@ Xloadl lb vlow vdd 0 sg13g2_inv_1
 Xwh vhigh 0 cparasitic c=5f
 Xwl vlow 0 cparasitic c=5f
 
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save v(vctrl) v(vhigh) v(vlow)
 .control
 set num_threads=1
 tran 5n 85u 0 20n

@@ -34,6 +34,8 @@ Xwn1 nc1 0 cparasitic c=3f
 Xwn2 nc2 0 cparasitic c=3f
 
 .options method=trap
+* Only the vectors written to the raw file are kept, to cut memory and run time.
+.save v(ref) v(fbe) v(fbl) v(early) v(late)
 .control
 set num_threads=1
 tran 10p 51n 0 30p

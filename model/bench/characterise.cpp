@@ -1007,7 +1007,7 @@ Characterisation characterise(const Setup& setup, bool with_dca_step,
         {"dutydet", {}, "", 4},
         {"sacmp", {}, "", 0.3},
     };
-    std::vector<std::string> raws = run_decks(setup, opening);
+    std::vector<std::string> raws = run_decks(setup, opening, &c.decks_reused);
     read_line(raws[0], c);
     read_blocks(raws[1], c);
     read_vmon(raws[2], c);
@@ -1056,8 +1056,7 @@ Characterisation characterise(const Setup& setup, bool with_dca_step,
         {"balance", balance, "", 10},
     };
 
-    // The loop deck's preset bands, band 1 at 600 MHz and band 5 at 300 MHz, at vpre and where
-    // each delays one period.
+    // Band 1 at 600 MHz and band 5 at 300 MHz, at vpre and where each delays one period.
     const int duty_bands[2] = {1, 5};
     const double duty_periods[2] = {1 / f_lock, 1 / f_slow};
     const char* duty_names[2] = {"duty600", "duty300"};
@@ -1106,7 +1105,7 @@ Characterisation characterise(const Setup& setup, bool with_dca_step,
         }
     }
 
-    raws = run_decks(setup, closing);
+    raws = run_decks(setup, closing, &c.decks_reused);
     read_pulses(raws[0], c, stage);
     read_kicks(raws[1], c);
     read_noise(raws[2], c);
@@ -1323,6 +1322,7 @@ std::vector<std::pair<std::string, double>> measured_figures(const Characterisat
         out.push_back({"dca_step_600_pct", 100 * c.dca_step.step});
     }
     out.push_back({"charac_cpu_s", c.cpu_s});
+    out.push_back({"decks_reused", double(c.decks_reused)});
     return out;
 }
 

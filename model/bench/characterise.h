@@ -98,6 +98,7 @@ struct Characterisation {
     double control_bench_share = 0;                  // of vcn's noise at 1 MHz, the bench's own resistors
 
     double cpu_s = 0;                                // ngspice, all decks
+    int decks_reused = 0;                            // taken from the deck store, not run here
 };
 
 // The agree run holds the trim at code 64, where the dca's step moves no edge, so it passes

@@ -1,11 +1,15 @@
 #include "spice_run.h"
 
+#include <fcntl.h>
+#include <sys/file.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
 #include <algorithm>
 #include <atomic>
 #include <cctype>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -77,7 +81,227 @@ std::string first_error(const std::string& log)
     return "";
 }
 
+// FNV-1a, 64 bits: a key for the deck store, stable from run to run.
+std::uint64_t fnv1a(const std::string& text, std::uint64_t hash = 1469598103934665603ull)
+{
+    for (unsigned char c : text) {
+        hash ^= c;
+        hash *= 1099511628211ull;
+    }
+    return hash;
+}
+
+struct Subcircuit {
+    std::string name;                    // in lower case
+    std::string text;                    // normalised, from .subckt to .ends
+    std::vector<std::string> instances;  // the subcircuit names of its X lines
+    size_t source = 0;                   // 0 for the deck
+};
+
+struct Spice {
+    std::vector<Subcircuit> subcircuits;
+    std::vector<std::string> instances;  // X lines outside every subcircuit and .control block
+    std::string outside;                 // the other lines outside every subcircuit, normalised
+};
+
+// The subcircuit of an X line: the last word before the parameters, which begin at the first
+// word that holds '='. Inline comments (';' and ' $') are dropped first.
+std::string instance_cell(std::string line)
+{
+    line = line.substr(0, line.find(';'));
+    for (size_t at = line.find('$'); at != std::string::npos; at = line.find('$', at + 1))
+        if (at == 0 || std::isspace(static_cast<unsigned char>(line[at - 1]))) {
+            line.erase(at);
+            break;
+        }
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        if (lower(word) != "params:")
+            words.push_back(word);
+    size_t end = words.size();
+    for (size_t index = 1; index < words.size(); ++index)
+        if (words[index].find('=') != std::string::npos) {
+            end = words[index][0] == '=' ? index - 1 : index;
+            break;
+        }
+    if (end < 2)
+        throw std::runtime_error("an X line without a subcircuit: " + line);
+    return lower(words[end - 1]);
+}
+
+// Comment and blank lines are left out, and the words of every other line rejoined by one
+// space. .ends with or without the subcircuit's name is the same end, so a kit cell taken from
+// the netlist and from kit.spice (where it ends in a bare .ends) gives the same block.
+Spice parse_spice(const std::string& text, size_t source = 0)
+{
+    Spice spice;
+    Subcircuit block;
+    bool inside = false, control = false;
+    std::string instance;
+    auto finish = [&] {
+        if (instance.empty())
+            return;
+        (inside ? block.instances : spice.instances).push_back(instance_cell(instance));
+        instance.clear();
+    };
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        size_t first = line.find_first_not_of(" \t");
+        if (first == std::string::npos || line[first] == '*')
+            continue;
+        std::istringstream words(line);
+        std::string word, joined;
+        while (words >> word)
+            joined += (joined.empty() ? "" : " ") + word;
+        word = lower(joined.substr(0, joined.find(' ')));
+        if (word == ".ends")
+            joined = ".ends";
+
+        // X lines, continued on + lines
+        if (line[first] == '+') {
+            if (!instance.empty())
+                instance += " " + line.substr(first + 1);
+        } else {
+            finish();
+            if (word == ".control")
+                control = true;
+            if (std::tolower(static_cast<unsigned char>(line[first])) == 'x' && !control)
+                instance = line.substr(first);
+            if (word == ".endc")
+                control = false;
+        }
+
+        if (word == ".subckt") {
+            if (inside)
+                throw std::runtime_error("subcircuit " + block.name + " holds another .subckt");
+            inside = true;
+            block = Subcircuit();
+            std::istringstream header(joined);
+            header >> word >> block.name;
+            block.name = lower(block.name);
+            block.source = source;
+        }
+        (inside ? block.text : spice.outside) += joined + "\n";
+        if (word == ".ends") {
+            inside = false;
+            spice.subcircuits.push_back(block);
+        }
+    }
+    finish();
+    if (inside)
+        throw std::runtime_error("the spice text ends inside subcircuit " + block.name);
+    return spice;
+}
+
 } // namespace
+
+std::string circuit_text(const std::string& deck, const std::vector<std::string>& sources,
+                         const std::set<std::string>& devices)
+{
+    // DEFINITIONS
+    std::map<std::string, std::vector<const Subcircuit*>> defined;
+    std::vector<Spice> parsed;
+    parsed.reserve(sources.size() + 1);
+    parsed.push_back(parse_spice(deck));
+    for (size_t index = 0; index < sources.size(); ++index)
+        parsed.push_back(parse_spice(sources[index], index + 1));
+    for (const Spice& spice : parsed)
+        for (const Subcircuit& subcircuit : spice.subcircuits)
+            defined[subcircuit.name].push_back(&subcircuit);
+
+    // SEARCH
+    // The deck's own subcircuits are followed but left out of the text, which its template
+    // already gives to the key.
+    std::vector<std::pair<std::string, std::string>> pending;
+    for (const Spice& spice : parsed)
+        for (const std::string& cell : spice.instances)
+            pending.push_back({cell, "the top level"});
+    std::set<std::string> reached;
+    std::vector<std::string> blocks;
+    while (!pending.empty()) {
+        auto [cell, parent] = pending.back();
+        pending.pop_back();
+        if (reached.count(cell))
+            continue;
+        auto found = defined.find(cell);
+        if (found == defined.end()) {
+            if (devices.count(cell))
+                continue;
+            throw std::runtime_error("subcircuit " + cell + ", instantiated in " + parent +
+                                     ", is defined in none of the deck's files");
+        }
+        reached.insert(cell);
+        for (const Subcircuit* subcircuit : found->second) {
+            if (subcircuit->source != 0)
+                blocks.push_back(subcircuit->text);
+            for (const std::string& inner : subcircuit->instances)
+                pending.push_back({inner, cell});
+        }
+    }
+
+    // TEXT
+    std::sort(blocks.begin(), blocks.end());
+    blocks.erase(std::unique(blocks.begin(), blocks.end()), blocks.end());
+    std::string text;
+    for (const std::string& block : blocks)
+        text += block;
+    for (size_t index = 1; index < parsed.size(); ++index)
+        text += parsed[index].outside;
+    return text;
+}
+
+std::set<std::string> header_devices(const std::string& header_path)
+{
+    std::set<std::string> names, seen;
+    std::vector<fs::path> files = {fs::path(header_path)};
+    while (!files.empty()) {
+        fs::path file = files.back();
+        files.pop_back();
+        if (!seen.insert(file.lexically_normal().string()).second)
+            continue;
+        std::istringstream lines(read_text(file.string()));
+        std::string line;
+        while (std::getline(lines, line)) {
+            std::istringstream words(line);
+            std::string keyword, name, section;
+            words >> keyword >> name >> section;
+            keyword = lower(keyword);
+            if (keyword == ".subckt" && !name.empty()) {
+                names.insert(lower(name));
+                continue;
+            }
+            // A .lib line with one word opens a section of the file itself.
+            bool include = keyword == ".include" || keyword == ".inc" || (keyword == ".lib" && !section.empty());
+            if (!include || name.empty())
+                continue;
+            if (name.size() > 1 && (name.front() == '"' || name.front() == '\''))
+                name = name.substr(1, name.size() - 2);
+            fs::path next = fs::path(name).is_absolute() ? fs::path(name) : file.parent_path() / name;
+            if (fs::exists(next))
+                files.push_back(next);
+        }
+    }
+    return names;
+}
+
+std::string deck_key(const std::string& deck_template, const std::map<std::string, std::string>& values,
+                     const std::string& header, const std::string& circuit, const std::string& init)
+{
+    std::uint64_t hash = fnv1a(deck_template);
+    for (const auto& [key, value] : values)
+        hash = fnv1a(key + "=" + value + "\n", hash);
+    hash = fnv1a(header, fnv1a("\nheader\n", hash));
+    hash = fnv1a(circuit, fnv1a("\ncircuit\n", hash));
+    hash = fnv1a(init, fnv1a("\ninit\n", hash));
+    char text[24];
+    std::snprintf(text, sizeof text, "%016llx", static_cast<unsigned long long>(hash));
+    return text;
+}
 
 std::string format(double value)
 {
@@ -127,20 +351,33 @@ void prepare_folder(const Setup& setup)
     write_text(setup.dir + "/kit.spice", out);
 }
 
-std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs)
+std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs, int* reused)
 {
-    std::vector<std::string> raws, errors(jobs.size());
+    // The deck store's key covers all that a deck's result follows from: its template and values,
+    // the corner's header, the .spiceinit, and the cells that the deck reaches through the files it
+    // includes. A change to a cell that a deck does not reach leaves that deck's key as it was.
+    std::string header = read_text(setup.header);
+    std::string init = read_text(setup.dir + "/.spiceinit");
+    std::set<std::string> devices = header_devices(setup.header);
+    std::map<std::string, std::string> included;
+    const std::string store = setup.root + "/build/model_decks";
+    fs::create_directories(store);
+
+    std::vector<std::string> raws, keys, errors(jobs.size());
+    std::vector<int> from_store(jobs.size(), 0);
     for (const Job& job : jobs) {
         std::string deck = job.deck.empty() ? job.name : job.deck;
-        std::string text = read_text(setup.root + "/benches/model/" + deck + ".sp");
+        std::string deck_template = read_text(setup.root + "/benches/model/" + deck + ".sp");
+        std::string text = deck_template;
         std::map<std::string, std::string> values = job.values;
         values["NAME"] = job.name;
+        values["VDD"] = format(setup.vdd);
+        values["VSTOP"] = format(0.75 * setup.vdd);
+        std::map<std::string, std::string> key_values = values;
         values["HEADER"] = setup.header;
         values["NETLIST"] = setup.netlist;
         values["KIT"] = setup.dir + "/kit.spice";
         values["ROOT"] = setup.root;
-        values["VDD"] = format(setup.vdd);
-        values["VSTOP"] = format(0.75 * setup.vdd);
         for (const auto& [key, value] : values) {
             std::string mark = "@" + key + "@";
             for (size_t at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size()))
@@ -150,6 +387,32 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
         std::smatch missing;
         if (std::regex_search(text, missing, left))
             throw std::runtime_error("benches/model/" + deck + ".sp: no value for " + missing.str());
+
+        // Files the deck includes, the header aside
+        std::vector<std::string> sources;
+        std::istringstream lines(text);
+        std::string line;
+        while (std::getline(lines, line)) {
+            std::istringstream words(line);
+            std::string keyword, path;
+            words >> keyword >> path;
+            keyword = lower(keyword);
+            if ((keyword != ".include" && keyword != ".inc") || path.empty())
+                continue;
+            if (path.size() > 1 && (path.front() == '"' || path.front() == '\''))
+                path = path.substr(1, path.size() - 2);
+            if (path == setup.header)
+                continue;
+            if (!included.count(path))
+                included[path] = read_text(path);
+            sources.push_back(included[path]);
+        }
+        try {
+            keys.push_back(deck_key(deck_template, key_values, header, circuit_text(text, sources, devices), init));
+        } catch (const std::runtime_error& e) {
+            throw std::runtime_error("benches/model/" + deck + ".sp: " + e.what());
+        }
+
         write_text(setup.dir + "/" + job.name + ".sp", text);
         std::string raw = setup.dir + "/" + job.name + ".raw";
         fs::remove(raw);
@@ -160,12 +423,15 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
     // The decks start longest first, so that no long deck starts last: in the fault check the
     // bench runs at three corners alone on the machine, and its wall time is then the longest
     // chain of decks on one process.
+    // A deck whose key is in the store is not run again: its raw and log are copied from there.
+    // Each key has a lock file, held while its deck runs, so a second bench at the same corner
+    // (the agree bench beside the model bench) waits for the first and then takes its result.
     std::vector<size_t> order(jobs.size());
     for (size_t index = 0; index < jobs.size(); ++index)
         order[index] = index;
     std::stable_sort(order.begin(), order.end(),
                      [&](size_t a, size_t b) { return jobs[a].cpu_min > jobs[b].cpu_min; });
-    auto run = [&](size_t index) {
+    auto simulate = [&](size_t index) {
         const std::string& name = jobs[index].name;
         std::string command = "cd '" + setup.dir + "' && PDK=ihp-sg13g2 ngspice -b -r " + name + "_batch.raw " + name +
                               ".sp > " + name + ".log 2>&1";
@@ -179,6 +445,41 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
         else if (!fs::exists(raws[index]))
             errors[index] = name + ".sp wrote no " + name + ".raw";
     };
+    auto run = [&](size_t index) {
+        const std::string& name = jobs[index].name;
+        const std::string entry = store + "/" + keys[index];
+        const std::string lock_path = entry + ".lock";
+        int lock = ::open(lock_path.c_str(), O_RDWR | O_CREAT, 0644);
+        if (lock < 0 || ::flock(lock, LOCK_EX) != 0) {
+            if (lock >= 0)
+                ::close(lock);
+            errors[index] = "cannot lock " + lock_path;
+            return;
+        }
+        try {
+            if (fs::exists(entry + "/done")) {
+                fs::copy_file(entry + "/" + name + ".raw", raws[index], fs::copy_options::overwrite_existing);
+                fs::copy_file(entry + "/" + name + ".log", setup.dir + "/" + name + ".log",
+                              fs::copy_options::overwrite_existing);
+                write_text(setup.dir + "/" + name + ".from_store",
+                           "result copied from " + entry + ", written by the run in " + read_text(entry + "/done"));
+                from_store[index] = 1;
+            } else {
+                simulate(index);
+                if (errors[index].empty()) {
+                    fs::remove_all(entry);
+                    fs::create_directories(entry);
+                    fs::copy_file(raws[index], entry + "/" + name + ".raw");
+                    fs::copy_file(setup.dir + "/" + name + ".log", entry + "/" + name + ".log");
+                    write_text(entry + "/done", setup.dir + "\n");
+                }
+            }
+        } catch (const std::exception& e) {
+            errors[index] = name + ": deck store: " + e.what();
+        }
+        ::flock(lock, LOCK_UN);
+        ::close(lock);
+    };
     std::atomic<size_t> next{0};
     auto worker = [&] {
         for (size_t slot = next++; slot < jobs.size(); slot = next++)
@@ -191,6 +492,9 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& j
     for (size_t index = 0; index < jobs.size(); ++index)
         if (!errors[index].empty())
             throw std::runtime_error(errors[index] + " (see " + setup.dir + "/" + jobs[index].name + ".log)");
+    if (reused != nullptr)
+        for (int one : from_store)
+            *reused += one;
     return raws;
 }
 

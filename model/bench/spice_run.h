@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -34,8 +35,28 @@ struct Job {
 
 // Fills each template, runs ngspice on it in the work folder, three at a time, the longest
 // first, and returns the raw file's path for each in the order of jobs. Throws when a run exits
-// non-zero, prints an error or leaves no raw.
-std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs);
+// non-zero, prints an error or leaves no raw. A deck whose key (deck_key) is in the deck store,
+// build/model_decks, is not run: its raw and log are copied from there, and reused, when given,
+// grows by one. Every deck run here goes into the store.
+std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs, int* reused = nullptr);
+
+// The cells that a deck reaches, as its key sees them. The search starts at the deck's own X
+// lines outside .control and goes through the subcircuits of the sources (the netlist,
+// kit.spice and the project files that the deck includes). It stops at the devices, which the
+// header's libraries define. The result holds the reached subcircuits as blocks, without comment
+// and blank lines, sorted and the same block kept once, then every line of the sources outside a
+// subcircuit. Throws on a subcircuit that neither the sources, the deck nor the devices define.
+std::string circuit_text(const std::string& deck, const std::vector<std::string>& sources,
+                         const std::set<std::string>& devices);
+
+// The subcircuits that the header's .lib and .include files define, followed through the
+// files they include in turn, in lower case.
+std::set<std::string> header_devices(const std::string& header_path);
+
+// The deck store's key: FNV-1a over the deck's template, its values (paths left out), the
+// corner's header, the circuit text and the kit's .spiceinit, as 16 hex digits.
+std::string deck_key(const std::string& deck_template, const std::map<std::string, std::string>& values,
+                     const std::string& header, const std::string& circuit, const std::string& init);
 
 // CPU seconds that the finished ngspice runs of this process used.
 double child_cpu_seconds();

@@ -53,25 +53,31 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 8c8bb6d ("dca:
-code latches ..."), read from the run's logs; rows whose bench did not run in it name the run
-they come from. That run exited 0 with SIGNOFF OPEN for dewtap, every miss on the list (see
-below). The note Figures of the CI run was not regenerated and still gives the run before the
-corrector (commit 11a0f89); `make figures` remakes it from a finished run.
+Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 0c8f7be ("Model
+bench: a store of finished characterisation decks ..."), read from the run's logs; rows whose
+bench did not run in it name the run they come from. That run exited 0 with SIGNOFF OPEN for
+dewtap, every miss on the list (see below). The loop deck runs the band search's races on
+transistors before each loop, and the loop figures name the band it kept. The note Figures of
+the CI run was generated from the same run (`make figures`); it marks op_converged_mismatch not
+measured, because signoff's spec check stops before that row (its runs gave 6 and 8 of 9 in
+sample 1 at tt and ff_cold, as before).
 
 | row | source | limit | tt | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
 | duty_min (%) | schematic | at least 47.5 | 49.79 | 49.34 | 50.07 | met |
 | duty_max (%) | schematic | at most 52.5 | 50.19 | 50.39 | 50.51 | met |
 | duty_min_mismatch, duty_max_mismatch (%) | schematic | 47.5 to 52.5 | 49.18 to 51.12, ten samples | | | met |
+| band kept by the loop deck's search, 600 / 300 MHz | extracted | | 2 / 7 | 1 / 5 | 4 / 7 | |
+| loop_band_search (races a run) | extracted | at least 3 | 3 | 3 | 3 | met in all eleven loop runs |
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 51.86 | 40.88 | 51.90 | met |
-| static phase error, 300 MHz (ps) | extracted | | 53.21 | 38.32 | 50.86 | |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 22.57 to 59.80, five samples, all lock | | met by 0.2 ps (71.27 ps in another draw outside CI, signoff/pending l5_pump_mismatch) |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 51.86 | 40.88 | 51.90 | stretch, missed |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.431 | | | met |
+| lock cycles, 600 / 300 MHz | extracted | | 119 / 89 | 149 / 109 | 49 / 79 | |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 25.51 | 40.88 | 15.33 | met |
+| static phase error, 300 MHz (ps) | extracted | | 28.17 | 38.32 | 33.78 | |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 22.57 to 59.80, five samples, each on band 1, all lock | | met by 0.2 ps (71.27 ps in another draw outside CI, signoff/pending l5_pump_mismatch) |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 25.51 | 40.88 | 15.33 | stretch, missed at tt and ss_hot |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.715 (band 2) | | | missed, in signoff/pending (dewtap:spec:power) |
 | kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
 | kt_max | model | at most 0.2 | 0.1164 | 0.0761 | 0.1680 | met |
 | lock_time (reference cycles) | model | at most 4000 | 2328 | 2336 | 2335 | met |
@@ -100,8 +106,13 @@ dca's carries at ff_cold below zero (Design failures, Duty corrector). The dca's
 step_600, step_300, the carries, the code-step run and power at every corner, and miss
 range_hi (-0.42 %) and the rising-edge spread (5.31 ps) at ss_hot and range_lo at ff_cold
 (-16.29 against -16.5 %); all three are in signoff/pending (schematic, CI run on 8c8bb6d).
-Loop power is 2.431 mW at tt with the dca at 0.118, the duty detector at 0.0098 and the two
-comparators at 0.017 mW (extracted pump and detector, CI run on 8c8bb6d).
+Loop power at tt on band 2, the band the search keeps, is 2.715 mW against 2.5, with the dca
+at 0.119, the duty detector at 0.0098 and the two comparators at 0.016 mW (extracted pump and
+detector, this CI run). The search keeps the slowest band still early at vpre, so the loop
+locks just below vpre (vctrl 0.666 V at tt), where every current scaled from Iref is about
+1.5 times its value at band 1's lock point near 0.46 V (2.431 mW there, CI run on 8c8bb6d).
+The row is listed with three recorded attempts (Design failures, Whole loop; signoff/pending
+dewtap:spec:power).
 
 The model and agree benches met their rows at the three corners in this run. The model takes
 the dca's step that the model bench measured on the schematic front end at the 600 MHz lock
@@ -109,10 +120,13 @@ point in this run (0.388, 0.419 and 0.474 % of T at tt, ss_hot and ff_cold).
 
 The static phase error still rests on the pump's net charge at zero error (signoff/pending
 pump_offset), the next piece of work; sample 2 of CI's mismatch draw at ss_hot reads 59.80 ps.
-The loop starts from vctrl held at vpre (0.75 V) on band 1 at 600 MHz and band 5 at 300 MHz,
-with a phase error, and is released by preset and pump_en, with the trim at mid code. It counts
-as locked when the last 40 cycles lie within 100 ps, the mean of the last 20 is within 3 ps of
-the 20 before, and vctrl is inside 0.35 to 0.80 V.
+The loop deck first runs the band search's three races on the analog top (band 4, then 2 or
+6, then the odd band), each from its own operating point with the preset on and vctrl at vpre,
+the gate opened through gatesync and the race read from phsamp as the logic reads it. The loop
+then starts from vctrl held at vpre (0.75 V) on the kept band, with a phase error, and is
+released by preset and pump_en, with the trim at mid code. It counts as locked when the last 40
+cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl is
+inside 0.35 to 0.80 V.
 
 The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
 corner, because nothing on the die separates them from 300 and 600 MHz over the corners and
@@ -123,11 +137,15 @@ signoff's spec check stops with an error when it reaches the locked logic_bench 
 out_of_reach entries are sentences where the command expects paths to attempt records, so the
 rows after it in the configuration (the block benches' own rows among them) are not judged in
 CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from the same run's logs
-and from design runs in Runs outside CI. `.ci/run` on 8c8bb6d took 90 min 36 s on 8 cores (the
-dewtap spec check 4520 s, its faults 775 s), and 77 min 11 s on 046a87c with the same circuits
-and figures, under the 120 minutes that CI allows but far from the plan's 30 (signoff/pending
-ci_time). The stop's CI run before it, on ddbc5e2, was stopped at
-120 minutes.
+and from design runs in Runs outside CI.
+
+`.ci/run` on d162355 took 125 min 25 s here on 8 cores with an empty HOME and nothing else
+running (the dewtap spec check 6526 s, its faults 706 s), longer than the 120 minutes that CI
+allows and far from the plan's 30 (signoff/pending ci_time). CI's own runs of b3e7e9f and
+62ae756 did not finish within 7200 s. The loop bench, with its band search, is about 30 % of
+the spec check's work. The agree bench and the fault check's model runs take the model bench's
+characterisation decks from a store rather than running them again (Runs outside CI, Saved
+vectors and the deck store's reach).
 
 ## Set-up and use
 
@@ -140,11 +158,15 @@ top, cp and pfd), followed by the list of open items.
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-The main job took 13 min 6 s on a fresh clone of 87d200f with an empty HOME while nothing else
-ran, and exited 0 with locked 1, spe_ps 56.26, power_mw 2.4379 and 129 lock cycles (Runs outside
-CI, Main job with the corrector). It
-prints the loop's figures, locked, spe_ps, power_mw, power by block and lock_cycles among them,
-and exits non-zero when the run misses a row at that corner.
+The main job runs the loop deck at tt and 600 MHz: the band search's three races, then the
+loop on the kept band. It prints the loop's figures, band, locked, spe_ps, power_mw, power by
+block and lock_cycles among them, and exits non-zero when the run misses a row at that corner.
+At present it does: the power row is missed on the kept band (signoff/pending
+dewtap:spec:power). On a fresh clone of a3edf33 with an empty HOME and nothing else running,
+it took 22 min 11 s and make stopped with exit status 2, with band
+2, locked 1, spe_ps 25.51, power_mw 2.7149 against 2.5 and 119 lock cycles (loop deck,
+schematic with the pump and detector extracted), the same as the CI runs (Runs outside CI, Main
+job on a3edf33).
 
 `make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
 runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in

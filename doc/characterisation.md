@@ -4,12 +4,24 @@ The loop model takes every parameter from the transistor blocks at the corner of
 command bench `model` (build/model/dewtap_bench, built by model/bench/Makefile) simulates the
 blocks through the header and netlist that signoff gives it, writes params.txt in the run
 folder, runs the model on it and prints kt_min, kt_max, lock_cycles and jitter_rms_ps with
-their parts. The bench `agree` repeats the same characterisation, then runs the whole transistor
+their parts. The bench `agree` takes the same characterisation, then runs the whole transistor
 loop from a vctrl offset and compares the model's response with it (step_error_pct).
 
 The decks are templates in benches/model/. The program fills in the header, the netlist, the
-project root and the operating points, copies the kit's .spiceinit beside them and runs them two
-at a time, one thread each, each process taking the next deck as it ends. Every waveform is written to a raw file and measured in C++ with
+project root and the operating points, copies the kit's .spiceinit beside them and runs them three
+at a time, one thread each, each process taking the next deck as it ends, the longest first.
+A finished deck goes into a store, build/model_decks, under a key that covers its template and
+values, the corner's header, the kit's .spiceinit and the subcircuits that the deck reaches from
+its own instances through the files it includes (the netlist, the kit cells, line.spice and
+dewtap.spice), with comments, order and a cell given twice left out. A deck whose key is already
+there is copied from the store instead of run, and a lock file for each key makes a second bench
+at the same corner wait for the first. So the agree bench takes the model bench's decks at the
+same corner, and a changed deck, value or reached cell gives a new key and a new run. A change to
+a cell that a deck does not reach leaves its key as it was: with a fault planted in the pump,
+only balance, blocks and noise run again. A subcircuit that none of the deck's files defines
+stops the bench. The store is not keyed on the
+kit or ngspice, which the machine fixes; `make clean` empties it. `make -C model/bench test`
+tests the key. Every waveform is written to a raw file and measured in C++ with
 meas/. A failed run, a missing plot or a measurement that cannot be made stops the bench with a
 non-zero exit, and no figure is printed.
 
@@ -47,8 +59,8 @@ Operating points come from the line table of the same run:
 - balance.sp runs the band kept at 600 MHz, from the vctrl where its table delays T + 120 ps to
   where it delays T - 120 ps (carried past the table on its end segments, within 0.30 to
   0.90 V).
-- duty.sp runs the loop deck's preset bands, band 1 at 600 MHz and band 5 at 300 MHz, each at
-  vpre and at the vctrl where its table delays T (carried past the table in the same way).
+- duty.sp runs band 1 at 600 MHz and band 5 at 300 MHz, each at vpre and at the vctrl where its
+  table delays T (carried past the table in the same way).
   These are not always the bands that the search keeps (band 3 at tt for 600 MHz), so the model
   interpolates the curves in D / T rather than by band.
 - dcastep.sp runs the 600 MHz lock point of duty.sp, so its step can be compared with the dca

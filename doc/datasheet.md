@@ -9,10 +9,9 @@ onto a 300 fF spine. A two-pole RC detector on the spine and a StrongARM compara
 logic whether the spine's duty is above 50 %, and the logic sets the 7-bit trim by a binary
 search, first at vpre on the kept band and then in lock.
 
-Figures with the corrector in come from the CI run on commit 09ffd45, named in the README.
-Any other figure that names no run comes from the CI run named in Figures of the CI run, which
-lists every row of the specification and of the project's own configuration at each corner,
-with the power by block. That document is generated from the run's logs (scripts/figures.cpp,
+A figure that names no run comes from the CI run on commit 0c8f7be, named in the README and in
+Figures of the CI run, which lists every row of the specification and of the project's own
+configuration at each corner, with the power by block. That document is generated from the run's logs (scripts/figures.cpp,
 `make figures`). Runs outside CI, the crossings among them, are in Runs outside CI and Crossings.
 
 Range comes from a 3-bit band of switched cap_cmim on every starved node, and the control
@@ -27,7 +26,7 @@ extracted netlists. The other blocks are schematics with estimated wire loads.
 
 | port | dir | meaning |
 |---|---|---|
-| ckp, ckn | in | differential clock, vdd/2 +- 0.1 V common mode, 150 mV peak to peak a side or more |
+| ckp, ckn | in | differential clock, vdd/2 +- 0.1 V common mode, 150 mV peak to peak a side |
 | en | in | IP enable; low turns the bias off |
 | gate | in | line gate from the logic, retimed inside on the falling clock edge |
 | mode | in | phsamp mode: 0 race (band search), 1 window (lock) |
@@ -43,6 +42,14 @@ extracted netlists. The other blocks are schematics with estimated wire loads.
 | duty_high | out | the spine's duty is above 50 %, decided on the falling edge of clk_ctl and held until the next |
 | harm_high | out | the tap lies near T/2 (harmonic lock), decided on the falling edge of clk_ctl and held until the next |
 | vdd, vss | supply | 1.14 to 1.26 V |
+
+Every bench drives the clock with 150 mV peak to peak a side, and the 40 and 60 % duty cases of
+the corrector are run at that swing. Larger swings with 40 or 60 % duty were seen to stop the
+receiver at ss_hot and 600 MHz: in design runs of the rx bench, 300 and 400 mV a side at 40 %
+duty left rx's output at vdd, and 600 mV at 40 % or 400 and 600 mV at 60 % left it at vss, so
+it passed no edge and clk_ctl and the logic stopped (schematic, Runs outside CI, Input swing).
+At 150 mV a side the same runs show a 40 % clock at the top of the common mode, vdd/2 + 0.1 V,
+stopping the receiver at ss_hot as well (signoff/pending rx_duty40_cm_high).
 
 ## Cells
 
@@ -70,16 +77,21 @@ extracted netlists. The other blocks are schematics with estimated wire loads.
 ## Main figures
 
 The rows themselves, with their figures at each corner, are in the README's results table,
-from the CI run on 8c8bb6d (Figures of the CI run still gives an earlier run). These further
+from the CI run on 0c8f7be, as is Figures of the CI run. These further
 figures come from the same run (loop deck, schematic with the pump and detector extracted,
-unless marked model).
+unless marked model). The loop deck runs the band search's races on transistors first, and
+each loop figure is on the band they kept: band 2 at tt, band 1 at ss_hot and band 4 at
+ff_cold at 600 MHz, bands 7, 5 and 7 at 300 MHz.
 
-- Loop power at 600 MHz with the corrector in is 2.431, 2.221 and 2.741 mW at tt, ss_hot and
-  ff_cold. The dca draws 0.118, 0.104 and 0.133 mW of it, the duty detector 0.008 to 0.012 mW
-  and the two comparators 0.015 to 0.019 mW. The power row is judged at tt.
-- The loop takes 139, 149 and 109 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
-  from vctrl preset to vpre with the trim at mid code. The static phase error at 300 MHz, which
-  no row holds, is 53.2, 38.3 and 50.9 ps.
+- Loop power at 600 MHz with the corrector in is 2.715, 2.221 and 3.390 mW at tt (band 2),
+  ss_hot (band 1) and ff_cold (band 4), the loop locked at vctrl 0.666, 0.603 and 0.785 V. The
+  power row is judged at tt and is missed (signoff/pending dewtap:spec:power). The dca draws
+  0.119, 0.104 and 0.134 mW of it, the duty detector 0.008 to 0.012 mW and the two comparators
+  0.015 to 0.018 mW.
+- The loop takes 119, 149 and 49 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
+  from vctrl held at vpre on the kept band with the trim at mid code. The static phase error at
+  300 MHz, which no row holds, is 28.2, 38.3 and 33.8 ps (bands 7, 5 and 7), in 89, 109 and 79
+  cycles.
 - Every one of the five mismatch samples at ss_hot locks, at 22.6 to 59.8 ps; sample 2 is
   0.2 ps inside 60 ps, and a sample of another draw read 71.3 ps outside CI (signoff/pending
   l5_pump_mismatch).
@@ -97,40 +109,56 @@ unless marked model).
 
 | figure | value | source |
 |---|---|---|
-| model unit tests | 35 passed, 0 failed | `make unit`, CI run |
-| meas unit tests | 30 passed, 0 failed | `make unit`, CI run |
-| logic bench | 6 of 117 cases fail, cold starts 0 of 27 fail (listed in signoff/pending) | model and RTL, CI run |
-| logic reset test | 0 unknown outputs | RTL in Icarus, CI run |
+| model unit tests | 43 passed, 0 failed | `make unit`, CI run on 0c8f7be |
+| meas unit tests | 30 passed, 0 failed | `make unit`, CI run on 0c8f7be |
+| model bench deck-store tests | 18 passed | `make unit`, CI run on d162355 |
+| logic bench | 6 of 117 cases fail, cold starts 0 of 27 fail (listed in signoff/pending) | model and RTL, CI run on 0c8f7be |
+| logic reset test | 0 unknown outputs | RTL in Icarus, CI run on 0c8f7be |
 | dewtap_ctrl size | 849 generic cells, 125 flops | Yosys generic synthesis, design run on the present RTL |
-| planted faults | band bits reversed, pump ratio slip, early and late swapped, and in signoff/cp.toml the missing contact in the drawn pump: each caught | CI run |
+| planted faults | the missing contact in the drawn pump is caught (signoff/cp.toml). Band bits reversed, pump ratio slip and early and late swapped are each simulated, but signoff cannot judge them, because its spec check stops at the logic_bench row with or without the fault (tool rows in signoff/pending); in its own run the pump ratio slip reads kt_max 0.236 at tt against 0.2 | CI run on 0c8f7be |
 
 ## Run time
 
 The README gives the time of each configuration in the CI run. The loop deck is the longest
-bench, about 7 to 12 CPU minutes a run, and the agree bench about 10 CPU minutes a corner
-(signoff/pending agree_cpu and loop_cpu_300).
+bench: its three races cost about 4.5 CPU minutes a run, and a run took 20 to 21 minutes at
+600 MHz and 34 to 38 minutes at 300 MHz in design runs of one process each (Runs outside CI,
+Loop on the band the search keeps; CI time with the searching loop deck). The agree bench
+takes the model bench's characterisation decks from the deck store and runs its own transistor
+loop, 1048 to 1595 CPU s a corner in the CI runs on 8c8bb6d and 0c8f7be (signoff/pending
+agree_cpu and loop_cpu_300).
 
 ## Known limits of this cut
 
 - A continuous 600 MHz clock of 40 % duty leaves fb at 7 to 29 % at the lock point (row
   line_short_pulse_40, schematic, CI run), so the plan trims the duty on the kept band at vpre before the loop
   runs, where the line keeps switching (rows line_pretrim_switching_600 and _300). The corrector
-  that does the trim is not built yet.
+  does that trim; its duty figures are read before its chain has settled (signoff/pending
+  dcc_unsettled).
 - At the lock point the rising edge through stages 1 to 4 moves by 17 to 31 ps for input duty
   44 to 56 % against 10, and 44 % in leaves fb at 31.6 % at ff_cold against 35 (schematic, CI
   run, signoff/pending).
-- The static phase error is 39.5 to 47.5 ps at the corners (extracted pump and detector, CI
-  run), mostly the pump's net charge at
-  zero error, and the detector's own balance is 1 to 2 ps. Every mismatch sample at ss_hot
-  locks, in CI's draw and in two more seeds, but one sample of the second seed reads 71.3 ps
-  (Runs outside CI, Loop under mismatch, seeds 1 and 2, on the present cells). At ss, 105 C with
-  bcs passives and 300 MHz the error is 66.6 ps (Crossings).
+- The static phase error is 15.3 to 40.9 ps at the corners on the bands the search keeps, and
+  22.6 to 59.8 ps over CI's five mismatch samples at ss_hot (extracted pump and detector, CI run
+  on 0c8f7be), mostly the pump's net charge at zero error; the detector's own balance is 1 to
+  2 ps. Every one of CI's five mismatch samples locks. Two more seeds, run on the cells before
+  the corrector with a preset band, locked in every sample too, one sample at 71.3 ps (Runs
+  outside CI, Loop under mismatch, seeds 1 and 2). At ss, 105 C with bcs passives and 300 MHz
+  the error was 66.6 ps on a preset band (Crossings).
+- The band is chosen once, at the supply and temperature of the search, and the loop locks
+  just below vpre. A later fall of the supply or the temperature can leave the kept band unable
+  to reach T inside the control window. Band 4, which the search keeps at ff_cold and 600 MHz,
+  delays 1.725 ns at 0.80 V at ff, -40 C, 1.14 V with bcs passives, and band 3, which it keeps at tt when its
+  tied race reads early, delays 1.724 ns at tt, -40 C, 1.14 V, against T = 1.667 ns (line
+  bench, schematic, Runs outside CI, Supply and temperature after the search). vctrl then
+  passes the window's top, vhigh ends the lock and the logic searches again with the line
+  gated, so the spine stops until the loop has locked again.
 - 200 and 700 MHz inputs lock, because the line reaches them at every corner and nothing on the
   die separates them from 300 and 600 MHz over the corners and crossings (design review N2).
-- The detector draws 0.474 mW at tt against about 0.2 planned, and the receiver 0.365 mW (loop
-  deck, extracted pump and detector, CI run). The
-  loop's power at tt with the corrector in is 2.432 mW, under the 2.5 mW row but over the
-  plan's 2.30 mW.
+- The loop's power at tt on the band the search keeps is 2.715 mW, over the 2.5 mW row
+  (signoff/pending dewtap:spec:power): the loop locks just below vpre, where the currents
+  scaled from Iref are about 1.5 times those at band 1's lock point. The detector draws
+  0.471 mW of it against about 0.2 planned, and the receiver 0.357 mW (loop deck on band 2,
+  extracted pump and detector, CI run on 0c8f7be).
 - One receiver sample of another draw reads 55.9 % duty against the 53.5 % mismatch row
   (schematic, Runs outside CI, Receiver set by two rising edges; signoff/pending rx_duty_seed1).
 - At the crossings, bias_ifloor, cp_charge_per_cycle and vcbias_step_settle miss their rows,

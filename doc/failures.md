@@ -473,6 +473,30 @@ Figures under dca are from design runs of the dca bench or its development copie
   cycles (52.1 ps at 600 MHz), and the model bench's balance run there puts the extracted pump's
   charge balance at -86.5 ps, against -20.2 to -33.9 ps at the other crossings (Crossings).
   The cause inside the pump was not isolated. Not fixed (signoff/pending crossing_loop_spe).
+- **Loop power over its row on the band the search keeps.** The loop deck preset band 1 at
+  600 MHz and met the power row at tt with 2.431 mW, but the search keeps the slowest band still
+  early at vpre, 0.75 V, which at tt is band 3 or band 2 (band 3's race is a tie). The loop then
+  locks just below vpre, where every current scaled from Iref and the band's capacitance are
+  about 1.5 times their values at band 1's lock point near 0.46 V. With the deck running the
+  search itself the loop reads 2.715 mW on band 2 and 2.812 mW on band 3. Not fixed, after
+  three attempts (Runs outside CI, Loop on the band the search keeps):
+  - vpre at half the supply. The search keeps band 1 at tt (2.430 mW), but band 1's race at
+    ss_hot is then a tie, band 0 is kept there and the loop settles at 59.86 ps, because the
+    pump's net charge at zero error is spread over a smaller pump current. The 300 MHz pre-trim
+    row on band 5 fell to 71.99 % at ss_hot.
+  - vpre at 0.527 of the supply, with the ipp path of vcbias at a quarter of Iref. The search
+    keeps band 1 at tt (2.377 mW, in a run whose vcbias also had its floor copy at a quarter)
+    and at ss_hot, but two of CI's five mismatch samples at ss_hot read band 1 late, keep
+    band 0 and settle at 78.97 and 61.40 ps against 60. The 300 MHz pre-trim row read 85.29 %
+    at ss_hot. The floor copy at a quarter moved V0 by 6 mV and cost the dca's code-step run at
+    ff_cold one period, so it was taken out again.
+  - vpre as it is, with vcbias's ipn and ipp paths at a quarter, its vcn and vcp references at
+    half and the dummy stage 5 on band 0. The loop keeps band 3 at tt and reads 2.591 mW.
+
+  A vpre that keeps band 1 at tt keeps band 0 at ss_hot in some mismatch samples, because the
+  supply ratio moves vpre down with the supply while the slow corner's line needs it higher.
+  The next step is the pump's charge at zero error (pump_offset), which lets the lock point move
+  down without the phase error.
 
 ## Logic and model
 
@@ -677,6 +701,17 @@ Figures under dca are from design runs of the dca bench or its development copie
   decks and at T/100; the parts with long runs first in the configuration (Runs outside CI, CI
   time). KLU was tried and not taken: 5 to 12 % faster, but with it the loop deck found no
   operating point in two mismatch samples at tt, and those samples were not run without it.
+- **CI ran past its time again with the band search in the loop deck.** The stop's CI run on
+  b3e7e9f did not finish within 7200 s. Each of the loop bench's eleven runs now races three
+  bands first (about 90 s a race), the 300 MHz runs lock from further away on band 7 (1958 to
+  2293 s a run), and the agree bench still ran the model bench's characterisation again at each
+  corner. The earlier fix's order of parts never took effect: the locked rows' benches start
+  first whatever the include order (Runs outside CI, CI time with the searching loop deck).
+  Fix, partly: the agree bench takes the model bench's decks from a keyed store, and the key
+  covers only the cells a deck reaches, so the fault check's model runs reuse the decks that
+  hold no pump. Not enough: CI's own run of 62ae756 stopped at 7200 s, a `.save` in each deck
+  gained little, and the CI run on d162355 still took 125 min 25 s here (Runs outside CI, Saved
+  vectors and the deck store's reach; signoff/pending ci_time).
 
 ## Model
 

@@ -149,7 +149,10 @@ and a window flag 9 to 10 cycles after. vmon's flags have the shorter run becaus
 0.35 to 0.80 V is never a lock, vmon's hysteresis lies outside that window and vctrl on 1 pF
 does not jump with jitter. The window flags keep 8 cycles, because jitter can raise them for a
 single cycle. A frequency step that leaves the line between T and 1.5 T on the slowest band
-drives vctrl to the top of the window with no harm_high, and it is caught by vhigh. In the
+drives vctrl to the top of the window with no harm_high, and it is caught by vhigh. The same
+happens when the supply or the temperature falls after the search, because the band is chosen
+once and the loop locks just below vpre (datasheet, Known limits of this cut). The search then
+runs again with the line gated, and the spine stops until the loop has locked again. In the
 logic bench at ff_cold a step from 300 MHz to 600 or 520 MHz on band 7 drops locked after 6.6
 and 6.5 cycles.
 

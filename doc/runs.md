@@ -2261,3 +2261,377 @@ was not changed after this run.
 nothing else running, 07:02 UTC: exit 0 after 616 s; locked 1, spe_ps 51.86, power_mw 2.4306,
 lock_cycles 139 (loop deck at tt and 600 MHz, schematic with the extracted pump and detector),
 the same as the CI runs' loop at tt.
+
+## Loop on the band the search keeps
+
+The loop deck used to preset band 1 at 600 MHz and band 5 at 300 MHz. The logic keeps the
+slowest band still early at vpre, which at tt and 600 MHz is band 3 or band 2, not band 1. The
+deck now runs the search itself before the loop: three races on the analog top, each from its
+own operating point with the preset on, the gate held low for three periods and then opened
+through gatesync, and phsamp's race read six periods after the opening, as the logic reads it.
+The loop then starts from vpre on the kept band. Runs of 25 December 2026, schematic with the
+pump and the detector extracted.
+
+### Before the change to the circuit
+
+    signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 --at band=3 -j 1 --out build/i27/loop_tt_b3
+    signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out build/i27/s1_loop_tt
+
+The first is the deck before the search, with band 3 set by hand. The second is the deck with
+the search (its only difference from the committed deck is the name of the figure that counts
+the races' verdicts).
+
+| run | band | races (4, then 2 or 6, then odd) | locked | spe_ps | lock cycles | vctrl at the end (V) | power_mw | vcbias, stages, cp (mW) |
+|---|---|---|---|---|---|---|---|---|
+| band 3 by hand | 3 | | 1 | 15.87 | 59 | 0.751 | 2.812 | 0.379, 0.507, 0.112 |
+| with the search | 2 | late, early, late | 1 | 25.51 | 119 | 0.666 | 2.715 | 0.330, 0.473, 0.101 |
+
+The same loop on band 1, the preset band, read 2.431 mW at a lock point near 0.46 V (CI run on
+8c8bb6d). Band 3's race is a tie at tt. A hand deck of the race alone on band 3 (the search
+deck cut to one race, `ngspice -b build/i27/hand/race3.sp`) read early, with fb 1.6545 ns after
+the first ref edge and the second ref edge 1.6614 ns after it; the same race inside the deck,
+after the races on bands 4 and 2, read late. With the gate opened 1 ns after the clock starts,
+the race compared fb with a first ref period of 1.5996 ns, because the dca's first periods
+after the operating point are short, so the deck holds the gate low for three periods first.
+
+### The deck on the present cells at every corner
+
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=F -j 1 --out build/i27/s1/loop_C_F
+
+| corner | MHz | races | band | locked | spe_ps | lock cycles | power_mw |
+|---|---|---|---|---|---|---|---|
+| tt | 600 | 4 late, 2 early, 3 late | 2 | 1 | 25.51 | 119 | 2.715 |
+| ff_cold | 600 | 4 early, 6 late, 5 late | 4 | 1 | 15.33 | 49 | 3.390 |
+| tt | 300 | 4, 6 and 7 early | 7 | 1 | 28.17 | 89 | 1.910 |
+| ss_hot | 300 | 4 early, 6 late, 5 early | 5 | 1 | 38.32 | 109 | 1.581 |
+| ff_cold | 300 | 4, 6 and 7 early | 7 | 1 | 33.78 | 79 | 2.098 |
+
+The tt row at 600 MHz is the run named above (build/i27/s1_loop_tt). At ss_hot and 300 MHz the
+search keeps band 5, the band that the deck preset before, and the loop settles at the same
+38.32 ps as in the CI run on 8c8bb6d.
+
+### Attempts on the power row
+
+Three changes were run against the power row, each with the deck above. None was kept. The
+first two moved vpre down so that the search keeps a faster band, the third cut the currents
+that vcbias copies from Iref.
+
+**vpre at half the supply.** A copy of the tree at ad10568 with the bias cell's vpre tap moved to
+the middle of its divider and the searching loop deck, runs in build/v of that copy:
+
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=600 -j 1 --out build/v/loop_C
+    signoff sim signoff/dewtap.toml BENCH --corner C --samples 0 -j 1 --out build/v/BENCH_C
+
+| corner | vpre (V) | band | spe_ps | power_mw |
+|---|---|---|---|---|
+| tt | 0.598 | 1 | 51.99 | 2.430 |
+| ss_hot | | 0 | 59.86 | 2.120 |
+| ff_cold | | 3 | 26.90 | 3.096 |
+
+line_pretrim_switching_300 read 71.99 % at ss_hot against 90 (95.58 % with vpre at 0.71 V).
+The dca bench's rows at tt and ff_cold were met (range_lo -18.54 and -19.29 %).
+
+**vpre at 0.527 of the supply.** The bias divider's fourth unit shortened to 24 um (vpre
+0.631, 0.599 and 0.663 V at tt, ss_hot and ff_cold), and the path of vcbias that makes ipp
+(M4, MFt, MS, MNo and MP) at a quarter width. The first set of runs (build/i27/p) also had
+vcbias's floor copy (MFo and MFp) at a quarter width; the mismatch runs (build/i27/f) did not.
+The same change at 0.531 of the supply (build/v of a second copy) read line_pretrim_switching_300
+86.93 % at ss_hot.
+
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=F -j 1 --out build/i27/p/loop_C[_300]
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --at fref_mhz=600 -j 5 --out build/i27/f/loop_mm_ss_hot
+
+| run | band | spe_ps | lock cycles | power_mw |
+|---|---|---|---|---|
+| tt, 600 MHz | 1 | 51.39 | 129 | 2.377 |
+| ss_hot, 600 MHz | 1 | 31.01 | 59 | 2.156 |
+| ff_cold, 600 MHz | 3 | 26.87 | 79 | 3.019 |
+| tt, 300 MHz | 6 | 32.51 | 69 | 1.802 |
+| ss_hot, 300 MHz | 4 | 47.70 | 99 | 1.472 |
+| ff_cold, 300 MHz | 7 | 33.30 | 69 | 2.032 |
+| ss_hot, 600 MHz, nominal of the mismatch set | 1 | 33.87 | 49 | 2.172 |
+| samples 1 to 5 | 1, 0, 1, 0, 1 | 25.72, 78.97, 43.44, 61.40, 23.01 | 109 to 159 | 2.09 to 2.19 |
+
+Samples 2 and 4 read band 1 late at vpre and keep band 0, whose lock point at ss_hot is near
+0.46 V. In the same set, line_pretrim_switching_300 read 85.29 % at ss_hot (band 5 at 0.99 T at
+vpre), bias_power 48.55 uW at ff_cold, vcbias_step_settle 5.08, 5.78 and 4.28 ns, and the dca
+bench's code-step run lost one period at ff_cold (code_step_extra_edges 2), which a run with the
+floor copy at full width (build/i27/f/dca_ff_cold) did not. With this vpre the searching deck at
+ss, -40 C, 1.14 V (`signoff sim benches/crossings.toml loop --corner ss_cold ...`) read band 1
+late, kept band 0 and then stopped with its operating point failed on band 0.
+
+**vcbias's copies cut, vpre as it is.** A copy of the tree at 04ab1d8 with vcbias's ipn and ipp
+paths at a quarter width, its vcn leg and diodes and its vcp legs and diodes at half, the nv leg
+at half, and the dummy stage 5 on band 0:
+
+    signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out build/a3/loop_tt
+
+The races kept band 3, and the loop locked at 0.732 V with 18.48 ps, 69 cycles and 2.591 mW
+(vcbias 0.189 mW, stages 0.469 mW, pump 0.120 mW). Before it, hand decks of the analog top on
+band 3 at 0.746 V with the pump and detector idle (`ngspice -b build/i27/cuts/V/run.sp`, 40
+periods, power over the last 20) gave 2.435 mW as drawn, 2.346 with the ipp path and the floor
+copy at a quarter, 2.277 with the vcn and vcp references at half as well, and 2.396 with stage 5
+alone on band 0.
+
+## Supply and temperature after the search
+
+The line bench at two corners that are not in any configuration, a fall of the supply to
+1.14 V at -40 C from ff_cold and from tt, in a scratch configuration that includes
+signoff/dewtap.toml and adds the corners ff_cold_low (ff, 1.14 V, -40 C, bcs passives) and
+tt_cold_low (tt, 1.14 V, -40 C):
+
+    signoff sim build/i28/falls.toml line --corner C --samples 0 -j 1 --out build/i28/line_C
+
+| band | ff_cold_low, 0.75 / 0.80 V (ns) | tt_cold_low, 0.75 / 0.80 V (ns) |
+|---|---|---|
+| 2 | 1.320 / 1.262 | 1.651 / 1.574 |
+| 3 | 1.427 / 1.363 | 1.809 / 1.724 |
+| 4 | 1.806 / 1.725 | 2.299 / 2.191 |
+
+The loop deck keeps band 4 at ff_cold and 600 MHz, and band 2 or band 3 at tt (Loop on the band
+the search keeps), so after such a fall band 4 at ff_cold and band 3 at tt no longer reach
+T = 1.667 ns inside the window.
+
+## Input swing
+
+The rx bench with the duty of its source as a parameter (a scratch copy, build/i28/rxswing.sp,
+whose pulse width is duty times the period less the edge), at ss_hot and 600 MHz, 70 ps edges.
+The copy's own duty measures found no edges in its `signoff sim` run at 40 and 60 % duty, so
+each case was rerun by hand from that run's netlist as a 30 ns transient that reads the
+highest and lowest level of rx's output after 10 ns
+(`ngspice -b build/i28/rxswing_ss_hot/spec/rxswing/ss_hot_duty_0.4_swing_0.075/chk_D_S.sp`,
+D the duty, S half the peak-to-peak swing a side; chk.sp is the 40 % and 150 mV case). The
+common mode is vdd/2 unless a row says otherwise.
+
+| swing a side (mV peak to peak) | 40 % duty | 60 % duty |
+|---|---|---|
+| 150 | switches (-0.012 to 1.167 V) | not run |
+| 300 | stays at vdd | not run |
+| 400 | stays at vdd | stays at vss |
+| 600 | stays at vss | stays at vss |
+
+The bench copy sweeps the common mode from vdd/2 - 0.1 V to vdd/2 + 0.1 V, and the same hand
+deck at 150 mV and 40 % duty (chko_OFFSET.sp) switches at offsets of -0.1, -0.05 and +0.05 V
+but stays at vdd at +0.1 V, the top of the common mode that the port table allows. That is why
+the copy's measures found no edges. The rx bench itself runs 50 % duty only.
+
+## CI time with the searching loop deck
+
+The stop's CI run on b3e7e9f, the first with the band search in the loop deck, did not finish
+within its 7200 s. A CI run of the same commit here (`.ci/run` on a `mktemp -d` clone, empty
+HOME, started 25 December 2026 20:47 UTC, with design runs of the same session beside it part
+of the time) ended when that session's processes stopped, 87 minutes in, with the spec check
+still running. The start of each bench's runs, in minutes from the start of `.ci/run`, from
+the times of the files in its run folders:
+
+| bench | runs | started | last file written |
+|---|---|---|---|
+| line, quad | 3, 21 | 2 to 8 | 4 to 10 |
+| dcc | 13 | 8 to 20 | 19 to 31 |
+| loop | 11 | 20 to 42 | 33 to 79 |
+| model | 3 | 49 to 56 | 66 to 79 |
+| agree | 3 | 63 to 66 | still running at 87 |
+| logic, flow, reset | 3 | 66 to 67 | 67 |
+| dca | 3 | 71 to 79 | still running at 87 |
+| op | 2 of its runs | 79 and 86 | still running at 87 |
+
+The loop runs took 12 (ff_cold), 18 (tt) and 21 (ss_hot) minutes at 600 MHz, 33, 37 and 42
+minutes at 300 MHz (ff_cold, tt, ss_hot), and 18 to 37 minutes for the five mismatch samples,
+against 588 to 1110 s at 600 MHz and 819 to 1588 s at 300 MHz in the CI run on 8c8bb6d. Every
+loop figure matched the design runs of Loop on the band the search keeps. No bench of the
+parts (vmon, dutydet, pfd, phsamp, harmdet, the pump's, rx, div8, clkmon, tapbuf, sacmp) had
+started by then.
+
+Where the loop deck's time goes, schematic with the extracted pump and detector:
+
+| run | command | result |
+|---|---|---|
+| one race, tt, 600 MHz | the loop deck of a `signoff sim` run cut to the race on band 4 with `rusage time` before and after an `op` and the race's transient (`ngspice -b run.sp` in /work/runs/s3/race) | operating point 11.4 s, the race's 17 ns transient 86.8 s with its own operating point |
+| loop, tt, 300 MHz | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=300 -j 1 --out /work/runs/s3/tt300`, stopped after 90 cycles | the three races ended 116, 206 and 276 s after the start (netlist and extraction first); the loop's first 50 cycles took 982 s and each further 10 cycles 165 to 246 s |
+
+At 300 MHz the loop steps at 20 ps, 167 points a period, and on band 7, which the search keeps at
+tt and ff_cold, it starts 402 ps from lock at tt and locks in 89 cycles. The three races cost
+about as much as 30 periods of the loop at 600 MHz.
+
+A short run showed the order in which the spec check starts benches: a copy of
+signoff/dewtap.toml with the limits included last and the model part first (build/order, `timeout
+150 signoff run build/order/dewtap.toml --only spec`) started line and quad first, as the
+committed order does. The benches of the locked rows start first whatever the list's order.
+
+The agree bench ran the same characterisation decks as the model bench at each corner, about
+1050 CPU s of each corner's run (signoff/pending agree_cpu). The two now share them through a
+store of finished decks in build/model_decks: a deck's key covers its template and values, the
+corner's header, the cells as the decks see them and the project's spice sources; a deck whose
+key is there is copied, not run, and a lock file for each key makes the second bench wait for
+the first. At tt, the model bench and, 25 s later, the agree bench side by side (`signoff sim
+signoff/dewtap.toml model --corner tt --samples 0 -j 1 --out /work/runs/s3/store/model_tt` and
+the same for agree, on an empty store):
+
+| bench | decks run / taken from the store | characterisation CPU (s) | figures |
+|---|---|---|---|
+| model, tt | 9 / 7 | 810 | kt_min 0.034186, kt_max 0.116362, lock_time 2328, jitter 1.2737 ps, as in the CI run on 8c8bb6d |
+| agree, tt | 7 / 7 | 826 | step_error_pct 6.749 (6.75 in the CI run on 8c8bb6d), its transistor loop 1111 CPU s |
+
+Side by side each bench ran the decks whose lock it took first and copied the others, 1636 CPU s
+of characterisation between them. In the spec check the agree runs start after the model runs
+have ended, so the agree bench runs only its transistor loop there.
+
+### CI run on 0c8f7be
+
+`.ci/run` on a `mktemp -d` clone of 0c8f7be with an empty HOME and PDK=sky130A, as the
+machine sets it, started 26 December 2026 01:10 UTC with nothing else running: exit 0 after
+8374 s (139 min 34 s). cp passed (26 s) and pfd passed (108 s). The dewtap configuration ended
+SIGNOFF OPEN after 8071 s: the spec check took 6829 s with 19 of 21 items passed, the two
+misses the power row (2.715 mW at tt) and the logic_bench tool row, both on the list; the
+faults took 1242 s, 0 of 3, each on the list as a tool row. Every loop figure is the one of the
+design runs in Loop on the band the search keeps, and the duty, model and agree figures are
+those of the CI run on 8c8bb6d to the printed digit (agree 6.749, 8.743 and 4.377 %). The
+agree runs took 10 to 12 of their 14 decks from the store (the rest they ran first, beside the
+model runs at the same corner).
+
+Run time of each bench, the sum over its runs of the time from deck to log, from the run
+folders' files:
+
+| bench | runs | sum (s) | longest (s) |
+|---|---|---|---|
+| loop | 11 | 16548 | 2293 |
+| dcc | 13 | 9241 | 781 |
+| agree | 3 | 4691 | 1603 |
+| linecont | 8 | 4000 | 568 |
+| op | 12 | 3328 | 655 |
+| model | 3 | 2980 | 1016 |
+| quad | 23 | 2922 | 173 |
+| rx | 13 | 1984 | 170 |
+| dca | 3 | 1798 | 621 |
+| dutydet | 3 | 1264 | 465 |
+| flow | 1 | 1106 | 1106 |
+| the other fourteen benches | | 4477 | |
+
+Over eight slots that is 6790 s, the spec check's length, so the machine was full from start to
+end. The loop runs took 760 (ff_cold), 1100 (tt) and 1247 s (ss_hot) at 600 MHz, 1958 to
+2293 s at 300 MHz and 1166 to 1868 s for the five mismatch samples. The dcc bench's deck and
+cells are the same as in the CI run on 8c8bb6d, where its runs took 413 to 551 s, so the machine
+ran about 1.4 times slower that day.
+
+In the fault check the three faults started together when the spec check ended. The
+pump_ratio_slip fault's model bench ran at tt and ss_hot (611 and 636 s) and then at ff_cold
+(620 s), each with three decks at a time and none taken from the store, because the planted
+pump changes the cells (kt_max 0.236, 0.156 and 0.337; the fault is a tool row, as the spec
+check does not run to its end without it either).
+
+Four decks at a time instead of three, so that a lone run would come nearer its longest chain
+of decks (line, then balance), on the working tree with that change, an empty store and the main job beside
+it (`signoff sim signoff/dewtap.toml model --corner tt --samples 0 -j 1 --out
+/work/runs/s3/six/model_tt`): params.txt the same as the CI run's line for line, 9 min 41 s of
+wall time and 1977 CPU s, against 611 to 636 s a wave with three in the fault check. Not taken,
+as the gain is small and no full CI run would cover it.
+
+
+### Main job on the searched band
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 0c8f7be with an empty HOME and
+PDK=sky130A, 26 December 2026 03:34 UTC, beside the four-deck model run above for its first
+ten minutes: make stopped with exit status 2 after 1410 s, because the run misses the power
+row at tt. Band 2 kept (races on 4, 2 and 3: late, early, late), locked 1, spe_ps 25.51,
+power_mw 2.7149, 119 lock cycles, as in the CI run.
+
+## Saved vectors and the deck store's reach
+
+The stop's CI run on 62ae756 (0c8f7be with documents) also stopped at 7200 s, inside the
+dewtap spec check. These runs, made on 26 December 2026 with other design runs beside them
+(load 2 to 6 on the 8 cores), looked for work in the spec check and the fault check that
+changes no figure. Every loop, dcc, linecont, quad, rx, dca, dutydet and agree figure below is
+from schematics with the extracted pump and detector, and kt and lock_time are the model's on
+parameters from the model bench's decks.
+
+### Saved vectors
+
+ngspice keeps every node and branch of a deck unless a `.save` names the vectors to keep.
+
+| run | command | result |
+|---|---|---|
+| the loop deck's first race (tt, 600 MHz, band 4, 17 ns), eight copies at once: four as in the deck, four with a `.save` of the vectors the deck reads | `PDK=ihp-sg13g2 ngspice -b run.sp` and `run_save.sp` in /work/runs/s4/prof, 06:17 UTC | transient 60.2 to 62.6 s with every node kept, 53.1 to 57.9 s with the `.save`; one copy alone 144 MB and 128 MB |
+| loop, tt, 600 MHz, with the `.save` | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out /work/runs/s4/loop/tt_600` | band 2, locked, spe_ps 25.51, power_mw 2.7149124, 119 cycles, as in the CI run on 0c8f7be; 1202 s at load 4 to 6, against 1100 s there with eight runs side by side |
+| model bench, tt, `.save` in 13 of the 14 templates (noise.sp writes whole plots that the bench reads) | `signoff sim signoff/dewtap.toml model --corner tt --samples 0 -j 1 --out /work/runs/s4/msave/model_tt` | params.txt the same as the CI run's line for line, every raw file the same, kt_min 0.034186, kt_max 0.116362, lock_time 2328 |
+| the filled duty300, balance, kick, front, pulse and line decks of that run, each beside its copy without the `.save` | `bash pair.sh DECK` in /work/runs/s4/msave/ab (ngspice under `/usr/bin/time` on the old and new deck at once) | 1039 against 1084 CPU s in all (-4.1 %; duty300 -9.8 %, line -0.2 %), raw files the same, peak memory about a third |
+| agree, tt, its deck's `.save` moved and commented (not kept) | `signoff sim signoff/dewtap.toml agree --corner tt --samples 0 -j 1 --out /work/runs/s4/save/agree_tt` | every figure of command.log as in the CI run on 0c8f7be (step_error_pct 6.749); its transistor loop 1311 s, against 1589 s there |
+| dcc (tt), linecont (ss_hot), quad (tt), rx (ss_hot), dca (tt), dutydet (tt), each with a `.save` | `signoff sim signoff/dewtap.toml BENCH --corner C --samples 0 -j 1 --out /work/runs/s4/save/...` and `.../save2/...` | every run.log the same as the CI run's; 665, 486, 150, 164, 478 and 428 s against 661, 482, 141, 155, 622 and 413 s there |
+| quad's filled deck at tt with and without the `.save`, side by side, twice with the order swapped | `ngspice -b run.sp` on each copy in /work/runs/s4/save2/scratch (ab_ref, ab_new) | 137.8 and 150.8 s without, 145.1 and 141.9 s with; 120 and 40 MB |
+| cp configuration, as a gauge of the machine's speed that day | `signoff run signoff/cp.toml` in /work/main, 06:45 UTC, with design runs beside it | SIGNOFF PASS in 28 s (10 s in the CI run on 8c8bb6d, 26 s on 0c8f7be, 22 s on d162355) |
+
+The loop deck and the model templates keep their `.save`. The six smaller benches showed no
+gain and stay as they were.
+
+### The 300 MHz loop at a 33 ps step
+
+Tried again (design review C4) with the searching deck, the step at 300 MHz held at the 600
+MHz step of 33 ps instead of 20 ps:
+
+| corner | command | result (20 ps, CI run on 0c8f7be) |
+|---|---|---|
+| ff_cold | `signoff sim signoff/dewtap.toml loop --corner ff_cold --samples 0 --at fref_mhz=300 -j 1 --out /work/runs/s4/loop/ff_cold_300` | locked in 79 cycles (79), spe_ps 26.88 (33.78), wander 5.0 ps (1.3), 1465 s (1999) |
+| ss_hot | the same at ss_hot, `--out /work/runs/s4/loop/ss_hot_300` | locked in 119 cycles (109), spe_ps 35.76 (38.32), wander 4.0 ps (5.6), 1743 s (2293) |
+
+The static phase error moved by 6.9 ps at ff_cold and the tail wandered more, while the time
+a cycle fell by less than the step count suggests. Not taken.
+
+### Reach of the deck store
+
+The fault check runs the model bench at the three corners in a copy of the project with the
+pump changed (pump_ratio_slip), two corners and then the third. With the store keyed on every
+cell, each of its decks ran again. The key now covers only the subcircuits that a deck reaches
+(doc/characterisation.md). In clones of the working tree (/work/runs/s4/store):
+
+| run | command | result |
+|---|---|---|
+| clean, empty store | `signoff sim signoff/dewtap.toml model --corner tt --samples 0 -j 1 --out /work/runs/s4/store/model_clean` | 16 decks run, 651 s, 1898 CPU s; params.txt as in the CI run; kt_max 0.116362 |
+| pump_ratio_slip applied, the clean run's store copied in | the same with `--out /work/runs/s4/store/model_fault` | balance, blocks and noise run, the other 13 from the store; 471 s, 473 CPU s; kt_max 0.235957, missed as the fault check expects |
+
+blocks (102 s) then balance (362 s) now set a fault run's length.
+
+### Where the time goes
+
+A profile of the race deck with its transient cut to 5 ns (`perf record -g -- ngspice -b
+run_save.sp` in /work/runs/s4/prof) spends 38 % in the PSP model's evaluation and about 10 %
+more in its pow, log and exp, so a run's cost follows its transistor count and time points.
+The same deck with `rusage all` around its operating point and transient (run.sp there) reads
+5.6 s of subcircuit and parameter expansion and 2.9 s of parsing each time the deck is read,
+and a 541-iteration operating point of 10.9 s. The dcc deck of the CI run at tt, cut to its
+netlist and an operating point (t0.sp, t.sp and t5.sp in /work/runs/s4/parse, with 0, 2 and
+10 `reset` lines, under `/usr/bin/time`), took 3.15, 6.11 and 18.69 s, about 1.5 s a re-read.
+In the CI run on 0c8f7be the dcc runs re-read their deck 620 times, sacmp 390, op 108, rx 65
+and loop 44 (counts of "Reset re-loads" in the run logs).
+
+### CI run on d162355
+
+`.ci/run` on a `mktemp -d` clone of d162355 with an empty HOME and PDK=sky130A, started 26
+December 2026 07:32 UTC with nothing else running: exit 0 after 7525 s (125 min 25 s). cp
+passed (22 s) and pfd passed (94 s). The dewtap configuration ended SIGNOFF OPEN after 7234 s:
+the spec check took 6526 s with 19 of 21 items passed (the misses the power row and the
+logic_bench tool row, both listed) and the faults 706 s, 0 of 3, each a tool row on the list.
+values.csv is the same as in the CI run on 0c8f7be line for line, so every figure of the spec
+check is unchanged.
+
+| bench | runs | sum of run times (s) | on 0c8f7be (s) |
+|---|---|---|---|
+| loop | 11 | 17233 | 16548 |
+| dcc | 13 | 9190 | 9241 |
+| linecont | 8 | 4031 | 4000 |
+| agree | 3 | 3764 | 4691 |
+| quad | 23 | 3077 | 2922 |
+| model | 3 | 3075 | 2980 |
+| op | 12 | 2775 | 3328 |
+
+The spec check was 303 s shorter, within what two runs of the same work differ by here (the
+agree bench's transistor loops and the op runs, whose decks did not change, account for most of
+it). The fault check was 536 s shorter: the pump fault's model runs took 365, 366 and 330 s at
+tt, ss_hot and ff_cold, each with 13 of its 16 decks from the store, against 611 to 636 s
+before.
+
+### Main job on a3edf33
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of a3edf33 with an empty HOME and
+PDK=sky130A, 26 December 2026 09:47 UTC, with nothing else running: make stopped with exit
+status 2 after 1331 s, because the run misses the power row at tt. Band 2 kept, locked 1,
+spe_ps 25.51, power_mw 2.714912 against 2.5, 119 lock cycles (loop deck, schematic with the
+pump and detector extracted), as in the CI runs on 0c8f7be and d162355.
