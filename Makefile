@@ -68,13 +68,36 @@ unit: all build/scripts/meter_tests
 layout:
 	$(MAKE) -C layout
 
-# tests: the unit tests, sign-off on every configuration in signoff/, then the list of what is still open
-test: unit layout
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "== $$config"; start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+# tests: the unit tests, sign-off on every configuration in signoff/, then the list of what is
+# still open. The unit tests and the layout build on every core. dewtap, the longest, prints as
+# it runs; the drawn blocks' configurations (cp, pfd) run beside it and print after it.
+# signoff gives each planted fault of a configuration an equal share of its jobs, and dewtap
+# plants three, so the job count is the core count rounded up to a multiple of three: on eight
+# cores nine jobs let the pump fault's model bench run its three corners at once, not two and
+# then one.
+JOBS := $(shell n=$$(nproc); echo $$(( (n + 2) / 3 * 3 )))
+TOPCONFIG := signoff/dewtap.toml
+test:
+	$(MAKE) -j$$(nproc) unit layout
+	@mkdir -p build/test; rm -f build/test/*; status=0; \
+	others=""; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(TOPCONFIG)) continue ;; esac; \
+	  others="$$others $$config"; name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run -j $(JOBS) $$config > build/test/$$name.log 2>&1; \
+	    echo $$? > build/test/$$name.rc; echo $$(( $$(date +%s) - start )) > build/test/$$name.took ) & \
+	done; \
+	echo "== $(TOPCONFIG)"; start=$$(date +%s); \
+	signoff run -j $(JOBS) $(TOPCONFIG) || status=1; \
+	echo "== $(TOPCONFIG) took $$(( $$(date +%s) - start )) s"; \
+	wait; \
+	for config in $$others; do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$config (run beside $(TOPCONFIG))"; \
+	  cat build/test/$$name.log 2>/dev/null || echo "$$config: no log"; \
+	  rc=$$(cat build/test/$$name.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "$$config: signoff exited with $$rc"; status=1; }; \
+	  echo "== $$config took $$(cat build/test/$$name.took 2>/dev/null || echo an unknown number of) s"; \
 	done; \
 	echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 

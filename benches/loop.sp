@@ -97,7 +97,7 @@ set num_threads=1
 * operating point with the line flushed and vctrl at vpre. Only early sets a bit, and late or no
 * verdict leaves it clear. gatesync passes the opening within two periods, and the race shows at
 * the third ref edge after that, so each race stops six periods after topen. The races step at
-* T/50 without the 20 ps cap of the loop run, because only their sign is read.
+* T/50 without the 25 ps cap of the loop run at 300 MHz, because only their sign is read.
 let kept = 0
 let probe_bit = 4
 let races = 0
@@ -159,10 +159,12 @@ let tstop = trel + nmax*tref
 let tstep = tref/50
 
 * A T/50 step at 300 MHz (67 ps) left about 20 ps of integration noise on the locked phase
-* error at ff_cold, and the step is capped at 20 ps there. At 600 MHz a 20 ps step moved no
-* tail figure by more than 1.3 ps, and T/50 is kept.
+* error at ff_cold, and 33 ps moved it by 6.9 ps, so the step is capped at 25 ps there: against
+* 20 ps that moved the static phase error by 1.2 ps or less at the three corners and no lock
+* count (Runs outside CI, CI time: the fault check's shares and the 300 MHz step). At 600 MHz a
+* 20 ps step moved no tail figure by more than 1.3 ps, and T/50 is kept.
 if tstep > 35p
-  let tstep = 20p
+  let tstep = 25p
 end
 
 let tcheck = trel + 50*tref

@@ -178,7 +178,8 @@ tests/cases/params/, which the model bench wrote at tt, ss_hot and ff_cold.
      - medium
      - The tail was rerun at a 20 ps step and without stops (Runs outside CI). The stops moved no
        figure by more than 1.8 ps, and the step moved them by up to 20 ps at ff_cold 300 MHz, so
-       the deck steps at 20 ps at 300 MHz and keeps T/50 at 600 MHz.
+       the deck steps at 25 ps at 300 MHz (within 1.2 ps of 20 ps at every corner) and keeps T/50
+       at 600 MHz.
      - The loop bench prints wander_tail_ps and even_odd_ps: 6.8 to 9.7 ps of wander over the
        three corners at 600 and 300 MHz in the CI run. The agree bench runs one transient with
        no stops.

@@ -1,4 +1,4 @@
-Dewtap model bench: pump current, control capacitance, vcbias pole, preset and detector overlap
+Dewtap model bench: pump current, control capacitance and vpre (part 1); vcbias pole, preset and detector overlap (part 2)
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
@@ -80,30 +80,40 @@ set num_threads=1
 option method=trap
 set appendwrite
 let vtop = @VDD@
+let part = @PART@
+
+* PART 1, DC AND AC: the control capacitor and the pump currents, with vpre at the first point
+* of the up sweep. Every later deck of the bench takes vpre from here, so this part runs first.
+if part = 1
 
 * CONTROL CAPACITOR
 ac lin 1 100meg 100meg
-write blocks.raw i(vcw)
+write @NAME@.raw i(vcw)
 
 * PUMP CURRENT
 * Up alone, then down alone, over the whole supply, so the saturation levels show.
 alter vup dc=$&vtop
 dc vc 0.05 @VSWEEP@ 0.025
-write blocks.raw i(vam) i(vn) v(vpump) v(vpre)
+write @NAME@.raw i(vam) i(vn) v(vpump) v(vpre)
 alter vup dc=0
 alter vdn dc=$&vtop
 dc vc 0.05 @VSWEEP@ 0.025
-write blocks.raw i(vam) i(vn) v(vpump)
+write @NAME@.raw i(vam) i(vn) v(vpump)
 alter vdn dc=0
+end
+
+* PART 2, TRANSIENT: the detector's overlap, the preset and the starving current's step.
+if part = 2
 
 * OVERLAP
 tran 20p 16n 0 20p
-write blocks.raw v(pup) v(pdn)
+write @NAME@.raw v(pup) v(pdn)
 
 * PRESET AND STEP
 * The detector's clock is stopped, so the long run takes long steps.
 alter @vref[pulse] = [ 0 0 1n 60p 60p 773p 1.6667n ]
 tran 100p 200n 0 250p
-write blocks.raw v(vpr) v(vpre) i(vfb)
+write @NAME@.raw v(vpr) v(vpre) i(vfb)
+end
 .endc
 .end

@@ -202,10 +202,10 @@ double lock_level(const Characterisation& c, int band, double period)
 }
 
 // PUMP, BIAS AND DETECTOR
-void read_blocks(const std::string& raw, Characterisation& c)
+// Part 1 of the blocks deck: the control capacitor, the pump currents and vpre.
+void read_blocks_dc(const std::string& raw, Characterisation& c)
 {
-    std::vector<meas::Plot> all = plots(raw, 5);
-    double half = 0.5 * c.vdd;
+    std::vector<meas::Plot> all = plots(raw, 3);
 
     const meas::Plot& ac = all[0];
     if (!ac.complex || ac.imag.size() < 2 || ac.imag[1].empty())
@@ -262,8 +262,16 @@ void read_blocks(const std::string& raw, Characterisation& c)
             break;
         }
 
+}
+
+// Part 2 of the blocks deck: the vcbias pole, the detector's overlap and the preset.
+void read_blocks_tran(const std::string& raw, Characterisation& c)
+{
+    std::vector<meas::Plot> all = plots(raw, 2);
+    double half = 0.5 * c.vdd;
+
     // vcbias pole, from the starving current's 10 to 90 % time after the step at 120 ns
-    const meas::Plot& slow = all[4];
+    const meas::Plot& slow = all[1];
     const std::vector<double>& ts = slow.scale();
     const std::vector<double>& is = slow["i(vfb)"];
     std::vector<double> before, after;
@@ -286,7 +294,7 @@ void read_blocks(const std::string& raw, Characterisation& c)
     c.vcbias_tau = c.vcbias_t10_90 / std::log(9.0);
 
     // detector overlap, the last four cycles of each output
-    const meas::Plot& fast = all[3];
+    const meas::Plot& fast = all[0];
     const std::vector<double>& t = fast.scale();
     std::vector<double> widths[2];
     const char* names[2] = {"v(pup)", "v(pdn)"};
@@ -994,28 +1002,28 @@ Characterisation characterise(const Setup& setup, bool with_dca_step,
     prepare_folder(setup);
     double cpu0 = child_cpu_seconds();
 
-    // LEVELS
+    // OPENING DECKS
+    // The line's tables and part 1 of the blocks deck (vpre) give every value that the closing
+    // decks take, so those start as soon as the two have ended, beside the rest of the opening.
+    DeckPool pool(setup, &c.decks_reused);
     std::ostringstream levels;
     for (size_t k = 0; k < line_levels.size(); ++k)
         levels << "let volts[" << k << "] = " << format(line_levels[k]) << "\n";
-    std::vector<Job> opening = {
-        {"line", {{"NLEVELS", std::to_string(line_levels.size())}, {"LEVELS", levels.str()}}, "", 5.5},
-        {"blocks", {{"CW", c.cctrl_w}, {"CL", c.cctrl_l}, {"VSWEEP", format(setup.vdd - 0.05)}}, "", 3.5},
-        {"vmon", {}, "", 0.1},
-        {"window", {}, "", 2.7},
-        {"clkmon", {}, "", 0.1},
-        {"dutydet", {}, "", 4},
-        {"sacmp", {}, "", 0.3},
-    };
-    std::vector<std::string> raws = run_decks(setup, opening, &c.decks_reused);
-    read_line(raws[0], c);
-    read_blocks(raws[1], c);
-    read_vmon(raws[2], c);
-    read_window(raws[3], c);
-    read_clkmon(raws[4], c);
-    read_dutydet(raws[5], c);
-    read_sacmp(raws[6], c);
-    c.duty_offset = c.sacmp_offset / (2 * c.vdd) - c.dutydet_error;
+    std::map<std::string, std::string> blocks = {
+        {"CW", c.cctrl_w}, {"CL", c.cctrl_l}, {"VSWEEP", format(setup.vdd - 0.05)}};
+    std::map<std::string, std::string> blocks_dc = blocks, blocks_tran = blocks;
+    blocks_dc["PART"] = "1";
+    blocks_tran["PART"] = "2";
+    size_t line_id = pool.submit({"line", {{"NLEVELS", std::to_string(line_levels.size())}, {"LEVELS", levels.str()}}, "", 5.5});
+    size_t dc_id = pool.submit({"blocks_dc", blocks_dc, "blocks", 0.3, true});
+    size_t tran_id = pool.submit({"blocks_tran", blocks_tran, "blocks", 3.2});
+    size_t vmon_id = pool.submit({"vmon", {}, "", 0.1});
+    size_t window_id = pool.submit({"window", {}, "", 2.7});
+    size_t clkmon_id = pool.submit({"clkmon", {}, "", 0.1});
+    size_t dutydet_id = pool.submit({"dutydet", {}, "", 4});
+    size_t sacmp_id = pool.submit({"sacmp", {}, "", 0.3});
+    read_line(pool.wait(line_id), c);
+    read_blocks_dc(pool.wait(dc_id), c);
 
     // POINTS
     c.band_600 = kept_band(c, 1 / f_lock);
@@ -1105,7 +1113,19 @@ Characterisation characterise(const Setup& setup, bool with_dca_step,
         }
     }
 
-    raws = run_decks(setup, closing, &c.decks_reused);
+    std::vector<size_t> closing_ids;
+    for (const Job& job : closing)
+        closing_ids.push_back(pool.submit(job));
+    read_blocks_tran(pool.wait(tran_id), c);
+    read_vmon(pool.wait(vmon_id), c);
+    read_window(pool.wait(window_id), c);
+    read_clkmon(pool.wait(clkmon_id), c);
+    read_dutydet(pool.wait(dutydet_id), c);
+    read_sacmp(pool.wait(sacmp_id), c);
+    c.duty_offset = c.sacmp_offset / (2 * c.vdd) - c.dutydet_error;
+    std::vector<std::string> raws;
+    for (size_t id : closing_ids)
+        raws.push_back(pool.wait(id));
     read_pulses(raws[0], c, stage);
     read_kicks(raws[1], c);
     read_noise(raws[2], c);

@@ -18,6 +18,8 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <condition_variable>
+#include <mutex>
 #include <thread>
 
 namespace bench {
@@ -351,151 +353,203 @@ void prepare_folder(const Setup& setup)
     write_text(setup.dir + "/kit.spice", out);
 }
 
-std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs, int* reused)
+// The deck store's key covers all that a deck's result follows from: its template and values,
+// the corner's header, the .spiceinit, and the cells that the deck reaches through the files it
+// includes. A change to a cell that a deck does not reach leaves that deck's key as it was.
+DeckPool::DeckPool(const Setup& setup, int* reused)
+    : setup_(setup), reused_(reused), store_(setup.root + "/build/model_decks")
 {
-    // The deck store's key covers all that a deck's result follows from: its template and values,
-    // the corner's header, the .spiceinit, and the cells that the deck reaches through the files it
-    // includes. A change to a cell that a deck does not reach leaves that deck's key as it was.
-    std::string header = read_text(setup.header);
-    std::string init = read_text(setup.dir + "/.spiceinit");
-    std::set<std::string> devices = header_devices(setup.header);
-    std::map<std::string, std::string> included;
-    const std::string store = setup.root + "/build/model_decks";
-    fs::create_directories(store);
+    header_ = read_text(setup.header);
+    init_ = read_text(setup.dir + "/.spiceinit");
+    devices_ = header_devices(setup.header);
+    fs::create_directories(store_);
+    for (int k = 0; k < 3; ++k)
+        workers_.emplace_back([this] { work(); });
+}
 
-    std::vector<std::string> raws, keys, errors(jobs.size());
-    std::vector<int> from_store(jobs.size(), 0);
-    for (const Job& job : jobs) {
-        std::string deck = job.deck.empty() ? job.name : job.deck;
-        std::string deck_template = read_text(setup.root + "/benches/model/" + deck + ".sp");
-        std::string text = deck_template;
-        std::map<std::string, std::string> values = job.values;
-        values["NAME"] = job.name;
-        values["VDD"] = format(setup.vdd);
-        values["VSTOP"] = format(0.75 * setup.vdd);
-        std::map<std::string, std::string> key_values = values;
-        values["HEADER"] = setup.header;
-        values["NETLIST"] = setup.netlist;
-        values["KIT"] = setup.dir + "/kit.spice";
-        values["ROOT"] = setup.root;
-        for (const auto& [key, value] : values) {
-            std::string mark = "@" + key + "@";
-            for (size_t at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size()))
-                text.replace(at, mark.size(), value);
-        }
-        static const std::regex left(R"(@[A-Z0-9]+@)");
-        std::smatch missing;
-        if (std::regex_search(text, missing, left))
-            throw std::runtime_error("benches/model/" + deck + ".sp: no value for " + missing.str());
+DeckPool::~DeckPool()
+{
+    {
+        // Decks not started yet are dropped: the bench leaves early only on an error.
+        std::lock_guard<std::mutex> hold(mutex_);
+        queued_.clear();
+        closing_ = true;
+    }
+    wake_.notify_all();
+    for (std::thread& worker : workers_)
+        worker.join();
+}
 
-        // Files the deck includes, the header aside
-        std::vector<std::string> sources;
-        std::istringstream lines(text);
-        std::string line;
-        while (std::getline(lines, line)) {
-            std::istringstream words(line);
-            std::string keyword, path;
-            words >> keyword >> path;
-            keyword = lower(keyword);
-            if ((keyword != ".include" && keyword != ".inc") || path.empty())
-                continue;
-            if (path.size() > 1 && (path.front() == '"' || path.front() == '\''))
-                path = path.substr(1, path.size() - 2);
-            if (path == setup.header)
-                continue;
-            if (!included.count(path))
-                included[path] = read_text(path);
-            sources.push_back(included[path]);
-        }
-        try {
-            keys.push_back(deck_key(deck_template, key_values, header, circuit_text(text, sources, devices), init));
-        } catch (const std::runtime_error& e) {
-            throw std::runtime_error("benches/model/" + deck + ".sp: " + e.what());
-        }
+size_t DeckPool::submit(const Job& job)
+{
+    std::string deck = job.deck.empty() ? job.name : job.deck;
+    std::string deck_template = read_text(setup_.root + "/benches/model/" + deck + ".sp");
+    std::string text = deck_template;
+    std::map<std::string, std::string> values = job.values;
+    values["NAME"] = job.name;
+    values["VDD"] = format(setup_.vdd);
+    values["VSTOP"] = format(0.75 * setup_.vdd);
+    std::map<std::string, std::string> key_values = values;
+    values["HEADER"] = setup_.header;
+    values["NETLIST"] = setup_.netlist;
+    values["KIT"] = setup_.dir + "/kit.spice";
+    values["ROOT"] = setup_.root;
+    for (const auto& [key, value] : values) {
+        std::string mark = "@" + key + "@";
+        for (size_t at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size()))
+            text.replace(at, mark.size(), value);
+    }
+    static const std::regex left(R"(@[A-Z0-9]+@)");
+    std::smatch missing;
+    if (std::regex_search(text, missing, left))
+        throw std::runtime_error("benches/model/" + deck + ".sp: no value for " + missing.str());
 
-        write_text(setup.dir + "/" + job.name + ".sp", text);
-        std::string raw = setup.dir + "/" + job.name + ".raw";
-        fs::remove(raw);
-        raws.push_back(raw);
+    // Files the deck includes, the header aside
+    std::vector<std::string> sources;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string keyword, path;
+        words >> keyword >> path;
+        keyword = lower(keyword);
+        if ((keyword != ".include" && keyword != ".inc") || path.empty())
+            continue;
+        if (path.size() > 1 && (path.front() == '"' || path.front() == '\''))
+            path = path.substr(1, path.size() - 2);
+        if (path == setup_.header)
+            continue;
+        if (!included_.count(path))
+            included_[path] = read_text(path);
+        sources.push_back(included_[path]);
+    }
+    std::string key;
+    try {
+        key = deck_key(deck_template, key_values, header_, circuit_text(text, sources, devices_), init_);
+    } catch (const std::runtime_error& e) {
+        throw std::runtime_error("benches/model/" + deck + ".sp: " + e.what());
     }
 
-    // Three ngspice processes at once, each on one thread, each taking the next deck when it ends.
-    // The decks start longest first, so that no long deck starts last: in the fault check the
-    // bench runs at three corners alone on the machine, and its wall time is then the longest
-    // chain of decks on one process.
-    // A deck whose key is in the store is not run again: its raw and log are copied from there.
-    // Each key has a lock file, held while its deck runs, so a second bench at the same corner
-    // (the agree bench beside the model bench) waits for the first and then takes its result.
-    std::vector<size_t> order(jobs.size());
-    for (size_t index = 0; index < jobs.size(); ++index)
-        order[index] = index;
-    std::stable_sort(order.begin(), order.end(),
-                     [&](size_t a, size_t b) { return jobs[a].cpu_min > jobs[b].cpu_min; });
-    auto simulate = [&](size_t index) {
-        const std::string& name = jobs[index].name;
-        std::string command = "cd '" + setup.dir + "' && PDK=ihp-sg13g2 ngspice -b -r " + name + "_batch.raw " + name +
+    write_text(setup_.dir + "/" + job.name + ".sp", text);
+    std::string raw = setup_.dir + "/" + job.name + ".raw";
+    fs::remove(raw);
+
+    std::lock_guard<std::mutex> hold(mutex_);
+    decks_.push_back({job.name, key, raw, job.cpu_min, job.first, false, false, ""});
+    queued_.push_back(decks_.size() - 1);
+    wake_.notify_all();
+    return decks_.size() - 1;
+}
+
+std::string DeckPool::wait(size_t id)
+{
+    std::unique_lock<std::mutex> hold(mutex_);
+    done_.wait(hold, [&] { return decks_.at(id).finished; });
+    const Deck& deck = decks_[id];
+    if (!deck.error.empty())
+        throw std::runtime_error(deck.error + " (see " + setup_.dir + "/" + deck.name + ".log)");
+    return deck.raw;
+}
+
+// Three ngspice processes at once, each on one thread, each taking the next deck when it ends.
+// A deck marked first starts before every other deck in the queue, because later decks take their
+// values from it; the others start longest first, so that no long deck starts last: in the fault
+// check the bench runs at three corners alone on the machine, and its wall time is then the
+// longest chain of decks on one process.
+// A deck whose key is in the store is not run again: its raw and log are copied from there.
+// Each key has a lock file, held while its deck runs, so a second bench at the same corner
+// (the agree bench beside the model bench) waits for the first and then takes its result.
+void DeckPool::work()
+{
+    for (;;) {
+        size_t id = 0;
+        {
+            std::unique_lock<std::mutex> hold(mutex_);
+            wake_.wait(hold, [&] { return closing_ || !queued_.empty(); });
+            if (queued_.empty())
+                return;
+            auto before = [&](size_t a, size_t b) {
+                if (decks_[a].first != decks_[b].first)
+                    return decks_[a].first;
+                return decks_[a].cpu_min > decks_[b].cpu_min;
+            };
+            auto pick = queued_.begin();
+            for (auto at = queued_.begin(); at != queued_.end(); ++at)
+                if (before(*at, *pick))
+                    pick = at;
+            id = *pick;
+            queued_.erase(pick);
+        }
+        std::string name, key, raw;
+        {
+            std::lock_guard<std::mutex> hold(mutex_);
+            name = decks_[id].name;
+            key = decks_[id].key;
+            raw = decks_[id].raw;
+        }
+        bool stored = false;
+        std::string error = run(name, key, raw, stored);
+        {
+            std::lock_guard<std::mutex> hold(mutex_);
+            decks_[id].error = error;
+            decks_[id].from_store = stored;
+            decks_[id].finished = true;
+            if (stored && reused_ != nullptr)
+                ++*reused_;
+        }
+        done_.notify_all();
+    }
+}
+
+std::string DeckPool::run(const std::string& name, const std::string& key, const std::string& raw, bool& stored)
+{
+    auto simulate = [&]() -> std::string {
+        std::string command = "cd '" + setup_.dir + "' && PDK=ihp-sg13g2 ngspice -b -r " + name + "_batch.raw " + name +
                               ".sp > " + name + ".log 2>&1";
         int status = std::system(command.c_str());
-        std::string log = read_text(setup.dir + "/" + name + ".log");
+        std::string log = read_text(setup_.dir + "/" + name + ".log");
         std::string bad = first_error(log);
         if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-            errors[index] = "ngspice exited with status " + std::to_string(status) + " on " + name + ".sp";
-        else if (!bad.empty())
-            errors[index] = name + ".sp: " + bad;
-        else if (!fs::exists(raws[index]))
-            errors[index] = name + ".sp wrote no " + name + ".raw";
+            return "ngspice exited with status " + std::to_string(status) + " on " + name + ".sp";
+        if (!bad.empty())
+            return name + ".sp: " + bad;
+        if (!fs::exists(raw))
+            return name + ".sp wrote no " + name + ".raw";
+        return "";
     };
-    auto run = [&](size_t index) {
-        const std::string& name = jobs[index].name;
-        const std::string entry = store + "/" + keys[index];
-        const std::string lock_path = entry + ".lock";
-        int lock = ::open(lock_path.c_str(), O_RDWR | O_CREAT, 0644);
-        if (lock < 0 || ::flock(lock, LOCK_EX) != 0) {
-            if (lock >= 0)
-                ::close(lock);
-            errors[index] = "cannot lock " + lock_path;
-            return;
-        }
-        try {
-            if (fs::exists(entry + "/done")) {
-                fs::copy_file(entry + "/" + name + ".raw", raws[index], fs::copy_options::overwrite_existing);
-                fs::copy_file(entry + "/" + name + ".log", setup.dir + "/" + name + ".log",
-                              fs::copy_options::overwrite_existing);
-                write_text(setup.dir + "/" + name + ".from_store",
-                           "result copied from " + entry + ", written by the run in " + read_text(entry + "/done"));
-                from_store[index] = 1;
-            } else {
-                simulate(index);
-                if (errors[index].empty()) {
-                    fs::remove_all(entry);
-                    fs::create_directories(entry);
-                    fs::copy_file(raws[index], entry + "/" + name + ".raw");
-                    fs::copy_file(setup.dir + "/" + name + ".log", entry + "/" + name + ".log");
-                    write_text(entry + "/done", setup.dir + "\n");
-                }
+    const std::string entry = store_ + "/" + key;
+    const std::string lock_path = entry + ".lock";
+    int lock = ::open(lock_path.c_str(), O_RDWR | O_CREAT, 0644);
+    if (lock < 0 || ::flock(lock, LOCK_EX) != 0) {
+        if (lock >= 0)
+            ::close(lock);
+        return "cannot lock " + lock_path;
+    }
+    std::string error;
+    try {
+        if (fs::exists(entry + "/done")) {
+            fs::copy_file(entry + "/" + name + ".raw", raw, fs::copy_options::overwrite_existing);
+            fs::copy_file(entry + "/" + name + ".log", setup_.dir + "/" + name + ".log",
+                          fs::copy_options::overwrite_existing);
+            write_text(setup_.dir + "/" + name + ".from_store",
+                       "result copied from " + entry + ", written by the run in " + read_text(entry + "/done"));
+            stored = true;
+        } else {
+            error = simulate();
+            if (error.empty()) {
+                fs::remove_all(entry);
+                fs::create_directories(entry);
+                fs::copy_file(raw, entry + "/" + name + ".raw");
+                fs::copy_file(setup_.dir + "/" + name + ".log", entry + "/" + name + ".log");
+                write_text(entry + "/done", setup_.dir + "\n");
             }
-        } catch (const std::exception& e) {
-            errors[index] = name + ": deck store: " + e.what();
         }
-        ::flock(lock, LOCK_UN);
-        ::close(lock);
-    };
-    std::atomic<size_t> next{0};
-    auto worker = [&] {
-        for (size_t slot = next++; slot < jobs.size(); slot = next++)
-            run(order[slot]);
-    };
-    std::thread second(worker), third(worker);
-    worker();
-    second.join();
-    third.join();
-    for (size_t index = 0; index < jobs.size(); ++index)
-        if (!errors[index].empty())
-            throw std::runtime_error(errors[index] + " (see " + setup.dir + "/" + jobs[index].name + ".log)");
-    if (reused != nullptr)
-        for (int one : from_store)
-            *reused += one;
-    return raws;
+    } catch (const std::exception& e) {
+        error = name + ": deck store: " + e.what();
+    }
+    ::flock(lock, LOCK_UN);
+    ::close(lock);
+    return error;
 }
 
 double child_cpu_seconds()

@@ -1,8 +1,11 @@
 #pragma once
 
+#include <condition_variable>
 #include <map>
+#include <mutex>
 #include <set>
 #include <string>
+#include <thread>
 #include <vector>
 
 namespace bench {
@@ -31,14 +34,49 @@ struct Job {
     // one model run at tt (the dca step decks' from their T/200 form; at T/100 they cost about
     // 0.6 of that and still start after the front deck and before the duty decks).
     double cpu_min = 1;
+    // Started before every deck in the queue that is not marked so, because decks submitted later
+    // take their values from it.
+    bool first = false;
 };
 
-// Fills each template, runs ngspice on it in the work folder, three at a time, the longest
-// first, and returns the raw file's path for each in the order of jobs. Throws when a run exits
-// non-zero, prints an error or leaves no raw. A deck whose key (deck_key) is in the deck store,
-// build/model_decks, is not run: its raw and log are copied from there, and reused, when given,
-// grows by one. Every deck run here goes into the store.
-std::vector<std::string> run_decks(const Setup& setup, const std::vector<Job>& jobs, int* reused = nullptr);
+// Decks run as they are submitted, three ngspice processes at once, each deck marked first
+// before the others and then the longest first. submit fills the template, writes NAME.sp and
+// queues it; wait returns the raw file's path once the deck has run or come from the deck store,
+// build/model_decks, and throws when a run exits non-zero, prints an error or leaves no raw.
+// Every deck run here goes into the store; reused, when given, grows by one for each deck taken
+// from it. The pool's end waits for the decks still running and drops those not started.
+class DeckPool {
+public:
+    DeckPool(const Setup& setup, int* reused = nullptr);
+    ~DeckPool();
+    DeckPool(const DeckPool&) = delete;
+    DeckPool& operator=(const DeckPool&) = delete;
+    size_t submit(const Job& job);
+    std::string wait(size_t id);
+
+private:
+    struct Deck {
+        std::string name, key, raw;
+        double cpu_min;
+        bool first, finished, from_store;
+        std::string error;
+    };
+    void work();
+    std::string run(const std::string& name, const std::string& key, const std::string& raw, bool& stored);
+
+    Setup setup_;
+    int* reused_;
+    std::string store_, header_, init_;
+    std::set<std::string> devices_;
+    std::map<std::string, std::string> included_;
+    std::vector<Deck> decks_;
+    std::vector<size_t> queued_;
+    bool closing_ = false;
+    std::mutex mutex_;
+    std::condition_variable wake_, done_;
+    std::vector<std::thread> workers_;
+};
+
 
 // The cells that a deck reaches, as its key sees them. The search starts at the deck's own X
 // lines outside .control and goes through the subcircuits of the sources (the netlist,

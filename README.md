@@ -151,9 +151,13 @@ vectors and the deck store's reach).
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole
 transistor loop locking at tt and 600 MHz. The second runs the tests: it builds the C++
-measurements, the model and the Verilated logic from source, runs their unit tests, draws the
-pump and the detector, then runs `signoff run` on every configuration in signoff/ (the analog
-top, cp and pfd), followed by the list of open items.
+measurements, the model and the Verilated logic from source, runs their unit tests and draws the
+pump and the detector, on every core, then runs `signoff run` on every configuration in
+signoff/: the analog top (dewtap), whose output prints as it runs, and beside it cp and pfd,
+whose output prints after it. The list of open items comes last. signoff gives each planted
+fault of a configuration an equal share of its jobs, and dewtap plants three, so the tests ask
+for the core count rounded up to a multiple of three (nine on eight cores): the pump fault's
+model bench then runs its three corners at once.
 
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test

@@ -9,7 +9,12 @@ loop from a vctrl offset and compares the model's response with it (step_error_p
 
 The decks are templates in benches/model/. The program fills in the header, the netlist, the
 project root and the operating points, copies the kit's .spiceinit beside them and runs them three
-at a time, one thread each, each process taking the next deck as it ends, the longest first.
+at a time, one thread each, each process taking the next deck as it ends, the longest first. The
+closing decks (pulse, kick, noise, balance, the duty and front decks, the dca steps) take their
+operating points from the line's table and from vpre alone, so they are queued as soon as the line
+deck and part 1 of the blocks deck (its DC and AC analyses, which give vpre) have ended, and run
+beside the rest of the opening decks. Part 1 starts before every other deck. The agree bench's
+transistor loop starts at the same moment.
 A finished deck goes into a store, build/model_decks, under a key that covers its template and
 values, the corner's header, the kit's .spiceinit and the subcircuits that the deck reaches from
 its own instances through the files it includes (the netlist, the kit cells, line.spice and
@@ -18,7 +23,8 @@ there is copied from the store instead of run, and a lock file for each key make
 at the same corner wait for the first. So the agree bench takes the model bench's decks at the
 same corner, and a changed deck, value or reached cell gives a new key and a new run. A change to
 a cell that a deck does not reach leaves its key as it was: with a fault planted in the pump,
-only balance, blocks and noise run again. A subcircuit that none of the deck's files defines
+only balance, the two parts of blocks and noise run again, and balance and noise start once part
+1 of blocks has ended. A subcircuit that none of the deck's files defines
 stops the bench. The store is not keyed on the
 kit or ngspice, which the machine fixes; `make clean` empties it. `make -C model/bench test`
 tests the key. Every waveform is written to a raw file and measured in C++ with
@@ -30,10 +36,10 @@ non-zero exit, and no figure is printed.
 | deck | what it simulates | keys |
 |---|---|---|
 | line.sp | the line behind the kit's clock-gating cell, one isolated rising edge a run, 8 bands at 10 levels from 0.35 to 0.80 V, each run stopped once fb is past 3/4 vdd | band_delay |
-| blocks.sp | DC sweep of the line's vctrl with the pump output held at the same level, up or down held on | pump_current, pump_mismatch, vctrl_min, vctrl_max |
+| blocks.sp, part 1 (blocks_dc) | DC sweep of the line's vctrl with the pump output held at the same level, up or down held on; vpre at the first point of the up sweep | pump_current, pump_mismatch, vctrl_min, vctrl_max, vpre |
 | | AC admittance at 100 MHz of a cap_cmim of XCctrl's size, read from spice/dewtap.spice | cctrl |
-| | pfd and pump at 600 MHz with ref and fb from one source through equal buffers | pfd_overlap |
-| | a pump with preset high, its own Cctrl started at 0.35 V | vpre, preset_tau |
+| blocks.sp, part 2 (blocks_tran) | pfd and pump at 600 MHz with ref and fb from one source through equal buffers | pfd_overlap |
+| | a pump with preset high, its own Cctrl started at 0.35 V | preset_tau |
 | | a 20 mV vctrl step at 120 ns, after the preset run has settled, stage 4's starving current read through its forced output | vcbias_tau |
 | vmon.sp | vmon on vctrl ramped at 20 mV/us through 10 kohm, from 0.6 V down to 0.2 V, up to 1.0 V and down to 0.6 V | vmon_high_set, vmon_high_clear, vmon_low_set, vmon_low_clear |
 | window.sp | two phsamp in mode 1 on one ref, fb leading in one and lagging in the other by 80 ps and 4 ps more each period | window_early, window_late |
