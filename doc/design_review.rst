@@ -602,8 +602,8 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
        to each of the eleven loop runs, and the 300 MHz runs lock from further away on band 7.
        The agree bench also repeated the model bench's characterisation at each corner.
      - high
-     - The agree bench takes the model bench's decks from a store keyed on each deck's
-       template, values, header and the cells it reaches, so the pump fault's model runs take
-       13 of 16 decks from it. Not enough: the CI run took 125 min 25 s on d162355.
-     - Store tests in `make unit`; Runs outside CI, Saved vectors and the deck store's reach
+     - A deck store shared by the model and agree benches, keyed on what each deck reaches;
+       nine jobs so that the pump fault's corners run at once; closing decks queued once vpre
+       is known; tests built on every core, cp and pfd beside dewtap; 25 ps at 300 MHz.
+     - Store tests in `make unit`; Runs outside CI, CI run on 8e6bd59: 70 min 14 s, exit 0
        (signoff/pending ci_time).

@@ -53,8 +53,8 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 0c8f7be ("Model
-bench: a store of finished characterisation decks ..."), read from the run's logs; rows whose
+Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 8e6bd59 ("CI
+time: the fault check's shares, ..."), read from the run's logs; rows whose
 bench did not run in it name the run they come from. That run exited 0 with SIGNOFF OPEN for
 dewtap, every miss on the list (see below). The loop deck runs the band search's races on
 transistors before each loop, and the loop figures name the band it kept. The note Figures of
@@ -74,7 +74,7 @@ sample 1 at tt and ff_cold, as before).
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock cycles, 600 / 300 MHz | extracted | | 119 / 89 | 149 / 109 | 49 / 79 | |
 | static_phase_error, 600 MHz (ps) | extracted | at most 60 | 25.51 | 40.88 | 15.33 | met |
-| static phase error, 300 MHz (ps) | extracted | | 28.17 | 38.32 | 33.78 | |
+| static phase error, 300 MHz (ps), at a 25 ps step | extracted | | 27.85 | 37.66 | 35.00 | |
 | static_phase_error_mismatch (ps) | extracted | at most 60 | | 22.57 to 59.80, five samples, each on band 1, all lock | | met by 0.2 ps (71.27 ps in another draw outside CI, signoff/pending l5_pump_mismatch) |
 | static_phase_error_stretch (ps) | extracted | at most 25 | 25.51 | 40.88 | 15.33 | stretch, missed at tt and ss_hot |
 | power, 600 MHz (mW) | extracted | at most 2.5 | 2.715 (band 2) | | | missed, in signoff/pending (dewtap:spec:power) |
@@ -139,13 +139,15 @@ rows after it in the configuration (the block benches' own rows among them) are 
 CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from the same run's logs
 and from design runs in Runs outside CI.
 
-`.ci/run` on d162355 took 125 min 25 s here on 8 cores with an empty HOME and nothing else
-running (the dewtap spec check 6526 s, its faults 706 s), longer than the 120 minutes that CI
-allows and far from the plan's 30 (signoff/pending ci_time). CI's own runs of b3e7e9f and
-62ae756 did not finish within 7200 s. The loop bench, with its band search, is about 30 % of
-the spec check's work. The agree bench and the fault check's model runs take the model bench's
-characterisation decks from a store rather than running them again (Runs outside CI, Saved
-vectors and the deck store's reach).
+`.ci/run` on 8e6bd59 took 70 min 14 s here on 8 cores with an empty HOME and nothing else
+running (the dewtap spec check 3918 s, its faults 242 s; cp, 34 s, and pfd, 100 s, beside it),
+inside the 120 minutes that CI allows but far from the plan's 30 (signoff/pending ci_time). The
+same machine ran unchanged decks faster that day than on the day of the 125-minute run on
+d162355 (Runs outside CI, CI run on 8e6bd59), and CI's own runs of the two stops before did not
+finish within 7200 s. The loop bench, with its band search, is about a third of the spec check's
+work. The agree bench and the fault check's model runs take the model bench's characterisation
+decks from a store rather than running them again, and the fault check runs the pump fault's
+three corners at once.
 
 ## Set-up and use
 
@@ -166,11 +168,10 @@ The main job runs the loop deck at tt and 600 MHz: the band search's three races
 loop on the kept band. It prints the loop's figures, band, locked, spe_ps, power_mw, power by
 block and lock_cycles among them, and exits non-zero when the run misses a row at that corner.
 At present it does: the power row is missed on the kept band (signoff/pending
-dewtap:spec:power). On a fresh clone of a3edf33 with an empty HOME and nothing else running,
-it took 22 min 11 s and make stopped with exit status 2, with band
-2, locked 1, spe_ps 25.51, power_mw 2.7149 against 2.5 and 119 lock cycles (loop deck,
-schematic with the pump and detector extracted), the same as the CI runs (Runs outside CI, Main
-job on a3edf33).
+dewtap:spec:power). On a fresh clone of 8e6bd59 with an empty HOME and nothing else running,
+it took 13 min 38 s and make stopped with exit status 2, with band 2, locked 1, spe_ps 25.51,
+power_mw 2.7149 against 2.5 and 119 lock cycles (loop deck, schematic with the pump and
+detector extracted), the same as the CI run (Runs outside CI, Main job on 8e6bd59).
 
 `make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
 runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in

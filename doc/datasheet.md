@@ -9,7 +9,7 @@ onto a 300 fF spine. A two-pole RC detector on the spine and a StrongARM compara
 logic whether the spine's duty is above 50 %, and the logic sets the 7-bit trim by a binary
 search, first at vpre on the kept band and then in lock.
 
-A figure that names no run comes from the CI run on commit 0c8f7be, named in the README and in
+A figure that names no run comes from the CI run on commit 8e6bd59, named in the README and in
 Figures of the CI run, which lists every row of the specification and of the project's own
 configuration at each corner, with the power by block. That document is generated from the run's logs (scripts/figures.cpp,
 `make figures`). Runs outside CI, the crossings among them, are in Runs outside CI and Crossings.
@@ -77,7 +77,7 @@ stopping the receiver at ss_hot as well (signoff/pending rx_duty40_cm_high).
 ## Main figures
 
 The rows themselves, with their figures at each corner, are in the README's results table,
-from the CI run on 0c8f7be, as is Figures of the CI run. These further
+from the CI run on 8e6bd59, as is Figures of the CI run. These further
 figures come from the same run (loop deck, schematic with the pump and detector extracted,
 unless marked model). The loop deck runs the band search's races on transistors first, and
 each loop figure is on the band they kept: band 2 at tt, band 1 at ss_hot and band 4 at
@@ -90,8 +90,8 @@ ff_cold at 600 MHz, bands 7, 5 and 7 at 300 MHz.
   0.015 to 0.018 mW.
 - The loop takes 119, 149 and 49 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
   from vctrl held at vpre on the kept band with the trim at mid code. The static phase error at
-  300 MHz, which no row holds, is 28.2, 38.3 and 33.8 ps (bands 7, 5 and 7), in 89, 109 and 79
-  cycles.
+  300 MHz, which no row holds, is 27.9, 37.7 and 35.0 ps (bands 7, 5 and 7, the deck stepping
+  at 25 ps), in 89, 109 and 79 cycles.
 - Every one of the five mismatch samples at ss_hot locks, at 22.6 to 59.8 ps; sample 2 is
   0.2 ps inside 60 ps, and a sample of another draw read 71.3 ps outside CI (signoff/pending
   l5_pump_mismatch).
@@ -109,20 +109,20 @@ ff_cold at 600 MHz, bands 7, 5 and 7 at 300 MHz.
 
 | figure | value | source |
 |---|---|---|
-| model unit tests | 43 passed, 0 failed | `make unit`, CI run on 0c8f7be |
-| meas unit tests | 30 passed, 0 failed | `make unit`, CI run on 0c8f7be |
-| model bench deck-store tests | 18 passed | `make unit`, CI run on d162355 |
-| logic bench | 6 of 117 cases fail, cold starts 0 of 27 fail (listed in signoff/pending) | model and RTL, CI run on 0c8f7be |
-| logic reset test | 0 unknown outputs | RTL in Icarus, CI run on 0c8f7be |
+| model unit tests | 43 passed, 0 failed | `make unit`, CI run on 8e6bd59 |
+| meas unit tests | 30 passed, 0 failed | `make unit`, CI run on 8e6bd59 |
+| model bench deck-store tests | 18 passed | `make unit`, CI run on 8e6bd59 |
+| logic bench | 6 of 117 cases fail, cold starts 0 of 27 fail (listed in signoff/pending) | model and RTL, CI run on 8e6bd59 |
+| logic reset test | 0 unknown outputs | RTL in Icarus, CI run on 8e6bd59 |
 | dewtap_ctrl size | 849 generic cells, 125 flops | Yosys generic synthesis, design run on the present RTL |
-| planted faults | the missing contact in the drawn pump is caught (signoff/cp.toml). Band bits reversed, pump ratio slip and early and late swapped are each simulated, but signoff cannot judge them, because its spec check stops at the logic_bench row with or without the fault (tool rows in signoff/pending); in its own run the pump ratio slip reads kt_max 0.236 at tt against 0.2 | CI run on 0c8f7be |
+| planted faults | the missing contact in the drawn pump is caught (signoff/cp.toml). Band bits reversed, pump ratio slip and early and late swapped are each simulated, but signoff cannot judge them, because its spec check stops at the logic_bench row with or without the fault (tool rows in signoff/pending); in its own run the pump ratio slip reads kt_max 0.236 at tt against 0.2 | CI run on 8e6bd59 |
 
 ## Run time
 
 The README gives the time of each configuration in the CI run. The loop deck is the longest
-bench: its three races cost about 4.5 CPU minutes a run, and a run took 20 to 21 minutes at
-600 MHz and 34 to 38 minutes at 300 MHz in design runs of one process each (Runs outside CI,
-Loop on the band the search keeps; CI time with the searching loop deck). The agree bench
+bench: its three races cost about 4.5 CPU minutes a run, and a run took 11 to 20 minutes at 600
+MHz and 21 to 23 minutes at 300 MHz in the CI run on 8e6bd59, beside the other runs of the spec
+check (Runs outside CI, CI time: the fault check's shares and the 300 MHz step). The agree bench
 takes the model bench's characterisation decks from the deck store and runs its own transistor
 loop, 1048 to 1595 CPU s a corner in the CI runs on 8c8bb6d and 0c8f7be (signoff/pending
 agree_cpu and loop_cpu_300).
@@ -139,7 +139,7 @@ agree_cpu and loop_cpu_300).
   run, signoff/pending).
 - The static phase error is 15.3 to 40.9 ps at the corners on the bands the search keeps, and
   22.6 to 59.8 ps over CI's five mismatch samples at ss_hot (extracted pump and detector, CI run
-  on 0c8f7be), mostly the pump's net charge at zero error; the detector's own balance is 1 to
+  on 8e6bd59), mostly the pump's net charge at zero error; the detector's own balance is 1 to
   2 ps. Every one of CI's five mismatch samples locks. Two more seeds, run on the cells before
   the corrector with a preset band, locked in every sample too, one sample at 71.3 ps (Runs
   outside CI, Loop under mismatch, seeds 1 and 2). At ss, 105 C with bcs passives and 300 MHz
@@ -158,7 +158,7 @@ agree_cpu and loop_cpu_300).
   (signoff/pending dewtap:spec:power): the loop locks just below vpre, where the currents
   scaled from Iref are about 1.5 times those at band 1's lock point. The detector draws
   0.471 mW of it against about 0.2 planned, and the receiver 0.357 mW (loop deck on band 2,
-  extracted pump and detector, CI run on 0c8f7be).
+  extracted pump and detector, CI run on 8e6bd59).
 - One receiver sample of another draw reads 55.9 % duty against the 53.5 % mismatch row
   (schematic, Runs outside CI, Receiver set by two rising edges; signoff/pending rx_duty_seed1).
 - At the crossings, bias_ifloor, cp_charge_per_cycle and vcbias_step_settle miss their rows,

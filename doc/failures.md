@@ -712,6 +712,18 @@ Figures under dca are from design runs of the dca bench or its development copie
   hold no pump. Not enough: CI's own run of 62ae756 stopped at 7200 s, a `.save` in each deck
   gained little, and the CI run on d162355 still took 125 min 25 s here (Runs outside CI, Saved
   vectors and the deck store's reach; signoff/pending ci_time).
+- **The fault check waited in two waves on an idle machine.** signoff gives each of a
+  configuration's planted faults the job count over the count of faults, two of eight for each
+  of dewtap's three, so the pump fault's model bench ran at two corners and then the third, and
+  each corner waited for the whole blocks deck before balance could start. Fix: `make test`
+  asks for the core count rounded up to a multiple of three, the blocks deck's AC and DC part,
+  which gives vpre, runs first and the closing decks are queued once it and the line deck have
+  ended, the tests build on every core and cp and pfd run beside dewtap, and the 300 MHz loop
+  steps at 25 ps. The CI run on 8e6bd59 took 70 min 14 s here, its fault check 242 s against
+  706 s, on a day when the machine ran unchanged decks 0.71 times as long (Runs outside CI, CI
+  time: the fault check's shares and the 300 MHz step). Tried and not taken: `alter` in place
+  of a re-read in the op bench, which changed which operating points converge, and KLU, which
+  moved the dca's figures.
 
 ## Model
 

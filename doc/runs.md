@@ -2264,6 +2264,12 @@ the same as the CI runs' loop at tt.
 
 ## Loop on the band the search keeps
 
+The commits named from here to the end of Saved vectors and the deck store's reach (04ab1d8
+to 56ea09e, with the runs made on them) are those of two stops whose CI runs did not finish
+within 7200 s. They never landed; their work came back as uncommitted changes and is one
+commit on main, c477b33, whose decks, cells and code are those of 56ea09e as far as they could
+be recovered.
+
 The loop deck used to preset band 1 at 600 MHz and band 5 at 300 MHz. The logic keeps the
 slowest band still early at vpre, which at tt and 600 MHz is band 3 or band 2, not band 1. The
 deck now runs the search itself before the loop: three races on the analog top, each from its
@@ -2635,3 +2641,103 @@ PDK=sky130A, 26 December 2026 09:47 UTC, with nothing else running: make stopped
 status 2 after 1331 s, because the run misses the power row at tt. Band 2 kept, locked 1,
 spe_ps 25.51, power_mw 2.714912 against 2.5, 119 lock cycles (loop deck, schematic with the
 pump and detector extracted), as in the CI runs on 0c8f7be and d162355.
+
+## CI time: the fault check's shares and the 300 MHz step
+
+CI's run of the stop before printed a spec check of 6586 s on 56ea09e and was stopped at 7200 s
+in the fault check, so CI's machine ran about as fast as this one that day. These runs, made on
+26 December 2026 on copies of the tree (/work/runs/s5), looked again for work that can go, and
+for time that the machine spends half idle. Every loop, op, dcc, quad, rx, sacmp, dca,
+dutydet and linecont figure is from schematics with the extracted pump and detector, and kt and
+lock_time are the model's on parameters from the model bench's decks.
+
+### Where the fault check waits
+
+signoff gives each planted fault of a configuration the configuration's job count divided by the
+count of faults, and dewtap plants three, so on eight cores each fault's own run had two jobs.
+The pump fault's model bench then ran at tt and ss_hot together and at ff_cold after them,
+which made the fault check two waves of about 350 s with most of the machine idle. With nine
+jobs each fault has three and the three corners run at once. `make test` now asks for the core
+count rounded up to a multiple of three.
+
+Inside a model run with the pump fault planted, 13 of the 16 decks come from the store, and the
+blocks deck ran before balance and noise could start, because their operating points need vpre.
+
+| run | command | result |
+|---|---|---|
+| model bench, tt, the tree before the change, empty store | `signoff sim signoff/dewtap.toml model --corner tt --samples 0 -j 1 --out /work/runs/s5/model/base_tt` in a copy of the tree | kt_min 0.034186, kt_max 0.116362, lock_cycles 2328, jitter_rms_ps 1.27375, as in the CI runs; 488 s wall, charac_cpu_s 1120, beside about six other processes |
+| model bench, tt, blocks split into part 1 (AC and DC, vpre) and part 2 (transients), closing decks queued once line and part 1 have ended, empty store | the same with `--out /work/runs/s5/model/new_tt` in a copy of the changed tree | params.txt the same line for line but for its date line; 453 s wall, charac_cpu_s 1091, beside the run above |
+| pump_ratio_slip applied to each copy (`patch -p1`, `make -C layout cp`), each with its own store from the run above, side by side | the same bench with `--out /work/runs/s5/model/f_base_tt` and `f_new_tt` | both kt_max 0.235957, missed as the fault check expects. Before: blocks ended 52 s in and balance ran 203 s after it, 259 s in all. After: part 1 ended 13 s in, balance and noise started then, part 2 ran beside them and ended 58 s in, balance ran 231 s, 247 s in all |
+
+The split saves what part 2 of the blocks deck takes, about 40 s a fault run on a quiet
+machine. Balance, 69 periods at T/100, is now the whole of a fault run's length.
+
+### Tried and not kept
+
+| run | command | result |
+|---|---|---|
+| op bench, tt and mismatch samples 1 and 2, `alter` of the band and hold sources in place of `alterparam` and `reset` | `signoff sim signoff/dewtap.toml op --corner tt --samples 2 -j 2` on the tree and on a copy with the change (/work/runs/s5/opalt) | nominal: the same nine operating points and gmin notes, 101 against 122 user s. Sample 2: 8 of 9 converge against 9 of 9, and sample 1 takes other paths to the same 6 of 9. Without the re-read each operating point starts from the one before, so the convergence figures change. Not taken, and the loop deck's races keep their `reset` for the same reason |
+| KLU (`.options klu`) in dcc, linecont, quad, rx, dca, dutydet and sacmp, tt, each beside its run without | `signoff sim signoff/dewtap.toml BENCH --corner tt --samples 0 -j 1` in /work/runs/s5/klu | user time -5 % (dcc), -5 % (linecont), -8 % (quad), -2 % (rx), -12 % (dca), -2 % (dutydet), +12 % (sacmp). quad and sacmp print the same figures; dcc moves duty40_300_pct in its sixth digit and duty_drift_pct from 1.24 to 1.38; dca moves step_300_pct from 0.4115 to 0.4201 % and range_hi_pct from 23.284 to 23.258 %. Not taken |
+| flow alone, to see whether it could be cut | `SIGNOFF_DIR=/work/runs/s5/flow bash flow/run.sh` | 550 s wall, 743 user s on its two cores; detailed routing 418 s over five iterations (650, 351, 309, 60 and 0 violations); slacks 1.4571, 0.3287, 2.1362 and 0.0824 ns, 0 violations. Nothing to cut without changing the routed result |
+
+### The 300 MHz step
+
+The loop deck caps its step at 300 MHz, where T/50 is 67 ps. 20 ps was chosen when T/50 scattered
+the tail by about 20 ps at ff_cold, and 33 ps, tried twice, moved the static phase error by up to
+6.9 ps. 25 ps, on a copy of the tree with only that line changed (/work/runs/s5/l25):
+
+| corner | command | result at 25 ps (at 20 ps: The deck on the present cells at every corner, and the CI run on 0c8f7be) |
+|---|---|---|
+| tt | `signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=300 -j 1 --out /work/runs/s5/l25/tt` | band 7, locked in 89 cycles (89), spe_ps 27.85 (28.17), wander 3.9 ps |
+| ss_hot | the same at ss_hot | band 5, locked in 109 cycles (109), spe_ps 37.655 (38.32), wander 6.4 ps |
+| ff_cold | the same at ff_cold | band 7, locked in 79 cycles (79), spe_ps 34.995 (33.78), wander 3.6 ps |
+
+The static phase error moved by -0.32, -0.67 and +1.22 ps and no lock count moved, within the 1.3 ps by which a 20 ps
+step moved the 600 MHz figures when T/50 was kept there, so the deck now steps at 25 ps at 300
+MHz. The three runs took 1207 to 1282 s beside about eight other processes; the time they save
+in CI is read from the CI run below. Only lock_corners_300 judges the 300 MHz runs, and no
+row holds their static phase error.
+
+
+### CI run on 8e6bd59
+
+`.ci/run` on a `mktemp -d` clone of 8e6bd59 with an empty HOME and PDK=sky130A, started 26
+December 2026 13:03 UTC with nothing else running: exit 0 after 4214 s (70 min 14 s). The unit
+tests and the layout took about 55 s on every core. The dewtap configuration ended SIGNOFF OPEN
+after 4161 s: the spec check took 3918 s with 19 of 21 items passed (the misses the power row
+and the logic_bench tool row, both listed), and the faults 242 s, 0 of 3, each a tool row on
+the list. cp (SIGNOFF PASS, 34 s) and pfd (SIGNOFF PASS, 100 s) ran beside it. Figures of the
+CI run, made from this run, is the same as the one made from the CI run on 0c8f7be in every
+row; the 600 MHz loop figures, the five mismatch samples and the model and agree figures are
+unchanged, and the 300 MHz runs read 27.85, 37.655 and 34.995 ps in 89, 109 and 79 cycles, as
+in the runs at 25 ps above. The op runs gave 6 of 9 in tt sample 1 and 8 of 9 in ff_cold
+sample 1, every other run 9 of 9.
+
+| bench | runs | sum of run times (s) | on d162355 (s) |
+|---|---|---|---|
+| loop | 11 | 11741 | 17233 |
+| dcc | 13 | 6534 | 9190 |
+| agree | 3 | 2983 | 3764 |
+| quad | 23 | 2198 | 3077 |
+| op | 12 | 2189 | 2775 |
+| linecont | 8 | 2070 | 4031 |
+| model | 3 | 1586 | 3075 |
+
+The sum over every bench is about 35,200 s, or the spec check's length over nine jobs. The
+machine ran faster than on the day of the run on d162355: the dcc and quad decks, which did not
+change, took 0.71 times as long, and the loop's 600 MHz runs, which did not change either, 644,
+907 and 1009 s at ff_cold, tt and ss_hot against 760, 1100 and 1247 s (0.81 to 0.85 times). The
+300 MHz runs took 1241 to 1359 s against 1958 to 2293 s (0.59 to 0.63 times), so the 25 ps
+step saved about a quarter of them beyond the machine's speed. The pump fault's model runs took
+215 to 234 s, its three corners at once, and the fault check 242 s against 706 s, two waves of
+330 to 366 s on d162355. How much of the spec check's drop is the machine's was not measured
+apart; on the machine of the d162355 day the same work would take, by the unchanged benches'
+ratio, about 5500 s for the spec check.
+
+### Main job on 8e6bd59
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 8e6bd59 with an empty HOME and
+PDK=sky130A, 26 December 2026 14:18 UTC, with nothing else running: make stopped with exit
+status 2 after 818 s, because the run misses the power row at tt. Band 2 kept, locked 1,
+spe_ps 25.51, power_mw 2.714912 against 2.5, 119 lock cycles (loop deck, schematic with the
+pump and detector extracted), as in the CI run on 8e6bd59.
