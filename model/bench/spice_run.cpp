@@ -7,7 +7,6 @@
 #include <unistd.h>
 
 #include <algorithm>
-#include <atomic>
 #include <cctype>
 #include <cstdint>
 #include <cstdio>
@@ -435,7 +434,7 @@ size_t DeckPool::submit(const Job& job)
     fs::remove(raw);
 
     std::lock_guard<std::mutex> hold(mutex_);
-    decks_.push_back({job.name, key, raw, job.cpu_min, job.first, false, false, ""});
+    decks_.push_back({job.name, key, raw, job.cpu_min, job.first, false, ""});
     queued_.push_back(decks_.size() - 1);
     wake_.notify_all();
     return decks_.size() - 1;
@@ -492,7 +491,6 @@ void DeckPool::work()
         {
             std::lock_guard<std::mutex> hold(mutex_);
             decks_[id].error = error;
-            decks_[id].from_store = stored;
             decks_[id].finished = true;
             if (stored && reused_ != nullptr)
                 ++*reused_;

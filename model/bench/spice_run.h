@@ -58,7 +58,7 @@ private:
     struct Deck {
         std::string name, key, raw;
         double cpu_min;
-        bool first, finished, from_store;
+        bool first, finished;
         std::string error;
     };
     void work();

@@ -2648,7 +2648,8 @@ CI's run of the stop before printed a spec check of 6586 s on 56ea09e and was st
 in the fault check, so CI's machine ran about as fast as this one that day. These runs, made on
 26 December 2026 on copies of the tree (/work/runs/s5), looked again for work that can go, and
 for time that the machine spends half idle. Every loop, op, dcc, quad, rx, sacmp, dca,
-dutydet and linecont figure is from schematics with the extracted pump and detector, and kt and
+dutydet and linecont figure is from schematics, with the pump and detector extracted in the
+decks that hold them (loop, op, the model bench's blocks, balance and noise decks), and kt and
 lock_time are the model's on parameters from the model bench's decks.
 
 ### Where the fault check waits
@@ -2679,6 +2680,18 @@ machine. Balance, 69 periods at T/100, is now the whole of a fault run's length.
 | op bench, tt and mismatch samples 1 and 2, `alter` of the band and hold sources in place of `alterparam` and `reset` | `signoff sim signoff/dewtap.toml op --corner tt --samples 2 -j 2` on the tree and on a copy with the change (/work/runs/s5/opalt) | nominal: the same nine operating points and gmin notes, 101 against 122 user s. Sample 2: 8 of 9 converge against 9 of 9, and sample 1 takes other paths to the same 6 of 9. Without the re-read each operating point starts from the one before, so the convergence figures change. Not taken, and the loop deck's races keep their `reset` for the same reason |
 | KLU (`.options klu`) in dcc, linecont, quad, rx, dca, dutydet and sacmp, tt, each beside its run without | `signoff sim signoff/dewtap.toml BENCH --corner tt --samples 0 -j 1` in /work/runs/s5/klu | user time -5 % (dcc), -5 % (linecont), -8 % (quad), -2 % (rx), -12 % (dca), -2 % (dutydet), +12 % (sacmp). quad and sacmp print the same figures; dcc moves duty40_300_pct in its sixth digit and duty_drift_pct from 1.24 to 1.38; dca moves step_300_pct from 0.4115 to 0.4201 % and range_hi_pct from 23.284 to 23.258 %. Not taken |
 | flow alone, to see whether it could be cut | `SIGNOFF_DIR=/work/runs/s5/flow bash flow/run.sh` | 550 s wall, 743 user s on its two cores; detailed routing 418 s over five iterations (650, 351, 309, 60 and 0 violations); slacks 1.4571, 0.3287, 2.1362 and 0.0824 ns, 0 violations. Nothing to cut without changing the routed result |
+
+Other runs of this work:
+
+| run | command | result |
+|---|---|---|
+| unit tests and layout, one job and every core | `bash scripts/setup.sh && make unit layout`, then `make -j8 unit layout` after `rm -rf build`, in a fresh clone (/work/runs/s5/unit) | 98 s and 53 s; every test passed both times |
+| the new `make test` recipe with a stand-in for signoff that prints its arguments and fails for pfd | `PATH=/work/runs/s5/fake/bin:$PATH make test` in that clone | dewtap printed first, then cp and pfd with their times; pfd's failure was printed and make exited with an error |
+| the kit's libraries alone | a one-resistor deck behind the corner header (/work/runs/s5/libt/t.sp), `ngspice -b` | 0.24 s, so the libraries' load is no part of a deck's cost |
+
+Stopped and not used: a loop run at tt and 600 MHz cut after 60 s to get its filled deck
+(/work/runs/s5/gen_loop), and two loop runs at ff_cold and 300 MHz at 20 and 25 ps side by side
+(/work/runs/s5/l25ab), stopped after about a minute so that the CI run below had the machine.
 
 ### The 300 MHz step
 
