@@ -147,7 +147,8 @@ d162355 (Runs outside CI, CI run on 8e6bd59), and CI's own runs of the two stops
 finish within 7200 s. The loop bench, with its band search, is about a third of the spec check's
 work. The agree bench and the fault check's model runs take the model bench's characterisation
 decks from a store rather than running them again, and the fault check runs the pump fault's
-three corners at once.
+three corners at once. The run on 4120248, which changes the model bench's code by an unused
+flag only, took 69 min 10 s here with the same figures row for row.
 
 ## Set-up and use
 
@@ -171,7 +172,8 @@ At present it does: the power row is missed on the kept band (signoff/pending
 dewtap:spec:power). On a fresh clone of 8e6bd59 with an empty HOME and nothing else running,
 it took 13 min 38 s and make stopped with exit status 2, with band 2, locked 1, spe_ps 25.51,
 power_mw 2.7149 against 2.5 and 119 lock cycles (loop deck, schematic with the pump and
-detector extracted), the same as the CI run (Runs outside CI, Main job on 8e6bd59).
+detector extracted), the same as the CI run (Runs outside CI, Main job on 8e6bd59); on 4120248
+it took 14 min 4 s with the same figures (Main job on 4120248).
 
 `make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
 runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in

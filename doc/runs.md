@@ -2747,6 +2747,18 @@ step saved about a quarter of them beyond the machine's speed. The pump fault's 
 apart; on the machine of the d162355 day the same work would take, by the unchanged benches'
 ratio, about 5500 s for the spec check.
 
+### CI run on 4120248
+
+4120248 removes an unused flag and include from the model bench's deck pool and adds to this
+note. `.ci/run` on a `mktemp -d` clone of it with an empty HOME and PDK=sky130A, started 26
+December 2026 14:40 UTC with nothing else running: exit 0 after 4150 s (69 min 10 s). The unit
+tests passed (6, 30 and 43 passed, store tests all passed). dewtap ended SIGNOFF OPEN after
+4102 s: the spec check 3876 s, 19 of 21 items passed with the same two listed misses, and the
+faults 225 s, 0 of 3, each a tool row on the list. cp (35 s) and pfd (84 s) passed beside it.
+Figures of the CI run, made from this run's logs with scripts/figures.cpp, is the same as the one
+committed from the run on 8e6bd59, row for row. Run times: loop 11,910 s over 11 runs, dcc 5,500,
+agree 3,309, op 2,368, linecont 2,026, quad 1,989 and model 1,720 s.
+
 ### Main job on 8e6bd59
 
 `bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 8e6bd59 with an empty HOME and
@@ -2754,3 +2766,11 @@ PDK=sky130A, 26 December 2026 14:18 UTC, with nothing else running: make stopped
 status 2 after 818 s, because the run misses the power row at tt. Band 2 kept, locked 1,
 spe_ps 25.51, power_mw 2.714912 against 2.5, 119 lock cycles (loop deck, schematic with the
 pump and detector extracted), as in the CI run on 8e6bd59.
+
+### Main job on 4120248
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 4120248 with an empty HOME and
+PDK=sky130A, 26 December 2026 15:50 UTC, with nothing else running: make stopped with exit
+status 2 after 844 s, because the run misses the power row at tt. Band 2 kept, locked 1,
+spe_ps 25.51, power_mw 2.714912 against 2.5, 119 lock cycles (loop deck, schematic with the
+pump and detector extracted), as in the CI runs on 8e6bd59 and 4120248.
