@@ -607,3 +607,9 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
        is known; tests built on every core, cp and pfd beside dewtap; 25 ps at 300 MHz.
      - Store tests in `make unit`; Runs outside CI, CI run on 8e6bd59: 70 min 14 s, exit 0
        (signoff/pending ci_time).
+   * - C9
+     - The layout build on every core failed in a CI run: two KLayout runs at once share the
+       kit's fixed temporary file names and remove each other's file.
+     - high
+     - A temporary folder for each KLayout run in the layout and plot Makefiles.
+     - Runs outside CI, KLayout runs side by side: 5 of 36 failed shared, 0 of 36 apart.

@@ -12,9 +12,13 @@ all: $(BLOCKS)
 
 $(BLOCKS): %: $(OUT)/%.gds
 
+# The kit's cell library, loaded at KLayout's start, writes and then removes a fixed file
+# (via_stack_code_pre.py) in the temporary folder, so two KLayout runs that share that folder
+# can remove each other's file. Each run here gets a folder of its own.
 $(OUT)/%.gds: %.py geometry.py
 	mkdir -p $(OUT)
-	cd $(ROOT) && $(KLAYOUT) -r layout/$< -rd out=$@
+	tmp=$$(mktemp -d) && cd $(ROOT) && { TMPDIR=$$tmp $(KLAYOUT) -r layout/$< -rd out=$@; \
+	  status=$$?; rm -rf $$tmp; exit $$status; }
 
 clean:
 	rm -rf $(OUT)

@@ -27,4 +27,6 @@ lock.png: lock.gp $(OUT)/lock.stamp
 # layouts, from the GDS that make layout writes
 %_layout.png: $(ROOT)/layout/%.py $(ROOT)/layout/geometry.py $(ROOT)/layout/png.py
 	$(MAKE) -C $(ROOT)/layout $*
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r $(ROOT)/layout/png.py -rd gds=$(abspath $(ROOT))/build/layout/$*.gds -rd png=$(abspath .)/$@
+	# a temporary folder of its own, as in the layout Makefile: the kit's cell library writes a fixed file there
+	tmp=$$(mktemp -d) && { TMPDIR=$$tmp KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r $(ROOT)/layout/png.py -rd gds=$(abspath $(ROOT))/build/layout/$*.gds -rd png=$(abspath .)/$@; \
+	  status=$$?; rm -rf $$tmp; exit $$status; }

@@ -724,6 +724,15 @@ Figures under dca are from design runs of the dca bench or its development copie
   time: the fault check's shares and the 300 MHz step). Tried and not taken: `alter` in place
   of a re-read in the op bench, which changed which operating points converge, and KLU, which
   moved the dca's figures.
+- **Two KLayout runs removed each other's file.** With the layout built on every core, the
+  drawings of the detector and the pump start at once. At its start KLayout loads the kit's
+  cell library, which writes a preprocessed copy of each cell's code to a fixed name in the
+  temporary folder, loads it and removes it. Two runs sharing /tmp can remove the file that the
+  other is about to load: CI's run of 86109cf stopped in the layout build with "No such file or
+  directory: '/tmp/via_stack_code_pre.py'". Here six drawings at once, six times over, failed 5
+  of 36 runs with a shared /tmp and none of 36 with a folder each. Fix: each KLayout run of the
+  layout and plot Makefiles gets a temporary folder of its own (Runs outside CI, KLayout runs
+  side by side).
 
 ## Model
 

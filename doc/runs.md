@@ -2774,3 +2774,26 @@ PDK=sky130A, 26 December 2026 15:50 UTC, with nothing else running: make stopped
 status 2 after 844 s, because the run misses the power row at tt. Band 2 kept, locked 1,
 spe_ps 25.51, power_mw 2.714912 against 2.5, 119 lock cycles (loop deck, schematic with the
 pump and detector extracted), as in the CI runs on 8e6bd59 and 4120248.
+
+## KLayout runs side by side
+
+CI's run of 86109cf stopped in `make test`'s first step, the unit tests and the layout built on
+every core: the detector's drawing (layout/pfd.py) ended with "FileNotFoundError: [Errno 2] No
+such file or directory: '/tmp/via_stack_code_pre.py'" in the kit's cell library
+(sg13g2_pycell_lib, read at its line 226 to 244), then an AttributeError in layout/geometry.py,
+because the via cell had not loaded. The library writes each cell's preprocessed code to
+`<temporary folder>/<cell>_code_pre.py`, loads it and removes it, at every KLayout start with
+the kit's KLAYOUT_PATH, so two runs at once race for the same names.
+
+Run here on 26 December 2026 from /work/main, with nothing else running: six copies of
+`KLAYOUT_PATH=/opt/pdk/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pfd.py -rd
+out=/tmp/racetest/pfdK.gds` at once, six rounds. With the shared /tmp, 5 of the 36 runs failed
+(one with via_stack_code_pre.py, one with bondpad_code_pre.py missing, as in CI). With
+`TMPDIR=$(mktemp -d)` for each run, none of 36 failed. Two at once (pfd and cp, as `make -j
+layout` runs them), eight rounds with the shared /tmp, failed none: the race is rare with two,
+which is why it passed in the local CI runs on 8e6bd59 and 4120248.
+
+The layout Makefile and the plot Makefile now give each KLayout run a folder from `mktemp -d`
+and remove it after. signoff's own KLayout runs (DRC, extraction) start without the kit's
+KLAYOUT_PATH, so they do not load the cell library (read in signoff's decks.py, not run apart).
+`make -s -j2` in layout/, three times from an empty build/layout, built both drawings each time.
