@@ -444,7 +444,9 @@ outside CI unless the CI run is named.
      - high
      - A replica that reaches 0.80 V at 1.14 V with about 1 mV offset sigma, and a pump row of
        the charge at zero error in ps of the lock-point current.
-     - Not built yet (signoff/pending pump_offset, l5_pump_mismatch, crossing_loop_spe).
+     - cpzero bench and row cp_zero_error, which found the drive edges the larger part (C10);
+       not met yet (signoff/pending dewtap:spec:cp_zero_error, l5_pump_mismatch,
+       crossing_loop_spe).
    * - Q2
      - The model's line passed duty unchanged, so the logic bench decided every trim step on an
        undistorted tap.
@@ -613,3 +615,11 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
      - high
      - A temporary folder for each KLayout run in the layout and plot Makefiles.
      - Runs outside CI, KLayout runs side by side: 5 of 36 failed shared, 0 of 36 apart.
+   * - C10
+     - The loop settles fb early by 15 to 41 ps: the pump's up window at its PMOS switching
+       level is 24 ps longer than its down window at tt, from the drive edges, and a replica
+       with less offset made the error worse.
+     - high
+     - The drives' first inverters set upb's rise and dnb's fall earlier (6 to 15 ps);
+       matched edge shapes at the pump's gates and the replica are next.
+     - cpzero bench and row cp_zero_error (listed); loop runs in Runs outside CI.

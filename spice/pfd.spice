@@ -44,8 +44,14 @@ Xodn qdnb dnb dn vdd vss pfd_drive_dn
 * always-on transmission gate in place of the second inverter, so out and outb cross together.
 * The pump loads up and dnb with half a switch more than upb and dn, so the two sides differ:
 * the up side drives its heavy output from the gate branch, the down side from the inverters.
+* The pump's PMOS switches change state where up and upb rise through a level near the bottom
+* of the swing, its NMOS switches where dn and dnb fall through one near the top, and the slow
+* rise of the heavy up widens the up window there. The first inverters give some of it back:
+* upb rises 6 to 13 ps before up falls and dnb falls 1 to 11 ps before dn rises (pfd bench,
+* the three corners), inside the drive-skew row, which moves the phase error at which the
+* pump delivers no net charge by 6 to 15 ps toward zero (cpzero bench).
 .subckt pfd_drive_up in out outb vdd vss
-Xi1n mid in vss vss sg13_lv_nmos w=0.55u l=0.13u as=0.19p ad=0.19p ps=1.78u pd=1.78u   ; sets when upb rises against up
+Xi1n mid in vss vss sg13_lv_nmos w=0.62u l=0.13u as=0.21p ad=0.21p ps=1.92u pd=1.92u   ; sets when upb rises against up: early, to shorten the up window
 Xi1p mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xi2n out mid vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; drives one pump switch
 Xi2p out mid vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -56,8 +62,8 @@ Xi3p outb pass vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6
 .ends
 
 .subckt pfd_drive_dn in out outb vdd vss
-Xi1n mid in vss vss sg13_lv_nmos w=0.65u l=0.13u as=0.22p ad=0.22p ps=1.98u pd=1.98u   ; sets when dnb falls against dn
-Xi1p mid in vdd vdd sg13_lv_pmos w=1.25u l=0.13u as=0.43p ad=0.43p ps=3.18u pd=3.18u
+Xi1n mid in vss vss sg13_lv_nmos w=0.65u l=0.13u as=0.22p ad=0.22p ps=1.98u pd=1.98u   ; sets when dnb rises against dn
+Xi1p mid in vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.48p ad=0.48p ps=3.48u pd=3.48u   ; sets when dnb falls against dn: early, to widen the down window
 Xi2n out mid vss vss sg13_lv_nmos w=2.2u l=0.13u as=0.75p ad=0.75p ps=5.08u pd=5.08u   ; drives a switch and a half
 Xi2p out mid vdd vdd sg13_lv_pmos w=4.4u l=0.13u as=1.50p ad=1.50p ps=9.48u pd=9.48u
 Xtgn pass vdd in vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=1.38u   ; matches one inverter delay

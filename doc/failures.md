@@ -495,8 +495,9 @@ Figures under dca are from design runs of the dca bench or its development copie
 
   A vpre that keeps band 1 at tt keeps band 0 at ss_hot in some mismatch samples, because the
   supply ratio moves vpre down with the supply while the slow corner's line needs it higher.
-  The next step is the pump's charge at zero error (pump_offset), which lets the lock point move
-  down without the phase error.
+  The next step is the pump's charge at zero error, which lets the lock point move down
+  without the phase error; its larger part turned out to be the detector's drive edges (Drawn
+  pump and detector), and the pre-trim row at 300 MHz at ss_hot must also hold at a lower vpre.
 
 ## Logic and model
 
@@ -612,6 +613,22 @@ Figures under dca are from design runs of the dca bench or its development copie
 - **Larger pump NMOS units alone took the mismatch sigma to 0.57 of before, not half.** Larger
   PMOS units would nearly treble the gate load on gp and slow the pump's response to vctrl;
   not tried.
+- **The static phase error came from the detector's drive edges, not from the replica
+  amplifier.** The loop settled fb early by 15 to 41 ps at the corners, and the plan put that
+  on the replica's offset. A replica with a third of the offset at the top of the window (v3)
+  made the loop's error worse (25.5 to 31.4 ps at tt, 59.8 to 71.4 ps in mismatch sample 2 at
+  ss_hot), because the loop's own charge at zero error is positive, and the replica's negative
+  offset had been taking some of it away. Cause: the pump's PMOS switches change state where up
+  and upb rise through a low level and its NMOS switches where dn and dnb fall through a high
+  one. up, loaded by a switch and a half, rises slowly, so the up window at that level is
+  longer than at mid-swing, and dnb fell 11 ps after dn rose: at tt and 0.67 V the up window
+  was 263 ps and the down window 239 ps. The cp bench's simultaneous pulses from kit buffers
+  did not show it. Fix, in part: the first inverters of the detector's drives set upb's rise and
+  dnb's fall earlier, inside the drive-skew row (12.5 ps of 15 at ss_hot), and the loop's error
+  fell to 9.7 to 25.9 ps at 600 MHz and 17.9 to 31.0 ps at 300 MHz. The cpzero bench now holds
+  the detector and pump's zero-charge error over the window; it is still -45 ps at 0.47 V at
+  ss_hot (Runs outside CI, The pump's charge at zero error with the detector's drives;
+  signoff/pending dewtap:spec:cp_zero_error).
 
 ## Clock path
 

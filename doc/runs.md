@@ -2797,3 +2797,125 @@ The layout Makefile and the plot Makefile now give each KLayout run a folder fro
 and remove it after. signoff's own KLayout runs (DRC, extraction) start without the kit's
 KLAYOUT_PATH, so they do not load the cell library (read in signoff's decks.py, not run apart).
 `make -s -j2` in layout/, three times from an empty build/layout, built both drawings each time.
+
+## The pump's charge at zero error with the detector's drives
+
+The static phase error is the phase error at which the pump, driven by the detector, delivers
+no net charge per cycle. These runs of 26 December 2026 looked for where that charge comes from
+and moved it; extracted pump and detector unless marked schematic. Hand decks and copies of
+the tree lie under /work/runs/s6 (diag, v3tree, pfdtree, basetree), outside the repository.
+
+### The replica amplifier
+
+Hand decks of the cp bench's bursts alone (150 ps up and down pulses together from kit
+buffers, vctrl held at 0.35, 0.55, 0.75 and 0.80 V; `ngspice -b run.sp` in diag/base_C,
+diag/sch_C, diag/extf_C and diag/vN_C, made by diag/mk.sh and diag/variant.sh from the cp
+bench's own deck at each corner) and DC sweeps of the held level (diag/dcsweep.sh):
+
+| case | tt: charge per cycle at 0.35 / 0.55 / 0.75 / 0.80 V (fC) | vrep - vctrl at 0.80 V, tt / ss_hot / ff_cold (mV) |
+|---|---|---|
+| extracted, as drawn | +0.25 / +0.15 / -0.54 / -0.68 | -16.1 / -29.8 / -10.6 |
+| extracted, the steering branch's vrep forced to vctrl (diagnostic source) | +0.02 / +0.18 / -0.34 / -0.37 | 0 |
+| schematic, as drawn | +0.09 / -0.07 / -0.35 / -0.44 | -16.2 / -29.8 / -10.6 |
+| schematic, followers' devices four times as long (v1) | +0.05 / -0.09 / -0.41 / -0.74 | -37.1 / -91.6 / -12.2 |
+| schematic, wider and longer followers and loads (v3: NMOS pair 8/2, its PMOS loads 16/2, PMOS pair 16/2, its NMOS loads 4/4 um) | +0.07 / -0.05 / -0.23 / -0.28 | -5.5 / -10.0 / -3.6 |
+
+With vrep forced the charge still spans -0.37 to +0.33 fC over the window at the three corners,
+so the replica is not its only source. The DC sweep of the drawn replica gives an offset that
+falls in a straight line, +7.8 mV at 0.35 V to -16.2 mV at 0.80 V at tt: each follower's
+mirror holds its diode side at a fixed voltage while the output side follows vctrl, and with a
+loop gain of about 20 to 50 that leaves an offset in proportion. Either follower alone shows the
+same slope (v4 with one tail turned off). At ss_hot and 0.80 V the NMOS follower's input
+transistor on the diode side sat at 0.07 to 0.13 V drain to source (la at 0.48 V), in triode.
+
+v3 was drawn in a copy of the tree (v3tree: spice/cp.spice and layout/cp.py) and run:
+
+    signoff sim signoff/dewtap.toml cp --corner ss_hot --samples 0 -j 1 --out /work/runs/s6/v3runs/cp_ss_hot
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=600 -j 1 --out /work/runs/s6/v3runs/loop_C
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --at fref_mhz=600 -j 5 --out /work/runs/s6/v3runs/loop_mm_ss_hot
+
+The cp bench's worst charge per cycle at ss_hot fell from -0.714 to -0.418 fC, LVS matched,
+but the loop's error grew: 31.35 ps at tt (25.51 before), 45.52 at ss_hot (40.88) and 21.10 at
+ff_cold (15.33), and mismatch sample 2 at ss_hot read 71.36 ps (59.80), on the same bands. So
+the loop's own charge at zero error is positive (fb settles early), and the replica's negative
+offset at the lock points had been taking some of it away. v3 was not kept.
+
+### The detector and pump at zero phase error
+
+The cp bench's simultaneous pulses do not hold what the loop sees, so a deck drives the pump
+with the detector's own outputs: ref and fb as equal clocks at 600 MHz, fb offset by 0 or
+-30 ps, vctrl held at 0.47, 0.60, 0.67 and 0.75 V, and the charge per cycle at zero offset over
+the slope between the two offsets gives the phase error at which the pump delivers no net
+charge. As a design deck (diag/pz.sh, ref and fb from kit buffers) and then as the cpzero bench
+(benches/cpzero.sp, ref and fb through rppd as in the pfd bench), it gave the same figures to
+0.1 ps on the drawn cells:
+
+    signoff sim signoff/dewtap.toml cpzero --corner C --samples 0 -j 1 --out /work/runs/s6/baseruns/cpzero_C
+
+| corner | 0.47 V | 0.60 V | 0.67 V | 0.75 V |
+|---|---|---|---|---|
+| tt | -50.87 | -32.54 | -25.26 | -15.32 |
+| ss_hot | -59.80 | -38.27 | -26.78 | -11.64 |
+| ff_cold | -40.40 | -26.17 | -23.01 | -17.00 |
+
+These match the loop deck's settled errors where it locked near the same level: 25.51 ps at
+0.666 V at tt (band 2, CI run on 8e6bd59), 51.86 ps on band 1 near 0.47 V at tt and 59.86 ps
+on band 0 at ss_hot (Loop on the band the search keeps), all fb early. The two ten-cycle halves
+of each reading agree within 0.0025 fC.
+
+Edge times at the pump's pins at tt and 0.67 V (diag/pzedge.sh) show where it comes from. The
+PMOS switches change state where up and upb rise through about sp - |Vtp| (sp 0.78 V, so about
+0.37 V), the NMOS switches where dn and dnb fall through about sn + Vtn (sn 0.54 V, about
+0.96 V). Between those crossings the up window is 263.0 ps and the down window 239.2 ps, a
+23.8 ps difference, or 0.58 fC at 24 uA against the 0.61 fC measured. up, which carries a
+switch and a half, rises from 0.15 to 0.6 V in 43.7 ps against 19.1 ps for upb, so at the low
+PMOS level its rising edge comes early, and dnb falls 10.8 ps after dn rises at mid-swing.
+
+### Drive changes tried
+
+Widths changed in the extracted detector's netlist (junctions and wiring as drawn), cpzero's
+figures at tt and ss_hot, 0.47 / 0.67 / 0.75 V:
+
+| change | tt (ps) | ss_hot (ps) | note |
+|---|---|---|---|
+| up's output inverter 1.5 times wider (e1) | -44.3 / -17.4 / -7.3 | -50.5 / -16.0 / -0.7 | up's rise no faster: its input, the gate branch, limits it |
+| first inverters twice as wide: upb's pull-down, dnb's pull-up (e2) | -3.5 / +24.5 / +34.5 | +10.6 / +44.8 / +60.7 | too far; skews of 24 ps |
+| the same at 1.5 and 1.44 times (e4) | | | mid-swing skews 24.4 and 15.8 ps at tt |
+| gate branch of the up side twice as wide (e8) | | | up 29 ps earlier, upb later, skew 38 ps |
+| upb's pull-down 0.62 um, dnb's pull-up 1.45 um (c1) | -40.6 / -13.6 / -3.8 | -43.6 / -10.1 / +5.2 | pfd bench skew 14.31 ps at ss_hot against 15 |
+
+The kept change (c2) draws upb's first pull-down at 0.62 um (was 0.55) and dnb's first pull-up
+at 1.4 um (was 1.25), in spice/pfd.spice and layout/pfd.py, in a copy of the tree (pfdtree):
+
+    signoff sim signoff/dewtap.toml pfd --corner C --samples 0 -j 1 --out /work/runs/s6/c2runs/pfd_C
+    signoff sim signoff/dewtap.toml cpzero --corner C --samples 0 -j 1 --out /work/runs/s6/c2runs/cpzero_C
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=F -j 1 --out /work/runs/s6/c2runs/loop_C_F
+    signoff sim signoff/dewtap.toml loop --corner ss_hot --samples 5 --at fref_mhz=600 -j 5 --out /work/runs/s6/c2runs/loop_mm_ss_hot
+
+pfd bench: drive skew 10.3, 12.53 and 5.57 ps at tt, ss_hot and ff_cold (5.37, 6.35 and 5.17
+before), asymmetry 0.47, 0.41 and 0.39 ps, reset pulse 356.4 ps at ss_hot, gain 101.6 to
+102.0 %, duty balance 5.29 ps at ss_hot; every row met. cpzero:
+
+| corner | 0.47 V | 0.60 V | 0.67 V | 0.75 V |
+|---|---|---|---|---|
+| tt | -41.49 | -21.90 | -14.69 | -4.88 |
+| ss_hot | -45.15 | -23.15 | -11.64 | +3.63 |
+| ff_cold | -34.49 | -18.55 | -15.27 | -9.48 |
+
+The loop deck on the same bands as before, every run locked, fb early in each:
+
+| corner | MHz | band | spe_ps (before) | lock cycles (before) | vctrl at the end (V) | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 600 | 2 | 12.31 (25.51) | 129 (119) | 0.657 | 2.711 |
+| ss_hot | 600 | 1 | 25.88 (40.88) | 159 (149) | 0.593 | 2.214 |
+| ff_cold | 600 | 4 | 9.66 (15.33) | 49 (49) | 0.781 | 3.389 |
+| tt | 300 | 7 | 17.92 (27.85) | 89 (89) | 0.632 | 1.908 |
+| ss_hot | 300 | 5 | 22.68 (37.66) | 109 (109) | 0.600 | 1.579 |
+| ff_cold | 300 | 7 | 31.00 (35.00) | 69 (79) | 0.530 | 2.098 |
+
+Read on straight lines between cpzero's levels at each run's final vctrl, cpzero gives -16.0 ps
+at tt and -24.3 ps at ss_hot for the 600 MHz runs, 3.7 and 1.6 ps from the loop's own.
+
+The five mismatch samples at ss_hot, 600 MHz, each on band 1: 12.86, 37.79, 32.46, 35.45 and
+10.87 ps (before 22.57 to 59.80; sample 2 the worst both times). The "before" figures are the
+CI runs on 8e6bd59 and 4120248.
