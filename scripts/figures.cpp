@@ -137,6 +137,7 @@ static string source_of(const string& bench) {
       {"agree", "model against schematic, pump and detector extracted"},
       {"pfd", "extracted"},
       {"cp", "extracted"},
+      {"cpzero", "extracted"},
       {"op", "schematic, pump and detector extracted"},
       {"model", "model from schematic and extracted benches"},
       {"logic", "model and RTL"},

@@ -13,9 +13,14 @@ $(OUT)/tuning.dat: tuning.sp plots.toml $(wildcard $(ROOT)/spice/*.spice)
 	cd $(ROOT) && signoff sim doc/plots/plots.toml tuning --corner tt --out build/plots/tuning
 	grep '^tuning ' $(OUT)/tuning/spec/tuning/tt/run.log | awk '{print $$2, $$3, $$4}' > $@
 
+# signoff sim exits non-zero when the run misses a row of its corner (at tt the power row, listed
+# in signoff/pending), and the plot needs only the run's traces: so the recipe goes on past that
+# exit and stops instead when the traces were not written (signoff empties the folder first).
 $(OUT)/lock.stamp: $(ROOT)/benches/loop.sp $(wildcard $(ROOT)/spice/*.spice)
 	mkdir -p $(OUT)
-	cd $(ROOT) && signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out build/plots/loop
+	cd $(ROOT) && { signoff sim signoff/dewtap.toml loop --corner tt --samples 0 --at fref_mhz=600 -j 1 --out build/plots/loop; \
+	  echo "signoff sim exited with $$?"; }
+	test -s $(LOOP)/loop_error.txt && test -s $(LOOP)/loop_vctrl.txt
 	touch $@
 
 tuning.png: tuning.gp $(OUT)/tuning.dat

@@ -1,5 +1,5 @@
 set terminal pngcairo size 720,520 font "DejaVu Sans,10"
-set multiplot layout 2,1 title "Lock from preset band 1 and vpre, 600 MHz (schematic, tt, make plots run of benches/loop.sp)"
+set multiplot layout 2,1 title "Lock from vpre on the kept band, 600 MHz, tt (pump and detector extracted; make plots)"
 set grid
 set ylabel "phase error fb - ref (ps)"
 set xlabel "reference cycle after preset release"

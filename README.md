@@ -53,8 +53,8 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 8e6bd59 ("CI
-time: the fault check's shares, ..."), read from the run's logs; rows whose
+Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 62e6be9
+("Detector drives: ..."), read from the run's logs; rows whose
 bench did not run in it name the run they come from. That run exited 0 with SIGNOFF OPEN for
 dewtap, every miss on the list (see below). The loop deck runs the band search's races on
 transistors before each loop, and the loop figures name the band it kept. The note Figures of
@@ -72,17 +72,18 @@ sample 1 at tt and ff_cold, as before).
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| lock cycles, 600 / 300 MHz | extracted | | 119 / 89 | 149 / 109 | 49 / 79 | |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 25.51 | 40.88 | 15.33 | met |
-| static phase error, 300 MHz (ps), at a 25 ps step | extracted | | 27.85 | 37.66 | 35.00 | |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 22.57 to 59.80, five samples, each on band 1, all lock | | met by 0.2 ps (71.27 ps in another draw outside CI, signoff/pending l5_pump_mismatch) |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 25.51 | 40.88 | 15.33 | stretch, missed at tt and ss_hot |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.715 (band 2) | | | missed, in signoff/pending (dewtap:spec:power) |
+| lock cycles, 600 / 300 MHz | extracted | | 129 / 89 | 159 / 109 | 49 / 69 | |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 12.31 | 25.88 | 9.66 | met |
+| static phase error, 300 MHz (ps), at a 25 ps step | extracted | | 17.92 | 22.68 | 31.00 | |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 10.87 to 37.79, five samples, each on band 1, all lock | | met (another draw read 71.27 ps outside CI on the cells before the corrector, signoff/pending l5_pump_mismatch) |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 12.31 | 25.88 | 9.66 | stretch, missed at ss_hot |
+| cp_zero_error (ps), worst over 0.47 to 0.75 V | extracted | at most 15 | 41.49 | 45.15 | 34.49 | missed, in signoff/pending |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.711 (band 2) | | | missed, in signoff/pending (dewtap:spec:power) |
 | kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
 | kt_max | model | at most 0.2 | 0.1164 | 0.0761 | 0.1680 | met |
-| lock_time (reference cycles) | model | at most 4000 | 2328 | 2336 | 2335 | met |
+| lock_time (reference cycles) | model | at most 4000 | 2328 | 2328 | 2335 | met |
 | random_jitter (ps rms) | model | at most 5 | 1.27 | 1.79 | 1.37 | met |
-| model_agreement (%) | model and extracted | at most 20 | 6.75 | 8.74 | 4.38 | met |
+| model_agreement (%) | model and extracted | at most 20 | 3.94 | 7.16 | 4.09 | met |
 | logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
@@ -106,10 +107,10 @@ dca's carries at ff_cold below zero (Design failures, Duty corrector). The dca's
 step_600, step_300, the carries, the code-step run and power at every corner, and miss
 range_hi (-0.42 %) and the rising-edge spread (5.31 ps) at ss_hot and range_lo at ff_cold
 (-16.29 against -16.5 %); all three are in signoff/pending (schematic, CI run on 8c8bb6d).
-Loop power at tt on band 2, the band the search keeps, is 2.715 mW against 2.5, with the dca
+Loop power at tt on band 2, the band the search keeps, is 2.711 mW against 2.5, with the dca
 at 0.119, the duty detector at 0.0098 and the two comparators at 0.016 mW (extracted pump and
 detector, this CI run). The search keeps the slowest band still early at vpre, so the loop
-locks just below vpre (vctrl 0.666 V at tt), where every current scaled from Iref is about
+locks just below vpre (vctrl 0.657 V at tt), where every current scaled from Iref is about
 1.5 times its value at band 1's lock point near 0.46 V (2.431 mW there, CI run on 8c8bb6d).
 The row is listed with three recorded attempts (Design failures, Whole loop; signoff/pending
 dewtap:spec:power).
@@ -118,15 +119,23 @@ The model and agree benches met their rows at the three corners in this run. The
 the dca's step that the model bench measured on the schematic front end at the 600 MHz lock
 point in this run (0.388, 0.419 and 0.474 % of T at tt, ss_hot and ff_cold).
 
-The static phase error still rests on the pump's net charge at zero error (signoff/pending
-pump_offset), the next piece of work; sample 2 of CI's mismatch draw at ss_hot reads 59.80 ps.
-The loop deck first runs the band search's three races on the analog top (band 4, then 2 or
-6, then the odd band), each from its own operating point with the preset on and vctrl at vpre,
-the gate opened through gatesync and the race read from phsamp as the logic reads it. The loop
-then starts from vctrl held at vpre (0.75 V) on the kept band, with a phase error, and is
-released by preset and pump_en, with the trim at mid code. It counts as locked when the last 40
-cycles lie within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl is
-inside 0.35 to 0.80 V.
+The static phase error is the phase error at which the detector, driving the pump with its own
+outputs, leaves no net charge. The cpzero bench holds it at a held vctrl over 0.47 to 0.75 V:
+41.49, 45.15 and 34.49 ps at worst (at 0.47 V) at tt, ss_hot and ff_cold, against the 15 ps the
+plan gives the pump (signoff/pending dewtap:spec:cp_zero_error). Most of it comes from the drive
+edges at the pump's switching levels: the PMOS switches change state where up and upb rise
+through a low level, the NMOS switches where dn and dnb fall through a high one, and up, which
+carries a switch and a half, rises slowly. The drives' first inverters now set upb's rise and
+dnb's fall earlier, inside the drive-skew row (12.53 of 15 ps at ss_hot), which moved the loop's
+settled error by 4 to 15 ps toward zero on the same bands; edges of one shape at the pump's
+gates and the replica amplifier's offset come next (Design failures, Drawn pump and detector).
+The loop deck first runs the band search's three races on the analog top (band 4, then 2 or 6,
+then the odd band), each from its own operating point with the preset on and vctrl at vpre, the
+gate opened through gatesync and the race read from phsamp as the logic reads it. The loop then
+starts from vctrl held at vpre (0.75 V) on the kept band, with a phase error, and is released by
+preset and pump_en, with the trim at mid code. It counts as locked when the last 40 cycles lie
+within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl is inside 0.35
+to 0.80 V.
 
 The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
 corner, because nothing on the die separates them from 300 and 600 MHz over the corners and
@@ -139,16 +148,18 @@ rows after it in the configuration (the block benches' own rows among them) are 
 CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from the same run's logs
 and from design runs in Runs outside CI.
 
-`.ci/run` on 8e6bd59 took 70 min 14 s here on 8 cores with an empty HOME and nothing else
-running (the dewtap spec check 3918 s, its faults 242 s; cp, 34 s, and pfd, 100 s, beside it),
-inside the 120 minutes that CI allows but far from the plan's 30 (signoff/pending ci_time). The
-same machine ran unchanged decks faster that day than on the day of the 125-minute run on
-d162355 (Runs outside CI, CI run on 8e6bd59), and CI's own runs of the two stops before did not
-finish within 7200 s. The loop bench, with its band search, is about a third of the spec check's
-work. The agree bench and the fault check's model runs take the model bench's characterisation
-decks from a store rather than running them again, and the fault check runs the pump fault's
-three corners at once. The run on 4120248, which changes the model bench's code by an unused
-flag only, took 69 min 10 s here with the same figures row for row.
+`.ci/run` on 62e6be9 took 90 min 6 s here on 8 cores with an empty HOME and nothing else running
+(the dewtap spec check 5025 s, its faults 319 s; cp, 37 s, and pfd, 99 s, beside it), inside the
+120 minutes that CI allows but far from the plan's 30 (signoff/pending ci_time). The same work
+without the new cpzero bench took 70 min 14 s on 8e6bd59 on a faster day: benches that did not
+change (dcc, linecont, quad) ran 1.25 to 1.37 times as long this time. The cpzero bench adds
+1690 s of run time, and its three runs were the last the spec check started, so they made its
+last ten minutes (Runs outside CI, CI run on 62e6be9). CI's own runs of two earlier stops did
+not finish within 7200 s, and that of the stop on 86109cf failed in its layout build, when two
+KLayout runs removed each other's temporary file (Design failures, Benches). The loop bench,
+with its band search, is about a third of the spec check's work. The agree bench and the fault
+check's model runs take the model bench's characterisation decks from a store rather than
+running them again, and the fault check runs the pump fault's three corners at once.
 
 ## Set-up and use
 
@@ -165,15 +176,14 @@ model bench then runs its three corners at once.
     bash scripts/setup.sh && make loop
     bash scripts/setup.sh && make test
 
-The main job runs the loop deck at tt and 600 MHz: the band search's three races, then the
-loop on the kept band. It prints the loop's figures, band, locked, spe_ps, power_mw, power by
-block and lock_cycles among them, and exits non-zero when the run misses a row at that corner.
-At present it does: the power row is missed on the kept band (signoff/pending
-dewtap:spec:power). On a fresh clone of 8e6bd59 with an empty HOME and nothing else running,
-it took 13 min 38 s and make stopped with exit status 2, with band 2, locked 1, spe_ps 25.51,
-power_mw 2.7149 against 2.5 and 119 lock cycles (loop deck, schematic with the pump and
-detector extracted), the same as the CI run (Runs outside CI, Main job on 8e6bd59); on 4120248
-it took 14 min 4 s with the same figures (Main job on 4120248).
+The main job runs the loop deck at tt and 600 MHz: the band search's three races, then the loop
+on the kept band. It prints the loop's figures, band, locked, spe_ps, power_mw, power by block
+and lock_cycles among them, and exits non-zero when the run misses a row at that corner. At
+present it does: the power row is missed on the kept band (signoff/pending dewtap:spec:power).
+On a fresh clone of 62e6be9 with an empty HOME and only text editing beside it, it took 16 min
+43 s and make stopped with exit status 2, with band 2, locked 1, spe_ps 12.305, power_mw 2.7109
+against 2.5 and 129 lock cycles (loop deck, schematic with the pump and detector extracted), the
+same as the CI run (Runs outside CI, Main job on 62e6be9).
 
 `make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
 runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in

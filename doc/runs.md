@@ -2919,3 +2919,47 @@ at tt and -24.3 ps at ss_hot for the 600 MHz runs, 3.7 and 1.6 ps from the loop'
 The five mismatch samples at ss_hot, 600 MHz, each on band 1: 12.86, 37.79, 32.46, 35.45 and
 10.87 ps (before 22.57 to 59.80; sample 2 the worst both times). The "before" figures are the
 CI runs on 8e6bd59 and 4120248.
+
+### CI run on 62e6be9
+
+`.ci/run` on a `mktemp -d` clone of 62e6be9 with an empty HOME and PDK=sky130A, started 26
+December 2026 18:20 UTC with nothing else running: exit 0 after 5406 s (90 min 6 s). The unit
+tests passed (6, 30 and 43 passed, store tests all passed) and both drawings built on every
+core. dewtap ended SIGNOFF OPEN after 5345 s: the spec check 5025 s, 19 of 21 items passed,
+the misses the power row and the logic_bench tool row, both listed; the faults 319 s, 0 of 3,
+each a tool row on the list. cp (37 s) and pfd (99 s) passed beside it. Figures of the CI run
+was made from this run's logs with scripts/figures.cpp, which now names cpzero's figures
+extracted as it does the cp bench's. Every loop figure is the same as in the design runs above,
+cpzero reads 41.49, 45.15 and 34.49 ps, and the rows that changed from the run on 8e6bd59 are
+the loop's static phase error rows and power (and its power by block), model_agreement (3.94,
+7.16 and 4.09 %), lock_time at ss_hot (2328 cycles) and the detector bench's rows.
+
+Run time, summed over each bench's runs from its deck's start to its log's end: loop 14,205 s,
+dcc 7,029, linecont 2,783, quad 2,489, op 2,454, cpzero 1,690, dca 1,487 and rx 1,434 s; the
+agree bench 1244 to 1347 s a corner. The dcc, linecont and quad benches did not change and took
+1.28, 1.37 and 1.25 times as long as in the CI run on 4120248, so the machine ran slower that
+evening. cpzero's three runs started at 19:35, after every other run had started, and ended
+with the spec check at 19:45, while only the sacmp bench's last mismatch samples ran beside
+them.
+
+### Main job on 62e6be9
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 62e6be9 with an empty HOME and
+PDK=sky130A, 26 December 2026 19:54 UTC, with only text editing and the regeneration of Figures
+of the CI run (a few seconds of compiling) beside it: make stopped with exit status 2 after 1003
+s, because the run misses the power row at tt. Band 2 kept, locked 1, spe_ps 12.305, power_mw
+2.7109 against 2.5, 129 lock cycles (loop deck, schematic with the pump and detector extracted),
+as in the CI run on 62e6be9.
+
+### Plots on 62e6be9
+
+`bash scripts/setup.sh --plots && make plots` in the working tree of 62e6be9, 26 December 2026
+20:14 UTC, after the main job. tuning.png was remade from doc/plots/tuning.sp (the committed one
+showed an earlier line: band 7 at 8.25 ns at 0.3 V against 7.85 ns now). The loop run for
+lock.png locked (band 2, 12.305 ps, as in CI), but make stopped, because signoff sim exits
+non-zero when a run misses a row of its corner, here the power row at tt. The lock recipe in
+doc/plots/Makefile now goes on past that exit and stops instead when the run wrote no traces;
+with the traces of that run present, the stamp was touched by hand and `make plots` drew
+lock.png (its title no longer says band 1, which the deck no longer presets), pfd_layout.png
+(the redrawn drives) and cp_layout.png (unchanged). Neither the trace nor the CI run's eleven
+loop runs hold a cycle without an fb crossing.
