@@ -1,10 +1,12 @@
 cpzero bench: net charge of the detector and pump at zero phase error over the control window
 
 * The detector drives the pump with its own outputs, as in the loop, while ref and fb arrive
-* together or with fb 30 ps early. The held vctrl takes the pump's net charge through an
-* ammeter; the charge per cycle at zero offset over the slope between the two offsets is the
+* together or with fb 30 ps early. The source that holds vctrl takes the pump's net current;
+* the charge per cycle at zero offset over the slope between the two offsets is the
 * phase error at which the loop's pump would deliver no net charge, which is where the loop
-* settles. Positive figures mean fb settles late, negative early.
+* settles. Positive figures mean fb settles late, negative early. The bench was checked against
+* the loop deck on the drives before the redrawn ones (Runs outside CI); the detector's inputs
+* come from sources through rppd as in the pfd bench, not from the line's stages.
 .param vc=0.55
 .param dt=0
 .param period=1.6667n

@@ -616,9 +616,9 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
      - A temporary folder for each KLayout run in the layout and plot Makefiles.
      - Runs outside CI, KLayout runs side by side: 5 of 36 failed shared, 0 of 36 apart.
    * - C10
-     - The loop settles fb early by 15 to 41 ps: the pump's up window at its PMOS switching
-       level is 24 ps longer than its down window at tt, from the drive edges, and a replica
-       with less offset made the error worse.
+     - The loop settled fb early by 15 to 41 ps (CI run on 8e6bd59): the pump's up window at
+       its PMOS switching level is 24 ps longer than its down window at tt, from the drive
+       edges, and a replica with less offset made the error worse.
      - high
      - The drives' first inverters set upb's rise and dnb's fall earlier (6 to 15 ps);
        matched edge shapes at the pump's gates and the replica are next.

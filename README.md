@@ -121,21 +121,12 @@ point in this run (0.388, 0.419 and 0.474 % of T at tt, ss_hot and ff_cold).
 
 The static phase error is the phase error at which the detector, driving the pump with its own
 outputs, leaves no net charge. The cpzero bench holds it at a held vctrl over 0.47 to 0.75 V:
-41.49, 45.15 and 34.49 ps at worst (at 0.47 V) at tt, ss_hot and ff_cold, against the 15 ps the
-plan gives the pump (signoff/pending dewtap:spec:cp_zero_error). Most of it comes from the drive
-edges at the pump's switching levels: the PMOS switches change state where up and upb rise
-through a low level, the NMOS switches where dn and dnb fall through a high one, and up, which
-carries a switch and a half, rises slowly. The drives' first inverters now set upb's rise and
-dnb's fall earlier, inside the drive-skew row (12.53 of 15 ps at ss_hot), which moved the loop's
-settled error by 4 to 15 ps toward zero on the same bands; edges of one shape at the pump's
-gates and the replica amplifier's offset come next (Design failures, Drawn pump and detector).
-The loop deck first runs the band search's three races on the analog top (band 4, then 2 or 6,
-then the odd band), each from its own operating point with the preset on and vctrl at vpre, the
-gate opened through gatesync and the race read from phsamp as the logic reads it. The loop then
-starts from vctrl held at vpre (0.75 V) on the kept band, with a phase error, and is released by
-preset and pump_en, with the trim at mid code. It counts as locked when the last 40 cycles lie
-within 100 ps, the mean of the last 20 is within 3 ps of the 20 before, and vctrl is inside 0.35
-to 0.80 V.
+41.49, 45.15 and 34.49 ps at worst (at 0.47 V) at tt, ss_hot and ff_cold (extracted pump and
+detector, this CI run), against the 15 ps the plan gives the pump; the cause, mostly the drive
+edges at the pump's switching levels, and the next steps are in signoff/pending
+(dewtap:spec:cp_zero_error). The redrawn first inverters of the detector's drives moved the
+loop's settled error by 4 to 15 ps toward zero on the same bands (CI runs on 8e6bd59 and
+62e6be9).
 
 The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
 corner, because nothing on the die separates them from 300 and 600 MHz over the corners and

@@ -617,7 +617,7 @@ Figures under dca are from design runs of the dca bench or its development copie
   amplifier.** The loop settled fb early by 15 to 41 ps at the corners, and the plan put that
   on the replica's offset. A replica with a third of the offset at the top of the window (v3)
   made the loop's error worse (25.5 to 31.4 ps at tt, 59.8 to 71.4 ps in mismatch sample 2 at
-  ss_hot), because the loop's own charge at zero error is positive, and the replica's negative
+  ss_hot; loop deck, extracted pump and detector, design runs), because the loop's own charge at zero error is positive, and the replica's negative
   offset had been taking some of it away. Cause: the pump's PMOS switches change state where up
   and upb rise through a low level and its NMOS switches where dn and dnb fall through a high
   one. up, loaded by a switch and a half, rises slowly, so the up window at that level is
@@ -625,7 +625,8 @@ Figures under dca are from design runs of the dca bench or its development copie
   was 263 ps and the down window 239 ps. The cp bench's simultaneous pulses from kit buffers
   did not show it. Fix, in part: the first inverters of the detector's drives set upb's rise and
   dnb's fall earlier, inside the drive-skew row (12.5 ps of 15 at ss_hot), and the loop's error
-  fell to 9.7 to 25.9 ps at 600 MHz and 17.9 to 31.0 ps at 300 MHz. The cpzero bench now holds
+  fell to 9.7 to 25.9 ps at 600 MHz and 17.9 to 31.0 ps at 300 MHz (extracted pump and detector,
+  CI run on 62e6be9). The cpzero bench now holds
   the detector and pump's zero-charge error over the window; it is still -45 ps at 0.47 V at
   ss_hot (Runs outside CI, The pump's charge at zero error with the detector's drives;
   signoff/pending dewtap:spec:cp_zero_error).
@@ -741,6 +742,10 @@ Figures under dca are from design runs of the dca bench or its development copie
   time: the fault check's shares and the 300 MHz step). Tried and not taken: `alter` in place
   of a re-read in the op bench, which changed which operating points converge, and KLU, which
   moved the dca's figures.
+- **make plots stopped once the power row was missed.** signoff sim exits non-zero when its run
+  misses a row of its corner, and the lock plot's recipe stopped on that exit at tt, so
+  lock.png could not be remade. Fix: the recipe goes on past that exit and stops instead when
+  the run wrote no traces (Runs outside CI, Plots on 62e6be9).
 - **Two KLayout runs removed each other's file.** With the layout built on every core, the
   drawings of the detector and the pump start at once. At its start KLayout loads the kit's
   cell library, which writes a preprocessed copy of each cell's code to a fixed name in the

@@ -2963,3 +2963,31 @@ with the traces of that run present, the stamp was touched by hand and `make plo
 lock.png (its title no longer says band 1, which the deck no longer presets), pfd_layout.png
 (the redrawn drives) and cp_layout.png (unchanged). Neither the trace nor the CI run's eleven
 loop runs hold a cycle without an fb crossing.
+
+### Further runs of this work
+
+Runs made for this work and not given above, all on 26 December 2026 with other runs beside
+them unless said:
+
+- The cp bench on the drawn cells of a36c132 at each corner, which gave the hand decks above
+  their templates: `signoff sim signoff/dewtap.toml cp --corner C --samples 0 -j 1 --out
+  /work/runs/s6/cp_base/C`. Worst charge per cycle -0.683, -0.714 and -0.545 fC at tt, ss_hot
+  and ff_cold (extracted pump), as in Figures of the CI run.
+- DC sweeps of the replica's offset on schematic variants (diag/dcsweep.sh): v2 (followers four
+  times as long and as wide) read -13.9, -47.2 and -7.8 mV at 0.80 V at tt, ss_hot and
+  ff_cold; v4 (v2 with the NMOS follower's loads 32/2 um) -7.8, -14.6 and -5.0 mV; v4 with the
+  NMOS tail off +0.8 mV at 0.30 V to -18.1 mV at 0.80 V at tt, with the PMOS tail off +13.1 to
+  -7.1 mV. v2's bursts read -0.91 fC at 0.80 V at ss_hot, v4's -0.49 fC.
+- Edge times at the pump's pins at tt and 0.67 V (diag/pzedge.sh) for drive widths changed in
+  the extracted detector's netlist: dnb's first pull-up at 1.45 um alone (e7) made the up and
+  down windows at the switching levels 263.4 and 248.2 ps, and dn and dnb crossed within 1.0
+  and 7.9 ps at mid-swing; with upb's first pull-down at 0.7 um as well (e9) up fell 17.4 ps
+  after upb rose, over the 15 ps row; e5 and e6 (0.7 and 0.8 um with upb's output PMOS at 2
+  and 1.5 um) made upb's rise no slower (11.7 and 13.0 ps from 0.3 to 0.6 V against 11.7).
+- On /work/main at 62e6be9 before the CI run, the model bench at tt (`signoff sim
+  signoff/dewtap.toml model --corner tt --samples 0 -j 3 --out
+  /work/runs/s6/main_checks/model_tt`) met kt_min 0.0342, kt_max 0.1164, lock_time 2328 and
+  random_jitter 1.274 ps, and `signoff run -j 3 signoff/pfd.toml` ended SIGNOFF PASS (LVS,
+  PEX, DRC and both pfd_alone rows).
+- `make -j8 unit layout` on clean clones of a36c132 and 49594cd, with nothing else running:
+  exit 0 in 64 and 62 s.
