@@ -623,3 +623,12 @@ These came up in design runs of the corrector's cells and benches (Runs outside 
      - The drives' first inverters set upb's rise and dnb's fall earlier (6 to 15 ps);
        matched edge shapes at the pump's gates and the replica are next.
      - cpzero bench and row cp_zero_error (listed); loop runs in Runs outside CI.
+   * - C11
+     - The detector and pump left no net charge only at -34 to -45 ps at 0.47 V (cpzero): the
+       up side's PMOS-only switches lose overdrive low in the window, and up's slow rise and
+       dn's slow fall widen the up window at the switches' levels.
+     - high
+     - Transmission-gate en and idle switches in the pump; weaker output stages for upb and dnb,
+       whose shapes the detector's balance does not read.
+     - cpzero bench and row cp_zero_error; detector bench rows; Runs outside CI, The pump's
+       switches and the shapes of the detector's edges.

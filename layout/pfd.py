@@ -50,8 +50,8 @@ def half(side, clock, input_net, inverted, q, qb, out, outb, sizes):
     return pmos, nmos
 
 
-UP_P, UP_N = half("u", "refclk", "ref", "refb", "qup", "qupb", "upb", "up", (0.62, 1, 1.5, 3, 1.5, 3))
-DN_P, DN_N = half("d", "fbclk", "fb", "fbb", "qdn", "qdnb", "dnb", "dn", (0.65, 1.4, 2.2, 4.4, 1.5, 3))
+UP_P, UP_N = half("u", "refclk", "ref", "refb", "qup", "qupb", "upb", "up", (0.62, 1, 0.9, 1.8, 1.5, 3))
+DN_P, DN_N = half("d", "fbclk", "fb", "fbb", "qdn", "qdnb", "dnb", "dn", (0.65, 1.4, 1.3, 2.6, 1.5, 3.4))
 
 # RESET GATES
 # Between the halves: qup enters at the left end, qdn at the right.

@@ -65,6 +65,13 @@ XMUR b1 up sp vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMUA b1 en a1 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMUT vrep vss b1 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMUPD a1 up a1 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u   ; half-size dummy cancels XMUP injection
+* Every switch to vctrl or vrep is a transmission gate. A PMOS alone, gate at vss, has little
+* overdrive near the bottom of the window and an NMOS alone little near the top: driven by
+* ideal pulses of one shape, the pump with single devices left no net charge at -28 ps at
+* 0.47 V and +20 ps at 0.75 V, and +2 and +13 ps with both halves (design decks at tt). The
+* idle branch carries the same pairs, so sp and sn see one path either way.
+XMUEN vctrl en a1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; NMOS half of the en switch
+XMUTN vrep vdd b1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; NMOS half of the idle switch
 
 * DOWN STEERING
 XMDN c1 dn sn vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -73,6 +80,8 @@ XMDR d1 dnb sn vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMDA d1 enb c1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMDT vrep vdd d1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMDND c1 dnb c1 vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u   ; half-size dummy cancels XMDN injection
+XMDEP vctrl enb c1 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; PMOS half of the en switch
+XMDTP vrep vss d1 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; PMOS half of the idle switch
 
 * REPLICA AMPLIFIER
 * Two 5-transistor followers in parallel, an NMOS pair for the top of the window and a

@@ -42,19 +42,19 @@ Xodn qdnb dnb dn vdd vss pfd_drive_dn
 
 * Drive a complementary pair from one half's output. The inverting branch goes through an
 * always-on transmission gate in place of the second inverter, so out and outb cross together.
-* The pump loads up and dnb with half a switch more than upb and dn, so the two sides differ:
-* the up side drives its heavy output from the gate branch, the down side from the inverters.
 * The pump's PMOS switches change state where up and upb rise through a level near the bottom
-* of the swing, its NMOS switches where dn and dnb fall through one near the top, and the slow
-* rise of the heavy up widens the up window there. The first inverters give some of it back:
-* upb rises 6 to 13 ps before up falls and dnb falls 1 to 11 ps before dn rises (pfd bench,
-* the three corners), inside the drive-skew row, which moves the phase error at which the
-* pump delivers no net charge by 6 to 15 ps toward zero (cpzero bench).
+* of the swing, its NMOS switches where dn and dnb fall through one near the top, so the edges'
+* shapes, not only their mid-swing times, set the charge that the pump delivers at zero phase
+* error. Driven by ideal pulses with mid-swing times fixed, twice as slow edges on up or dn
+* moved that point 12 to 18 ps toward fb early, on upb or dnb 15 to 27 ps toward fb late
+* (design decks at tt). The pump loads up and dnb with half a switch more than upb and dn, so up
+* rose slowly; upb and dnb now have weak output stages, and dnb's first pull-up sets its fall
+* early against dn. The detector's balance reads only up and dn, so neither moves it.
 .subckt pfd_drive_up in out outb vdd vss
-Xi1n mid in vss vss sg13_lv_nmos w=0.62u l=0.13u as=0.21p ad=0.21p ps=1.92u pd=1.92u   ; sets when upb rises against up: early, to shorten the up window
+Xi1n mid in vss vss sg13_lv_nmos w=0.62u l=0.13u as=0.21p ad=0.21p ps=1.92u pd=1.92u   ; sets when upb rises against up
 Xi1p mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xi2n out mid vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; drives one pump switch
-Xi2p out mid vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xi2n out mid vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u   ; weak: upb's edges as slow as up's
+Xi2p out mid vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
 Xtgn pass vdd in vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=1.38u   ; matches one inverter delay
 Xtgp pass vss in vdd sg13_lv_pmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
 Xi3n outb pass vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; drives a switch and a half
@@ -64,12 +64,12 @@ Xi3p outb pass vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6
 .subckt pfd_drive_dn in out outb vdd vss
 Xi1n mid in vss vss sg13_lv_nmos w=0.65u l=0.13u as=0.22p ad=0.22p ps=1.98u pd=1.98u   ; sets when dnb rises against dn
 Xi1p mid in vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.48p ad=0.48p ps=3.48u pd=3.48u   ; sets when dnb falls against dn: early, to widen the down window
-Xi2n out mid vss vss sg13_lv_nmos w=2.2u l=0.13u as=0.75p ad=0.75p ps=5.08u pd=5.08u   ; drives a switch and a half
-Xi2p out mid vdd vdd sg13_lv_pmos w=4.4u l=0.13u as=1.50p ad=1.50p ps=9.48u pd=9.48u
+Xi2n out mid vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.44p ad=0.44p ps=3.28u pd=3.28u   ; weak: dnb falls slowly through the high level
+Xi2p out mid vdd vdd sg13_lv_pmos w=2.6u l=0.13u as=0.88p ad=0.88p ps=5.88u pd=5.88u
 Xtgn pass vdd in vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=1.38u   ; matches one inverter delay
 Xtgp pass vss in vdd sg13_lv_pmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
 Xi3n outb pass vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; drives one pump switch
-Xi3p outb pass vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xi3p outb pass vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.16p ad=1.16p ps=7.48u pd=7.48u   ; dn rises with dnb's earlier fall
 .ends
 
 * Rising-edge half with its data tied high and a reset. pre is charged while clk is low and

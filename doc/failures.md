@@ -479,7 +479,8 @@ Figures under dca are from design runs of the dca bench or its development copie
   locks just below vpre, where every current scaled from Iref and the band's capacitance are
   about 1.5 times their values at band 1's lock point near 0.46 V. With the deck running the
   search itself the loop reads 2.715 mW on band 2 and 2.812 mW on band 3. Not fixed, after
-  three attempts (Runs outside CI, Loop on the band the search keeps):
+  four attempts (Runs outside CI, Loop on the band the search keeps; the fourth in The pump's
+  switches and the shapes of the detector's edges):
   - vpre at half the supply. The search keeps band 1 at tt (2.430 mW), but band 1's race at
     ss_hot is then a tie, band 0 is kept there and the loop settles at 59.86 ps, because the
     pump's net charge at zero error is spread over a smaller pump current. The 300 MHz pre-trim
@@ -492,12 +493,16 @@ Figures under dca are from design runs of the dca bench or its development copie
     ff_cold one period, so it was taken out again.
   - vpre as it is, with vcbias's ipn and ipp paths at a quarter, its vcn and vcp references at
     half and the dummy stage 5 on band 0. The loop keeps band 3 at tt and reads 2.591 mW.
+  - vpre at 0.527 of the supply again, with the NMOS halves of the pump's up-side switches
+    (The pump's single switches and the drives' edge shapes, under Drawn pump and detector). The
+    loop keeps band 1 at tt and reads 2.421 mW and 23.45 ps, and band 1 at ss_hot with 32.04 ps,
+    but line_pretrim_switching_300 reads 86.28 % at ss_hot, so it was not kept.
 
   A vpre that keeps band 1 at tt keeps band 0 at ss_hot in some mismatch samples, because the
   supply ratio moves vpre down with the supply while the slow corner's line needs it higher.
-  The next step is the pump's charge at zero error, which lets the lock point move down
-  without the phase error; its larger part turned out to be the detector's drive edges (Drawn
-  pump and detector), and the pre-trim row at 300 MHz at ss_hot must also hold at a lower vpre.
+  The pump's charge at zero error, which kept the lock point from moving down, now leaves
+  -14.14 ps at 0.47 V at ss_hot (Drawn pump and detector); what stands in the way is the
+  pre-trim row at 300 MHz at ss_hot, which must hold at a lower vpre.
 
 ## Logic and model
 
@@ -630,6 +635,32 @@ Figures under dca are from design runs of the dca bench or its development copie
   the detector and pump's zero-charge error over the window; it is still -45 ps at 0.47 V at
   ss_hot (Runs outside CI, The pump's charge at zero error with the detector's drives;
   signoff/pending dewtap:spec:cp_zero_error).
+- **The pump's single switches and the drives' edge shapes left 34 to 45 ps at the bottom of
+  the window.** With the drives above, the cpzero bench read -41.49, -45.15 and -34.49 ps at
+  0.47 V at tt, ss_hot and ff_cold. Two causes, found with meters on the pump's en and idle
+  switches and with ideal pulses in design decks (Runs outside CI, The pump's switches and the
+  shapes of the detector's edges):
+  - The up side's en and idle switches were PMOS alone with their gates at vss. Near the
+    bottom of the window they have little overdrive, so a1 rose above vctrl in each up pulse and
+    drained into it long after: at 0.47 V and tt the up branch delivered the charge of a 315 ps
+    window against 251 ps for the down branch (246 and 251 ps at 0.75 V). The down side's NMOS
+    switches lose their overdrive near the top in the same way. Driven by ideal pulses of one
+    shape, the pump left no net charge at -28 ps at 0.47 V and +20 ps at 0.75 V.
+  - The pump's PMOS switches change state low in the swing and its NMOS switches high in it,
+    so the edges' shapes count as well as their mid-swing times: edges twice as slow on up or dn
+    moved the balance 12 to 18 ps toward fb early, on upb or dnb 15 to 27 ps toward fb late.
+    up, loaded by a switch and a half, rose in 43.6 ps against 17.8 ps for upb.
+
+  Fix: every en and idle switch of the pump is a transmission gate (+2 and +13 ps at 0.47 and
+  0.75 V with ideal pulses), and the output stages of upb and dnb are weaker, so their edges
+  are as slow as up's and dnb falls slowly through the high level. The detector's balance reads
+  only up and dn, so its rows hold. Changes that moved an edge's mid-swing time moved the
+  detector's balance or drive skew with it and were not kept: dn's output pull-down at 0.85 um
+  (asymmetry 28.1 to 40.4 ps), dnb's first pull-up at 1.55 um (drive skew 20.41 ps at ss_hot),
+  dn's gate branch at 0.5 um (asymmetry 21.38 ps), dn's output pull-up at 4.2 um (skew 17.02
+  ps). The transmission gates alone, on the drives as they were, made the loop's error worse at
+  the lock points (22.96, 35.07 and 18.79 ps against 12.31, 25.88 and 9.66), because there the
+  drives' edges had been cancelling the pump's own error at the top of the window.
 
 ## Clock path
 

@@ -2991,3 +2991,114 @@ them unless said:
   PEX, DRC and both pfd_alone rows).
 - `make -j8 unit layout` on clean clones of a36c132 and 49594cd, with nothing else running:
   exit 0 in 64 and 62 s.
+
+## The pump's switches and the shapes of the detector's edges
+
+Runs of 26 and 27 December 2026 on the tree of af9dd1e. Design decks and copies of the tree lie
+under /work/runs/s7 (diag, htree, hA, hB, vtree), outside the repository; extracted pump and
+detector unless marked.
+
+### Where the charge at zero error comes from
+
+Design decks made from the cpzero bench's set-up (diag/pzr.sh and diag/pze.sh: the drawn
+detector driving the drawn pump, ref and fb from kit buffers, vctrl held, ten cycles), with a
+0 V meter in series with each en switch and each idle switch of a copy of the extracted pump:
+
+| at tt | 0.47 V | 0.75 V |
+|---|---|---|
+| charge into vctrl a cycle, up / down (fC) | 4.07 / 3.51 | 6.38 / 6.25 |
+| current of the idle branch, up / down (uA) | 12.90 / 13.98 | 25.91 / 24.87 |
+| charge over idle current, up / down (ps) | 315 / 251 | 246 / 251 |
+
+At 0.47 V the up current through the en switch rose over about 150 ps and was still 2 uA
+300 ps after the pulse: the en switch is a PMOS with its gate at vss, and with a1 near 0.5 V it
+has little overdrive, so a1 rose above vctrl in each pulse and drained into it afterwards.
+
+The pump alone was then driven by ideal complementary pulses in a design deck (diag/ideal.sh
+and diag/ideal2.sh: pulse sources through 100 ohm, 40 ps edges, 250 ps between mid-swing
+crossings; diagnostic decks only, not a bench), and the zero-charge error read from two offsets:
+
+| pump, at tt | 0.47 V (ps) | 0.60 V (ps) | 0.75 V (ps) |
+|---|---|---|---|
+| as drawn | -28.4 | +0.4 | +20.1 |
+| the replica's output forced to vctrl (diagnostic source) | -22.2 | | +9.2 |
+| the two dummies removed | -43.8 | | +21.2 |
+| every en and idle switch a transmission gate (p3) | +1.9 | | +12.8 |
+
+and, on the pump as drawn, with one signal's edges 80 ps instead of 40, mid-swing times kept:
+up -42.9 / +5.5, upb -7.0 / +34.9, dn -40.8 / +2.3, dnb -1.8 / +34.8 ps at 0.47 / 0.75 V. The
+pump's PMOS switches change state low in the swing and its NMOS switches high in it, so a slow
+edge on up or dn moves the balance toward fb early and a slow edge on upb or dnb toward fb late.
+On the drives as drawn, up (a switch and a half) rose from 0.15 to 0.6 V in 43.6 ps and upb in
+17.8 ps, dn fell from 1.05 to 0.6 V in 30.7 ps and dnb in 22.4 ps, at 0.47 V and tt.
+
+### Changes run and not kept
+
+Bench runs on copies of the tree or on the working tree before commit:
+
+    signoff sim signoff/dewtap.toml BENCH --corner C --samples 0 -j 1 --out /work/runs/s7/rN/BENCH_C
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=600 -j 1 --out /work/runs/s7/rN/loop_C
+
+| change | run | cpzero worst, tt / ss_hot / ff_cold (ps) | loop at 600 MHz, tt / ss_hot / ff_cold (ps) | detector bench |
+|---|---|---|---|---|
+| p3 with dn's output pull-down at 0.85 um | r1 | 15.00 / 17.40 / 12.49 | | asymmetry 28.14 / 40.41 / 20.38 ps, drive skew 20.09 ps at ss_hot: missed |
+| p3 alone | r2 | 23.93 / 30.31 / 19.09 | 22.96 / 35.07 / 18.79 | met at ss_hot |
+| NMOS halves on the up side alone | r3 | 21.48 / 27.77 / 16.33 | 18.36 / 31.67 / | |
+| p3, upb's and dnb's output stages weaker, dnb's first pull-up at 1.55 um, dn's output pull-up at 3.4 um (h6) | r4 | 11.32 / 12.80 / 9.86 | 12.61 / / | drive skew 20.41 ps at ss_hot: missed |
+| h6 with dn's output pull-up at 4.2 um and dnb's first pull-up at 1.5 um | r5 | 15.35 at ss_hot | | asymmetry 13.96, skew 17.02 ps at ss_hot: missed |
+| h6 with dn's gate branch NMOS at 0.5 um | r_hA | | | asymmetry 21.38 ps at ss_hot: missed |
+
+The cp bench on the up side's halves alone read -0.604, -0.603 and -0.526 fC a cycle at tt,
+ss_hot and ff_cold (-0.683, -0.714 and -0.545 before). Drive widths first tried in the
+extracted detector's netlist in the design decks (diag/pfd_k*.spice, pfd_s*.spice,
+pfd_h*.spice) moved the zero-charge error and the detector's balance together wherever they
+moved an edge's mid-swing time; the kept change moves the shapes of upb and dnb, which the
+balance does not read.
+
+### The kept change
+
+Every en and idle switch of the pump a transmission gate (spice/cp.spice, layout/cp.py), and
+in the detector's drives upb's output stage at 0.9 / 1.8 um (was 1.5 / 3), dnb's at 1.3 /
+2.6 um (was 2.2 / 4.4) and dn's output pull-up at 3.4 um (was 3), in spice/pfd.spice and
+layout/pfd.py. Runs r_hB (a copy of the tree) and r6 (the working tree, the same netlists):
+
+    signoff sim signoff/dewtap.toml pfd --corner C --samples 0 -j 1 --out /work/runs/s7/r6/pfd_C
+    signoff sim signoff/dewtap.toml cpzero --corner C --samples 0 -j 1 --out /work/runs/s7/r6/cpzero_C
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=600 -j 1 --out /work/runs/s7/r6/loop_C
+    signoff run signoff/pfd.toml; signoff run signoff/cp.toml   (in /work/runs/s7/hB)
+
+| corner | 0.47 V | 0.60 V | 0.67 V | 0.75 V |
+|---|---|---|---|---|
+| tt | -7.56 | -14.40 | -14.00 | -7.54 |
+| ss_hot | -14.14 | -17.01 | -7.20 | +7.72 |
+| ff_cold | -2.66 | -9.43 | -12.04 | -11.33 |
+
+cpzero in ps (was -41.49 to -4.88, -45.15 to +3.63 and -34.49 to -9.48). The detector bench
+met every row: asymmetry 4.36, 5.73 and 3.08 ps, drive skew 10.48, 12.86 and 6.12 ps at tt,
+ss_hot and ff_cold (was 0.47, 0.41, 0.39 and 10.3, 12.53, 5.57). The cp bench's charge per
+cycle read -0.169, +0.148 and -0.183 fC at tt, ss_hot and ff_cold (-0.683, -0.714 and -0.545
+before; the same pump in r1 and r6; its other rows as before), and both
+drawings passed DRC and LVS (signoff run on pfd.toml and cp.toml: SIGNOFF PASS).
+
+The loop deck on the kept change (r6), on the bands its search keeps, fb early in each; tt ran
+in the CI run only (h6, with dnb's first pull-up at 1.55 um, read 12.61 ps there in r4):
+
+| corner | band | spe_ps (before) | lock cycles | vctrl at the end (V) | power_mw |
+|---|---|---|---|---|---|
+| ss_hot | 1 | 18.89 (25.88) | 179 | 0.589 | 2.205 |
+| ff_cold | 4 | 11.99 (9.66) | 59 | 0.782 | 3.383 |
+
+### Power: a fourth attempt at a lower vpre
+
+A copy of the tree (vtree) with the up side's transmission gates alone (the r3 pump) and the
+bias cell's vpre tap between the fourth and fifth units of its divider, the fourth shortened to
+24 um, so vpre is 0.527 of the supply (0.631 V at tt, 0.599 V at ss_hot):
+
+    signoff sim signoff/dewtap.toml loop --corner C --samples 0 --at fref_mhz=600 -j 1 --out /work/runs/s7/v4/loop_C
+    signoff sim signoff/dewtap.toml linecont --corner ss_hot --samples 0 -j 1 --out /work/runs/s7/v4/linecont_ss_hot
+
+At tt the search kept band 1 and the loop locked in 129 cycles at vctrl 0.472 V with 23.45 ps
+and 2.421 mW, under the power row. At ss_hot it kept band 1 and locked in 49 cycles at 0.597 V
+with 32.04 ps. linecont at ss_hot read line_pretrim_switching_300 86.28 % against 90 (band 5,
+40 and 60 % input at 300 MHz at vpre), so the change was not kept; the mismatch samples were not
+run.
