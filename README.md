@@ -53,8 +53,8 @@ parameters the model bench measured from the transistor blocks at the same corne
 run. tt is 1.2 V and 27 C, ss_hot is ss, 1.14 V, 105 C with wcs passives, and ff_cold is ff,
 1.26 V, -40 C with bcs passives.
 
-Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 62e6be9
-("Detector drives: ..."), read from the run's logs; rows whose
+Figures are from the CI run (`.ci/run`, empty HOME) on a clean clone of commit 0b59798
+("Pump and detector drives: ..."), read from the run's logs; rows whose
 bench did not run in it name the run they come from. That run exited 0 with SIGNOFF OPEN for
 dewtap, every miss on the list (see below). The loop deck runs the band search's races on
 transistors before each loop, and the loop figures name the band it kept. The note Figures of
@@ -72,18 +72,18 @@ sample 1 at tt and ff_cold, as before).
 | lock_typical, 600 MHz | extracted | locked | 1 | | | met |
 | lock_corners, 600 MHz | extracted | locked | 1 | 1 | 1 | met |
 | lock_corners_300, 300 MHz | extracted | locked | 1 | 1 | 1 | met |
-| lock cycles, 600 / 300 MHz | extracted | | 129 / 89 | 159 / 109 | 49 / 69 | |
-| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 12.31 | 25.88 | 9.66 | met |
-| static phase error, 300 MHz (ps), at a 25 ps step | extracted | | 17.92 | 22.68 | 31.00 | |
-| static_phase_error_mismatch (ps) | extracted | at most 60 | | 10.87 to 37.79, five samples, each on band 1, all lock | | met (another draw read 71.27 ps outside CI on the cells before the corrector, signoff/pending l5_pump_mismatch) |
-| static_phase_error_stretch (ps) | extracted | at most 25 | 12.31 | 25.88 | 9.66 | stretch, missed at ss_hot |
-| cp_zero_error (ps), worst over 0.47 to 0.75 V | extracted | at most 15 | 41.49 | 45.15 | 34.49 | missed, in signoff/pending |
-| power, 600 MHz (mW) | extracted | at most 2.5 | 2.711 (band 2) | | | missed, in signoff/pending (dewtap:spec:power) |
-| kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0607 | met |
-| kt_max | model | at most 0.2 | 0.1164 | 0.0761 | 0.1680 | met |
-| lock_time (reference cycles) | model | at most 4000 | 2328 | 2328 | 2335 | met |
+| lock cycles, 600 / 300 MHz | extracted | | 119 / 89 | 179 / 119 | 59 / 79 | |
+| static_phase_error, 600 MHz (ps) | extracted | at most 60 | 15.79 | 18.89 | 11.99 | met |
+| static phase error, 300 MHz (ps), at a 25 ps step | extracted | | 15.24 | 16.99 | 5.87 | |
+| static_phase_error_mismatch (ps) | extracted | at most 60 | | 24.48 to 31.15, five samples, each on band 1, all lock | | met (another draw read 71.27 ps outside CI on the cells before the corrector, signoff/pending l5_pump_mismatch) |
+| static_phase_error_stretch (ps) | extracted | at most 25 | 15.79 | 18.89 | 11.99 | stretch, met |
+| cp_zero_error (ps), worst over 0.47 to 0.75 V | extracted | at most 15 | 14.40 | 17.01 | 12.04 | missed at ss_hot, in signoff/pending |
+| power, 600 MHz (mW) | extracted | at most 2.5 | 2.704 (band 2) | | | missed, in signoff/pending (dewtap:spec:power) |
+| kt_min | model | at least 0.02 | 0.0342 | 0.0231 | 0.0608 | met |
+| kt_max | model | at most 0.2 | 0.1167 | 0.0763 | 0.1684 | met |
+| lock_time (reference cycles) | model | at most 4000 | 2331 | 2328 | 2335 | met |
 | random_jitter (ps rms) | model | at most 5 | 1.27 | 1.79 | 1.37 | met |
-| model_agreement (%) | model and extracted | at most 20 | 3.94 | 7.16 | 4.09 | met |
+| model_agreement (%) | model and extracted | at most 20 | 9.89 | 2.69 | 13.57 | met |
 | logic_bench (failed cases) | model and RTL | 0 | 6 of 117 | | | out of reach, in signoff/pending |
 | ripple_jitter_stretch | | | | | | not built, in signoff/pending |
 
@@ -107,13 +107,15 @@ dca's carries at ff_cold below zero (Design failures, Duty corrector). The dca's
 step_600, step_300, the carries, the code-step run and power at every corner, and miss
 range_hi (-0.42 %) and the rising-edge spread (5.31 ps) at ss_hot and range_lo at ff_cold
 (-16.29 against -16.5 %); all three are in signoff/pending (schematic, CI run on 8c8bb6d).
-Loop power at tt on band 2, the band the search keeps, is 2.711 mW against 2.5, with the dca
+Loop power at tt on band 2, the band the search keeps, is 2.704 mW against 2.5, with the dca
 at 0.119, the duty detector at 0.0098 and the two comparators at 0.016 mW (extracted pump and
 detector, this CI run). The search keeps the slowest band still early at vpre, so the loop
-locks just below vpre (vctrl 0.657 V at tt), where every current scaled from Iref is about
+locks just below vpre (vctrl 0.659 V at tt), where every current scaled from Iref is about
 1.5 times its value at band 1's lock point near 0.46 V (2.431 mW there, CI run on 8c8bb6d).
-The row is listed with three recorded attempts (Design failures, Whole loop; signoff/pending
-dewtap:spec:power).
+The row is listed with four recorded attempts (Design failures, Whole loop; signoff/pending
+dewtap:spec:power). The fourth, vpre at 0.527 of the supply, kept band 1 at tt and met the row
+there (2.421 mW, design run), but left line_pretrim_switching_300 at 86.28 % at ss_hot against
+90, a row met at the present vpre.
 
 The model and agree benches met their rows at the three corners in this run. The model takes
 the dca's step that the model bench measured on the schematic front end at the 600 MHz lock
@@ -121,12 +123,13 @@ point in this run (0.388, 0.419 and 0.474 % of T at tt, ss_hot and ff_cold).
 
 The static phase error is the phase error at which the detector, driving the pump with its own
 outputs, leaves no net charge. The cpzero bench holds it at a held vctrl over 0.47 to 0.75 V:
-41.49, 45.15 and 34.49 ps at worst (at 0.47 V) at tt, ss_hot and ff_cold (extracted pump and
-detector, this CI run), against the 15 ps the plan gives the pump; the cause, mostly the drive
-edges at the pump's switching levels, and the next steps are in signoff/pending
-(dewtap:spec:cp_zero_error). The redrawn first inverters of the detector's drives moved the
-loop's settled error by 4 to 15 ps toward zero on the same bands (CI runs on 8e6bd59 and
-62e6be9).
+14.40, 17.01 and 12.04 ps at worst at tt, ss_hot and ff_cold (extracted pump and detector, this
+CI run), against the 15 ps the plan gives the pump, so the row is listed at ss_hot
+(dewtap:spec:cp_zero_error). It read 41.49, 45.15 and 34.49 ps, all at 0.47 V, before the
+pump's en and idle switches became transmission gates and the output stages of upb and dnb
+were made weaker (Design failures, Drawn pump and detector). The loop's error over CI's five
+mismatch samples at ss_hot now spans 24.48 to 31.15 ps (10.87 to 37.79 before), and the
+stretch row of 25 ps is met at the three corners.
 
 The logic bench's 6 misses are listed, not hidden: 200 and 700 MHz inputs lock at every
 corner, because nothing on the die separates them from 300 and 600 MHz over the corners and
@@ -139,13 +142,15 @@ rows after it in the configuration (the block benches' own rows among them) are 
 CI (signoff/pending dewtap:spec:run, a tool row). Their figures come from the same run's logs
 and from design runs in Runs outside CI.
 
-`.ci/run` on 62e6be9 took 90 min 6 s here on 8 cores with an empty HOME and nothing else running
-(the dewtap spec check 5025 s, its faults 319 s; cp, 37 s, and pfd, 99 s, beside it), inside the
-120 minutes that CI allows but far from the plan's 30 (signoff/pending ci_time). The same work
-without the new cpzero bench took 70 min 14 s on 8e6bd59 on a faster day: benches that did not
-change (dcc, linecont, quad) ran 1.25 to 1.37 times as long this time. The cpzero bench adds
-1690 s of run time, and its three runs were the last the spec check started, so they made its
-last ten minutes (Runs outside CI, CI run on 62e6be9). CI's own runs of two earlier stops did
+`.ci/run` on 0b59798 took 92 min 2 s here on 8 cores with an empty HOME and nothing else running
+(the dewtap spec check 5236 s, its faults 232 s; cp, 33 s, and pfd, 102 s, beside it), inside the
+120 minutes that CI allows but far from the plan's 30 (signoff/pending ci_time). The run on
+62e6be9 took 90 min 6 s and the one on 8e6bd59, without the cpzero bench, 70 min 14 s on a
+faster day. This time the loop bench's eleven runs took 16,449 s of run time against 14,205,
+as the loops at ss_hot and 600 MHz, nominal and the five samples, lock in 149 to 209 cycles
+(159 for the nominal run before); the cpzero
+bench's three runs, 1392 s, were again the last the spec check started, 80 minutes into the run
+(Runs outside CI, CI run on 0b59798). CI's own runs of two earlier stops did
 not finish within 7200 s, and that of the stop on 86109cf failed in its layout build, when two
 KLayout runs removed each other's temporary file (Design failures, Benches). The loop bench,
 with its band search, is about a third of the spec check's work. The agree bench and the fault

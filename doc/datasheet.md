@@ -9,7 +9,7 @@ onto a 300 fF spine. A two-pole RC detector on the spine and a StrongARM compara
 logic whether the spine's duty is above 50 %, and the logic sets the 7-bit trim by a binary
 search, first at vpre on the kept band and then in lock.
 
-A figure that names no run comes from the CI run on commit 62e6be9, named in the README and in
+A figure that names no run comes from the CI run on commit 0b59798, named in the README and in
 Figures of the CI run, which lists every row of the specification and of the project's own
 configuration at each corner, with the power by block. That document is generated from the run's logs (scripts/figures.cpp,
 `make figures`). Runs outside CI, the crossings among them, are in Runs outside CI and Crossings.
@@ -77,22 +77,22 @@ stopping the receiver at ss_hot as well (signoff/pending rx_duty40_cm_high).
 ## Main figures
 
 The rows themselves, with their figures at each corner, are in the README's results table,
-from the CI run on 62e6be9, as is Figures of the CI run. These further
+from the CI run on 0b59798, as is Figures of the CI run. These further
 figures come from the same run (loop deck, schematic with the pump and detector extracted,
 unless marked model). The loop deck runs the band search's races on transistors first, and
 each loop figure is on the band they kept: band 2 at tt, band 1 at ss_hot and band 4 at
 ff_cold at 600 MHz, bands 7, 5 and 7 at 300 MHz.
 
-- Loop power at 600 MHz with the corrector in is 2.711, 2.214 and 3.389 mW at tt (band 2),
-  ss_hot (band 1) and ff_cold (band 4), the loop locked at vctrl 0.657, 0.593 and 0.781 V. The
+- Loop power at 600 MHz with the corrector in is 2.704, 2.205 and 3.383 mW at tt (band 2),
+  ss_hot (band 1) and ff_cold (band 4), the loop locked at vctrl 0.659, 0.589 and 0.782 V. The
   power row is judged at tt and is missed (signoff/pending dewtap:spec:power). The dca draws
   0.119, 0.104 and 0.133 mW of it, the duty detector 0.008 to 0.012 mW and the two comparators
   0.014 to 0.018 mW.
-- The loop takes 129, 159 and 49 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
+- The loop takes 119, 179 and 59 reference cycles to lock at 600 MHz (tt, ss_hot, ff_cold),
   from vctrl held at vpre on the kept band with the trim at mid code. The static phase error at
-  300 MHz, which no row holds, is 17.9, 22.7 and 31.0 ps (bands 7, 5 and 7, the deck stepping
-  at 25 ps), in 89, 109 and 69 cycles.
-- Every one of the five mismatch samples at ss_hot locks, at 10.9 to 37.8 ps, each on band 1;
+  300 MHz, which no row holds, is 15.2, 17.0 and 5.9 ps (bands 7, 5 and 7, the deck stepping
+  at 25 ps), in 89, 119 and 79 cycles.
+- Every one of the five mismatch samples at ss_hot locks, at 24.5 to 31.2 ps, each on band 1;
   a sample of another draw read 71.3 ps outside CI on the cells before the corrector and the
   redrawn drives (signoff/pending l5_pump_mismatch).
 - Duty after the trim is 49.79 to 50.19 % at tt, 49.34 to 50.39 % at ss_hot and 50.07 to
@@ -138,12 +138,12 @@ agree_cpu and loop_cpu_300).
 - At the lock point the rising edge through stages 1 to 4 moves by 17 to 31 ps for input duty
   44 to 56 % against 10, and 44 % in leaves fb at 31.6 % at ff_cold against 35 (schematic, CI
   run, signoff/pending).
-- The static phase error is 9.7 to 25.9 ps at the corners at 600 MHz and 17.9 to 31.0 ps at
-  300 MHz on the bands the search keeps, and 10.9 to 37.8 ps over CI's five mismatch samples at
-  ss_hot (extracted pump and detector, CI run on 62e6be9), fb early in each. It is the phase
-  error at which the detector, driving the pump, leaves no net charge: up to 45 ps at 0.47 V at
-  a held vctrl (cpzero bench, signoff/pending dewtap:spec:cp_zero_error), mostly from the drive
-  edges at the pump's switching levels; the detector's own width balance is under 0.5 ps. Every one of CI's five mismatch samples locks. Two more seeds, run on the cells before
+- The static phase error is 12.0 to 18.9 ps at the corners at 600 MHz and 5.9 to 17.0 ps at
+  300 MHz on the bands the search keeps, and 24.5 to 31.2 ps over CI's five mismatch samples at
+  ss_hot (extracted pump and detector, CI run on 0b59798), fb early in each. It is the phase
+  error at which the detector, driving the pump, leaves no net charge: up to 17.0 ps at 0.60 V
+  at ss_hot at a held vctrl against the plan's 15 (cpzero bench, signoff/pending
+  dewtap:spec:cp_zero_error); the detector's own width balance is 3.1 to 5.7 ps. Every one of CI's five mismatch samples locks. Two more seeds, run on the cells before
   the corrector with a preset band, locked in every sample too, one sample at 71.3 ps (Runs
   outside CI, Loop under mismatch, seeds 1 and 2). At ss, 105 C with bcs passives and 300 MHz
   the error was 66.6 ps on a preset band (Crossings).
@@ -157,11 +157,11 @@ agree_cpu and loop_cpu_300).
   gated, so the spine stops until the loop has locked again.
 - 200 and 700 MHz inputs lock, because the line reaches them at every corner and nothing on the
   die separates them from 300 and 600 MHz over the corners and crossings (design review N2).
-- The loop's power at tt on the band the search keeps is 2.711 mW, over the 2.5 mW row
+- The loop's power at tt on the band the search keeps is 2.704 mW, over the 2.5 mW row
   (signoff/pending dewtap:spec:power): the loop locks just below vpre, where the currents
   scaled from Iref are about 1.5 times those at band 1's lock point. The detector draws
-  0.473 mW of it against about 0.2 planned, and the receiver 0.358 mW (loop deck on band 2,
-  extracted pump and detector, CI run on 62e6be9).
+  0.465 mW of it against about 0.2 planned, and the receiver 0.358 mW (loop deck on band 2,
+  extracted pump and detector, CI run on 0b59798).
 - One receiver sample of another draw reads 55.9 % duty against the 53.5 % mismatch row
   (schematic, Runs outside CI, Receiver set by two rising edges; signoff/pending rx_duty_seed1).
 - At the crossings, bias_ifloor, cp_charge_per_cycle and vcbias_step_settle miss their rows,

@@ -656,7 +656,7 @@ Figures under dca are from design runs of the dca bench or its development copie
   are as slow as up's and dnb falls slowly through the high level. The detector's balance reads
   only up and dn, so its rows hold. Changes that moved an edge's mid-swing time moved the
   detector's balance or drive skew with it and were not kept: dn's output pull-down at 0.85 um
-  (asymmetry 28.1 to 40.4 ps), dnb's first pull-up at 1.55 um (drive skew 20.41 ps at ss_hot),
+  (asymmetry 20.4 to 40.4 ps), dnb's first pull-up at 1.55 um (drive skew 20.41 ps at ss_hot),
   dn's gate branch at 0.5 um (asymmetry 21.38 ps), dn's output pull-up at 4.2 um (skew 17.02
   ps). The transmission gates alone, on the drives as they were, made the loop's error worse at
   the lock points (22.96, 35.07 and 18.79 ps against 12.31, 25.88 and 9.66), because there the

@@ -3087,6 +3087,7 @@ in the CI run only (h6, with dnb's first pull-up at 1.55 um, read 12.61 ps there
 |---|---|---|---|---|---|
 | ss_hot | 1 | 18.89 (25.88) | 179 | 0.589 | 2.205 |
 | ff_cold | 4 | 11.99 (9.66) | 59 | 0.782 | 3.383 |
+| tt, CI run on 0b59798 | 2 | 15.79 (12.31) | 119 | 0.659 | 2.704 |
 
 ### Power: a fourth attempt at a lower vpre
 
@@ -3102,3 +3103,24 @@ and 2.421 mW, under the power row. At ss_hot it kept band 1 and locked in 49 cyc
 with 32.04 ps. linecont at ss_hot read line_pretrim_switching_300 86.28 % against 90 (band 5,
 40 and 60 % input at 300 MHz at vpre), so the change was not kept; the mismatch samples were not
 run.
+
+### CI run on 0b59798
+
+`.ci/run` on a `mktemp -d` clone of 0b59798 with an empty HOME and PDK=sky130A, started 27
+December 2026 00:56 UTC with nothing else running: exit 0 after 5522 s (92 min 2 s). The unit
+tests passed (6, 30 and 43 passed, store tests all passed) and both drawings built. dewtap ended
+SIGNOFF OPEN after 5469 s: the spec check 5236 s, 19 of 21 items passed, the misses the power
+row (2.704 mW at tt) and the logic_bench tool row, both listed; the faults 232 s, 0 of 3, each a
+tool row on the list. cp (33 s) and pfd (102 s) passed beside it, DRC and LVS of both drawings
+among them. Figures of the CI run was made from this run's logs. Every loop, cpzero, detector
+and pump figure that the design runs above also read is the same in this run. The loop at 600
+MHz read 15.79, 18.89 and 11.99 ps at tt, ss_hot and ff_cold, at 300 MHz 15.24, 16.99 and 5.87
+ps (bands 7, 5 and 7, in 89, 119 and 79 cycles), and the five mismatch samples at ss_hot 27.21,
+31.15, 31.14, 24.48 and 25.01 ps, each on band 1 (10.87 to 37.79 before), so the stretch row is
+met at the three corners. model_agreement read 9.89, 2.69 and 13.57 % (3.94, 7.16 and 4.09
+before), kt_max 0.1684 at ff_cold and lock_time 2331 cycles at tt. No loop run's error trace
+carries the 1e4 ps sentinel.
+
+Run time, summed over each bench's runs from its deck's start to its log's end: loop 16,449 s,
+dcc 7,120, linecont 2,738, quad 2,670, op 2,401, cpzero 1,392, dca 1,314 and rx 1,261 s. The
+cpzero runs started 80 minutes into the run and ended with the spec check.
