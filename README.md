@@ -176,10 +176,10 @@ The main job runs the loop deck at tt and 600 MHz: the band search's three races
 on the kept band. It prints the loop's figures, band, locked, spe_ps, power_mw, power by block
 and lock_cycles among them, and exits non-zero when the run misses a row at that corner. At
 present it does: the power row is missed on the kept band (signoff/pending dewtap:spec:power).
-On a fresh clone of 62e6be9 with an empty HOME and only text editing beside it, it took 16 min
-43 s and make stopped with exit status 2, with band 2, locked 1, spe_ps 12.305, power_mw 2.7109
-against 2.5 and 129 lock cycles (loop deck, schematic with the pump and detector extracted), the
-same as the CI run (Runs outside CI, Main job on 62e6be9).
+On a fresh clone of 0b59798 with an empty HOME and only text editing beside it, it took 18 min
+24 s and make stopped with exit status 2, with band 2, locked 1, spe_ps 15.79, power_mw 2.7043
+against 2.5 and 119 lock cycles (loop deck, schematic with the pump and detector extracted), the
+same as the CI run (Runs outside CI, Main job on 0b59798).
 
 `make bench BENCH=line CORNER=ss_hot` runs one bench at one corner while designing, `make unit`
 runs the unit tests alone, and `bash scripts/setup.sh --plots && make plots` remakes the plots in

@@ -3124,3 +3124,15 @@ carries the 1e4 ps sentinel.
 Run time, summed over each bench's runs from its deck's start to its log's end: loop 16,449 s,
 dcc 7,120, linecont 2,738, quad 2,670, op 2,401, cpzero 1,392, dca 1,314 and rx 1,261 s. The
 cpzero runs started 80 minutes into the run and ended with the spec check.
+
+### Main job on 0b59798
+
+`bash scripts/setup.sh && make loop` on a `mktemp -d` clone of 0b59798 with an empty HOME and
+PDK=sky130A, 27 December 2026 02:29 UTC, after the CI run, with only text editing and one
+`make unit` on a clean clone of 92e5e34 (56 s) beside it: make stopped with exit status 2 after
+1104 s, because the run misses the power row at tt. Band 2 kept, locked 1, spe_ps 15.79,
+power_mw 2.7043 against 2.5, 119 lock cycles, as in the CI run on 0b59798. lock.png was not
+remade: it still shows the loop of the make plots run on 62e6be9 (Plots on 62e6be9), 12.305 ps
+on band 2 where the loop now settles at 15.79 ps. pfd_layout.png and cp_layout.png were redrawn
+from the new drawings (`make pfd_layout.png cp_layout.png` in doc/plots).
+
