@@ -54,7 +54,7 @@ Xodn qdnb dnb dn vdd vss pfd_drive_dn
 Xi1n mid in vss vss sg13_lv_nmos w=0.62u l=0.13u as=0.21p ad=0.21p ps=1.92u pd=1.92u   ; sets when upb rises against up
 Xi1p mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xi2n out mid vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u   ; weak: upb's edges as slow as up's
-Xi2p out mid vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u
+Xi2p out mid vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.61p ad=0.61p ps=4.28u pd=4.28u   ; twice the NMOS, so upb rises and falls alike
 Xtgn pass vdd in vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=1.38u   ; matches one inverter delay
 Xtgp pass vss in vdd sg13_lv_pmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
 Xi3n outb pass vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; drives a switch and a half
@@ -65,11 +65,11 @@ Xi3p outb pass vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6
 Xi1n mid in vss vss sg13_lv_nmos w=0.65u l=0.13u as=0.22p ad=0.22p ps=1.98u pd=1.98u   ; sets when dnb rises against dn
 Xi1p mid in vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.48p ad=0.48p ps=3.48u pd=3.48u   ; sets when dnb falls against dn: early, to widen the down window
 Xi2n out mid vss vss sg13_lv_nmos w=1.3u l=0.13u as=0.44p ad=0.44p ps=3.28u pd=3.28u   ; weak: dnb falls slowly through the high level
-Xi2p out mid vdd vdd sg13_lv_pmos w=2.6u l=0.13u as=0.88p ad=0.88p ps=5.88u pd=5.88u
+Xi2p out mid vdd vdd sg13_lv_pmos w=2.6u l=0.13u as=0.88p ad=0.88p ps=5.88u pd=5.88u   ; twice the NMOS, so dnb rises and falls alike
 Xtgn pass vdd in vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=1.38u   ; matches one inverter delay
 Xtgp pass vss in vdd sg13_lv_pmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
 Xi3n outb pass vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; drives one pump switch
-Xi3p outb pass vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.16p ad=1.16p ps=7.48u pd=7.48u   ; dn rises with dnb's earlier fall
+Xi3p outb pass vdd vdd sg13_lv_pmos w=3.4u l=0.13u as=1.16p ad=1.16p ps=7.48u pd=7.48u   ; as run in the detector and cpzero benches; 4.2 um moved dn's rise by under 1 ps (design run)
 .ends
 
 * Rising-edge half with its data tied high and a reset. pre is charged while clk is low and

@@ -114,7 +114,7 @@ locks just below vpre (vctrl 0.659 V at tt), where every current scaled from Ire
 1.5 times its value at band 1's lock point near 0.46 V (2.431 mW there, CI run on 8c8bb6d).
 The row is listed with four recorded attempts (Design failures, Whole loop; signoff/pending
 dewtap:spec:power). The fourth, vpre at 0.527 of the supply, kept band 1 at tt and met the row
-there (2.421 mW, design run), but left line_pretrim_switching_300 at 86.28 % at ss_hot against
+there (2.421 mW, design run, schematic with the pump and detector extracted), but left line_pretrim_switching_300 at 86.28 % at ss_hot against
 90, a row met at the present vpre.
 
 The model and agree benches met their rows at the three corners in this run. The model takes
